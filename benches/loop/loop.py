@@ -1,0 +1,386 @@
+#!/usr/bin/env python3
+# ============================================================================
+# loop.py   Whole transistor loop with the logic in d_cosim
+# ============================================================================
+"""Closed-loop bench of Sunquad at one corner.
+
+Block runs of the bias DAC and oscillator first find the band and fine codes
+whose free-running frequency is half the forwarded clock. The whole analog top
+then runs on transistors with sunquad_ctrl in d_cosim: preset codes, gate
+release, injection enable, settling and hold.
+
+Under signoff the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR; by hand, `loop.py --corner tt` builds both from the project.
+"""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from sunquad import measure                      # noqa: E402
+from sunquad.waveform import read_wrdata          # noqa: E402
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+HAND_WRITTEN = ["spice/div16.spice", "spice/div8.spice", "spice/sunquad_analog.spice"]
+
+# ----------------------------------------------------------------------------
+# Bench settings
+# ----------------------------------------------------------------------------
+
+F_REF        = 1.2e9      # forwarded clock
+PIN_SWING    = 0.200      # differential peak-to-peak at the pins
+SOURCE_CM    = 0.6
+EDGE         = 60e-12     # 20-80 % of a link driver's edge, about
+PAD_LOAD     = 100e-15    # pad, ESD and package estimate on each pin
+OUT_WIRE     = 50e-15
+FREERUN_STOP = 70e-9
+FREERUN_FROM = 40e-9
+GATE_CYCLE   = 6          # clk_logic cycles after reset release
+INJ_CYCLE    = 10
+SETTLE       = 130e-9     # after injection enable
+HOLD_CYCLES  = 220        # forwarded-clock cycles of hold
+MAX_STEP     = 20e-12     # 83 steps an output cycle at 0.6 GHz
+LOCK_WINDOW  = 5.0        # deg
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corner and run folder
+# ----------------------------------------------------------------------------
+
+def corner_setup(args):
+    if os.environ.get("SIGNOFF_HEADER"):
+        run = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+    else:
+        corner = args.corner
+        run = ROOT / "build" / "loop" / corner
+        run.mkdir(parents=True, exist_ok=True)
+        header = run / "header.spice"
+        header.write_text(subprocess.run(
+            [sys.executable, str(ROOT / "scripts/corner_header.py"), corner],
+            check=True, capture_output=True, text=True).stdout)
+        netlist = run / "cells.spice"
+        cells = sorted((ROOT / "build/xschem").glob("*.spice"))
+        if not cells:
+            raise BenchError("no leaf netlists in build/xschem: run make netlists")
+        netlist.write_text("".join(cell.read_text() for cell in cells))
+        vdd = float(next(line.split("=")[1] for line in header.read_text().splitlines()
+                         if line.startswith(".param vdd=")))
+    run.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, run / ".spiceinit")
+    return corner, run, header, netlist, vdd
+
+
+def ngspice(run, deck_name, text, log_name):
+    (run / deck_name).write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=run, env=env,
+                            capture_output=True, text=True)
+    (run / log_name).write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "simulation(s) aborted" in result.stdout:
+        raise BenchError(f"ngspice failed on {deck_name}; see {run / log_name}")
+    return result.stdout
+
+
+def includes(header, netlist, extra=()):
+    lines = [f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / path}" for path in extra]
+    lines.append(f".include {STDCELLS}")
+    return "\n".join(lines)
+
+
+def code_sources(prefix, width, value, vdd):
+    return "\n".join(
+        f"v{prefix}{bit} {prefix}{bit} 0 {vdd if (value >> bit) & 1 else 0}"
+        for bit in range(width))
+
+
+def forwarded_clock(vdd_unused=None, delay=0.0):
+    # The 100 ohm termination halves the open-circuit swing at the pins.
+    high = SOURCE_CM + PIN_SWING / 2
+    low = SOURCE_CM - PIN_SWING / 2
+    half = 0.5 / F_REF - EDGE / 0.6
+    rise = EDGE / 0.6
+    return "\n".join([
+        f"vsrc_p src_p 0 pulse({low} {high} {delay} {rise} {rise} {half} {1 / F_REF})",
+        f"vsrc_n src_n 0 pulse({high} {low} {delay} {rise} {rise} {half} {1 / F_REF})",
+        "rsrc_p src_p in_p 50",
+        "rsrc_n src_n in_n 50",
+        f"cpad_p in_p 0 {PAD_LOAD}",
+        f"cpad_n in_n 0 {PAD_LOAD}",
+    ])
+
+
+# ----------------------------------------------------------------------------
+# Block runs: free-running frequency at given codes
+# ----------------------------------------------------------------------------
+
+def freerun_deck(header, netlist, vdd, band, fine):
+    return f"""free-running frequency of the oscillator at band {band} fine {fine}
+{includes(header, netlist)}
+vdd vdd 0 {vdd}
+{code_sources("band", 5, band, vdd)}
+{code_sources("fine", 8, fine, vdd)}
+vinj inj_en 0 0
+vin_p in_p 0 {SOURCE_CM}
+vin_n in_n 0 {SOURCE_CM}
+xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
+xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
++ quad_converter
+.ic v(osc_ip)={vdd} v(osc_in)={vdd * 0.5}
+.control
+set num_threads=1
+option method=trap
+save v(osc_ip) v(osc_in)
+tran 10p {FREERUN_STOP} uic
+meas tran t_first when v(osc_ip)=v(osc_in) rise=12
+meas tran t_last when v(osc_ip)=v(osc_in) rise=32
+echo "freerun_period = $&t_last $&t_first"
+.endc
+.end
+"""
+
+
+def free_running(run, header, netlist, vdd, band, fine):
+    out = ngspice(run, "freerun.sp", freerun_deck(header, netlist, vdd, band, fine),
+                  f"freerun_b{band}_f{fine}.log")
+    for line in out.splitlines():
+        if line.startswith("freerun_period"):
+            fields = line.split("=")[1].split()
+            try:
+                t_last, t_first = float(fields[0]), float(fields[1])
+            except (ValueError, IndexError):
+                break
+            if t_last > t_first > 0:
+                return 20 / (t_last - t_first)
+    raise BenchError(f"no free-running frequency at band {band} fine {fine}")
+
+
+def find_codes(run, header, netlist, vdd, target):
+    cache = {}
+
+    def frequency(band, fine):
+        if (band, fine) not in cache:
+            cache[band, fine] = free_running(run, header, netlist, vdd, band, fine)
+            print(f"loop: band {band:2d} fine {fine:3d}: {cache[band, fine] / 1e9:.4f} GHz",
+                  flush=True)
+        return cache[band, fine]
+
+    # Band: successive approximation at fine 128
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | (1 << bit)
+        if frequency(trial, 128) <= target:
+            band = trial
+    if band < 31 and abs(frequency(band + 1, 128) - target) < abs(frequency(band, 128) - target):
+        band += 1
+
+    # Fine: secant steps on the near-linear fine curve, then the best neighbour
+    low, high = 64, 192
+    f_low, f_high = frequency(band, low), frequency(band, high)
+    fine = 128
+    for _ in range(3):
+        if f_high == f_low:
+            break
+        fine = int(round(low + (target - f_low) * (high - low) / (f_high - f_low)))
+        fine = min(max(fine, 0), 255)
+        f_fine = frequency(band, fine)
+        if f_fine < target:
+            low, f_low = fine, f_fine
+        else:
+            high, f_high = fine, f_fine
+        if high - low <= 1:
+            break
+    fine = min((low, high), key=lambda code: abs(frequency(band, code) - target))
+    return band, fine, frequency(band, fine), len(cache)
+
+
+# ----------------------------------------------------------------------------
+# Whole loop
+# ----------------------------------------------------------------------------
+
+def compile_logic(run, band, fine, trim):
+    sources = [str(ROOT / "benches/loop/loop_top.sv")] + sorted(
+        str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    command = ["iverilog", "-g2012", "-s", "loop_top", "-o", str(run / "loop_top.vvp"),
+               f"-DBAND={band}", f"-DFINE={fine}", f"-DTRIM={trim}",
+               f"-DGATE_CYCLE={GATE_CYCLE}", f"-DINJ_CYCLE={INJ_CYCLE}"] + sources
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
+
+
+def loop_deck(header, netlist, vdd, stop, delay):
+    logic_out = (["band4", "band3", "band2", "band1", "band0"]
+                 + [f"fine{bit}" for bit in reversed(range(8))]
+                 + [f"trim{bit}" for bit in reversed(range(8))]
+                 + ["inj_en", "gate_en"])
+    digital = " ".join(f"d_{name}" for name in logic_out)
+    bridged = " ".join(f"l_{name}" for name in logic_out)
+    buffers = "\n".join(f"xbuf_{name} {name} l_{name} vdd_bench 0 sg13g2_buf_1"
+                        for name in logic_out)
+    pins = " ".join(logic_out[:21])
+    return f"""whole Sunquad loop on transistors with sunquad_ctrl in d_cosim
+{includes(header, netlist, HAND_WRITTEN)}
+
+* Supplies: the analog top alone on vdd, so its power is read from vdd
+vdd       vdd       0 {vdd}
+vdd_bench vdd_bench 0 {vdd}
+
+* Forwarded clock, 2 x 50 ohm, 200 mV peak-to-peak differential at the pins
+{forwarded_clock(delay=delay)}
+
+xdut in_p in_n {pins} inj_en gate_en out_i_p out_i_n out_q_p out_q_n
++ clk_logic clk_det bb_i bb_q vdd 0 sunquad_analog
+
+* Output loads: a kit clock buffer and 50 fF of wire on each output
+xload_ip load_ip out_i_p vdd_bench 0 sg13g2_buf_4
+xload_in load_in out_i_n vdd_bench 0 sg13g2_buf_4
+xload_qp load_qp out_q_p vdd_bench 0 sg13g2_buf_4
+xload_qn load_qn out_q_n vdd_bench 0 sg13g2_buf_4
+cwire_ip out_i_p 0 {OUT_WIRE}
+cwire_in out_i_n 0 {OUT_WIRE}
+cwire_qp out_q_p 0 {OUT_WIRE}
+cwire_qn out_q_n 0 {OUT_WIRE}
+
+* Logic inputs: a kit buffer stands for each input cell of the logic
+xin_clk_logic s_clk_logic clk_logic vdd_bench 0 sg13g2_buf_1
+xin_clk_det   s_clk_det   clk_det   vdd_bench 0 sg13g2_buf_1
+xin_bb_i      s_bb_i      bb_i      vdd_bench 0 sg13g2_buf_1
+xin_bb_q      s_bb_q      bb_q      vdd_bench 0 sg13g2_buf_1
+vrst rst_a 0 pwl(0 0 2n 0 2.05n {vdd})
+abridge_in [s_clk_logic s_clk_det rst_a s_bb_i s_bb_q]
++          [d_clk_logic d_clk_det d_rst_n d_bb_i d_bb_q] bridge_in
+.model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
+
+actrl [d_clk_logic d_clk_det d_rst_n d_bb_i d_bb_q]
++     [{digital} d_locked d_ref_lost d_cal_fail] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["loop_top.vvp"] delay=10p
+
+* Logic outputs: bridge, then a kit buffer stands for each output cell
+abridge_out [{digital}] [{bridged}] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+{buffers}
+
+.control
+set num_threads=1
+option method=trap
+save v(in_p) v(in_n) v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
++ v(xdut.osc_ip) v(xdut.osc_in) v(inj_en) v(gate_en) v(clk_logic) i(vdd)
++ v(fine7) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0)
+tran 10p {stop} 0 {MAX_STEP} uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata loop.txt v(in_p) v(in_n) v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
++ v(xdut.osc_ip) v(xdut.osc_in) v(inj_en) v(gate_en) i(vdd)
++ v(fine7) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0)
+.endc
+.end
+"""
+
+
+def crossing_time(time, signal, level):
+    edges = measure.crossings(time, signal, level, "rising")
+    if len(edges) == 0:
+        raise BenchError("a control signal of the logic never rose")
+    return edges[0]
+
+
+def analyse(run, vdd):
+    wave = read_wrdata(run / "loop.txt")
+    time = wave.time
+    reference = wave["v(in_p)"] - wave["v(in_n)"]
+    half = vdd / 2
+    t_gate = crossing_time(time, wave["v(gate_en)"], half)
+    t_inj = crossing_time(time, wave["v(inj_en)"], half)
+
+    phase_time, phase = measure.output_phase(time, wave["v(out_i_p)"], reference,
+                                             half, reference_level=0.0, start=t_gate)
+    lock = measure.lock_cycles(phase, window=LOCK_WINDOW)
+    settled = phase[-lock - 1:]
+    final = float(np.mean(settled))
+    start_index = int(np.searchsorted(phase_time, t_inj))
+    start_error = float(phase[start_index] - final)
+
+    nominal = 2 / F_REF
+    shortest = min(measure.shortest_half_period(time, wave[name], half, nominal,
+                                                start=t_gate - 5e-9)
+                   for name in ("v(out_i_p)", "v(out_i_n)", "v(out_q_p)", "v(out_q_n)"))
+
+    locked_from = phase_time[-lock - 1]
+    window = time >= locked_from
+    power = -float(np.mean(wave["i(vdd)"][window])) * vdd * 1e3
+    pins = measure.differential_swing(time, wave["v(in_p)"], wave["v(in_n)"],
+                                      start=t_gate)
+    return {
+        "lock_cycles": lock,
+        "min_half_period_pct": shortest,
+        "power_mw": power,
+        "pin_amplitude_mv": pins * 1e3,
+        "start_error_deg": start_error,
+        "locked_phase_deg": final,
+        "gate_release_ns": t_gate * 1e9,
+        "injection_enable_ns": t_inj * 1e9,
+    }, (phase_time, phase)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--band", type=int, help="skip the code search")
+    parser.add_argument("--fine", type=int)
+    parser.add_argument("--delay", type=float, default=0.0,
+                        help="forwarded-clock delay in s")
+    args = parser.parse_args()
+
+    corner, run, header, netlist, vdd = corner_setup(args)
+    target = F_REF / 2
+
+    if args.band is not None and args.fine is not None:
+        band, fine = args.band, args.fine
+        f_free = free_running(run, header, netlist, vdd, band, fine)
+        runs = 1
+    else:
+        band, fine, f_free, runs = find_codes(run, header, netlist, vdd, target)
+    print(f"band = {band}")
+    print(f"fine = {fine}")
+    print(f"f_free_ghz = {f_free / 1e9:.5f}")
+    print(f"free_error_pct = {(f_free / target - 1) * 100:.4f}")
+    print(f"code_search_runs = {runs}", flush=True)
+
+    compile_logic(run, band, fine, 128)
+    stop = 30e-9 + (INJ_CYCLE + 2) * 8 / target + SETTLE + HOLD_CYCLES / F_REF
+    ngspice(run, "loop.sp", loop_deck(header, netlist, vdd, stop, args.delay), "loop.log")
+    figures, _ = analyse(run, vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float)
+              else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

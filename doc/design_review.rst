@@ -1,0 +1,174 @@
+.. ===========================================================================
+.. design_review.rst   Review findings on the plan and their coverage
+.. ===========================================================================
+
+=======================
+Sunquad design review
+=======================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it,
+and a second reading of the plan found three more cases (S1 to S3). Each
+finding below has its failing case, its severity, the fix taken or the reason
+for none, and the test or run that covers it. Where the covering run is not
+built yet, the last column names the part of the work that brings it, and the
+item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Every sequencer step counts detections, which take 20 ns at a 0.8 GHz
+       forwarded clock; budgets worked at 64 to 75 MHz gave a cold start of
+       22 to 25 us against 20 us.
+     - serious
+     - Budgets worked at 50 MHz: band bits of 32 strobes, a 7-bit edge search
+       with 24 detections a step that ends at the first slip, relock time
+       included (18.1 us).
+     - Row cold_start (model at 0.8, 1.0 and 1.2 GHz, every corner) and a
+       0.8 GHz cold start in the logic bench. Not built yet: comes with the
+       sequencer and the model.
+   * - R2
+     - A 16-cycle count window is about two bands, so a 1.04 GHz reference at
+       tt can end the band search 7.3 % low, beyond the fine code's reach.
+     - serious
+     - Band check with the rotational detector after the search, stepping
+       the band up to twice; a band step when acquisition or an edge comes
+       within 16 codes of an end; band step 3.6 % or less (2.5 % in this
+       design, see S2).
+     - Model and logic-bench cold starts swept across band gaps in 0.1 %
+       steps. Not built yet: comes with the sequencer and the model.
+   * - R3
+     - An independent fine DAC adds a fixed conductance a code, so the
+       relative fine step falls about as 1/f and spans 2.5:1 over the bands.
+     - serious
+     - The fine DAC's full scale tracks the band's tail overdrive inside
+       bias_dac; largest to smallest step 1.6 or less.
+     - Rows fine_step_min and fine_step_max (tuning bench, bands 0, 15 and
+       31, every corner). Not built yet: comes with the tuning bench.
+   * - R4
+     - The PMOS injector's gates must sit at or below about 0.47 V at ss while
+       a directly coupled receiver sits near 0.92 V at ff; a shorting disable
+       switch cuts the swing so ref_cmos stops when injection is off.
+     - serious
+     - rx is AC-coupled to the injector's gates, which are biased from a
+       replica of the injector's tail; inj_en low opens series switches and
+       ties the gates to the bias; ref_cmos comes from a buffered node inside
+       the receiver.
+     - Review bench r4_operating_point (receiver and ilo at tt, ss and ff:
+       injector tail headroom, receiver saturation margin at full swing) and
+       r4_ref_toggle (inj_en low, 0.8 GHz, 200 mV: ref_cmos toggles every
+       cycle), both run by make review.
+   * - R5
+     - A 5 pF tail filter at 1.2 GHz takes about 77 % of the injected second
+       harmonic current, halving the locking range.
+     - serious
+     - No filter capacitor on the injection node; at least half the injected
+       2f current reaches the steering pair.
+     - Review bench r5_current_division (ilo at 0.8 and 1.2 GHz, tt), run by
+       make review; then row lock_range on the injection bench (not built
+       yet).
+   * - R6
+     - Bands reach about 0.3 to 0.95 GHz at tt, so a 1.4 GHz forwarded clock
+       calibrates and opens the gate at 0.70 GHz with cal_fail low.
+     - serious
+     - Band window registers reset so 0.4 to 0.6 GHz outputs fit at every
+       corner; a band outside the window reports cal_fail and keeps the gate
+       closed.
+     - Logic-bench cases at 1.4 GHz, 0.7 GHz and beyond the oscillator's
+       reach. Not built yet: comes with the sequencer and the logic bench.
+   * - R7
+     - One dropped count in div16 moves the strobe half an output period; an
+       I-only decision then inverts and tracking walks off without a flag.
+     - serious
+     - A second, matched sampler on tap_q; the decision is bb_i XOR bb_q,
+       right at either crossing of I.
+     - The detector carries both samplers and the logic forms bb_i XOR bb_q;
+       the loop bench runs them on transistors. The dropped-edge model and
+       logic-bench cases are not built yet.
+   * - R8
+     - A warm-up after centring moves the tracked code by about 1.16 %, so
+       restoring the code from centring starts holdover off by more than
+       1 %.
+     - serious
+     - On loss, the fine code returns to the tracked integral sampled one
+       decimation period before the flag.
+     - Row holdover (model with the logic, 1.5 % shift between centring and
+       loss, both modes). Not built yet: comes with the model.
+   * - R9
+     - A locked phase that crosses the detector's zero during the edge search
+       reads as a slip, putting the centre up to 0.5 % off.
+     - serious
+     - A slip is two quadrant steps in one direction within the dwell.
+     - Model with the logic at 0, 5, 30 and 60 deg from the detector's zero,
+       at 1 % and 2 % locking range. Not built yet: comes with the model and
+       the edge search.
+   * - R10
+     - 200 mV behind 2 x 50 ohm read as the open-circuit swing gives 100 mV at
+       the pins and about half the injection.
+     - serious
+     - 200 mV peak-to-peak differential at the pins; receiver gain 3 or more
+       at 1.2 GHz at ss.
+     - The loop bench prints the amplitude at the pins (loop.pin_amplitude_mv)
+       at every corner.
+   * - R11
+     - A fixed loss threshold of 6 clk_logic cycles is 12 divided cycles
+       while a low band runs the oscillator at half rate.
+     - moderate
+     - Threshold scaled by the last measured ratio of clk_logic to div_ref,
+       2 cycles at least.
+     - Logic-bench loss during band search at the lowest band and during
+       tracking. Not built yet: the reference monitor has a fixed register
+       threshold in this cut.
+   * - R12
+     - Bisecting six locking-range edges takes about 33 CPU-minutes a corner,
+       pushing CI past 40 minutes.
+     - moderate
+     - Edges predicted from the locked phase at two detunings, then one run
+       each side of each edge; the logic fault aimed at the logic bench.
+     - Wall time of the CI run, recorded in the README.
+   * - S1
+     - After calibration at -40 C, a 5 % change of the 2 ns CMOS strobe path
+       moves the strobe 100 ps (43 deg at 1.2 GHz) while the oscillator taps
+       pass only a converter; tracking reads this as frequency drift and
+       detunes the oscillator by sin 43 deg of the locking range, 0.7 to
+       1.7 % off centre, and loses lock at 10 %.
+     - serious
+     - div16 retimes its output with a flop clocked by ref_cmos, so the
+       divider chain's ripple delay drops out of the strobe. The trim's own
+       drift and a matched delay in the tap path remain open.
+     - The divider bench measures the div_ref delay drift from -40 to 125 C
+       and 1.14 to 1.26 V with and without retiming. A model row for the
+       free-running error while temperature and supply ramp after trimming
+       is not built yet (pending review_strobe_drift).
+   * - S2
+     - With a 0.03 % fine step and a 3.6 % band step, the fine range (7.65 %)
+       cannot hold the band step, both edges of a 2.5 % locking range and
+       16 codes at each end (9.6 %); calibration then alternates between two
+       bands without end.
+     - serious
+     - bias_dac is designed for a band step of 2.5 % or less and a fine step
+       of 0.04 to 0.06 %, so the fine range is at least 10 % in every band.
+     - A project row on the fine range of every band and on the 2.5 % upper
+       locking range, and cold starts midway between bands. Not built yet:
+       comes with the tuning bench and the model (pending
+       review_fine_range).
+   * - S3
+     - A 45 ps trim step at ss is 19 deg of a 1.2 GHz forwarded clock; tracking
+       to the detector's zero then costs sin 19 deg of the locking range,
+       0.83 % at 2.5 %, against 0.5 %.
+     - serious
+     - delay_trim has 8 bits with a step of 12 ps or less at ss (trim[7:0],
+       reset 128).
+     - The delay_trim bench prints the step at ss. The centring figure taken
+       after tracking has settled, worst over a sweep of initial strobe
+       delays, comes with the model (pending
+       review_centring_after_tracking).
