@@ -2,7 +2,7 @@
 # Makefile   Sunquad netlists, tests and sign-off
 # ============================================================================
 
-export PDK      ?= ihp-sg13g2
+export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 PYTHON   ?= python3
@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CORNER   ?= tt
 
-.PHONY: all netlists test signoff loop loop-behavioural clean
+.PHONY: all netlists test signoff loop loop-behavioural review clean
 
 all: netlists
 
@@ -27,13 +27,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@if grep -q "IS MISSING" $@; then \
+	  echo "xschem could not find a symbol of $<"; rm -f $@; exit 1; fi
 
 # ----------------------------------------------------------------------------
 # Quick tests and sign-off
 # ----------------------------------------------------------------------------
 
 test: netlists
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests benches
 
 signoff: netlists
 	signoff run signoff/sunquad.toml
@@ -52,6 +54,16 @@ loop-behavioural:
 	cp benches/loop/behavioural.sp build/loop/behavioural/
 	cd build/loop/behavioural && ngspice -b behavioural.sp > behavioural.log 2>&1
 	$(PYTHON) benches/loop/behavioural.py build/loop/behavioural
+
+# ----------------------------------------------------------------------------
+# Review benches, at tt, ss and ff where the finding needs corners
+# ----------------------------------------------------------------------------
+
+review: netlists
+	for corner in tt ss ff; do \
+	  $(PYTHON) benches/review/r4_operating_point.py $$corner || exit 1; done
+	$(PYTHON) benches/review/r4_ref_toggle.py tt
+	$(PYTHON) benches/review/r5_current_division.py --corner tt
 
 clean:
 	rm -rf build

@@ -43,12 +43,12 @@ SOURCE_CM    = 0.6
 EDGE         = 60e-12     # 20-80 % of a link driver's edge, about
 PAD_LOAD     = 100e-15    # pad, ESD and package estimate on each pin
 OUT_WIRE     = 50e-15
-FREERUN_STOP = 70e-9
-FREERUN_FROM = 40e-9
-GATE_CYCLE   = 6          # clk_logic cycles after reset release
-INJ_CYCLE    = 10
-SETTLE       = 130e-9     # after injection enable
-HOLD_CYCLES  = 220        # forwarded-clock cycles of hold
+FREERUN_STOP = 45e-9
+FREERUN_FROM = 20e-9
+GATE_CYCLE   = 4          # clk_logic cycles after reset release
+INJ_CYCLE    = 6 
+SETTLE       = 80e-9      # after injection enable
+HOLD_CYCLES  = 210        # forwarded-clock cycles of hold
 MAX_STEP     = 20e-12     # 83 steps an output cycle at 0.6 GHz
 LOCK_WINDOW  = 5.0        # deg
 
@@ -152,28 +152,25 @@ xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap
 set num_threads=1
 option method=trap
 save v(osc_ip) v(osc_in)
-tran 10p {FREERUN_STOP} uic
-meas tran t_first when v(osc_ip)=v(osc_in) rise=12
-meas tran t_last when v(osc_ip)=v(osc_in) rise=32
-echo "freerun_period = $&t_last $&t_first"
+tran 10p {FREERUN_STOP} 0 {MAX_STEP}
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata freerun.txt v(osc_ip) v(osc_in)
 .endc
 .end
 """
 
 
 def free_running(run, header, netlist, vdd, band, fine):
-    out = ngspice(run, "freerun.sp", freerun_deck(header, netlist, vdd, band, fine),
-                  f"freerun_b{band}_f{fine}.log")
-    for line in out.splitlines():
-        if line.startswith("freerun_period"):
-            fields = line.split("=")[1].split()
-            try:
-                t_last, t_first = float(fields[0]), float(fields[1])
-            except (ValueError, IndexError):
-                break
-            if t_last > t_first > 0:
-                return 20 / (t_last - t_first)
-    raise BenchError(f"no free-running frequency at band {band} fine {fine}")
+    ngspice(run, "freerun.sp", freerun_deck(header, netlist, vdd, band, fine),
+            f"freerun_b{band}_f{fine}.log")
+    wave = read_wrdata(run / "freerun.txt")
+    try:
+        return measure.frequency(wave.time, wave["v(osc_ip)"] - wave["v(osc_in)"], 0.0,
+                                 start=FREERUN_FROM)
+    except measure.MeasurementError as error:
+        raise BenchError(f"no free-running frequency at band {band} fine {fine}: {error}")
 
 
 def find_codes(run, header, netlist, vdd, target):
@@ -282,18 +279,26 @@ abridge_out [{digital}] [{bridged}] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 {buffers}
 
+* Unbalanced I stage at the operating point, so the oscillator starts at once.
+* The TSPC dividers' dynamic nodes defeat gmin and source stepping, so the
+* operating point comes from a short pseudo-transient ramp of the supplies.
+.ic v(xdut.osc_ip)={vdd} v(xdut.osc_in)={vdd - 0.5}
+.options optran 1 1 1 100p 4n 0
+
 .control
 set num_threads=1
 option method=trap
 save v(in_p) v(in_n) v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
 + v(xdut.osc_ip) v(xdut.osc_in) v(inj_en) v(gate_en) v(clk_logic) i(vdd)
++ v(xdut.v_band) v(xdut.v_fine) v(xdut.strobe) v(bb_i) v(bb_q)
 + v(fine7) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0)
-tran 10p {stop} 0 {MAX_STEP} uic
+tran 10p {stop} 0 {MAX_STEP}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata loop.txt v(in_p) v(in_n) v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
 + v(xdut.osc_ip) v(xdut.osc_in) v(inj_en) v(gate_en) i(vdd)
++ v(xdut.v_band) v(xdut.v_fine) v(xdut.strobe) v(bb_i) v(bb_q) v(clk_logic)
 + v(fine7) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0)
 .endc
 .end
@@ -352,6 +357,7 @@ def main():
     parser.add_argument("--fine", type=int)
     parser.add_argument("--delay", type=float, default=0.0,
                         help="forwarded-clock delay in s")
+    parser.add_argument("--stop", type=float, help="end of the loop run in s, for debugging")
     args = parser.parse_args()
 
     corner, run, header, netlist, vdd = corner_setup(args)
@@ -370,7 +376,7 @@ def main():
     print(f"code_search_runs = {runs}", flush=True)
 
     compile_logic(run, band, fine, 128)
-    stop = 30e-9 + (INJ_CYCLE + 2) * 8 / target + SETTLE + HOLD_CYCLES / F_REF
+    stop = args.stop or 2e-9 + (INJ_CYCLE + 2) * 8 / target + SETTLE + HOLD_CYCLES / F_REF
     ngspice(run, "loop.sp", loop_deck(header, netlist, vdd, stop, args.delay), "loop.log")
     figures, _ = analyse(run, vdd)
     for name, value in figures.items():

@@ -1,0 +1,92 @@
+# ============================================================================
+# bias_common.py   Shared deck pieces for the bias_dac benches
+# ============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# ----------------------------------------------------------------------------
+# Corner and netlist
+# ----------------------------------------------------------------------------
+
+def corner_header(corner):
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        return Path(header).read_text()
+    return subprocess.run([sys.executable, str(ROOT / "scripts/corner_header.py"), corner],
+                          check=True, capture_output=True, text=True).stdout
+
+
+def supply_voltage(header):
+    for line in header.splitlines():
+        match = re.match(r"\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", line)
+        if match:
+            return float(match.group(1))
+    raise SystemExit("corner header sets no vdd")
+
+
+def netlist_include(cells=("bias_dac",)):
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        return f".include {netlist}\n"
+    lines = []
+    for cell in cells:
+        path = ROOT / "build" / "xschem" / f"{cell}.spice"
+        if not path.exists():
+            raise SystemExit(f"missing netlist {path}; run make {path.relative_to(ROOT)}")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Loads standing in for the receiver and ilo
+# ----------------------------------------------------------------------------
+
+# Tail devices of both ilo stages on the tuning lines, drains held at a
+# typical tail voltage, plus the rest of the estimated gate load.
+TAIL_LOADS = """\
+vtail tail 0 0.15
+xtbi tail v_band 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xtbq tail v_band 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xtfi tail v_fine 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+xtfq tail v_fine 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+cband v_band 0 190f
+cfine v_fine 0 45f
+"""
+
+# Diode-connected NMOS at each current pin, as in the receiver and the injector.
+BIAS_LOADS = """\
+vrx ibias_rx rx_diode 0
+xdrx rx_diode rx_diode 0 0 sg13_lv_nmos w=8u l=0.4u ng=4 m=1
+vinj ibias_inj inj_diode 0
+xdinj inj_diode inj_diode 0 0 sg13_lv_nmos w=8u l=0.4u ng=4 m=1
+"""
+
+
+def run_ngspice(deck, workdir, name):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    target = workdir / ".spiceinit"
+    if not target.exists():
+        target.write_text(spiceinit.read_text())
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env,
+                            capture_output=True, text=True)
+    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SystemExit(f"ngspice failed on {path}, see {name}.log")
+    return result.stdout
+
+
+def bits(value, width):
+    return [(value >> (width - 1 - k)) & 1 for k in range(width)]

@@ -1,0 +1,134 @@
+// ============================================================================
+// tb_reset.sv   Reset test, no unknown output bit
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module tb_reset;
+
+  logic        clk_logic = 1'b0;
+  logic        clk_det   = 1'b0;
+  logic        rst_n;
+  logic        bb_i;
+  logic        bb_q;
+  logic [3:0]  reg_addr;
+  logic [15:0] reg_wdata;
+  logic        reg_write;
+  logic [15:0] reg_rdata;
+  logic [4:0]  band;
+  logic [7:0]  fine;
+  logic [7:0]  trim;
+  logic        inj_en;
+  logic        gate_en;
+  logic        locked;
+  logic        ref_lost;
+  logic        cal_fail;
+
+  integer seed     = 7;
+  integer unknowns = 0;
+  integer checks   = 0;
+  bit     in_reset = 1'b1;
+
+  sunquad_ctrl dut (.*);
+
+  // --------------------------------------------------------------------------
+  // Clocks
+  // --------------------------------------------------------------------------
+
+  always #7.55 clk_logic = ~clk_logic;
+  always #8.95 clk_det   = ~clk_det;
+
+  // --------------------------------------------------------------------------
+  // Checks
+  // --------------------------------------------------------------------------
+
+  // reg_rdata is a combinational read of reg_addr, so it is left out while the
+  // address itself is unknown.
+  function automatic integer count_unknown(input logic [15:0] rdata, input bit with_rdata);
+    logic [30:0] others;
+    integer      n = 0;
+    others = {band, fine, trim, inj_en, gate_en, locked, ref_lost, cal_fail};
+    foreach (others[i]) if (others[i] !== 1'b0 && others[i] !== 1'b1) n++;
+    if (with_rdata) foreach (rdata[i]) if (rdata[i] !== 1'b0 && rdata[i] !== 1'b1) n++;
+    return n;
+  endfunction
+
+  always @(negedge clk_logic) begin
+    if (rst_n === 1'b0 || !in_reset) begin
+      integer n;
+      n = count_unknown(reg_rdata, !$isunknown(reg_addr));
+      checks++;
+      if (n != 0 && unknowns < 1000)
+        $display("FAIL: %0d unknown output bits at %0t ns", n, $time);
+      unknowns += n;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Random detector decisions after reset
+  // --------------------------------------------------------------------------
+
+  always @(negedge clk_det) begin
+    if (!in_reset) begin
+      bb_i = $random(seed);
+      bb_q = $random(seed);
+    end
+  end
+
+  task automatic write_reg(input logic [3:0] addr, input logic [15:0] data);
+    @(negedge clk_logic);
+    reg_addr  = addr;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(negedge clk_logic);
+    reg_write = 1'b0;
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Sequence
+  // --------------------------------------------------------------------------
+
+  initial begin
+    rst_n     = 1'b0;
+    bb_i      = 1'bx;
+    bb_q      = 1'bx;
+    reg_addr  = 4'bxxxx;
+    reg_wdata = 16'hxxxx;
+    reg_write = 1'bx;
+
+    // Reset held with unknown data inputs
+    repeat (20) @(negedge clk_logic);
+    for (int addr = 0; addr < 16; addr++) begin
+      reg_addr = addr[3:0];
+      @(negedge clk_logic);
+    end
+
+    // Release with random inputs and no write
+    reg_write = 1'b0;
+    reg_addr  = 4'd0;
+    reg_wdata = $random(seed);
+    in_reset  = 1'b0;
+    @(negedge clk_logic);
+    rst_n = 1'b1;
+    repeat (200) begin
+      @(negedge clk_logic);
+      reg_addr  = $random(seed);
+      reg_wdata = $random(seed);
+    end
+
+    // Each loop mode with random decisions
+    for (int mode = 1; mode <= 3; mode++) begin
+      write_reg(4'd0, 16'(mode));
+      repeat (200) begin
+        @(negedge clk_logic);
+        reg_addr = $random(seed);
+      end
+    end
+
+    $display("reset_checks = %0d", checks);
+    $display("reset_unknowns = %0d", unknowns);
+    if (unknowns != 0) $fatal(1, "unknown output bits after reset");
+    $finish;
+  end
+
+endmodule

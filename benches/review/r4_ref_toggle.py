@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+# ============================================================================
+# r4_ref_toggle.py   ref_cmos edges with injection off
+# ============================================================================
+"""Run r4_ref_toggle.sp at one corner and count reference edges.
+
+usage: r4_ref_toggle.py CORNER [--header FILE]
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from sunquad import measure                 # noqa: E402
+from sunquad.waveform import read_wrdata    # noqa: E402
+
+DECK = Path(__file__).with_suffix(".sp")
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+FREQ       = 0.8e9
+HALF_SWING = 0.1        # V a side, open circuit: 200 mV ppd at the 100 ohm pins
+V_BAND     = 0.75    # about 0.6 GHz at tt
+V_FINE     = 0.55
+SETTLE     = 10
+CYCLES     = 30
+
+
+def header_text(args):
+    if args.header:
+        return Path(args.header).read_text()
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    return subprocess.run([sys.executable, str(ROOT / "scripts/corner_header.py"), args.corner],
+                          check=True, capture_output=True, text=True).stdout
+
+
+def cells_text():
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return f".include {os.environ['SIGNOFF_NETLIST']}\n"
+    lines = []
+    for cell in ("receiver", "ilo", "tspc_div2"):
+        path = ROOT / "build/xschem" / f"{cell}.spice"
+        if not path.exists():
+            raise SystemExit(f"missing netlist {path}; run make build/xschem/{cell}.spice")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+def supply_voltage(header):
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.MULTILINE)
+    if not match:
+        raise SystemExit("r4_ref_toggle: corner header sets no vdd")
+    return float(match.group(1))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("corner")
+    parser.add_argument("--header", help="model lines to use instead of the corner's")
+    args = parser.parse_args()
+
+    header = header_text(args)
+    vdd = supply_voltage(header)
+    workdir = ROOT / "build/review/r4_ref_toggle" / args.corner
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
+    shutil.copy(DECK, workdir / DECK.name)
+    (workdir / "corner.inc").write_text(header)
+    (workdir / "cells.inc").write_text(cells_text())
+    (workdir / "stimulus.inc").write_text(
+        f".param freq={FREQ:.6e} half_swing={HALF_SWING} cycles={CYCLES} settle={SETTLE}\n"
+        f".param v_band={V_BAND} v_fine={V_FINE}\n"
+        ".csparam freq={freq}\n")
+    waves_file = workdir / "r4_ref_toggle.txt"
+    if waves_file.exists():
+        waves_file.unlink()
+
+    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=workdir,
+                            env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT)),
+                            capture_output=True, text=True)
+    (workdir / "r4_ref_toggle.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not waves_file.exists():
+        raise SystemExit(f"r4_ref_toggle: ngspice failed, see {workdir}/r4_ref_toggle.log")
+
+    waves = read_wrdata(waves_file)
+    start = SETTLE / FREQ
+    stop = (SETTLE + CYCLES) / FREQ
+    try:
+        cycles = measure.crossings(waves.time, waves["vin"], 0.0, "rising",
+                                   start=start, stop=stop)
+        edges = measure.crossings(waves.time, waves["vref"], vdd / 2, "rising",
+                                  start=start, stop=stop)
+        divided = measure.crossings(waves.time, waves["vdiv"], vdd / 2, "rising",
+                                    start=start, stop=stop)
+        pins = measure.differential_swing(waves.time, waves["vin"], 0.0 * waves["vin"],
+                                          start=start, stop=stop)
+    except measure.MeasurementError as error:
+        raise SystemExit(f"r4_ref_toggle: {error}") from None
+
+    print(f"r4_ref_pins_ppd_mv = {1e3 * pins:.1f}")
+    print(f"r4_ref_cycles = {len(cycles)}")
+    print(f"r4_ref_edges = {len(edges)}")
+    print(f"r4_ref_divided_edges = {len(divided)}")
+    return 0 if len(cycles) == CYCLES and len(edges) == len(cycles) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+# ============================================================================
+# r5_current_division.py   Share of injected 2f current in the steering pair
+# ============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from sunquad import measure                 # noqa: E402
+from sunquad.waveform import read_wrdata    # noqa: E402
+
+DECK  = Path(__file__).with_suffix(".sp")
+START = 30e-9     # s, Fourier window from here to the end of the run
+
+# The channel currents (ids) of the injector and the steering pair are compared
+# at fref. The oscillator is detuned to 2 f0 = 0.88 fref, so it cannot lock and
+# none of its low-order products with the reference land on fref. The ratio is
+# then the division of the injected current averaged over the oscillator cycle.
+TARGET_RATIO = 0.88
+RATIO_LIMITS = (0.82, 0.94)
+TRIES        = 4
+
+# Starting tail voltages at tt for f0 = 0.44 fref
+START_POINTS = {0.8e9: (0.645, 0.52), 1.2e9: (0.712, 0.587)}
+
+INJECTOR = {"i": "@n.xilo.xminj_p.nsg13_lv_pmos[ids]",
+            "q": "@n.xilo.xminj_n.nsg13_lv_pmos[ids]"}
+STEERING = {"i": ("@n.xilo.xmsteer_ip.nsg13_lv_nmos[ids]", "@n.xilo.xmsteer_in.nsg13_lv_nmos[ids]"),
+            "q": ("@n.xilo.xmsteer_qp.nsg13_lv_nmos[ids]", "@n.xilo.xmsteer_qn.nsg13_lv_nmos[ids]")}
+
+
+def header_text(args):
+    if args.header:
+        return Path(args.header).read_text()
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    return subprocess.run([sys.executable, str(ROOT / "scripts/corner_header.py"), args.corner],
+                          check=True, capture_output=True, text=True).stdout
+
+
+def netlist_text():
+    netlist = os.environ.get("SIGNOFF_NETLIST") or str(ROOT / "build/xschem/ilo.spice")
+    if not Path(netlist).exists():
+        raise SystemExit(f"missing netlist {netlist}; run make build/xschem/ilo.spice")
+    return f".include {netlist}\n"
+
+
+def simulate(workdir, fref, v_band, v_fine):
+    deck = DECK.read_text()
+    deck = re.sub(r"^\.param fref=.*$", f".param fref={fref:g} vband={v_band:.4f} vfine={v_fine:.4f}",
+                  deck, count=1, flags=re.M)
+    name = f"r5_{fref / 1e9:g}".replace(".", "p")
+    (workdir / f"{name}.sp").write_text(deck)
+    data = workdir / "r5_current_division.txt"
+    if data.exists():
+        data.unlink()
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
+                            env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True)
+    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not data.exists():
+        raise SystemExit(f"ngspice failed on {workdir / name}.sp")
+    return read_wrdata(data)
+
+
+def phasor(t, x, frequency, start):
+    """Complex amplitude at frequency over a Hann window, on a uniform grid."""
+    grid = np.arange(start, t[-1], 1e-12)
+    samples = np.interp(grid, t, x)
+    window = np.hanning(len(grid))
+    return 2.0 * np.sum(window * samples * np.exp(-2j * np.pi * frequency * grid)) / np.sum(window)
+
+
+def share(workdir, fref, v_band, v_fine):
+    offset = v_fine - v_band
+    tried = []
+    for _ in range(TRIES):
+        waves = simulate(workdir, fref, v_band, v_band + offset)
+        t = waves.time
+        f0 = measure.frequency(t, waves["v(osc_ip)"] - waves["v(osc_in)"], 0.0, start=START)
+        ratio = 2 * f0 / fref
+        if RATIO_LIMITS[0] < ratio < RATIO_LIMITS[1]:
+            break
+        tried.append((v_band, ratio))
+        # secant step on v_band, or a typical 2.5 GHz/V slope on the first try
+        if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
+            (v0, r0), (v1, r1) = tried[-2], tried[-1]
+            v_band = v1 + (TARGET_RATIO - r1) * (v1 - v0) / (r1 - r0)
+        else:
+            v_band += (TARGET_RATIO - ratio) * fref / 2 / 2.5e9
+    else:
+        raise SystemExit(f"oscillator not brought to 2 f0 / fref = {TARGET_RATIO} at {fref:g} Hz")
+
+    shares = {}
+    for stage in ("i", "q"):
+        injected = phasor(t, waves[INJECTOR[stage]], fref, START)
+        steering = phasor(t, waves[STEERING[stage][0]] + waves[STEERING[stage][1]], fref, START)
+        shares[stage] = abs(steering) / abs(injected)
+    return shares, ratio
+
+
+def main():
+    parser = argparse.ArgumentParser(description="share of the injected 2f current in the steering pair")
+    parser.add_argument("header", nargs="?", help="file with the corner's model lines")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--workdir", default="build/benches/review/r5")
+    args = parser.parse_args()
+
+    workdir = Path(args.workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (workdir / ".spiceinit").write_text(spiceinit.read_text())
+    (workdir / "r5_header.inc").write_text(header_text(args))
+    (workdir / "r5_netlist.inc").write_text(netlist_text())
+
+    for fref, label in ((0.8e9, "0p8"), (1.2e9, "1p2")):
+        shares, ratio = share(workdir, fref, *START_POINTS[fref])
+        print(f"r5_share_i_{label} = {shares['i']:.4g}")
+        print(f"r5_share_q_{label} = {shares['q']:.4g}")
+        print(f"r5_ratio_{label} = {ratio:.4g}")
+        print(f"r5_share_{label} = {min(shares.values()):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+..
+   ===========================================================================
+   delay_trim.rst   Design failures met on the strobe delay trim
+   ===========================================================================
+
+Delay trim design failures
+==========================
+
+All runs are schematic transients of delay_trim with a 75 MHz input from kit
+inverters and the detector's input inverter plus 30 fF as load.
+
+1. Plain inverter chain
+-----------------------
+
+A chain of inverters with switched loads was the first plan. The step at ss
+must stay at 12 ps or less while 255 steps at ff must reach 1.4 ns, which
+allows a ratio of 2.18 between the ss and ff step. A CMOS gate delay changes
+by more than that between ss at 1.14 V and 125 C and ff at 1.26 V and -40 C,
+so this plan was not simulated. Each stage now charges its load through an
+rppd resistor, and the step is mostly the product of an rppd resistance and
+a MIM capacitance, whose corners differ by about 1.5 in all.
+
+2. Delay per unit load fell with the load
+-----------------------------------------
+
+The first RC version (20 um rppd, one inverter after each node, all nodes
+rising together) gave 15.4 ps for the first unit and 10.9 ps per unit near
+full load at tt, with a range of 3.0 ns. Two effects bend the curve. At
+light load the node follows the driver's ramp, and the step tends to R*C
+instead of 0.69*R*C. The inverter after the node also adds a delay that
+grows as the square root of the node's time constant. A run of one stage at
+ss with ideal capacitors showed the second effect on its own, with the step
+per 20 fF falling from 98.7 ps to 84.2 ps. The fix was a buffer that restores
+a fast edge into every driver, a threshold inverter of 8u/4u so that its
+slope term is small, and a fixed 97 fF MIM load on every node. The step per
+unit now varies by about 25 % between the ends of one node at ss.
+
+3. Steps of -66 ps at the major carries
+---------------------------------------
+
+With bit 7 on two nodes, bit 6 alone on a third and bits 5 to 0 on the last,
+the steps 63 to 64, 127 to 128 and 191 to 192 were -66 ps at ss. The last
+node's threshold inverter drove the output driver, not a buffer like the
+others, so its slope term was larger, and the single-finger switches of the
+small bits had relatively more junction capacitance than the multi-finger
+switches of the large ones. Every threshold inverter now drives the same
+buffer, every switch has one 0.15u finger for each unit capacitor, and every
+bit is split evenly between a node that rises and a node that falls on a
+rising input. The carries became monotonic (16.7 ps at 127 to 128 at ss).
+
+4. Bit 7 heavier than the bits below it
+---------------------------------------
+
+After the split, the 127 to 128 step was 16.7 ps at ss and 8.6 ps at ff
+against a mean step of 9.4 ps and 5.8 ps. The two bit-7 capacitors were
+reduced from 13.435 um to 13.40 um square, which gives 10.6 ps at ss and
+4.6 ps at ff.
+
+5. Drift over temperature
+-------------------------
+
+At trim 128 the delay at ss falls by 131 ps from -40 C to 125 C with every
+node rising together and the fixed loads in place. Splitting each bit
+between rising and falling nodes was expected to cancel the shift of the
+inverter threshold, but the drift grew to 170 ps. Most of it comes from the
+MOS delays around each node, which at 1.14 V on slow devices are shorter
+when hot. The wider threshold inverter brought it to 121 ps at ss, against
+53 ps the other way at ff. It is not fixed.

@@ -1,0 +1,53 @@
+// ============================================================================
+// sunquad_lock_detect.sv   Lock detector from quadrant slips
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module sunquad_lock_detect #(
+  parameter int WIDTH = 4,
+  parameter int SPAN  = 64
+) (
+  input  logic                    clk,
+  input  logic                    rst_n,
+  input  logic                    active,
+  input  logic                    clear,
+  input  logic [WIDTH-1:0]        detections,
+  input  logic signed [WIDTH-1:0] quadrant_delta,
+  output logic                    locked
+);
+
+  localparam int GOOD_WIDTH = $clog2(SPAN) + 1;
+
+  logic signed [WIDTH:0]   excursion;
+  logic signed [WIDTH:0]   excursion_next;
+  logic                    slip;
+  logic [GOOD_WIDTH-1:0]   good;
+  logic [GOOD_WIDTH:0]     good_sum;
+  logic [GOOD_WIDTH-1:0]   good_next;
+
+  // A slip is a net two quadrant steps in one direction. A locked phase that
+  // dithers across one quadrant boundary swings the excursion by one only.
+  assign excursion_next = excursion + (WIDTH + 1)'(quadrant_delta);
+  assign slip           = excursion_next >= 2 || excursion_next <= -2;
+
+  assign good_sum  = {1'b0, good} + (GOOD_WIDTH + 1)'(detections);
+  assign good_next = (good_sum >= (GOOD_WIDTH + 1)'(SPAN)) ? GOOD_WIDTH'(SPAN) : good_sum[GOOD_WIDTH-1:0];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      excursion <= '0;
+      good      <= '0;
+      locked    <= 1'b0;
+    end else if (!active || clear || slip) begin
+      excursion <= '0;
+      good      <= '0;
+      locked    <= 1'b0;
+    end else begin
+      excursion <= excursion_next;
+      good      <= good_next;
+      locked    <= good_next == GOOD_WIDTH'(SPAN);
+    end
+  end
+
+endmodule
