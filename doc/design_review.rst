@@ -66,7 +66,11 @@ item stands in signoff/pending.
      - Review bench r4_operating_point (receiver and ilo at tt, ss and ff:
        injector tail headroom, receiver saturation margin at full swing) and
        r4_ref_toggle (inj_en low, 0.8 GHz, 200 mV: ref_cmos toggles every
-       cycle), both run by make review.
+       cycle), both run by make review in CI. On the schematic the headroom
+       was 0.166, 0.055 and 0.273 V and the saturation margin 0.158, 0.086
+       and 0.204 V at tt, ss and ff, with 30 ref_cmos edges in 30 cycles.
+       The injector tail was widened from 4 to 16 um after the first ss run
+       showed -0.046 V.
    * - R5
      - A 5 pF tail filter at 1.2 GHz takes about 77 % of the injected second
        harmonic current, halving the locking range.
@@ -74,8 +78,9 @@ item stands in signoff/pending.
      - No filter capacitor on the injection node; at least half the injected
        2f current reaches the steering pair.
      - Review bench r5_current_division (ilo at 0.8 and 1.2 GHz, tt), run by
-       make review; then row lock_range on the injection bench (not built
-       yet).
+       make review in CI: 0.79 of the injected 2f current reaches the
+       steering pair at 1.2 GHz (schematic, tt). Row lock_range on the
+       injection bench follows (not built yet).
    * - R6
      - Bands reach about 0.3 to 0.95 GHz at tt, so a 1.4 GHz forwarded clock
        calibrates and opens the gate at 0.70 GHz with cal_fail low.

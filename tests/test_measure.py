@@ -329,6 +329,255 @@ def test_differential_swing():
 
 
 # ----------------------------------------------------------------------------
+# Fourier component
+# ----------------------------------------------------------------------------
+
+def tones(time, *parts, mean=0.3):
+    """Sum of cosines given as (frequency, amplitude, phase in degrees)."""
+    wave = np.full(len(time), mean)
+    for frequency, amplitude, phase in parts:
+        wave += amplitude * np.cos(2 * np.pi * frequency * time + np.radians(phase))
+    return wave
+
+
+@pytest.mark.parametrize("phase", [40.0, -120.0])
+def test_phasor_of_a_known_sine(phase):
+    time = uneven_time(40e-9)
+    x = tones(time, (1.2e9, 0.7, phase), (2.4e9, 0.2, -10.0))
+
+    found = measure.phasor(time, x, 1.2e9, start=5e-9)
+    assert abs(found) == pytest.approx(0.7, rel=1e-3)
+    assert np.degrees(np.angle(found)) == pytest.approx(phase, abs=0.05)
+    second = measure.phasor(time, x, 2.4e9, start=5e-9)
+    assert abs(second) == pytest.approx(0.2, rel=1e-3)
+    assert np.degrees(np.angle(second)) == pytest.approx(-10.0, abs=0.05)
+
+
+def test_phasor_window_picks_the_late_tone():
+    time = uneven_time(40e-9)
+    early = tones(time, (1.2e9, 0.5, 0.0), mean=0.0) * (time < 10e-9)
+    late = tones(time, (1.2e9, 0.25, 90.0), mean=0.0) * (time >= 10e-9)
+
+    found = measure.phasor(time, early + late, 1.2e9, start=12e-9, stop=38e-9)
+    assert found == pytest.approx(0.25j, abs=1e-3)
+
+
+@pytest.mark.parametrize("frequency", [0.6e9, 0.96e9, 1.5e9])
+def test_phasor_at_a_wrong_frequency_is_small(frequency):
+    time = uneven_time(40e-9)
+    x = tones(time, (1.2e9, 0.7, 40.0))
+
+    assert abs(measure.phasor(time, x, frequency, start=5e-9)) < 0.003
+
+
+@pytest.mark.parametrize("start, stop, message", [
+    (5e-9, 6.5e-9, "spans 1.8 cycles of 1.2e\\+09 Hz, at least 4 needed"),
+    (-1e-9, None, "outside the record"),
+    (5e-9, 60e-9, "outside the record"),
+    (20e-9, 10e-9, "before it starts"),
+])
+def test_phasor_bad_window_fails(start, stop, message):
+    time = uneven_time(40e-9)
+    x = tones(time, (1.2e9, 0.7, 40.0))
+
+    with pytest.raises(MeasurementError, match=message):
+        measure.phasor(time, x, 1.2e9, start=start, stop=stop)
+
+
+def test_phasor_of_a_sparse_record_fails():
+    time = np.arange(0.0, 40e-9, 100e-12)
+    x = tones(time, (1.2e9, 0.7, 40.0))
+
+    with pytest.raises(MeasurementError, match="tenth of a cycle"):
+        measure.phasor(time, x, 1.2e9)
+    assert abs(measure.phasor(time, x, 0.6e9)) < 0.01
+
+
+# ----------------------------------------------------------------------------
+# Clock gate
+# ----------------------------------------------------------------------------
+
+GATE_NAMES = ("i", "q", "i_bar", "q_bar")
+GATE_OPEN  = 3e-9
+GATE_CLOSE = 14e-9
+
+
+def gated_outputs(first=GATE_OPEN + 1.85 * PERIOD, pulses=6, stagger=0.25):
+    """Bursts of whole pulses, each output stagger periods after the one before."""
+    outputs = {}
+    for index, name in enumerate(GATE_NAMES):
+        rises = first + index * stagger * PERIOD + PERIOD * np.arange(pulses)
+        outputs[name] = (rises, rises + PERIOD / 2)
+    return outputs
+
+
+def gate_traces(time, outputs, enable=(GATE_OPEN, GATE_CLOSE)):
+    traces = {name: clock(time, rises, falls) for name, (rises, falls) in outputs.items()}
+    return traces, clock(time, [enable[0]], [enable[1]])
+
+
+def test_gate_passes_whole_pulses_in_order():
+    time = uneven_time(20e-9)
+    traces, enable = gate_traces(time, gated_outputs())
+
+    order = measure.gate_pulse_order(time, traces, enable, LEVEL, PERIOD)
+    last_i = GATE_OPEN + 6.85 * PERIOD
+    assert order.in_order
+    assert order.fault == ""
+    assert order.open_latency == pytest.approx(1.85, abs=1e-6)
+    assert order.close_latency == pytest.approx((last_i - GATE_CLOSE) / PERIOD, abs=1e-6)
+
+
+def test_gate_ignores_edges_before_start():
+    time = uneven_time(20e-9)
+    outputs = gated_outputs()
+    rises, falls = outputs["q"]
+    outputs["q"] = (np.concatenate(([0.5e-9], rises)), np.concatenate(([0.6e-9], falls)))
+    traces, enable = gate_traces(time, outputs)
+
+    assert not measure.gate_pulse_order(time, traces, enable, LEVEL, PERIOD).in_order
+    assert measure.gate_pulse_order(time, traces, enable, LEVEL, PERIOD, start=2e-9).in_order
+
+
+@pytest.mark.parametrize("names", [("q", "i", "i_bar", "q_bar"),
+                                   ("i", "i_bar", "q", "q_bar"),
+                                   ("i", "q_bar", "i_bar", "q"),
+                                   ("q_bar", "i_bar", "q", "i")])
+def test_gate_wrong_order(names):
+    time = uneven_time(20e-9)
+    traces, enable = gate_traces(time, gated_outputs())
+
+    order = measure.gate_pulse_order(time, {name: traces[name] for name in names},
+                                     enable, LEVEL, PERIOD)
+    assert not order.in_order
+    assert "open out of order" in order.fault
+
+
+def test_gate_outputs_together_are_out_of_order():
+    time = uneven_time(20e-9)
+    traces, enable = gate_traces(time, gated_outputs(stagger=0.0))
+
+    order = measure.gate_pulse_order(time, traces, enable, LEVEL, PERIOD)
+    assert not order.in_order
+    assert order.fault == "outputs open out of order, 0, 0, 0 periods apart"
+
+
+@pytest.mark.parametrize("first, width", [(True, 0.1), (False, 0.15)])
+def test_gate_runt_pulse(first, width):
+    time = uneven_time(20e-9)
+    outputs = gated_outputs()
+    rises, falls = outputs["q"]
+    if first:
+        rises[0] = falls[0] - width * PERIOD
+    else:
+        falls[-1] = rises[-1] + width * PERIOD
+    traces, enable = gate_traces(time, outputs)
+
+    order = measure.gate_pulse_order(time, traces, enable, LEVEL, PERIOD)
+    assert not order.in_order
+    assert order.fault == f"q has a half period of {width:g} periods"
+
+
+def test_gate_gap_inside_a_burst():
+    time = uneven_time(20e-9)
+    outputs = gated_outputs()
+    rises, falls = outputs["q"]
+    rises[3:] += 0.2 * PERIOD
+    falls[3:] += 0.2 * PERIOD
+    traces, enable = gate_traces(time, outputs)
+
+    order = measure.gate_pulse_order(time, traces, enable, LEVEL, PERIOD)
+    assert not order.in_order
+    assert order.fault == "q has a half period of 0.7 periods"
+
+
+def test_gate_glitch_inside_a_burst():
+    time = uneven_time(20e-9)
+    outputs = gated_outputs()
+    rises, falls = outputs["i_bar"]
+    split = rises[2] + 0.25 * PERIOD
+    outputs["i_bar"] = (np.sort(np.append(rises, split + 0.04 * PERIOD)),
+                        np.sort(np.append(falls, split)))
+    traces, enable = gate_traces(time, outputs)
+
+    order = measure.gate_pulse_order(time, traces, enable, LEVEL, PERIOD)
+    assert not order.in_order
+    assert order.fault == "outputs pass i 6, q 6, i_bar 7, q_bar 6 pulses"
+
+
+def test_gate_missing_pulse():
+    time = uneven_time(20e-9)
+    outputs = gated_outputs()
+    rises, falls = outputs["q_bar"]
+    outputs["q_bar"] = (np.delete(rises, 3), np.delete(falls, 3))
+    traces, enable = gate_traces(time, outputs)
+
+    order = measure.gate_pulse_order(time, traces, enable, LEVEL, PERIOD)
+    assert not order.in_order
+    assert "q_bar 5 pulses" in order.fault
+
+
+def test_gate_missing_last_fall_fails():
+    time = uneven_time(20e-9)
+    outputs = gated_outputs()
+    rises, falls = outputs["q_bar"]
+    outputs["q_bar"] = (rises, falls[:-1])
+    traces, enable = gate_traces(time, outputs)
+
+    with pytest.raises(MeasurementError, match="q_bar is still high at the end"):
+        measure.gate_pulse_order(time, traces, enable, LEVEL, PERIOD)
+
+
+def test_gate_output_high_at_start_fails():
+    time = uneven_time(20e-9)
+    outputs = gated_outputs()
+    rises, falls = outputs["q"]
+    outputs["q"] = (np.concatenate(([1.5e-9], rises)), np.concatenate(([2.5e-9], falls)))
+    traces, enable = gate_traces(time, outputs)
+
+    with pytest.raises(MeasurementError, match="q is high at the start"):
+        measure.gate_pulse_order(time, traces, enable, LEVEL, PERIOD, start=2e-9)
+
+
+@pytest.mark.parametrize("edges, message", [
+    (([], [GATE_CLOSE]), "enable has 0 rising crossings"),
+    (([GATE_OPEN], []), "enable has 0 falling crossings"),
+    (([GATE_OPEN, 9e-9], [8e-9, GATE_CLOSE]), "enable has 2 rising crossings"),
+    (([GATE_CLOSE], [GATE_OPEN]), "enable falls at 3e-09 s, before it rises"),
+])
+def test_gate_missing_enable_edge_fails(edges, message):
+    time = uneven_time(20e-9)
+    traces, _ = gate_traces(time, gated_outputs())
+    enable = clock(time, *edges)
+
+    with pytest.raises(MeasurementError, match=message):
+        measure.gate_pulse_order(time, traces, enable, LEVEL, PERIOD)
+
+
+@pytest.mark.parametrize("enable, fault", [
+    ((GATE_OPEN + 2 * PERIOD, GATE_CLOSE), "i opens before enable rises"),
+    ((GATE_OPEN, GATE_CLOSE - 1.5 * PERIOD), "outputs close 2.5 periods after enable falls"),
+])
+def test_gate_late_enable_and_early_disable(enable, fault):
+    time = uneven_time(20e-9)
+    traces, gate = gate_traces(time, gated_outputs(), enable)
+
+    order = measure.gate_pulse_order(time, traces, gate, LEVEL, PERIOD)
+    assert not order.in_order
+    assert order.fault == fault
+
+
+def test_gate_bad_outputs_fail():
+    time = uneven_time(20e-9)
+    traces, enable = gate_traces(time, gated_outputs())
+
+    with pytest.raises(MeasurementError, match="1 outputs given"):
+        measure.gate_pulse_order(time, {"i": traces["i"]}, enable, LEVEL, PERIOD)
+    with pytest.raises(MeasurementError, match="map each output name"):
+        measure.gate_pulse_order(time, list(traces.values()), enable, LEVEL, PERIOD)
+
+
+# ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 
@@ -368,6 +617,9 @@ MEASURES = [
     ("iq_error",      lambda t, v: measure.iq_phase_error(t, v, v, LEVEL)),
     ("output_phase",  lambda t, v: measure.output_phase(t, v, v, LEVEL)),
     ("swing",         lambda t, v: measure.differential_swing(t, v, v)),
+    ("phasor",        lambda t, v: measure.phasor(t, v, 0.6e9)),
+    ("gate_order",    lambda t, v: measure.gate_pulse_order(t, {"i": v, "q": v}, v,
+                                                            LEVEL, PERIOD)),
 ]
 
 # A flat trace is a valid input where no edge is needed.
@@ -375,7 +627,7 @@ BAD_CASES = [
     pytest.param(function, t, v, message, id=f"{name}-{label}")
     for name, function in MEASURES
     for label, t, v, message in bad_inputs()
-    if not (label == "flat" and name in ("crossings", "swing"))
+    if not (label == "flat" and name in ("crossings", "swing", "phasor"))
 ]
 
 
@@ -425,3 +677,286 @@ def test_edge_phase_bad_edges_fail():
         measure.edge_phase([1e-9, 3e-9, 2e-9], [1.5e-9])
     with pytest.raises(MeasurementError, match="no reference edge"):
         measure.edge_phase([1e-9, 3e-9], [4e-9])
+
+
+# ----------------------------------------------------------------------------
+# Values, averages and settling
+# ----------------------------------------------------------------------------
+
+def test_value_at_interpolates():
+    time = uneven_time(2e-9)
+    ramp = 3e8 * time + 0.1
+    assert measure.value_at(time, ramp, 1.234e-9) == pytest.approx(0.4702, abs=1e-9)
+    assert measure.value_at(time, ramp, time[-1]) == pytest.approx(ramp[-1], abs=0)
+
+
+@pytest.mark.parametrize("when", [-1e-12, 2.5e-9], ids=["before", "after"])
+def test_value_at_outside_the_record_fails(when):
+    time = uneven_time(2e-9)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure.value_at(time, np.ones(len(time)), when)
+
+
+def test_window_mean_weights_by_time():
+    """Samples 1 ps apart while high and 10 ps apart while low, 30 % high."""
+    high = np.arange(0.0, 300e-12, 1e-12)
+    low = np.arange(301e-12, 1000e-12, 10e-12)
+    time = np.concatenate((high, low, [1000e-12]))
+    values = np.where(time < 300.5e-12, 1.0, 0.0)
+    mean = measure.window_mean(time, values)
+    assert mean == pytest.approx(0.3, abs=1e-9)
+    assert np.mean(values) > 0.75
+
+
+def test_window_mean_of_a_ramp_in_a_window():
+    time = uneven_time(10e-9)
+    ramp = 2e8 * time - 0.5
+    mean = measure.window_mean(time, ramp, start=2e-9, stop=8e-9)
+    inside = time[(time >= 2e-9) & (time <= 8e-9)]
+    assert mean == pytest.approx(1e8 * (inside[0] + inside[-1]) - 0.5, abs=1e-12)
+    assert mean == pytest.approx(0.5, abs=1e-3)
+
+
+def test_levels_of_a_late_window():
+    time = uneven_time(10e-9)
+    wave = 0.7 + np.where(time < 5e-9, 0.4, 0.25) * np.sin(2 * np.pi * 0.6e9 * time)
+    found = measure.levels(time, wave, start=5e-9)
+    assert found.high == pytest.approx(0.95, abs=1e-3)
+    assert found.low == pytest.approx(0.45, abs=1e-3)
+    assert found.swing == pytest.approx(0.5, abs=2e-3)
+    assert found.common == pytest.approx(0.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.5), (-0.5, 0.3)])
+def test_peak_departure_in_either_order(first, second):
+    time = np.linspace(0, 10e-9, 1001)
+    wave = np.full(len(time), 0.8)
+    wave[300] += first
+    wave[700] += second
+    assert measure.peak_departure(time, wave, 0.8) == pytest.approx(0.5, abs=1e-12)
+    assert measure.peak_departure(time, wave, 0.8, stop=5e-9) == \
+        pytest.approx(abs(first), abs=1e-12)
+
+
+def exponential_step(time, start, tau, low=0.2, high=0.7):
+    rise = 1.0 - np.exp(-np.clip(time - start, 0, None) / tau)
+    return low + (high - low) * rise
+
+
+@pytest.mark.parametrize("direction", [1, -1], ids=["up", "down"])
+def test_settling_time_of_an_exponential(direction):
+    time = np.arange(0.0, 400e-9, 0.1e-9)
+    tau = 10e-9
+    low, high = (0.2, 0.7) if direction > 0 else (0.7, 0.2)
+    wave = exponential_step(time, 100e-9, tau, low, high)
+    found = measure.settling_time(time, wave, 0.5e-3, start=100e-9, stop=300e-9)
+    assert found.time == pytest.approx(tau * np.log(0.5 / 0.5e-3), abs=0.15e-9)
+    assert found.final == pytest.approx(high, abs=1e-8)
+
+
+def test_settling_time_against_a_given_final():
+    time = np.arange(0.0, 400e-9, 0.1e-9)
+    wave = exponential_step(time, 0.0, 20e-9)
+    found = measure.settling_time(time, wave, 0.025, stop=300e-9, final=0.7)
+    assert found.time == pytest.approx(20e-9 * np.log(0.5 / 0.025), abs=0.15e-9)
+    assert found.final == 0.7
+
+
+def test_settling_time_of_a_steady_signal_is_zero():
+    time = np.linspace(0, 10e-9, 101)
+    assert measure.settling_time(time, np.full(101, 0.6), 1e-3).time == 0.0
+
+
+def test_unsettled_signal_fails():
+    time = np.arange(0.0, 100e-9, 0.1e-9)
+    wave = exponential_step(time, 0.0, 50e-9)
+    with pytest.raises(MeasurementError, match="end of the window"):
+        measure.settling_time(time, wave, 1e-3, final=0.7)
+
+
+# ----------------------------------------------------------------------------
+# Code sweeps
+# ----------------------------------------------------------------------------
+
+def test_step_ratios_of_a_geometric_series():
+    values = 0.1 * 1.05 ** np.arange(8)
+    assert measure.step_ratios(values) == pytest.approx(np.full(7, 5.0), abs=1e-9)
+    assert measure.step_ratios(values[::-1]) == pytest.approx(np.full(7, -100 / 21), abs=1e-9)
+
+
+def test_step_ratios_of_non_positive_values_fail():
+    with pytest.raises(MeasurementError, match="positive, value 2"):
+        measure.step_ratios([0.1, 0.2, 0.0, 0.3])
+
+
+@pytest.mark.parametrize("wide", [3, 200])
+def test_code_steps_in_mean_steps(wide):
+    codes = np.arange(256)
+    values = 0.4 + 1e-3 * codes
+    values[wide:] += 1e-3
+    steps = measure.code_steps(codes, values)
+    mean = 256 / 255
+    assert len(steps) == 255
+    assert steps[wide - 1] == pytest.approx(2 / mean, abs=1e-9)
+    assert np.delete(steps, wide - 1) == pytest.approx(np.full(254, 1 / mean), abs=1e-9)
+
+
+def test_code_steps_of_a_sparse_falling_sweep():
+    codes = [0, 1, 31, 32, 33, 255]
+    values = 0.9 - 2e-3 * np.array(codes, dtype=float)
+    values[4:] -= 1e-3
+    steps = measure.code_steps(codes, values)
+    mean = -(2e-3 * 255 + 1e-3) / 255
+    assert steps == pytest.approx(-2e-3 / mean * np.array([1.0, 1.0, 1.5]), abs=1e-9)
+
+
+@pytest.mark.parametrize("codes, values, message", [
+    ([0, 2, 4], [0.0, 0.2, 0.4], "no two codes are one apart"),
+    ([0, 2, 1], [0.0, 0.2, 0.1], "do not rise at entry 2"),
+    ([0, 1, 2], [0.3, 0.2, 0.3], "same value"),
+    ([0, 1, 2], [0.0, 0.1], "3 entries and values 2"),
+    ([0, 0.5, 1], [0.0, 0.1, 0.2], "whole numbers"),
+])
+def test_code_steps_bad_sweep_fails(codes, values, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.code_steps(codes, values)
+
+
+# ----------------------------------------------------------------------------
+# Decision threshold
+# ----------------------------------------------------------------------------
+
+def test_decision_flip_falling_and_rising():
+    offsets = [40.0, -20.0, 10.0, 3.0, -5.0]
+    falling = [0, 1, 0, 0, 1]
+    assert measure.decision_flip(offsets, falling, falling=True) == (-5.0, 3.0)
+    assert measure.decision_flip(offsets, falling, falling=False) is None
+    rising = [1 - d for d in falling]
+    assert measure.decision_flip(offsets, rising, falling=False) == (-5.0, 3.0)
+    assert measure.decision_flip(offsets, rising, falling=True) is None
+
+
+@pytest.mark.parametrize("offsets, expected", [
+    ([0.0, 8.0, 20.0, 23.0], (20.0, 23.0)),
+    ([0.0, 3.0, 20.0, 28.0], (0.0, 3.0)),
+])
+def test_decision_flip_takes_the_narrowest(offsets, expected):
+    assert measure.decision_flip(offsets, [1, 0, 1, 0]) == expected
+
+
+@pytest.mark.parametrize("offsets, decisions, message", [
+    ([1.0, 2.0, 3.0], [1, 0], "3 entries and decisions 2"),
+    ([1.0, 2.0], [1, 0.5], "decision 1 is 0.5"),
+    ([1.0, np.nan], [1, 0], "not finite at sample 1"),
+    ([1.0], [1], "1 sample"),
+    (None, [1, 0], "missing"),
+])
+def test_decision_flip_bad_points_fail(offsets, decisions, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.decision_flip(offsets, decisions)
+
+
+# ----------------------------------------------------------------------------
+# Injection lock
+# ----------------------------------------------------------------------------
+
+def locked_pair(output_period, stop=60e-9, offset_deg=40.0):
+    time = uneven_time(stop)
+    first = 0.1e-9
+    ref_rises = first + REFERENCE * np.arange(int(stop / REFERENCE) + 2)
+    out_rises = first + offset_deg / 360 * output_period + \
+        output_period * np.arange(int(stop / output_period) + 2)
+    v_ref = clock(time, ref_rises, ref_rises + REFERENCE / 2)
+    v_out = clock(time, out_rises, out_rises + output_period / 2)
+    return time, v_out, v_ref
+
+
+def test_injection_lock_of_a_locked_output():
+    time, v_out, v_ref = locked_pair(PERIOD)
+    lock = measure.injection_lock(time, v_out, v_ref, LEVEL, 1.2e9,
+                                  hold_cycles=40, settled=40e-9)
+    assert lock.locked
+    assert lock.held_cycles >= 65
+    assert lock.drift == pytest.approx(0.0, abs=1e-6)
+    assert lock.frequency == pytest.approx(0.6e9, rel=1e-9)
+    assert lock.error == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("share", [1e-3, -1e-3])
+def test_injection_lock_of_a_slow_and_fast_output(share):
+    time, v_out, v_ref = locked_pair(PERIOD * (1 + share))
+    lock = measure.injection_lock(time, v_out, v_ref, LEVEL, 1.2e9,
+                                  hold_cycles=40, settled=30e-9)
+    assert not lock.locked
+    assert lock.drift == pytest.approx(39 * 180 * abs(share) / (1 + share), rel=1e-6)
+    assert lock.error == pytest.approx(1 / (1 + share) - 1, rel=1e-6)
+
+
+def test_injection_lock_at_the_reference_frequency_fails_the_error():
+    time, v_out, v_ref = locked_pair(REFERENCE)
+    lock = measure.injection_lock(time, v_out, v_ref, LEVEL, 1.2e9,
+                                  hold_cycles=20, settled=30e-9)
+    assert not lock.locked
+    assert lock.error == pytest.approx(1.0, abs=1e-9)
+
+
+def test_injection_lock_short_record_fails():
+    time, v_out, v_ref = locked_pair(PERIOD, stop=20e-9)
+    with pytest.raises(MeasurementError, match="cycles, 40 needed"):
+        measure.injection_lock(time, v_out, v_ref, LEVEL, 1.2e9,
+                               hold_cycles=40, settled=10e-9)
+    with pytest.raises(MeasurementError, match="hold_cycles"):
+        measure.injection_lock(time, v_out, v_ref, LEVEL, 1.2e9,
+                               hold_cycles=2.5, settled=10e-9)
+
+
+# ----------------------------------------------------------------------------
+# Edge delays
+# ----------------------------------------------------------------------------
+
+def test_delays_after_latest_reference_edge():
+    reference = np.array([1e-9, 2e-9, 3e-9, 4e-9])
+    edges = np.array([0.5e-9, 2.25e-9, 3.0e-9, 4.75e-9])
+    assert measure.delays_after(reference, edges) == \
+        pytest.approx([0.25e-9, 1.0e-9, 0.75e-9], abs=1e-21)
+
+
+def test_delays_after_with_no_reference_before_fails():
+    with pytest.raises(MeasurementError, match="no edge follows"):
+        measure.delays_after([5e-9], [1e-9, 2e-9])
+    with pytest.raises(MeasurementError, match="0 edges"):
+        measure.delays_after([1e-9], [])
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail, for the sample measures
+# ----------------------------------------------------------------------------
+
+SAMPLE_MEASURES = [
+    ("value_at",       lambda t, v: measure.value_at(t, v, 1e-9)),
+    ("window_mean",    lambda t, v: measure.window_mean(t, v)),
+    ("levels",         lambda t, v: measure.levels(t, v)),
+    ("peak_departure", lambda t, v: measure.peak_departure(t, v, 0.6)),
+    ("settling_time",  lambda t, v: measure.settling_time(t, v, 0.1)),
+    ("injection_lock", lambda t, v: measure.injection_lock(t, v, v, LEVEL, 1.2e9,
+                                                           hold_cycles=4, settled=0.0)),
+]
+
+SAMPLE_CASES = [
+    pytest.param(function, t, v, message, id=f"{name}-{label}")
+    for name, function in SAMPLE_MEASURES
+    for label, t, v, message in bad_inputs()
+    if label != "flat" or name == "injection_lock"
+]
+
+
+@pytest.mark.parametrize("function, t, v, message", SAMPLE_CASES)
+def test_sample_measure_bad_input_fails(function, t, v, message):
+    with pytest.raises(MeasurementError, match=message):
+        function(t, v)
+
+
+def test_window_with_one_sample_fails():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasurementError, match="fewer than 2 samples"):
+        measure.window_mean(time, np.ones(11), start=4.5e-9, stop=5.5e-9)

@@ -49,6 +49,15 @@ def test_unknown_vector_lists_the_names(tmp_path):
         waves["v(out_q_p)"]
 
 
+def test_hierarchical_names(tmp_path):
+    text = (" time  v(strobe)  v(xdut.hold_i)  i(vdet)\n"
+            " 0.0  0.0  1.2  -1e-5\n"
+            " 5e-12  0.6  1.1  -2e-5\n")
+    waves = read_wrdata(write(tmp_path, text))
+    assert waves["v(xdut.hold_i)"] == pytest.approx([1.2, 1.1], abs=0)
+    assert waves["i(vdet)"] == pytest.approx([-1e-5, -2e-5], abs=0)
+
+
 def test_blank_lines_are_skipped(tmp_path):
     waves = read_wrdata(write(tmp_path, "\n" + GOOD + "\n\n"))
     assert waves.values.shape == (4, 3)
@@ -140,6 +149,9 @@ GARBLED = {
     "complex data": (
         " frequency  v(b)  v(b)\n 1e6  1.0  -0.001\n 1e7  0.9  -0.01\n",
         "'v\\(b\\)' appears more than once.*complex"),
+    "truncated last row": (
+        " time  v(a)  v(b)\n 0.0  1.0  0.0\n 1e-12  1.1  0.1\n 2e-12  1.2\n",
+        "line 4 has 2 values, the header names 3"),
     "appended runs": (
         " time  v(a)\n 0.0  1.0\n 1e-12  1.1\n time  v(a)\n 0.0  1.0\n",
         "line 4 repeats the header.*appended"),

@@ -10,8 +10,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from bias_common import (BIAS_LOADS, TAIL_LOADS, corner_header, netlist_include,  # noqa: E402
                          run_ngspice, supply_voltage)
+from sunquad import measure                                                        # noqa: E402
 
 BAND_SWEEP_FINE = (0, 128, 255)
 FINE_SWEEP_BANDS = (0, 16, 31)
@@ -90,26 +92,22 @@ def report(table, vdd):
         results[f"floor_b{band}"] = floor
 
     # band steps of the overdrive above the replica floor, fine at 128
-    ratios = []
-    for band in range(31):
-        low = table[(band, 128)][0] - table[(band, 128)][2]
-        high = table[(band + 1, 128)][0] - table[(band + 1, 128)][2]
-        ratios.append(100 * (high / low - 1))
-    results["band_step_min_pct"] = min(ratios)
-    results["band_step_max_pct"] = max(ratios)
+    ratios = measure.step_ratios([table[(band, 128)][0] - table[(band, 128)][2]
+                                  for band in range(32)])
+    results["band_step_min_pct"] = float(ratios.min())
+    results["band_step_max_pct"] = float(ratios.max())
     results["overdrive_b0"] = table[(0, 128)][0] - table[(0, 128)][2]
     results["overdrive_b31"] = table[(31, 128)][0] - table[(31, 128)][2]
 
     # fine steps against the mean step, over every adjacent pair that was swept
     for band in FINE_SWEEP_BANDS:
         first, last = table[(band, 0)][1], table[(band, 255)][1]
-        mean = (last - first) / 255
-        steps = [(table[(band, fine + 1)][1] - table[(band, fine)][1]) / mean
-                 for fine in range(255) if (band, fine + 1) in table and (band, fine) in table]
+        codes = [fine for fine in range(256) if (band, fine) in table]
+        steps = measure.code_steps(codes, [table[(band, fine)][1] for fine in codes])
         results[f"fine_span_b{band}"] = last - first
         results[f"fine_share_b{band}"] = (last - first) / (last - table[(band, 255)][2])
-        results[f"fine_dnl_min_b{band}"] = min(steps)
-        results[f"fine_dnl_max_b{band}"] = max(steps)
+        results[f"fine_dnl_min_b{band}"] = float(steps.min())
+        results[f"fine_dnl_max_b{band}"] = float(steps.max())
         moves = [abs(table[(band, fine)][0] - table[(band, 255)][0])
                  for fine in range(256) if (band, fine) in table]
         results[f"v_band_fine_coupling_b{band}"] = max(moves)

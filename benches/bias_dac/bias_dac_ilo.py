@@ -7,11 +7,12 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from bias_common import (bits, corner_header, netlist_include, run_ngspice,  # noqa: E402
                          supply_voltage)
+from sunquad import measure                                                  # noqa: E402
+from sunquad.waveform import read_wrdata                                     # noqa: E402
 
 BANDS = (0, 16, 31)
 FINES = (0, 128, 255)
@@ -50,6 +51,8 @@ cqn osc_qn 0 15f
 .option method=trap
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 {chr(10).join(steps)}
 .endc
 .end
@@ -57,17 +60,16 @@ set num_threads=1
 
 
 def frequency(path):
-    data = np.loadtxt(path)
-    time, diff = data[:, 0], data[:, 1] - data[:, 3]
-    keep = time > SETTLE
-    time, diff = time[keep], diff[keep]
-    rising = np.where((diff[:-1] < 0) & (diff[1:] >= 0))[0]
+    """Mean frequency of the I output after SETTLE, and the final tuning voltages."""
+    waves = read_wrdata(path)
+    time = waves.time
+    difference = waves["v(osc_ip)"] - waves["v(osc_in)"]
+    rising = measure.crossings(time, difference, 0.0, "rising", start=SETTLE)
     if len(rising) < 4:
-        raise SystemExit(f"bias_dac_ilo: {path.name} shows no steady oscillation")
-    crossings = time[rising] - diff[rising] * (time[rising + 1] - time[rising]) / \
-        (diff[rising + 1] - diff[rising])
-    periods = np.diff(crossings)
-    return 1.0 / periods.mean(), float(data[-1, 5]), float(data[-1, 7])
+        raise SystemExit(f"bias_dac_ilo: {path.name} shows no steady oscillation, "
+                         f"{len(rising)} rising crossings after {SETTLE:g} s")
+    return (measure.frequency(time, difference, 0.0, start=SETTLE),
+            float(waves["v(v_band)"][-1]), float(waves["v(v_fine)"][-1]))
 
 
 def main():

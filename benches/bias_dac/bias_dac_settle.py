@@ -7,11 +7,12 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from bias_common import (BIAS_LOADS, STDCELLS, TAIL_LOADS, bits, corner_header,  # noqa: E402
                          netlist_include, run_ngspice, supply_voltage)
+from sunquad import measure                                                       # noqa: E402
+from sunquad.waveform import read_wrdata                                          # noqa: E402
 
 RAMP_END  = 100e-9      # supply ramp, 0 to vdd
 FIRST     = 1.5e-6      # first code step
@@ -21,6 +22,8 @@ BAND      = 16
 START     = 128
 SEQUENCE  = [127, 128, 129, 0, 255, 128]
 MAX_STEP  = 100e-12
+
+DIGITS = {"startup_ns": 1, "fine_lsb_mv": 4, "v_band_disturb_mv": 3}
 
 
 def step_times():
@@ -60,6 +63,8 @@ xdut {codes} v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
 .option method=trap
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 10p {stop} 0 {MAX_STEP}
 wrdata {workdir}/settle.txt v(v_fine) v(v_band) i(vrx) i(vinj)
 .endc
@@ -67,14 +72,43 @@ wrdata {workdir}/settle.txt v(v_fine) v(v_band) i(vrx) i(vinj)
 """
 
 
-def settle_time(time, value, start, stop, tolerance):
-    window = (time >= start) & (time < stop)
-    t, v = time[window], value[window]
-    final = v[-1]
-    outside = np.where(np.abs(v - final) > tolerance)[0]
-    if len(outside) == 0:
-        return 0.0, final
-    return t[outside[-1]] - start, final
+def analyse(waves):
+    time, v_fine, v_band, i_rx = (waves.time, waves["v(v_fine)"], waves["v(v_band)"],
+                                  waves["i(vrx)"])
+    times = step_times()
+    finals = {code: measure.window_mean(time, v_fine, start=step + WINDOW - 5e-9,
+                                        stop=step + WINDOW)
+              for step, code in zip(times, SEQUENCE)}
+    lsb = (finals[255] - finals[0]) / 255
+    if not lsb > 0:
+        raise SystemExit("bias_dac_settle: fine span is not positive")
+
+    # start-up: bias current within 5 % and v_fine within half an LSB of their values before the first step
+    i_final = measure.window_mean(time, i_rx, start=FIRST - 20e-9, stop=FIRST)
+    v_final = measure.window_mean(time, v_fine, start=FIRST - 20e-9, stop=FIRST)
+    if i_final < 10e-6:
+        raise SystemExit("bias_dac_settle: reference did not start")
+    start_up = max(
+        measure.settling_time(time, i_rx, 0.05 * i_final, stop=FIRST, final=i_final).time,
+        measure.settling_time(time, v_fine, lsb / 2, stop=FIRST, final=v_final).time)
+
+    figures = {"startup_ns": 1e9 * start_up, "fine_lsb_mv": 1e3 * lsb}
+    band_ref = measure.window_mean(time, v_band, start=FIRST - 20e-9, stop=FIRST)
+    previous = START
+    worst = 0.0
+    band_disturb = 0.0
+    for step, code in zip(times, SEQUENCE):
+        settle = measure.settling_time(time, v_fine, lsb / 2, start=step,
+                                       stop=step + WINDOW).time
+        figures[f"settle_{previous}_{code}_ns"] = 1e9 * settle
+        worst = max(worst, settle)
+        band_disturb = max(band_disturb, measure.peak_departure(
+            time, v_band, band_ref, start=step, stop=step + WINDOW))
+        previous = code
+    figures["settle_max_ns"] = 1e9 * worst
+    figures["v_band_disturb_mv"] = 1e3 * band_disturb
+    figures["ibias_rx_ua"] = 1e6 * i_final
+    return figures
 
 
 def main():
@@ -92,43 +126,9 @@ def main():
     run_ngspice(deck(header, vdd, workdir), workdir, f"bias_dac_settle_{args.corner}")
     if not data_file.exists():
         raise SystemExit("bias_dac_settle: no waveform written")
-    data = np.loadtxt(data_file)
-    time, v_fine, v_band, i_rx = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
-
-    times = step_times()
-    finals = {}
-    for time_step, code in zip(times, SEQUENCE):
-        window = (time >= time_step + WINDOW - 5e-9) & (time < time_step + WINDOW)
-        finals[code] = v_fine[window].mean()
-    lsb = (finals[255] - finals[0]) / 255
-    if not lsb > 0:
-        raise SystemExit("bias_dac_settle: fine span is not positive")
-
-    # start-up: bias current within 5 % and v_fine within half an LSB of their values before the first step
-    before = (time > FIRST - 20e-9) & (time < FIRST)
-    i_final, v_final = i_rx[before].mean(), v_fine[before].mean()
-    if i_final < 10e-6:
-        raise SystemExit("bias_dac_settle: reference did not start")
-    bad = np.where((np.abs(i_rx - i_final) > 0.05 * i_final) & (time < FIRST))[0]
-    bad_v = np.where((np.abs(v_fine - v_final) > lsb / 2) & (time < FIRST))[0]
-    start_up = max(time[bad[-1]] if len(bad) else 0.0, time[bad_v[-1]] if len(bad_v) else 0.0)
-
-    print(f"startup_ns = {1e9 * start_up:.1f}")
-    print(f"fine_lsb_mv = {1e3 * lsb:.4f}")
-    previous = START
-    worst = 0.0
-    band_ref = v_band[before].mean()
-    band_disturb = 0.0
-    for time_step, code in zip(times, SEQUENCE):
-        settle, _ = settle_time(time, v_fine, time_step, time_step + WINDOW, lsb / 2)
-        print(f"settle_{previous}_{code}_ns = {1e9 * settle:.2f}")
-        worst = max(worst, settle)
-        window = (time >= time_step) & (time < time_step + WINDOW)
-        band_disturb = max(band_disturb, np.abs(v_band[window] - band_ref).max())
-        previous = code
-    print(f"settle_max_ns = {1e9 * worst:.2f}")
-    print(f"v_band_disturb_mv = {1e3 * band_disturb:.3f}")
-    print(f"ibias_rx_ua = {1e6 * i_final:.2f}")
+    figures = analyse(read_wrdata(data_file))
+    for name, value in figures.items():
+        print(f"{name} = {value:.{DIGITS.get(name, 2)}f}")
 
 
 if __name__ == "__main__":

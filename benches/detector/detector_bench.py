@@ -10,7 +10,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from sunquad import measure                 # noqa: E402
+from sunquad.waveform import read_wrdata    # noqa: E402
+
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -169,37 +177,19 @@ def run_ngspice(folder):
 # ----------------------------------------------------------------------------
 
 def read_waves(path):
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    columns = {name: [] for name in names}
-    for line in lines[1:]:
-        fields = line.split()
-        if len(fields) == len(names):
-            for name, value in zip(names, fields):
-                columns[name].append(float(value))
-    columns["time"] = [t * 1e12 for t in columns[names[0]]]
+    """Vectors of a wrdata file by name, with the time in ps under "time"."""
+    waves = read_wrdata(path)
+    columns = {name: waves[name] for name in waves.names}
+    columns["time"] = waves.time * 1e12
     return columns
 
 
+DIRECTIONS = {+1: "rising", -1: "falling", 0: "both"}
+
+
 def crossings(time, values, level, after, before, direction):
-    found = []
-    for k in range(1, len(time)):
-        if time[k] < after:
-            continue
-        if time[k - 1] > before:
-            break
-        a, b = values[k - 1] - level, values[k] - level
-        if (direction >= 0 and a < 0 <= b) or (direction <= 0 and a > 0 >= b):
-            found.append(time[k - 1] + (time[k] - time[k - 1]) * a / (a - b))
-    return found
-
-
-def value_at(time, values, when):
-    for k in range(1, len(time)):
-        if time[k] >= when:
-            fraction = (when - time[k - 1]) / (time[k] - time[k - 1])
-            return values[k - 1] + fraction * (values[k] - values[k - 1])
-    return values[-1]
+    return measure.crossings(time, values, level, DIRECTIONS[direction],
+                             start=after, stop=before)
 
 
 def analyse(waves, plan, rises, vdd):
@@ -208,48 +198,57 @@ def analyse(waves, plan, rises, vdd):
     cycles = []
     for index, (edge, _) in enumerate(plan):
         name, tap, _, polarity = edge
-        strobe_at = crossings(time, waves["v(strobe)"], half, rises[index] - 300,
-                              rises[index] + 300, +1)[0]
+        strobes = crossings(time, waves["v(strobe)"], half, rises[index] - 300,
+                            rises[index] + 300, +1)
+        if len(strobes) == 0:
+            raise SystemExit(f"detector_bench: no strobe edge within 300 ps of "
+                             f"{rises[index]:.1f} ps")
+        strobe_at = strobes[0]
         tap_edges = crossings(time, waves[f"v(tap_{tap})"], half, strobe_at - 500,
                               strobe_at + 500, polarity)
+        if len(tap_edges) == 0:
+            raise SystemExit(f"detector_bench: no tap_{tap} edge within 500 ps of "
+                             f"the strobe at {strobe_at:.1f} ps")
         tap_at = min(tap_edges, key=lambda t: abs(t - strobe_at))
 
         # final decision: bb read at the next rising clk_det edge
         read_at = FIRST_STROBE + (index + 1) * STROBE_PERIOD - TAP_PERIOD
-        decision = int(value_at(time, waves[f"v(bb_{tap})"], read_at) > half)
+        decision = int(measure.value_at(time, waves[f"v(bb_{tap})"], read_at) > half)
         hold = waves[f"v(xdut.hold_{tap})"]
-        held = value_at(time, hold, strobe_at + SETTLE_WINDOW)
+        held = measure.value_at(time, hold, strobe_at + SETTLE_WINDOW)
         held_ok = (held > 0.9 * vdd) if decision else (held < 0.1 * vdd)
 
         toggles = crossings(time, hold, half, strobe_at, strobe_at + 3000, 0)
-        if toggles:
+        if len(toggles):
             resolve = toggles[-1] - strobe_at
         else:
-            falls = crossings(time, waves[f"v(xdut.out_tap_{tap})"], half, strobe_at,
-                              strobe_at + 3000, -1) + \
-                crossings(time, waves[f"v(xdut.out_ref_{tap})"], half, strobe_at,
-                          strobe_at + 3000, -1)
-            resolve = min(falls) - strobe_at if falls else float("inf")
+            falls = np.concatenate([
+                crossings(time, waves[f"v(xdut.out_{side}_{tap})"], half, strobe_at,
+                          strobe_at + 3000, -1) for side in ("tap", "ref")])
+            resolve = falls.min() - strobe_at if len(falls) else float("inf")
         cycles.append(dict(edge=name, polarity=polarity, offset=tap_at - strobe_at,
                            decision=decision, held_ok=held_ok, resolve=resolve))
     return cycles
 
 
+def bracket(cycles, edge):
+    """Closest pair of offsets on either side of the flip, or None.
+
+    A rising tap edge that arrives after the strobe is read as 0, so its
+    decision falls as the offset rises. A falling edge does the opposite.
+    """
+    chosen = [c for c in cycles if c["edge"] == edge]
+    if not chosen:
+        return None
+    return measure.decision_flip([c["offset"] for c in chosen],
+                                 [c["decision"] for c in chosen],
+                                 falling=chosen[0]["polarity"] > 0)
+
+
 def zero_of(cycles, edge):
     """Offset where the decision flips, from the closest pair that brackets it."""
-    points = sorted((c["offset"], c["decision"]) for c in cycles if c["edge"] == edge)
-    if not points:
-        return None
-    polarity = next(c["polarity"] for c in cycles if c["edge"] == edge)
-    expect_low = 0 if polarity > 0 else 1
-    best = None
-    for (o1, d1), (o2, d2) in zip(points, points[1:]):
-        if d1 != expect_low and d2 == expect_low:
-            if best is None or o2 - o1 < best[1] - best[0]:
-                best = (o1, o2)
-    if best is None:
-        return None
-    return 0.5 * (best[0] + best[1])
+    limits = bracket(cycles, edge)
+    return None if limits is None else 0.5 * (limits[0] + limits[1])
 
 
 # ----------------------------------------------------------------------------
@@ -260,17 +259,6 @@ def simulate(corner, plan, folder, vdd):
     rises = build_deck(corner, plan, folder)
     supply = run_ngspice(folder)
     return analyse(read_waves(folder / "waves.txt"), plan, rises, vdd), supply
-
-
-def bracket(cycles, edge):
-    """Closest pair of offsets on either side of the flip, or None."""
-    zero = zero_of(cycles, edge)
-    if zero is None:
-        return None
-    offsets = sorted(c["offset"] for c in cycles if c["edge"] == edge)
-    low = max(o for o in offsets if o <= zero)
-    high = min(o for o in offsets if o >= zero)
-    return low, high
 
 
 def main():

@@ -13,7 +13,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "scripts"))
-from corner_header import header  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from corner_header import header              # noqa: E402
+from sunquad import measure                   # noqa: E402
+from sunquad.measure import MeasurementError  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -114,23 +117,15 @@ def simulate(workdir, name, text):
 
 def crossings(time, wave, level, rising):
     """Interpolated times at which wave crosses level in one direction."""
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return measure.crossings(time, wave, level, "rising" if rising else "falling")
 
 
 def delays_after(reference, edges):
     """Delay of each edge from the latest reference edge before it."""
-    delays = []
-    for edge in edges:
-        earlier = reference[reference < edge]
-        if len(earlier):
-            delays.append(edge - earlier[-1])
-    if not delays:
-        raise SystemExit("divider_bench: no edge to measure")
-    return np.array(delays)
+    try:
+        return measure.delays_after(reference, edges)
+    except MeasurementError as error:
+        raise SystemExit(f"divider_bench: no edge to measure, {error}") from None
 
 
 def period_ratio(reference, edges):

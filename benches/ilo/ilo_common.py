@@ -160,17 +160,16 @@ def oscillation(waves, start):
     v_q = waves["v(osc_qp)"] - waves["v(osc_qn)"]
     frequency = measure.frequency(t, v_i, 0.0, start=start)
     lags = measure.iq_lags(t, v_i, v_q, 0.0, start=start)
-    late = t >= start
-    single = waves["v(osc_ip)"][late]
+    single = measure.levels(t, waves["v(osc_ip)"], start=start)
     return {
         "f_ghz":       frequency / 1e9,
         "iq_lag_deg":  float(lags.mean()),
         "iq_lag_span": float(lags.max() - lags.min()),
-        "swing_v":     float(single.max() - single.min()),
-        "high_v":      float(single.max()),
-        "low_v":       float(single.min()),
-        "common_v":    float(0.5 * (single.max() + single.min())),
-        "supply_ma":   float(-waves["i(vsupply)"][late].mean() * 1e3),
+        "swing_v":     single.swing,
+        "high_v":      single.high,
+        "low_v":       single.low,
+        "common_v":    single.common,
+        "supply_ma":   -measure.window_mean(t, waves["i(vsupply)"], start=start) * 1e3,
     }
 
 

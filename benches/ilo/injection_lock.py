@@ -7,8 +7,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ilo_common as ilo  # noqa: E402
 
@@ -33,34 +31,29 @@ def injected(header, args, reference_hz):
     text = ilo.deck(header, v_band=args.v_band, v_fine=args.v_fine, inj_en=True,
                     reference_hz=reference_hz, stop=LOCK_STOP, wrdata="lock.txt",
                     vectors=vectors)
-    waves = ilo.run(text, args.workdir, "lock")
+    return lock_figures(ilo.run(text, args.workdir, "lock"), reference_hz)
+
+
+def lock_figures(waves, reference_hz):
     t = waves.time
     v_i = waves["v(osc_ip)"] - waves["v(osc_in)"]
     v_ref = waves["v(src_p)"] - waves["v(src_n)"]
 
-    output_edges = ilo.measure.crossings(t, v_i, 0.0, "rising")
-    reference_edges = ilo.measure.crossings(t, v_ref, 0.0, "rising")
-    _, phase = ilo.measure.edge_phase(output_edges, reference_edges)
-    held = ilo.measure.lock_cycles(phase, PHASE_WINDOW)
-
     settled = t[-1] - 20e-9
-    f_out = ilo.measure.frequency(t, v_i, 0.0, start=settled)
-    error = f_out / (reference_hz / 2) - 1.0
-    locked = held >= HOLD_CYCLES and abs(error) < FREQ_TOLERANCE
-
-    late = t >= settled
+    lock = ilo.measure.injection_lock(t, v_i, v_ref, 0.0, reference_hz,
+                                      hold_cycles=HOLD_CYCLES, settled=settled,
+                                      window=PHASE_WINDOW, tolerance=FREQ_TOLERANCE)
     figures = ilo.oscillation(waves, settled)
     return {
-        "locked":          1.0 if locked else 0.0,
-        "held_cycles":     float(held),
-        "phase_drift_deg": float(np.ptp(phase[-HOLD_CYCLES:])),
-        "f_out_ghz":       f_out / 1e9,
+        "locked":          1.0 if lock.locked else 0.0,
+        "held_cycles":     float(lock.held_cycles),
+        "phase_drift_deg": lock.drift,
+        "f_out_ghz":       lock.frequency / 1e9,
         "iq_lag_deg":      figures["iq_lag_deg"],
         "rx_swing_v":      ilo.measure.differential_swing(t, waves["v(rx_p)"], waves["v(rx_n)"],
                                                           start=settled),
-        "supply_ma":       float(-waves["i(vsupply)"][late].mean() * 1e3),
+        "supply_ma":       figures["supply_ma"],
     }
-
 
 def main():
     parser = argparse.ArgumentParser(description="ilo lock to a second-harmonic reference")

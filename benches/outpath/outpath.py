@@ -199,41 +199,18 @@ def measure_run(data, period, vdd):
         figures[f"power_{block}_mw"] = -1e3 * vdd * float(np.mean(data[f"i({source})"][inside]))
     figures["power_mw"] = sum(figures[f"power_{block}_mw"] for block in SUPPLIES.values())
 
-    figures.update(gate_order(data, period, level))
+    gate = measure.gate_pulse_order(time, {node: data[f"v({node})"] for node in ORDER},
+                                    data["v(gate_en)"], level, period, start=SETTLE * period)
+    if not gate.in_order:
+        print(f"outpath: {gate.fault}", file=sys.stderr)
+    figures["gate_order_ok"] = float(gate.in_order)
+    figures["open_latency_periods"] = gate.open_latency
+    figures["close_latency_periods"] = gate.close_latency
 
     figures["iq_error_deg"] = max(errors)
     figures["duty_min_pct"] = min(figures[f"duty_{node}"] for node in OUTPUTS)
     figures["duty_max_pct"] = max(figures[f"duty_{node}"] for node in OUTPUTS)
     return figures
-
-
-def gate_order(data, period, level):
-    """Periods from the gate_en edges to the first and last pulse of each output.
-
-    The outputs must open and close in the order I, Q, I-bar, Q-bar, a
-    quarter period apart, and pass the same number of pulses. The gate has
-    no reset, so edges before SETTLE are left out while gate_en low clears it.
-    """
-    time = data.time
-    enable = measure.crossings(time, data["v(gate_en)"], level, "rising")
-    disable = measure.crossings(time, data["v(gate_en)"], level, "falling")
-    if len(enable) != 1 or len(disable) != 1:
-        raise SystemExit("outpath: gate_en must rise and fall once")
-    firsts, lasts, counts = [], [], []
-    for node in ORDER:
-        rises = measure.crossings(time, data[f"v({node})"], level, "rising", start=SETTLE * period)
-        falls = measure.crossings(time, data[f"v({node})"], level, "falling", start=SETTLE * period)
-        if len(rises) == 0 or len(rises) != len(falls) or falls[0] < rises[0]:
-            raise SystemExit(f"outpath: {node} is not low outside its pulses")
-        firsts.append(rises[0])
-        lasts.append(rises[-1])
-        counts.append(len(rises))
-    in_order = (np.all(np.abs(np.diff(firsts) / period - 0.25) < 0.05)
-                and np.all(np.abs(np.diff(lasts) / period - 0.25) < 0.05)
-                and len(set(counts)) == 1 and firsts[0] > enable[0] and lasts[-1] < disable[0] + 2 * period)
-    return {"gate_order_ok": float(in_order),
-            "open_latency_periods": (firsts[0] - enable[0]) / period,
-            "close_latency_periods": (lasts[0] - disable[0]) / period}
 
 
 def main():

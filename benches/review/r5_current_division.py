@@ -10,8 +10,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
@@ -71,14 +69,6 @@ def simulate(workdir, fref, v_band, v_fine):
     return read_wrdata(data)
 
 
-def phasor(t, x, frequency, start):
-    """Complex amplitude at frequency over a Hann window, on a uniform grid."""
-    grid = np.arange(start, t[-1], 1e-12)
-    samples = np.interp(grid, t, x)
-    window = np.hanning(len(grid))
-    return 2.0 * np.sum(window * samples * np.exp(-2j * np.pi * frequency * grid)) / np.sum(window)
-
-
 def share(workdir, fref, v_band, v_fine):
     offset = v_fine - v_band
     tried = []
@@ -101,8 +91,9 @@ def share(workdir, fref, v_band, v_fine):
 
     shares = {}
     for stage in ("i", "q"):
-        injected = phasor(t, waves[INJECTOR[stage]], fref, START)
-        steering = phasor(t, waves[STEERING[stage][0]] + waves[STEERING[stage][1]], fref, START)
+        injected = measure.phasor(t, waves[INJECTOR[stage]], fref, start=START)
+        steering = measure.phasor(t, waves[STEERING[stage][0]] + waves[STEERING[stage][1]], fref,
+                                   start=START)
         shares[stage] = abs(steering) / abs(injected)
     return shares, ratio
 
@@ -121,13 +112,16 @@ def main():
     (workdir / "r5_header.inc").write_text(header_text(args))
     (workdir / "r5_netlist.inc").write_text(netlist_text())
 
+    # At least half the injected 2f current must reach the steering pair
+    worst = 1.0
     for fref, label in ((0.8e9, "0p8"), (1.2e9, "1p2")):
         shares, ratio = share(workdir, fref, *START_POINTS[fref])
         print(f"r5_share_i_{label} = {shares['i']:.4g}")
         print(f"r5_share_q_{label} = {shares['q']:.4g}")
         print(f"r5_ratio_{label} = {ratio:.4g}")
         print(f"r5_share_{label} = {min(shares.values()):.4g}")
-    return 0
+        worst = min(worst, *shares.values())
+    return 0 if worst >= 0.5 else 1
 
 
 if __name__ == "__main__":
