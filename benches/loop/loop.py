@@ -151,6 +151,9 @@ xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap
 .control
 set num_threads=1
 option method=trap
+set filetype=ascii
+op
+write freerun_op_b{band}_f{fine}.raw all
 save v(osc_ip) v(osc_in)
 tran 10p {FREERUN_STOP} 0 {MAX_STEP}
 set wr_singlescale
@@ -160,6 +163,40 @@ wrdata freerun.txt v(osc_ip) v(osc_in)
 .endc
 .end
 """
+
+
+def operating_point(path):
+    """Node voltages of an ascii raw file written after an op."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        first = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except ValueError:
+        raise BenchError(f"{path} is not an ascii raw file of an operating point")
+    names = [line.split()[1] for line in lines[first:values - 1]]
+    numbers = [line.split()[-1] for line in lines[values:values + len(names)]]
+    if len(numbers) != len(names):
+        raise BenchError(f"{path} holds {len(numbers)} values for {len(names)} vectors")
+    return {name: float(number) for name, number in zip(names, numbers)}
+
+
+def bias_start(point):
+    """The bias DAC's operating point at the reset codes, as .ic lines in xdut.
+
+    The bias reference takes about 0.5 us to start from a supply ramp, and the
+    pseudo-transient operating point leaves it part-way, so its nodes are held
+    at the block run's operating point while the rest of the loop is solved.
+    """
+    outputs = {"v_band", "v_fine", "ibias_rx", "ibias_inj"}
+    lines = []
+    for name, value in sorted(point.items()):
+        node = name[2:-1] if name.startswith("v(") else ""
+        if "#" in node or not (node.startswith("xbias.") or node in outputs):
+            continue
+        lines.append(f".ic v(xdut.{node})={value:.6g}")
+    if not any("v_band" in line for line in lines):
+        raise BenchError("the block run's operating point has no v_band")
+    return "\n".join(lines)
 
 
 def free_running(run, header, netlist, vdd, band, fine):
@@ -227,7 +264,7 @@ def compile_logic(run, band, fine, trim):
         raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
 
 
-def loop_deck(header, netlist, vdd, stop, delay):
+def loop_deck(header, netlist, vdd, stop, delay, start):
     logic_out = (["band4", "band3", "band2", "band1", "band0"]
                  + [f"fine{bit}" for bit in reversed(range(8))]
                  + [f"trim{bit}" for bit in reversed(range(8))]
@@ -284,6 +321,7 @@ abridge_out [{digital}] [{bridged}] bridge_out
 * operating point comes from a short pseudo-transient ramp of the supplies.
 .ic v(xdut.osc_ip)={vdd} v(xdut.osc_in)={vdd - 0.5}
 .options optran 1 1 1 100p 4n 0
+{start}
 
 .control
 set num_threads=1
@@ -375,9 +413,13 @@ def main():
     print(f"free_error_pct = {(f_free / target - 1) * 100:.4f}")
     print(f"code_search_runs = {runs}", flush=True)
 
+    reset_point = run / "freerun_op_b16_f128.raw"
+    if not reset_point.exists():
+        free_running(run, header, netlist, vdd, 16, 128)
+    start = bias_start(operating_point(reset_point))
     compile_logic(run, band, fine, 128)
     stop = args.stop or 2e-9 + (INJ_CYCLE + 2) * 8 / target + SETTLE + HOLD_CYCLES / F_REF
-    ngspice(run, "loop.sp", loop_deck(header, netlist, vdd, stop, args.delay), "loop.log")
+    ngspice(run, "loop.sp", loop_deck(header, netlist, vdd, stop, args.delay, start), "loop.log")
     figures, _ = analyse(run, vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float)

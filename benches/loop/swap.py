@@ -2,13 +2,7 @@
 # ============================================================================
 # swap.py   Hybrid loop decks, behavioural blocks swapped for transistors
 # ============================================================================
-"""Loop runs at tt with the blocks swapped to transistors one group at a time.
-
-Step 0 is the behavioural loop on the loop bench's schedule, step 1 puts the
-receiver and div16 on transistors, step 2 adds delay_trim and the detector,
-and step 3 adds quad_converter and div8. The oscillator stays an Adler phase
-equation throughout, its injection referenced to the forwarded-clock source.
-"""
+"""Loop runs at tt with the blocks swapped to transistors one group at a time."""
 
 import argparse
 import os

@@ -6,6 +6,10 @@
 * adler_osc: oscillator as a phase equation at the second harmonic
 * ----------------------------------------------------------------------------
 
+* The phase current is held at zero until the transient starts, because phi
+* has no DC solution and a wandering phi kept the operating point of a deck
+* with kit inverters on the outputs from converging.
+
 * phi is the phase of I against half the forwarded clock, in rad. inj and the
 * fine bits are 0 to 1 V levels from a dac_bridge. The outputs swing between
 * low and high, and sharpness sets the edge (2.2 gives the 5.3 V/ns
@@ -17,8 +21,8 @@
 
 bcode code 0 v = v(fine7)*128 + v(fine6)*64 + v(fine5)*32 + v(fine4)*16
 +              + v(fine3)*8 + v(fine2)*4 + v(fine1)*2 + v(fine0)
-bdphi 0 phi i = 6.283185307*f_centre*(detune + fine_step*(v(code) - 128))
-+             - v(inj)*6.283185307*f_centre*lock_range*sin(2*v(phi) - inj_phase)
+bdphi 0 phi i = (time > 0 ? 1 : 0) * (6.283185307*f_centre*(detune + fine_step*(v(code) - 128))
++             - v(inj)*6.283185307*f_centre*lock_range*sin(2*v(phi) - inj_phase))
 cphi  phi 0 1
 rphi  phi 0 1e12
 

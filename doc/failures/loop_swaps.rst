@@ -1,0 +1,51 @@
+.. ===========================================================================
+.. loop_swaps.rst   Failure notes of the block-by-block loop swap
+.. ===========================================================================
+
+Loop swaps: failure notes
+=========================
+
+The hybrid loops are built and run by benches/loop/swap.py at tt on the
+schematic, in build/loop/swaps/. Every step uses the loop bench's schedule
+(reset release at 2 ns, gate release at the fourth clk_logic cycle, injection
+at the sixth, 80 ns of settling and 210 forwarded-clock cycles of hold, 364 ns
+in all) at band 16, fine 128 and trim 128. The oscillator stays an Adler phase
+equation (benches/loop/swap_blocks.spice) whose injection is referenced to the
+forwarded-clock source, and the logic runs in d_cosim.
+
+1. Swaps that worked first time
+-------------------------------
+
+The swaps below ran and locked at the first attempt. Lock is counted on the
+I output of the oscillator against v(in_p) - v(in_n) with a 5 deg window.
+
+============  ==========================================  ===========  ============
+Step          Blocks on transistors                       Lock cycles  Phase (deg)
+============  ==========================================  ===========  ============
+0             none (behavioural loop)                     322          199.0
+1             receiver, div16                             322          200.2
+3             receiver, div16, delay_trim, detector,      322          200.2
+              quad_converter, div8
+============  ==========================================  ===========  ============
+
+Step 3 ran before the fix in section 2. Its operating point converged by
+source stepping, so the fix does not apply to it, and step 0 gave the same
+figures before and after the fix.
+
+2. Operating point with kit inverters on the oscillator
+-------------------------------------------------------
+
+Step 2 (delay_trim and detector added, the behavioural I and Q made CMOS-like
+through a kit inv_2 and inv_4 each) did not run. Gmin stepping, source
+stepping and the pseudo-transient operating point all failed, and every
+transistor node was NaN at the first time point (step2.log of the first
+run). The phase node of the Adler oscillator has no DC solution, because its
+phase current flows into 1 F with only 1e12 ohm across it, and the failed
+solution had left it at -45 rad. With the oscillator's edges softened to the
+ilo's slope the operating point did not fail but was still in the
+pseudo-transient after 10 CPU-minutes of a 3 ns run, and was stopped.
+
+The phase current is now held at zero until the transient starts, so the
+phase sits at its ``.ic`` value and the oscillator outputs are static during
+the operating point. The pseudo-transient operating point of step 2 then
+finishes, and step 0 gives the same figures as before.
