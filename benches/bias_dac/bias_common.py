@@ -3,46 +3,26 @@
 # ============================================================================
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+import benches.bench_common as common                             # noqa: E402
+from benches.bench_common import corner_header, supply_voltage  # noqa: E402,F401
+
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # ----------------------------------------------------------------------------
-# Corner and netlist
+# Netlist
 # ----------------------------------------------------------------------------
 
-def corner_header(corner):
-    header = os.environ.get("SIGNOFF_HEADER")
-    if header:
-        return Path(header).read_text()
-    return subprocess.run([sys.executable, str(ROOT / "scripts/corner_header.py"), corner],
-                          check=True, capture_output=True, text=True).stdout
-
-
-def supply_voltage(header):
-    for line in header.splitlines():
-        match = re.match(r"\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", line)
-        if match:
-            return float(match.group(1))
-    raise SystemExit("corner header sets no vdd")
-
-
 def netlist_include(cells=("bias_dac",)):
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:
-        return f".include {netlist}\n"
-    lines = []
-    for cell in cells:
-        path = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not path.exists():
-            raise SystemExit(f"missing netlist {path}; run make {path.relative_to(ROOT)}")
-        lines.append(f".include {path}")
-    return "\n".join(lines) + "\n"
+    return common.netlist_include(cells)
 
 
 # ----------------------------------------------------------------------------

@@ -5,21 +5,18 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
-from corner_header import header  # noqa: E402
-from sunquad import measure       # noqa: E402
+from benches.bench_common import corner_header as corner_lines  # noqa: E402
+from benches.bench_common import run_deck                       # noqa: E402
+from benches.bench_common import supply_voltage as supply_of    # noqa: E402
+from sunquad import measure                                     # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 NETLIST = ROOT / "build/xschem/delay_trim.spice"
 
 FREQUENCY = 75e6
@@ -30,31 +27,6 @@ BITS = 8
 CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 65,
          127, 128, 129, 191, 192, 254, 255]
 HOLD = 2
-
-# ----------------------------------------------------------------------------
-# Corner header
-# ----------------------------------------------------------------------------
-
-def corner_lines(corner, temp=None, vdd=None):
-    """Model lines of a corner, with temperature or supply replaced if given."""
-    source = os.environ.get("SIGNOFF_HEADER")
-    text = Path(source).read_text() if source else header(corner)
-    lines = []
-    for line in text.splitlines():
-        word = line.strip().lower()
-        if temp is not None and word.startswith(".temp"):
-            line = f".temp {temp}"
-        if vdd is not None and word.startswith(".param vdd"):
-            line = f".param vdd={vdd}"
-        lines.append(line)
-    return "\n".join(lines)
-
-
-def supply_of(text):
-    for line in text.splitlines():
-        if line.strip().lower().startswith(".param vdd"):
-            return float(line.split("=")[1])
-    raise SystemExit("delay_trim_bench: corner header sets no vdd")
 
 # ----------------------------------------------------------------------------
 # Deck and run
@@ -116,22 +88,7 @@ wrdata waves.txt v(in) v(strobe)
 
 
 def simulate(workdir, name, text):
-    run = Path(workdir) / name
-    run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text(SPICEINIT.read_text())
-    (run / "deck.spice").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, env=env,
-                            capture_output=True, text=True)
-    (run / "ngspice.log").write_text(result.stdout + result.stderr)
-    current = None
-    for line in result.stdout.splitlines():
-        if line.strip().startswith("idut") and "=" in line:
-            current = -float(line.split("=")[1].split()[0])
-    waves = run / "waves.txt"
-    if result.returncode != 0 or current is None or not waves.exists():
-        raise SystemExit(f"delay_trim_bench: ngspice run {name} failed, see {run}/ngspice.log")
-    return np.loadtxt(waves, skiprows=1), current
+    return run_deck(Path(workdir) / name, text, "delay_trim_bench")
 
 # ----------------------------------------------------------------------------
 # Edge measurement
@@ -178,7 +135,7 @@ def main():
     if not NETLIST.exists():
         raise SystemExit(f"delay_trim_bench: missing {NETLIST}, run make netlists")
 
-    nominal = corner_lines(args.corner, args.temp, args.vdd)
+    nominal = corner_lines(args.corner, temp=args.temp, vdd=args.vdd)
     vdd = supply_of(nominal)
     results = {}
 
@@ -203,7 +160,7 @@ def main():
     # Drift over temperature at trim 128
     drift = []
     for temp in (-40, 125):
-        data, _ = simulate(workdir, f"temp_{temp}", deck(corner_lines(args.corner, temp, args.vdd), [128, 128]))
+        data, _ = simulate(workdir, f"temp_{temp}", deck(corner_lines(args.corner, temp=temp, vdd=args.vdd), [128, 128]))
         drift.append(code_delays(data, vdd, [128, 128], True)[128])
     results["delay_128_cold_ps"] = drift[0] * 1e12
     results["delay_128_hot_ps"] = drift[1] * 1e12

@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,8 +15,9 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sunquad import measure                 # noqa: E402
-from sunquad.waveform import read_wrdata    # noqa: E402
+from benches.bench_common import corner_header, netlist_include, supply_voltage  # noqa: E402
+from sunquad import measure                                                       # noqa: E402
+from sunquad.waveform import read_wrdata                                          # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -43,29 +43,6 @@ EDGES = [
 
 COARSE_STEPS = [40, 80, 120, 160, 200, 240, 280, 340]
 FINE_STEPS   = [8, 5, 3, 1.5]
-
-
-def corner_header(corner):
-    header = os.environ.get("SIGNOFF_HEADER")
-    if header:
-        return Path(header).read_text()
-    return subprocess.run([sys.executable, str(ROOT / "scripts/corner_header.py"), corner],
-                          check=True, capture_output=True, text=True).stdout
-
-
-def supply_voltage(header):
-    for line in header.splitlines():
-        match = re.match(r"\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", line)
-        if match:
-            return float(match.group(1))
-    raise SystemExit("corner header sets no vdd")
-
-
-def netlist_lines():
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:
-        return f".include {netlist}\n"
-    return f".include {ROOT / 'build/xschem/detector.spice'}\n"
 
 
 # ----------------------------------------------------------------------------
@@ -112,7 +89,7 @@ def build_deck(corner, plan, folder, header=None, seed=None):
     stop = FIRST_STROBE + len(plan) * STROBE_PERIOD + 200.0
 
     deck = [f"* detector bench, {corner}\n", header or corner_header(corner),
-            f".include {STDCELLS}\n", netlist_lines()]
+            f".include {STDCELLS}\n", netlist_include(("detector",))]
     deck.append("\n* supplies, the detector on its own source\n")
     deck.append("Vdet vdd_det 0 {vdd}\nVbench vdd 0 {vdd}\n")
     deck.append("\n* drivers\n")

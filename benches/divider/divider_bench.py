@@ -5,51 +5,25 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
-from corner_header import header              # noqa: E402
-from sunquad import measure                   # noqa: E402
-from sunquad.measure import MeasurementError  # noqa: E402
+from benches.bench_common import corner_header as corner_lines  # noqa: E402
+from benches.bench_common import run_deck                       # noqa: E402
+from benches.bench_common import supply_voltage as supply_of    # noqa: E402
+from sunquad import measure                                     # noqa: E402
+from sunquad.measure import MeasurementError                    # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 NETLISTS = [ROOT / "build/xschem/tspc_div2.spice",
             ROOT / "build/xschem/tspc_dff.spice",
             ROOT / "spice/div16.spice",
             ROOT / "spice/div8.spice"]
-
-# ----------------------------------------------------------------------------
-# Corner header
-# ----------------------------------------------------------------------------
-
-def corner_lines(corner, temp=None, vdd=None):
-    """Model lines of a corner, with temperature or supply replaced if given."""
-    source = os.environ.get("SIGNOFF_HEADER")
-    text = Path(source).read_text() if source else header(corner)
-    lines = []
-    for line in text.splitlines():
-        word = line.strip().lower()
-        if temp is not None and word.startswith(".temp"):
-            line = f".temp {temp}"
-        if vdd is not None and word.startswith(".param vdd"):
-            line = f".param vdd={vdd}"
-        lines.append(line)
-    return "\n".join(lines)
-
-
-def supply_of(text):
-    for line in text.splitlines():
-        if line.strip().lower().startswith(".param vdd"):
-            return float(line.split("=")[1])
-    raise SystemExit("divider_bench: corner header sets no vdd")
 
 # ----------------------------------------------------------------------------
 # Deck and run
@@ -93,23 +67,7 @@ wrdata waves.txt {" ".join(f"v({probe})" for probe in probes)}
 
 
 def simulate(workdir, name, text):
-    run = Path(workdir) / name
-    run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text(SPICEINIT.read_text())
-    (run / "deck.spice").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, env=env,
-                            capture_output=True, text=True)
-    (run / "ngspice.log").write_text(result.stdout + result.stderr)
-    current = None
-    for line in result.stdout.splitlines():
-        if line.strip().startswith("idut") and "=" in line:
-            current = -float(line.split("=")[1].split()[0])
-    waves = run / "waves.txt"
-    if result.returncode != 0 or current is None or not waves.exists():
-        raise SystemExit(f"divider_bench: ngspice run {name} failed, see {run}/ngspice.log")
-    data = np.loadtxt(waves, skiprows=1)
-    return data, current
+    return run_deck(Path(workdir) / name, text, "divider_bench")
 
 # ----------------------------------------------------------------------------
 # Edge measurement
@@ -211,7 +169,7 @@ def main():
         if not path.exists():
             raise SystemExit(f"divider_bench: missing {path}, run make netlists")
 
-    nominal = corner_lines(args.corner, args.temp, args.vdd)
+    nominal = corner_lines(args.corner, temp=args.temp, vdd=args.vdd)
     vdd = supply_of(nominal)
     results = {}
 
@@ -246,7 +204,7 @@ def main():
     sweeps = {"temp": [("-40", args.vdd), ("125", args.vdd)],
               "vdd": [(args.temp, 1.14), (args.temp, 1.26)]}
     for sweep, points in sweeps.items():
-        runs = [div16_run(workdir, f"div16_{sweep}_{index}", corner_lines(args.corner, temp, supply), 1.2e9)
+        runs = [div16_run(workdir, f"div16_{sweep}_{index}", corner_lines(args.corner, temp=temp, vdd=supply), 1.2e9)
                 for index, (temp, supply) in enumerate(points)]
         for label in ("retimed", "ripple"):
             results[f"div16_{label}_drift_{sweep}_ps"] = (

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,8 +11,10 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sunquad import measure                 # noqa: E402
-from sunquad.waveform import read_wrdata    # noqa: E402
+from benches.bench_common import (BenchError, corner_header,  # noqa: E402,F401
+                                  netlist_include, supply_voltage)
+from sunquad import measure                                   # noqa: E402
+from sunquad.waveform import read_wrdata                      # noqa: E402
 
 OUTPUTS = ("osc_ip", "osc_in", "osc_qp", "osc_qn")
 
@@ -29,42 +30,6 @@ IBIAS_RES     = 12e3      # ohm from vdd, gives about 58 uA into the diode at tt
 CONVERTER_CAP = 10e-15    # F, converter input on each output
 WIRE_CAP      = 5e-15     # F, route to the converter
 TIME_STEP     = 5e-12     # s, over 300 steps a cycle at 0.6 GHz
-
-
-class BenchError(RuntimeError):
-    """A bench that could not produce its figure."""
-
-
-# ----------------------------------------------------------------------------
-# Corner and netlist
-# ----------------------------------------------------------------------------
-
-def corner_header(corner, header_file=None):
-    if header_file:
-        return Path(header_file).read_text()
-    header = os.environ.get("SIGNOFF_HEADER")
-    if header:
-        return Path(header).read_text()
-    return subprocess.run([sys.executable, str(ROOT / "scripts/corner_header.py"), corner],
-                          check=True, capture_output=True, text=True).stdout
-
-
-def supply_voltage(header):
-    for line in header.splitlines():
-        match = re.match(r"\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", line)
-        if match:
-            return float(match.group(1))
-    raise BenchError("corner header sets no vdd")
-
-
-def netlist_include():
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:
-        return f".include {netlist}\n"
-    path = ROOT / "build" / "xschem" / "ilo.spice"
-    if not path.exists():
-        raise BenchError(f"missing netlist {path}; run make build/xschem/ilo.spice")
-    return f".include {path}\n"
 
 
 # ----------------------------------------------------------------------------
@@ -97,7 +62,7 @@ def deck(header, *, v_band, v_fine, inj_en, reference_hz=None, stop, wrdata, vec
                       f"cwire_{name} {name} 0 {WIRE_CAP:g}" for name in OUTPUTS)
     return f"""* ilo bench
 {header}
-{netlist_include()}
+{netlist_include(("ilo",))}
 .option method=trap
 
 * supply and controls

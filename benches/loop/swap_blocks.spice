@@ -6,14 +6,14 @@
 * adler_osc: oscillator as a phase equation at the second harmonic
 * ----------------------------------------------------------------------------
 
-* The phase current is held at zero until the transient starts, because phi
-* has no DC solution and a wandering phi kept the operating point of a deck
-* with kit inverters on the outputs from converging.
-
 * phi is the phase of I against half the forwarded clock, in rad. inj and the
 * fine bits are 0 to 1 V levels from a dac_bridge. The outputs swing between
 * low and high, and sharpness sets the edge (2.2 gives the 5.3 V/ns
 * differential slope of the ilo at tt, 20 a CMOS-like edge).
+
+* The phase current is held at zero until the transient starts. phi has no
+* DC solution, and a wandering phi kept the operating point of a deck with
+* kit inverters on the outputs from converging.
 .subckt adler_osc inj fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + osc_ip osc_in osc_qp osc_qn
 + params: f_ref=1.2e9 f_centre=0.6e9 detune=0.004 fine_step=0.0005

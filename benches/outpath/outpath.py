@@ -16,8 +16,9 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sunquad import measure                 # noqa: E402
-from sunquad.waveform import read_wrdata    # noqa: E402
+from benches.bench_common import corner_header, netlist_include, supply_voltage  # noqa: E402
+from sunquad import measure                                                       # noqa: E402
+from sunquad.waveform import read_wrdata                                          # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -106,19 +107,10 @@ quit
 """
 
 
-def supply_voltage(header):
-    for line in Path(header).read_text().splitlines():
-        fields = line.replace("=", " ").split()
-        if len(fields) == 3 and fields[0].lower() == ".param" and fields[1].lower() == "vdd":
-            return float(fields[2])
-    raise SystemExit(f"outpath: {header} sets no vdd")
-
-
 def header_file(corner, workdir, seed):
     if os.environ.get("SIGNOFF_HEADER"):
         return Path(os.environ["SIGNOFF_HEADER"])
-    text = subprocess.run([sys.executable, str(ROOT / "scripts/corner_header.py"), corner],
-                          check=True, capture_output=True, text=True).stdout
+    text = corner_header(corner)
     if seed is not None:
         lines = []
         for line in text.splitlines():
@@ -129,18 +121,6 @@ def header_file(corner, workdir, seed):
     path = workdir / f"corner_{corner}.spice"
     path.write_text(text)
     return path
-
-
-def netlist_lines():
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return f".include {os.environ['SIGNOFF_NETLIST']}"
-    lines = []
-    for cell in CELLS:
-        path = ROOT / "build/xschem" / f"{cell}.spice"
-        if not path.exists():
-            raise SystemExit(f"outpath: {path} is missing; run make netlists")
-        lines.append(f".include {path}")
-    return "\n".join(lines)
 
 
 def run(corner, freq, low, high, edge_share, gate_shift, seed, workdir):
@@ -156,7 +136,7 @@ def run(corner, freq, low, high, edge_share, gate_shift, seed, workdir):
     header = header_file(corner, workdir, seed)
     deck.write_text(DECK.format(
         corner=corner, freq_mhz=freq / 1e6, header=header, stdcell=STDCELL,
-        netlists=netlist_lines(), low=low, high=high, edge=edge, flat=period / 2 - edge,
+        netlists=netlist_include(CELLS), low=low, high=high, edge=edge, flat=period / 2 - edge,
         period=period, rsource="1k",
         d_ip=0.0, d_qp=period / 4, d_in=period / 2, d_qn=3 * period / 4,
         t_rise=(GATE_RISE + gate_shift) * period, t_rise_end=(GATE_RISE + gate_shift) * period + 100e-12,
@@ -171,7 +151,7 @@ def run(corner, freq, low, high, edge_share, gate_shift, seed, workdir):
     (workdir / f"outpath_{tag}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not wave.exists():
         raise SystemExit(f"outpath: ngspice failed on {deck}, see the log beside it")
-    return read_wrdata(wave), period, supply_voltage(header), cpu
+    return read_wrdata(wave), period, supply_voltage(header.read_text()), cpu
 
 
 def measure_run(data, period, vdd):

@@ -19,8 +19,10 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sunquad import measure                 # noqa: E402
-from sunquad.waveform import read_wrdata    # noqa: E402
+from benches.bench_common import (BenchError, corner_header, netlist_include,  # noqa: E402
+                                  supply_voltage)
+from sunquad import measure                                                    # noqa: E402
+from sunquad.waveform import read_wrdata                                       # noqa: E402
 
 DECK = Path(__file__).with_name("receiver_tran.sp")
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -44,23 +46,15 @@ DUTY_MAX     = 60.0
 V_BAND = 0.75
 V_FINE = 0.55
 
-
-class BenchError(RuntimeError):
-    """A run that gave no figure."""
+CELLS = ("receiver", "ilo", "tspc_div2")
 
 
 # ----------------------------------------------------------------------------
 # Running
 # ----------------------------------------------------------------------------
 
-def corner_header(corner, header_file=None, seed=None):
-    if header_file:
-        header = Path(header_file).read_text()
-    elif os.environ.get("SIGNOFF_HEADER"):
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    else:
-        header = subprocess.run([sys.executable, str(ROOT / "scripts/corner_header.py"), corner],
-                                check=True, capture_output=True, text=True).stdout
+def mismatch_header(corner, header_file=None, seed=None):
+    header = corner_header(corner, header_file)
     if seed is None:
         return header
     header, count = re.subn(r"(cornerMOSlv\.lib\s+mos_\w+?)(_mismatch)?$", r"\1_mismatch",
@@ -70,25 +64,12 @@ def corner_header(corner, header_file=None, seed=None):
     return header + f".option seed={seed}\n"
 
 
-def cells_include():
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:
-        return f".include {netlist}\n"
-    lines = []
-    for cell in ("receiver", "ilo", "tspc_div2"):
-        path = ROOT / "build/xschem" / f"{cell}.spice"
-        if not path.exists():
-            raise BenchError(f"missing netlist {path}; run make build/xschem/{cell}.spice")
-        lines.append(f".include {path}")
-    return "\n".join(lines) + "\n"
-
-
 def simulate(workdir, header, vdd, freq, half_swing):
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
     shutil.copy(DECK, workdir / DECK.name)
     (workdir / "corner.inc").write_text(header)
-    (workdir / "cells.inc").write_text(cells_include())
+    (workdir / "cells.inc").write_text(netlist_include(CELLS))
     (workdir / "stimulus.inc").write_text(
         f".param freq={freq:.6e} half_swing={half_swing} cycles={CYCLES} settle={SETTLE}\n"
         f".param v_band={V_BAND} v_fine={V_FINE} inj_level={vdd}\n"
@@ -115,13 +96,6 @@ def simulate(workdir, header, vdd, freq, half_swing):
 # Bench
 # ----------------------------------------------------------------------------
 
-def supply_voltage(header):
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.MULTILINE)
-    if not match:
-        raise BenchError("corner header sets no vdd")
-    return float(match.group(1))
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("corner")
@@ -133,7 +107,7 @@ def main():
     args = parser.parse_args()
 
     corner = args.corner
-    header = corner_header(corner, args.header, args.mismatch)
+    header = mismatch_header(corner, args.header, args.mismatch)
     vdd = supply_voltage(header)
     # Each side of the source moves by half the pins' ppd, because the 2 x 50 ohm
     # source and the 100 ohm termination halve its open-circuit swing.

@@ -16,6 +16,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches.bench_common import corner_header, netlist_include  # noqa: E402
+
 DECK = Path(__file__).with_suffix(".sp")
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -31,27 +36,7 @@ SETTLE  = 10
 CYCLES  = 20
 FIGURES = ("inj_headroom_op_v", "rx_sat_margin_op_v", "rx_common_op_v",
            "inj_gate_common_op_v", "inj_headroom_v", "rx_sat_margin_v", "rx_swing_ppd_v")
-
-
-def header_text(args):
-    if args.header:
-        return Path(args.header).read_text()
-    if os.environ.get("SIGNOFF_HEADER"):
-        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    return subprocess.run([sys.executable, str(ROOT / "scripts/corner_header.py"), args.corner],
-                          check=True, capture_output=True, text=True).stdout
-
-
-def cells_text():
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return f".include {os.environ['SIGNOFF_NETLIST']}\n"
-    lines = []
-    for cell in ("receiver", "ilo", "tspc_div2"):
-        path = ROOT / "build/xschem" / f"{cell}.spice"
-        if not path.exists():
-            raise SystemExit(f"missing netlist {path}; run make build/xschem/{cell}.spice")
-        lines.append(f".include {path}")
-    return "\n".join(lines) + "\n"
+CELLS   = ("receiver", "ilo", "tspc_div2")
 
 
 def simulate(workdir, header, half_swing):
@@ -59,7 +44,7 @@ def simulate(workdir, header, half_swing):
     shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
     shutil.copy(DECK, workdir / DECK.name)
     (workdir / "corner.inc").write_text(header)
-    (workdir / "cells.inc").write_text(cells_text())
+    (workdir / "cells.inc").write_text(netlist_include(CELLS))
     (workdir / "stimulus.inc").write_text(
         f".param freq={FREQ:.6e} half_swing={half_swing} cycles={CYCLES} settle={SETTLE}\n"
         f".param v_band={V_BAND} v_fine={V_FINE}\n"
@@ -84,7 +69,7 @@ def main():
     parser.add_argument("--header", help="model lines to use instead of the corner's")
     args = parser.parse_args()
 
-    header = header_text(args)
+    header = corner_header(args.corner, args.header)
     rundir = ROOT / "build/review/r4_operating_point" / args.corner
     runs = {name: simulate(rundir / name, header, swing) for name, swing in SWINGS.items()}
 

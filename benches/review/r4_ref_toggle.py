@@ -9,7 +9,6 @@ usage: r4_ref_toggle.py CORNER [--header FILE]
 
 import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -19,8 +18,9 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sunquad import measure                 # noqa: E402
-from sunquad.waveform import read_wrdata    # noqa: E402
+from benches.bench_common import corner_header, netlist_include, supply_voltage  # noqa: E402
+from sunquad import measure                                                       # noqa: E402
+from sunquad.waveform import read_wrdata                                          # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -31,34 +31,7 @@ V_BAND     = 0.75    # about 0.6 GHz at tt
 V_FINE     = 0.55
 SETTLE     = 10
 CYCLES     = 30
-
-
-def header_text(args):
-    if args.header:
-        return Path(args.header).read_text()
-    if os.environ.get("SIGNOFF_HEADER"):
-        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    return subprocess.run([sys.executable, str(ROOT / "scripts/corner_header.py"), args.corner],
-                          check=True, capture_output=True, text=True).stdout
-
-
-def cells_text():
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return f".include {os.environ['SIGNOFF_NETLIST']}\n"
-    lines = []
-    for cell in ("receiver", "ilo", "tspc_div2"):
-        path = ROOT / "build/xschem" / f"{cell}.spice"
-        if not path.exists():
-            raise SystemExit(f"missing netlist {path}; run make build/xschem/{cell}.spice")
-        lines.append(f".include {path}")
-    return "\n".join(lines) + "\n"
-
-
-def supply_voltage(header):
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.MULTILINE)
-    if not match:
-        raise SystemExit("r4_ref_toggle: corner header sets no vdd")
-    return float(match.group(1))
+CELLS      = ("receiver", "ilo", "tspc_div2")
 
 
 def main():
@@ -67,14 +40,14 @@ def main():
     parser.add_argument("--header", help="model lines to use instead of the corner's")
     args = parser.parse_args()
 
-    header = header_text(args)
+    header = corner_header(args.corner, args.header)
     vdd = supply_voltage(header)
     workdir = ROOT / "build/review/r4_ref_toggle" / args.corner
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
     shutil.copy(DECK, workdir / DECK.name)
     (workdir / "corner.inc").write_text(header)
-    (workdir / "cells.inc").write_text(cells_text())
+    (workdir / "cells.inc").write_text(netlist_include(CELLS))
     (workdir / "stimulus.inc").write_text(
         f".param freq={FREQ:.6e} half_swing={HALF_SWING} cycles={CYCLES} settle={SETTLE}\n"
         f".param v_band={V_BAND} v_fine={V_FINE}\n"

@@ -13,8 +13,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from sunquad import measure                 # noqa: E402
-from sunquad.waveform import read_wrdata    # noqa: E402
+from benches.bench_common import corner_header, netlist_include  # noqa: E402
+from sunquad import measure                                      # noqa: E402
+from sunquad.waveform import read_wrdata                         # noqa: E402
 
 DECK  = Path(__file__).with_suffix(".sp")
 START = 30e-9     # s, Fourier window from here to the end of the run
@@ -34,22 +35,6 @@ INJECTOR = {"i": "@n.xilo.xminj_p.nsg13_lv_pmos[ids]",
             "q": "@n.xilo.xminj_n.nsg13_lv_pmos[ids]"}
 STEERING = {"i": ("@n.xilo.xmsteer_ip.nsg13_lv_nmos[ids]", "@n.xilo.xmsteer_in.nsg13_lv_nmos[ids]"),
             "q": ("@n.xilo.xmsteer_qp.nsg13_lv_nmos[ids]", "@n.xilo.xmsteer_qn.nsg13_lv_nmos[ids]")}
-
-
-def header_text(args):
-    if args.header:
-        return Path(args.header).read_text()
-    if os.environ.get("SIGNOFF_HEADER"):
-        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    return subprocess.run([sys.executable, str(ROOT / "scripts/corner_header.py"), args.corner],
-                          check=True, capture_output=True, text=True).stdout
-
-
-def netlist_text():
-    netlist = os.environ.get("SIGNOFF_NETLIST") or str(ROOT / "build/xschem/ilo.spice")
-    if not Path(netlist).exists():
-        raise SystemExit(f"missing netlist {netlist}; run make build/xschem/ilo.spice")
-    return f".include {netlist}\n"
 
 
 def simulate(workdir, fref, v_band, v_fine):
@@ -109,8 +94,8 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (workdir / ".spiceinit").write_text(spiceinit.read_text())
-    (workdir / "r5_header.inc").write_text(header_text(args))
-    (workdir / "r5_netlist.inc").write_text(netlist_text())
+    (workdir / "r5_header.inc").write_text(corner_header(args.corner, args.header))
+    (workdir / "r5_netlist.inc").write_text(netlist_include(("ilo",)))
 
     # At least half the injected 2f current must reach the steering pair
     worst = 1.0

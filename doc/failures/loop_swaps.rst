@@ -28,9 +28,16 @@ Step          Blocks on transistors                       Lock cycles  Phase (de
               quad_converter, div8
 ============  ==========================================  ===========  ============
 
-Step 3 ran before the fix in section 2. Its operating point converged by
-source stepping, so the fix does not apply to it, and step 0 gave the same
-figures before and after the fix.
+The transistor reference path moves the strobe about 79 deg of the output
+later against the behavioural one (the strobe crosses mid-rail 48.9 deg
+after the I rising edge in step 1 and 149.6 deg after it in step 0), so the
+decision bb_i XOR bb_q changes sign at trim 128. Most of the shift comes from
+the receiver, whose ref_cmos falls 42 ps after v(in_p) - v(in_n) rises, so
+div16 counts the falling edges of the forwarded clock, half a cycle (90 deg
+of the output) away from the stand-in. The fine code stays at 128 in every
+step, because the decimated tracking path moves it far more slowly than
+these runs last, so the lock figures show the injection and the detector's
+decisions but not the tracking loop.
 
 2. Operating point with kit inverters on the oscillator
 -------------------------------------------------------
@@ -38,14 +45,28 @@ figures before and after the fix.
 Step 2 (delay_trim and detector added, the behavioural I and Q made CMOS-like
 through a kit inv_2 and inv_4 each) did not run. Gmin stepping, source
 stepping and the pseudo-transient operating point all failed, and every
-transistor node was NaN at the first time point (step2.log of the first
-run). The phase node of the Adler oscillator has no DC solution, because its
-phase current flows into 1 F with only 1e12 ohm across it, and the failed
-solution had left it at -45 rad. With the oscillator's edges softened to the
-ilo's slope the operating point did not fail but was still in the
-pseudo-transient after 10 CPU-minutes of a 3 ns run, and was stopped.
+transistor node was NaN at the first time point (the first run of
+``swap.py --step 2``). The phase node of the Adler oscillator has no DC
+solution, because its phase current flows into 1 F with only 1e12 ohm
+across it, and the failed solution had left it at -45 rad. With the
+oscillator's edges softened to the ilo's slope the operating point did not
+fail but was still in the pseudo-transient after 10 CPU-minutes of a 3 ns
+run, and was stopped (dbgA.sp).
 
 The phase current is now held at zero until the transient starts, so the
 phase sits at its ``.ic`` value and the oscillator outputs are static during
 the operating point. The pseudo-transient operating point of step 2 then
-finishes, and step 0 gives the same figures as before.
+finishes and step 2 locks. Steps 0, 1 and 3 were run again after the fix
+and gave the same figures as before it.
+
+The figures of step 2 after the fix are in the table.
+
+==================================  =======
+Figure                              Step 2
+==================================  =======
+Lock cycles                         319
+Locked phase (deg)                  200.2
+Phase spread in lock (deg)          5.2
+Strobe after tap_i rising (deg)     108.5
+bb_i XOR bb_q in the hold           0
+==================================  =======
