@@ -150,10 +150,13 @@ item stands in signoff/pending.
      - div16 retimes its output with a flop clocked by ref_cmos, so the
        divider chain's ripple delay drops out of the strobe. The trim's own
        drift and a matched delay in the tap path remain open.
-     - The divider bench measures the div_ref delay drift from -40 to 125 C
-       and 1.14 to 1.26 V with and without retiming. A model row for the
-       free-running error while temperature and supply ramp after trimming
-       is not built yet (pending review_strobe_drift).
+     - The divider bench measures the div_ref delay drift with and without
+       retiming: 5 to 6 ps against 13 to 16 ps from -40 to 125 C, and 12 to
+       22 ps against 53 to 96 ps from 1.14 to 1.26 V (schematic, tt, ss and
+       ff). The delay_trim bench shows the trim itself drifting by -121 ps at
+       ss from -40 to 125 C at code 128, so the case still holds. A model row
+       for the free-running error while temperature and supply ramp after
+       trimming is not built yet (pending review_strobe_drift).
    * - S2
      - With a 0.03 % fine step and a 3.6 % band step, the fine range (7.65 %)
        cannot hold the band step, both edges of a 2.5 % locking range and
@@ -173,7 +176,8 @@ item stands in signoff/pending.
      - serious
      - delay_trim has 8 bits with a step of 12 ps or less at ss (trim[7:0],
        reset 128).
-     - The delay_trim bench prints the step at ss. The centring figure taken
+     - The delay_trim bench prints the step: 11.4 ps at most at ss and a
+       1.48 ns range at ff (schematic). The centring figure taken
        after tracking has settled, worst over a sweep of initial strobe
        delays, comes with the model (pending
        review_centring_after_tracking).

@@ -18,7 +18,25 @@ in_p/in_n --> receiver --rx_p/n--> injector --tail_i/tail_q--> ilo (I and Q stag
 
 ## 2 Results
 
-RESULTS_TABLE
+The table gives the figures of the first whole loop and of the block benches. Every figure comes from a schematic simulation in ngspice with the kit's models; nothing is extracted yet and the model does not exist yet. Rows of the specification that are not met or not built stand in signoff/pending with their reasons.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| lock with injection, forwarded-clock cycles held within 5 deg | LOCK_TT at tt, LOCK_SS at ss, LOCK_FF at ff | 200 or more | loop bench under `signoff run`, schematic |
+| shortest output half period through gate release and injection enable | HALF_TT at tt, HALF_SS at ss, HALF_FF at ff | 40 % or more | loop bench, schematic |
+| supply power of the analog blocks, locked at 1.2 GHz | POWER_TT mW at tt | 12 mW with the logic | loop bench, schematic |
+| amplitude at the pins | PINS_TT mV peak-to-peak differential at tt | 200 mV | loop bench, schematic |
+| phase error at injection enable | START_TT deg at tt | 90 deg or more asked of the bench | loop bench, schematic; not met, see signoff/pending |
+| CPU time of the loop bench | about CPU_TT minutes a corner | 15 minutes planned | loop bench at tt, one thread; not met, see signoff/pending |
+| logic outputs unknown after reset | 0 bits | 0 | logic bench (Icarus reset test) |
+| receiver gain, pins to rx at 1.2 GHz | 3.57 tt, 3.33 ss, 3.72 ff | 3 or more at ss | receiver bench, schematic |
+| injector tail headroom (Vds - Vdsat) | 0.166 V tt, 0.055 V ss, 0.273 V ff | above 0 | review bench r4_operating_point, schematic |
+| ref_cmos edges with inj_en low, 0.8 GHz, 200 mV | 30 in 30 cycles at tt | every cycle | review bench r4_ref_toggle, schematic |
+| injected 2f current reaching the steering pair | 0.79 at 0.8 GHz, 0.79 at 1.2 GHz, tt | 0.5 or more | review bench r5_current_division, schematic |
+| delay_trim step and range | 11.4 ps largest step at ss, 1.48 ns range at ff | 12 ps or less, 1.4 ns or more | delay_trim bench, schematic |
+| output duty and I/Q error, nominal devices | 49.7 to 50.1 %, under 0.03 deg | 47 to 53 %, 4 deg | outpath bench at tt, ss and ff, schematic, ideal oscillator-like sources |
+
+The tuning, quadrature, injection, model, fallback, logic and flow benches of the plan are not built yet, so their rows (range, band overlap, fine step, locking range, centring, jitter, bandwidths, quadrature under mismatch, fallback, loss of reference, holdover, cold start, logic bench and flow) are all open.
 
 ## 3 Using the project
 
