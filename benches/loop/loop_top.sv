@@ -15,10 +15,10 @@
   `define TRIM 128
 `endif
 `ifndef GATE_CYCLE
-  `define GATE_CYCLE 6
+  `define GATE_CYCLE 7
 `endif
 `ifndef INJ_CYCLE
-  `define INJ_CYCLE 9
+  `define INJ_CYCLE 10
 `endif
 
 module loop_top (
@@ -64,6 +64,10 @@ module loop_top (
   // Register writes, half a cycle ahead of the capturing edge
   // --------------------------------------------------------------------------
 
+  // The first write waits three falling edges, because the logic's reset
+  // synchroniser releases on the second rising edge after rst_n and a write
+  // captured on that edge is lost.
+
   initial begin
     cycle     = 0;
     reg_write = 1'b0;
@@ -79,9 +83,9 @@ module loop_top (
       cycle     <= cycle + 1;
       reg_write <= 1'b1;
       case (cycle)
-        1:           begin reg_addr <= BAND; reg_wdata <= 16'(`BAND); end
-        2:           begin reg_addr <= FINE; reg_wdata <= 16'(`FINE); end
-        3:           begin reg_addr <= TRIM; reg_wdata <= 16'(`TRIM); end
+        3:           begin reg_addr <= BAND; reg_wdata <= 16'(`BAND); end
+        4:           begin reg_addr <= FINE; reg_wdata <= 16'(`FINE); end
+        5:           begin reg_addr <= TRIM; reg_wdata <= 16'(`TRIM); end
         `GATE_CYCLE: begin reg_addr <= CTRL; reg_wdata <= MODE_MANUAL | GATE; end
         `INJ_CYCLE:  begin reg_addr <= CTRL; reg_wdata <= MODE_TRACKING | INJ | GATE; end
         default:     reg_write <= 1'b0;

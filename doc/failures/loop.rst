@@ -52,3 +52,17 @@ With gate release at the tenth clk_logic cycle, 130 ns of settling and 220
 cycles of hold, the run was 500 ns, about 30 CPU-minutes. The register
 writes now start two cycles after reset release, the gate opens at the fourth
 cycle and injection at the sixth, and the hold is 210 forwarded-clock cycles.
+
+6. Band write lost in the reset synchroniser
+--------------------------------------------
+
+The bench wrapper wrote the band register on the second falling edge of
+clk_logic after reset release. In ngspice the clock's phase put the capturing
+rising edge on the edge where the logic's reset synchroniser released, so the
+write was lost and the band stayed at its reset value 16 while the fine and
+trim writes took effect. At ss the oscillator then ran 7.7 % above half the
+forwarded clock, beyond the locking range, and the loop never locked; at tt
+it ran 5 % low and injection still pulled it in. A plain Icarus run with the
+other clock phase had not shown it. The first write now waits for the third
+falling edge, and an Icarus run with either starting phase shows all codes
+written.
