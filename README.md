@@ -27,7 +27,7 @@ The table gives the figures of the first whole loop and of the block benches. Ev
 | supply power of the analog blocks, locked at 1.2 GHz | POWER_TT mW at tt | 12 mW with the logic | loop bench, schematic |
 | amplitude at the pins | PINS_TT mV peak-to-peak differential at tt | 200 mV | loop bench, schematic |
 | phase error at injection enable | START_TT deg at tt | 90 deg or more asked of the bench | loop bench, schematic; not met, see signoff/pending |
-| CPU time of the loop bench | about CPU_TT minutes a corner | 15 minutes planned | loop bench at tt, one thread; not met, see signoff/pending |
+| CPU time of the loop bench | about 40 minutes a corner | 15 minutes planned | loop bench at tt, one thread; not met, see signoff/pending |
 | logic outputs unknown after reset | 0 bits | 0 | logic bench (Icarus reset test) |
 | receiver gain, pins to rx at 1.2 GHz | 3.57 tt, 3.33 ss, 3.72 ff | 3 or more at ss | receiver bench, schematic |
 | injector tail headroom (Vds - Vdsat) | 0.166 V tt, 0.055 V ss, 0.273 V ff | above 0 | review bench r4_operating_point, schematic |
@@ -35,6 +35,12 @@ The table gives the figures of the first whole loop and of the block benches. Ev
 | injected 2f current reaching the steering pair | 0.79 at 0.8 GHz, 0.79 at 1.2 GHz, tt | 0.5 or more | review bench r5_current_division, schematic |
 | delay_trim step and range | 11.4 ps largest step at ss, 1.48 ns range at ff | 12 ps or less, 1.4 ns or more | delay_trim bench, schematic |
 | output duty and I/Q error, nominal devices | 49.7 to 50.1 %, under 0.03 deg | 47 to 53 %, 4 deg | outpath bench at tt, ss and ff, schematic, ideal oscillator-like sources |
+
+The lock transient at tt (loop bench, schematic, `benches/loop/plot_lock.py` on the run's waveform) shows the phase of out_i_p against the forwarded clock through gate release and injection enable.
+
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+The loop bench takes about 40 CPU-minutes a corner: about 8 for the code search (nine free-running block runs) and about 32 for the 390 ns loop run with some 650 transistors, one ngspice thread. The plan asked for 15, so this stands in signoff/pending. signoff runs the three corners at once, so a whole CI run is estimated at about an hour on this machine; a whole CI run with the loop bench finishing has not been timed yet.
 
 The tuning, quadrature, injection, model, fallback, logic and flow benches of the plan are not built yet, so their rows (range, band overlap, fine step, locking range, centring, jitter, bandwidths, quadrature under mismatch, fallback, loss of reference, holdover, cold start, logic bench and flow) are all open.
 
