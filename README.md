@@ -22,11 +22,11 @@ The table gives the figures of the first whole loop and of the block benches. Ev
 
 | figure | value | limit | run |
 |---|---|---|---|
-| lock with injection, forwarded-clock cycles held within 5 deg | LOCK_TT at tt, LOCK_SS at ss, LOCK_FF at ff | 200 or more | loop bench under `signoff run`, schematic |
-| shortest output half period through gate release and injection enable | HALF_TT at tt, HALF_SS at ss, HALF_FF at ff | 40 % or more | loop bench, schematic |
-| supply power of the analog blocks, locked at 1.2 GHz | POWER_TT mW at tt | 12 mW with the logic | loop bench, schematic |
-| amplitude at the pins | PINS_TT mV peak-to-peak differential at tt | 200 mV | loop bench, schematic |
-| phase error at injection enable | START_TT deg at tt | 90 deg or more asked of the bench | loop bench, schematic; not met, see signoff/pending |
+| lock with injection, forwarded-clock cycles held within 5 deg | 323 at ss, 282 at ff; the final tt run had not finished when this was written, and an earlier tt run (before the band-write fix) locked for 281 | 200 or more | loop bench (benches/loop/loop.py) at each corner with the codes its own block runs found, schematic |
+| shortest output half period through gate release and injection enable | 49.6 % at ss, 48.3 % at ff; 48.9 % in the earlier tt run | 40 % or more | loop bench, schematic |
+| supply power of the analog blocks, locked at 1.2 GHz | 4.54 mW in the earlier tt run, 4.28 mW at ss, 5.08 mW at ff | 12 mW with the logic | loop bench, schematic |
+| amplitude at the pins | 202 mV (earlier tt run), 210 mV at ss, 194 mV at ff, peak-to-peak differential | 200 mV | loop bench, schematic |
+| phase error at injection enable | -46 deg (earlier tt run), -6 deg at ss, -31 deg at ff | 90 deg or more asked of the bench | loop bench, schematic; not met, see signoff/pending |
 | CPU time of the loop bench | about 40 minutes a corner | 15 minutes planned | loop bench at tt, one thread; not met, see signoff/pending |
 | logic outputs unknown after reset | 0 bits | 0 | logic bench (Icarus reset test) |
 | receiver gain, pins to rx at 1.2 GHz | 3.57 tt, 3.33 ss, 3.72 ff | 3 or more at ss | receiver bench, schematic |
@@ -36,9 +36,9 @@ The table gives the figures of the first whole loop and of the block benches. Ev
 | delay_trim step and range | 11.4 ps largest step at ss, 1.48 ns range at ff | 12 ps or less, 1.4 ns or more | delay_trim bench, schematic |
 | output duty and I/Q error, nominal devices | 49.7 to 50.1 %, under 0.03 deg | 47 to 53 %, 4 deg | outpath bench at tt, ss and ff, schematic, ideal oscillator-like sources |
 
-The lock transient at tt (loop bench, schematic, `benches/loop/plot_lock.py` on the run's waveform) shows the phase of out_i_p against the forwarded clock through gate release and injection enable.
+The lock transient at ss (loop bench, schematic, `benches/loop/plot_lock.py` on the run's waveform) shows the phase of out_i_p against the forwarded clock through gate release and injection enable.
 
-![Lock transient at tt](doc/plots/lock_tt.png)
+![Lock transient at ss](doc/plots/lock_ss.png)
 
 The loop bench takes about 40 CPU-minutes a corner: about 8 for the code search (nine free-running block runs) and about 32 for the 390 ns loop run with some 650 transistors, one ngspice thread. The plan asked for 15, so this stands in signoff/pending. signoff runs the three corners at once, so a whole CI run is estimated at about an hour on this machine; a whole CI run with the loop bench finishing has not been timed yet.
 
