@@ -11,9 +11,6 @@
 `ifndef FINE
   `define FINE 128
 `endif
-`ifndef TRIM
-  `define TRIM 128
-`endif
 `ifndef GATE_CYCLE
   `define GATE_CYCLE 7
 `endif
@@ -66,7 +63,8 @@ module loop_top (
 
   // The first write waits three falling edges, because the logic's reset
   // synchroniser releases on the second rising edge after rst_n and a write
-  // captured on that edge is lost.
+  // captured on that edge is lost. Trim is written only when TRIM is given;
+  // otherwise it keeps its reset value, mid-range.
 
   initial begin
     cycle     = 0;
@@ -85,7 +83,9 @@ module loop_top (
       case (cycle)
         3:           begin reg_addr <= BAND; reg_wdata <= 16'(`BAND); end
         4:           begin reg_addr <= FINE; reg_wdata <= 16'(`FINE); end
+`ifdef TRIM
         5:           begin reg_addr <= TRIM; reg_wdata <= 16'(`TRIM); end
+`endif
         `GATE_CYCLE: begin reg_addr <= CTRL; reg_wdata <= MODE_MANUAL | GATE; end
         `INJ_CYCLE:  begin reg_addr <= CTRL; reg_wdata <= MODE_TRACKING | INJ | GATE; end
         default:     reg_write <= 1'b0;

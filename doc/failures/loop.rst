@@ -66,3 +66,58 @@ it ran 5 % low and injection still pulled it in. A plain Icarus run with the
 other clock phase had not shown it. The first write now waits for the third
 falling edge, and an Icarus run with either starting phase shows all codes
 written.
+
+7. Sign-off time-out at tt
+--------------------------
+
+In CI the loop bench at tt had not finished after its 90-minute time-out,
+while ss and ff had; run by hand the bench took about 40 CPU-minutes a corner.
+Most of that went into the operating point, not the transient. With the
+logic in d_cosim, ngspice solves the analog operating point, lets the logic
+react, and solves again until no event output changes. The clocks and the
+logic's cycle counter changed on every pass, and each pass that failed its
+Newton step ran gmin stepping, source stepping and the pseudo-transient again.
+A 1 ns test run of the old deck spent over 25 minutes there. XSPICE also
+lowers trtol to 1, which costs a quarter more time points than the default.
+
+The deck now solves the operating point once (``.options noopalter``). A
+first run of the same analog top, with the logic's outputs held at their
+reset values by sources, gives every node voltage in about 35 s; these
+go to the loop as ``.nodeset``, and the loop's own operating point is one
+Newton step and a 4 ns pseudo-transient (``optran 1 0 0``), about 10 s. A
+``.nodeset`` alone is needed: without it the pseudo-transient starts from a
+failed Newton step and stops with time step too small. ``set xtrtol=7``
+restores the usual trtol, and the largest step is 25 ps (67 steps an output
+cycle). The whole-loop transient costs about 2.3 CPU-seconds a nanosecond.
+
+8. Free-running frequency measured too early
+--------------------------------------------
+
+The code search measured the free-running frequency from 12 to 30 ns after
+the operating point. At tt, band 11, fine 117 this gave 0.6003 GHz, while
+an 80 ns run showed the frequency falling from 0.6016 GHz in the first cycles
+to 0.5993 GHz with a time constant of about 15 ns, as the bias and tail
+filters move from the stopped oscillator's operating point to the running
+one. The search now measures from 35 to 55 ns, within 0.02 % of the settled
+value. The step size also moves the frequency by about 0.02 % between 20 and
+25 ps, so the block runs use the loop run's largest step.
+
+9. Start phase
+--------------
+
+The oscillator free-runs until injection enable, so its phase there was set
+by the free-running error and came out at -46 to -6 deg of the output from
+the lock point. The run now pauses when inj_en rises, measures the
+oscillator's phase against the forwarded clock, and delays the forwarded
+clock so that the oscillator stands 90 deg of the output from the lock point
+of a block run with injection at the same codes. 90 deg is the largest error
+a second-harmonic lock can start from, because the lock points are 180 deg
+apart. The tracking loop then moves the locked phase towards the detector's
+zero, because trim stays at its reset value, so the error measured against the
+final phase differs from 90 deg (-82, -90 and 75 deg at tt, ss and ff). With a
+40 ns settle the ff run held lock for only 167 cycles: injection pulled the
+phase in within 15 ns, but the tracking loop's tail took another 60 ns to come
+within 5 deg. The settle before the hold is now 100 ns, and ff holds 234
+cycles.
+d_cosim reports a time reversal once in the ss run, where ngspice rejected a
+step after the logic had moved on; the logic's writes all landed as listed.

@@ -22,12 +22,13 @@ The table gives the figures of the first whole loop and of the block benches. Ev
 
 | figure | value | limit | run |
 |---|---|---|---|
-| lock with injection, forwarded-clock cycles held within 5 deg | 323 at ss, 282 at ff; the final tt run had not finished when this was written, and an earlier tt run (before the band-write fix) locked for 281 | 200 or more | loop bench (benches/loop/loop.py) at each corner with the codes its own block runs found, schematic |
-| shortest output half period through gate release and injection enable | 49.6 % at ss, 48.3 % at ff; 48.9 % in the earlier tt run | 40 % or more | loop bench, schematic |
-| supply power of the analog blocks, locked at 1.2 GHz | 4.54 mW in the earlier tt run, 4.28 mW at ss, 5.08 mW at ff | 12 mW with the logic | loop bench, schematic |
-| amplitude at the pins | 202 mV (earlier tt run), 210 mV at ss, 194 mV at ff, peak-to-peak differential | 200 mV | loop bench, schematic |
-| phase error at injection enable | -46 deg (earlier tt run), -6 deg at ss, -31 deg at ff | 90 deg or more asked of the bench | loop bench, schematic; not met, see signoff/pending |
-| CPU time of the loop bench | about 40 minutes a corner | 15 minutes planned | loop bench at tt, one thread; not met, see signoff/pending |
+| lock with injection, forwarded-clock cycles held within 5 deg | 304 at tt, 280 at ss, 234 at ff | 200 or more | loop bench (benches/loop/loop.py) at each corner with the codes its own block runs found, schematic |
+| shortest output half period through gate release and injection enable | 46.0 % at tt, 48.6 % at ss, 48.2 % at ff | 40 % or more | loop bench, schematic |
+| supply power of the analog blocks, locked at 1.2 GHz | 4.49 mW at tt, 4.28 mW at ss, 4.84 mW at ff | 12 mW with the logic | loop bench, schematic |
+| amplitude at the pins | 201 mV at tt, 221 mV at ss, 202 mV at ff, peak-to-peak differential | 200 mV | loop bench, schematic |
+| phase error at injection enable, against the final phase | -82 deg at tt, -90 deg at ss, 75 deg at ff | 90 deg or more asked of the bench | loop bench, schematic; placed 90 deg from the lock point of a block run, see below and signoff/pending |
+| free-running error at injection enable | 3.4 % at tt, 0.4 % at ss, -0.7 % at ff | none set | loop bench, schematic; the band write has not settled, see signoff/pending |
+| CPU time of the loop bench | 19.8 minutes at tt, 17.1 at ss, 22.1 at ff | 15 minutes planned | loop bench, one ngspice thread, this machine; not met, see signoff/pending |
 | logic outputs unknown after reset | 0 bits | 0 | logic bench (Icarus reset test) |
 | receiver gain, pins to rx at 1.2 GHz | 3.57 tt, 3.33 ss, 3.72 ff | 3 or more at ss | receiver bench, schematic |
 | injector tail headroom (Vds - Vdsat) | 0.166 V tt, 0.055 V ss, 0.273 V ff | above 0 | review bench r4_operating_point, schematic |
@@ -36,11 +37,11 @@ The table gives the figures of the first whole loop and of the block benches. Ev
 | delay_trim step and range | 11.4 ps largest step at ss, 1.48 ns range at ff | 12 ps or less, 1.4 ns or more | delay_trim bench, schematic |
 | output duty and I/Q error, nominal devices | 49.7 to 50.1 %, under 0.03 deg | 47 to 53 %, 4 deg | outpath bench at tt, ss and ff, schematic, ideal oscillator-like sources |
 
-The lock transient at ss (loop bench, schematic, `benches/loop/plot_lock.py` on the run's waveform) shows the phase of out_i_p against the forwarded clock through gate release and injection enable.
+The lock transient at tt (loop bench, schematic, `benches/loop/plot_lock.py` on the run's waveform) shows the phase of out_i_p against the forwarded clock through gate release and injection enable. At injection enable the bench delays the forwarded clock so that the oscillator stands 90 deg of the output from the lock point that a block run with injection found at the same codes; 90 deg is the largest error from which a second-harmonic lock can start, because its lock points lie 180 deg apart. The tracking loop then moves the locked phase towards the detector's zero, because trim stays at its reset value, so the error measured against the final phase is smaller at tt and ff.
 
-![Lock transient at ss](doc/plots/lock_ss.png)
+![Lock transient at tt](doc/plots/lock_tt.png)
 
-The loop bench takes about 40 CPU-minutes a corner: about 8 for the code search (nine free-running block runs) and about 32 for the 390 ns loop run with some 650 transistors, one ngspice thread. The plan asked for 15, so this stands in signoff/pending. signoff runs the three corners at once, so a whole CI run is estimated at about an hour on this machine; a whole CI run with the loop bench finishing has not been timed yet.
+The loop bench's CPU time a corner (the three runs above, one ngspice thread each, run side by side) splits into about 2 minutes of block runs (four free-running runs for the codes, one with injection for the lock point, each about 25 s), about 35 s for the operating point of the whole loop, and 14 to 19 minutes for the whole-loop transient of 354 to 367 ns. The plan asked for 15 minutes a corner, so this stands in signoff/pending; doc/failures/loop.rst records what the time went into.
 
 The tuning, quadrature, injection, model, fallback, logic and flow benches of the plan are not built yet, so their rows (range, band overlap, fine step, locking range, centring, jitter, bandwidths, quadrature under mismatch, fallback, loss of reference, holdover, cold start, logic bench and flow) are all open.
 
