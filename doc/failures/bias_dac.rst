@@ -113,3 +113,13 @@ Open. From a 100 ns supply ramp the bias currents and v_fine settle 536 ns
 after the ramp ends at tt. The band chain starts one stage after another, and
 each stage node has about 0.7 pF of gate area fed by 5 uA. Shown by the
 settling run.
+
+10. Band step in the loop
+-------------------------
+
+Open. In the loop bench at tt the logic writes band 11 over the reset band 16
+at 53 ns, and when injection is enabled 37 ns later the oscillator still runs
+3.4 % above its target; v_band falls by about 6 mV every 10 ns. At ss (band 16
+to 12) the error is 0.4 % and at ff (16 to 7) -0.7 %. The band chain's stage
+nodes slew as in the start-up case above. The loop locks from there, but the
+sequencer must wait for a band step to settle. Shown by the loop runs.

@@ -41,7 +41,7 @@ The lock transient at tt (loop bench, schematic, `benches/loop/plot_lock.py` on 
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The loop bench's CPU time a corner (the three runs above, one ngspice thread each, run side by side) splits into about 2 minutes of block runs (four free-running runs for the codes, one with injection for the lock point, each about 25 s), about 35 s for the operating point of the whole loop, and 14 to 19 minutes for the whole-loop transient of 354 to 367 ns. The plan asked for 15 minutes a corner, so this stands in signoff/pending; doc/failures/loop.rst records what the time went into.
+The loop bench's CPU time a corner (the three runs above, one ngspice thread each, run side by side) splits into about 2 minutes of block runs (four free-running runs for the codes, one with injection for the lock point, each about 25 s), about 35 s for the operating point of the whole loop, and 14 to 19 minutes for the whole-loop transient of 354 to 367 ns. The plan asked for 15 minutes a corner, so this stands in signoff/pending; doc/failures/loop.rst records what the time went into. A whole `.ci/run` on a fresh clone with an empty HOME took 25.5 minutes on this machine (8 cores, 58.5 CPU-minutes), of which sign-off, with the three loop corners side by side, took 20 minutes.
 
 The tuning, quadrature, injection, model, fallback, logic and flow benches of the plan are not built yet, so their rows (range, band overlap, fine step, locking range, centring, jitter, bandwidths, quadrature under mismatch, fallback, loss of reference, holdover, cold start, logic bench and flow) are all open.
 
