@@ -117,15 +117,22 @@ def code_sources(prefix, width, value, vdd):
         for bit in range(width))
 
 
-def forwarded_clock(vdd_unused=None, delay=0.0):
+def clock_pulse(delay, inverted=False):
+    """Parameters of one pin's pulse source; delay may be a control variable."""
     # The 100 ohm termination halves the open-circuit swing at the pins.
     high = SOURCE_CM + PIN_SWING / 2
     low = SOURCE_CM - PIN_SWING / 2
-    half = 0.5 / F_REF - EDGE / 0.6
+    if inverted:
+        low, high = high, low
     rise = EDGE / 0.6
+    half = 0.5 / F_REF - rise
+    return f"{low} {high} {delay} {rise} {rise} {half} {1 / F_REF}"
+
+
+def forwarded_clock(delay=0.0):
     return "\n".join([
-        f"vsrc_p src_p 0 pulse({low} {high} {delay} {rise} {rise} {half} {1 / F_REF})",
-        f"vsrc_n src_n 0 pulse({high} {low} {delay} {rise} {rise} {half} {1 / F_REF})",
+        f"vsrc_p src_p 0 pulse({clock_pulse(delay)})",
+        f"vsrc_n src_n 0 pulse({clock_pulse(delay, inverted=True)})",
         "rsrc_p src_p in_p 50",
         "rsrc_n src_n in_n 50",
         f"cpad_p in_p 0 {PAD_LOAD}",
@@ -382,10 +389,6 @@ write loop_op.raw all
 
 
 def loop_deck(header, netlist, vdd, stop, delay, start, guess, locked):
-    high = SOURCE_CM + PIN_SWING / 2
-    low = SOURCE_CM - PIN_SWING / 2
-    rise = EDGE / 0.6
-    half = 0.5 / F_REF - rise
     return f"""whole Sunquad loop on transistors with sunquad_ctrl in d_cosim
 {loop_circuit(header, netlist, vdd, delay, logic_cosim(vdd))}
 
@@ -423,8 +426,8 @@ let shift = {locked:.4f} + {START_ERROR:g} - phase_now
 let shift = shift - 180 * floor(shift / 180)
 let step_delay = {delay} + shift * period / 360
 echo "phase step of the forwarded clock: $&shift deg of the output, delay $&step_delay s"
-alter @vsrc_p[pulse] = [ {low} {high} $&step_delay {rise} {rise} {half} {1 / F_REF} ]
-alter @vsrc_n[pulse] = [ {high} {low} $&step_delay {rise} {rise} {half} {1 / F_REF} ]
+alter @vsrc_p[pulse] = [ {clock_pulse("$&step_delay")} ]
+alter @vsrc_n[pulse] = [ {clock_pulse("$&step_delay", inverted=True)} ]
 
 * Settle and hold, then end the run
 let run_end = time[length(time) - 1] + {SETTLE + HOLD_CYCLES / F_REF}

@@ -357,7 +357,7 @@ def main():
     netlist.write_text("".join(cell.read_text() for cell in cells))
     shutil.copy(loop.SPICEINIT, RUN / ".spiceinit")
 
-    loop.compile_logic(RUN, 16, 128, 128)
+    loop.compile_logic(RUN, 16, 128)
     target = loop.F_REF / 2
     stop = args.stop or (2e-9 + (loop.INJ_CYCLE + 2) * 8 / target + loop.SETTLE
                          + loop.HOLD_CYCLES / loop.F_REF)

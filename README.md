@@ -29,7 +29,7 @@ The table gives the figures of the first whole loop and of the block benches. Ev
 | phase error at injection enable, against the final phase | -82 deg at tt, -90 deg at ss, 75 deg at ff | 90 deg or more asked of the bench | loop bench, schematic; placed 90 deg from the lock point of a block run, see below and signoff/pending |
 | free-running error at injection enable | 3.4 % at tt, 0.4 % at ss, -0.7 % at ff | none set | loop bench, schematic; the band write has not settled, see signoff/pending |
 | CPU time of the loop bench | 19.8 minutes at tt, 17.1 at ss, 22.1 at ff | 15 minutes planned | loop bench, one ngspice thread, this machine; not met, see signoff/pending |
-| logic outputs unknown after reset | 0 bits | 0 | logic bench (Icarus reset test) |
+| logic outputs unknown after reset | 0 bits | 0 | logic bench (Icarus reset test), RTL at zero delay |
 | receiver gain, pins to rx at 1.2 GHz | 3.57 tt, 3.33 ss, 3.72 ff | 3 or more at ss | receiver bench, schematic |
 | injector tail headroom (Vds - Vdsat) | 0.166 V tt, 0.055 V ss, 0.273 V ff | above 0 | review bench r4_operating_point, schematic |
 | ref_cmos edges with inj_en low, 0.8 GHz, 200 mV | 30 in 30 cycles at tt | every cycle | review bench r4_ref_toggle, schematic |
