@@ -5,72 +5,144 @@ Sunquad control logic: registers
 1 Register port
 ===============
 
-The control logic, sunquad_ctrl, holds sixteen 16-bit register addresses on clk_logic. A register is written on the rising edge of clk_logic while reg_write is high, with the address on reg_addr and the value on reg_wdata. Read data on reg_rdata is a combinational decode of reg_addr. Bits not listed below read as 0 and ignore writes, and addresses 12 to 15 read as 0.
+The control logic, sunquad_ctrl, holds sixteen 16-bit register addresses on clk_logic. A register is written on the rising edge of clk_logic while reg_write is high, with the address on reg_addr and the value on reg_wdata. Read data on reg_rdata is a combinational decode of reg_addr. Bits not listed below read as 0 and ignore writes.
 
-Every register returns to its reset value while rst_n is low. Reset assertion is asynchronous and its release is synchronised separately to clk_logic and clk_det.
+Every register returns to its reset value while rst_n is low. Reset assertion is asynchronous and its release is synchronised separately to clk_logic and clk_det. A write on the second rising edge of clk_logic after rst_n rises is lost, because the reset synchroniser releases on that edge.
 
 2 Register map
 ==============
 
-The table lists every field with its access and reset value.
+The table lists every field with its access and reset value. Access W means that the field reads as 0 and acts only when written.
 
-=======  ======  ======  ======  =====  ==========================================================
-Address  Name    Bits    Access  Reset  Field
-=======  ======  ======  ======  =====  ==========================================================
-0        CTRL    [1:0]   RW      0      mode: 0 manual, 1 fallback, 2 tracking, 3 reserved (acts as manual)
-0        CTRL    [2]     RW      0      inj_en output
-0        CTRL    [3]     RW      0      gate_en output
-1        BAND    [4:0]   RW      16     band code
-2        FINE    [7:0]   RW      128    fine code used in manual mode
-3        TRIM    [7:0]   RW      128    trim code
-4        KP      [7:0]   RW      32     proportional gain, 1/256 LSB per decision (0.125 LSB at reset)
-5        KI      [7:0]   RW      1      integral gain, 1/256 LSB per decision
-6        DECIM   [3:0]   RW      6      log2 of detections per tracking step
-7        LOSS    [7:0]   RW      6      loss threshold in clk_logic cycles (values below 2 act as 2)
-8        STATUS  [0]     RO      0      locked
-8        STATUS  [1]     RO      0      ref_lost
-8        STATUS  [2]     RO      0      cal_fail
-8        STATUS  [5:4]   RO      0      mode in force
-9        CODE    [4:0]   RO      16     band output
-9        CODE    [15:8]  RO      128    fine output
-10       COUNT   [15:0]  RO      0      detections counted since reset, wrapping
-11       LOOP    [15:0]  RO      32768  loop filter integrator, fine code in 8.8 fixed point
-=======  ======  ======  ======  =====  ==========================================================
+=======  ======  =======  ======  =====  ==================================================================
+Address  Name    Bits     Access  Reset  Field
+=======  ======  =======  ======  =====  ==================================================================
+0        CTRL    [0]      RW      1      enable: the sequencer runs in auto and fallback mode
+0        CTRL    [2:1]    RW      0      mode: 0 auto, 1 fallback, 2 manual, 3 acts as manual
+0        CTRL    [3]      W       0      restart: 1 restarts the sequencer at the entry in [5:4]
+0        CTRL    [5:4]    RW      0      entry: 0 cold start, 1 injection, 2 tracking, 3 acts as 0
+0        CTRL    [6]      RW      0      inj_en in manual mode
+0        CTRL    [7]      RW      0      gate_en in manual mode
+1        BAND    [4:0]    RW      16     band code for manual mode and the start entry
+2        FINE    [7:0]    RW      128    fine code for manual mode and the start entry
+3        TRIM    [7:0]    RW      128    trim code for manual mode and the start entry
+4        KP      [7:0]    RW      32     tracking Kp, 1/256 LSB per decision
+4        KP      [15:8]   RW      128    acquisition Kp, 1/256 LSB per decision
+5        KI      [7:0]    RW      1      tracking Ki, 1/256 LSB per decision
+5        KI      [15:8]   RW      16     acquisition Ki, 1/256 LSB per decision
+6        DECIM   [3:0]    RW      6      log2 of detections per tracking step
+6        DECIM   [7:4]    RW      9      rotational gain, 1/4 fine code per quadrant step in 32 detections
+6        DECIM   [15:8]   RW      18     band check limit, quadrant steps in 32 detections
+7        LOSS    [3:0]    RW      10     loss threshold scale, 1/8 of the measured ratio
+8        STATUS  [0]      RO      0      locked
+8        STATUS  [1]      RO      0      ref_lost
+8        STATUS  [2]      RO      0      cal_fail
+8        STATUS  [3]      RO      0      lock_lost, sticky until restart
+8        STATUS  [4]      RO      0      fine code within 16 codes of 0 or 255
+8        STATUS  [5]      RO      0      inj_en output
+8        STATUS  [6]      RO      0      gate_en output
+8        STATUS  [11:8]   RO      0      sequencer state (section 4)
+8        STATUS  [13:12]  RO      0      mode in force
+9        CODE    [4:0]    RO      16     band output
+9        CODE    [15:8]   RO      128    fine output
+10       COUNT   [15:0]   RO      0      detections counted since reset, wrapping
+11       LOOP    [15:0]   RO      32768  loop filter integrator, fine code in 8.8 fixed point
+12       WINDOW  [4:0]    RW      0      lowest band accepted by the band search
+12       WINDOW  [12:8]   RW      31     highest band accepted by the band search
+13       WAIT    [7:0]    RW      15     settling wait after a band write, in strobes
+13       WAIT    [11:8]   RW      2      settling wait after a fine write, in strobes
+13       WAIT    [15:12]  RW      5      start wait after reset release, in units of 8 clk_logic cycles
+14       EDGES   [7:0]    RO      0      lower edge code of the locking range, from the last edge search
+14       EDGES   [15:8]   RO      0      upper edge code of the locking range, from the last edge search
+15       RATIO   [7:0]    RO      32     clk_logic cycles in the last window of 32 strobes, 255 at most
+15       RATIO   [15:8]   RO      128    trim output
+=======  ======  =======  ======  =====  ==================================================================
+
+The settling waits count strobes, so they are times only for a given forwarded clock. Their reset values hold 200 ns after a band write and 16 ns after a fine write up to a 1.2 GHz forwarded clock (13.3 ns a strobe). The start wait counts clk_logic cycles at the reset codes, so it does not need the reference and lasts longer while the oscillator is still slow. Its reset value of 40 cycles is 0.5 us with clk_logic at 75 MHz.
 
 3 Modes
 =======
 
-In manual mode the band, fine and trim outputs follow BAND, FINE and TRIM. The band and trim outputs follow their registers in every mode of this version.
+In auto mode the sequencer of section 4 calibrates the oscillator and then tracks with injection. Fallback mode runs the same sequencer without injection and ends in the bang-bang PLL. In manual mode the band, fine and trim outputs follow BAND, FINE and TRIM, and the sequencer rests in state 0. With enable low the sequencer also rests in state 0 and holds its codes. In state 0 inj_en and gate_en follow CTRL[6] and CTRL[7].
 
-Writing mode 1 or 2 loads the integrator from the fine code then on the output (fine << 8), so the code does not jump when the loop takes over. Decisions that reach clk_logic in the cycle of the mode change are not used.
+The sequencer restarts at the entry in CTRL[5:4] when restart is written as 1, when enable rises and when the mode changes. Reset release counts as a restart with entry 0, so the IP calibrates on its own after reset. A restart clears cal_fail and lock_lost.
 
-In fallback mode the loop runs as a bang-bang PLL. Each clk_logic cycle adds KI times the decision sum of that cycle to the integrator, which saturates at 0 and 0xFFFF. The proportional term is KP times the decision sum of the latest cycle that received decisions, and it is held until the next such cycle. A first-order sigma-delta maps the sum of the two terms to the 8-bit fine code, so a proportional step below one LSB still moves the average code.
+The start entry loads BAND, FINE and TRIM onto the outputs. Entry 1 raises inj_en and goes on with the edge search, centring, trim search and tracking. Entry 2 raises inj_en and gate_en at once and tracks. In fallback mode entry 1 goes to the bang-bang PLL with acquisition gains and entry 2 goes straight to PLL tracking with the gate open.
 
-In tracking mode the proportional term and the sigma-delta are not used. Detections are gathered into blocks, and a block closes at the first clk_logic cycle at which it holds at least 2^DECIM detections. The fine code then steps by one LSB in the direction of the majority of the block, and does not move on a tie. The code stays within 0 to 255.
+The loop filter is proportional-integral on an integrator with eight fractional bits. In the bang-bang PLL each clk_logic cycle adds Ki times the decision sum of that cycle to the integrator, which saturates at 0 and 0xFFFF. The proportional term is Kp times the decision sum of the latest cycle that received decisions, held until the next such cycle. A first-order sigma-delta maps the sum of the two terms to the fine code, so a proportional step below one LSB still moves the average code. In tracking with injection the proportional term and the sigma-delta are not used. Detections are gathered into blocks, and a block closes at the first clk_logic cycle at which it holds at least 2^DECIM detections. The fine code then steps by one LSB in the direction of the majority of the block, and does not move on a tie.
 
-4 Decisions and timing
+4 Sequencer
+===========
+
+The sequencer counts every step in strobes (detections) or clk_logic cycles. After every code write it lets 3 clk_logic cycles pass before it counts strobes, so that no detection still in the synchronisers is taken for one made at the new code. The table lists its states, as read in STATUS[11:8], in the order of a cold start in auto mode.
+
+=====  ===========  ============================================================================
+State  Name         Action
+=====  ===========  ============================================================================
+0      IDLE         manual mode or enable low
+1      START        codes at reset values, WAIT[15:12] x 8 clk_logic cycles for the bias
+2      SEARCH       band search, injection off, fine 128
+3      CHECK        band check with the rotational detector
+4      ACQUIRE      two rotational passes on the fine code
+5      PLL          bang-bang PLL, 24 detections with acquisition gains, 24 with tracking gains
+6      INJECT       loop frozen, inj_en high, 24 detections for the oscillator to settle
+7      EDGE         edge search below and above the PLL code
+8      CENTRE       fine code to the midpoint of the two edge codes
+9      TRIM         trim search
+10     TRACK        gate_en high, decimated tracking with injection
+11     FALLBACK     bang-bang PLL with tracking gains and the sigma-delta
+12     HOLD         reference lost, codes frozen
+13     FAIL         calibration failed, gate_en and inj_en low
+=====  ===========  ============================================================================
+
+The band search is a successive approximation over the five band bits from the most significant, at fine code 128 with injection off. Each trial band is written, WAIT[7:0] strobes pass, and the clk_logic cycles in the next 32 strobes are counted. At the target frequency clk_logic (oscillator / 8) and the strobe (forwarded clock / 16) run at the same rate, so the count is 32. A count above 32 means the oscillator is fast and clears the bit. The search therefore ends at the highest band whose count is 32 or less.
+
+The band check measures the net quadrant steps of (bb_i, bb_q) over 32 detections, after WAIT[7:0] strobes if the last trial band was not kept. One output period of frequency error in 32 detections (256 output periods) gives 4 quadrant steps, so a 1 % error gives about 10 steps. A net count beyond DECIM[15:8] in magnitude, or any step of two quadrants between successive detections, steps the band by one and measures again, twice at most. A positive count means the oscillator is fast and lowers the band. After a two-quadrant step the band moves in the direction given by the clk_logic count over the same 32 strobes.
+
+Acquisition runs two rotational passes. Each pass waits WAIT[11:8] strobes, measures the net quadrant steps q over 32 detections and moves the fine code by -q x DECIM[7:4] / 4. A band check that ends within its limit was made at fine 128, so its count serves as the first pass. The bang-bang PLL then runs with the acquisition gains and then with the tracking gains. If the PLL code (the integer part of the integrator) ends within 16 codes of 0 or 255, the band steps by one towards that end and acquisition repeats, three times at most.
+
+For injection the loop is frozen at the PLL code, inj_en rises and 24 detections pass. The edge search then looks for the lowest and the highest fine code at which the oscillator stays locked. Each side is a 7-bit successive approximation of the distance from the PLL code, clipped at codes 0 and 255. Every trial code waits WAIT[11:8] strobes and dwells for 24 detections. The dwell ends at the first slip, which is a net movement of two quadrant steps in one direction since the dwell began. A locked phase that crosses one quadrant boundary as the code moves therefore is not a slip. After a slip the code returns to the last locked code, and WAIT[11:8] strobes and 4 detections pass for relock before the next trial. The two edge codes are kept in EDGES. If an edge lies within 16 codes of 0 or 255, the band steps by one towards that end and the sequence repeats from acquisition.
+
+The fine code is then set to the midpoint of the two edge codes, rounded up, and WAIT[11:8] strobes and 4 detections pass. The trim search is an 8-bit successive approximation of the trim from the most significant bit, at 12 detections a bit, after 1 strobe for the trial code to reach the detector. A majority of late decisions keeps the bit, so the search ends where the decisions turn from late to early as the strobe is delayed, which is the detector's stable zero. Tracking then starts with gate_en high.
+
+In fallback mode the sequence runs the band search, the band check, acquisition and the PLL, and then stays in PLL tracking. The gate opens once locked rises and stays open.
+
+5 Loss of reference and failure
+===============================
+
+The reference monitor counts clk_logic cycles in which the synchronised strobe count does not change. The flag ref_lost rises when the count reaches the threshold
+
+    threshold = max(2, 1 + ceil(LOSS x RATIO / 256))
+
+in clk_logic cycles, where RATIO is the count of the last 32-strobe window (32 times the ratio of clk_logic to div_ref). A frequency counter runs whenever the band search does not use it, so RATIO is at most 32 strobes old. At the reset value of LOSS the threshold is 2 cycles for a ratio up to 0.8, 3 cycles up to 1.6 and 4 cycles up to 2.4. The flag rises threshold + 2 to threshold + 3 clk_logic cycles after the last strobe edge and falls in the cycle after a strobe is seen again.
+
+Counted from the last strobe edge, the flag therefore comes within 8 divided cycles for a ratio of 0.67 or more. Below that the two synchroniser stages alone take more than 8 divided cycles in the worst phase (about 10 at a ratio of 0.5). The band search does not bring the ratio there, because its first trial is band 16 and later trials move towards the reference, but manual codes far below the reference can.
+
+The threshold must stay above the longest normal gap between strobes also just after a band write, before the counter has measured the new band. Without a metastable synchroniser sample it does so for any rise of the ratio by less than 1 + 1.25 x RATIO / 32 (a factor of 2.25 from a ratio of 1). A metastable sample lengthens one gap by a cycle, and then a rise beyond 25 % can raise a false flag. The largest step of the band search, 8 bands or about 33 %, exceeds that, so a rare false flag sends the sequencer through HOLD and back to the band search.
+
+In TRACK and FALLBACK the flag drops inj_en, restores the integrator sampled at the close of the block of 2^DECIM detections before the latest one, and freezes the fine code there. The gate stays open for holdover. In the other running states the flag freezes the codes. When strobes return the sequencer waits WAIT[11:8] strobes and counts the clk_logic cycles in 32 strobes at the held codes. After holdover a count within 31 to 33 relocks with the held band through acquisition, injection, centring and the trim search, starting from the held fine code. Any other count, or a loss outside holdover, restarts at the band search.
+
+Calibration fails, cal_fail rises and the sequencer rests in FAIL with gate_en and inj_en low, when the band search ends outside WINDOW, when the band would step below band 0 or above band 31, or outside WINDOW, and when acquisition repeats more than three times. A count of 34 or more at band 0, or of 30 or less at band 31, at the end of the band check counts as outside every band, because the fine code cannot reach 6 % beyond its centre. FAIL holds until a restart, or until the reference is lost and returns, which starts a new band search.
+
+6 Decisions and timing
 ======================
 
 The phase decision is bb_i XOR bb_q, sampled on the rising edge of clk_det. A value of 1 means the oscillator is early and lowers the fine code, and 0 means late and raises it. The decision sum of a cycle is the number of late decisions minus the number of early ones.
 
-The (bb_i, bb_q) pair also gives a quadrant, which advances in the order 10, 11, 01, 00 as the oscillator gains phase on the strobe. A slip is a net movement of two quadrant steps in one direction. A step of two quadrants between successive detections is ambiguous and is not counted.
+The (bb_i, bb_q) pair also gives a quadrant, which advances in the order 10, 11, 01, 00 as the oscillator gains phase on the strobe. A step of two quadrants between successive detections is ambiguous. It is not counted as a quadrant step and is counted separately as a skip.
 
 The front end keeps 4-bit counts, so at most 7 decisions may reach clk_logic between two of its rising edges. The clock ranges give 3 at most.
 
-The table gives the latencies and the lock rule. The directed testbench checks the latencies with clk_logic at 15.1 ns and clk_det at 17.9 ns.
+The table gives the latencies and the lock rule. The directed testbench checks them.
 
 =======================================================  =====================================
 Quantity                                                 Value
 =======================================================  =====================================
+CTRL write to inj_en and gate_en of start entry 2        3 clk_logic cycles
 strobe edge to fine code change, proportional path       3 to 4 clk_logic cycles
 strobe edge to fine code change, integral path           4 to 5 clk_logic cycles
-last strobe edge to ref_lost rising                      LOSS + 2 to LOSS + 3 clk_logic cycles
+last strobe edge to ref_lost rising                      threshold + 2 to threshold + 3 cycles
 detections without a slip before locked rises            64
 =======================================================  =====================================
 
-Note that with the reset value of LOSS the flag rises 8 to 9 clk_logic cycles after the last strobe. In lock clk_logic and the strobe run at the same rate, so a flag within 8 divided cycles of the last reference edge needs LOSS at 4 or below.
-
-5 Status
-========
-
-The locked flag rises once 64 detections have passed without a slip in fallback or tracking mode. It falls on a slip, on ref_lost and in manual mode. The ref_lost flag rises after LOSS clk_logic cycles in which the synchronised strobe count has not changed, and falls in the cycle after a strobe is seen again. While ref_lost is high the held proportional term is cleared, so the fine code rests on the integrator. The cal_fail flag is 0 in this version.
+The locked flag rises once 64 detections have passed without a slip in the PLL, TRACK and FALLBACK states. It falls on a slip, on ref_lost and in every other state. A fall of locked in TRACK or FALLBACK sets lock_lost. In TRACK a slip with the reference present means the free-running frequency has left the locking range, so the sequencer returns to acquisition with the gate open.

@@ -26,30 +26,62 @@ module sunquad_ctrl (
 
   localparam int WIDTH = 4;
 
-  localparam logic [1:0] MODE_FALLBACK = 2'd1;
-  localparam logic [1:0] MODE_TRACKING = 2'd2;
-
   logic                    det_rst_n;
   logic                    logic_rst_n;
   logic [WIDTH-1:0]        strobe_gray;
   logic [WIDTH-1:0]        phase_gray;
   logic [WIDTH-1:0]        quadrant_gray;
+  logic [WIDTH-1:0]        skip_gray;
   logic [WIDTH-1:0]        strobe_sync;
   logic [WIDTH-1:0]        phase_sync;
   logic [WIDTH-1:0]        quadrant_sync;
+  logic [WIDTH-1:0]        skip_sync;
   logic [WIDTH-1:0]        detections;
   logic [WIDTH-1:0]        decision_sum;
   logic [WIDTH-1:0]        quadrant_delta;
+  logic [WIDTH-1:0]        skip_delta;
+
+  logic                    enable;
   logic [1:0]              mode;
+  logic                    restart;
+  logic [1:0]              entry;
+  logic                    manual_inj;
+  logic                    manual_gate;
   logic [4:0]              manual_band;
   logic [7:0]              manual_fine;
+  logic [7:0]              manual_trim;
+  logic [7:0]              kp_track;
+  logic [7:0]              kp_acquire;
+  logic [7:0]              ki_track;
+  logic [7:0]              ki_acquire;
   logic [7:0]              kp;
   logic [7:0]              ki;
   logic [3:0]              decim;
-  logic [7:0]              loss;
+  logic [3:0]              rot_gain;
+  logic [7:0]              check_limit;
+  logic [3:0]              loss_scale;
+  logic [4:0]              window_low;
+  logic [4:0]              window_high;
+  logic [7:0]              wait_band;
+  logic [3:0]              wait_fine;
+  logic [3:0]              wait_start;
+
+  logic                    count_start;
+  logic                    count_done;
+  logic [7:0]              ratio;
+  logic [1:0]              run_mode;
+  logic                    load;
+  logic [7:0]              load_code;
+  logic                    restore;
+  logic                    acquisition;
+  logic                    lock_active;
+  logic                    slipped;
+  logic                    lock_lost;
+  logic [3:0]              state;
+  logic [7:0]              edge_low;
+  logic [7:0]              edge_high;
   logic [15:0]             count;
   logic [15:0]             integrator;
-  logic                    loop_active;
 
   // --------------------------------------------------------------------------
   // Resets
@@ -78,18 +110,19 @@ module sunquad_ctrl (
     .bb_q          (bb_q),
     .strobe_gray   (strobe_gray),
     .phase_gray    (phase_gray),
-    .quadrant_gray (quadrant_gray)
+    .quadrant_gray (quadrant_gray),
+    .skip_gray     (skip_gray)
   );
 
   // --------------------------------------------------------------------------
   // Crossing into clk_logic
   // --------------------------------------------------------------------------
 
-  sunquad_sync #(.WIDTH(3 * WIDTH)) u_sync (
+  sunquad_sync #(.WIDTH(4 * WIDTH)) u_sync (
     .clk   (clk_logic),
     .rst_n (logic_rst_n),
-    .in    ({strobe_gray, phase_gray, quadrant_gray}),
-    .out   ({strobe_sync, phase_sync, quadrant_sync})
+    .in    ({strobe_gray, phase_gray, quadrant_gray, skip_gray}),
+    .out   ({strobe_sync, phase_sync, quadrant_sync, skip_sync})
   );
 
   sunquad_gray_delta #(.WIDTH(WIDTH)) u_strobe_delta (
@@ -113,60 +146,142 @@ module sunquad_ctrl (
     .delta (quadrant_delta)
   );
 
+  sunquad_gray_delta #(.WIDTH(WIDTH)) u_skip_delta (
+    .clk   (clk_logic),
+    .rst_n (logic_rst_n),
+    .gray  (skip_sync),
+    .delta (skip_delta)
+  );
+
   // --------------------------------------------------------------------------
-  // Reference monitor and lock detector
+  // Frequency counter and reference monitor
   // --------------------------------------------------------------------------
 
-  assign loop_active = mode == MODE_FALLBACK || mode == MODE_TRACKING;
+  sunquad_freq_count #(.WIDTH(WIDTH)) u_counter (
+    .clk        (clk_logic),
+    .rst_n      (logic_rst_n),
+    .start      (count_start),
+    .detections (detections),
+    .done       (count_done),
+    .cycles     (ratio)
+  );
 
   sunquad_ref_monitor #(.WIDTH(WIDTH)) u_monitor (
-    .clk       (clk_logic),
-    .rst_n     (logic_rst_n),
-    .strobes   (detections),
-    .threshold (loss),
-    .ref_lost  (ref_lost)
+    .clk      (clk_logic),
+    .rst_n    (logic_rst_n),
+    .strobes  (detections),
+    .ratio    (ratio),
+    .scale    (loss_scale),
+    .ref_lost (ref_lost)
   );
+
+  // --------------------------------------------------------------------------
+  // Lock detector
+  // --------------------------------------------------------------------------
 
   sunquad_lock_detect #(.WIDTH(WIDTH)) u_lock (
     .clk            (clk_logic),
     .rst_n          (logic_rst_n),
-    .active         (loop_active),
+    .active         (lock_active),
     .clear          (ref_lost),
     .detections     (detections),
     .quadrant_delta (quadrant_delta),
-    .locked         (locked)
+    .locked         (locked),
+    .slipped        (slipped)
+  );
+
+  // --------------------------------------------------------------------------
+  // Sequencer
+  // --------------------------------------------------------------------------
+
+  sunquad_sequencer #(.WIDTH(WIDTH)) u_sequencer (
+    .clk            (clk_logic),
+    .rst_n          (logic_rst_n),
+    .enable         (enable),
+    .mode           (mode),
+    .restart        (restart),
+    .entry          (entry),
+    .reg_band       (manual_band),
+    .reg_fine       (manual_fine),
+    .reg_trim       (manual_trim),
+    .manual_inj     (manual_inj),
+    .manual_gate    (manual_gate),
+    .window_low     (window_low),
+    .window_high    (window_high),
+    .wait_band      (wait_band),
+    .wait_fine      (wait_fine),
+    .wait_start     (wait_start),
+    .rot_gain       (rot_gain),
+    .check_limit    (check_limit),
+    .detections     (detections),
+    .quadrant_delta (quadrant_delta),
+    .decision_sum   (decision_sum),
+    .skip_delta     (skip_delta),
+    .ref_lost       (ref_lost),
+    .locked         (locked),
+    .slipped        (slipped),
+    .count_done     (count_done),
+    .count_cycles   (ratio),
+    .fine           (fine),
+    .integral_code  (integrator[15:7]),
+    .count_start    (count_start),
+    .run_mode       (run_mode),
+    .load           (load),
+    .load_code      (load_code),
+    .restore        (restore),
+    .acquisition    (acquisition),
+    .lock_active    (lock_active),
+    .band           (band),
+    .trim           (trim),
+    .inj_en         (inj_en),
+    .gate_en        (gate_en),
+    .cal_fail       (cal_fail),
+    .lock_lost      (lock_lost),
+    .state          (state),
+    .edge_low       (edge_low),
+    .edge_high      (edge_high)
   );
 
   // --------------------------------------------------------------------------
   // Loop filter
   // --------------------------------------------------------------------------
 
+  // Gains are registered so the select stays out of the multiplier path
+  always_ff @(posedge clk_logic or negedge logic_rst_n) begin
+    if (!logic_rst_n) begin
+      kp <= 8'd32;
+      ki <= 8'd1;
+    end else begin
+      kp <= acquisition ? kp_acquire : kp_track;
+      ki <= acquisition ? ki_acquire : ki_track;
+    end
+  end
+
   sunquad_loop_filter #(.WIDTH(WIDTH)) u_filter (
     .clk          (clk_logic),
     .rst_n        (logic_rst_n),
-    .mode         (mode),
+    .run_mode     (run_mode),
+    .load         (load),
+    .load_code    (load_code),
+    .restore      (restore),
     .ref_lost     (ref_lost),
     .kp           (kp),
     .ki           (ki),
     .decim        (decim),
     .detections   (detections),
     .decision_sum (decision_sum),
-    .manual_fine  (manual_fine),
     .fine         (fine),
     .integrator   (integrator)
   );
 
   // --------------------------------------------------------------------------
-  // Decision count and codes
+  // Detection count
   // --------------------------------------------------------------------------
 
   always_ff @(posedge clk_logic or negedge logic_rst_n) begin
     if (!logic_rst_n) count <= '0;
     else              count <= count + 16'(detections);
   end
-
-  assign band     = manual_band;
-  assign cal_fail = 1'b0;
 
   // --------------------------------------------------------------------------
   // Registers
@@ -179,23 +294,43 @@ module sunquad_ctrl (
     .reg_wdata   (reg_wdata),
     .reg_write   (reg_write),
     .reg_rdata   (reg_rdata),
+    .enable      (enable),
     .mode        (mode),
-    .inj_en      (inj_en),
-    .gate_en     (gate_en),
+    .restart     (restart),
+    .entry       (entry),
+    .manual_inj  (manual_inj),
+    .manual_gate (manual_gate),
     .manual_band (manual_band),
     .manual_fine (manual_fine),
-    .trim        (trim),
-    .kp          (kp),
-    .ki          (ki),
+    .manual_trim (manual_trim),
+    .kp_track    (kp_track),
+    .kp_acquire  (kp_acquire),
+    .ki_track    (ki_track),
+    .ki_acquire  (ki_acquire),
     .decim       (decim),
-    .loss        (loss),
+    .rot_gain    (rot_gain),
+    .check_limit (check_limit),
+    .loss_scale  (loss_scale),
+    .window_low  (window_low),
+    .window_high (window_high),
+    .wait_band   (wait_band),
+    .wait_fine   (wait_fine),
+    .wait_start  (wait_start),
     .locked      (locked),
     .ref_lost    (ref_lost),
     .cal_fail    (cal_fail),
-    .fine        (fine),
+    .lock_lost   (lock_lost),
+    .inj_en      (inj_en),
+    .gate_en     (gate_en),
+    .state       (state),
     .band        (band),
+    .fine        (fine),
+    .trim        (trim),
     .count       (count),
-    .integrator  (integrator)
+    .integrator  (integrator),
+    .edge_low    (edge_low),
+    .edge_high   (edge_high),
+    .ratio       (ratio)
   );
 
 endmodule

@@ -13,7 +13,8 @@ module sunquad_det_front #(
   input  logic             bb_q,
   output logic [WIDTH-1:0] strobe_gray,
   output logic [WIDTH-1:0] phase_gray,
-  output logic [WIDTH-1:0] quadrant_gray
+  output logic [WIDTH-1:0] quadrant_gray,
+  output logic [WIDTH-1:0] skip_gray
 );
 
   logic [WIDTH-1:0] strobe_count;
@@ -22,6 +23,8 @@ module sunquad_det_front #(
   logic [WIDTH-1:0] strobe_next;
   logic [WIDTH-1:0] phase_next;
   logic [WIDTH-1:0] quadrant_next;
+  logic [WIDTH-1:0] skip_count;
+  logic [WIDTH-1:0] skip_next;
   logic [1:0]       quadrant;
   logic [1:0]       quadrant_last;
   logic [1:0]       quadrant_step;
@@ -48,6 +51,7 @@ module sunquad_det_front #(
     quadrant_next = quadrant_count;
     if (primed && quadrant_step == 2'd1) quadrant_next = quadrant_count + 1'b1;
     if (primed && quadrant_step == 2'd3) quadrant_next = quadrant_count - 1'b1;
+    skip_next     = (primed && quadrant_step == 2'd2) ? skip_count + 1'b1 : skip_count;
   end
 
   always_ff @(posedge clk_det or negedge rst_n) begin
@@ -55,12 +59,14 @@ module sunquad_det_front #(
       strobe_count   <= '0;
       phase_count    <= '0;
       quadrant_count <= '0;
+      skip_count     <= '0;
       quadrant_last  <= '0;
       primed         <= 1'b0;
     end else begin
       strobe_count   <= strobe_next;
       phase_count    <= phase_next;
       quadrant_count <= quadrant_next;
+      skip_count     <= skip_next;
       quadrant_last  <= quadrant;
       primed         <= 1'b1;
     end
@@ -76,10 +82,12 @@ module sunquad_det_front #(
       strobe_gray   <= '0;
       phase_gray    <= '0;
       quadrant_gray <= '0;
+      skip_gray     <= '0;
     end else begin
       strobe_gray   <= strobe_next ^ (strobe_next >> 1);
       phase_gray    <= phase_next ^ (phase_next >> 1);
       quadrant_gray <= quadrant_next ^ (quadrant_next >> 1);
+      skip_gray     <= skip_next ^ (skip_next >> 1);
     end
   end
 

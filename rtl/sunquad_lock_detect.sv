@@ -14,7 +14,8 @@ module sunquad_lock_detect #(
   input  logic                    clear,
   input  logic [WIDTH-1:0]        detections,
   input  logic signed [WIDTH-1:0] quadrant_delta,
-  output logic                    locked
+  output logic                    locked,
+  output logic                    slipped
 );
 
   localparam int GOOD_WIDTH = $clog2(SPAN) + 1;
@@ -39,11 +40,14 @@ module sunquad_lock_detect #(
       excursion <= '0;
       good      <= '0;
       locked    <= 1'b0;
+      slipped   <= 1'b0;
     end else if (!active || clear || slip) begin
       excursion <= '0;
       good      <= '0;
       locked    <= 1'b0;
+      slipped   <= active && !clear && slip;
     end else begin
+      slipped   <= 1'b0;
       excursion <= excursion_next;
       good      <= good_next;
       locked    <= good_next == GOOD_WIDTH'(SPAN);

@@ -8,30 +8,48 @@ module sunquad_regs (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [3:0]  reg_addr,
-  // verilator lint_off UNUSEDSIGNAL
   input  logic [15:0] reg_wdata,
-  // verilator lint_on UNUSEDSIGNAL
   input  logic        reg_write,
   output logic [15:0] reg_rdata,
 
+  output logic        enable,
   output logic [1:0]  mode,
-  output logic        inj_en,
-  output logic        gate_en,
+  output logic        restart,
+  output logic [1:0]  entry,
+  output logic        manual_inj,
+  output logic        manual_gate,
   output logic [4:0]  manual_band,
   output logic [7:0]  manual_fine,
-  output logic [7:0]  trim,
-  output logic [7:0]  kp,
-  output logic [7:0]  ki,
+  output logic [7:0]  manual_trim,
+  output logic [7:0]  kp_track,
+  output logic [7:0]  kp_acquire,
+  output logic [7:0]  ki_track,
+  output logic [7:0]  ki_acquire,
   output logic [3:0]  decim,
-  output logic [7:0]  loss,
+  output logic [3:0]  rot_gain,
+  output logic [7:0]  check_limit,
+  output logic [3:0]  loss_scale,
+  output logic [4:0]  window_low,
+  output logic [4:0]  window_high,
+  output logic [7:0]  wait_band,
+  output logic [3:0]  wait_fine,
+  output logic [3:0]  wait_start,
 
   input  logic        locked,
   input  logic        ref_lost,
   input  logic        cal_fail,
-  input  logic [7:0]  fine,
+  input  logic        lock_lost,
+  input  logic        inj_en,
+  input  logic        gate_en,
+  input  logic [3:0]  state,
   input  logic [4:0]  band,
+  input  logic [7:0]  fine,
+  input  logic [7:0]  trim,
   input  logic [15:0] count,
-  input  logic [15:0] integrator
+  input  logic [15:0] integrator,
+  input  logic [7:0]  edge_low,
+  input  logic [7:0]  edge_high,
+  input  logic [7:0]  ratio
 );
 
   // --------------------------------------------------------------------------
@@ -50,6 +68,12 @@ module sunquad_regs (
   localparam logic [3:0] ADDR_CODE   = 4'd9;
   localparam logic [3:0] ADDR_COUNT  = 4'd10;
   localparam logic [3:0] ADDR_LOOP   = 4'd11;
+  localparam logic [3:0] ADDR_WINDOW = 4'd12;
+  localparam logic [3:0] ADDR_WAIT   = 4'd13;
+  localparam logic [3:0] ADDR_EDGES  = 4'd14;
+  localparam logic [3:0] ADDR_RATIO  = 4'd15;
+
+  logic at_end;
 
   // --------------------------------------------------------------------------
   // Writable registers
@@ -57,28 +81,47 @@ module sunquad_regs (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      enable      <= 1'b1;
       mode        <= 2'd0;
-      inj_en      <= 1'b0;
-      gate_en     <= 1'b0;
+      restart     <= 1'b0;
+      entry       <= 2'd0;
+      manual_inj  <= 1'b0;
+      manual_gate <= 1'b0;
       manual_band <= 5'd16;
       manual_fine <= 8'd128;
-      trim        <= 8'd128;
-      kp          <= 8'd32;
-      ki          <= 8'd1;
+      manual_trim <= 8'd128;
+      kp_track    <= 8'd32;
+      kp_acquire  <= 8'd128;
+      ki_track    <= 8'd1;
+      ki_acquire  <= 8'd16;
       decim       <= 4'd6;
-      loss        <= 8'd6;
-    end else if (reg_write) begin
-      case (reg_addr)
-        ADDR_CTRL:  {gate_en, inj_en, mode} <= reg_wdata[3:0];
-        ADDR_BAND:  manual_band             <= reg_wdata[4:0];
-        ADDR_FINE:  manual_fine             <= reg_wdata[7:0];
-        ADDR_TRIM:  trim                    <= reg_wdata[7:0];
-        ADDR_KP:    kp                      <= reg_wdata[7:0];
-        ADDR_KI:    ki                      <= reg_wdata[7:0];
-        ADDR_DECIM: decim                   <= reg_wdata[3:0];
-        ADDR_LOSS:  loss                    <= reg_wdata[7:0];
-        default:    ;
-      endcase
+      rot_gain    <= 4'd9;
+      check_limit <= 8'd18;
+      loss_scale  <= 4'd10;
+      window_low  <= 5'd0;
+      window_high <= 5'd31;
+      wait_band   <= 8'd15;
+      wait_fine   <= 4'd2;
+      wait_start  <= 4'd5;
+    end else begin
+      restart <= 1'b0;
+      if (reg_write) begin
+        case (reg_addr)
+          ADDR_CTRL: begin
+            {manual_gate, manual_inj, entry, restart, mode, enable} <= reg_wdata[7:0];
+          end
+          ADDR_BAND:   manual_band               <= reg_wdata[4:0];
+          ADDR_FINE:   manual_fine               <= reg_wdata[7:0];
+          ADDR_TRIM:   manual_trim               <= reg_wdata[7:0];
+          ADDR_KP:     {kp_acquire, kp_track}    <= reg_wdata;
+          ADDR_KI:     {ki_acquire, ki_track}    <= reg_wdata;
+          ADDR_DECIM:  {check_limit, rot_gain, decim} <= reg_wdata;
+          ADDR_LOSS:   loss_scale                <= reg_wdata[3:0];
+          ADDR_WINDOW: {window_high, window_low} <= {reg_wdata[12:8], reg_wdata[4:0]};
+          ADDR_WAIT:   {wait_start, wait_fine, wait_band} <= reg_wdata;
+          default:     ;
+        endcase
+      end
     end
   end
 
@@ -86,20 +129,27 @@ module sunquad_regs (
   // Read port
   // --------------------------------------------------------------------------
 
+  assign at_end = fine < 8'd16 || fine > 8'd239;
+
   always_comb begin
     case (reg_addr)
-      ADDR_CTRL:   reg_rdata = {12'd0, gate_en, inj_en, mode};
+      ADDR_CTRL:   reg_rdata = {8'd0, manual_gate, manual_inj, entry, 1'b0, mode, enable};
       ADDR_BAND:   reg_rdata = {11'd0, manual_band};
       ADDR_FINE:   reg_rdata = {8'd0, manual_fine};
-      ADDR_TRIM:   reg_rdata = {8'd0, trim};
-      ADDR_KP:     reg_rdata = {8'd0, kp};
-      ADDR_KI:     reg_rdata = {8'd0, ki};
-      ADDR_DECIM:  reg_rdata = {12'd0, decim};
-      ADDR_LOSS:   reg_rdata = {8'd0, loss};
-      ADDR_STATUS: reg_rdata = {10'd0, mode, 1'b0, cal_fail, ref_lost, locked};
+      ADDR_TRIM:   reg_rdata = {8'd0, manual_trim};
+      ADDR_KP:     reg_rdata = {kp_acquire, kp_track};
+      ADDR_KI:     reg_rdata = {ki_acquire, ki_track};
+      ADDR_DECIM:  reg_rdata = {check_limit, rot_gain, decim};
+      ADDR_LOSS:   reg_rdata = {12'd0, loss_scale};
+      ADDR_STATUS: reg_rdata = {2'd0, mode, state, 1'b0, gate_en, inj_en, at_end,
+                                lock_lost, cal_fail, ref_lost, locked};
       ADDR_CODE:   reg_rdata = {fine, 3'd0, band};
       ADDR_COUNT:  reg_rdata = count;
       ADDR_LOOP:   reg_rdata = integrator;
+      ADDR_WINDOW: reg_rdata = {3'd0, window_high, 3'd0, window_low};
+      ADDR_WAIT:   reg_rdata = {wait_start, wait_fine, wait_band};
+      ADDR_EDGES:  reg_rdata = {edge_high, edge_low};
+      ADDR_RATIO:  reg_rdata = {trim, ratio};
       default:     reg_rdata = 16'd0;
     endcase
   end

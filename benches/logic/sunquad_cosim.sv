@@ -39,6 +39,8 @@ module sunquad_cosim (
   // Register sequencer
   // --------------------------------------------------------------------------
 
+  // Manual mode at cycle 5, codes, then the fallback start entry at tracking
+
   always_ff @(posedge clk_logic or negedge rst_n) begin
     if (!rst_n) cycle <= '0;
     else if (cycle != 8'hff) cycle <= cycle + 1'b1;
@@ -49,10 +51,11 @@ module sunquad_cosim (
     reg_addr  = 4'd0;
     reg_wdata = 16'd0;
     case (cycle)
-      8'd20:   begin reg_addr = 4'd1; reg_wdata = 16'd9;   end
-      8'd30:   begin reg_addr = 4'd2; reg_wdata = 16'd200; end
-      8'd40:   begin reg_addr = 4'd5; reg_wdata = 16'd64;  end
-      8'd100:  begin reg_addr = 4'd0; reg_wdata = 16'd1;   end
+      8'd5:    begin reg_addr = 4'd0; reg_wdata = 16'h0005; end
+      8'd20:   begin reg_addr = 4'd1; reg_wdata = 16'd9;    end
+      8'd30:   begin reg_addr = 4'd2; reg_wdata = 16'd200;  end
+      8'd40:   begin reg_addr = 4'd5; reg_wdata = 16'h1040; end
+      8'd100:  begin reg_addr = 4'd0; reg_wdata = 16'h002b; end
       default: reg_write = 1'b0;
     endcase
   end

@@ -24,7 +24,11 @@ module tb_reset;
   logic        ref_lost;
   logic        cal_fail;
 
+  // Auto, fallback, both start entries in each, manual with inj_en and gate_en
+  logic [15:0] controls [7] = '{16'h0009, 16'h000b, 16'h0019, 16'h001b, 16'h0029, 16'h002b, 16'h00c5};
+
   integer seed     = 7;
+  bit     det_run  = 1'b1;
   integer unknowns = 0;
   integer checks   = 0;
   bit     in_reset = 1'b1;
@@ -36,7 +40,7 @@ module tb_reset;
   // --------------------------------------------------------------------------
 
   always #7.55 clk_logic = ~clk_logic;
-  always #8.95 clk_det   = ~clk_det;
+  always #8.95 clk_det   = det_run ? ~clk_det : 1'b0;
 
   // --------------------------------------------------------------------------
   // Checks
@@ -116,14 +120,18 @@ module tb_reset;
       reg_wdata = $random(seed);
     end
 
-    // Each loop mode with random decisions
-    for (int mode = 1; mode <= 3; mode++) begin
-      write_reg(4'd0, 16'(mode));
+    // Every mode and start entry with random decisions, then a stopped reference
+    foreach (controls[i]) begin
+      write_reg(4'd0, controls[i]);
       repeat (200) begin
         @(negedge clk_logic);
         reg_addr = $random(seed);
       end
     end
+    det_run = 1'b0;
+    repeat (100) @(negedge clk_logic);
+    det_run = 1'b1;
+    repeat (200) @(negedge clk_logic);
 
     $display("reset_checks = %0d", checks);
     $display("reset_unknowns = %0d", unknowns);

@@ -1,0 +1,275 @@
+# ============================================================================
+# cases.py   Self-checking cases of sunquad_ctrl around the model
+# ============================================================================
+
+import math
+
+import cocotb
+
+from model import cosim
+from model.figures import lock_offset
+from model.params import synthetic, synthetic_frequency
+
+COLD_START_LIMIT = 20e-6
+CENTRE_LIMIT = 0.5
+LOSS_LIMIT = 8
+HOLDOVER_LIMIT = 1.0
+DIVIDER_WINDOW = 100e-6
+
+# Band window of the synthetic typical tuning: 0.4 to 0.6 GHz outputs with
+# about 10 % to spare at the process corners.
+WINDOW_LOW = 5
+WINDOW_HIGH = 25
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+def report(name, passed, detail):
+    print(f"case: {name:<26} {'pass' if passed else 'MISS'}   {detail}", flush=True)
+    assert passed, detail
+
+
+async def start(dut, f_ref, seed, params=None):
+    return await cosim.start_loop(dut, params or synthetic(f_ref), seed, f_ref=f_ref)
+
+
+async def cold_start(loop, settle=2e-6):
+    return await cosim.run_to_track(loop, COLD_START_LIMIT, settle=settle)
+
+
+async def cold_start_case(dut, name, f_ref, seed):
+    loop = await start(dut, f_ref, seed)
+    lock_time, error = await cold_start(loop)
+    passed = lock_time <= COLD_START_LIMIT and abs(error) <= CENTRE_LIMIT
+    report(name, passed, f"track at {lock_time * 1e6:.2f} us, centre error {error:+.3f} %")
+
+
+# ----------------------------------------------------------------------------
+# Cold start
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def cold_start_0g8(dut):
+    await cold_start_case(dut, "cold_start_0g8", 0.8e9, 11)
+
+
+@cocotb.test()
+async def cold_start_1g0(dut):
+    await cold_start_case(dut, "cold_start_1g0", 1.0e9, 12)
+
+
+@cocotb.test()
+async def cold_start_1g2(dut):
+    await cold_start_case(dut, "cold_start_1g2", 1.2e9, 13)
+
+
+@cocotb.test()
+async def cold_start_between_bands(dut):
+    middle = math.sqrt(synthetic_frequency(16, 128) * synthetic_frequency(17, 128))
+    await cold_start_case(dut, "cold_start_between_bands", 2 * middle, 14)
+
+
+# ----------------------------------------------------------------------------
+# Loss and return of the reference
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def loss_and_return(dut):
+    loop = await start(dut, 1.2e9, 21)
+    model = loop.model
+    lock_time, _ = await cold_start(loop)
+    cycles = await cosim.loss_flag_cycles(loop)
+    await loop.run(0.1e-6)
+    injection_off = loop.state["inj_en"] == 0
+    gate_held = loop.state["gate_en"] == 1
+    await loop.run(3e-6)
+    model.start_reference(phase_cycles=0.37)
+    relock, error = await cold_start(loop)
+    passed = (cycles <= LOSS_LIMIT and injection_off and gate_held
+              and relock <= COLD_START_LIMIT and abs(error) <= CENTRE_LIMIT)
+    report("loss_and_return", passed,
+           f"flag after {cycles:.2f} divided cycles, inj_en off {injection_off}, gate held "
+           f"{gate_held}, relock {relock * 1e6:.2f} us after return "
+           f"(first lock {lock_time * 1e6:.2f} us), centre error {error:+.3f} %")
+
+
+@cocotb.test()
+async def loss_in_band_search(dut):
+    # A 0.62 GHz forwarded clock makes the search try the lowest bands
+    loop = await start(dut, 0.62e9, 22)
+    reached = await loop.run(20e-6, until=lambda loop: loop.state["state"] == cosim.STATE_SEARCH
+                             and loop.state["band"] <= 1)
+    band = loop.state["band"]
+    cycles = await cosim.loss_flag_cycles(loop) if reached else math.inf
+    report("loss_in_band_search", reached and cycles <= LOSS_LIMIT,
+           f"lost while band {band} was tried, flag after {cycles:.2f} divided cycles")
+
+
+# ----------------------------------------------------------------------------
+# References outside the window and beyond every band
+# ----------------------------------------------------------------------------
+
+async def outside_case(dut, name, f_ref, seed):
+    loop = await start(dut, f_ref, seed)
+    opened = []
+
+    def watch_gate(loop, time):
+        if loop.state["gate_en"]:
+            opened.append(time)
+
+    loop.watchers.append(watch_gate)
+    loop.write(cosim.WINDOW, cosim.window(WINDOW_LOW, WINDOW_HIGH))
+    loop.write(cosim.CTRL, cosim.ENABLE | cosim.MODE_AUTO | cosim.RESTART | cosim.ENTRY_COLD)
+    failed = await loop.run(40e-6, until=lambda loop: loop.state["cal_fail"] == 1)
+    fail_time = loop.model.t
+    await loop.run(2e-6)
+    held = loop.state["cal_fail"] == 1
+    passed = failed and held and not opened
+    report(name, passed, f"cal_fail {int(failed and held)} from {fail_time * 1e6:.2f} us, "
+                         f"band {loop.state['band']}, gate_en high {len(opened)} cycles")
+
+
+@cocotb.test()
+async def outside_window_1g4(dut):
+    await outside_case(dut, "outside_window_1g4", 1.4e9, 31)
+
+
+@cocotb.test()
+async def outside_window_0g7(dut):
+    await outside_case(dut, "outside_window_0g7", 0.7e9, 32)
+
+
+@cocotb.test()
+async def beyond_every_band_2g0(dut):
+    await outside_case(dut, "beyond_every_band_2g0", 2.0e9, 33)
+
+
+# ----------------------------------------------------------------------------
+# Divider slips during tracking
+# ----------------------------------------------------------------------------
+
+async def divider_case(dut, name, counts, seed):
+    loop = await start(dut, 1.0e9, seed)
+    model = loop.model
+    await cold_start(loop)
+    await loop.run(1e-6)
+    before = loop.state["fine"]
+    since = model.t
+    model.divider_slip(counts)
+    codes = cosim.code_recorder(loop)
+    await loop.run(DIVIDER_WINDOW)
+    spread = max(abs(code - before) for code in codes)
+    slips = cosim.output_slips(model, since)
+    still = cosim.tracking(loop)
+    passed = spread <= 2 and slips == 0 and still
+    report(name, passed, f"fine within {spread} LSB of {before} over "
+                         f"{DIVIDER_WINDOW * 1e6:.0f} us, {slips} output slips, tracking {still}")
+
+
+@cocotb.test()
+async def runt_in_tracking(dut):
+    await divider_case(dut, "runt_in_tracking", 1, 41)
+
+
+@cocotb.test()
+async def missing_edge_in_tracking(dut):
+    await divider_case(dut, "missing_edge_in_tracking", -1, 42)
+
+
+# ----------------------------------------------------------------------------
+# Holdover after drift
+# ----------------------------------------------------------------------------
+
+async def holdover_case(dut, name, seed, fallback):
+    loop = await start(dut, 1.0e9, seed)
+    model = loop.model
+    if fallback:
+        loop.write(cosim.CTRL, cosim.ENABLE | cosim.MODE_FALLBACK | cosim.RESTART
+                   | cosim.ENTRY_COLD)
+        until = lambda loop: loop.state["state"] == cosim.STATE_FALLBACK and loop.state["locked"]
+        await cosim.run_to_track(loop, COLD_START_LIMIT, until=until)
+    else:
+        await cold_start(loop)
+
+    # The free-running frequency drifts 1.5 % before the reference is lost,
+    # slower than the loop can slew: 1 LSB in 64 detections with injection,
+    # Ki of 1/256 LSB a detection in fallback.
+    begin = model.t
+    duration = 150e-6 if fallback else 45e-6
+    cosim.ramp(model, "scale", 1.0, 1.015, begin, begin + duration)
+    await loop.run(duration + 5e-6)
+    cycles = await cosim.loss_flag_cycles(loop)
+    lost = model.t
+    await loop.run(10e-6)
+    nominal = model.reference.f_ref / 2
+    errors = [100 * (frequency / nominal - 1)
+              for time, frequency in zip(model.probe_time, model.probe_frequency) if time >= lost]
+    worst = max(errors, key=abs)
+    passed = abs(worst) <= HOLDOVER_LIMIT and cycles <= LOSS_LIMIT and loop.state["gate_en"] == 1
+    report(name, passed, f"largest error {worst:+.3f} % over 10 us, flag after {cycles:.2f} "
+                         f"divided cycles, gate {loop.state['gate_en']}")
+
+
+@cocotb.test()
+async def holdover_after_drift(dut):
+    await holdover_case(dut, "holdover_after_drift", 51, fallback=False)
+
+
+@cocotb.test()
+async def holdover_fallback(dut):
+    await holdover_case(dut, "holdover_fallback", 52, fallback=True)
+
+
+# ----------------------------------------------------------------------------
+# Cold starts swept across a band gap
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def band_gap_sweep(dut):
+    middle = math.sqrt(synthetic_frequency(20, 128) * synthetic_frequency(21, 128))
+    worst_time, worst_error, misses = 0.0, 0.0, []
+    for step in range(-5, 6):
+        f_ref = 2 * middle * (1 + 0.001 * step)
+        loop = await start(dut, f_ref, 100 + step)
+        lock_time, error = await cold_start(loop, settle=1e-6)
+        worst_time = max(worst_time, lock_time)
+        worst_error = max(worst_error, abs(error))
+        if lock_time > COLD_START_LIMIT or abs(error) > CENTRE_LIMIT:
+            misses.append(f"{f_ref / 1e9:.4f} GHz")
+    report("band_gap_sweep", not misses,
+           f"11 starts 0.1 % apart, worst {worst_time * 1e6:.2f} us and {worst_error:.3f} %"
+           + (f", missed at {', '.join(misses)}" if misses else ""))
+
+
+# ----------------------------------------------------------------------------
+# Locked phase away from the detector's zero
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def locked_phase_offsets(dut):
+    f_ref = 1.0e9
+    results, misses = [], []
+    for lock_range in (1.0, 2.0):
+        for degrees in (0, 5, 30, 60):
+            params = synthetic(f_ref, lock_hi_pct=lock_range, lock_lo_pct=lock_range)
+
+            # The tap delay puts the injection-locked phase degrees away from
+            # the detector's zero with trim at its reset code.
+            strobe = params["delay_div16_s"] + params["delay_trim_s"][128]
+            params["delay_tap_s"] = strobe + (lock_offset(params) - degrees) / 360 / (f_ref / 2)
+            loop = await start(dut, f_ref, 200 + degrees, params)
+            await loop.run(0.2e-6)
+            start_fine = params["fine"] + round(0.4 * lock_range / 100 / params["fine_step"])
+            loop.write(cosim.BAND, params["band"])
+            loop.write(cosim.FINE, start_fine)
+            loop.write(cosim.TRIM, 128)
+            loop.write(cosim.CTRL, cosim.ENABLE | cosim.MODE_AUTO | cosim.RESTART
+                       | cosim.ENTRY_INJECTION)
+            lock_time, error = await cold_start(loop)
+            results.append(f"{lock_range:.0f} %/{degrees} deg {error:+.3f}")
+            if lock_time > COLD_START_LIMIT or abs(error) > CENTRE_LIMIT:
+                misses.append(f"{lock_range:.0f} %/{degrees} deg")
+    report("locked_phase_offsets", not misses,
+           "centre error " + ", ".join(results) + (f"; missed {', '.join(misses)}" if misses else ""))

@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+# ============================================================================
+# bench.py   Model bench: block runs, then the model with the logic
+# ============================================================================
+
+import argparse
+import json
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import params as parameters                          # noqa: E402
+from model.figures import (FigureError, integrated_jitter, locking_range,  # noqa: E402
+                           worst_high, worst_low, worst_magnitude)
+from model.phase_noise import fit_frequency_noise, phase_noise   # noqa: E402
+from model.simulate import run_cases                             # noqa: E402
+
+F_REFS = (0.8e9, 1.0e9, 1.2e9)
+BAND_LOW = 1e5
+BAND_HIGH = 1e8
+
+
+class BenchFailure(SystemExit):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corner and parameter sets
+# ----------------------------------------------------------------------------
+
+def corner_setup(corner):
+    if os.environ.get("SIGNOFF_HEADER"):
+        run = Path(os.environ["SIGNOFF_DIR"])
+        return (os.environ.get("SIGNOFF_CORNER", corner), run, Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
+    run = ROOT / "build" / "model" / corner
+    run.mkdir(parents=True, exist_ok=True)
+    header = run / "header.spice"
+    header.write_text(subprocess.run([sys.executable, str(ROOT / "scripts/corner_header.py"),
+                                      corner], check=True, capture_output=True, text=True).stdout)
+    cells = sorted((ROOT / "build/xschem").glob("*.spice"))
+    if not cells:
+        raise BenchFailure("model: no leaf netlists in build/xschem, run make netlists")
+    netlist = run / "cells.spice"
+    netlist.write_text("".join(cell.read_text() for cell in cells))
+    vdd = float(next(line.split("=")[1] for line in header.read_text().splitlines()
+                     if line.startswith(".param vdd=")))
+    return corner, run, header, netlist, vdd
+
+
+def parameter_sets(corner, run, header, netlist, vdd, synthetic):
+    if synthetic:
+        print("# parameters: synthetic typical set, no block runs")
+        return {f_ref: parameters.synthetic(f_ref, corner=corner) for f_ref in F_REFS}
+    try:
+        from model.blocks import measure_blocks
+    except ImportError as error:
+        raise BenchFailure(f"model: the block runs cannot be loaded: {error}") from None
+    sets = measure_blocks(run / "blocks", header, netlist, vdd, list(F_REFS), corner=corner)
+    print(f"# parameters: block runs at {corner} on the schematic")
+    return parameters.check_sets(sets)
+
+
+# ----------------------------------------------------------------------------
+# Jitter estimate
+# ----------------------------------------------------------------------------
+
+def oscillator_jitter_ps(noise, f_out, bandwidth):
+    """Oscillator phase noise passed by a first-order loop, 100 kHz to 100 MHz.
+
+    The loop removes the oscillator's noise below its bandwidth, so the
+    noise is weighted by |1 - H|^2 of a first-order low pass. Points outside
+    the given offsets come from the fitted white and flicker parts.
+    """
+    h2, h3 = fit_frequency_noise(noise)
+    given = np.asarray(noise["offsets_hz"])
+    level = np.asarray(noise["total"])
+    extra = [f for f in (BAND_LOW, BAND_HIGH) if f < given[0] or f > given[-1]]
+    offsets = np.concatenate((given, extra))
+    levels = np.concatenate((level, phase_noise(h2, h3, extra) if extra else []))
+    order = np.argsort(offsets)
+
+    def high_pass(frequency):
+        ratio = frequency / bandwidth
+        return ratio / np.sqrt(1 + ratio ** 2)
+
+    return 1e12 * integrated_jitter(offsets[order], levels[order], f_out, high_pass,
+                                    BAND_LOW, BAND_HIGH)
+
+
+def root_sum_square(*values):
+    return math.sqrt(sum(value ** 2 for value in values))
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Sunquad model bench at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--synthetic", action="store_true",
+                        help="use the synthetic typical set instead of block runs")
+    args = parser.parse_args()
+
+    corner, run, header, netlist, vdd = corner_setup(args.corner)
+    sets = parameter_sets(corner, run, header, netlist, vdd, args.synthetic)
+
+    # Locking range, stepping the detuning in the model without the logic
+    lock = {}
+    for f_ref, params in sets.items():
+        hi, lo = locking_range(params)
+        lock[f_ref] = min(hi, lo)
+        print(f"# {f_ref / 1e9:.1f} GHz: model locking range +{hi:.3f} / -{lo:.3f} %, "
+              f"phase-response bound +{params['lock_range_hi_pct']:.3f} / "
+              f"-{params['lock_range_lo_pct']:.3f} %")
+
+    # Model with the logic under cocotb
+    folder = run / "model_logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    params_path = folder / "params.json"
+    results_path = folder / "results.json"
+    params_path.write_text(json.dumps({f"{f:.6e}": p for f, p in sets.items()}))
+    if results_path.exists():
+        results_path.unlink()
+    try:
+        outcome = run_cases(ROOT / "model/scenarios.py", folder, log=folder / "scenarios.log",
+                            environment={"SUNQUAD_MODEL_PARAMS": str(params_path),
+                                         "SUNQUAD_MODEL_RESULTS": str(results_path)})
+    except RuntimeError as error:
+        raise BenchFailure(f"model: {error}") from None
+    failed = [name for name, passed in outcome.items() if not passed]
+    if failed or not results_path.exists():
+        raise BenchFailure(f"model: scenarios {', '.join(failed)} failed, see "
+                           f"{folder / 'scenarios.log'}")
+    results = {float(key): value for key, value in json.loads(results_path.read_text()).items()}
+
+    # Per forwarded clock
+    rows = {}
+    for f_ref, params in sets.items():
+        result = results.get(f_ref)
+        if result is None:
+            raise BenchFailure(f"model: no results at {f_ref / 1e9:.1f} GHz")
+        f_out = f_ref / 2
+        noise = params["noise"]
+        reference = 1e12 * noise["ref_jitter_s"]
+        oscillator_injection = oscillator_jitter_ps(noise, f_out,
+                                                    1e6 * result["injection_bandwidth_mhz"])
+        oscillator_fallback = oscillator_jitter_ps(noise, f_out,
+                                                   1e6 * result["bandwidth_fallback_mhz"])
+        row = {
+            "lock_range_pct": lock[f_ref],
+            "centre_error_pct": result["centre_error_pct"],
+            "drift_error_pct": result["drift_error_pct"],
+            "jitter_injection_ps": root_sum_square(oscillator_injection, reference,
+                                                   result["dither_injection_ps"]),
+            "jitter_fallback_ps": root_sum_square(oscillator_fallback, reference,
+                                                  result["dither_fallback_ps"]),
+            "bandwidth_fallback_mhz": result["bandwidth_fallback_mhz"],
+            "bandwidth_tracking_mhz": result["bandwidth_tracking_mhz"],
+            "loss_flag_cycles": max(result["loss_flag_tracking"], result["loss_flag_fallback"],
+                                    result["loss_flag_search"]),
+            "holdover_error_pct": result["holdover_error_pct"],
+            "cold_start_us": result["cold_start_us"],
+        }
+        rows[f_ref] = row
+        print(f"# {f_ref / 1e9:.1f} GHz: " + ", ".join(f"{k} {v:.4g}" for k, v in row.items()))
+        print(f"# {f_ref / 1e9:.1f} GHz jitter parts, ps: oscillator {oscillator_injection:.3g} "
+              f"with injection (bandwidth {result['injection_bandwidth_mhz']:.3g} MHz) and "
+              f"{oscillator_fallback:.3g} in fallback, reference {reference:.3g}, dither "
+              f"{result['dither_injection_ps']:.3g} with injection and "
+              f"{result['dither_fallback_ps']:.3g} in fallback")
+
+    # Worst of 0.8, 1.0 and 1.2 GHz
+    def column(name):
+        values = [row[name] for row in rows.values()]
+        if not all(math.isfinite(value) for value in values):
+            raise BenchFailure(f"model: {name} did not come out at every frequency")
+        return values
+
+    figures = {
+        "lock_range_pct": worst_low(column("lock_range_pct")),
+        "centre_error_pct": worst_magnitude(column("centre_error_pct")),
+        "drift_error_pct": worst_magnitude(column("drift_error_pct")),
+        "jitter_injection_ps": worst_high(column("jitter_injection_ps")),
+        "jitter_fallback_ps": worst_high(column("jitter_fallback_ps")),
+        "bandwidth_fallback_mhz": worst_high(column("bandwidth_fallback_mhz")),
+        "bandwidth_tracking_mhz": worst_high(column("bandwidth_tracking_mhz")),
+        "loss_flag_cycles": worst_high(column("loss_flag_cycles")),
+        "holdover_error_pct": worst_high(column("holdover_error_pct")),
+        "cold_start_us": worst_high(column("cold_start_us")),
+    }
+    print("# jitter figures are ISF and .noise estimates of the oscillator and receiver, "
+          "shaped by the model's loop transfer, plus the noiseless model's bang-bang dither")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
+    print(f"# CPU time {cpu / 60:.2f} minutes")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FigureError as error:
+        raise BenchFailure(f"model: {error}") from None

@@ -1,0 +1,197 @@
+# ============================================================================
+# scenarios.py   Model runs with the logic for the model bench
+# ============================================================================
+
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from model import cosim
+from model.figures import FigureError, bandwidth_3db, phase_series_jitter, tone_amplitude
+from model.params import check_sets
+
+COLD_START_LIMIT = 20e-6
+DITHER_TIME = 10.24e-6
+TONE_DEGREES = 10.0
+FALLBACK_TONES = (0.25e6, 0.5e6, 1e6, 2e6, 4e6, 8e6, 16e6)
+INJECTION_TONES = (1e6, 3e6, 10e6, 30e6, 100e6)
+TRACKING_STEP_DEGREES = 6.0
+
+
+def parameter_sets():
+    return check_sets(json.loads(Path(os.environ["SUNQUAD_MODEL_PARAMS"]).read_text()))
+
+
+def record(f_ref, **figures):
+    path = Path(os.environ["SUNQUAD_MODEL_RESULTS"])
+    results = json.loads(path.read_text()) if path.exists() else {}
+    results.setdefault(f"{f_ref:.6e}", {}).update(figures)
+    path.write_text(json.dumps(results, indent=1))
+
+
+def seed_of(f_ref, offset):
+    return offset + round(f_ref / 1e8)
+
+
+# ----------------------------------------------------------------------------
+# Probes
+# ----------------------------------------------------------------------------
+
+def probes_since(model, since):
+    time = np.asarray(model.probe_time)
+    keep = time >= since
+    return time[keep], np.asarray(model.probe_error)[keep], np.asarray(model.probe_frequency)[keep]
+
+
+def dither_ps(model, since):
+    time, error, _ = probes_since(model, since)
+    return 1e12 * phase_series_jitter(time, error, model.reference.f_ref / 2)
+
+
+async def tone_gains(loop, tones):
+    """Gain from the reference phase to the output phase at each tone."""
+    model = loop.model
+    amplitude = TONE_DEGREES / 360
+    gains = []
+    for frequency in tones:
+        model.modulate_reference(TONE_DEGREES, frequency)
+        begin = model.t
+        settle = max(1 / frequency, 1e-6)
+        span = max(2 / frequency, 2e-6)
+        await loop.run(settle + span)
+        time, error, _ = probes_since(model, begin + settle)
+        output = error + amplitude * np.sin(2 * np.pi * frequency * (time - begin))
+        gains.append(tone_amplitude(time, output, frequency) / amplitude)
+        model.reference.rebase(model.t)
+    return gains
+
+
+def rise_time(time, values):
+    """10 to 90 % rise time of a step response, smoothed over 0.5 us."""
+    width = max(1, int(0.5e-6 / np.mean(np.diff(time))))
+    smooth = np.convolve(values, np.ones(width) / width, mode="valid")
+    time = time[width - 1:]
+    final = np.mean(smooth[-width:])
+    if abs(final) < 1e-9:
+        raise FigureError("the step response did not move")
+    level = smooth / final
+    ten = time[np.argmax(level >= 0.1)]
+    ninety = time[np.argmax(level >= 0.9)]
+    if ninety <= ten:
+        raise FigureError("no rise from 10 to 90 %")
+    return ninety - ten
+
+
+# ----------------------------------------------------------------------------
+# Cold start, centring, dither, loss and holdover
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def nominal(dut):
+    for f_ref, params in parameter_sets().items():
+        loop = await cosim.start_loop(dut, params, seed_of(f_ref, 1000), noise=False)
+        model = loop.model
+        lock_time, centre = await cosim.run_to_track(loop, COLD_START_LIMIT)
+        if math.isinf(lock_time):
+            raise FigureError(f"no tracking at {f_ref / 1e9:.2f} GHz within 40 us")
+
+        begin = model.t
+        await loop.run(DITHER_TIME)
+        dither = dither_ps(model, begin)
+
+        f_out = f_ref / 2
+        cycles = await cosim.loss_flag_cycles(loop)
+        lost = model.t
+        await loop.run(10e-6)
+        _, _, frequency = probes_since(model, lost)
+        holdover = float(np.max(np.abs(100 * (frequency / f_out - 1))))
+
+        record(f_ref, cold_start_us=lock_time * 1e6, centre_error_pct=centre,
+               dither_injection_ps=dither, loss_flag_tracking=cycles,
+               holdover_error_pct=holdover)
+
+
+# ----------------------------------------------------------------------------
+# Centring at -40 C, tracking to 125 C, tracking step, injection transfer
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def drift(dut):
+    for f_ref, params in parameter_sets().items():
+        drift = params["drift"]
+        strobe = params["delay_div16_s"] + params["delay_trim_s"][128]
+        loop = await cosim.start_loop(dut, params, seed_of(f_ref, 2000), noise=False)
+        model = loop.model
+        model.strobe_shift = drift["strobe_cold_s"] - strobe
+        model.tap_shift = drift["tap_cold_s"] - params["delay_tap_s"]
+        lock_time, _ = await cosim.run_to_track(loop, COLD_START_LIMIT, settle=1e-6)
+        if math.isinf(lock_time):
+            raise FigureError(f"no tracking at -40 C delays, {f_ref / 1e9:.2f} GHz")
+
+        begin = model.t
+        cosim.ramp(model, "strobe_shift", model.strobe_shift, drift["strobe_hot_s"] - strobe,
+                   begin, begin + 30e-6)
+        cosim.ramp(model, "tap_shift", model.tap_shift, drift["tap_hot_s"] - params["delay_tap_s"],
+                   begin, begin + 30e-6)
+        await loop.run(34e-6)
+        codes = cosim.code_recorder(loop)
+        await loop.run(1e-6)
+        drift_error = cosim.centre_error_pct(loop, codes)
+        still_tracking = cosim.tracking(loop)
+
+        # Tracking loop: step the strobe delay and time the locked phase's move
+        begin = model.t
+        model.strobe_shift += TRACKING_STEP_DEGREES / 360 / (f_ref / 2)
+        await loop.run(15e-6)
+        time, error, _ = probes_since(model, begin)
+        tracking_mhz = 0.35 / rise_time(time, error - error[0]) / 1e6
+
+        # Injection jitter transfer from small reference phase tones
+        gains = await tone_gains(loop, INJECTION_TONES)
+        record(f_ref, drift_error_pct=drift_error, drift_tracking=int(still_tracking),
+               bandwidth_tracking_mhz=tracking_mhz, injection_gains=gains,
+               injection_bandwidth_mhz=bandwidth_3db(INJECTION_TONES, gains) / 1e6)
+
+
+# ----------------------------------------------------------------------------
+# Fallback: dither, jitter transfer and loss
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def fallback(dut):
+    for f_ref, params in parameter_sets().items():
+        loop = await cosim.start_loop(dut, params, seed_of(f_ref, 3000), noise=False)
+        model = loop.model
+        loop.write(cosim.BAND, params["band"])
+        loop.write(cosim.FINE, params["fine"])
+        loop.write(cosim.CTRL, cosim.ENABLE | cosim.MODE_FALLBACK | cosim.RESTART
+                   | cosim.ENTRY_TRACKING)
+        await loop.run(3e-6)
+        begin = model.t
+        await loop.run(DITHER_TIME)
+        dither = dither_ps(model, begin)
+        gains = await tone_gains(loop, FALLBACK_TONES)
+        cycles = await cosim.loss_flag_cycles(loop)
+        record(f_ref, dither_fallback_ps=dither, fallback_gains=gains,
+               bandwidth_fallback_mhz=bandwidth_3db(FALLBACK_TONES, gains) / 1e6,
+               loss_flag_fallback=cycles, fallback_state=loop.state["state"])
+
+
+# ----------------------------------------------------------------------------
+# Loss during the band search
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def loss_in_search(dut):
+    for f_ref, params in parameter_sets().items():
+        loop = await cosim.start_loop(dut, params, seed_of(f_ref, 4000), noise=False)
+        searching = await loop.run(10e-6, until=lambda loop: loop.state["state"]
+                                   == cosim.STATE_SEARCH)
+        if not searching:
+            raise FigureError("the band search never started")
+        await loop.run(0.3e-6)
+        record(f_ref, loss_flag_search=await cosim.loss_flag_cycles(loop))

@@ -1,0 +1,194 @@
+# ============================================================================
+# test_model.py   Edge-by-edge model against known answers
+# ============================================================================
+
+import copy
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from model import params as parameters
+from model.analog import CLK_DET_FALL, CLK_LOGIC, AnalogModel
+from model.figures import holds_lock, lock_offset, locking_range
+from model.params import ParameterError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def unequal_set():
+    return parameters.synthetic(1.0e9, lock_hi_pct=1.6, lock_lo_pct=2.4)
+
+
+# ----------------------------------------------------------------------------
+# Locking range from a synthetic phase response
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("side, sign", [("hi", 1), ("lo", -1)])
+def test_lock_just_inside_slip_just_outside(side, sign):
+    params = unequal_set()
+    bound = params[f"lock_range_{side}_pct"] / 100
+    assert holds_lock(params, sign * 0.97 * bound)
+    assert not holds_lock(params, sign * 1.03 * bound)
+
+
+def test_locking_range_sides_are_not_swapped():
+    hi, lo = locking_range(unequal_set())
+    assert hi == pytest.approx(1.6, rel=0.02)
+    assert lo == pytest.approx(2.4, rel=0.02)
+
+
+def test_phase_response_peaks_give_the_bound():
+    params = unequal_set()
+    shifts = params["prc_shift_deg"]
+    assert 100 * 2 * max(shifts) / 360 == pytest.approx(params["lock_range_lo_pct"])
+    assert 100 * 2 * -min(shifts) / 360 == pytest.approx(params["lock_range_hi_pct"])
+
+
+@pytest.mark.parametrize("shift", [0.0, 35.0])
+def test_centred_lock_sits_at_the_falling_zero(shift):
+    params = parameters.synthetic(1.0e9)
+    offsets = [(offset + shift) % 180 for offset in params["prc_offset_deg"]]
+    order = sorted(range(len(offsets)), key=offsets.__getitem__)
+    params["prc_offset_deg"] = [offsets[index] for index in order]
+    params["prc_shift_deg"] = [params["prc_shift_deg"][index] for index in order]
+    params = parameters.check(params)
+    assert lock_offset(params) == pytest.approx(90.0 + shift, abs=0.5)
+
+    model = AnalogModel(params, seed=4, noise=False)
+    model.scale = params["f_ref"] / 2 / params["f_free"]
+    model.inj_en = 1
+    model.run_until(2e-6)
+    assert (360 * model.theta_at(model.last_ref_edge)) % 180 == pytest.approx(90.0 + shift, abs=1.0)
+
+
+# ----------------------------------------------------------------------------
+# Free running: frequency, dividers and I/Q order
+# ----------------------------------------------------------------------------
+
+def free_running_events(detune, duration):
+    params = parameters.synthetic(1.0e9)
+    model = AnalogModel(params, seed=5, noise=False)
+    model.scale = 1 + detune
+    rises, decisions = [], []
+    while model.t < duration:
+        time, kind, value = model.next_event()
+        if kind == CLK_LOGIC and value == 1:
+            rises.append(time)
+        if kind == CLK_DET_FALL:
+            decisions.append(value)
+    return params, model, rises, decisions
+
+
+def test_free_running_frequency_and_divider():
+    params, model, rises, _ = free_running_events(0.01, 4e-6)
+    expected = params["f_free"] * 1.01
+    measured = (model.probe_error[-1] - model.probe_error[0]) / (
+        model.probe_time[-1] - model.probe_time[0]) + params["f_ref"] / 2
+    assert measured == pytest.approx(expected, rel=1e-6)
+    clk_logic = (len(rises) - 1) / (rises[-1] - rises[0])
+    assert clk_logic == pytest.approx(expected / 8, rel=2e-3)
+
+
+QUADRANT_ORDER = [(1, 0), (1, 1), (0, 1), (0, 0)]
+
+
+@pytest.mark.parametrize("detune, direction", [(0.02, 1), (-0.02, -1)])
+def test_quadrants_advance_in_iq_order(detune, direction):
+    _, _, _, decisions = free_running_events(detune, 3e-6)
+    steps = [(QUADRANT_ORDER.index(b) - QUADRANT_ORDER.index(a)) % 4
+             for a, b in zip(decisions, decisions[1:])]
+    forward = steps.count(1)
+    backward = steps.count(3)
+    assert len(decisions) > 100
+    if direction > 0:
+        assert forward > 20 and backward == 0
+    else:
+        assert backward > 20 and forward == 0
+
+
+def test_strobe_runs_at_a_sixteenth_of_the_reference():
+    params = parameters.synthetic(1.2e9)
+    model = AnalogModel(params, seed=2, noise=False)
+    strobes = []
+    while model.t < 2e-6:
+        time, kind, _ = model.next_event()
+        if kind == CLK_DET_FALL:
+            strobes.append(time)
+    rate = (len(strobes) - 1) / (strobes[-1] - strobes[0])
+    assert rate == pytest.approx(1.2e9 / 16, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Parameter sets
+# ----------------------------------------------------------------------------
+
+def test_synthetic_set_is_accepted_and_centred():
+    for f_ref in (0.8e9, 1.0e9, 1.2e9):
+        params = parameters.synthetic(f_ref)
+        assert abs(params["f_free"] / (f_ref / 2) - 1) < params["fine_step"]
+
+
+@pytest.mark.parametrize("key", ["f_free", "prc_shift_deg", "delay_trim_s", "drift", "noise",
+                                 "band", "f_table"])
+def test_missing_key_fails(key):
+    params = parameters.synthetic(1.0e9)
+    del params[key]
+    with pytest.raises(ParameterError):
+        parameters.check(params)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("f_free", "fast"),
+    ("f_free", math.nan),
+    ("band", 40),
+    ("band", 3.5),
+    ("prc_shift_deg", [1.0, 2.0]),
+    ("prc_offset_deg", list(range(36, 0, -1))),
+    ("delay_trim_s", [1e-10] * 100),
+    ("f_table", [(16, 128)]),
+])
+def test_garbled_value_fails(key, value):
+    params = parameters.synthetic(1.0e9)
+    params[key] = value
+    with pytest.raises(ParameterError):
+        parameters.check(params)
+
+
+def test_garbled_noise_fails():
+    params = parameters.synthetic(1.0e9)
+    params["noise"] = copy.deepcopy(params["noise"])
+    params["noise"]["total"] = params["noise"]["total"][:-1]
+    with pytest.raises(ParameterError):
+        parameters.check(params)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(ParameterError):
+        parameters.load(CASES / "model_params_garbled.json")
+
+
+def test_stored_set_reads_back():
+    data = json.loads((CASES / "model_params_tt_1g0.json").read_text())
+    checked = parameters.load(CASES / "model_params_tt_1g0.json")
+    assert checked["band"] == data["band"]
+    assert checked["lock_range_pct"] == pytest.approx(2.2)
+
+
+@pytest.mark.parametrize("counts", [1, -1])
+def test_divider_slip_moves_the_strobe_by_one_reference_period(counts):
+    params = parameters.synthetic(1.0e9)
+    model = AnalogModel(params, seed=6, noise=False)
+    strobes = []
+    while len(strobes) < 12:
+        time, kind, _ = model.next_event()
+        if kind == CLK_DET_FALL:
+            strobes.append(time)
+            if len(strobes) == 6:
+                model.divider_slip(counts)
+    steps = [b - a for a, b in zip(strobes, strobes[1:])]
+    period = 16 / params["f_ref"]
+    assert sum(abs(step - period) > 1e-13 for step in steps) == 1
+    moved = [step - period for step in steps if abs(step - period) > 1e-13][0]
+    assert moved == pytest.approx(-counts / params["f_ref"], abs=1e-13)
