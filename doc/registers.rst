@@ -28,12 +28,13 @@ Address  Name    Bits     Access  Reset  Field
 3        TRIM    [7:0]    RW      128    trim code for manual mode and the start entry
 4        KP      [7:0]    RW      32     tracking Kp, 1/256 LSB per decision
 4        KP      [15:8]   RW      128    acquisition Kp, 1/256 LSB per decision
-5        KI      [7:0]    RW      1      tracking Ki, 1/256 LSB per decision
-5        KI      [15:8]   RW      16     acquisition Ki, 1/256 LSB per decision
+5        KI      [7:0]    RW      2      tracking Ki, 1/256 LSB per decision
+5        KI      [15:8]   RW      8      acquisition Ki, 1/256 LSB per decision
 6        DECIM   [3:0]    RW      6      log2 of detections per tracking step
 6        DECIM   [7:4]    RW      9      rotational gain, 1/4 fine code per quadrant step in 32 detections
 6        DECIM   [15:8]   RW      18     band check limit, quadrant steps in 32 detections
 7        LOSS    [3:0]    RW      10     loss threshold scale, 1/8 of the measured ratio
+7        LOSS    [15:8]   RW      8      settling wait after a band step of one or two, in strobes
 8        STATUS  [0]      RO      0      locked
 8        STATUS  [1]      RO      0      ref_lost
 8        STATUS  [2]      RO      0      cal_fail
@@ -49,7 +50,7 @@ Address  Name    Bits     Access  Reset  Field
 11       LOOP    [15:0]   RO      32768  loop filter integrator, fine code in 8.8 fixed point
 12       WINDOW  [4:0]    RW      0      lowest band accepted by the band search
 12       WINDOW  [12:8]   RW      31     highest band accepted by the band search
-13       WAIT    [7:0]    RW      15     settling wait after a band write, in strobes
+13       WAIT    [7:0]    RW      15     settling wait after any other band write, in strobes
 13       WAIT    [11:8]   RW      2      settling wait after a fine write, in strobes
 13       WAIT    [15:12]  RW      5      start wait after reset release, in units of 8 clk_logic cycles
 14       EDGES   [7:0]    RO      0      lower edge code of the locking range, from the last edge search
@@ -58,7 +59,7 @@ Address  Name    Bits     Access  Reset  Field
 15       RATIO   [15:8]   RO      128    trim output
 =======  ======  =======  ======  =====  ==================================================================
 
-The settling waits count strobes, so they are times only for a given forwarded clock. Their reset values hold 200 ns after a band write and 16 ns after a fine write up to a 1.2 GHz forwarded clock (13.3 ns a strobe). The start wait counts clk_logic cycles at the reset codes, so it does not need the reference and lasts longer while the oscillator is still slow. Its reset value of 40 cycles is 0.5 us with clk_logic at 75 MHz.
+The settling waits count strobes, so they are times only for a given forwarded clock. Their reset values hold 200 ns after a band write, 107 ns after a step of one or two bands and 16 ns after a fine write up to a 1.2 GHz forwarded clock (13.3 ns a strobe). The shorter band wait serves the low bits of the band search and the steps of the band check, where a step moves the frequency by 7 % at most. Both band waits must be set from the measured settling of the band chain at each corner. The start wait counts clk_logic cycles at the reset codes, so it does not need the reference and lasts longer while the oscillator is still slow. Its reset value of 40 cycles is 0.5 us with clk_logic at 75 MHz.
 
 3 Modes
 =======
@@ -67,9 +68,9 @@ In auto mode the sequencer of section 4 calibrates the oscillator and then track
 
 The sequencer restarts at the entry in CTRL[5:4] when restart is written as 1, when enable rises and when the mode changes. Reset release counts as a restart with entry 0, so the IP calibrates on its own after reset. A restart clears cal_fail and lock_lost.
 
-The start entry loads BAND, FINE and TRIM onto the outputs. Entry 1 raises inj_en and goes on with the edge search, centring, trim search and tracking. Entry 2 raises inj_en and gate_en at once and tracks. In fallback mode entry 1 goes to the bang-bang PLL with acquisition gains and entry 2 goes straight to PLL tracking with the gate open.
+The start entry loads BAND, FINE and TRIM onto the outputs. Entry 1 raises inj_en and goes on with the edge search, centring, trim search and tracking. Entry 2 raises inj_en and gate_en at once and tracks. In fallback mode both entries run the PLL stages of section 4 from the loaded codes and then track. Entry 1 opens the gate once locked rises, and entry 2 opens it at once. The stages are needed because the tracking gains alone pull in a random start phase slowly and overshoot on the way.
 
-The loop filter is proportional-integral on an integrator with eight fractional bits. In the bang-bang PLL each clk_logic cycle adds Ki times the decision sum of that cycle to the integrator, which saturates at 0 and 0xFFFF. The proportional term is Kp times the decision sum of the latest cycle that received decisions, held until the next such cycle. A first-order sigma-delta maps the sum of the two terms to the fine code, so a proportional step below one LSB still moves the average code. In tracking with injection the proportional term and the sigma-delta are not used. Detections are gathered into blocks, and a block closes at the first clk_logic cycle at which it holds at least 2^DECIM detections. The fine code then steps by one LSB in the direction of the majority of the block, and does not move on a tie.
+The loop filter is proportional-integral on an integrator with eight fractional bits. In the bang-bang PLL each clk_logic cycle adds Ki times the decision sum of that cycle to the integrator, which saturates at 0 and 0xFFFF. The proportional term is Kp times the decision sum of the latest cycle that received decisions, held until the next such cycle. A first-order sigma-delta maps the sum of the two terms to the fine code, so a proportional step below one LSB still moves the average code. The gains come in three sets. Acquisition uses KP[15:8] and KI[15:8], the middle stage of the fallback PLL uses half of KP[15:8] and a quarter of KI[15:8], and every other loop state uses KP[7:0] and KI[7:0]. In tracking with injection the proportional term and the sigma-delta are not used. Detections are gathered into blocks, and a block closes at the first clk_logic cycle at which it holds at least 2^DECIM detections. The fine code then steps by one LSB in the direction of the majority of the block, and does not move on a tie.
 
 4 Sequencer
 ===========
@@ -84,45 +85,47 @@ State  Name         Action
 2      SEARCH       band search, injection off, fine 128
 3      CHECK        band check with the rotational detector
 4      ACQUIRE      two rotational passes on the fine code
-5      PLL          bang-bang PLL, 24 detections with acquisition gains, 24 with tracking gains
+5      PLL          bang-bang PLL with acquisition gains, and in fallback a middle stage
 6      INJECT       loop frozen, inj_en high, 24 detections for the oscillator to settle
 7      EDGE         edge search below and above the PLL code
 8      CENTRE       fine code to the midpoint of the two edge codes
 9      TRIM         trim search
 10     TRACK        gate_en high, decimated tracking with injection
-11     FALLBACK     bang-bang PLL with tracking gains and the sigma-delta
+11     FALLBACK     bang-bang PLL with tracking gains and the sigma-delta, ACQUIRE on a slip
 12     HOLD         reference lost, codes frozen
 13     FAIL         calibration failed, gate_en and inj_en low
 =====  ===========  ============================================================================
 
-The band search is a successive approximation over the five band bits from the most significant, at fine code 128 with injection off. Each trial band is written, WAIT[7:0] strobes pass, and the clk_logic cycles in the next 32 strobes are counted. At the target frequency clk_logic (oscillator / 8) and the strobe (forwarded clock / 16) run at the same rate, so the count is 32. A count above 32 means the oscillator is fast and clears the bit. The search therefore ends at the highest band whose count is 32 or less.
+The band search is a successive approximation over the five band bits from the most significant, at fine code 128 with injection off. Each trial band is written, a settling wait passes, and the clk_logic cycles in the next 32 strobes are counted. The wait is LOSS[15:8] strobes for the trials of the two lowest bits, which step the band by one or two, and WAIT[7:0] strobes otherwise. The first trial needs no wait after START, since band 16 and fine 128 have stood through the start wait. At the target frequency clk_logic (oscillator / 8) and the strobe (forwarded clock / 16) run at the same rate, so the count is 32. A count above 32 means the oscillator is fast and clears the bit. The search therefore ends at the highest band whose count is 32 or less.
 
-The band check measures the net quadrant steps of (bb_i, bb_q) over 32 detections, after WAIT[7:0] strobes if the last trial band was not kept. One output period of frequency error in 32 detections (256 output periods) gives 4 quadrant steps, so a 1 % error gives about 10 steps. A net count beyond DECIM[15:8] in magnitude, or any step of two quadrants between successive detections, steps the band by one and measures again, twice at most. A positive count means the oscillator is fast and lowers the band. After a two-quadrant step the band moves in the direction given by the clk_logic count over the same 32 strobes.
+The band check measures the net quadrant steps of (bb_i, bb_q) over 32 detections. The search ends on the band of its last kept trial, so the check decides on that trial's count window, which was made at the same band and fine code after a full settling wait. Only when no trial was kept and the search ends at band 0 does the check count again, after LOSS[15:8] strobes. One output period of frequency error in 32 detections (256 output periods) gives 4 quadrant steps, so a 1 % error gives about 10 steps. The band steps by one and is measured again, twice at most and after LOSS[15:8] strobes, when the net count lies beyond DECIM[15:8] in magnitude, when two quadrants are stepped between successive detections, or when the clk_logic count lies 2 or more from 32. A positive quadrant count means the oscillator is fast and lowers the band. After a two-quadrant step, or with the clk_logic count 2 or more from 32, the band moves in the direction given by that count instead. Beyond an error of about 8 % the phase advances by more than 5/8 of a cycle between detections, so the quadrant steps alias into single steps of the wrong sign without a skip, and only the count can be trusted there.
 
-Acquisition runs two rotational passes. Each pass waits WAIT[11:8] strobes, measures the net quadrant steps q over 32 detections and moves the fine code by -q x DECIM[7:4] / 4. A band check that ends within its limit was made at fine 128, so its count serves as the first pass. The bang-bang PLL then runs with the acquisition gains and then with the tracking gains. If the PLL code (the integer part of the integrator) ends within 16 codes of 0 or 255, the band steps by one towards that end and acquisition repeats, three times at most.
+Acquisition runs two rotational passes. Each pass waits WAIT[11:8] strobes, measures the net quadrant steps q over 32 detections and moves the fine code by -q x DECIM[7:4] / 4. A band check that ends within its limit was made at fine 128, so its count serves as the first pass. In fallback mode the second pass runs 128 detections and moves the code by a quarter of that step, so that it leaves at most about 0.6 LSB for the PLL. If the code then ends within 16 codes of 0 or 255, the band steps by one towards that end and acquisition repeats, three times at most.
+
+With injection to follow, the bang-bang PLL runs 24 detections with the acquisition gains, since its code only has to lie inside the locking range. In fallback mode the PLL is the final loop and runs in stages: 192 detections with the acquisition gains, then 64 with the middle gains, after which FALLBACK tracks with the tracking gains. The stages leave the integrator within about 0.2 LSB of the code that holds the phase, below the tracking Kp, so the tracking gains take over without a phase walk. The slip test of the lock detector restarts with the middle stage, because acquisition may have moved the phase by a quadrant on its way in. If the PLL code ends within 16 codes of 0 or 255, the band steps as above.
 
 For injection the loop is frozen at the PLL code, inj_en rises and 24 detections pass. The edge search then looks for the lowest and the highest fine code at which the oscillator stays locked. Each side is a 7-bit successive approximation of the distance from the PLL code, clipped at codes 0 and 255. Every trial code waits WAIT[11:8] strobes and dwells for 24 detections. The dwell ends at the first slip, which is a net movement of two quadrant steps in one direction since the dwell began. A locked phase that crosses one quadrant boundary as the code moves therefore is not a slip. After a slip the code returns to the last locked code, and WAIT[11:8] strobes and 4 detections pass for relock before the next trial. The two edge codes are kept in EDGES. If an edge lies within 16 codes of 0 or 255, the band steps by one towards that end and the sequence repeats from acquisition.
 
 The fine code is then set to the midpoint of the two edge codes, rounded up, and WAIT[11:8] strobes and 4 detections pass. The trim search is an 8-bit successive approximation of the trim from the most significant bit, at 12 detections a bit, after 1 strobe for the trial code to reach the detector. A majority of late decisions keeps the bit, so the search ends where the decisions turn from late to early as the strobe is delayed, which is the detector's stable zero. Tracking then starts with gate_en high.
 
-In fallback mode the sequence runs the band search, the band check, acquisition and the PLL, and then stays in PLL tracking. The gate opens once locked rises and stays open.
+In fallback mode the sequence runs the band search, the band check, acquisition and the PLL stages, and then stays in PLL tracking. The gate opens once locked rises and stays open. A slip in FALLBACK means that the loop has fallen behind a drift, and a bang-bang detector gives no mean decision while the phase rotates, so the sequencer measures the frequency again from ACQUIRE with the gate open. The tracking gains at reset follow a drift of 0.39 LSB/us at a 0.8 GHz forwarded clock (Ki of 2/256 LSB a detection).
 
 5 Loss of reference and failure
 ===============================
 
-The reference monitor counts clk_logic cycles in which the synchronised strobe count does not change. The flag ref_lost rises when the count reaches the threshold
+The reference monitor counts clk_logic cycles in which the Gray strobe count of the clk_det front end does not change. It samples the count once on each edge of clk_logic, without a second synchroniser stage, and a cycle counts as active when the count changed between the falling edge before its rising edge and the falling edge after it. Only one bit of the Gray count changes per strobe, so a metastable sample resolves to the old or the new count and moves the change by half a cycle at most, and every sample has half a clk_logic cycle to resolve before the idle count uses it. The detections of the loop keep their two-flop synchronisers. The flag ref_lost rises when the idle count reaches the threshold
 
     threshold = max(2, 1 + ceil(LOSS x RATIO / 256))
 
-in clk_logic cycles, where RATIO is the count of the last 32-strobe window (32 times the ratio of clk_logic to div_ref). A frequency counter runs whenever the band search does not use it, so RATIO is at most 32 strobes old. At the reset value of LOSS the threshold is 2 cycles for a ratio up to 0.8, 3 cycles up to 1.6 and 4 cycles up to 2.4. The flag rises threshold + 2 to threshold + 3 clk_logic cycles after the last strobe edge and falls in the cycle after a strobe is seen again.
+in clk_logic cycles, where RATIO is the count of the last 32-strobe window (32 times the ratio of clk_logic to div_ref). A frequency counter runs whenever the band search does not use it, so RATIO is at most 32 strobes old. At the reset value of LOSS the threshold is 2 cycles for a ratio up to 0.8, 3 cycles up to 1.6 and 4 cycles up to 2.4. The flag rises threshold + 0.5 to threshold + 1.5 clk_logic cycles after the last change of the strobe count, which comes on the retiming edge of clk_det half a strobe period after the strobe, and falls in the cycle after a change is seen again.
 
-Counted from the last strobe edge, the flag therefore comes within 8 divided cycles for a ratio of 0.67 or more. Below that the two synchroniser stages alone take more than 8 divided cycles in the worst phase (about 10 at a ratio of 0.5). The band search does not bring the ratio there, because its first trial is band 16 and later trials move towards the reference, but manual codes far below the reference can.
+Counted from the last strobe, the flag therefore comes within 8 divided cycles for a ratio of 0.47 or more (7.5 divided cycles at a ratio of 0.5, which band 0 against a 1.2 GHz forwarded clock gives). The band search does not bring the ratio that low for a forwarded clock within 0.8 to 1.2 GHz, because its first trial is band 16 and later trials move towards the reference (0.83 at worst with the synthetic tuning of the model, band 16 against 1.2 GHz).
 
-The threshold must stay above the longest normal gap between strobes also just after a band write, before the counter has measured the new band. Without a metastable synchroniser sample it does so for any rise of the ratio by less than 1 + 1.25 x RATIO / 32 (a factor of 2.25 from a ratio of 1). A metastable sample lengthens one gap by a cycle, and then a rise beyond 25 % can raise a false flag. The largest step of the band search, 8 bands or about 33 %, exceeds that, so a rare false flag sends the sequencer through HOLD and back to the band search.
+The threshold must stay above the longest normal gap between strobes also just after a band write, before the counter has measured the new band. Each idle cycle covers one clk_logic period of the count, as with a two-flop synchroniser, so the same margins hold. Without a metastable sample it does so for any rise of the ratio by less than 1 + 1.25 x RATIO / 32 (a factor of 2.25 from a ratio of 1). A metastable sample lengthens one gap by a cycle, and then a rise beyond 25 % can raise a false flag. The largest step of the band search, 8 bands or about 33 %, exceeds that, so a rare false flag sends the sequencer through HOLD and back to the band search.
 
 In TRACK and FALLBACK the flag drops inj_en, restores the integrator sampled at the close of the block of 2^DECIM detections before the latest one, and freezes the fine code there. The gate stays open for holdover. In the other running states the flag freezes the codes. When strobes return the sequencer waits WAIT[11:8] strobes and counts the clk_logic cycles in 32 strobes at the held codes. After holdover a count within 31 to 33 relocks with the held band through acquisition, injection, centring and the trim search, starting from the held fine code. Any other count, or a loss outside holdover, restarts at the band search.
 
-Calibration fails, cal_fail rises and the sequencer rests in FAIL with gate_en and inj_en low, when the band search ends outside WINDOW, when the band would step below band 0 or above band 31, or outside WINDOW, and when acquisition repeats more than three times. A count of 34 or more at band 0, or of 30 or less at band 31, at the end of the band check counts as outside every band, because the fine code cannot reach 6 % beyond its centre. FAIL holds until a restart, or until the reference is lost and returns, which starts a new band search.
+Calibration fails, cal_fail rises and the sequencer rests in FAIL with gate_en and inj_en low, when the band search ends outside WINDOW, when the band would step below band 0 or above band 31, or outside WINDOW, when the clk_logic count still lies 2 or more from 32 after the two band steps of the check, and when acquisition repeats more than three times. A reference beyond every band therefore fails at band 0 or band 31, because the count there stays 2 or more from 32 and the fine code cannot reach 6 % beyond its centre. FAIL holds until a restart, or until the reference is lost and returns, which starts a new band search.
 
 6 Decisions and timing
 ======================
@@ -135,14 +138,14 @@ The front end keeps 4-bit counts, so at most 7 decisions may reach clk_logic bet
 
 The table gives the latencies and the lock rule. The directed testbench checks them.
 
-=======================================================  =====================================
+=======================================================  =========================================
 Quantity                                                 Value
-=======================================================  =====================================
+=======================================================  =========================================
 CTRL write to inj_en and gate_en of start entry 2        3 clk_logic cycles
 strobe edge to fine code change, proportional path       3 to 4 clk_logic cycles
 strobe edge to fine code change, integral path           4 to 5 clk_logic cycles
-last strobe edge to ref_lost rising                      threshold + 2 to threshold + 3 cycles
+last change of the strobe count to ref_lost rising       threshold + 0.5 to threshold + 1.5 cycles
 detections without a slip before locked rises            64
-=======================================================  =====================================
+=======================================================  =========================================
 
-The locked flag rises once 64 detections have passed without a slip in the PLL, TRACK and FALLBACK states. It falls on a slip, on ref_lost and in every other state. A fall of locked in TRACK or FALLBACK sets lock_lost. In TRACK a slip with the reference present means the free-running frequency has left the locking range, so the sequencer returns to acquisition with the gate open.
+The locked flag rises once 64 detections have passed without a slip in the PLL, TRACK and FALLBACK states. It falls on a slip, on ref_lost, at the start of the middle PLL stage and in every other state. A fall of locked in TRACK or FALLBACK sets lock_lost. In TRACK a slip with the reference present means the free-running frequency has left the locking range, and in FALLBACK that the loop has fallen behind, so in both the sequencer returns to acquisition with the gate open.

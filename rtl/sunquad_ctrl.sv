@@ -63,6 +63,7 @@ module sunquad_ctrl (
   logic [4:0]              window_low;
   logic [4:0]              window_high;
   logic [7:0]              wait_band;
+  logic [7:0]              wait_step;
   logic [3:0]              wait_fine;
   logic [3:0]              wait_start;
 
@@ -73,8 +74,9 @@ module sunquad_ctrl (
   logic                    load;
   logic [7:0]              load_code;
   logic                    restore;
-  logic                    acquisition;
+  logic [1:0]              gain_stage;
   logic                    lock_active;
+  logic                    lock_restart;
   logic                    slipped;
   logic                    lock_lost;
   logic [3:0]              state;
@@ -167,12 +169,12 @@ module sunquad_ctrl (
   );
 
   sunquad_ref_monitor #(.WIDTH(WIDTH)) u_monitor (
-    .clk      (clk_logic),
-    .rst_n    (logic_rst_n),
-    .strobes  (detections),
-    .ratio    (ratio),
-    .scale    (loss_scale),
-    .ref_lost (ref_lost)
+    .clk         (clk_logic),
+    .rst_n       (logic_rst_n),
+    .strobe_gray (strobe_gray),
+    .ratio       (ratio),
+    .scale       (loss_scale),
+    .ref_lost    (ref_lost)
   );
 
   // --------------------------------------------------------------------------
@@ -183,7 +185,7 @@ module sunquad_ctrl (
     .clk            (clk_logic),
     .rst_n          (logic_rst_n),
     .active         (lock_active),
-    .clear          (ref_lost),
+    .clear          (ref_lost || lock_restart),
     .detections     (detections),
     .quadrant_delta (quadrant_delta),
     .locked         (locked),
@@ -209,6 +211,7 @@ module sunquad_ctrl (
     .window_low     (window_low),
     .window_high    (window_high),
     .wait_band      (wait_band),
+    .wait_step      (wait_step),
     .wait_fine      (wait_fine),
     .wait_start     (wait_start),
     .rot_gain       (rot_gain),
@@ -229,8 +232,9 @@ module sunquad_ctrl (
     .load           (load),
     .load_code      (load_code),
     .restore        (restore),
-    .acquisition    (acquisition),
+    .gain_stage     (gain_stage),
     .lock_active    (lock_active),
+    .lock_restart   (lock_restart),
     .band           (band),
     .trim           (trim),
     .inj_en         (inj_en),
@@ -246,14 +250,18 @@ module sunquad_ctrl (
   // Loop filter
   // --------------------------------------------------------------------------
 
-  // Gains are registered so the select stays out of the multiplier path
+  // Gains are registered so the select stays out of the multiplier path. The
+  // middle stage takes half the acquisition Kp and a quarter of its Ki.
   always_ff @(posedge clk_logic or negedge logic_rst_n) begin
     if (!logic_rst_n) begin
       kp <= 8'd32;
-      ki <= 8'd1;
+      ki <= 8'd2;
     end else begin
-      kp <= acquisition ? kp_acquire : kp_track;
-      ki <= acquisition ? ki_acquire : ki_track;
+      case (gain_stage)
+        2'd0:    begin kp <= kp_acquire;      ki <= ki_acquire;      end
+        2'd1:    begin kp <= kp_acquire >> 1; ki <= ki_acquire >> 2; end
+        default: begin kp <= kp_track;        ki <= ki_track;        end
+      endcase
     end
   end
 
@@ -314,6 +322,7 @@ module sunquad_ctrl (
     .window_low  (window_low),
     .window_high (window_high),
     .wait_band   (wait_band),
+    .wait_step   (wait_step),
     .wait_fine   (wait_fine),
     .wait_start  (wait_start),
     .locked      (locked),

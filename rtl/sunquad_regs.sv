@@ -32,6 +32,7 @@ module sunquad_regs (
   output logic [4:0]  window_low,
   output logic [4:0]  window_high,
   output logic [7:0]  wait_band,
+  output logic [7:0]  wait_step,
   output logic [3:0]  wait_fine,
   output logic [3:0]  wait_start,
 
@@ -92,8 +93,8 @@ module sunquad_regs (
       manual_trim <= 8'd128;
       kp_track    <= 8'd32;
       kp_acquire  <= 8'd128;
-      ki_track    <= 8'd1;
-      ki_acquire  <= 8'd16;
+      ki_track    <= 8'd2;
+      ki_acquire  <= 8'd8;
       decim       <= 4'd6;
       rot_gain    <= 4'd9;
       check_limit <= 8'd18;
@@ -101,6 +102,7 @@ module sunquad_regs (
       window_low  <= 5'd0;
       window_high <= 5'd31;
       wait_band   <= 8'd15;
+      wait_step   <= 8'd8;
       wait_fine   <= 4'd2;
       wait_start  <= 4'd5;
     end else begin
@@ -116,7 +118,7 @@ module sunquad_regs (
           ADDR_KP:     {kp_acquire, kp_track}    <= reg_wdata;
           ADDR_KI:     {ki_acquire, ki_track}    <= reg_wdata;
           ADDR_DECIM:  {check_limit, rot_gain, decim} <= reg_wdata;
-          ADDR_LOSS:   loss_scale                <= reg_wdata[3:0];
+          ADDR_LOSS:   {wait_step, loss_scale}   <= {reg_wdata[15:8], reg_wdata[3:0]};
           ADDR_WINDOW: {window_high, window_low} <= {reg_wdata[12:8], reg_wdata[4:0]};
           ADDR_WAIT:   {wait_start, wait_fine, wait_band} <= reg_wdata;
           default:     ;
@@ -140,7 +142,7 @@ module sunquad_regs (
       ADDR_KP:     reg_rdata = {kp_acquire, kp_track};
       ADDR_KI:     reg_rdata = {ki_acquire, ki_track};
       ADDR_DECIM:  reg_rdata = {check_limit, rot_gain, decim};
-      ADDR_LOSS:   reg_rdata = {12'd0, loss_scale};
+      ADDR_LOSS:   reg_rdata = {wait_step, 4'd0, loss_scale};
       ADDR_STATUS: reg_rdata = {2'd0, mode, state, 1'b0, gate_en, inj_en, at_end,
                                 lock_lost, cal_fail, ref_lost, locked};
       ADDR_CODE:   reg_rdata = {fine, 3'd0, band};

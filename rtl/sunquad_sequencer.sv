@@ -22,6 +22,7 @@ module sunquad_sequencer #(
   input  logic [4:0]              window_low,
   input  logic [4:0]              window_high,
   input  logic [7:0]              wait_band,
+  input  logic [7:0]              wait_step,
   input  logic [3:0]              wait_fine,
   input  logic [3:0]              wait_start,
   input  logic [3:0]              rot_gain,
@@ -44,8 +45,9 @@ module sunquad_sequencer #(
   output logic                    load,
   output logic [7:0]              load_code,
   output logic                    restore,
-  output logic                    acquisition,
+  output logic [1:0]              gain_stage,
   output logic                    lock_active,
+  output logic                    lock_restart,
   output logic [4:0]              band,
   output logic [7:0]              trim,
   output logic                    inj_en,
@@ -94,8 +96,15 @@ module sunquad_sequencer #(
   localparam logic [1:0] RUN_PLL   = 2'd1;
   localparam logic [1:0] RUN_TRACK = 2'd2;
 
+  localparam logic [1:0] GAIN_ACQUIRE = 2'd0;
+  localparam logic [1:0] GAIN_MIDDLE  = 2'd1;
+  localparam logic [1:0] GAIN_TRACK   = 2'd2;
+
   localparam logic [7:0] ROT_DETECTIONS    = 8'd32;
+  localparam logic [7:0] FALLBACK_ROT      = 8'd128;
   localparam logic [7:0] PLL_DETECTIONS    = 8'd24;
+  localparam logic [7:0] FALLBACK_ACQUIRE  = 8'd192;
+  localparam logic [7:0] FALLBACK_MIDDLE   = 8'd64;
   localparam logic [7:0] INJECT_DETECTIONS = 8'd24;
   localparam logic [7:0] EDGE_DETECTIONS   = 8'd24;
   localparam logic [7:0] RELOCK_DETECTIONS = 8'd4;
@@ -161,12 +170,27 @@ module sunquad_sequencer #(
   logic signed [13:0] rot_fine;
   logic [7:0]         rot_code;
   logic               quad_beyond;
+  logic [7:0]         pll_first;
+  logic [7:0]         search_wait;
+  logic               reuse;
+  logic               kept_any;
+  logic signed [7:0]  kept_quad;
+  logic               kept_skipped;
+  logic [7:0]         kept_cycles;
+  logic signed [7:0]  window_quad;
+  logic               window_skipped;
+  logic [7:0]         window_cycles;
+  logic               count_far;
 
   logic [7:0]         fine_wait;
   logic [6:0]         start_wait;
   logic [6:0]         start_count;
 
   assign fine_wait  = {4'd0, wait_fine};
+  assign pll_first  = fallback ? FALLBACK_ACQUIRE : PLL_DETECTIONS;
+
+  // Steps of one or two bands, in the low search bits, settle sooner
+  assign search_wait = (bit_index > 3'd2) ? wait_band : wait_step;
   assign start_wait = {wait_start, 3'd0};
 
   assign fallback = mode == MODE_FALLBACK;
@@ -216,7 +240,16 @@ module sunquad_sequencer #(
 
   assign search_kept = (count_cycles > TARGET_COUNT) ? sar : trial;
   assign trim_kept   = (dec_sum > 0) ? trial : sar;
-  assign check_fast  = skipped ? count_cycles > TARGET_COUNT : quad_sum > 0;
+
+  // Band check window: the last kept trial of the search, or a new count
+  assign window_quad    = reuse ? kept_quad    : quad_sum;
+  assign window_skipped = reuse ? kept_skipped : skipped;
+  assign window_cycles  = reuse ? kept_cycles  : count_cycles;
+
+  // Beyond about 8 % the quadrant steps alias into the wrong direction without
+  // a skip, so a count two or more from the target overrules them.
+  assign count_far  = window_cycles <= TARGET_COUNT - 8'd2 || window_cycles >= TARGET_COUNT + 8'd2;
+  assign check_fast = (window_skipped || count_far) ? window_cycles > TARGET_COUNT : window_quad > 0;
 
   // Edge codes, clipped at the code ends
   assign edge_kept  = (relocking || slip) ? sar : trial;
@@ -232,12 +265,15 @@ module sunquad_sequencer #(
                                                                         : integral_code[8:1];
   assign centre     = 8'((9'(edge_low) + 9'(edge_high) + 9'd1) >> 1);
 
-  // A fast oscillator rotates the quadrant forward and lowers the code
-  assign rot_fine = $signed({6'd0, fine}) - 14'(rot_step >>> 2);
+  // A fast oscillator rotates the quadrant forward and lowers the code. The
+  // second pass in fallback is four times as long, so its step is a quarter.
+  assign rot_fine = (fallback && pass == 2'd1) ? $signed({6'd0, fine}) - 14'(rot_step >>> 4)
+                                                : $signed({6'd0, fine}) - 14'(rot_step >>> 2);
   assign rot_code = (rot_fine < 0) ? 8'd0 : (rot_fine > 14'sd255) ? 8'd255 : rot_fine[7:0];
 
-  assign quad_beyond = skipped || (9'(quad_sum) > $signed({1'b0, check_limit}))
-                               || (9'(quad_sum) < -$signed({1'b0, check_limit}));
+  assign quad_beyond = window_skipped || count_far
+                                      || (9'(window_quad) > $signed({1'b0, check_limit}))
+                                      || (9'(window_quad) < -$signed({1'b0, check_limit}));
 
   // --------------------------------------------------------------------------
   // Filter and lock detector controls
@@ -252,7 +288,13 @@ module sunquad_sequencer #(
   end
 
   assign lock_active = run_mode != RUN_HOLD;
-  assign acquisition = state == S_PLL && pass == 2'd0;
+
+  // In fallback the PLL is the final loop, so its integral is brought within a
+  // fraction of an LSB in two stages before the tracking gains take over.
+  always_comb begin
+    gain_stage = GAIN_TRACK;
+    if (state == S_PLL) gain_stage = (pass == 2'd0) ? GAIN_ACQUIRE : GAIN_MIDDLE;
+  end
 
   // The counter restarts in the cycle the measurement opens, so a window that
   // closed before it cannot end the measurement.
@@ -272,7 +314,7 @@ module sunquad_sequencer #(
       slip      <= 1'b0;
       rot_step  <= '0;
     end else begin
-      rot_step <= quad_sum * $signed({1'b0, rot_gain});
+      rot_step <= window_quad * $signed({1'b0, rot_gain});
       case (step)
         STEP_SETTLE: begin
           det_count <= (det_sum > 9'd255) ? 8'hff : det_sum[7:0];
@@ -306,6 +348,7 @@ module sunquad_sequencer #(
   // --------------------------------------------------------------------------
 
   task automatic launch(input logic [7:0] settle, input logic [7:0] dwell, input logic [1:0] how);
+    reuse         <= 1'b0;
     step          <= STEP_FLUSH;
     flush_count   <= '0;
     settle_target <= settle;
@@ -337,16 +380,20 @@ module sunquad_sequencer #(
     endless();
   endtask
 
-  task automatic begin_search();
+  // From START the reset codes have stood through the start wait, so the first
+  // count needs no band wait.
+  task automatic begin_search(input logic settled_codes);
     state     <= S_SEARCH;
     cal_fail  <= 1'b0;
     inj_en    <= 1'b0;
     repeats   <= '0;
     sar       <= '0;
     bit_index <= 3'd4;
+    kept_any  <= 1'b0;
     band      <= 5'd16;
     set_fine(8'd128);
-    launch(wait_band, 8'd0, KIND_COUNT);
+    if (settled_codes) launch_settled(8'd0, 8'd0, KIND_COUNT);
+    else               launch(wait_band, 8'd0, KIND_COUNT);
   endtask
 
   task automatic begin_acquire(input logic [7:0] settle);
@@ -368,7 +415,7 @@ module sunquad_sequencer #(
       repeats <= repeats + 1'b1;
       band    <= down ? band - 5'd1 : band + 5'd1;
       set_fine(8'd128);
-      begin_acquire(wait_band);
+      begin_acquire(wait_step);
     end
   endtask
 
@@ -392,6 +439,7 @@ module sunquad_sequencer #(
       load          <= 1'b0;
       load_code     <= 8'd128;
       restore       <= 1'b0;
+      lock_restart  <= 1'b0;
       band          <= 5'd16;
       trim          <= 8'd128;
       inj_en        <= 1'b0;
@@ -401,10 +449,16 @@ module sunquad_sequencer #(
       edge_low      <= '0;
       edge_high     <= '0;
       settle_target <= '0;
+      reuse         <= 1'b0;
+      kept_any      <= 1'b0;
+      kept_quad     <= '0;
+      kept_skipped  <= 1'b0;
+      kept_cycles   <= '0;
     end else begin
-      locked_last <= locked;
-      load        <= 1'b0;
-      restore     <= 1'b0;
+      locked_last  <= locked;
+      load         <= 1'b0;
+      restore      <= 1'b0;
+      lock_restart <= 1'b0;
 
       // Generic steps
       case (step)
@@ -440,15 +494,20 @@ module sunquad_sequencer #(
           trim      <= reg_trim;
           base_code <= reg_fine;
           set_fine(reg_fine);
-          if (entry == 2'd2) begin
-            state   <= fallback ? S_FALLBACK : S_TRACK;
-            inj_en  <= !fallback;
+
+          // In fallback both entries run the PLL stages from the loaded code,
+          // because tracking gains alone pull in a random phase slowly and
+          // overshoot. Entry 2 opens the gate at once.
+          if (fallback) begin
+            state   <= S_PLL;
+            pass    <= '0;
+            gate_en <= entry == 2'd2;
+            launch(wait_band, FALLBACK_ACQUIRE, KIND_DWELL);
+          end else if (entry == 2'd2) begin
+            state   <= S_TRACK;
+            inj_en  <= 1'b1;
             gate_en <= 1'b1;
             launch(8'd0, 8'd0, KIND_ENDLESS);
-          end else if (fallback) begin
-            state <= S_PLL;
-            pass  <= '0;
-            launch(wait_band, PLL_DETECTIONS, KIND_DWELL);
           end else begin
             state  <= S_INJECT;
             inj_en <= 1'b1;
@@ -476,7 +535,7 @@ module sunquad_sequencer #(
       // and stretches while the oscillator is still slow.
       end else if (state == S_START) begin
         start_count <= start_count + 1'b1;
-        if (start_count >= start_wait) begin_search();
+        if (start_count >= start_wait) begin_search(1'b1);
 
       end else if (ref_lost && state != S_HOLD) begin
         holdover <= state == S_TRACK || state == S_FALLBACK;
@@ -486,8 +545,10 @@ module sunquad_sequencer #(
         state    <= S_HOLD;
         launch(8'd0, 8'd0, KIND_COUNT);
 
-      end else if (state == S_TRACK && slipped) begin
-        // The free-running frequency has left the locking range
+      end else if ((state == S_TRACK || state == S_FALLBACK) && slipped) begin
+        // The free-running frequency has left the locking range, or in fallback
+        // the PLL has fallen behind a drift. A bang-bang detector gives no mean
+        // decision while the phase rotates, so the error is measured again.
         lock_lost <= 1'b1;
         repeats   <= '0;
         begin_acquire(fine_wait);
@@ -505,8 +566,14 @@ module sunquad_sequencer #(
       end else if (step == STEP_DECIDE || step == STEP_APPLY) begin
         case (state)
 
-          // Band search, one bit a count
+          // Band search, one bit a count, holding the last kept trial's window
           S_SEARCH: begin
+            if (search_kept == trial) begin
+              kept_any     <= 1'b1;
+              kept_quad    <= quad_sum;
+              kept_skipped <= skipped;
+              kept_cycles  <= count_cycles;
+            end
             if (bit_index == 3'd0) begin
               band <= search_kept[4:0];
               if (search_kept[4:0] < window_low || search_kept[4:0] > window_high) begin
@@ -514,14 +581,21 @@ module sunquad_sequencer #(
               end else begin
                 state <= S_CHECK;
                 pass  <= '0;
-                if (search_kept == trial) launch_settled(8'd0, 8'd0, KIND_COUNT);
-                else                      launch(wait_band, 8'd0, KIND_COUNT);
+
+                // The check decides on the held window in the next cycle. Band 0
+                // is never a trial, so it is counted when the search ends there.
+                if (search_kept == trial || kept_any) begin
+                  reuse <= 1'b1;
+                  step  <= STEP_DECIDE;
+                end else begin
+                  launch(wait_step, 8'd0, KIND_COUNT);
+                end
               end
             end else begin
               sar       <= search_kept;
               bit_index <= bit_index - 3'd1;
               band      <= 5'(search_kept | next_mask);
-              launch(wait_band, 8'd0, KIND_COUNT);
+              launch(search_wait, 8'd0, KIND_COUNT);
             end
           end
 
@@ -535,10 +609,9 @@ module sunquad_sequencer #(
                 fail();
               else begin
                 band <= check_fast ? band - 5'd1 : band + 5'd1;
-                launch(wait_band, 8'd0, KIND_COUNT);
+                launch(wait_step, 8'd0, KIND_COUNT);
               end
-            end else if ((band == 5'd0 && count_cycles >= TARGET_COUNT + 8'd2) ||
-                         (band == 5'd31 && count_cycles <= TARGET_COUNT - 8'd2)) begin
+            end else if (count_far) begin
               fail();
             end else if (quad_beyond) begin
               begin_acquire(fine_wait);
@@ -558,20 +631,23 @@ module sunquad_sequencer #(
               set_fine(rot_code);
               if (pass == 2'd0) begin
                 pass <= 2'd1;
-                launch(fine_wait, ROT_DETECTIONS, KIND_DWELL);
+                launch(fine_wait, fallback ? FALLBACK_ROT : ROT_DETECTIONS, KIND_DWELL);
               end else begin
                 state <= S_PLL;
                 pass  <= '0;
-                launch(fine_wait, PLL_DETECTIONS, KIND_DWELL);
+                launch(fine_wait, pll_first, KIND_DWELL);
               end
             end
           end
 
-          // Bang-bang PLL, acquisition gains then tracking gains
+          // Bang-bang PLL, with a middle stage in fallback
           S_PLL: begin
-            if (pass == 2'd0) begin
-              pass <= 2'd1;
-              launch_settled(8'd0, PLL_DETECTIONS, KIND_DWELL);
+            if (fallback && pass == 2'd0) begin
+              // The slip test counts quadrant steps from where the loop has
+              // pulled in, not from where acquisition started.
+              pass         <= 2'd1;
+              lock_restart <= 1'b1;
+              launch_settled(8'd0, FALLBACK_MIDDLE, KIND_DWELL);
             end else if (pll_code < END_MARGIN) begin
               step_band(1'b1);
             end else if (pll_code > 8'd255 - END_MARGIN) begin
@@ -670,7 +746,7 @@ module sunquad_sequencer #(
               repeats <= '0;
               begin_acquire(8'd0);
             end else begin
-              begin_search();
+              begin_search(1'b0);
             end
           end
 

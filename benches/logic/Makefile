@@ -2,16 +2,21 @@
 # Makefile   Icarus benches and d_cosim smoke run of sunquad_ctrl
 # ============================================================================
 
-ROOT := $(abspath ../..)
-RUN  ?= $(ROOT)/build/logic
-RTL  := $(sort $(wildcard $(ROOT)/rtl/*.sv))
+ROOT   := $(abspath ../..)
+RUN    ?= $(ROOT)/build/logic
+RTL    := $(sort $(wildcard $(ROOT)/rtl/*.sv))
+PYTHON ?= python3
 
 IVERILOG := iverilog -g2012
 NGSPICE  := ngspice
 
-.PHONY: all reset directed cosim lint synth clean
+.PHONY: all bench reset directed cosim lint synth clean
 
 all: reset directed cosim
+
+# Reset test, then the cocotb bench around the model
+bench: reset
+	$(MAKE) -s -C ../logic_bench bench RUN=$(RUN) PYTHON=$(PYTHON)
 
 # ----------------------------------------------------------------------------
 # Icarus benches

@@ -54,7 +54,7 @@ module sunquad_cosim (
       8'd5:    begin reg_addr = 4'd0; reg_wdata = 16'h0005; end
       8'd20:   begin reg_addr = 4'd1; reg_wdata = 16'd9;    end
       8'd30:   begin reg_addr = 4'd2; reg_wdata = 16'd200;  end
-      8'd40:   begin reg_addr = 4'd5; reg_wdata = 16'h1040; end
+      8'd40:   begin reg_addr = 4'd5; reg_wdata = 16'h4040; end
       8'd100:  begin reg_addr = 4'd0; reg_wdata = 16'h002b; end
       default: reg_write = 1'b0;
     endcase

@@ -60,6 +60,7 @@ module tb_directed;
   localparam int S_IDLE     = 0;
   localparam int S_START    = 1;
   localparam int S_SEARCH   = 2;
+  localparam int S_ACQUIRE  = 4;
   localparam int S_TRACK    = 10;
   localparam int S_FALLBACK = 11;
   localparam int S_HOLD     = 12;
@@ -408,9 +409,9 @@ module tb_directed;
     check(!inj_en && !gate_en && !locked && !cal_fail, "reset status");
     read_reg(CTRL, data);   check(data == 16'h0001, $sformatf("CTRL reset %h", data));
     read_reg(KP, data);     check(data == 16'h8020, $sformatf("KP reset %h", data));
-    read_reg(KI, data);     check(data == 16'h1001, $sformatf("KI reset %h", data));
+    read_reg(KI, data);     check(data == 16'h0802, $sformatf("KI reset %h", data));
     read_reg(DECIM, data);  check(data == 16'h1296, $sformatf("DECIM reset %h", data));
-    read_reg(LOSS, data);   check(data == 16'd10,   $sformatf("LOSS reset %h", data));
+    read_reg(LOSS, data);   check(data == 16'h080a, $sformatf("LOSS reset %h", data));
     read_reg(WINDOW, data); check(data == 16'h1f00, $sformatf("WINDOW reset %h", data));
     read_reg(WAITS, data);  check(data == 16'h520f, $sformatf("WAIT reset %h", data));
     read_reg(STATUS, data); check(data[11:8] == S_START, $sformatf("state %0d after reset", data[11:8]));
@@ -438,11 +439,11 @@ module tb_directed;
     // Fallback entry: latency, direction and lock
     // ------------------------------------------------------------------------
 
-    step_latency(16'd255, 16'd0, LATE, delay);
+    step_latency(16'hffff, 16'h0000, LATE, delay);
     $display("proportional_latency_cycles = %.2f", delay);
     check(delay > 2.9 && delay < 4.1,
           $sformatf("proportional latency %.2f clk_logic cycles, expected 3 to 4", delay));
-    step_latency(16'd0, 16'd255, LATE, delay);
+    step_latency(16'h0000, 16'hffff, LATE, delay);
     $display("integral_latency_cycles = %.2f", delay);
     check(delay > 3.9 && delay < 5.1,
           $sformatf("integral latency %.2f clk_logic cycles, expected 4 to 5", delay));
@@ -451,8 +452,8 @@ module tb_directed;
     // Early moves the code down, late moves it up
     pattern = DITHER;
     write_reg(FINE, 16'd128);
-    write_reg(KP, 16'd32);
-    write_reg(KI, 16'd64);
+    write_reg(KP, 16'h2020);
+    write_reg(KI, 16'h4040);
     write_reg(CTRL, ENABLE | FALLBACK | RESTART | AT_TRACK);
     repeat (8) @(negedge clk_logic);
     check(gate_en && !inj_en, "fallback entry at tracking opens the gate, injection off");
@@ -460,7 +461,7 @@ module tb_directed;
     strobe_wait(100);
     check(fine < 8'd108, $sformatf("fallback early: fine %0d, expected below 108", fine));
     pattern = LATE;
-    strobe_wait(200);
+    strobe_wait(300);
     check(fine > 8'd148, $sformatf("fallback late: fine %0d, expected above 148", fine));
     read_reg(STATUS, data); check(data[13:12] == 2'd1 && data[11:8] == S_FALLBACK, "STATUS fallback");
 
@@ -473,9 +474,11 @@ module tb_directed;
     strobe_wait(4);
     repeat (4) @(negedge clk_logic);
     check(!locked, "lock lost on quadrant slips");
+    check(state_now() == S_ACQUIRE && gate_en, "fallback slip measures the frequency again, gate open");
     pattern = DITHER;
+    wait_state(S_FALLBACK, 20000.0, reached);
     strobe_wait(100);
-    check(locked, "relocked after the slips");
+    check(reached && locked, "relocked after the slips");
     read_reg(STATUS, data); check(data[3], "lock_lost sticky after relock");
 
     // ------------------------------------------------------------------------
@@ -527,7 +530,7 @@ module tb_directed;
     wait (ref_lost);
     delay = ($realtime - delay) / (2.0 * logic_half);
     $display("ref_lost_cycles_pattern = %.2f", delay);
-    check(delay > 4.9 && delay < 6.1,
+    check(delay > 3.4 && delay < 4.6,
           $sformatf("ref_lost %.2f clk_logic cycles after the last strobe, threshold 3", delay));
     repeat (4) @(negedge clk_logic);
     check(!inj_en && gate_en, "holdover drops inj_en and keeps the gate open");
@@ -554,7 +557,7 @@ module tb_directed;
     read_reg(RATIO, data);
     $display("ratio_count_band_0 = %0d", data[7:0]);
     loss_latency("ratio_0_5", divided);
-    check(divided <= 10.5, $sformatf("loss at ratio 0.5 after %.2f divided cycles", divided));
+    check(divided <= 8.0, $sformatf("loss at ratio 0.5 after %.2f divided cycles", divided));
 
     f_ref = 0.9;
     restart_bench(1'b1);

@@ -39,11 +39,22 @@ async def cold_start(loop, settle=2e-6):
     return await cosim.run_to_track(loop, COLD_START_LIMIT, settle=settle)
 
 
+def watch_low(loop, name):
+    """Times of the clk_logic cycles from now on with the output name low."""
+    low = []
+    loop.watchers.append(lambda loop, time: low.append(time) if not loop.state[name] else None)
+    return low
+
+
 async def cold_start_case(dut, name, f_ref, seed):
     loop = await start(dut, f_ref, seed)
     lock_time, error = await cold_start(loop)
-    passed = lock_time <= COLD_START_LIMIT and abs(error) <= CENTRE_LIMIT
-    report(name, passed, f"track at {lock_time * 1e6:.2f} us, centre error {error:+.3f} %")
+    state = loop.state
+    held = state["locked"] == 1 and state["gate_en"] == 1 and state["cal_fail"] == 0
+    passed = lock_time <= COLD_START_LIMIT and abs(error) <= CENTRE_LIMIT and held
+    report(name, passed, f"track at {lock_time * 1e6:.2f} us, centre error {error:+.3f} %, "
+                         f"locked {state['locked']}, gate {state['gate_en']}, "
+                         f"cal_fail {state['cal_fail']}")
 
 
 # ----------------------------------------------------------------------------
@@ -83,8 +94,10 @@ async def loss_and_return(dut):
     cycles = await cosim.loss_flag_cycles(loop)
     await loop.run(0.1e-6)
     injection_off = loop.state["inj_en"] == 0
-    gate_held = loop.state["gate_en"] == 1
+    gate_low = watch_low(loop, "gate_en")
     await loop.run(3e-6)
+    gate_held = not gate_low and loop.state["gate_en"] == 1
+    loop.watchers.clear()
     model.start_reference(phase_cycles=0.37)
     relock, error = await cold_start(loop)
     passed = (cycles <= LOSS_LIMIT and injection_off and gate_held
@@ -107,11 +120,25 @@ async def loss_in_band_search(dut):
            f"lost while band {band} was tried, flag after {cycles:.2f} divided cycles")
 
 
+@cocotb.test()
+async def loss_at_half_ratio(dut):
+    # Band 0 in manual mode against a 1.2 GHz forwarded clock runs clk_logic at
+    # about half the div_ref rate, the slowest the bands allow.
+    loop = await start(dut, 1.2e9, 23)
+    loop.write(cosim.BAND, 0)
+    loop.write(cosim.CTRL, cosim.ENABLE | cosim.MODE_MANUAL)
+    await loop.run(3e-6)
+    ratio = (await loop.read(cosim.RATIO)) & 0xFF
+    cycles = await cosim.loss_flag_cycles(loop)
+    report("loss_at_half_ratio", ratio <= 17 and cycles <= LOSS_LIMIT,
+           f"ratio count {ratio} in 32 strobes, flag after {cycles:.2f} divided cycles")
+
+
 # ----------------------------------------------------------------------------
 # References outside the window and beyond every band
 # ----------------------------------------------------------------------------
 
-async def outside_case(dut, name, f_ref, seed):
+async def outside_case(dut, name, f_ref, seed, low=WINDOW_LOW, high=WINDOW_HIGH):
     loop = await start(dut, f_ref, seed)
     opened = []
 
@@ -120,15 +147,17 @@ async def outside_case(dut, name, f_ref, seed):
             opened.append(time)
 
     loop.watchers.append(watch_gate)
-    loop.write(cosim.WINDOW, cosim.window(WINDOW_LOW, WINDOW_HIGH))
+    loop.write(cosim.WINDOW, cosim.window(low, high))
     loop.write(cosim.CTRL, cosim.ENABLE | cosim.MODE_AUTO | cosim.RESTART | cosim.ENTRY_COLD)
     failed = await loop.run(40e-6, until=lambda loop: loop.state["cal_fail"] == 1)
     fail_time = loop.model.t
+    cleared = watch_low(loop, "cal_fail")
     await loop.run(2e-6)
-    held = loop.state["cal_fail"] == 1
+    held = not cleared
     passed = failed and held and not opened
     report(name, passed, f"cal_fail {int(failed and held)} from {fail_time * 1e6:.2f} us, "
-                         f"band {loop.state['band']}, gate_en high {len(opened)} cycles")
+                         f"band {loop.state['band']}, window {low} to {high}, "
+                         f"gate_en high {len(opened)} cycles")
 
 
 @cocotb.test()
@@ -141,9 +170,16 @@ async def outside_window_0g7(dut):
     await outside_case(dut, "outside_window_0g7", 0.7e9, 32)
 
 
+# The whole band range is open here, so the failure must come from the count
+# at the last band rather than from the window.
 @cocotb.test()
 async def beyond_every_band_2g0(dut):
-    await outside_case(dut, "beyond_every_band_2g0", 2.0e9, 33)
+    await outside_case(dut, "beyond_every_band_2g0", 2.0e9, 33, low=0, high=31)
+
+
+@cocotb.test()
+async def below_every_band_0g5(dut):
+    await outside_case(dut, "below_every_band_0g5", 0.5e9, 34, low=0, high=31)
 
 
 # ----------------------------------------------------------------------------
@@ -159,13 +195,15 @@ async def divider_case(dut, name, counts, seed):
     since = model.t
     model.divider_slip(counts)
     codes = cosim.code_recorder(loop)
+    unlocked = watch_low(loop, "locked")
     await loop.run(DIVIDER_WINDOW)
     spread = max(abs(code - before) for code in codes)
     slips = cosim.output_slips(model, since)
     still = cosim.tracking(loop)
-    passed = spread <= 2 and slips == 0 and still
+    passed = spread <= 2 and slips == 0 and still and not unlocked
     report(name, passed, f"fine within {spread} LSB of {before} over "
-                         f"{DIVIDER_WINDOW * 1e6:.0f} us, {slips} output slips, tracking {still}")
+                         f"{DIVIDER_WINDOW * 1e6:.0f} us, {slips} output slips, tracking {still}, "
+                         f"unlocked {len(unlocked)} cycles")
 
 
 @cocotb.test()
@@ -195,11 +233,13 @@ async def holdover_case(dut, name, seed, fallback):
 
     # The free-running frequency drifts 1.5 % before the reference is lost,
     # slower than the loop can slew: 1 LSB in 64 detections with injection,
-    # Ki of 1/256 LSB a detection in fallback.
+    # Ki of 2/256 LSB a detection in fallback.
     begin = model.t
     duration = 150e-6 if fallback else 45e-6
     cosim.ramp(model, "scale", 1.0, 1.015, begin, begin + duration)
     await loop.run(duration + 5e-6)
+    slips = cosim.output_slips(model, begin)
+    followed = loop.state["locked"] == 1
     cycles = await cosim.loss_flag_cycles(loop)
     lost = model.t
     await loop.run(10e-6)
@@ -207,8 +247,10 @@ async def holdover_case(dut, name, seed, fallback):
     errors = [100 * (frequency / nominal - 1)
               for time, frequency in zip(model.probe_time, model.probe_frequency) if time >= lost]
     worst = max(errors, key=abs)
-    passed = abs(worst) <= HOLDOVER_LIMIT and cycles <= LOSS_LIMIT and loop.state["gate_en"] == 1
-    report(name, passed, f"largest error {worst:+.3f} % over 10 us, flag after {cycles:.2f} "
+    passed = (abs(worst) <= HOLDOVER_LIMIT and cycles <= LOSS_LIMIT and loop.state["gate_en"] == 1
+              and slips == 0 and followed)
+    report(name, passed, f"{slips} output slips and locked {int(followed)} after the drift, "
+                         f"largest error {worst:+.3f} % over 10 us, flag after {cycles:.2f} "
                          f"divided cycles, gate {loop.state['gate_en']}")
 
 

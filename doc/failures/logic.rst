@@ -70,3 +70,45 @@ Yosys with read_slang warned that the asynchronous load value was missing for fi
 ================
 
 A quick mapping onto the kit's slow library (1.08 V, 125 C) with OpenSTA, unplaced and without buffering, gave -0.47 ns of setup slack on clk_logic for the logic before the sequencer and -0.79 ns with it. The worst path ran from the integrator through the saturating proportional sum and the sigma-delta into the fine register. The sigma-delta now works on the unclipped sum and clips only its 8-bit output, the fine register takes the sigma-delta through a single mux, the slip flag is a register, and the restart request is registered because it fans out to the whole sequencer. The same mapping then gave +0.04 ns, on the path from the synchroniser through the proportional product. The reset recovery path shows -9.2 ns in this mapping only because its net of about 550 flip-flops is not buffered. The OpenROAD flow was not run here.
+
+12 Fallback loop slipping after a cold start
+============================================
+
+The logic bench case holdover_fallback gave a holdover error of 1.59 % against 1 %, and the model notes record the cause as slips for about 30 us after the sequencer enters FALLBACK. A model run with the logic at 0.8 GHz that logged the integrator and the phase every cycle (run outside the benches, synthetic typical set) showed two faults. After the rotational passes the code was up to 2 LSB off, because one quadrant step in 32 detections is 2.2 LSB. The acquisition gains (Kp 0.5 LSB, Ki 1/16 LSB a detection) then rang with the five-detection latency, the integrator swinging between 155.6 and 160.2 with a period of about 3 us and the phase by 0.17 output cycles. The 24 detections of each gain left the integrator anywhere in that swing, and the tracking gains could not pull it in before the phase had walked a quarter cycle. Three changes were tried, each with the same run at 0.8, 1.0 and 1.2 GHz followed by the case's 1.5 % drift over 150 us.
+
+1. Acquisition gains for 64 detections, then a middle stage (half the acquisition Kp, a quarter of its Ki) for 64, tracking Ki raised from 1/256 to 2/256: FALLBACK slipped and measured again two to six times at 0.8 and 1.2 GHz.
+2. Acquisition stage lengthened to 192 detections: still two slips at 0.8 GHz and one at 1.2 GHz.
+3. Second rotational pass of 128 detections in fallback (0.54 LSB a quadrant step) and acquisition Ki lowered to 8/256, with the stages of attempt 2: no slip at any of the three frequencies, during the drift included. The case now gives +0.027 %.
+
+A behavioural bang-bang loop in Python with the same latency (not kept in the tree) agreed: from 300 random start phases with up to 1.2 LSB of frequency error, the stages of attempt 3 left at most 0.45 LSB and never slipped in 4000 detections of tracking, while the old gains slipped in about two starts of three. The tracking Ki of 2/256 follows 0.39 LSB/us at 0.8 GHz, where the case's drift needs 0.22 LSB/us and the old Ki gave only 0.195. The model bench gives bandwidth_fallback_mhz = 0.62 with these gains, against 0.42 before.
+
+Two faults showed on the way. The lock detector counted quadrant steps from the start of acquisition, so a loop that had pulled in by one quadrant read its next dither across the new zero as a slip. The slip test now restarts with the middle stage. A slip in FALLBACK now returns to ACQUIRE with the gate open, as a slip in TRACK does, because a bang-bang detector gives no mean decision while the phase rotates. Run: logic bench and model bench, synthetic typical set.
+
+13 Fallback start entry and the fallback jitter
+===============================================
+
+With note 12 in place the model bench gave jitter_fallback_ps = 66.4, against 27.95 before. Its fallback run starts with the start entry at tracking from a random phase, and the tracking gains alone needed more than 500 detections to pull the phase in while the integral overshot by several LSB. The new slip rule then sent the loop back to ACQUIRE inside the dither window. Both fallback entries now run the PLL stages of note 12 from the loaded codes, with the gate open at once for entry 2, and the model bench gives jitter_fallback_ps = 16.1 (8.6 ps of it dither at 0.8 GHz). The directed testbench and the d_cosim smoke run write equal acquisition and tracking gains where they time the loop filter.
+
+14 Cold start margin at 0.8 GHz
+===============================
+
+The logic bench case cold_start_0g8 took 19.91 us (model with noise) and the model bench gave cold_start_us = 19.63, against 20 us. The steps that the band waits and the band check take were cut without changing what the check, the edge search or the trim search measure:
+
+- The first band count after START needs no wait, since band 16 and fine 128 stand through the start wait (0.3 us at 0.8 GHz).
+- Steps of one or two bands wait LOSS[15:8] strobes, 8 at reset, instead of 15 (0.3 us).
+- The band check decides on the count window of the last kept trial of the search, which was made at the same band and fine code, instead of counting 32 strobes again (0.7 to 0.9 us).
+- With injection to follow, the PLL runs only its 24 acquisition detections, since its code only has to lie in the locking range (0.5 us).
+
+Shortening the injection settling from 24 to 12 detections was tried as well. The case locked_phase_offsets then centred 0.73 % off at a 1 % range and 30 deg, so the 24 detections stay. The case now takes 17.82 us, and the same start with eight other seeds of the model took 17.28 to 18.04 us. The model bench gives 17.83 us. The band waits are still reset values sized for 200 ns and 107 ns at 1.2 GHz, and must follow the measured band settling.
+
+15 Loss flag at low clock ratios
+================================
+
+Note 7 left the flag at 9.57 divided cycles for a clk_logic to div_ref ratio of 0.5. The reference monitor now samples the Gray strobe count once on each edge of clk_logic, without the second synchroniser stage, and an idle cycle is one in which the count did not change between two falling edges. Only one bit of the count changes per strobe, so a metastable sample resolves to the old or the new count and moves the change by half a cycle, and each sample has half a clk_logic cycle to resolve before the idle count uses it. The window of each idle cycle is still one clk_logic period, so the threshold keeps its margins. The flag now rises threshold + 0.5 to threshold + 1.5 cycles after the last change of the count, which gives 7.5 divided cycles at a ratio of 0.5 in the worst phase. The directed testbench measured 6.05 divided cycles at 0.5, 4.60 at 0.67, 4.67 at 1 and 2.42 at 3, and the new logic bench case loss_at_half_ratio gives 5.80. The loop's detections keep their two-flop synchronisers. The monitor adds 12 flip-flops, four of them on the falling edge. A quick mapping onto the kit's slow library with OpenSTA, as in note 11, gave +1.24 ns of setup slack on the half-cycle path from the falling-edge samples to the idle count at a 6 ns clk_logic, and the worst clk_logic path stayed at +0.04 ns. The OpenROAD flow was not run.
+
+On a patched copy of the RTL, the doubled threshold of the loss fault then gave 6.85 divided cycles in loss_and_return and 7.03 and 6.59 in the two holdover cases, all within the row, so none of them catches it any more. The new case loss_at_half_ratio catches it with 9.65 divided cycles, since at a ratio of 0.5 a doubled threshold of 4 cycles alone takes 8 divided cycles. The bench reports failures = 1 on the patched copy.
+
+16 Reference beyond every band calibrated on an aliased band
+============================================================
+
+The logic bench case beyond_every_band_2g0 had the band window at 5 to 25, so it failed on the window and never reached the test for a reference beyond every band. With the whole range open, a 2.0 GHz forwarded clock calibrated at band 30, opened the gate and tracked, also with the logic of the previous pass. At band 31 (0.78 GHz against a 1.0 GHz target) the oscillator falls 1.77 output cycles behind between detections, which the quadrant steps read as a lead of 0.23 cycles without a skip, so the band check stepped down to band 30, where the aliased error looked small. The bang-bang PLL then locked at 6 oscillator cycles a strobe instead of 8. The band check now treats a clk_logic count 2 or more from 32 as beyond its limit and takes the direction from the count, and it fails calibration when the count is still that far after its two steps. The case now runs with the whole range open and reports cal_fail from 2.73 us with the gate closed, and a new case below_every_band_0g5 does the same at band 0.
