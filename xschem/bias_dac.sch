@@ -26,11 +26,11 @@ C {iopin.sym} -600 -480 0 0 {name=p19 lab=vss}
 T {========================================================================} -600 -1900 0 0 0.3 0.3 {}
 T {bias_dac.sch   Tail gate voltages and bias currents} -600 -1870 0 0 0.3 0.3 {}
 T {========================================================================} -600 -1840 0 0 0.3 0.3 {}
-T {The band chain multiplies its feed by about 1.026 for each band code step, so the band overdrive} -600 -1810 0 0 0.3 0.3 {}
-T {(v_band - floor) and the oscillator frequency move in nearly equal ratios from band to band.} -600 -1780 0 0 0.3 0.3 {}
+T {The band chain multiplies its feed by about 1.022 for each band code step, so the band overdrive} -600 -1810 0 0 0.3 0.3 {}
+T {(v_band - floor) moves in equal ratios from band to band and the frequency by about 2.4 % a band.} -600 -1780 0 0 0.3 0.3 {}
 T {v_band = floor + RA * I_band and v_fine = floor + RF * (I_fine - I_sunk), with RF * I_fine = RA * I_band.} -600 -1750 0 0 0.3 0.3 {}
-T {The sinks take a fixed share a = 0.30 of I_fine at fine code 0, so the fine span follows the band overdrive.} -600 -1720 0 0 0.3 0.3 {}
-T {floor is a diode-connected replica of the ilo tail devices (L 0.13u) biased near their threshold.} -600 -1690 0 0 0.3 0.3 {}
+T {At fine code 0 the sinks take a = 0.32 of I_fine at band 0 and 0.21 at band 31, so the fine span stays near 12 %.} -600 -1720 0 0 0.3 0.3 {}
+T {floor is a diode-connected replica of the ilo tail devices (L 0.26u) biased near their threshold.} -600 -1690 0 0 0.3 0.3 {}
 T {Idle sinks draw from dump, a copy of the fine branch, so the floor current and v_band do not move with the} -600 -1660 0 0 0.3 0.3 {}
 T {fine code and a steering switch moves little charge onto v_fine.} -600 -1630 0 0 0.3 0.3 {}
 T {Every chain mirror has input and output cascodes on one bias, so each copy sits at its diode's Vds.} -600 -1600 0 0 0.3 0.3 {}
@@ -100,41 +100,41 @@ C {lab_pin.sym} 1020 -970 0 1 {name=l32 lab=ibias_rx}
 C {lab_pin.sym} 1020 -1030 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1020 -1000 0 1 {name=l34 lab=vdd}
 T {5x reference, 50 uA sourced} 1130 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -850 0 0 {name=MPINJ w=20u l=1u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -850 0 0 {name=l35 lab=ref_pgate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -850 0 0 {name=MPINJ w=20u l=2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -850 0 0 {name=l35 lab=chain5}
 C {lab_pin.sym} 1020 -820 0 1 {name=l36 lab=ibias_inj}
 C {lab_pin.sym} 1020 -880 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1020 -850 0 1 {name=l38 lab=vdd}
-T {5x reference, 50 uA sourced} 1130 -870 0 0 0.2 0.2 {}
+T {1x the band chain output, about 17 to 33 uA at tt, so the injection follows the tail current over bands and corners} 1130 -870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -700 0 0 {name=CREF model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -730 0 1 {name=l39 lab=ref_pgate}
 C {lab_pin.sym} 1000 -670 0 1 {name=l40 lab=vdd}
 T {gate filter on the mirror} 1130 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -1000 0 0 {name=MPC w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -1000 0 0 {name=MPC w=6u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -1000 0 0 {name=l41 lab=ref_pgate}
 C {lab_pin.sym} 1920 -970 0 1 {name=l42 lab=chain0}
 C {lab_pin.sym} 1920 -1030 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1920 -1000 0 1 {name=l44 lab=vdd}
-T {chain feed, 5 uA} 2030 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -850 0 0 {name=MNI0 w=9.5u l=0.5u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {chain feed, 15 uA, so a band step settles in tens of ns} 2030 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -850 0 0 {name=MNI0 w=11.25u l=0.5u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 -850 0 0 {name=l45 lab=bias_ncas}
 C {lab_pin.sym} 1920 -880 0 1 {name=l46 lab=chain0}
 C {lab_pin.sym} 1920 -820 0 1 {name=l47 lab=diode0}
 C {lab_pin.sym} 1920 -850 0 1 {name=l48 lab=vss}
 T {input cascode, sets diode Vds} 2030 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -700 0 0 {name=MND0 w=19u l=4u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -700 0 0 {name=MND0 w=22.5u l=4u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 -700 0 0 {name=l49 lab=chain0}
 C {lab_pin.sym} 1920 -730 0 1 {name=l50 lab=diode0}
 C {lab_pin.sym} 1920 -670 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1920 -700 0 1 {name=l52 lab=vss}
-T {stage 0 diode, 38 fingers} 2030 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -550 0 0 {name=MNO0 w=19u l=4u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage 0 diode, 45 fingers} 2030 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -550 0 0 {name=MNO0 w=22.5u l=4u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 -550 0 0 {name=l53 lab=chain0}
 C {lab_pin.sym} 1920 -580 0 1 {name=l54 lab=cascode0}
 C {lab_pin.sym} 1920 -520 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1920 -550 0 1 {name=l56 lab=vss}
 T {unit copy} 2030 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -400 0 0 {name=MNC0 w=9.5u l=0.5u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -400 0 0 {name=MNC0 w=11.25u l=0.5u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 -400 0 0 {name=l57 lab=bias_ncas}
 C {lab_pin.sym} 1920 -430 0 1 {name=l58 lab=chain1}
 C {lab_pin.sym} 1920 -370 0 1 {name=l59 lab=cascode0}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1880 -250 0 0 {name=l61 lab=chain0}
 C {lab_pin.sym} 1920 -280 0 1 {name=l62 lab=extra0}
 C {lab_pin.sym} 1920 -220 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1920 -250 0 1 {name=l64 lab=vss}
-T {1/38 extra when band0 is high} 2030 -270 0 0 0.2 0.2 {}
+T {1/45 extra when band0 is high} 2030 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -100 0 0 {name=MNW0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 -100 0 0 {name=l65 lab=band0}
 C {lab_pin.sym} 1920 -130 0 1 {name=l66 lab=extra_cascode0}
@@ -158,25 +158,25 @@ C {lab_pin.sym} 1920 20 0 1 {name=l70 lab=chain1}
 C {lab_pin.sym} 1920 80 0 1 {name=l71 lab=extra_cascode0}
 C {lab_pin.sym} 1920 50 0 1 {name=l72 lab=vss}
 T {own cascode, same density as MNC} 2030 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 200 0 0 {name=MPI1 w=19u l=0.5u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 200 0 0 {name=MPI1 w=22.5u l=0.5u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 200 0 0 {name=l73 lab=bias_pcas}
 C {lab_pin.sym} 1920 230 0 1 {name=l74 lab=chain1}
 C {lab_pin.sym} 1920 170 0 1 {name=l75 lab=diode1}
 C {lab_pin.sym} 1920 200 0 1 {name=l76 lab=vdd}
 T {input cascode, sets diode Vds} 2030 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 350 0 0 {name=MPD1 w=19u l=4u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 350 0 0 {name=MPD1 w=22.5u l=4u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 350 0 0 {name=l77 lab=chain1}
 C {lab_pin.sym} 1920 380 0 1 {name=l78 lab=diode1}
 C {lab_pin.sym} 1920 320 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1920 350 0 1 {name=l80 lab=vdd}
-T {stage 1 diode, 38 fingers} 2030 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 500 0 0 {name=MPO1 w=19u l=4u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stage 1 diode, 45 fingers} 2030 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 500 0 0 {name=MPO1 w=22.5u l=4u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 500 0 0 {name=l81 lab=chain1}
 C {lab_pin.sym} 1920 530 0 1 {name=l82 lab=cascode1}
 C {lab_pin.sym} 1920 470 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1920 500 0 1 {name=l84 lab=vdd}
 T {unit copy} 2030 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 650 0 0 {name=MPC1 w=19u l=0.5u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 650 0 0 {name=MPC1 w=22.5u l=0.5u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 650 0 0 {name=l85 lab=bias_pcas}
 C {lab_pin.sym} 1920 680 0 1 {name=l86 lab=chain2}
 C {lab_pin.sym} 1920 620 0 1 {name=l87 lab=cascode1}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 1880 800 0 0 {name=l89 lab=chain1}
 C {lab_pin.sym} 1920 830 0 1 {name=l90 lab=extra1}
 C {lab_pin.sym} 1920 770 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1920 800 0 1 {name=l92 lab=vdd}
-T {2/38 extra when band1 is high} 2030 780 0 0 0.2 0.2 {}
+T {2/45 extra when band1 is high} 2030 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 950 0 0 {name=MPCE1 w=1u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 950 0 0 {name=l93 lab=bias_pcas}
 C {lab_pin.sym} 1920 980 0 1 {name=l94 lab=extra_cascode1}
@@ -200,25 +200,25 @@ C {lab_pin.sym} 1920 1070 0 1 {name=l98 lab=chain2}
 C {lab_pin.sym} 1920 1130 0 1 {name=l99 lab=extra_cascode1}
 C {lab_pin.sym} 1920 1100 0 1 {name=l100 lab=vss}
 T {switch, passes the low diode node} 2030 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1250 0 0 {name=MNI2 w=9.25u l=0.5u ng=37 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1250 0 0 {name=MNI2 w=11u l=0.5u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 1250 0 0 {name=l101 lab=bias_ncas}
 C {lab_pin.sym} 1920 1220 0 1 {name=l102 lab=chain2}
 C {lab_pin.sym} 1920 1280 0 1 {name=l103 lab=diode2}
 C {lab_pin.sym} 1920 1250 0 1 {name=l104 lab=vss}
 T {input cascode, sets diode Vds} 2030 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1400 0 0 {name=MND2 w=18.5u l=4u ng=37 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1400 0 0 {name=MND2 w=22u l=4u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 1400 0 0 {name=l105 lab=chain2}
 C {lab_pin.sym} 1920 1370 0 1 {name=l106 lab=diode2}
 C {lab_pin.sym} 1920 1430 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 1920 1400 0 1 {name=l108 lab=vss}
-T {stage 2 diode, 37 fingers} 2030 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1550 0 0 {name=MNO2 w=18.5u l=4u ng=37 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage 2 diode, 44 fingers} 2030 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1550 0 0 {name=MNO2 w=22u l=4u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 1550 0 0 {name=l109 lab=chain2}
 C {lab_pin.sym} 1920 1520 0 1 {name=l110 lab=cascode2}
 C {lab_pin.sym} 1920 1580 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1920 1550 0 1 {name=l112 lab=vss}
 T {unit copy} 2030 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1700 0 0 {name=MNC2 w=9.25u l=0.5u ng=37 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1700 0 0 {name=MNC2 w=11u l=0.5u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 1700 0 0 {name=l113 lab=bias_ncas}
 C {lab_pin.sym} 1920 1670 0 1 {name=l114 lab=chain3}
 C {lab_pin.sym} 1920 1730 0 1 {name=l115 lab=cascode2}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 1880 1850 0 0 {name=l117 lab=chain2}
 C {lab_pin.sym} 1920 1820 0 1 {name=l118 lab=extra2}
 C {lab_pin.sym} 1920 1880 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1920 1850 0 1 {name=l120 lab=vss}
-T {4/37 extra when band2 is high} 2030 1830 0 0 0.2 0.2 {}
+T {4/44 extra when band2 is high} 2030 1830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2000 0 0 {name=MNW2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 2000 0 0 {name=l121 lab=band2}
 C {lab_pin.sym} 1920 1970 0 1 {name=l122 lab=extra_cascode2}
@@ -242,37 +242,37 @@ C {lab_pin.sym} 1920 2120 0 1 {name=l126 lab=chain3}
 C {lab_pin.sym} 1920 2180 0 1 {name=l127 lab=extra_cascode2}
 C {lab_pin.sym} 1920 2150 0 1 {name=l128 lab=vss}
 T {own cascode, same density as MNC} 2030 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2300 0 0 {name=MPI3 w=28.5u l=0.5u ng=57 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2300 0 0 {name=MPI3 w=31.5u l=0.5u ng=63 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 2300 0 0 {name=l129 lab=bias_pcas}
 C {lab_pin.sym} 1920 2330 0 1 {name=l130 lab=chain3}
 C {lab_pin.sym} 1920 2270 0 1 {name=l131 lab=diode3}
 C {lab_pin.sym} 1920 2300 0 1 {name=l132 lab=vdd}
 T {input cascode, sets diode Vds} 2030 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2450 0 0 {name=MPD3 w=28.5u l=4u ng=57 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2450 0 0 {name=MPD3 w=31.5u l=4u ng=63 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 2450 0 0 {name=l133 lab=chain3}
 C {lab_pin.sym} 1920 2480 0 1 {name=l134 lab=diode3}
 C {lab_pin.sym} 1920 2420 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 1920 2450 0 1 {name=l136 lab=vdd}
-T {stage 3 diode, 57 fingers} 2030 2430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2600 0 0 {name=MPO3 w=28.5u l=4u ng=57 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stage 3 diode, 63 fingers} 2030 2430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2600 0 0 {name=MPO3 w=31.5u l=4u ng=63 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 2600 0 0 {name=l137 lab=chain3}
 C {lab_pin.sym} 1920 2630 0 1 {name=l138 lab=cascode3}
 C {lab_pin.sym} 1920 2570 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 1920 2600 0 1 {name=l140 lab=vdd}
 T {unit copy} 2030 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2750 0 0 {name=MPC3 w=28.5u l=0.5u ng=57 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2750 0 0 {name=MPC3 w=31.5u l=0.5u ng=63 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 2750 0 0 {name=l141 lab=bias_pcas}
 C {lab_pin.sym} 1920 2780 0 1 {name=l142 lab=chain4}
 C {lab_pin.sym} 1920 2720 0 1 {name=l143 lab=cascode3}
 C {lab_pin.sym} 1920 2750 0 1 {name=l144 lab=vdd}
 T {output cascode} 2030 2730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2900 0 0 {name=MPE3 w=6.5u l=4u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2900 0 0 {name=MPE3 w=6u l=4u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 2900 0 0 {name=l145 lab=chain3}
 C {lab_pin.sym} 1920 2930 0 1 {name=l146 lab=extra3}
 C {lab_pin.sym} 1920 2870 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 1920 2900 0 1 {name=l148 lab=vdd}
-T {13/57 extra when band3 is high} 2030 2880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3050 0 0 {name=MPCE3 w=6.5u l=0.5u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {12/63 extra when band3 is high} 2030 2880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3050 0 0 {name=MPCE3 w=6u l=0.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 3050 0 0 {name=l149 lab=bias_pcas}
 C {lab_pin.sym} 1920 3080 0 1 {name=l150 lab=extra_cascode3}
 C {lab_pin.sym} 1920 3020 0 1 {name=l151 lab=extra3}
@@ -284,43 +284,43 @@ C {lab_pin.sym} 1920 3170 0 1 {name=l154 lab=chain4}
 C {lab_pin.sym} 1920 3230 0 1 {name=l155 lab=extra_cascode3}
 C {lab_pin.sym} 1920 3200 0 1 {name=l156 lab=vss}
 T {switch, passes the low diode node} 2030 3180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3350 0 0 {name=MNI4 w=14.75u l=0.5u ng=59 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3350 0 0 {name=MNI4 w=15u l=0.5u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 3350 0 0 {name=l157 lab=bias_ncas}
 C {lab_pin.sym} 1920 3320 0 1 {name=l158 lab=chain4}
 C {lab_pin.sym} 1920 3380 0 1 {name=l159 lab=diode4}
 C {lab_pin.sym} 1920 3350 0 1 {name=l160 lab=vss}
 T {input cascode, sets diode Vds} 2030 3330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3500 0 0 {name=MND4 w=29.5u l=4u ng=59 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3500 0 0 {name=MND4 w=30u l=4u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 3500 0 0 {name=l161 lab=chain4}
 C {lab_pin.sym} 1920 3470 0 1 {name=l162 lab=diode4}
 C {lab_pin.sym} 1920 3530 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 1920 3500 0 1 {name=l164 lab=vss}
-T {stage 4 diode, 59 fingers} 2030 3480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3650 0 0 {name=MNO4 w=29.5u l=4u ng=59 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage 4 diode, 60 fingers} 2030 3480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3650 0 0 {name=MNO4 w=30u l=4u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 3650 0 0 {name=l165 lab=chain4}
 C {lab_pin.sym} 1920 3620 0 1 {name=l166 lab=cascode4}
 C {lab_pin.sym} 1920 3680 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 1920 3650 0 1 {name=l168 lab=vss}
 T {unit copy} 2030 3630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3800 0 0 {name=MNC4 w=14.75u l=0.5u ng=59 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3800 0 0 {name=MNC4 w=15u l=0.5u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 3800 0 0 {name=l169 lab=bias_ncas}
 C {lab_pin.sym} 1920 3770 0 1 {name=l170 lab=chain5}
 C {lab_pin.sym} 1920 3830 0 1 {name=l171 lab=cascode4}
 C {lab_pin.sym} 1920 3800 0 1 {name=l172 lab=vss}
 T {output cascode} 2030 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3950 0 0 {name=MNE4 w=15u l=4u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3950 0 0 {name=MNE4 w=12.5u l=4u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 3950 0 0 {name=l173 lab=chain4}
 C {lab_pin.sym} 1920 3920 0 1 {name=l174 lab=extra4}
 C {lab_pin.sym} 1920 3980 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 1920 3950 0 1 {name=l176 lab=vss}
-T {30/59 extra when band4 is high} 2030 3930 0 0 0.2 0.2 {}
+T {25/60 extra when band4 is high} 2030 3930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 4100 0 0 {name=MNW4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 4100 0 0 {name=l177 lab=band4}
 C {lab_pin.sym} 1920 4070 0 1 {name=l178 lab=extra_cascode4}
 C {lab_pin.sym} 1920 4130 0 1 {name=l179 lab=extra4}
 C {lab_pin.sym} 1920 4100 0 1 {name=l180 lab=vss}
 T {switch} 2030 4080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 4250 0 0 {name=MNCE4 w=7.5u l=0.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 4250 0 0 {name=MNCE4 w=6.25u l=0.5u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 4250 0 0 {name=l181 lab=bias_ncas}
 C {lab_pin.sym} 1920 4220 0 1 {name=l182 lab=chain5}
 C {lab_pin.sym} 1920 4280 0 1 {name=l183 lab=extra_cascode4}
@@ -336,12 +336,12 @@ C {sg13g2_pr/cap_cmim.sym} 1900 4550 0 0 {name=CBG model=cap_cmim w=10u l=10u m=
 C {lab_pin.sym} 1900 4520 0 1 {name=l189 lab=chain5}
 C {lab_pin.sym} 1900 4580 0 1 {name=l190 lab=vdd}
 T {gate filter for the output copies} 2030 4530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -1000 0 0 {name=MPBN w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -1000 0 0 {name=MPBN w=6u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 -1000 0 0 {name=l191 lab=ref_pgate}
 C {lab_pin.sym} 2820 -970 0 1 {name=l192 lab=bias_ncas}
 C {lab_pin.sym} 2820 -1030 0 1 {name=l193 lab=vdd}
 C {lab_pin.sym} 2820 -1000 0 1 {name=l194 lab=vdd}
-T {about 5 uA, tracks the chain current} 2930 -1020 0 0 0.2 0.2 {}
+T {about 15 uA, tracks the chain current} 2930 -1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 -850 0 0 {name=CNC model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -880 0 1 {name=l195 lab=bias_ncas}
 C {lab_pin.sym} 2800 -820 0 1 {name=l196 lab=vss}
@@ -352,63 +352,69 @@ C {lab_pin.sym} 2820 -730 0 1 {name=l198 lab=bias_ncas}
 C {lab_pin.sym} 2820 -670 0 1 {name=l199 lab=bias_nstack}
 C {lab_pin.sym} 2820 -700 0 1 {name=l200 lab=vss}
 T {matches the cascode density} 2930 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -550 0 0 {name=MNBB w=1.4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -550 0 0 {name=MNBB w=4.2u l=2u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 -550 0 0 {name=l201 lab=bias_ncas}
 C {lab_pin.sym} 2820 -580 0 1 {name=l202 lab=bias_nstack}
 C {lab_pin.sym} 2820 -520 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 2820 -550 0 1 {name=l204 lab=vss}
-T {triode, about 0.12 V under the cascodes} 2930 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -400 0 0 {name=MNBP w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {triode, about 0.12 V under the cascodes at 15 uA} 2930 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -400 0 0 {name=MNBP w=6u l=1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 -400 0 0 {name=l205 lab=ref_ngate}
 C {lab_pin.sym} 2820 -430 0 1 {name=l206 lab=bias_pcas}
 C {lab_pin.sym} 2820 -370 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 2820 -400 0 1 {name=l208 lab=vss}
-T {about 5 uA, tracks the chain current} 2930 -420 0 0 0.2 0.2 {}
+T {about 15 uA, tracks the chain current} 2930 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -250 0 0 {name=MPBA w=20u l=0.5u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 -250 0 0 {name=l209 lab=bias_pcas}
 C {lab_pin.sym} 2820 -220 0 1 {name=l210 lab=bias_pcas}
 C {lab_pin.sym} 2820 -280 0 1 {name=l211 lab=bias_pstack}
 C {lab_pin.sym} 2820 -250 0 1 {name=l212 lab=vdd}
 T {matches the cascode density} 2930 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -100 0 0 {name=MPBB w=1.4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -100 0 0 {name=MPBB w=4.2u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 -100 0 0 {name=l213 lab=bias_pcas}
 C {lab_pin.sym} 2820 -70 0 1 {name=l214 lab=bias_pstack}
 C {lab_pin.sym} 2820 -130 0 1 {name=l215 lab=vdd}
 C {lab_pin.sym} 2820 -100 0 1 {name=l216 lab=vdd}
-T {triode, about 0.12 V under the cascodes} 2930 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -1000 0 0 {name=MPA w=6u l=2u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {triode, about 0.12 V under the cascodes at 15 uA} 2930 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -1000 0 0 {name=MPA w=2u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3680 -1000 0 0 {name=l217 lab=chain5}
 C {lab_pin.sym} 3720 -970 0 1 {name=l218 lab=v_band}
 C {lab_pin.sym} 3720 -1030 0 1 {name=l219 lab=vdd}
 C {lab_pin.sym} 3720 -1000 0 1 {name=l220 lab=vdd}
 T {band branch current} 3830 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -850 0 0 {name=MPF w=60u l=2u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -850 0 0 {name=MPF w=20u l=2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3680 -850 0 0 {name=l221 lab=chain5}
 C {lab_pin.sym} 3720 -820 0 1 {name=l222 lab=v_fine}
 C {lab_pin.sym} 3720 -880 0 1 {name=l223 lab=vdd}
 C {lab_pin.sym} 3720 -850 0 1 {name=l224 lab=vdd}
 T {fine branch current} 3830 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -700 0 0 {name=MPR w=4u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -700 0 0 {name=MPR w=0.4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3680 -700 0 0 {name=l225 lab=chain5}
 C {lab_pin.sym} 3720 -670 0 1 {name=l226 lab=dac_top}
 C {lab_pin.sym} 3720 -730 0 1 {name=l227 lab=vdd}
 C {lab_pin.sym} 3720 -700 0 1 {name=l228 lab=vdd}
-T {reference for the fine sinks} 3830 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3700 -550 0 0 {name=RA w=0.5u l=164u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {band-scaled part of the sink reference} 3830 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -620 0 0 {name=MPRC w=0.33u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3680 -620 0 0 {name=l460 lab=ref_pgate}
+C {lab_pin.sym} 3720 -590 0 1 {name=l461 lab=dac_top}
+C {lab_pin.sym} 3720 -650 0 1 {name=l462 lab=vdd}
+C {lab_pin.sym} 3720 -620 0 1 {name=l463 lab=vdd}
+T {fixed part, a larger sink share in the low bands offsets the square-law growth of the fine span with the band} 3830 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3700 -550 0 0 {name=RA w=0.5u l=62u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3700 -580 0 1 {name=l229 lab=v_band}
 C {lab_pin.sym} 3700 -520 0 1 {name=l230 lab=floor}
 T {band overdrive = I_A * RA} 3830 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3700 -400 0 0 {name=RF w=0.5u l=16.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3700 -400 0 0 {name=RF w=0.5u l=6.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3700 -430 0 1 {name=l231 lab=v_fine}
 C {lab_pin.sym} 3700 -370 0 1 {name=l232 lab=floor}
 T {fine full scale, RF * I_F = RA * I_A} 3830 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -250 0 0 {name=MPDUMP w=60u l=2u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -250 0 0 {name=MPDUMP w=20u l=2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3680 -250 0 0 {name=l233 lab=chain5}
 C {lab_pin.sym} 3720 -220 0 1 {name=l234 lab=dump}
 C {lab_pin.sym} 3720 -280 0 1 {name=l235 lab=vdd}
 C {lab_pin.sym} 3720 -250 0 1 {name=l236 lab=vdd}
 T {copy of the fine branch for the idle sinks} 3830 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3700 -100 0 0 {name=RD w=0.5u l=16.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3700 -100 0 0 {name=RD w=0.5u l=6.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3700 -130 0 1 {name=l237 lab=dump}
 C {lab_pin.sym} 3700 -70 0 1 {name=l238 lab=floor}
 T {dump sits near v_fine, so steering moves little charge} 3830 -120 0 0 0.2 0.2 {}
@@ -418,12 +424,12 @@ C {lab_pin.sym} 3720 80 0 1 {name=l240 lab=floor}
 C {lab_pin.sym} 3720 20 0 1 {name=l241 lab=vdd}
 C {lab_pin.sym} 3720 50 0 1 {name=l242 lab=vdd}
 T {standing floor current, holds the floor steady over the bands} 3830 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 200 0 0 {name=MNR w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 200 0 0 {name=MNR w=96u l=0.26u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3680 200 0 0 {name=l243 lab=floor}
 C {lab_pin.sym} 3720 170 0 1 {name=l244 lab=floor}
 C {lab_pin.sym} 3720 230 0 1 {name=l245 lab=vss}
 C {lab_pin.sym} 3720 200 0 1 {name=l246 lab=vss}
-T {replica of the tail device, sets the floor near its threshold} 3830 180 0 0 0.2 0.2 {}
+T {replica of the band tail, twice its width, sets the floor near its threshold} 3830 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3700 350 0 0 {name=CFL model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 3700 320 0 1 {name=l247 lab=floor}
 C {lab_pin.sym} 3700 380 0 1 {name=l248 lab=vss}

@@ -19,17 +19,17 @@ C {iopin.sym} -2520 -160 0 0 {name=p12 lab=vss}
 T {ilo.sch   Quadrature relaxation oscillator and injector} -2520 -800 0 0 0.2 0.2 {}
 T {Two-integrator quadrature relaxation oscillator with second-harmonic injection into the stage tails.} -2520 -760 0 0 0.2 0.2 {}
 T {Each stage: diode PMOS loads with a PMOS latch, crossed pull-ups, NMOS relaxation pair with CT between its sources,} -2520 -740 0 0 0.2 0.2 {}
-T {steering pair driven by the other stage, band and fine triode tail. Q steers I directly and I steers Q crossed,} -2520 -720 0 0 0.2 0.2 {}
+T {steering pair driven by the other stage, band and fine tail near saturation. Q steers I directly and I steers Q crossed,} -2520 -720 0 0 0.2 0.2 {}
 T {so Q lags I by a quarter period. The diode loads carry the on-side current and hold the low level near vdd - Vsg,} -2520 -700 0 0 0.2 0.2 {}
 T {so the swing stays nearly fixed and the frequency follows the tail current. No capacitor on tail_i or tail_q, where it would shunt the injected current.} -2520 -680 0 0 0.2 0.2 {}
 T {I stage} -1800 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1800 -480 0 0 {name=MLOAD_IP w=16u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 -480 0 0 {name=MLOAD_IP w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1820 -480 0 0 {name=l1 lab=osc_ip}
 C {lab_pin.sym} -1780 -450 0 0 {name=l2 lab=osc_ip}
 C {lab_pin.sym} -1780 -510 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} -1780 -480 0 1 {name=l4 lab=vdd}
-T {diode load, holds the low level near vdd - 0.6 V} -1740 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1080 -480 0 0 {name=MLOAD_IN w=16u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode load, 32 um, swing about 0.6 V at ss, which lifts the top of the range} -1740 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1080 -480 0 0 {name=MLOAD_IN w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1100 -480 0 0 {name=l5 lab=osc_in}
 C {lab_pin.sym} -1060 -450 0 0 {name=l6 lab=osc_in}
 C {lab_pin.sym} -1060 -510 0 0 {name=l7 lab=vdd}
@@ -56,13 +56,13 @@ C {lab_pin.sym} -1100 -240 0 0 {name=l21 lab=si_p}
 C {lab_pin.sym} -1060 -210 0 0 {name=l22 lab=osc_in}
 C {lab_pin.sym} -1060 -270 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} -1060 -240 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1800 -100 0 0 {name=MRLX_IP w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 -100 0 0 {name=MRLX_IP w=12u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1820 -100 0 0 {name=l25 lab=osc_in}
 C {lab_pin.sym} -1780 -130 0 0 {name=l26 lab=osc_ip}
 C {lab_pin.sym} -1780 -70 0 0 {name=l27 lab=si_p}
 C {lab_pin.sym} -1780 -100 0 1 {name=l28 lab=vss}
-T {relaxation pair, cross-coupled} -1740 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1080 -100 0 0 {name=MRLX_IN w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {relaxation pair, cross-coupled, 12 um for the top band at ss} -1740 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1080 -100 0 0 {name=MRLX_IN w=12u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1100 -100 0 0 {name=l29 lab=osc_ip}
 C {lab_pin.sym} -1060 -130 0 0 {name=l30 lab=osc_in}
 C {lab_pin.sym} -1060 -70 0 0 {name=l31 lab=si_n}
@@ -71,29 +71,29 @@ C {sg13g2_pr/cap_cmim.sym} -1400 20 0 0 {name=CT_I model=cap_cmim w=7.5e-6 l=7.5
 C {lab_pin.sym} -1400 -10 0 0 {name=l33 lab=si_p}
 C {lab_pin.sym} -1400 50 0 0 {name=l34 lab=si_n}
 T {timing capacitor, 84 fF, about the output node load, so the top of the range stays below saturation at ss} -1360 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1800 160 0 0 {name=MSTEER_IP w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 160 0 0 {name=MSTEER_IP w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1820 160 0 0 {name=l35 lab=osc_qp}
 C {lab_pin.sym} -1780 130 0 0 {name=l36 lab=si_p}
 C {lab_pin.sym} -1780 190 0 0 {name=l37 lab=tail_i}
 C {lab_pin.sym} -1780 160 0 1 {name=l38 lab=vss}
-T {steering pair, wide so its source takes most of the injected current} -1740 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1080 160 0 0 {name=MSTEER_IN w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steering pair, 20 um so its source takes most of the injected current and the tail node sits higher} -1740 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1080 160 0 0 {name=MSTEER_IN w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1100 160 0 0 {name=l39 lab=osc_qn}
 C {lab_pin.sym} -1060 130 0 0 {name=l40 lab=si_n}
 C {lab_pin.sym} -1060 190 0 0 {name=l41 lab=tail_i}
 C {lab_pin.sym} -1060 160 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1800 320 0 0 {name=MBAND_I w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 320 0 0 {name=MBAND_I w=48u l=0.26u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1820 320 0 0 {name=l43 lab=v_band}
 C {lab_pin.sym} -1780 290 0 0 {name=l44 lab=tail_i}
 C {lab_pin.sym} -1780 350 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} -1780 320 0 1 {name=l46 lab=vss}
-T {band tail, triode above v_band 0.75 V, sets the current over the whole v_band range} -1740 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1080 320 0 0 {name=MFINE_I w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band tail, twice the minimum length against flicker noise, wide so it stays in saturation at ss in the top band} -1740 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1080 320 0 0 {name=MFINE_I w=36u l=0.26u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1100 320 0 0 {name=l47 lab=v_fine}
 C {lab_pin.sym} -1060 290 0 0 {name=l48 lab=tail_i}
 C {lab_pin.sym} -1060 350 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} -1060 320 0 1 {name=l50 lab=vss}
-T {fine tail, 3 um so the fine DAC span moves f by about 11 % and one code by 0.04 to 0.05 %} -1020 300 0 0 0.2 0.2 {}
+T {fine tail, 3/4 of the band tail so the fine DAC span moves f by about 12 %} -1020 300 0 0 0.2 0.2 {}
 C {capa.sym} -2050 -40 0 0 {name=CW_IP m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -2050 -70 0 0 {name=l51 lab=osc_ip}
 C {lab_pin.sym} -2050 -10 0 0 {name=l52 lab=vss}
@@ -107,12 +107,12 @@ C {lab_pin.sym} -1330 230 0 0 {name=l55 lab=tail_i}
 C {lab_pin.sym} -1330 290 0 0 {name=l56 lab=vss}
 T {wire load} -1300 250 0 0 0.2 0.2 {}
 T {Q stage} -180 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -480 0 0 {name=MLOAD_QP w=16u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -480 0 0 {name=MLOAD_QP w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -200 -480 0 0 {name=l57 lab=osc_qp}
 C {lab_pin.sym} -160 -450 0 0 {name=l58 lab=osc_qp}
 C {lab_pin.sym} -160 -510 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} -160 -480 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -480 0 0 {name=MLOAD_QN w=16u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -480 0 0 {name=MLOAD_QN w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -480 0 0 {name=l61 lab=osc_qn}
 C {lab_pin.sym} 560 -450 0 0 {name=l62 lab=osc_qn}
 C {lab_pin.sym} 560 -510 0 0 {name=l63 lab=vdd}
@@ -137,12 +137,12 @@ C {lab_pin.sym} 520 -240 0 0 {name=l77 lab=sq_p}
 C {lab_pin.sym} 560 -210 0 0 {name=l78 lab=osc_qn}
 C {lab_pin.sym} 560 -270 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 560 -240 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 -100 0 0 {name=MRLX_QP w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -100 0 0 {name=MRLX_QP w=12u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 -100 0 0 {name=l81 lab=osc_qn}
 C {lab_pin.sym} -160 -130 0 0 {name=l82 lab=osc_qp}
 C {lab_pin.sym} -160 -70 0 0 {name=l83 lab=sq_p}
 C {lab_pin.sym} -160 -100 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 -100 0 0 {name=MRLX_QN w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -100 0 0 {name=MRLX_QN w=12u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -100 0 0 {name=l85 lab=osc_qp}
 C {lab_pin.sym} 560 -130 0 0 {name=l86 lab=osc_qn}
 C {lab_pin.sym} 560 -70 0 0 {name=l87 lab=sq_n}
@@ -150,22 +150,22 @@ C {lab_pin.sym} 560 -100 0 1 {name=l88 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 220 20 0 0 {name=CT_Q model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 -10 0 0 {name=l89 lab=sq_p}
 C {lab_pin.sym} 220 50 0 0 {name=l90 lab=sq_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 160 0 0 {name=MSTEER_QP w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 160 0 0 {name=MSTEER_QP w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 160 0 0 {name=l91 lab=osc_in}
 C {lab_pin.sym} -160 130 0 0 {name=l92 lab=sq_p}
 C {lab_pin.sym} -160 190 0 0 {name=l93 lab=tail_q}
 C {lab_pin.sym} -160 160 0 1 {name=l94 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 160 0 0 {name=MSTEER_QN w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 160 0 0 {name=MSTEER_QN w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 160 0 0 {name=l95 lab=osc_ip}
 C {lab_pin.sym} 560 130 0 0 {name=l96 lab=sq_n}
 C {lab_pin.sym} 560 190 0 0 {name=l97 lab=tail_q}
 C {lab_pin.sym} 560 160 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 320 0 0 {name=MBAND_Q w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 320 0 0 {name=MBAND_Q w=48u l=0.26u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 320 0 0 {name=l99 lab=v_band}
 C {lab_pin.sym} -160 290 0 0 {name=l100 lab=tail_q}
 C {lab_pin.sym} -160 350 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} -160 320 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 320 0 0 {name=MFINE_Q w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 320 0 0 {name=MFINE_Q w=36u l=0.26u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 320 0 0 {name=l103 lab=v_fine}
 C {lab_pin.sym} 560 290 0 0 {name=l104 lab=tail_q}
 C {lab_pin.sym} 560 350 0 0 {name=l105 lab=vss}
@@ -188,24 +188,24 @@ C {lab_pin.sym} 1600 -100 0 0 {name=l113 lab=ibias_inj}
 C {lab_pin.sym} 1640 -130 0 0 {name=l114 lab=ibias_inj}
 C {lab_pin.sym} 1640 -70 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1640 -100 0 1 {name=l116 lab=vss}
-T {takes the 50 uA from bias_dac} 1680 -120 0 0 0.2 0.2 {}
+T {takes the band-scaled current from bias_dac} 1680 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -100 0 0 {name=MMIRROR w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 -100 0 0 {name=l117 lab=ibias_inj}
 C {lab_pin.sym} 2180 -130 0 0 {name=l118 lab=pbias}
 C {lab_pin.sym} 2180 -70 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 2180 -100 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -480 0 0 {name=MPBIAS w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -480 0 0 {name=MPBIAS w=24u l=0.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 -480 0 0 {name=l121 lab=pbias}
 C {lab_pin.sym} 2180 -450 0 0 {name=l122 lab=pbias}
 C {lab_pin.sym} 2180 -510 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 2180 -480 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -480 0 0 {name=MINJ_TAIL w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -480 0 0 {name=MINJ_TAIL w=24u l=0.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 -480 0 0 {name=l125 lab=pbias}
 C {lab_pin.sym} 2720 -450 0 0 {name=l126 lab=inj_src}
 C {lab_pin.sym} 2720 -510 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 2720 -480 0 1 {name=l128 lab=vdd}
-T {injector tail, 1:1 from ibias_inj, 50 uA keeps the locking range above +-1 % at ss; 16 um so its Vdsat leaves headroom at ss} 2760 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -480 0 0 {name=MREP_TAIL w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {injector tail, 1:1 from ibias_inj, which follows the band current; 24 um so its Vdsat leaves headroom at ss with the top band's 60 uA} 2760 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -480 0 0 {name=MREP_TAIL w=24u l=0.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3580 -480 0 0 {name=l129 lab=pbias}
 C {lab_pin.sym} 3620 -450 0 0 {name=l130 lab=rep_src}
 C {lab_pin.sym} 3620 -510 0 0 {name=l131 lab=vdd}
@@ -217,10 +217,10 @@ C {lab_pin.sym} 3620 -330 0 0 {name=l134 lab=gate_cm}
 C {lab_pin.sym} 3620 -390 0 0 {name=l135 lab=rep_src}
 C {lab_pin.sym} 3620 -360 0 1 {name=l136 lab=vdd}
 T {both pair halves at balance} 3660 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3640 -230 0 0 {name=RCM w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3640 -230 0 0 {name=RCM w=0.5e-6 l=6.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3640 -260 0 0 {name=l137 lab=gate_cm}
 C {lab_pin.sym} 3640 -200 0 0 {name=l138 lab=vss}
-T {5 kohm, gate common mode about 0.25 V keeps the tail above 0.3 V of Vsd} 3680 -250 0 0 0.2 0.2 {}
+T {3.4 kohm, gate common mode 0.1 to 0.2 V over the bands keeps the tail in saturation at ss} 3680 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -360 0 0 {name=MINJ_P w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 -360 0 0 {name=l139 lab=inj_gp}
 C {lab_pin.sym} 2720 -330 0 0 {name=l140 lab=tail_i}

@@ -33,10 +33,10 @@ def netlist_include(cells=("bias_dac",)):
 # typical tail voltage, plus the rest of the estimated gate load.
 TAIL_LOADS = """\
 vtail tail 0 0.15
-xtbi tail v_band 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xtbq tail v_band 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xtfi tail v_fine 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-xtfq tail v_fine 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+xtbi tail v_band 0 0 sg13_lv_nmos w=48u l=0.26u ng=12 m=1
+xtbq tail v_band 0 0 sg13_lv_nmos w=48u l=0.26u ng=12 m=1
+xtfi tail v_fine 0 0 sg13_lv_nmos w=36u l=0.26u ng=12 m=1
+xtfq tail v_fine 0 0 sg13_lv_nmos w=36u l=0.26u ng=12 m=1
 cband v_band 0 190f
 cfine v_fine 0 45f
 """

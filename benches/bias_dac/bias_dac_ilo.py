@@ -75,13 +75,21 @@ def frequency(path):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--header", help="file with the corner's model lines")
+    parser.add_argument("--bands", help="comma-separated band codes")
+    parser.add_argument("--fines", help="comma-separated fine codes, 0 and 255 among them")
     parser.add_argument("--workdir", default="build/benches/bias_dac")
     args = parser.parse_args()
 
     workdir = Path(args.workdir).resolve()
-    header = corner_header(args.corner)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = corner_header(args.corner, args.header)
     vdd = supply_voltage(header)
-    points = [(band, fine) for band in BANDS for fine in FINES]
+    bands = tuple(int(b) for b in args.bands.split(",")) if args.bands else BANDS
+    fines = tuple(int(f) for f in args.fines.split(",")) if args.fines else FINES
+    if 0 not in fines or 255 not in fines:
+        raise SystemExit("bias_dac_ilo: the fine codes must include 0 and 255")
+    points = [(band, fine) for band in bands for fine in fines]
     for path in workdir.glob("osc_*.txt"):
         path.unlink()
     run_ngspice(deck(header, vdd, points, workdir), workdir, f"bias_dac_ilo_{args.corner}")
@@ -93,15 +101,20 @@ def main():
         print(f"f_b{band}_f{fine}_ghz = {f / 1e9:.5f}")
         print(f"v_band_b{band}_f{fine} = {v_band:.4f}")
         print(f"v_fine_b{band}_f{fine} = {v_fine:.4f}")
-    for band in BANDS:
-        low = (result[(band, 128)] - result[(band, 0)]) / result[(band, 128)] / 128
-        high = (result[(band, 255)] - result[(band, 128)]) / result[(band, 128)] / 127
-        print(f"fine_step_b{band}_low_pct = {100 * low:.4f}")
-        print(f"fine_step_b{band}_high_pct = {100 * high:.4f}")
-        span = (result[(band, 255)] - result[(band, 0)]) / result[(band, 128)]
+    for band in bands:
+        if 128 in fines:
+            low = (result[(band, 128)] - result[(band, 0)]) / result[(band, 128)] / 128
+            high = (result[(band, 255)] - result[(band, 128)]) / result[(band, 128)] / 127
+            print(f"fine_step_b{band}_low_pct = {100 * low:.4f}")
+            print(f"fine_step_b{band}_high_pct = {100 * high:.4f}")
+        span = (result[(band, 255)] - result[(band, 0)]) / result[(band, 0)]
         print(f"fine_range_b{band}_pct = {100 * span:.3f}")
-    ratio = (result[(31, 128)] / result[(0, 128)]) ** (1 / 31)
-    print(f"band_step_mean_pct = {100 * (ratio - 1):.3f}")
+    low_band, high_band = min(bands), max(bands)
+    if high_band > low_band:
+        ratio = (result[(high_band, 0)] / result[(low_band, 0)]) ** (1 / (high_band - low_band))
+        print(f"band_step_mean_pct = {100 * (ratio - 1):.3f}")
+    print(f"f_low_ghz = {result[(low_band, 0)] / 1e9:.5f}")
+    print(f"f_high_ghz = {result[(high_band, 255)] / 1e9:.5f}")
 
 
 if __name__ == "__main__":

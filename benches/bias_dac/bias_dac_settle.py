@@ -114,11 +114,13 @@ def analyse(waves):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--header", help="file with the corner's model lines")
     parser.add_argument("--workdir", default="build/benches/bias_dac")
     args = parser.parse_args()
 
     workdir = Path(args.workdir).resolve()
-    header = corner_header(args.corner)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = corner_header(args.corner, args.header)
     vdd = supply_voltage(header)
     data_file = workdir / "settle.txt"
     if data_file.exists():

@@ -11,15 +11,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ilo_common as ilo  # noqa: E402
 
 STOP  = 40e-9     # s
-START = 15e-9     # s, start-up settled by then down to v_band 0.6 V
+START = 15e-9     # s, start-up settled by then down to v_band 0.33 V
 
 
 def main():
     parser = argparse.ArgumentParser(description="ilo free-running frequency, swing and I/Q order")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--header", help="file with the corner's model lines")
-    parser.add_argument("--v-band", type=float, default=0.75)
-    parser.add_argument("--v-fine", type=float, default=0.625)
+    parser.add_argument("--v-band", type=float, default=0.37)
+    parser.add_argument("--v-fine", type=float, default=0.35)
     parser.add_argument("--workdir", default="build/benches/ilo/free_running")
     args = parser.parse_args()
 

@@ -59,8 +59,8 @@ def main():
     parser = argparse.ArgumentParser(description="ilo lock to a second-harmonic reference")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--header", help="file with the corner's model lines")
-    parser.add_argument("--v-band", type=float, default=0.75)
-    parser.add_argument("--v-fine", type=float, default=0.625)
+    parser.add_argument("--v-band", type=float, default=0.37)
+    parser.add_argument("--v-fine", type=float, default=0.35)
     parser.add_argument("--reference-ghz", type=float,
                         help="forwarded clock; by default twice the free-running frequency")
     parser.add_argument("--detuning-pct", default="0",

@@ -13,9 +13,9 @@ import ilo_common as ilo  # noqa: E402
 STOP  = 30e-9     # s
 START = 12e-9     # s
 
-BAND_STEPS   = [round(0.50 + 0.05 * k, 2) for k in range(13)]
-FINE_OFFSETS = [0.0, -0.125, -0.25]
-MID_BAND     = 0.80
+BAND_STEPS   = [round(0.32 + 0.01 * k, 2) for k in range(11)]
+FINE_OFFSETS = [0.0, -0.015, -0.03]
+MID_BAND     = 0.37
 
 
 def point(header, v_band, v_fine, workdir):
@@ -56,9 +56,9 @@ def main():
     table = {(b, f): g for b, f, g in rows}
     running = [g for g in table.values() if g > 0]
     mid_top = table[(MID_BAND, MID_BAND)]
-    mid_low = table[(MID_BAND, round(MID_BAND - 0.25, 3))]
+    mid_low = table[(MID_BAND, round(MID_BAND - 0.03, 3))]
     figures = {
-        "f_mid_ghz":        table[(MID_BAND, round(MID_BAND - 0.125, 3))],
+        "f_mid_ghz":        table[(MID_BAND, round(MID_BAND - 0.015, 3))],
         "f_min_ghz":        min(running) if running else 0.0,
         "f_max_ghz":        max(running) if running else 0.0,
         "fine_span_mid_pct": 100.0 * (mid_top / mid_low - 1.0) if mid_low > 0 else 0.0,

@@ -109,17 +109,125 @@ is 2.15 %. Shown by the code sweep at ss.
 9. Start-up time
 ----------------
 
-Open. From a 100 ns supply ramp the bias currents and v_fine settle 536 ns
-after the ramp ends at tt. The band chain starts one stage after another, and
-each stage node has about 0.7 pF of gate area fed by 5 uA. Shown by the
-settling run.
+With the band chain fed at 15 uA (note 13) the same bench gives 417 ns at
+tt, 476 ns at ss and 364 ns at ff (bias_dac_settle.py, schematic), inside
+the 0.5 us of the cold-start budget, and 340 to 498 ns at the crossings
+(note 14). Before that, from a 100 ns supply ramp the bias currents and
+v_fine settled 536 ns after the ramp ended at tt, because the band chain
+starts one stage after another and each stage node has about 0.7 pF of
+gate area fed by 5 uA. Shown by the settling run.
 
 10. Band step in the loop
 -------------------------
 
-Open. In the loop bench at tt the logic writes band 11 over the reset band 16
+Measured and sped up in note 13, where the wait that the sequencer needs
+is given. In the first loop bench at tt the logic writes band 11 over the reset band 16
 at 53 ns, and when injection is enabled 37 ns later the oscillator still runs
 3.4 % above its target; v_band falls by about 6 mV every 10 ns. At ss (band 16
 to 12) the error is 0.4 % and at ff (16 to 7) -0.7 %. The band chain's stage
 nodes slew as in the start-up case above. The loop locks from there, but the
 sequencer must wait for a band step to settle. Shown by the loop runs.
+
+11. Floor replica and scale for the longer ilo tails
+----------------------------------------------------
+
+The ilo band and fine tails went to L 0.26u (ilo failure note 8), so the
+floor replica MNR followed (24u/0.26u, twice the band tail). With the old
+RA the band range sat too high (band 0, fine 0 at 0.39 GHz at ff and band
+31 far into compression at ss). RA, RF and RD were scaled to 0.65 of their
+former length, which puts band 0, fine 0 at 0.332 GHz at tt and 0.339 GHz
+at ss (bias_dac with ilo, schematic). The smaller RA also shortens the time
+constant of v_band with its load.
+
+12. Injector current from the band chain
+----------------------------------------
+
+ibias_inj was a fixed 50 uA copy of the reference. It is now MPINJ, a
+90u/2u copy of the chain output diode MPD5 (4.5 times its current), giving
+31 to 68 uA over the bands at tt in a first sizing at 6 times, then 23 to
+51 uA at 4.5 times (operating points at tt, ss and ff). The extra gate area
+sits on chain5, the last node of the band chain.
+
+13. Band step settling
+----------------------
+
+After the major carry (band 15 to 16) the oscillator overshot by 13.6 % and
+took more than 120 ns to come within 0.1 % of its final frequency at tt
+(band_settle.py, schematic, chain fed with 5 uA). Bit 4 switches at the
+last stage at once, while the lower bits' decrease has to travel through
+four mirror stages whose L 4u gates are charged by 5 to 10 uA, so for tens
+of nanoseconds the chain gives nearly band 31. The chain feed was raised to
+15 uA (MPC 6u), with the cascode bias currents and the triode devices of
+the cascode bias scaled to match (MPBN, MNBP 6u, MNBB, MPBB 4.2u) and the
+branch copies cut to a third (MPA, MPF, MPDUMP, MPR, MPINJ), so v_band and
+v_fine stay where they were. The overshoot is now larger (27 % at tt and
+28 % at ss) but decays about three times faster. A single-code step (band
+16 to 17, bit 0) moves nothing for about 30 ns, the time the change takes
+to pass four stages, and then settles with a time constant near 20 ns.
+
+The table gives the time from the code change until every oscillator cycle
+stays within 0.1 % of the final frequency (band_settle.py on the final
+schematics, bias_dac and ilo, codes from kit buffers).
+
+.. list-table:: Settling to 0.1 % of frequency
+   :header-rows: 1
+
+   * - corner
+     - band 15 to 16
+     - band 16 to 17
+     - fine 128 to 127 and back
+   * - tt
+     - 112 ns
+     - 109 ns
+     - 4.3 ns
+   * - ss
+     - 129 ns
+     - 120 ns
+     - 4.2 ns
+   * - ff
+     - 98 ns
+     - 100 ns
+     - 4.7 ns
+
+A fine step is smaller than 0.1 %, so its figure only shows that the
+oscillator follows at once. The sequencer must wait at least 200 ns after
+every band write before it counts or enables injection. The chain could be
+made faster still by shorter mirror devices, at the cost of matching in
+the bit ratios, which was not tried.
+
+14. Corner crossings
+--------------------
+
+bias_dac_settle.py was run at the four crossings by
+benches/crossings/crossings.py (schematic). The table gives its figures.
+
+.. list-table:: bias_dac at the crossings
+   :header-rows: 1
+
+   * - crossing
+     - start-up
+     - worst fine settling to half an LSB
+     - ibias_rx
+   * - ss, 1.14 V, -40 C
+     - 498 ns
+     - 8.8 ns
+     - 33.6 uA
+   * - ff, 1.14 V, 125 C
+     - 340 ns
+     - 14.8 ns
+     - 83.8 uA
+   * - tt supply and temperature, mos ff, res and cap wcs
+     - 407 ns
+     - 8.1 ns
+     - 49.0 uA
+   * - tt supply and temperature, mos ss, res and cap bcs
+     - 425 ns
+     - 5.8 ns
+     - 57.8 uA
+
+At fast and hot with low supply the full-scale step from code 129 to 0
+takes 14.8 ns to come within half an LSB, above the 12 ns of the plan. The
+single-code steps and the major carry take 1.5 to 4.8 ns there. The constant-gm reference gives 0.63 to 1.58 times its tt
+current (53 uA) at the two temperature crossings, which the receiver and
+the tuning both see; the tuning consequence is ilo failure note 10. Neither
+was mended.

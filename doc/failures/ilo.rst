@@ -80,3 +80,178 @@ A scratch transient at tt, inj_en rising at 40 ns with a 1.24 GHz
 reference, showed it. Two 40 kOhm rppd resistors (RKEEP_P, RKEEP_N) now
 hold the capacitor nodes at the rx level while the switches are open, and
 the same run keeps the injector current within 54 +-1 uA through the step.
+
+8. Range bottom, compression and fine range at the corners
+-----------------------------------------------------------
+
+The first loop's free-running runs at the code ends gave band 0, fine 0 at
+0.412, 0.426 and 0.457 GHz at tt, ss and ff, so the range never reached
+0.4 GHz. At ss the upper bands compressed to 1.45 % a band and band 31's fine
+span was 4.3 % (bias_dac with ilo, schematic). With v_band at 0.91 V the
+4u/0.13u band tail sat at 0.09 V of Vds, deep in triode, so it shared control
+of the current with the steering pair above it, which works as a source
+follower from the other stage's high level. A fine code change then moved
+the tail node as well, and at ss only about 40 % of the fine device's extra
+current reached the stage.
+
+The attempts below were run with bias_dac and the ilo in one deck at ss and
+ff (band 0 and band 31, fine codes 0 and 255), the first five on the ilo
+alone at ss with the tuning voltages of the first bias. The figures are the
+fine spans of band 0 and band 31 in percent of the frequency at fine 0.
+
+.. list-table:: Attempts on the fine span at the corners
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - ss band 0 / 31
+     - ff band 0 / 31
+   * - 1
+     - diode loads 16 um to 32 um (swing 0.76 V to 0.60 V)
+     - band 31: 4.2
+     - not run
+   * - 2
+     - also relaxation pair 6 um to 12 um, steering pair 10 um to 20 um
+     - band 31: 5.5
+     - not run
+   * - 3
+     - also tails 12u/0.26u and 9u/0.26u, floor replica to match, RA and RF
+       at 0.68
+     - 13.5 / 6.9
+     - 12.5 / 17.7
+   * - 4
+     - loads 48 um on attempt 3
+     - band 31: 6.3
+     - 13.8 at band 31
+   * - 5
+     - steering pair 40 um on attempt 3
+     - band 31: 4.4
+     - not run
+   * - 6
+     - tails 24u and 18u, floor replica 48u, RA at 0.5
+     - 11.5 / 9.0
+     - 10.6 / 19.8
+   * - 7
+     - floor replica 96u on attempt 6, RA at 0.65
+     - 15.3 / 8.3
+     - 14.0 / 22.2
+   * - 8
+     - tails 48u and 36u, floor replica 96u, band chain ratio 1.026 to
+       1.022 a code, RA at 0.34
+     - 9.7 / 15.4
+     - 9.4 / 16.1
+   * - 9
+     - a fixed part in the sink reference (MPRC), RA at 0.38
+     - 13.3 / 12.4
+     - 14.3 / 16.8
+   * - 10
+     - MPR 1.2u and MPRC 0.33u
+     - 12.2 / 10.8
+     - 13.4 / 15.3
+
+Widening the stack (attempts 1, 2, 4, 5) added output load as fast as it
+returned headroom. The cure was to keep the tail in saturation at ss in the
+top band: from attempt 8 on the tails are wide enough (48u and 36u at
+0.26u) that their overdrive stays below the 0.13 to 0.2 V the steering
+pair leaves them. In saturation the fine span grows with the band at every
+corner, because the floor sits above the tail's square-law threshold, so a
+fixed part in the sink reference gives the low bands a larger sink share
+(attempt 9). Attempt 10 is the tuning as it stands. With the band chain
+fed at 15 uA (bias_dac note 13) the code ends were run again on the final
+schematics (bias_dac and ilo in one deck, free-running, 15 fF on each
+output), with the results in the table.
+
+.. list-table:: Code ends of the final schematics
+   :header-rows: 1
+
+   * - corner
+     - band 0, fine 0
+     - band 31, fine 255
+     - fine span band 0 / 31
+     - mean band step
+   * - tt
+     - 0.294 GHz
+     - 0.774 GHz
+     - 12.1 / 14.1 %
+     - 2.74 %
+   * - ss
+     - 0.293 GHz
+     - 0.747 GHz
+     - 12.0 / 11.4 %
+     - 2.71 %
+   * - ff
+     - 0.343 GHz
+     - 0.919 GHz
+     - 13.3 / 15.6 %
+     - 2.72 %
+
+Band 31's span at ff, 15.6 %, is a mean step of 0.057 %, so single steps
+in its top codes may pass the 0.06 % limit. The single-step rows come from
+the tuning bench and were not run here.
+
+9. Injector current fixed against a band-scaled tail
+----------------------------------------------------
+
+With ibias_inj fixed at 50 uA the locking range ran from about 2 % at ss to
+beyond 4.5 % at tt and ff. ibias_inj now comes from the band chain in
+bias_dac (MPINJ), so the injector current follows the band current.
+MINJ_TAIL, MREP_TAIL and MPBIAS went from 16 um to 24 um, and RCM from 5 to
+3.4 kOhm, to keep the injector tail's Vdsat and the gate common mode low at
+ss with the top band's current. The first sizing, 4.5 times the chain
+output (23 to 46 uA over the bands at tt), still locked at 2.5 % below
+twice the free-running frequency at band 22, fine 128 (0.530 GHz, tt,
+lock_codes.py with bias_dac, schematic), above the 2.5 % bound. MPINJ was
+cut to 2/3 of that current (17 to 33 uA at tt, 19 to 36 uA at ss, from the
+operating points), and the same run still locked at 2.5 % below (0.538 GHz,
+97 reference cycles held). The locking range at tt therefore stays above
+the 2.5 % bound at this band. At ss the same band locks at +-1 % (0.541 GHz,
+135 and 138 cycles held), so the smaller side there is at least 1 %, but
+its edges were not searched. A further cut was not made, because without
+the ss edges a cut sized at tt alone could take ss below the 1 % row. The
+locking range at 0.8 and 1.2 GHz and at ff was not run. This entry stays
+open until the injection bench gives the edges at every corner.
+
+10. Tuning at the corner crossings
+----------------------------------
+
+The final ilo with the final bias_dac was run at the four crossings by
+benches/crossings/crossings.py (bias_dac_ilo.py at band 0 and band 31, fine
+0 and 255, schematic). The table gives the code ends.
+
+.. list-table:: Code ends at the crossings
+   :header-rows: 1
+
+   * - crossing
+     - band 0, fine 0
+     - band 31, fine 255
+     - result
+   * - ss, 1.14 V, -40 C
+     - about 0.13 GHz
+     - about 0.31 GHz
+     - fails, 0.6 GHz not reached
+   * - ff, 1.14 V, 125 C
+     - 0.764 GHz
+     - 0.984 GHz
+     - fails, band 31 fine 0 (0.582 GHz) below band 0
+   * - tt supply and temperature, mos ff, res and cap wcs
+     - 0.347 GHz
+     - 0.971 GHz
+     - range met, fine span 13.8 and 15.8 %
+   * - tt supply and temperature, mos ss, res and cap bcs
+     - 0.249 GHz
+     - 0.610 GHz
+     - 0.6 GHz covered without the room asked for the extracted cell
+
+At slow and cold the tail currents are 0.45 of those at tt (operating
+point: 54 against 119 uA at band 0), and at fast and hot they are far
+above. The tails now run near threshold, with v_band only 35 to 110 mV
+above the floor, and the floor replica MNR carries a few uA per um against
+the tails' several uA per um, so the gap between the floor and the tail's
+gate voltage at its band-0 current moves with temperature and process
+instead of cancelling. The constant-gm overdrive then sets only a small part
+of the tail's gate drive. The mend is to bias the replica at the tails'
+current density (a floor that equals the tail's gate voltage at its band-0
+current), so that v_band - floor sets a ratio and not an absolute current,
+and to retune RA, the chain ratio and the sink share around it. That was
+not done in the time given, so the corners ss, ff and tt pass their range
+rows while two crossings fail, and this entry stays open.
