@@ -12,7 +12,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CORNER   ?= tt
 
-.PHONY: all netlists test signoff loop loop-behavioural review clean
+.PHONY: all netlists test signoff loop loop-behavioural review tuning tuning-plot settling \
+        band-settle crossings model-bench blocks phase-noise-plot jitter-plot clean
 
 all: netlists
 
@@ -64,6 +65,39 @@ review: netlists
 	  $(PYTHON) benches/review/r4_operating_point.py $$corner || exit 1; done
 	$(PYTHON) benches/review/r4_ref_toggle.py tt
 	$(PYTHON) benches/review/r5_current_division.py --corner tt
+
+# ----------------------------------------------------------------------------
+# Block and model runs at one corner, outside CI
+# ----------------------------------------------------------------------------
+
+tuning: netlists
+	$(PYTHON) benches/tuning/tuning.py --corner $(CORNER)
+
+tuning-plot: netlists
+	for corner in tt ss ff; do \
+	  $(PYTHON) benches/tuning/tuning.py --corner $$corner || exit 1; done
+	$(PYTHON) benches/tuning/plot_tuning.py
+
+settling: netlists
+	$(PYTHON) benches/tuning/settling.py --corner $(CORNER)
+
+band-settle: netlists
+	$(PYTHON) benches/bias_dac/band_settle.py --corner $(CORNER)
+
+crossings: netlists
+	$(PYTHON) benches/crossings/crossings.py
+
+model-bench: netlists
+	$(PYTHON) model/bench.py --corner $(CORNER)
+
+blocks: netlists
+	$(PYTHON) benches/jitter/block_runs.py --corner $(CORNER)
+
+phase-noise-plot:
+	$(PYTHON) benches/jitter/plot_phase_noise.py build/jitter/tt/blocks.json
+
+jitter-plot:
+	$(PYTHON) model/plot_jitter_transfer.py
 
 clean:
 	rm -rf build
