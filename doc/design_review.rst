@@ -10,7 +10,9 @@ Sunquad design review
 ==========
 
 The plan was reviewed before design work by reviewers who had no part in it,
-and a second reading of the plan found three more cases (S1 to S3). Each
+a second reading of the plan found three more cases (S1 to S3), the
+review of the first whole loop found L1 to L7, and a reading of the work
+that followed it found W1 to W5. Each
 finding below has its failing case, its severity, the fix taken or the reason
 for none, and the test or run that covers it. Where the covering run is not
 built yet, the last column names the part of the work that brings it, and the
@@ -33,9 +35,11 @@ item stands in signoff/pending.
      - Budgets worked at 50 MHz: band bits of 32 strobes, a 7-bit edge search
        with 24 detections a step that ends at the first slip, relock time
        included (18.1 us).
-     - Row cold_start (model at 0.8, 1.0 and 1.2 GHz, every corner) and a
-       0.8 GHz cold start in the logic bench. Not built yet: comes with the
-       sequencer and the model.
+     - Row cold_start (model bench with the logic, 0.8, 1.0 and 1.2 GHz,
+       every corner) and the logic bench's cold starts at 0.8, 1.0 and
+       1.2 GHz (17.82, 14.15 and 11.95 us, model around the logic,
+       synthetic typical set). The first sequencer took 24.18 us at 0.8 GHz
+       (doc/failures/model.rst note 5, doc/failures/logic.rst note 14).
    * - R2
      - A 16-cycle count window is about two bands, so a 1.04 GHz reference at
        tt can end the band search 7.3 % low, beyond the fine code's reach.
@@ -44,16 +48,20 @@ item stands in signoff/pending.
        the band up to twice; a band step when acquisition or an edge comes
        within 16 codes of an end; band step 3.6 % or less (2.5 % in this
        design, see S2).
-     - Model and logic-bench cold starts swept across band gaps in 0.1 %
-       steps. Not built yet: comes with the sequencer and the model.
+     - Logic bench cases cold_start_between_bands and band_gap_sweep (11
+       starts 0.1 % apart across a band midpoint, random clock phases;
+       worst 15.12 us and 0.080 % off centre, model around the logic).
    * - R3
      - An independent fine DAC adds a fixed conductance a code, so the
        relative fine step falls about as 1/f and spans 2.5:1 over the bands.
      - serious
      - The fine DAC's full scale tracks the band's tail overdrive inside
        bias_dac; largest to smallest step 1.6 or less.
-     - Rows fine_step_min and fine_step_max (tuning bench, bands 0, 15 and
-       31, every corner). Not built yet: comes with the tuning bench.
+     - Rows fine_step_min, fine_step_max and fine_range (tuning bench:
+       single steps at the major carries and both ends in bands 0, 15 and
+       31, every corner). bias_dac now adds a fixed part to the sink
+       reference so the fine span follows the band (bias_dac notes 11 to
+       14).
    * - R4
      - The PMOS injector's gates must sit at or below about 0.47 V at ss while
        a directly coupled receiver sits near 0.92 V at ff; a shorting disable
@@ -88,8 +96,10 @@ item stands in signoff/pending.
      - Band window registers reset so 0.4 to 0.6 GHz outputs fit at every
        corner; a band outside the window reports cal_fail and keeps the gate
        closed.
-     - Logic-bench cases at 1.4 GHz, 0.7 GHz and beyond the oscillator's
-       reach. Not built yet: comes with the sequencer and the logic bench.
+     - Logic bench cases above_window_1g4, below_window_0g7,
+       beyond_every_band_2g0 and below_every_band_0g5: cal_fail high and
+       gate_en low throughout. The reset window is 0 to 31 until the
+       corner tuning sets it (signoff/pending, band_window_reset).
    * - R7
      - One dropped count in div16 moves the strobe half an output period; an
        I-only decision then inverts and tracking walks off without a flag.
@@ -97,8 +107,9 @@ item stands in signoff/pending.
      - A second, matched sampler on tap_q; the decision is bb_i XOR bb_q,
        right at either crossing of I.
      - The detector carries both samplers and the logic forms bb_i XOR bb_q;
-       the loop bench runs them on transistors. The dropped-edge model and
-       logic-bench cases are not built yet.
+       the loop bench runs them on transistors. Logic bench cases runt_in_tracking
+       and missing_div16_edge: over 100 us the fine code stays within 1 LSB
+       and the output does not slip (model around the logic).
    * - R8
      - A warm-up after centring moves the tracked code by about 1.16 %, so
        restoring the code from centring starts holdover off by more than
@@ -106,16 +117,19 @@ item stands in signoff/pending.
      - serious
      - On loss, the fine code returns to the tracked integral sampled one
        decimation period before the flag.
-     - Row holdover (model with the logic, 1.5 % shift between centring and
-       loss, both modes). Not built yet: comes with the model.
+     - Row holdover (model bench) and the logic bench cases
+       holdover_after_drift (0.119 %) and holdover_fallback (0.027 %), each
+       with a 1.5 % drift between centring and loss. The fallback case first
+       missed at 1.59 % because the PLL entered tracking 1 to 2 LSB off
+       (doc/failures/logic.rst note 12).
    * - R9
      - A locked phase that crosses the detector's zero during the edge search
        reads as a slip, putting the centre up to 0.5 % off.
      - serious
      - A slip is two quadrant steps in one direction within the dwell.
-     - Model with the logic at 0, 5, 30 and 60 deg from the detector's zero,
-       at 1 % and 2 % locking range. Not built yet: comes with the model and
-       the edge search.
+     - Logic bench case locked_phase_offsets: 0, 5, 30 and 60 deg from the
+       detector's zero at 1 % and 2 % locking range, every start centred
+       within 0.13 % (model around the logic).
    * - R10
      - 200 mV behind 2 x 50 ohm read as the open-circuit swing gives 100 mV at
        the pins and about half the injection.
@@ -130,16 +144,20 @@ item stands in signoff/pending.
      - moderate
      - Threshold scaled by the last measured ratio of clk_logic to div_ref,
        2 cycles at least.
-     - Logic-bench loss during band search at the lowest band and during
-       tracking. Not built yet: the reference monitor has a fixed register
-       threshold in this cut.
+     - Logic bench cases loss_in_band_search (2.89 divided cycles),
+       loss_and_return (3.85) and loss_at_half_ratio (5.80), and row
+       loss_flag (model bench). The monitor samples the Gray strobe count on
+       both clk_logic edges (doc/failures/logic.rst note 15).
    * - R12
      - Bisecting six locking-range edges takes about 33 CPU-minutes a corner,
        pushing CI past 40 minutes.
      - moderate
      - Edges predicted from the locked phase at two detunings, then one run
        each side of each edge; the logic fault aimed at the logic bench.
-     - Wall time of the CI run, recorded in the README.
+     - The injection bench predicts the edges from two locked runs and
+       checks each side once, but still takes 37 to 39 CPU-minutes a corner
+       (signoff/pending, injection_cpu_time). CPU time of each bench and the
+       wall time of the CI run are in the README.
    * - S1
      - After calibration at -40 C, a 5 % change of the 2 ns CMOS strobe path
        moves the strobe 100 ps (43 deg at 1.2 GHz) while the oscillator taps
@@ -181,3 +199,91 @@ item stands in signoff/pending.
        after tracking has settled, worst over a sweep of initial strobe
        delays, comes with the model (pending
        review_centring_after_tracking).
+   * - L1
+     - Free-running runs at the code ends gave band 0, fine 0 at 0.412,
+       0.426 and 0.457 GHz at tt, ss and ff, so the range never reached
+       0.4 GHz, and at ss band 31's fine span was 4.4 %.
+     - serious
+     - Tails widened and lengthened, floor replica and band chain rescaled,
+       a fixed part in the sink reference so the fine span follows the band
+       (ilo note 8, bias_dac notes 11 to 14).
+     - Rows range_low, range_high, band_overlap, fine_step_min,
+       fine_step_max and fine_range (tuning bench, every corner) and the
+       crossing runs of benches/crossings (make crossings).
+   * - L2
+     - The injector's current was fixed while the oscillator's follows band
+       and corner, so the locking range ran from about 2 % at ss to beyond
+       4.5 % at tt and ff.
+     - serious
+     - ibias_inj now comes from the band chain's output, so the injector's
+       current follows the band current.
+     - Rows lock_range, lock_range_stretch, lock_range_max and
+       centring_transistors (injection bench). The range is still 3.3 to
+       4.8 % at tt and ff (signoff/pending).
+   * - L3
+     - After a band write the oscillator was still 3.4 % off 37 ns later.
+     - serious
+     - The band chain is fed at 15 uA and settles to 0.1 % in 98 to 129 ns
+       at tt, ss and ff; the sequencer waits 15 strobes after a search step
+       and 8 after a step of one or two bands.
+     - benches/bias_dac/band_settle.py and benches/tuning/settling.py
+       (make band-settle, make settling), and the model's settle_band_s from
+       the model bench's block runs.
+   * - L4
+     - The band, fine and steering transistors at 0.13 um turn their flicker
+       noise into frequency noise that the fallback loop barely suppresses.
+     - serious
+     - Band and fine tails at 0.26 um. The estimate by source shows the
+       bias DAC's line noise dominating instead, by about 25 dB.
+     - Rows jitter_injection and jitter_fallback (model bench, ISF and
+       .noise estimate plus the model's dither), doc/plots/phase_noise_tt.png.
+   * - L5
+     - The first loop's start 90 deg from one second-harmonic lock point sat
+       on the unstable point between two lock points.
+     - serious
+     - Start 60 deg from the final lock point with trim preset from the
+       bench's own block runs; model and transistors compared modulo 180 deg.
+     - The loop bench's start_error_deg and row model_agreement.
+   * - L6
+     - The loop bench took 17 to 22 CPU-minutes a corner.
+     - moderate
+     - Shorter dead time before injection enable and a shorter settle.
+     - CPU time a bench and corner in the README.
+   * - L7
+     - Strobe-path drift, fine range and trim resolution (cases S1 to S3).
+     - serious
+     - See S1 to S3.
+     - Row drift_centring (model bench), rows fine_range and the trim step.
+   * - W1
+     - The planned benches and faults passed 200 CPU-minutes.
+     - moderate
+     - The loop bench measures only what its comparison needs.
+     - CPU time a bench and corner in the README.
+   * - W2
+     - Circuit faults patching the ilo schematic would not reach an
+       extracted ilo.
+     - moderate
+     - Applies once the ilo is drawn: each circuit fault then patches the
+       layout script too.
+     - Faults timing_capacitor (tuning bench, row range_low) and
+       injector_drains (model bench, row model_lock_range).
+   * - W3
+     - A mend found at the crossings after the layout would resize devices
+       inside the drawn cell.
+     - serious
+     - Crossing runs come with the corners, before the ilo is drawn.
+     - benches/crossings (ilo and bias_dac) and benches/injection/crossings.py
+       (receiver). Open items are in signoff/pending (crossings_runs).
+   * - W4
+     - Same case as L5.
+     - serious
+     - Same fix as L5.
+     - The loop bench's start_error_deg.
+   * - W5
+     - Register writes that open the loop in manual mode would let the loop
+       rows pass with the digital loop open.
+     - serious
+     - A start entry (CTRL entry 1 or 2) loads band, fine and trim and
+       starts the sequencer at injection or at tracking.
+     - The loop bench's log of the fine code moving under the loop filter;
+       the logic's directed bench checks the entry's latency.

@@ -231,3 +231,140 @@ single-code steps and the major carry take 1.5 to 4.8 ns there. The constant-gm 
 current (53 uA) at the two temperature crossings, which the receiver and
 the tuning both see; the tuning consequence is ilo failure note 10. Neither
 was mended.
+
+15. Output noise
+----------------
+
+The jitter estimate finds the noise of v_band and v_fine above every core
+device. bias_dac_noise.py gives the output noise at 1 MHz of bias_dac alone,
+with the ilo tails of bias_common.py as its load, at band 11, fine 119 (tt,
+schematic). It is 63.5 nV/sqrt(Hz) on v_band and 53.8 nV/sqrt(Hz) on
+v_fine, below the 197 and 164 nV/sqrt(Hz) of the jitter estimate, which
+took them from a .noise of the whole block on the earlier bias_dac. The
+difference was not traced, so only the ratios below are used. The largest
+sources on v_band are listed in the table.
+
+.. list-table:: Sources of v_band noise at 1 MHz (tt, schematic)
+   :header-rows: 1
+
+   * - device
+     - noise
+     - part
+   * - MP2
+     - 31.7 nV/sqrt(Hz)
+     - constant-gm reference, PMOS diode
+   * - MPA
+     - 22.8 nV/sqrt(Hz)
+     - band branch copy
+   * - RA
+     - 22.7 nV/sqrt(Hz)
+     - band resistor
+   * - RS
+     - 16.9 nV/sqrt(Hz)
+     - constant-gm reference
+   * - MP1
+     - 16.2 nV/sqrt(Hz)
+     - constant-gm reference
+   * - MN1
+     - 15.1 nV/sqrt(Hz)
+     - constant-gm reference
+   * - MPC
+     - 13.2 nV/sqrt(Hz)
+     - band chain feed
+
+Summed over all devices, channel thermal noise gives 44 nV/sqrt(Hz),
+flicker 28 nV/sqrt(Hz) and the resistors 28 nV/sqrt(Hz), so at 1 MHz the
+line is not mostly flicker, and the reference sets about half of its
+power. Three changes were run on a copy of the netlist.
+
+.. list-table:: Attempts on the v_band noise (bias_dac_noise.py, tt)
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - v_band at 1 MHz
+   * - 1
+     - MPA 8u/2u with RA 2u wide, four times the current in a quarter of
+       the resistance
+     - 58.6 nV/sqrt(Hz)
+   * - 2
+     - also CREF 30u by 30u on ref_pgate
+     - 57.5 nV/sqrt(Hz)
+   * - 3
+     - also CBG 30u by 30u on chain5
+     - 57.3 nV/sqrt(Hz)
+
+Attempt 1 halves the noise of MPA and RA, as expected, and moves the total
+by 0.7 dB, because the reference remains. The capacitors of attempts 2 and
+3 work against node impedances of a few kOhm, so their corners stay far
+above 1 MHz. The line would need about 10 dB less noise, or the tail 10 dB
+less gain per volt, for the 25 ps fallback limit. A filter that reaches
+below 1 MHz on the reference gates (an rppd of about 0.5 MOhm with 1 pF)
+would push the start-up beyond the 0.5 us budget, and one on v_band would
+push the band settling beyond 200 ns. Lower gm / I in the tails halves the
+gain per volt (ilo failure note 11, attempt 3) but costs the range. No
+change was made to the schematic, and this entry stays open.
+
+16. Reference for the tuning at the crossings
+---------------------------------------------
+
+ilo failure note 11 shows that the constant-gm reference cannot give the
+oscillator the current it needs at both temperature crossings. A current
+set by the source-gate voltage of a PMOS over an rppd resistor was run on
+its own as a candidate (a 2u/0.13u PMOS whose Vsg stands across a 60u by
+1u rppd, a 32u/0.26u follower and a 1:8 NMOS mirror closing the loop,
+build/a1b/ref.py, DC, schematic). It rises for slow devices, as the
+oscillator needs, but falls when hot. The table gives both currents
+against tt, with a blend of 0.3 of the constant-gm current and 0.7 of the
+new one.
+
+.. list-table:: Reference currents against tt (DC, schematic)
+   :header-rows: 1
+
+   * - condition
+     - needed by the ilo
+     - constant-gm
+     - Vsg / R
+     - blend 0.3 / 0.7
+   * - ss
+     - 1.21
+     - 1.14
+     - 0.87
+     - 0.95
+   * - ff
+     - 0.82
+     - 0.96
+     - 1.10
+     - 1.06
+   * - ss, 1.14 V, -40 C
+     - 1.01
+     - 0.63
+     - 1.08
+     - 0.95
+   * - ff, 1.14 V, 125 C
+     - 0.79
+     - 1.58
+     - 0.72
+     - 0.98
+   * - mos ff, res and cap wcs
+     - 0.87
+     - 0.92
+     - 0.77
+     - 0.82
+   * - mos ss, res and cap bcs
+     - 1.14
+     - 1.09
+     - 1.29
+     - 1.23
+
+With tails that follow the blended current exactly, the code ends of the
+present tt range would lie between 0.38 and 0.61 GHz in the worst
+conditions (band 0, fine 0 at ff, band 31, fine 255 at ss), which only
+just covers the 0.4 to 0.6 GHz of the specification. At slow and cold the
+follower's gate came within 40 mV of ground, so the loop is near the end
+of its control there. The tails would have to work as current mirrors of
+the DAC output instead of behind a floor and RA. A copy built this
+way (ilo failure note 11, attempt 4) held the DC tail current within 0.79
+to 1.19 of tt, but the oscillator's own f / I still moved by 1.57 times
+between tt and ff hot with low supply, and the range at tt fell to 1.63
+times. The schematic was not changed, and ilo notes 10 and 11 stay open.

@@ -255,3 +255,156 @@ current), so that v_band - floor sets a ratio and not an absolute current,
 and to retune RA, the chain ratio and the sink share around it. That was
 not done in the time given, so the corners ss, ff and tt pass their range
 rows while two crossings fail, and this entry stays open.
+
+11. Tail tracking and triode tails at the crossings
+----------------------------------------------------
+
+What failed: the crossings of note 10, the tuning gain behind the bias
+noise (bias_dac note 15) and the triode tail tuning named in the
+specification, all of which come from band tails that run near threshold.
+
+The attempts were first judged by the tail current that bias_dac sets in
+one stage's band and fine devices with their drains held at 0.15 V
+(benches/crossings/tail_current.py, schematic netlists, changed copies of
+them under build/a1b). The frequency follows that current closely. Against
+the free-running runs of note 10 the ratio f / I at band 0, fine 0 is 3.52
+GHz/mA at tt, 3.49 at ss cold and 4.46 at ff hot with low supply, and the
+transient of attempt 3 below gives 3.62 at tt. The current that each
+condition needs for the tt frequency is therefore the tt ratio divided by
+its own, which the next table compares with the present bias.
+
+.. list-table:: Tail current at band 0, fine 0 against tt (DC, schematic)
+   :header-rows: 1
+
+   * - condition
+     - needed
+     - present cells
+     - constant-gm reference (ibias_rx)
+   * - ss
+     - 1.21
+     - 1.21
+     - 1.14
+   * - ff
+     - 0.82
+     - 0.96
+     - 0.96
+   * - ss, 1.14 V, -40 C
+     - 1.01
+     - 0.45
+     - 0.63
+   * - ff, 1.14 V, 125 C
+     - 0.79
+     - 2.05
+     - 1.58
+   * - mos ff, res and cap wcs
+     - 0.87
+     - 1.03
+     - 0.92
+   * - mos ss, res and cap bcs
+     - 1.14
+     - 0.96
+     - 1.09
+
+The needed figure at ss cold rests on the 0.13 GHz of note 10, which was
+read from a run that did not reach steady oscillation. The range 0.294 to
+0.774 GHz at tt allows about 0.78 to 1.29 times the needed current at the
+code ends. Three changes were tried on copies of both cells.
+
+.. list-table:: Attempts on the tail bias (tail_current.py, schematic copies)
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - tt band 0 / band 31 fine 255
+     - ss cold / ff hot low supply, band 0
+     - gm / I at tt band 0
+   * - present
+     - tails 48u and 36u, floor replica 96u
+     - 83 / 348 uA
+     - 0.45 / 2.05
+     - 22.1 / V
+   * - 1
+     - floor replica 24u, about the tails' density
+     - 340 / 974 uA
+     - 0.56 / 1.64
+     - not taken
+   * - 2
+     - tails 8u and 6u, RA 200u, RF and RD 24u
+     - 71 / 480 uA
+     - 0.36 / 1.95
+     - 13.0 / V
+   * - 3
+     - tails 8u and 6u, floor replica 8u
+     - 107 / 259 uA
+     - 0.46 / 1.74
+     - 11.5 / V
+
+Attempt 1 tracks better but keeps the spread of the constant-gm reference
+that feeds it (0.63 to 1.58), and its current is four times too high before
+RA is retuned. Attempt 2 gives the large overdrive asked for, and at band
+31 the band tail (v_band 0.63 V, 0.15 V of Vds) works in triode, but band 0
+stays near threshold. The tail current then grows 6.8 times from the lowest
+code to the highest, with a mean band step of 5.6 % and a fine span of 27 %
+at band 31, and the crossings get worse. Attempt 3 halves gm / I, which
+would lower the tuning gain and the converted bias noise by about 6 dB. It
+was run free-running with bias_dac (bias_dac_ilo.py, bands 0 and 31, fine 0
+and 255, schematic copies, build/a1b/tr_a3_tt and tr_a3_slow_cold). At tt
+the range is 0.387 to 0.743 GHz with fine spans of 7.3 % in both bands and
+a mean band step of 1.89 %. At ss cold it is 0.200 to 0.348 GHz. Neither
+the range nor the fine span is met, so no attempt was carried into the
+schematics, and ilo.sch and bias_dac.sch are unchanged.
+
+Cause: a constant-gm current falls at low temperature and rises at fast
+corners, while the oscillator needs a current that rises only for slow
+devices. No arrangement of floor and tails fed from that reference can
+meet both temperature crossings, because even a tail that tracks the
+reference exactly is 0.62 times the needed current at ss cold and 2.0
+times it at ff hot with low supply. bias_dac note 16 gives the reference
+that was studied in its place.
+
+A fourth attempt followed from that study. In a copy of bias_dac the band
+chain was fed 0.3 from the constant-gm reference and 0.7 from the Vsg / R
+reference, and RA, RF and RD were replaced by NMOS diodes (5.6u, 18u and
+18u at 0.26u), so that the ilo tails, unchanged, mirror the band and fine
+branch currents. The DC tail current then stays within 0.79 to 1.19 of tt
+at every condition of the first table (tail_current.py, build/a1b/tail_a4).
+The free-running runs of the same copy (bias_dac_ilo.py, schematic copies,
+build/a1b/tr_a4_tt, tr_a4_ss, tr_a4_slow_cold and tr_a4_fast_hot_low)
+are in the next table.
+
+.. list-table:: Attempt 4, free-running code ends (schematic copies)
+   :header-rows: 1
+
+   * - condition
+     - band 0, fine 0
+     - band 31, fine 255
+     - fine span band 0 / 31
+   * - tt
+     - 0.245 GHz
+     - 0.399 GHz
+     - 9.8 / 6.3 %
+   * - ss
+     - 0.206 GHz
+     - 0.341 GHz
+     - 11.3 / 7.2 %
+   * - ss, 1.14 V, -40 C
+     - 0.158 GHz
+     - 0.243 GHz
+     - 6.7 / 4.7 %
+   * - ff, 1.14 V, 125 C
+     - 0.427 GHz
+     - 0.749 GHz
+     - 20.9 / 10.7 %
+
+The spread of band 0, fine 0 between ss cold and ff hot with low supply
+fell from 5.9 times (note 10) to 2.7 times, but the oscillator's own f / I
+is not constant at these lower currents. Against tt it is 0.76 at ss cold
+and 1.57 at ff hot with low supply, where the present operating points gave
+1.0 and 1.27, so the needed-current column above holds only near the
+present currents. The range at tt is also too narrow. Once the tails follow
+the chain linearly, their current grows only 2.2 times from the lowest code
+to the highest and the frequency 1.63 times, so the chain would need a
+larger ratio a code. This attempt was not carried into the schematics
+either.
+
+This entry stays open, together with note 10.
