@@ -30,8 +30,8 @@ FREQ    = 1.2e9
 # receiver pair, which then leaves saturation as any current-mode limiter
 # does, so its figures are printed and gate nothing.
 SWINGS  = {"nominal": 0.1, "overdrive": 0.3}     # V a side, open circuit
-V_BAND  = 0.75    # about 0.6 GHz at tt
-V_FINE  = 0.55
+V_BAND  = 0.395   # about 0.6 GHz at tt
+V_FINE  = 0.375
 SETTLE  = 10
 CYCLES  = 20
 FIGURES = ("inj_headroom_op_v", "rx_sat_margin_op_v", "rx_common_op_v",

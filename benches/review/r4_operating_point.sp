@@ -41,7 +41,7 @@ cpadn in_n 0 100f
 iref   pbias 0 50u
 xmpref pbias     pbias vdd vdd sg13_lv_pmos w=4e-6 l=0.5e-6 ng=1 m=1
 xmprx  ibias_rx  pbias vdd vdd sg13_lv_pmos w=4e-6 l=0.5e-6 ng=1 m=1
-xmpinj ibias_inj pbias vdd vdd sg13_lv_pmos w=4e-6 l=0.5e-6 ng=1 m=1
+xmpinj ibias_inj pbias vdd vdd sg13_lv_pmos w=2e-6 l=0.5e-6 ng=1 m=1
 
 * ----------------------------------------------------------------------------
 * Receiver, ilo and first divider stage

@@ -27,8 +27,8 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 FREQ       = 0.8e9
 HALF_SWING = 0.1        # V a side, open circuit: 200 mV ppd at the 100 ohm pins
-V_BAND     = 0.75    # about 0.6 GHz at tt
-V_FINE     = 0.55
+V_BAND     = 0.395   # about 0.6 GHz at tt
+V_FINE     = 0.375
 SETTLE     = 10
 CYCLES     = 30
 CELLS      = ("receiver", "ilo", "tspc_div2")

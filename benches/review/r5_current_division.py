@@ -29,7 +29,7 @@ RATIO_LIMITS = (0.82, 0.94)
 TRIES        = 4
 
 # Starting tail voltages at tt for f0 = 0.44 fref
-START_POINTS = {0.8e9: (0.645, 0.52), 1.2e9: (0.712, 0.587)}
+START_POINTS = {0.8e9: (0.355, 0.335), 1.2e9: (0.385, 0.365)}
 
 INJECTOR = {"i": "@n.xilo.xminj_p.nsg13_lv_pmos[ids]",
             "q": "@n.xilo.xminj_n.nsg13_lv_pmos[ids]"}
@@ -65,12 +65,12 @@ def share(workdir, fref, v_band, v_fine):
         if RATIO_LIMITS[0] < ratio < RATIO_LIMITS[1]:
             break
         tried.append((v_band, ratio))
-        # secant step on v_band, or a typical 2.5 GHz/V slope on the first try
+        # secant step on v_band, or a typical 7 GHz/V slope on the first try
         if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
             (v0, r0), (v1, r1) = tried[-2], tried[-1]
             v_band = v1 + (TARGET_RATIO - r1) * (v1 - v0) / (r1 - r0)
         else:
-            v_band += (TARGET_RATIO - ratio) * fref / 2 / 2.5e9
+            v_band += (TARGET_RATIO - ratio) * fref / 2 / 7e9
     else:
         raise SystemExit(f"oscillator not brought to 2 f0 / fref = {TARGET_RATIO} at {fref:g} Hz")
 

@@ -17,7 +17,7 @@ vsupply vdd 0 {vdd}
 vband   v_band 0 {vband}
 vfine   v_fine 0 {vfine}
 venable inj_en 0 {vdd}
-ribias  vdd ibias_inj 12k
+ribias  vdd ibias_inj 28k
 
 * ----------------------------------------------------------------------------
 * Receiver outputs, 0.6 V differential through 1 kohm
