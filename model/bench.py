@@ -12,16 +12,15 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import params as parameters                          # noqa: E402
-from model.figures import (FigureError, integrated_jitter, locking_range,  # noqa: E402
-                           worst_high, worst_low, worst_magnitude)
-from model.phase_noise import fit_frequency_noise, phase_noise   # noqa: E402
+from model.figures import (FigureError, locking_range, worst_high,  # noqa: E402
+                           worst_low, worst_magnitude)
 from model.simulate import run_cases                             # noqa: E402
+from sunquad import noise as kicks                               # noqa: E402
+from sunquad.measure import MeasurementError                     # noqa: E402
 
 F_REFS = (0.8e9, 1.0e9, 1.2e9)
 BAND_LOW = 1e5
@@ -61,39 +60,30 @@ def parameter_sets(corner, run, header, netlist, vdd, synthetic):
         print("# parameters: synthetic typical set, no block runs")
         return {f_ref: parameters.synthetic(f_ref, corner=corner) for f_ref in F_REFS}
     try:
-        from model.blocks import measure_blocks
+        from model.blocks import BenchError, measure_blocks
     except ImportError as error:
         raise BenchFailure(f"model: the block runs cannot be loaded: {error}") from None
-    sets = measure_blocks(run / "blocks", header, netlist, vdd, list(F_REFS), corner=corner)
+    try:
+        sets = measure_blocks(run / "blocks", header, netlist, vdd, list(F_REFS), corner=corner)
+        checked = parameters.check_sets(sets)
+    except (BenchError, MeasurementError, parameters.ParameterError) as error:
+        raise BenchFailure(f"model: block runs at {corner}: {error}") from None
     print(f"# parameters: block runs at {corner} on the schematic")
-    return parameters.check_sets(sets)
+    return checked
 
 
 # ----------------------------------------------------------------------------
 # Jitter estimate
 # ----------------------------------------------------------------------------
 
-def oscillator_jitter_ps(noise, f_out, bandwidth):
-    """Oscillator phase noise passed by a first-order loop, 100 kHz to 100 MHz.
-
-    The loop removes the oscillator's noise below its bandwidth, so the
-    noise is weighted by |1 - H|^2 of a first-order low pass. Points outside
-    the given offsets come from the fitted white and flicker parts.
-    """
-    h2, h3 = fit_frequency_noise(noise)
-    given = np.asarray(noise["offsets_hz"])
-    level = np.asarray(noise["total"])
-    extra = [f for f in (BAND_LOW, BAND_HIGH) if f < given[0] or f > given[-1]]
-    offsets = np.concatenate((given, extra))
-    levels = np.concatenate((level, phase_noise(h2, h3, extra) if extra else []))
-    order = np.argsort(offsets)
-
-    def high_pass(frequency):
-        ratio = frequency / bandwidth
-        return ratio / np.sqrt(1 + ratio ** 2)
-
-    return 1e12 * integrated_jitter(offsets[order], levels[order], f_out, high_pass,
-                                    BAND_LOW, BAND_HIGH)
+def mode_jitter_ps(noise, f_out, bandwidth_mhz, mode):
+    """Oscillator and reference parts, ps rms, of one mode's jitter estimate."""
+    try:
+        parts = kicks.mode_jitter(noise, 1e6 * bandwidth_mhz, carrier_hz=f_out,
+                                  f_lo=BAND_LOW, f_hi=BAND_HIGH)
+    except MeasurementError as error:
+        raise BenchFailure(f"model: jitter {mode} at {f_out / 1e9:.2f} GHz out: {error}") from None
+    return tuple(1e12 * part for part in parts)
 
 
 def root_sum_square(*values):
@@ -151,18 +141,17 @@ def main():
             raise BenchFailure(f"model: no results at {f_ref / 1e9:.1f} GHz")
         f_out = f_ref / 2
         noise = params["noise"]
-        reference = 1e12 * noise["ref_jitter_s"]
-        oscillator_injection = oscillator_jitter_ps(noise, f_out,
-                                                    1e6 * result["injection_bandwidth_mhz"])
-        oscillator_fallback = oscillator_jitter_ps(noise, f_out,
-                                                   1e6 * result["bandwidth_fallback_mhz"])
+        oscillator_injection, reference_injection = mode_jitter_ps(
+            noise, f_out, result["injection_bandwidth_mhz"], "with injection")
+        oscillator_fallback, reference_fallback = mode_jitter_ps(
+            noise, f_out, result["bandwidth_fallback_mhz"], "in fallback")
         row = {
             "lock_range_pct": lock[f_ref],
             "centre_error_pct": result["centre_error_pct"],
             "drift_error_pct": result["drift_error_pct"],
-            "jitter_injection_ps": root_sum_square(oscillator_injection, reference,
+            "jitter_injection_ps": root_sum_square(oscillator_injection, reference_injection,
                                                    result["dither_injection_ps"]),
-            "jitter_fallback_ps": root_sum_square(oscillator_fallback, reference,
+            "jitter_fallback_ps": root_sum_square(oscillator_fallback, reference_fallback,
                                                   result["dither_fallback_ps"]),
             "bandwidth_fallback_mhz": result["bandwidth_fallback_mhz"],
             "bandwidth_tracking_mhz": result["bandwidth_tracking_mhz"],
@@ -173,11 +162,15 @@ def main():
         }
         rows[f_ref] = row
         print(f"# {f_ref / 1e9:.1f} GHz: " + ", ".join(f"{k} {v:.4g}" for k, v in row.items()))
-        print(f"# {f_ref / 1e9:.1f} GHz jitter parts, ps: oscillator {oscillator_injection:.3g} "
-              f"with injection (bandwidth {result['injection_bandwidth_mhz']:.3g} MHz) and "
-              f"{oscillator_fallback:.3g} in fallback, reference {reference:.3g}, dither "
-              f"{result['dither_injection_ps']:.3g} with injection and "
-              f"{result['dither_fallback_ps']:.3g} in fallback")
+        free = 1e12 * kicks.integrated_jitter(noise, carrier_hz=f_out, f_lo=BAND_LOW,
+                                              f_hi=BAND_HIGH)
+        print(f"# {f_ref / 1e9:.1f} GHz jitter parts, ps rms: free-running oscillator "
+              f"{free:.3g}; with injection ({result['injection_bandwidth_mhz']:.3g} MHz) "
+              f"oscillator {oscillator_injection:.3g}, reference {reference_injection:.3g}, "
+              f"dither {result['dither_injection_ps']:.3g}; in fallback "
+              f"({result['bandwidth_fallback_mhz']:.3g} MHz) oscillator "
+              f"{oscillator_fallback:.3g}, reference {reference_fallback:.3g}, dither "
+              f"{result['dither_fallback_ps']:.3g}")
 
     # Worst of 0.8, 1.0 and 1.2 GHz
     def column(name):
@@ -198,8 +191,10 @@ def main():
         "holdover_error_pct": worst_high(column("holdover_error_pct")),
         "cold_start_us": worst_high(column("cold_start_us")),
     }
-    print("# jitter figures are ISF and .noise estimates of the oscillator and receiver, "
-          "shaped by the model's loop transfer, plus the noiseless model's bang-bang dither")
+    print("# jitter figures are estimates: ISF and .noise of the oscillator and receiver "
+          "from the block runs, each shaped by a first-order transfer at the bandwidth the "
+          "model measured for its mode, root-sum-square with the bang-bang dither of the "
+          "noiseless model run with the logic")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

@@ -26,11 +26,17 @@ HAND_WRITTEN = ["spice/div16.spice", "spice/div8.spice"]
 # Run settings
 # ----------------------------------------------------------------------------
 
-FREERUN_CYCLES = 9          # after FREERUN_FROM, for the settled-frequency fit
+FIRST_GUESS    = 0.5e9      # band 16, fine 128 by design
+FREERUN_CYCLES = 7          # after FREERUN_FROM, for the settled-frequency fit
 FREERUN_FROM   = 4e-9
+FREERUN_SPREAD = 1.25       # a first window holds a frequency this far either side of its guess
 STEPS_A_CYCLE  = 50         # trap steps an oscillator cycle
 BAND_RATIO     = 1.028      # design values, refined by the search runs
 FINE_STEP      = 4.5e-4
+FINE_TOLERANCE = 1e-3       # a measured code this close to the target ends the search
+BAND_SLACK     = 0.75       # band steps from the target that end the band search
+SURVEY_SLACK   = 1.0        # the same for the model's shared survey
+SURVEY_FINE    = 64         # second fine code of the survey's fine step
 
 PRC_OFFSETS    = 10         # injected periods, 0 to 180 output deg
 PRC_START      = 5e-9
@@ -40,22 +46,23 @@ PRC_GUARD      = 0.5        # output cycles skipped after an injected period
 
 SETTLE_FINE    = 32         # fine codes of the settling step
 SETTLE_START   = 20e-9
-SETTLE_FINE_WINDOW = 100e-9
-SETTLE_BAND_WINDOW = 400e-9
+SETTLE_FINE_WINDOW = 30e-9
+SETTLE_BAND_WINDOW = 250e-9  # doubled once when the band has not settled in 0.8 of it
 SETTLE_BAND    = 0.001      # 0.1 % of the final frequency
 SETTLE_STEP    = 200e-12
 
-STROBE_STOP    = 60e-9      # cap; the run halts once the strobe has risen
+PATH_STOP      = 60e-9      # cap; the run halts once the strobe has risen
+PATH_FROM      = 2.5e-9     # dividers powered from 1 ns
+DIV_LOGIC      = 8
 DRIFT_TEMPS    = {"cold": -40, "hot": 125}
-TRIM_CODES     = [0, 64, 127, 128, 255]
+TRIM_CODES     = [0, 127, 128, 255]
 TRIM_RATE      = 100e6      # half a period stays above the longest delay
-TRIM_HOLD      = 2
-TRIM_STEP      = 20e-12
-TAP_CYCLES     = 18         # two clk_logic edges at 27 C
+TRIM_START     = 1e-9
+TRIM_STEP      = 100e-12
 
 CORE_NODES     = ["osc_ip", "osc_in", "osc_qp", "osc_qn", "xilo.si_p", "xilo.si_n",
                   "xilo.sq_p", "xilo.sq_n", "xilo.tail_i", "xilo.tail_q"]
-CYCLE_POINTS   = 12         # core voltages saved along one cycle for .noise
+CYCLE_POINTS   = 8          # core voltages saved along one cycle for .noise
 
 BIT_EDGE       = 50e-12
 DIVIDER_RAMP   = 1e-9
@@ -154,19 +161,6 @@ xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap
 + quad_converter"""
 
 
-def tap_loads(vdd):
-    """Detector on both taps with its strobe held low, and div8 on tap_i.
-
-    The dynamic dividers start unpowered, so the operating point holds, and
-    their supply ramps up over the first nanosecond.
-    """
-    return f"""vdd_div vdd_div 0 pwl(0 0 {DIVIDER_RAMP} {vdd})
-xdiv8 tap_i clk_logic vdd_div 0 div8
-xlogic_clk clk_logic_b clk_logic vdd_bench 0 sg13g2_buf_1
-vstrobe strobe_idle 0 0
-xdetector strobe_idle tap_i tap_q bb_i bb_q clk_det vdd 0 detector"""
-
-
 def start_kick(vdd):
     return f".ic v(osc_ip)={vdd} v(osc_in)={0.5 * vdd}"
 
@@ -188,13 +182,28 @@ wrdata waves.txt {" ".join(vectors)}
 """
 
 
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def spice(setup, name, text):
+    """Run one deck in the run folder, adding its CPU time to setup["cpu"]."""
+    before = children_cpu()
+    try:
+        ngspice(setup["run"], f"{name}.sp", text, f"{name}.log")
+    finally:
+        cpu = setup.setdefault("cpu", {})
+        cpu[name] = cpu.get(name, 0.0) + children_cpu() - before
+
+
 def simulate(setup, name, text):
     """Run one deck in the run folder and return its waveforms."""
     run = setup["run"]
     waves = run / "waves.txt"
     if waves.exists():
         waves.unlink()
-    ngspice(run, f"{name}.sp", text, f"{name}.log")
+    spice(setup, name, text)
     if not waves.exists():
         raise BenchError(f"{name}: ngspice wrote no waveforms, see {run / (name + '.log')}")
 
@@ -249,20 +258,42 @@ def _measured(what, function, *args, **kwargs):
 # ----------------------------------------------------------------------------
 
 def free_running(setup, band, fine, guess):
+    """Settled free-running frequency and operating point at one code pair.
+
+    The window holds FREERUN_CYCLES cycles of a frequency FREERUN_SPREAD below
+    the guess, with STEPS_A_CYCLE steps of one as far above it. A run whose
+    edges show the guess outside that spread is sized again from its own
+    frequency and run once more.
+    """
     name = f"freerun_b{band}_f{fine}"
+    what = f"free-running run at band {band} fine {fine}"
     body = oscillator_block(band, fine, setup["vdd"], quiet_pins(), inj_en=False)
     body += "\n" + start_kick(setup["vdd"])
     text = deck(setup, f"free-running oscillator at band {band} fine {fine}", body)
-    # the guess may be 15 % off either way
-    stop = FREERUN_FROM + FREERUN_CYCLES / (0.85 * guess)
-    text += control(stop, time_step(1.15 * guess), ["v(osc_ip)", "v(osc_in)"],
-                    op_file=f"{name}_op.raw")
-    wave = simulate(setup, name, text)
-    edges = _measured(f"free-running run at band {band} fine {fine}", measure.crossings,
-                      wave.time, differential(wave, "osc_ip", "osc_in"), 0.0, "rising",
-                      start=FREERUN_FROM)
-    frequency = _measured(f"free-running run at band {band} fine {fine}",
-                          kicks.settled_frequency, edges)
+    for attempt in range(2):
+        stop = FREERUN_FROM + FREERUN_CYCLES * FREERUN_SPREAD / guess
+        wave = simulate(setup, name, text + control(
+            stop, time_step(FREERUN_SPREAD * guess), ["v(osc_ip)", "v(osc_in)"],
+            op_file=f"{name}_op.raw"))
+        edges = _measured(what, measure.crossings, wave.time,
+                          differential(wave, "osc_ip", "osc_in"), 0.0, "rising",
+                          start=FREERUN_FROM)
+        if len(edges) < 2:
+            raise BenchError(f"{what}: {len(edges)} rising edges from {FREERUN_FROM * 1e9:.0f} "
+                             f"to {stop * 1e9:.1f} ns, so the oscillator did not start "
+                             f"(window sized for {guess / 1e9:.3f} GHz)")
+        rough = (len(edges) - 1) / (edges[-1] - edges[0])
+        if len(edges) > FREERUN_CYCLES and rough < FREERUN_SPREAD * guess:
+            break
+        if attempt:
+            raise BenchError(f"{what}: {len(edges)} rising edges at about {rough / 1e9:.3f} GHz "
+                             f"in a window sized for {guess / 1e9:.3f} GHz; "
+                             f"{FREERUN_CYCLES + 1} edges at {STEPS_A_CYCLE} steps a cycle "
+                             "are needed")
+        print(f"blocks: band {band:2d} fine {fine:3d} runs near {rough / 1e9:.3f} GHz, not "
+              f"{guess / 1e9:.3f}; run again", flush=True)
+        guess = rough
+    frequency = _measured(what, kicks.settled_frequency, edges)
     point = operating_point(setup["run"] / f"{name}_op.raw")
     return frequency, point
 
@@ -295,65 +326,116 @@ class Tuning:
         (band_a, f_a), (band_b, f_b) = sorted(nearest)
         return (f_b / f_a) ** (1.0 / (band_b - band_a))
 
+    def measured_steps(self):
+        """Fine step of every band run at two or more fine codes."""
+        steps = {}
+        for band in {code for code, _ in self.points}:
+            codes = sorted((fine, frequency) for (code, fine), frequency in self.points.items()
+                           if code == band)
+            if len(codes) >= 2:
+                (fine_a, f_a), (fine_b, f_b) = codes[0], codes[-1]
+                steps[band] = (f_b / f_a) ** (1.0 / (fine_b - fine_a)) - 1.0
+        return steps
+
     def fine_step(self, band):
-        codes = sorted((fine, frequency) for (code, fine), frequency in self.points.items()
-                       if code == band)
-        if len(codes) < 2:
+        """Fine step of a band, else interpolated over the bands measured."""
+        steps = self.measured_steps()
+        if band in steps:
+            return steps[band]
+        if not steps:
             return FINE_STEP
-        (fine_a, f_a), (fine_b, f_b) = codes[0], codes[-1]
-        return (f_b / f_a) ** (1.0 / (fine_b - fine_a)) - 1.0
+        bands = sorted(steps)
+        return float(np.interp(band, bands, [steps[code] for code in bands]))
 
     def estimate(self, band, fine):
         if not self.points:
-            return 0.65e9
+            return FIRST_GUESS
         (near_band, near_fine), f_near = min(
             self.points.items(), key=lambda item: abs(item[0][0] - band) * 100
             + abs(item[0][1] - fine))
         return (f_near * self.band_ratio(band) ** (band - near_band)
-                * (1 + FINE_STEP) ** (fine - near_fine))
+                * (1 + self.fine_step(band)) ** (fine - near_fine))
 
-    def search(self, target):
-        """Codes whose free-running frequency is nearest target.
+    def band_estimate(self, target):
+        """Band, fractional, at which fine 128 gives target.
 
-        Newton steps on log frequency over the bands at fine 128, from the
-        band already run whose frequency is nearest, then secant steps on
-        the fine code.
+        Log frequency is interpolated between the measured bands that
+        bracket the target, or extrapolated from the two nearest, so the
+        estimate follows the band ratio where it was measured.
         """
+        measured = sorted((code, math.log(frequency))
+                          for (code, fine), frequency in self.points.items() if fine == 128)
+        goal = math.log(target)
+        if len(measured) == 1:
+            code, level = measured[0]
+            return code + (goal - level) / math.log(BAND_RATIO)
+        pairs = list(zip(measured, measured[1:]))
+        pair = next(((low, high) for low, high in pairs if low[1] <= goal <= high[1]),
+                    pairs[0] if goal < measured[0][1] else pairs[-1])
+        (band_a, level_a), (band_b, level_b) = pair
+        return band_a + (band_b - band_a) * (goal - level_a) / (level_b - level_a)
+
+    def find_band(self, target, slack=BAND_SLACK):
+        """Run bands at fine 128 until one lies within slack bands of target."""
         started = [(code, frequency) for (code, fine), frequency in self.points.items()
                    if fine == 128]
         band = min(started, key=lambda item: abs(math.log(item[1] / target)))[0] \
             if started else 16
         for _ in range(5):
-            step = round(math.log(target / self.frequency(band, 128))
-                         / math.log(self.band_ratio(band)))
-            trial = min(max(band + step, 0), 31)
-            if trial == band:
+            self.frequency(band, 128)
+            estimate = self.band_estimate(target)
+            trial = min(max(math.floor(estimate + 0.5), 0), 31)
+            if abs(estimate - band) < slack or trial == band:
                 break
-            self.frequency(trial, 128)
             band = trial
-        # a neighbouring band already run may sit closer
-        tried = [code for (code, fine) in self.points if fine == 128 and abs(code - band) <= 1]
-        band = min(tried, key=lambda code: abs(math.log(self.points[code, 128] / target)))
+        return min((code for (code, fine) in self.points if fine == 128),
+                   key=lambda code: abs(math.log(self.points[code, 128] / target)))
 
-        # Fine: the design step, then secant steps; a code within one of a
-        # measured one is not run, because one LSB is below the model's need
+    def search(self, target):
+        """Measured codes whose free-running frequency is nearest target.
+
+        The bands are searched at fine 128 as find_band does, then secant
+        steps on the fine code run until a measured code lies within
+        FINE_TOLERANCE of the target.
+        """
+        band = self.find_band(target)
+
+        def nearest():
+            return sorted((code for (b, code) in self.points if b == band),
+                          key=lambda code: abs(self.points[band, code] - target))
+
         for _ in range(3):
-            codes = sorted((code for (b, code) in self.points if b == band),
-                           key=lambda code: abs(self.points[band, code] - target))[:2]
+            codes = nearest()
+            if abs(self.points[band, codes[0]] / target - 1) < FINE_TOLERANCE:
+                break
             if len(codes) < 2:
                 trial = 128 + round(math.log(target / self.points[band, 128])
-                                    / math.log(1 + FINE_STEP))
+                                    / math.log(1 + self.fine_step(band)))
             else:
-                (code_a, code_b) = codes
+                (code_a, code_b) = codes[:2]
                 f_a, f_b = self.points[band, code_a], self.points[band, code_b]
                 trial = round(code_a + (target - f_a) * (code_b - code_a) / (f_b - f_a))
             trial = min(max(trial, 0), 255)
             if any(b == band and abs(code - trial) <= 1 for (b, code) in self.points):
                 break
             self.frequency(band, trial)
-        fine = min((code for (b, code) in self.points if b == band),
-                   key=lambda code: abs(self.points[band, code] - target))
-        return band, fine
+        return band, nearest()[0]
+
+    def survey(self, targets):
+        """One band for each target, found at fine 128, and one fine step.
+
+        The model takes the codes nearest each target from its own tuning
+        table, so every target only needs a measured band within
+        SURVEY_SLACK band steps. The fine step is measured once, in the
+        band of the middle target, and serves every band.
+        """
+        start = self.frequency(16, 128)
+        bands = {}
+        for target in sorted(targets, key=lambda goal: -abs(math.log(goal / start))):
+            bands[target] = self.find_band(target, SURVEY_SLACK)
+        middle = sorted(targets)[len(targets) // 2]
+        self.frequency(bands[middle], SURVEY_FINE)
+        return bands
 
     def table(self, band):
         return [(b, f, self.points[b, f]) for (b, f) in sorted(self.points)
@@ -431,7 +513,7 @@ def phase_response(setup, f_ref, band, fine, f_free):
 # Code settling, tap path and div8
 # ----------------------------------------------------------------------------
 
-def settling(setup, band, fine, f_free, core, gains):
+def settling(setup, band, fine, f_free, core, gains, band_window=SETTLE_BAND_WINDOW):
     """Settling of the tuning lines after a fine step and a band step.
 
     The oscillator core is held at one point of its cycle, so the bias DAC
@@ -439,14 +521,15 @@ def settling(setup, band, fine, f_free, core, gains):
     the frequency error is the lines' departure through the tuning gains.
     The fine code moves SETTLE_FINE codes and then the band one step, each
     towards mid-range; the settling time runs to the last sample outside
-    0.1 % of the frequency.
+    0.1 % of the frequency. A band step that needs more than 0.8 of its
+    window is run again once with twice the window.
     """
     vdd = setup["vdd"]
     fine_to = fine - SETTLE_FINE if fine >= 128 else fine + SETTLE_FINE
     band_to = band - 1 if band >= 16 else band + 1
     fine_at = SETTLE_START
     band_at = fine_at + SETTLE_FINE_WINDOW
-    stop = band_at + SETTLE_BAND_WINDOW
+    stop = band_at + band_window
     held = "\n".join(f"vhold_{node.replace('xilo.', '')} {node} 0 {core[node][0]:.6f}"
                       for node in CORE_NODES)
     body = f"""vdd vdd 0 {vdd}
@@ -473,6 +556,10 @@ xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 
         settled = _measured(f"settling run, {key}", measure.settling_time, wave.time,
                             error, SETTLE_BAND, start=begin, stop=end, final=final).time
         if settled > 0.8 * (end - begin):
+            if key == "settle_band_s" and band_window == SETTLE_BAND_WINDOW:
+                print(f"blocks: band settling of {settled * 1e9:.0f} ns needs a longer "
+                      "window; run again", flush=True)
+                return settling(setup, band, fine, f_free, core, gains, 2 * band_window)
             raise BenchError(f"settling run: {key} of {settled * 1e9:.0f} ns leaves under a "
                              f"fifth of its {(end - begin) * 1e9:.0f} ns window to show "
                              "the final value")
@@ -480,67 +567,45 @@ xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 
     return figures
 
 
-def tap_delay(setup, band, fine, f_free, temp=None):
-    """Oscillator zero crossing to tap_i, and tap_i to clk_logic through div8."""
-    cycles = TAP_CYCLES if temp is None else 4
-    stop = 4e-9 + cycles / f_free
-    body = oscillator_block(band, fine, setup["vdd"], quiet_pins(), inj_en=False)
-    body += "\n" + tap_loads(setup["vdd"]) + "\n" + start_kick(setup["vdd"])
-    label = "27" if temp is None else f"{temp}"
-    text = deck(setup, f"tap path at {label} C", body, HAND_WRITTEN, temp=temp)
-    text += control(stop, time_step(f_free), ["v(osc_ip)", "v(osc_in)", "v(tap_i)",
-                                              "v(clk_logic)"])
-    wave = simulate(setup, f"tap_{label}c", text)
-    what = f"tap path at {label} C"
-    half = setup["vdd"] / 2
-    zero = _measured(what, measure.crossings, wave.time, differential(wave, "osc_ip", "osc_in"),
-                     0.0, "rising", start=4e-9)
-    tap = _measured(what, measure.crossings, wave.time, wave["v(tap_i)"], half, "rising",
-                    start=4e-9)
-    figures = {"tap": float(np.median(_measured(what, measure.delays_after, zero, tap)))}
-    if temp is None:
-        logic = _measured(what, measure.crossings, wave.time, wave["v(clk_logic)"], half,
-                          "rising", start=4e-9)
-        if len(logic) < 2:
-            raise BenchError(f"{what}: clk_logic rose {len(logic)} times after 4 ns")
-        figures["div8"] = float(np.median(_measured(what, measure.delays_after, tap, logic)))
-    return figures
-
-
 # ----------------------------------------------------------------------------
-# Strobe path: receiver, div16 and delay_trim
+# Strobe and tap paths, div8 and delay_trim
 # ----------------------------------------------------------------------------
 
-def strobe_path(setup, f_ref, temp=None, trim=128):
-    """Pins to strobe through the receiver, div16 and delay_trim at one code."""
+def paths(setup, f_ref, band, fine, f_free, temp=None):
+    """Strobe and tap paths in one run of the analog top with inj_en low.
+
+    The forwarded clock runs through the receiver, div16 and delay_trim at
+    code 128 into the detector, which samples the running oscillator's taps,
+    and div8 divides tap_i. The run halts once a full strobe edge has risen
+    and clk_logic has had time to follow a measured tap edge, because
+    div16 can take up to 16 reference cycles to its first edge.
+    """
     vdd = setup["vdd"]
-    body = f"""vdd vdd 0 {vdd}
-vdd_bench vdd_bench 0 {vdd}
-{code_sources("band", 5, 16, vdd)}
-{code_sources("fine", 8, 128, vdd)}
-{code_sources("trim", 8, trim, vdd)}
-{forwarded_clock(f_ref)}
-xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
-xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xinj_mirror ibias_inj ibias_inj 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-crx_p rx_p 0 20f
-crx_n rx_n 0 20f
+    label = "27" if temp is None else f"{temp}"
+    what = f"path run at {label} C"
+    # The clock starts from the common mode, so the receiver's coupling starts
+    # at its average and ref_cmos toggles within a few cycles
+    clock = forwarded_clock(f_ref, [index / f_ref for index in range(round(PATH_STOP * f_ref))])
+    body = oscillator_block(band, fine, vdd, clock, inj_en=False)
+    body += f"""
+{code_sources("trim", 8, 128, vdd)}
 vdd_div vdd_div 0 pwl(0 0 {DIVIDER_RAMP} {vdd})
 xdiv16 ref_cmos div_ref vdd_div 0 div16
 xtrim div_ref strobe trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 delay_trim
-vtap tap_idle 0 0
-xdetector strobe tap_idle tap_idle bb_i bb_q clk_det vdd 0 detector"""
-    label = "27" if temp is None else f"{temp}"
-    text = deck(setup, f"strobe path at {label} C", body, HAND_WRITTEN, temp=temp)
-    # ref_cmos starts 8 ns after the operating point at tt and 17 ns at ss
-    # and -40 C, so the run halts at the first full strobe edge instead
-    text += control(STROBE_STOP, 1.0 / f_ref / 40,
+xdetector strobe tap_i tap_q bb_i bb_q clk_det vdd 0 detector
+xdiv8 tap_i clk_logic vdd_div 0 div8
+xlogic_clk clk_logic_b clk_logic vdd_bench 0 sg13g2_buf_1
+{start_kick(vdd)}"""
+    text = deck(setup, f"strobe and tap paths at {label} C", body, HAND_WRITTEN, temp=temp)
+    step = min(1.0 / f_ref / 40, time_step(f_free))
+    # clk_logic needs eight oscillator cycles after the first measured tap edge
+    earliest = PATH_FROM + (DIV_LOGIC + 1.5) / f_free
+    text += control(PATH_STOP, step,
                     ["v(in_p)", "v(in_n)", "v(rx_p)", "v(rx_n)", "v(ref_cmos)", "v(div_ref)",
-                     "v(strobe)"], until=f"v(strobe) > {0.9 * vdd:.4f}")
-    wave = simulate(setup, f"strobe_{label}c", text)
+                     "v(strobe)", "v(osc_ip)", "v(osc_in)", "v(tap_i)", "v(clk_logic)"],
+                    until=f"v(strobe) > {0.9 * vdd:.4f} when time > {earliest:.4g}")
+    wave = simulate(setup, f"paths_{label}c", text)
 
-    what = f"strobe path at {label} C"
     half = vdd / 2
     pins = _measured(what, measure.crossings, wave.time, differential(wave, "in_p", "in_n"),
                      0.0, "rising")
@@ -549,63 +614,115 @@ xdetector strobe tap_idle tap_idle bb_i bb_q clk_det vdd 0 detector"""
                         start=4 * DIVIDER_RAMP)
     strobe = _measured(what, measure.crossings, wave.time, wave["v(strobe)"], half, "rising",
                        start=4 * DIVIDER_RAMP)
-    if len(divided) < 1 or len(strobe) < 1:
-        raise BenchError(f"{what}: div_ref or strobe never rose")
+    if len(ref) < 1 or len(divided) < 1 or len(strobe) < 1:
+        raise BenchError(f"{what}: ref_cmos, div_ref or strobe never rose in "
+                         f"{wave.time[-1] * 1e9:.0f} ns")
+
+    # The first pulse through delay_trim after power-up comes out up to
+    # 0.4 ns off its settled delay, so it must not be the one measured.
+    first = _measured(what, measure.crossings, wave.time, wave["v(div_ref)"], half, "rising",
+                      start=DIVIDER_RAMP)
+    if len(first) and divided[0] <= first[0]:
+        raise BenchError(f"{what}: the only div_ref edge measured, at {divided[0] * 1e9:.2f} ns, "
+                         "is the first after power-up")
     receiver = float(np.median(_measured(what, measure.delays_after, pins, ref)))
     divider = float(np.median(_measured(what, measure.delays_after, ref, divided)))
     trimmed = float(np.median(_measured(what, measure.delays_after, divided, strobe)))
+
+    zero = _measured(what, measure.crossings, wave.time, differential(wave, "osc_ip", "osc_in"),
+                     0.0, "rising", start=PATH_FROM)
+    tap = _measured(what, measure.crossings, wave.time, wave["v(tap_i)"], half, "rising",
+                    start=PATH_FROM)
+    if len(zero) < 2 or len(tap) < 2:
+        raise BenchError(f"{what}: the oscillator stopped at band {band} fine {fine}, "
+                         f"{len(zero)} rising zero crossings and {len(tap)} tap_i edges from "
+                         f"{PATH_FROM * 1e9:.1f} to {wave.time[-1] * 1e9:.1f} ns")
+    figures = {
+        "receiver": receiver, "div16": divider, "trim": trimmed,
+        "strobe": receiver + divider + trimmed,
+        "tap": float(np.median(_measured(what, measure.delays_after, zero, tap))),
+    }
+    logic = _measured(what, measure.crossings, wave.time, wave["v(clk_logic)"], half,
+                      "rising", start=PATH_FROM)
+    logic = logic[logic > tap[0]] if len(tap) else logic
+    if len(logic) < 1:
+        raise BenchError(f"{what}: clk_logic never rose after the first tap_i edge after "
+                         f"{PATH_FROM * 1e9:.1f} ns, in {wave.time[-1] * 1e9:.1f} ns")
+    figures["div8"] = float(np.median(_measured(what, measure.delays_after, tap, logic)))
+
     # slew of the receiver output at its zero crossings, for the reference jitter
     rx = differential(wave, "rx_p", "rx_n")
     slope = np.gradient(rx, wave.time)
-    zero = _measured(what, measure.crossings, wave.time, rx, 0.0, "both", start=2e-9)
-    slew = float(np.median(np.abs(np.interp(zero, wave.time, slope))))
-    return {"receiver": receiver, "div16": divider, "trim": trimmed,
-            "strobe": receiver + divider + trimmed, "rx_slew": slew}
+    crossing = _measured(what, measure.crossings, wave.time, rx, 0.0, "both", start=2e-9)
+    figures["rx_slew"] = float(np.median(np.abs(np.interp(crossing, wave.time, slope))))
+    return figures
 
 
 def trim_delays(setup):
-    """delay_trim at a few codes, driven and loaded as in the top."""
+    """delay_trim at a few codes, one instance a code, driven and loaded as in the top.
+
+    Each instance holds its code from the operating point, and the delay of
+    the second div_ref edge is kept, because the first pulse after a code
+    change can come out off the settled delay.
+    """
     vdd = setup["vdd"]
     period = 1.0 / TRIM_RATE
-    steps = [(index * TRIM_HOLD * period - 0.1 * period if index else 0.0, code)
-             for index, code in enumerate(TRIM_CODES)]
-    stop = len(TRIM_CODES) * TRIM_HOLD * period
     half_period = period / 2 - 30e-12
-    body = f"""vdd vdd 0 {vdd}
-vdd_bench vdd_bench 0 {vdd}
-vsrc src 0 pulse(0 {vdd} 0 30p 30p {half_period:.6g} {period:.6g})
-rsrc src drive 50
-xdrive1 drive_b drive vdd_bench 0 sg13g2_inv_2
-xdrive2 div_ref drive_b vdd_bench 0 sg13g2_inv_1
-{stepped_code("trim", 8, steps, vdd)}
-xtrim div_ref strobe trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 delay_trim
-vtap tap_idle 0 0
-xdetector strobe tap_idle tap_idle bb_i bb_q clk_det vdd 0 detector"""
-    text = deck(setup, "delay_trim over codes", body)
-    text += control(stop, TRIM_STEP, ["v(div_ref)", "v(strobe)"])
+    lines = [f"vdd vdd 0 {vdd}", f"vdd_bench vdd_bench 0 {vdd}",
+             f"vsrc src 0 pulse(0 {vdd} {TRIM_START:.4g} 30p 30p {half_period:.6g} {period:.6g})",
+             "rsrc src drive 50"]
+    for index, code in enumerate(TRIM_CODES):
+        bits = " ".join(f"t{index}_{bit}" for bit in reversed(range(8)))
+        lines += [code_sources(f"t{index}_", 8, code, vdd),
+                  f"xdrive{index}a drive_b{index} drive vdd_bench 0 sg13g2_inv_2",
+                  f"xdrive{index}b div_ref{index} drive_b{index} vdd_bench 0 sg13g2_inv_1",
+                  f"xtrim{index} div_ref{index} strobe{index} {bits} vdd 0 delay_trim",
+                  f"vtap{index} tap_idle{index} 0 0",
+                  f"xdetector{index} strobe{index} tap_idle{index} tap_idle{index} "
+                  f"bb_i{index} bb_q{index} clk_det{index} vdd 0 detector"]
+    text = deck(setup, "delay_trim at fixed codes", "\n".join(lines))
+    stop = TRIM_START + 1.5 * period
+    vectors = [f"v({node}{index})" for index in range(len(TRIM_CODES))
+               for node in ("div_ref", "strobe")]
+    text += control(stop, TRIM_STEP, vectors)
     wave = simulate(setup, "trim", text)
 
-    what = "delay_trim run"
     half = vdd / 2
-    inputs = _measured(what, measure.crossings, wave.time, wave["v(div_ref)"], half, "rising")
-    outputs = _measured(what, measure.crossings, wave.time, wave["v(strobe)"], half, "rising")
     measured = []
     for index, code in enumerate(TRIM_CODES):
-        begin = (index * TRIM_HOLD + TRIM_HOLD - 1) * period
-        edge = inputs[(inputs > begin) & (inputs < begin + period)]
-        if len(edge) != 1:
-            raise BenchError(f"{what}: no div_ref edge for code {code}")
-        later = outputs[(outputs > edge[0]) & (outputs < edge[0] + period / 2)]
-        if len(later) != 1:
-            raise BenchError(f"{what}: no strobe edge for code {code}")
-        measured.append(later[0] - edge[0])
-    delays = np.interp(np.arange(256), TRIM_CODES, measured)
-    return [float(value) for value in delays]
+        what = f"delay_trim run, code {code}"
+        inputs = _measured(what, measure.crossings, wave.time, wave[f"v(div_ref{index})"], half,
+                           "rising")
+        outputs = _measured(what, measure.crossings, wave.time, wave[f"v(strobe{index})"], half,
+                            "rising")
+        delays = _measured(what, measure.delays_after, inputs, outputs)
+        if len(delays) < 2:
+            raise BenchError(f"{what}: {len(delays)} strobe edges, two needed")
+        measured.append(float(delays[1]))
+    return [float(value) for value in np.interp(np.arange(256), TRIM_CODES, measured)]
 
 
 # ----------------------------------------------------------------------------
 # All block runs of one corner
 # ----------------------------------------------------------------------------
+
+def header_temperature(setup):
+    for line in Path(setup["header"]).read_text().splitlines():
+        if line.strip().lower().startswith(".temp"):
+            return float(line.split()[1])
+    raise BenchError(f"{setup['header']} sets no .temp")
+
+
+def cpu_summary(cpu):
+    """CPU seconds by kind of run, from the deck names."""
+    kinds = {}
+    for name, seconds in cpu.items():
+        kind = name.split("_")[0]
+        count, total = kinds.get(kind, (0, 0.0))
+        kinds[kind] = (count + 1, total + seconds)
+    return ", ".join(f"{kind} {count} x {total:.0f} s" for kind, (count, total) in
+                     sorted(kinds.items(), key=lambda item: -item[1][1]))
+
 
 def measure_blocks(run_folder, header_path, netlist_path, vdd, f_ref_list, corner=None):
     """Parameter sets of the model at one corner, {f_ref: set}."""
@@ -613,19 +730,18 @@ def measure_blocks(run_folder, header_path, netlist_path, vdd, f_ref_list, corne
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(loop_bench.SPICEINIT.read_text())
     setup = {"run": run, "header": Path(header_path), "netlist": Path(netlist_path),
-             "vdd": float(vdd)}
+             "vdd": float(vdd), "cpu": {}}
     if corner is None:
         first = (Path(header_path).read_text().splitlines() or [""])[0]
         corner = os.environ.get("SIGNOFF_CORNER") or first.lstrip("* ").strip() or "unnamed"
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    temperature = header_temperature(setup)
 
+    # One code survey for every f_ref
     tuning = Tuning(setup)
-    codes = {}
-    # the top frequency first: its band is nearest the reset band 16
-    for f_ref in sorted(f_ref_list, reverse=True):
-        codes[f_ref] = tuning.search(f_ref / 2)
+    bands = tuning.survey([f_ref / 2 for f_ref in f_ref_list])
+    codes = {f_ref: (bands[f_ref / 2], 128) for f_ref in f_ref_list}
 
-    sets, cycles = {}, {}
+    sets, cycles, bias = {}, {}, {}
     for f_ref in f_ref_list:
         band, fine = codes[f_ref]
         f_free = tuning.points[band, fine]
@@ -646,23 +762,40 @@ def measure_blocks(run_folder, header_path, netlist_path, vdd, f_ref_list, corne
               f"+{params['lock_range_hi_pct']:.2f} / -{params['lock_range_lo_pct']:.2f} %",
               flush=True)
 
+    # Paths at both ends of the temperature range. A corner between them
+    # takes its own delays by linear interpolation in temperature, which
+    # saves a run of the whole top.
     top = max(f_ref_list)
     band, fine = codes[top]
     f_free = sets[top]["f_free"]
-    strobe = strobe_path(setup, top)
+    ends = {label: paths(setup, top, band, fine, f_free,
+                         None if temp == temperature else temp)
+            for label, temp in DRIFT_TEMPS.items()}
+    cold, hot = DRIFT_TEMPS["cold"], DRIFT_TEMPS["hot"]
+    if not cold <= temperature <= hot:
+        raise BenchError(f"corner temperature {temperature} C lies outside {cold} to {hot} C")
+    weight = (temperature - cold) / (hot - cold)
+    nominal = {key: (1 - weight) * ends["cold"][key] + weight * ends["hot"][key]
+               for key in ends["cold"]}
+    delay_div16 = nominal["receiver"] + nominal["div16"]
     trim = trim_delays(setup)
-    tap = tap_delay(setup, band, fine, f_free)
+    offset = nominal["trim"] - trim[128]
+    trim = [delay + offset for delay in trim]
     drift = {}
-    for label, temp in DRIFT_TEMPS.items():
-        drift[f"strobe_{label}_s"] = strobe_path(setup, top, temp=temp)["strobe"]
-        drift[f"tap_{label}_s"] = tap_delay(setup, band, fine, f_free, temp)["tap"]
+    for label, end in ends.items():
+        drift[f"strobe_{label}_s"] = delay_div16 + trim[128] + end["strobe"] - nominal["strobe"]
+        drift[f"tap_{label}_s"] = end["tap"]
+    print(f"blocks: strobe path {nominal['strobe'] * 1e9:.3f} ns, tap {nominal['tap'] * 1e12:.0f} "
+          f"ps; from -40 to 125 C the strobe moves "
+          f"{(drift['strobe_hot_s'] - drift['strobe_cold_s']) * 1e12:+.0f} ps and the tap "
+          f"{(drift['tap_hot_s'] - drift['tap_cold_s']) * 1e12:+.0f} ps", flush=True)
 
     # one ISF at the top frequency serves every set, in output phase
     from model import noise as jitter
     curves = jitter.isf_run(setup, sets[top], tuning.bias[band, fine])
     for f_ref, params in sets.items():
         params["noise"], gains = jitter.oscillator_noise(
-            setup, params, tuning, strobe["rx_slew"], cycles[f_ref], curves)
+            setup, params, tuning, nominal["rx_slew"], cycles[f_ref], curves)
         if f_ref == top:
             top_gains = gains
             print(f"blocks: tuning gains {gains['v_band'] / 1e9:.3f} GHz/V from v_band, "
@@ -670,9 +803,9 @@ def measure_blocks(run_folder, header_path, netlist_path, vdd, f_ref_list, corne
 
     shared = settling(setup, band, fine, f_free, cycles[top], top_gains)
     shared.update({
-        "delay_div16_s": strobe["div16"],
-        "delay_div8_s": tap["div8"],
-        "delay_tap_s": tap["tap"],
+        "delay_div16_s": delay_div16,
+        "delay_div8_s": nominal["div8"],
+        "delay_tap_s": nominal["tap"],
         "delay_trim_s": trim,
         "detector_offset_s": 0.0,
         "drift": drift,
@@ -682,7 +815,7 @@ def measure_blocks(run_folder, header_path, netlist_path, vdd, f_ref_list, corne
         params.update({key: (dict(value) if isinstance(value, dict) else
                              list(value) if isinstance(value, list) else value)
                        for key, value in shared.items()})
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (used.ru_utime + used.ru_stime) - (started.ru_utime + started.ru_stime)
-    print(f"blocks: {len(tuning.points)} code-search runs, ngspice CPU {cpu:.1f} s", flush=True)
+    total = sum(setup["cpu"].values())
+    print(f"blocks: {len(tuning.points)} code-search runs, ngspice CPU {total:.1f} s "
+          f"({cpu_summary(setup['cpu'])})", flush=True)
     return sets

@@ -12,7 +12,7 @@ OFFSETS        = np.geomspace(1e4, 1e9, 21)
 
 # charge kicks for the ISF
 ISF_NODES      = ["osc_ip", "xilo.si_p", "xilo.tail_i"]
-ISF_KICKS      = 12         # a node, 36 in one transient
+ISF_KICKS      = 10         # a node, 30 in one transient
 ISF_CHARGE     = 1e-15      # C, a few % of the timing capacitor's swing
 ISF_WIDTH      = 20e-12
 ISF_SPACING    = 1          # whole output cycles between kicks
@@ -234,9 +234,9 @@ def oscillator_noise(setup, params, tuning, rx_slew, instants, curves):
     run = setup["run"]
     for old in run.glob("noise_*.raw"):
         old.unlink()
-    blocks.ngspice(run, "noise.sp", noise_deck(setup, bias, instants), "noise.log")
-    blocks.ngspice(run, "bias_noise.sp", bias_noise_deck(setup, params, instants),
-                   "bias_noise.log")
+    tag = f"{params['f_ref'] / 1e9:.2f}g"
+    blocks.spice(setup, f"noise_{tag}", noise_deck(setup, bias, instants))
+    blocks.spice(setup, f"bias_noise_{tag}", bias_noise_deck(setup, params, instants))
 
     senses = []
     for index in range(INSTANTS):
@@ -244,7 +244,7 @@ def oscillator_noise(setup, params, tuning, rx_slew, instants, curves):
         for label in SENSES:
             path = run / f"noise_{index}_{label}.raw"
             if not path.exists():
-                raise BenchError(f"noise run wrote no {path.name}, see {run / 'noise.log'}")
+                raise BenchError(f"noise run wrote no {path.name}, see {run / f'noise_{tag}.log'}")
             per_sense[label] = device_totals(read_noise(path))
         senses.append(per_sense)
 
@@ -299,7 +299,7 @@ def oscillator_noise(setup, params, tuning, rx_slew, instants, curves):
 
     # Bias lines: the probe resistor's 4kTR gives the gain from line to tail.
     # A rising line draws more tail current, which is charge out of the node.
-    probe = 4 * BOLTZMANN * (273.15 + _temperature(setup)) * PROBE
+    probe = 4 * BOLTZMANN * (273.15 + blocks.header_temperature(setup)) * PROBE
     gains = {}
     for line in ("v_band", "v_fine"):
         name = _find(senses[0]["tail_i"], f"rprobe_{line}")
@@ -320,13 +320,6 @@ def oscillator_noise(setup, params, tuning, rx_slew, instants, curves):
     result["total"] = [float(value) for value in 10 * np.log10(sum(power.values()))]
     result["ref_jitter_s"] = reference_jitter(run, params["f_ref"], rx_slew)
     return result, gains
-
-
-def _temperature(setup):
-    for line in setup["header"].read_text().splitlines():
-        if line.strip().lower().startswith(".temp"):
-            return float(line.split()[1])
-    raise BenchError(f"{setup['header']} sets no .temp")
 
 
 def _find(devices, prefix):

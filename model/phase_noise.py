@@ -36,12 +36,6 @@ def fit_frequency_noise(noise, source="total"):
     return float(h2), float(h3)
 
 
-def phase_noise(h2, h3, offsets):
-    """L(f) in dBc/Hz of the fitted white and flicker parts."""
-    offsets = np.asarray(offsets, dtype=float)
-    return 10 * np.log10(h2 / offsets ** 2 + h3 / offsets ** 3)
-
-
 class FlickerSource:
     """Flicker frequency noise as a sum of first-order processes.
 

@@ -12,11 +12,12 @@ import numpy as np
 
 from model import cosim
 from model.figures import FigureError, bandwidth_3db, phase_series_jitter, tone_amplitude
-from model.params import check_sets
+from model.params import check_sets, nearest_codes
 
 COLD_START_LIMIT = 20e-6
 DITHER_TIME = 10.24e-6
 TONE_DEGREES = 10.0
+FALLBACK_LOCK_LIMIT = 15e-6
 FALLBACK_TONES = (0.25e6, 0.5e6, 1e6, 2e6, 4e6, 8e6, 16e6)
 INJECTION_TONES = (1e6, 3e6, 10e6, 30e6, 100e6)
 TRACKING_STEP_DEGREES = 6.0
@@ -166,11 +167,20 @@ async def fallback(dut):
     for f_ref, params in parameter_sets().items():
         loop = await cosim.start_loop(dut, params, seed_of(f_ref, 3000), noise=False)
         model = loop.model
-        loop.write(cosim.BAND, params["band"])
-        loop.write(cosim.FINE, params["fine"])
+        band, fine = nearest_codes(f_ref / 2, frequency=model.frequency)
+        loop.write(cosim.BAND, band)
+        loop.write(cosim.FINE, fine)
         loop.write(cosim.CTRL, cosim.ENABLE | cosim.MODE_FALLBACK | cosim.RESTART
                    | cosim.ENTRY_TRACKING)
-        await loop.run(3e-6)
+
+        # The PLL stages run 4 to 5 us from the entry at 0.8 GHz, so the window
+        # opens once the logic has left them and reports lock
+        settled = await loop.run(FALLBACK_LOCK_LIMIT, until=lambda loop: (
+            loop.state["state"] == cosim.STATE_FALLBACK and loop.state["locked"] == 1))
+        if not settled:
+            raise FigureError(f"fallback at {f_ref / 1e9:.2f} GHz: no lock in the FALLBACK "
+                              f"state within {FALLBACK_LOCK_LIMIT * 1e6:.0f} us of the entry "
+                              f"(state {loop.state['state']}, locked {loop.state['locked']})")
         begin = model.t
         await loop.run(DITHER_TIME)
         dither = dither_ps(model, begin)

@@ -2,6 +2,7 @@
 # noise.py   Kick responses, ISF phase noise and integrated jitter
 # ============================================================================
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -271,6 +272,61 @@ def integrated_jitter(noise, transfer=None, f_lo=1e5, f_hi=1e8, *, carrier_hz,
         density = density * gain
     phase_variance = 2 * np.trapezoid(density, grid)
     return float(np.sqrt(phase_variance) / (2 * np.pi * carrier))
+
+
+# ----------------------------------------------------------------------------
+# Jitter of a locked mode
+# ----------------------------------------------------------------------------
+
+def low_pass(bandwidth_hz):
+    """Power transfer |H|^2 of a first-order loop, reference to output."""
+    corner = _corner(bandwidth_hz)
+    return lambda offset: 1.0 / (1.0 + (offset / corner) ** 2)
+
+
+def high_pass(bandwidth_hz):
+    """Power transfer |1 - H|^2 of a first-order loop, oscillator to output."""
+    corner = _corner(bandwidth_hz)
+    return lambda offset: (offset / corner) ** 2 / (1.0 + (offset / corner) ** 2)
+
+
+def reference_density(noise, f_lo=1e5, f_hi=1e8):
+    """Flat timing-jitter density, s^2/Hz, behind the reference's rms jitter.
+
+    ref_jitter_s is the forwarded clock's rms jitter from f_lo to f_hi, taken
+    as white phase noise.
+    """
+    if not isinstance(noise, dict) or "ref_jitter_s" not in noise:
+        raise MeasurementError("noise has no 'ref_jitter_s'")
+    jitter = _array(noise["ref_jitter_s"], "ref_jitter_s")
+    if jitter.size != 1 or jitter[0] < 0:
+        raise MeasurementError("ref_jitter_s must be one rms jitter, not negative")
+    return float(jitter[0]) ** 2 / (f_hi - f_lo)
+
+
+def mode_jitter(noise, bandwidth_hz, *, carrier_hz, f_lo=1e5, f_hi=1e8, points=2000):
+    """rms jitter, s, of a locked mode: (oscillator, reference).
+
+    The oscillator's own noise, total of the noise dict, is suppressed inside
+    the loop's bandwidth and the reference's jitter passes inside it, each
+    through a first-order transfer with the given -3 dB bandwidth.
+    """
+    oscillator = integrated_jitter(noise, high_pass(bandwidth_hz), f_lo, f_hi,
+                                   carrier_hz=carrier_hz)
+    grid = np.geomspace(f_lo, f_hi, points)
+    passed = low_pass(bandwidth_hz)(grid)
+    reference = math.sqrt(reference_density(noise, f_lo, f_hi) * np.trapezoid(passed, grid))
+    return oscillator, reference
+
+
+def _corner(bandwidth_hz):
+    try:
+        corner = float(bandwidth_hz)
+    except (TypeError, ValueError):
+        raise MeasurementError("bandwidth_hz is not a number") from None
+    if not (math.isfinite(corner) and corner > 0):
+        raise MeasurementError(f"bandwidth_hz must be positive, not {bandwidth_hz!r}")
+    return corner
 
 
 # ----------------------------------------------------------------------------

@@ -192,3 +192,56 @@ def test_divider_slip_moves_the_strobe_by_one_reference_period(counts):
     assert sum(abs(step - period) > 1e-13 for step in steps) == 1
     moved = [step - period for step in steps if abs(step - period) > 1e-13][0]
     assert moved == pytest.approx(-counts / params["f_ref"], abs=1e-13)
+
+
+# ----------------------------------------------------------------------------
+# Code survey of the block runs on a known tuning law
+# ----------------------------------------------------------------------------
+
+def uneven_tuning(band, fine):
+    """Band step rising from 2.4 % at band 0 to 3.2 % at band 31, fine step 0.05 %."""
+    level = 0.3e9 * math.prod(1.024 + 0.008 * code / 31 for code in range(band))
+    return level * (1 + 5e-4 * (fine - 128))
+
+
+def exact_band(target):
+    levels = [math.log(uneven_tuning(band, 128)) for band in range(32)]
+    goal = math.log(target)
+    band = max(code for code in range(31) if levels[code] <= goal)
+    return band + (goal - levels[band]) / (levels[band + 1] - levels[band])
+
+
+@pytest.fixture
+def tuning(monkeypatch):
+    from model import blocks
+
+    runs = []
+
+    def free_running(setup, band, fine, guess):
+        runs.append((band, fine))
+        return uneven_tuning(band, fine), {}
+
+    monkeypatch.setattr(blocks, "free_running", free_running)
+    survey = blocks.Tuning({})
+    survey.runs = runs
+    return survey
+
+
+def test_survey_finds_a_band_near_every_target(tuning):
+    from model import blocks
+
+    bands = tuning.survey([0.4e9, 0.5e9, 0.6e9])
+    for target, band in bands.items():
+        assert abs(band - exact_band(target)) <= blocks.SURVEY_SLACK
+    assert len(tuning.runs) <= 7
+    for band in bands.values():
+        assert tuning.fine_step(band) == pytest.approx(5e-4, rel=0.03)
+
+
+@pytest.mark.parametrize("target", [0.41e9, 0.55e9, 0.70e9])
+def test_search_lands_within_the_fine_tolerance(tuning, target):
+    from model import blocks
+
+    band, fine = tuning.search(target)
+    assert abs(uneven_tuning(band, fine) / target - 1) < blocks.FINE_TOLERANCE
+    assert (band, fine) in tuning.runs

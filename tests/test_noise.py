@@ -177,6 +177,56 @@ def test_jitter_rejects_garbled_noise():
 
 
 # ----------------------------------------------------------------------------
+# Jitter of a locked mode
+# ----------------------------------------------------------------------------
+
+def arctan_span(corner, f_lo=1e5, f_hi=1e8):
+    return math.atan(f_hi / corner) - math.atan(f_lo / corner)
+
+
+def test_oscillator_noise_is_suppressed_inside_the_bandwidth():
+    # A / f^2 through (f/fc)^2 / (1 + (f/fc)^2) integrates to A / fc * arctan span
+    corner = 3e6
+    variance = 2 * 1e2 * arctan_span(corner) / corner
+    expected = math.sqrt(variance) / (2 * math.pi * 0.5e9)
+    oscillator, _ = noise.mode_jitter(noise_dict(), corner, carrier_hz=0.5e9)
+    assert oscillator == pytest.approx(expected, rel=2e-3)
+
+
+def test_reference_jitter_passes_inside_the_bandwidth():
+    # flat density S through 1 / (1 + (f/fc)^2) integrates to S fc * arctan span
+    corner = 10e6
+    source = dict(noise_dict(), ref_jitter_s=1e-12)
+    density = 1e-24 / (1e8 - 1e5)
+    _, reference = noise.mode_jitter(source, corner, carrier_hz=0.5e9)
+    assert reference == pytest.approx(math.sqrt(density * corner * arctan_span(corner)),
+                                      rel=2e-3)
+
+
+@pytest.mark.parametrize("narrow, wide", [(0.3e6, 20e6), (20e6, 0.3e6)])
+def test_wider_loop_passes_more_reference_and_less_oscillator(narrow, wide):
+    source = dict(noise_dict(), ref_jitter_s=1e-12)
+    results = {corner: noise.mode_jitter(source, corner, carrier_hz=0.5e9)
+               for corner in (narrow, wide)}
+    small, large = sorted((narrow, wide))
+    assert results[large][0] < results[small][0]
+    assert results[large][1] > results[small][1]
+
+
+def test_mode_jitter_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        noise.mode_jitter(noise_dict(), 0.0, carrier_hz=0.5e9)
+    with pytest.raises(MeasurementError):
+        noise.mode_jitter(noise_dict(), "wide", carrier_hz=0.5e9)
+    without = noise_dict()
+    del without["ref_jitter_s"]
+    with pytest.raises(MeasurementError):
+        noise.mode_jitter(without, 1e6, carrier_hz=0.5e9)
+    with pytest.raises(MeasurementError):
+        noise.mode_jitter(dict(noise_dict(), ref_jitter_s=-1e-12), 1e6, carrier_hz=0.5e9)
+
+
+# ----------------------------------------------------------------------------
 # ngspice noise output
 # ----------------------------------------------------------------------------
 

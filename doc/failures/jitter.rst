@@ -7,48 +7,65 @@ jitter: block runs and phase-noise estimate
 
 model/blocks.py measures the model's parameters at one corner
 (``measure_blocks``), and model/noise.py estimates the free-running phase
-noise by source. Every figure below comes from schematic block runs in
-build/jitter/, made by benches/jitter/block_runs.py on the leaf netlists as
-they stood at the time of the runs. Phase noise and jitter are estimates
+noise by source. Every figure below comes from schematic block runs, made
+by the model bench (model/bench.py, run folder build/model/CORNER) or by
+benches/jitter/block_runs.py (build/jitter/) on the leaf netlists as they
+stood at the time of the runs. Phase noise and jitter are estimates
 from simulated sensitivities and device noise, because ngspice has no
 periodic noise analysis and its devices are silent in a transient.
 
 1. Block runs
 -------------
 
-The runs of one corner are listed below with their CPU time in the tt run
-(one ngspice thread each, on this machine while other runs shared it). The
-split comes from single runs of each deck made while designing, and the
-total from the whole tt run. The ss run took 505 s and the ff run 537 s.
+The runs of one corner are listed below with their CPU time in the model
+bench run at tt on the final leaf netlists (build/model/tt, one ngspice
+thread each, on this machine while other runs shared it).
 
 =====================  ==============================================  ========
 run                    content                                         CPU, s
 =====================  ==============================================  ========
-free-running, 7 runs   receiver, bias_dac, ilo, quad_converter         about 65
-phase response, 3      the same with inj_en high, 10 single periods    about 90
-strobe path, 3         receiver, bias_dac, div16, delay_trim,          about 100
-                       detector at 27, -40 and 125 C
-delay_trim             5 codes, driven by kit inverters                about 35
-tap path, 3            oscillator block, detector and div8 at 27,      about 57
-                       -40 and 125 C
-ISF                    36 charge kicks, ilo and quad_converter         about 30
-.noise, 3 sets         12 held operating points, 2 sense nodes         about 45
-settling               bias_dac with the core held, 520 ns             about 20
-total                                                                   502
+free-running, 6 runs   receiver, bias_dac, ilo, quad_converter         90
+phase response, 3      the same with inj_en high, 10 single periods    89
+paths, 2               the top with inj_en low at -40 and 125 C:       91
+                       receiver, div16, delay_trim, detector on the
+                       running taps, div8
+delay_trim             4 codes, one instance each, kit inverters       23
+ISF                    30 charge kicks, ilo and quad_converter         31
+.noise, 3 sets         8 held operating points, 2 sense nodes          22
+bias-line noise, 3     v_band, v_fine and receiver .noise              18
+settling               bias_dac with the core held, 300 ns             14
+total                                                                   377
 =====================  ==============================================  ========
 
-The code search runs free-running transients of nine cycles after 4 ns and
-fits the cycle frequencies with a settling exponential, because the
-oscillator's start disturbs v_band, which recovers with a time constant of
-about 15 ns. One search serves all three frequencies. Newton steps over the
-bands at fine 128 start from the band already run nearest the target, and a
-fine code within one of a measured code is not run.
+The code search is one survey for all three frequencies. It runs band 16 at
+fine 128, then for each target, farthest first, the band that the measured
+bands predict, until one lies within one band step of the target. Log
+frequency is interpolated between the measured bands that bracket the
+target. One more run, fine 64 in the band of the 1.0 GHz set, gives the fine
+step, which serves every band. The model takes the codes nearest each target
+from its own tuning table, and each set keeps its measured band at fine 128
+for the phase response. A free-running run lasts seven cycles after 4 ns
+and fits the cycle frequencies with a settling exponential, because the
+oscillator's start disturbs the tail, which recovers with a time constant of
+about 15 ns. The fit from 4 ns gives the frequency of an 80 ns run within
+0.02 %.
+
+The path runs start the forwarded clock at the common mode, so ref_cmos
+toggles from the first cycle. They halt at a strobe edge once clk_logic has
+had eight oscillator cycles to follow a tap edge. A corner between -40 and
+125 C (tt) takes its own delays by linear interpolation in temperature
+between the two runs, and ss and ff use the run at their own temperature.
+delay_trim is measured on the second div_ref edge, because the first pulse
+after power-up came out 365 ps slow at code 0 and 190 ps slow at code 128.
+Its table is shifted so that code 128 matches the delay in the path run,
+where div16 drives it.
 
 The settling run holds the oscillator core at one point of its cycle, so
 the bias DAC drives the real tail gates without an oscillating run. The
 frequency error is the departure of v_band and v_fine through the tuning
 gains of section 3, and the settling time runs to the last sample outside
-0.1 % of the frequency.
+0.1 % of the frequency. The band window is 250 ns and is doubled once when
+the band needs more than 0.8 of it.
 
 2. Phase response
 -----------------
@@ -83,14 +100,14 @@ advancing shifts (lock_range_lo_pct).
 3. Phase-noise method
 ---------------------
 
-The ISF comes from 36 charge kicks of 1 fC in one transient, 12 each into
+The ISF comes from 30 charge kicks of 1 fC in one transient, 10 each into
 osc_ip, si_p and tail_i, on the ilo and quad_converter with the bias lines
 held at the operating point of the block run. One ISF, measured at the
 1.2 GHz codes, serves the three sets as a function of output phase. The n
 side, the Q stage and tail_q follow by the half-period and quarter-period
 symmetry of the oscillator.
 
-Device noise comes from ``.noise`` at 12 operating points along one cycle,
+Device noise comes from ``.noise`` at 8 operating points along one cycle,
 taken from the phase-response run before its first injected period. The
 core nodes are held by voltage sources whose currents are read through
 unit-gain current-controlled sources. Each device's white and flicker parts
@@ -103,98 +120,91 @@ gains found this way at tt are 1.78 GHz/V from v_band and 1.13 GHz/V from
 v_fine. The fine code steps give 1.31 GHz/V from v_fine, so the estimate
 is about 14 % low there.
 
+Each mode shapes the free-running total with a first-order transfer whose
+-3 dB frequency the model measures with the logic (small phase tones on the
+forwarded clock). With injection the oscillator's own noise is suppressed
+inside the injection-locking bandwidth and the forwarded clock's jitter
+passes inside it. In fallback the same holds at the PLL bandwidth. The
+forwarded clock's jitter is the receiver's output noise over the slew of
+rx_p - rx_n, taken as white phase noise. The bang-bang dither of the
+noiseless model run with the logic is added root-sum-square.
+
 4. Results at tt
 ----------------
 
-The 1.2 GHz set of the tt run is summarised below (schematic,
-build/jitter/tt_full).
+The sets of the model bench run at tt on the final cells are summarised
+below (schematic, build/model/tt).
 
-======================  ================================================
-key                     value
-======================  ================================================
-band, fine              11, 119
-f_free                  0.59992 GHz
-fine_step               4.84e-4
-band_ratio              1.0292
-lock_range_hi_pct       5.75 %
-lock_range_lo_pct       4.87 %
-settle_fine_s           0.77 ns (32 codes)
-settle_band_s           151 ns (band 11 to 12)
-delay_div16_s           82 ps
-delay_div8_s            255 ps
-delay_tap_s             302 ps
-delay_trim_s            1.553 ns at code 0, 2.491 ns at 128, 3.423 ns
-                        at 255
-drift, strobe path      3.153 ns at -40 C, 3.223 ns at 125 C
-drift, tap path         298 ps at -40 C, 320 ps at 125 C
-ref_jitter_s            0.22 ps
-======================  ================================================
+======================  ============  ============  ============
+key                     0.8 GHz       1.0 GHz       1.2 GHz
+======================  ============  ============  ============
+band, fine              11, 128       19, 128       25, 128
+f_free                  0.4053 GHz    0.5004 GHz    0.6020 GHz
+band_ratio              1.0249        1.0296        1.0337
+lock range              +4.30 / -4.08 +3.73 / -3.03 +3.12 / -3.15
+======================  ============  ============  ============
+
+The settings shared by the three sets are a fine step of 4.73e-4, settle_fine_s
+2.3 ns, settle_band_s 106 ns, pins to div_ref 538 ps, div8 221 ps, tap 318 ps
+and delay_trim 1.60, 2.52 and 3.43 ns at codes 0, 128 and 255. From -40 to
+125 C the strobe path moves by -2 ps and the tap path by +36 ps.
 
 The table gives L(f) at 1 MHz and the free-running rms jitter from 100 kHz
-to 100 MHz of the 1.2 GHz set, and for each set the jitter after a
-first-order high-pass at 2 MHz, which stands in for the fallback loop until
-the model shapes it.
+to 100 MHz of the 1.2 GHz set by source.
 
-===============  ========  ============  ========  ========  ========
-source           L(1 MHz)  free-running  0.8 GHz   1.0 GHz   1.2 GHz
-===============  ========  ============  ========  ========  ========
-bias_dac         -71.0     428           73.1      74.4      77.6
-loads, latch     -95.1     43.4          6.27      5.96      5.74
-band_tail        -97.4     34.6          5.35      4.81      4.41
-fine_tail        -100.0    25.4          3.41      3.48      3.25
-relaxation_pair  -102.1    16.6          3.09      2.81      2.55
-injector         -104.4    14.5          2.86      2.35      1.96
-steering         -109.2    4.25          1.32      1.20      1.12
-total            -71.0     433           73.8      75.0      78.1
-===============  ========  ============  ========  ========  ========
+===============  ==============  ==================
+source           L(1 MHz), dBc   free-running, ps
+===============  ==============  ==================
+bias_dac         -71.7           429
+loads, latch     -98.0           27.2
+band_tail        -100.5          21.4
+fine_tail        -103.1          15.5
+steering         -104.1          7.4
+injector         -106.6          10.7
+relaxation_pair  -113.1          3.7
+total            -71.6           431
+===============  ==============  ==================
 
-L(f) is in dBc/Hz and the jitter in ps rms.
+The jitter estimate of each mode at tt splits as in the next table (ps rms,
+100 kHz to 100 MHz). The forwarded clock contributes 0.03 ps or less in
+either mode.
 
-The slow and fast corners give the figures in the next table (schematic,
-build/jitter/ss_full and build/jitter/ff_full). The ff run was made before
-the silent pins were given the link's 50 ohm source, which section 6
-explains. Jitter is after the 2 MHz high-pass, worst of the three sets.
+=========  =========  ==============  ==========  =========  ==============  ==========
+f_ref      injection  oscillator      dither      fallback   oscillator      dither
+           bandwidth  with injection  injection   bandwidth  in fallback     fallback
+=========  =========  ==============  ==========  =========  ==============  ==========
+0.8 GHz    31.0 MHz   8.13            1.04        0.42 MHz   184             4.72
+1.0 GHz    31.3 MHz   8.31            1.13        0.49 MHz   179             3.88
+1.2 GHz    36.0 MHz   7.46            0.83        0.64 MHz   158             3.83
+=========  =========  ==============  ==========  =========  ==============  ==========
 
-======================  ================  ================  ================
-figure                  tt                ss                ff
-======================  ================  ================  ================
-codes at 1.2 GHz        11, 119           12, 130           7, 158
-band 0, fine 0          0.4112 GHz        0.4258 GHz        0.4570 GHz
-lock range at 1.2 GHz   +5.75 / -4.87 %   +3.49 / -2.58 %   +8.11 / -6.50 %
-lock range at 0.8 GHz   +11.65 / -8.31 %  +9.28 / -5.95 %   +13.33 / -7.37 %
-settle_band_s           151 ns            193 ns            197 ns
-strobe path, -40 C      3.153 ns          4.188 ns          2.431 ns
-strobe path, 125 C      3.223 ns          4.042 ns          2.538 ns
-tuning gain, v_band     1.78 GHz/V        0.96 GHz/V        2.30 GHz/V
-bias_dac jitter         77.6 ps           53.3 ps           83.1 ps
-total jitter            78.1 ps           54.1 ps           83.5 ps
-======================  ================  ================  ================
-
-Band 0 at fine 0 lies above 0.4 GHz at every corner, so the 0.8 GHz sets
-hold the lowest codes and a free-running frequency 2.8 to 14 % above
-f_ref / 2.
+jitter_injection_ps is therefore 8.39 ps (limit 10) and jitter_fallback_ps
+184 ps (limit 25) at tt. doc/plots/phase_noise_tt.png shows the 1.2 GHz
+set by source and shaped for both modes, and doc/plots/jitter_transfer.png
+the model's transfer at 1.0 GHz.
 
 5. Bias DAC noise dominates
 ---------------------------
 
 What failed: the noise of the bias DAC on v_band and v_fine sets the phase
-noise about 25 dB above every core device, and even behind a 2 MHz
-high-pass it gives 73 to 78 ps at tt, and 51 to 83 ps over the three
-corners, against the 25 ps fallback limit.
+noise about 25 dB above every core device. Shaped by the fallback loop it
+gives 158 to 184 ps at tt against the 25 ps fallback limit, while the
+injection-locking bandwidth of 31 to 36 MHz suppresses it to 7.5 to 8.3 ps,
+inside the 10 ps limit with injection.
 
-Cause: the lines carry 197 nV/sqrt(Hz) (v_band) and 164 nV/sqrt(Hz)
-(v_fine) at 1 MHz, mostly flicker of the DAC's current mirrors, and neither
-is filtered below a few MHz. They reach the tail current through 1.1 to
-1.8 GHz/V. The two lines are summed as uncorrelated sources, so a common
+Cause: the lines carry mostly flicker noise of the DAC's current mirrors,
+and neither is filtered below a few MHz. The final cells reach the tail
+current through 4.3 GHz/V (v_band) and 2.7 GHz/V (v_fine) at tt, more than
+twice the gains of the first cells, so the free-running jitter rose from
+78 ps behind a 2 MHz high-pass to 158 to 184 ps behind the measured fallback
+bandwidth. The two lines are summed as uncorrelated sources, so a common
 origin in the DAC's mirror would raise the bias_dac row by up to 3 dB.
 
 Fix: not made here, because bias_dac belongs to another block. A larger
-filter capacitor on v_band and one on v_fine, or longer mirror devices,
-would act on this row. The tail devices at 0.13 um, raised in the plan's
-review, are not the largest source: band, fine and steering together give
-about 5.6 ps above 2 MHz at 1.2 GHz, below the bias DAC by a factor of 14.
+filter capacitor on v_band and on v_fine, or longer mirror devices, would
+act on this row, by about 17 dB for the fallback limit.
 
-Runs: build/jitter/tt_full, ss_full and ff_full, model/noise.py.
+Runs: the model bench at tt (build/model/tt), model/noise.py.
 
 6. Design failures of the block runs
 ------------------------------------
@@ -213,8 +223,10 @@ about 15 ns and then ramps slowly. The held-core run of section 1 replaced
 it, with a 400 ns window, and gives 151 ns at tt.
 
 Free-running runs too short. A fixed 16 ns run held only six rising edges
-at 0.5 GHz, fewer than the settled-frequency fit needs. The run now lasts
-nine cycles of the lowest frequency that the estimate allows.
+at 0.5 GHz, fewer than the settled-frequency fit needs, and later a window
+sized for 0.65 GHz held seven edges at 0.458 GHz once the band range had
+moved down. The window is now sized from the estimate and run again from
+the run's own frequency when the edges show it outside the window's spread.
 
 Strobe never rose. The receiver's output starts toggling about 8 ns after
 the operating point, the second div_ref edge comes at 15.6 ns, and
@@ -238,12 +250,47 @@ kept.
 delay_trim at code 128 reads 2.49 ns driven by kit inverters and 2.69 ns
 driven by div16 in the strobe run. delay_trim_s holds the first, and the
 strobe-path drift figures the second, so the model should take the drift
-as a difference between its two temperatures.
+as a difference between its two temperatures. The drift figures are now
+the corner's delays plus that difference, and the trim table is shifted to
+the delay measured behind div16.
 
-7. CPU time
+7. First pulse through delay_trim
+---------------------------------
+
+With five delay_trim instances in one run, each at its code from the
+operating point, the first div_ref edge came out 365 ps slower than the
+second at code 0 and 190 ps slower at code 128 (tt). The switched loads do
+not start in their periodic state, so the runs measure the second edge, and
+the path run fails if the only div_ref edge it measured is the first after
+power-up.
+
+8. CPU time
 -----------
 
-The block runs took 502 CPU-seconds at tt, 505 at ss and 537 at ff,
-against about 240 planned for them within the model bench's 7 minutes. The strobe-path and tap-path runs
-at three temperatures and the delay_trim run take about 190 s of it, and
-the phase responses about 90 s.
+The block runs took 502 to 537 CPU-seconds a corner before, and 377 s at tt
+after the changes listed in the model note (doc/failures/model.rst, section
+8), against about 240 planned.
+
+9. Corners
+----------
+
+The model bench gave the figures below at ss (schematic, build/model/ss).
+The run at ff stopped because the oscillator does not run at ff and 125 C
+(doc/failures/model.rst, section 12).
+
+======================  ================  ================
+figure                  tt                ss
+======================  ================  ================
+codes at 1.2 GHz        25, 128           25, 128
+lock range at 1.2 GHz   +3.12 / -3.15 %   +2.28 / -2.31 %
+lock range at 0.8 GHz   +4.30 / -4.08 %   +3.82 / -3.42 %
+injection bandwidth     31.0 to 36.0 MHz  8.8 to 16.1 MHz
+strobe path, -40..125   -2 ps             -172 ps
+tap path, -40..125      +36 ps            +28 ps
+jitter with injection   8.39 ps           21.9 ps
+jitter in fallback      184 ps            192 ps
+======================  ================  ================
+
+At ss the injection-locking bandwidth at 1.2 GHz is only 8.8 MHz, so the
+bias DAC's noise passes above it and the jitter with injection exceeds the
+10 ps limit as well.
