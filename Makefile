@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER   ?= tt
 
 .PHONY: all netlists test signoff loop loop-behavioural review tuning tuning-plot settling \
-        band-settle crossings model-bench blocks phase-noise-plot jitter-plot clean
+        band-settle injection fallback crossings model-bench blocks phase-noise-plot jitter-plot clean
 
 all: netlists
 
@@ -83,6 +83,12 @@ settling: netlists
 
 band-settle: netlists
 	$(PYTHON) benches/bias_dac/band_settle.py --corner $(CORNER)
+
+injection: netlists
+	$(PYTHON) benches/injection/injection.py --corner $(CORNER)
+
+fallback: netlists
+	$(PYTHON) benches/fallback/fallback.py --corner $(CORNER)
 
 crossings: netlists
 	$(PYTHON) benches/crossings/crossings.py

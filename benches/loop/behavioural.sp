@@ -82,11 +82,7 @@ alog3  one log_4  null null clk_logic null tff
 * Logic through d_cosim
 * ============================================================================
 
-vrst rst_a 0 pwl(0 0 2n 0 2.1n 1.2)
-arst [rst_a] [rst_n] rst_slicer
-.model rst_slicer adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
-
-actrl [clk_logic clk_det rst_n bb_i bb_q]
+actrl [clk_logic clk_det bb_i bb_q]
 +     [b4 b3 b2 b1 b0 f7d f6d f5d f4d f3d f2d f1d f0d t7 t6 t5 t4 t3 t2 t1 t0 inj_d gate_d locked ref_lost cal_fail]
 +     ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["loop_top.vvp"]

@@ -2,19 +2,16 @@
 # ============================================================================
 # loop.py   Whole transistor loop with the logic in d_cosim
 # ============================================================================
-"""Closed-loop bench of Sunquad at one corner.
-
-Block runs of the bias DAC and oscillator first find the band and fine codes
-whose free-running frequency is half the forwarded clock. The whole analog top
-then runs on transistors with sunquad_ctrl in d_cosim: preset codes, gate
-release, injection enable, settling and hold.
+"""Closed-loop bench of Sunquad at one corner, transistors and model.
 
 Under signoff the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR; by hand, `loop.py --corner tt` builds both from the project.
 """
 
 import argparse
+import json
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -25,7 +22,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from sunquad import measure                      # noqa: E402
+from sunquad import loop_start, measure          # noqa: E402
 from sunquad.waveform import read_wrdata          # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -43,19 +40,27 @@ SOURCE_CM    = 0.6
 EDGE         = 60e-12     # 20-80 % of a link driver's edge, about
 PAD_LOAD     = 100e-15    # pad, ESD and package estimate on each pin
 OUT_WIRE     = 50e-15
+FIRST_GUESS  = 0.45e9     # band 16, fine 128 at tt, for the first free-running run
 FREERUN_STOP = 55e-9
 FREERUN_FROM = 35e-9      # the bias and tail filters settle over about 30 ns
 BAND_RATIO   = 1.028      # design band step, refined by the search
 FINE_STEP    = 0.00045    # design fine step
 INJECT_STOP  = 40e-9
 INJECT_FROM  = 25e-9
-GATE_CYCLE   = 5          # clk_logic cycles after reset release
-INJ_CYCLE    = 6
-START_ERROR  = 90.0       # output deg from the lock point at injection enable
-SETTLE       = 100e-9     # after injection enable, for the tracking loop's tail
+LOCK_STOP    = 102e-9     # locked run with the strobe path
+LOCK_FROM    = 25e-9
+TRIM_STEPS   = [(0.0, 128), (36e-9, 0), (67e-9, 255)]
+PRESET_END   = 0.3e-9     # the logic's registers are preset by then
+START_CYCLE  = 1          # clk_logic cycles after the preset to the start entry
+INJ_CYCLE    = START_CYCLE + 4
+DECIM_LOG2   = 0          # every detection is a tracking step
+START_ERROR  = 60.0       # output deg from the lock point at injection enable
+START_SPREAD = 15.0       # allowed miss of the start error against the final phase
+SETTLE       = 30e-9      # after injection enable
 HOLD_CYCLES  = 210        # forwarded-clock cycles of hold
 MAX_STEP     = 30e-12     # 55 steps an output cycle at 0.6 GHz
 LOCK_WINDOW  = 5.0        # deg
+LOCK_SPACING = 180.0      # output deg between the lock points of a second-harmonic lock
 
 
 class BenchError(RuntimeError):
@@ -98,8 +103,9 @@ def ngspice(run, deck_name, text, log_name):
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
     result = subprocess.run(["ngspice", "-b", deck_name], cwd=run, env=env,
                             capture_output=True, text=True)
-    (run / log_name).write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "simulation(s) aborted" in result.stdout:
+    text = result.stdout + result.stderr
+    (run / log_name).write_text(text)
+    if result.returncode != 0 or "simulation(s) aborted" in text:
         raise BenchError(f"ngspice failed on {deck_name}; see {run / log_name}")
     return result.stdout
 
@@ -227,24 +233,132 @@ def free_running(run, header, netlist, vdd, band, fine):
         raise BenchError(f"no free-running frequency at band {band} fine {fine}: {error}")
 
 
-def locked_phase(run, header, netlist, vdd, band, fine):
-    """Phase of the injection-locked oscillator against the forwarded clock.
+def lock_deck(header, netlist, vdd, band, fine):
+    from model.blocks import stepped_code
 
-    Taken modulo 180 deg of the output, the spacing of the two lock points.
+    trim_steps = stepped_code("trim", 8, TRIM_STEPS, vdd)
+    return f"""locked oscillator, taps and strobe path at band {band} fine {fine}
+{includes(header, netlist, HAND_WRITTEN[:2])}
+vdd vdd 0 {vdd}
+vdd_bench vdd_bench 0 {vdd}
+vinj inj_en 0 {vdd}
+{code_sources("band", 5, band, vdd)}
+{code_sources("fine", 8, fine, vdd)}
+{trim_steps}
+{forwarded_clock()}
+xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
+xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
++ quad_converter
+
+* The dividers' dynamic nodes have no DC path, so their supply ramps up after
+* the operating point
+vdd_div vdd_div 0 pwl(0 0 1n {vdd})
+xdiv16 ref_cmos div_ref vdd_div 0 div16
+xdiv8  tap_i clk_logic vdd_div 0 div8
+xtrim div_ref strobe trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 delay_trim
+xdetector strobe tap_i tap_q bb_i bb_q clk_det vdd 0 detector
+xin_clk_logic s_clk_logic clk_logic vdd_bench 0 sg13g2_buf_1
+xin_clk_det   s_clk_det   clk_det   vdd_bench 0 sg13g2_buf_1
+xin_bb_i      s_bb_i      bb_i      vdd_bench 0 sg13g2_buf_1
+xin_bb_q      s_bb_q      bb_q      vdd_bench 0 sg13g2_buf_1
+.ic v(osc_ip)={vdd} v(osc_in)={vdd * 0.5}
+
+.control
+set num_threads=1
+option method=trap
+save v(osc_ip) v(osc_in) v(in_p) v(in_n) v(tap_i) v(div_ref) v(strobe) v(clk_logic)
+tran 10p {LOCK_STOP} 0 {MAX_STEP}
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata lock.txt v(osc_ip) v(osc_in) v(in_p) v(in_n) v(tap_i) v(div_ref) v(strobe) v(clk_logic)
+.endc
+.end
+"""
+
+
+def trim_delay(time, div_ref, strobe, begin, end, half):
+    """div_ref to strobe, rising, at the last whole pulse in a trim window.
+
+    Only pulses high for 3 ns or more count, because div16 starts with a
+    runt. delay_trim's first pulse after a code change or a runt is up to
+    180 ps off its settled delay, so a window holds two pulses after it.
     """
-    ngspice(run, "inject.sp", block_deck(header, netlist, vdd, band, fine, True),
-            "inject.log")
-    wave = read_wrdata(run / "block.txt")
+    rises = measure.crossings(time, div_ref, half, "rising", start=begin + 0.5e-9, stop=end)
+    falls = measure.crossings(time, div_ref, half, "falling")
+    strobes = measure.crossings(time, strobe, half, "rising", start=begin, stop=end)
+    delays = []
+    for rise in rises:
+        after = falls[falls > rise]
+        strobe_edge = strobes[(strobes > rise) & (strobes < rise + 6e-9)]
+        if len(after) and after[0] - rise >= 3e-9 and len(strobe_edge):
+            delays.append((rise, strobe_edge[0] - rise))
+    if len(delays) < 2:
+        raise BenchError(f"{len(delays)} whole div_ref pulses passed delay_trim from "
+                         f"{begin * 1e9:.0f} to {end * 1e9:.0f} ns in the locked run, 2 needed")
+    return delays[-1]
+
+
+def lock_point(run, header, netlist, vdd, band, fine):
+    """Locked phase of the oscillator, its tap path and the strobe path.
+
+    The locked phase is taken against the forwarded clock at the pins, modulo
+    180 deg of the output, the spacing of the two lock points. The delay from
+    a rising pin edge to div_ref is known modulo one forwarded-clock period,
+    which is all the detector sees.
+    """
+    ngspice(run, "lock.sp", lock_deck(header, netlist, vdd, band, fine), "lock.log")
+    wave = read_wrdata(run / "lock.txt")
+    time = wave.time
+    half = vdd / 2
+    output = wave["v(osc_ip)"] - wave["v(osc_in)"]
+    pins = wave["v(in_p)"] - wave["v(in_n)"]
+    what = f"locked run at band {band} fine {fine}"
     try:
-        _, phase = measure.output_phase(wave.time, wave["v(osc_ip)"] - wave["v(osc_in)"],
-                                        wave["v(in_p)"] - wave["v(in_n)"], 0.0,
-                                        start=INJECT_FROM)
+        _, phase = measure.output_phase(time, output, pins, 0.0, start=LOCK_FROM)
+        rising = measure.crossings(time, output, 0.0, "rising", start=LOCK_FROM - 5e-9)
+        falling = measure.crossings(time, output, 0.0, "falling", start=LOCK_FROM - 5e-9)
+        tap_rise = measure.delays_after(rising, measure.crossings(
+            time, wave["v(tap_i)"], half, "rising", start=LOCK_FROM))
+        tap_fall = measure.delays_after(falling, measure.crossings(
+            time, wave["v(tap_i)"], half, "falling", start=LOCK_FROM))
+        divided = measure.delays_after(
+            measure.crossings(time, wave["v(tap_i)"], half, "rising", start=LOCK_FROM - 5e-9),
+            measure.crossings(time, wave["v(clk_logic)"], half, "rising", start=LOCK_FROM))
+        edges = measure.crossings(time, pins, 0.0, "rising")
+        ends = [begin for begin, _ in TRIM_STEPS[1:]] + [LOCK_STOP]
+        trims = {code: trim_delay(time, wave["v(div_ref)"], wave["v(strobe)"], begin, end, half)
+                 for (begin, code), end in zip(TRIM_STEPS, ends)}
     except measure.MeasurementError as error:
-        raise BenchError(f"no locked phase at band {band} fine {fine}: {error}")
+        raise BenchError(f"{what}: {error}")
     if np.ptp(phase) > LOCK_WINDOW:
-        raise BenchError(f"the oscillator did not lock in the block run at band {band} "
-                         f"fine {fine}: its phase moved {np.ptp(phase):.1f} deg")
-    return float(np.mean(phase)) % 180.0
+        raise BenchError(f"the oscillator did not lock in the {what}: its phase moved "
+                         f"{np.ptp(phase):.1f} deg")
+
+    # Bit 7 loads other stages than the lower bits, so the table is built from
+    # bit 7's own step and the mean step of the lower seven bits.
+    low, top, full = (trims[code][1] for code in (0, 128, 255))
+    step = (full - top) / 127
+    code = np.arange(256)
+    table = low + (top - low) * (code >= 128) + step * (code % 128)
+    if step <= 0 or top <= low:
+        raise BenchError(f"{what}: delay_trim does not rise with the code: 0 {low * 1e12:.0f}, "
+                         f"128 {top * 1e12:.0f}, 255 {full * 1e12:.0f} ps")
+    rise, _ = trims[TRIM_STEPS[-1][1]]
+    receiver_div16 = (rise - edges[edges < rise][-1]) % (1 / F_REF)
+    print(f"loop: delay_trim {low * 1e12:.0f}, {top * 1e12:.0f} and {full * 1e12:.0f} ps at "
+          f"codes 0, 128 and 255", flush=True)
+    return {
+        "locked_phase_deg": float(np.mean(phase)) % LOCK_SPACING,
+        "tap_rise_s": float(np.median(tap_rise)),
+        "tap_fall_s": float(np.median(tap_fall)),
+        "div8_s": float(np.median(divided)),
+        "receiver_div16_s": float(receiver_div16),
+        "trim_s": [float(value) for value in table],
+    }
 
 
 def find_codes(run, header, netlist, vdd, target):
@@ -291,12 +405,12 @@ def find_codes(run, header, netlist, vdd, target):
 # Whole loop
 # ----------------------------------------------------------------------------
 
-def compile_logic(run, band, fine):
+def compile_logic(run, band, fine, trim=128):
     sources = [str(ROOT / "benches/loop/loop_top.sv")] + sorted(
         str(path) for path in (ROOT / "rtl").glob("*.sv"))
     command = ["iverilog", "-g2012", "-s", "loop_top", "-o", str(run / "loop_top.vvp"),
-               f"-DBAND={band}", f"-DFINE={fine}",
-               f"-DGATE_CYCLE={GATE_CYCLE}", f"-DINJ_CYCLE={INJ_CYCLE}"] + sources
+               f"-DBAND={band}", f"-DFINE={fine}", f"-DTRIM={trim}",
+               f"-DDECIM_LOG2={DECIM_LOG2}", f"-DSTART_CYCLE={START_CYCLE}"] + sources
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
@@ -308,29 +422,42 @@ LOGIC_OUT = (["band4", "band3", "band2", "band1", "band0"]
              + ["inj_en", "gate_en"])
 
 
-def logic_cosim(vdd):
+def code_bit(name, codes):
+    code = name.rstrip("0123456789")
+    return (codes[code] >> int(name[len(code):])) & 1 if code in codes else 0
+
+
+def logic_cosim(vdd, codes):
+    """sunquad_ctrl in d_cosim with its bridges.
+
+    With noopalter the operating point sees every bridge output at 0 V,
+    before the logic has run, which would start the bias at band 0. Each code
+    bit preset to 1 therefore stands at vdd until the logic's preset is done
+    at 0.3 ns, and follows its bridge from then on.
+    """
     digital = " ".join(f"d_{name}" for name in LOGIC_OUT)
-    bridged = " ".join(f"l_{name}" for name in LOGIC_OUT)
-    return f"""vrst rst_a 0 pwl(0 0 2n 0 2.05n {vdd})
-abridge_in [s_clk_logic s_clk_det rst_a s_bb_i s_bb_q]
-+          [d_clk_logic d_clk_det d_rst_n d_bb_i d_bb_q] bridge_in
+    bridged = " ".join(f"{'r' if code_bit(name, codes) else 'l'}_{name}" for name in LOGIC_OUT)
+    held = "\n".join(f"bpreset_{name} l_{name} 0 v = time < {PRESET_END} ? {vdd} : v(r_{name})"
+                      for name in LOGIC_OUT if code_bit(name, codes))
+    return f"""abridge_in [s_clk_logic s_clk_det s_bb_i s_bb_q]
++          [d_clk_logic d_clk_det d_bb_i d_bb_q] bridge_in
 .model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
 
-actrl [d_clk_logic d_clk_det d_rst_n d_bb_i d_bb_q]
+actrl [d_clk_logic d_clk_det d_bb_i d_bb_q]
 +     [{digital} d_locked d_ref_lost d_cal_fail] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["loop_top.vvp"] delay=10p
 
 abridge_out [{digital}] [{bridged}] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)"""
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+{held}"""
 
 
-def logic_held(vdd):
-    """The logic's outputs held at their reset values, for the operating point."""
-    reset = {"band": 16, "fine": 128, "trim": 128}
+def logic_held(vdd, codes=None):
+    """The logic's outputs held at the given codes, for the operating point."""
+    codes = codes or {"band": 16, "fine": 128, "trim": 128}
     lines = []
     for name in LOGIC_OUT:
-        code = name.rstrip("0123456789")
-        high = code in reset and (reset[code] >> int(name[len(code):])) & 1
+        high = code_bit(name, codes)
         lines.append(f"vl_{name} l_{name} 0 {vdd if high else 0}")
     return "\n".join(lines)
 
@@ -374,9 +501,9 @@ xin_bb_q      s_bb_q      bb_q      vdd_bench 0 sg13g2_buf_1
 {buffers}"""
 
 
-def op_deck(header, netlist, vdd):
-    return f"""whole Sunquad loop with the logic's outputs held at reset, operating point
-{loop_circuit(header, netlist, vdd, 0.0, logic_held(vdd))}
+def op_deck(header, netlist, vdd, codes):
+    return f"""whole Sunquad loop with the logic's outputs held at the preset codes, operating point
+{loop_circuit(header, netlist, vdd, 0.0, logic_held(vdd, codes))}
 
 .control
 set num_threads=1
@@ -388,15 +515,15 @@ write loop_op.raw all
 """
 
 
-def loop_deck(header, netlist, vdd, stop, delay, start, guess, locked):
+def loop_deck(header, netlist, vdd, stop, delay, start, guess, locked, codes):
     return f"""whole Sunquad loop on transistors with sunquad_ctrl in d_cosim
-{loop_circuit(header, netlist, vdd, delay, logic_cosim(vdd))}
+{loop_circuit(header, netlist, vdd, delay, logic_cosim(vdd, codes))}
 
-* Start: the logic's reset state from the operating-point run, the bias held
-* at its reset-code operating point, and an unbalanced I stage so the
-* oscillator starts at once. The event-driven logic would redo the analog
-* operating point at each change of its outputs, so it is solved once, by a
-* Newton step from these values and then a short pseudo-transient.
+* Start: the operating point with the logic's outputs at the preset codes, the
+* bias held at its operating point at those codes, and an unbalanced I stage
+* so the oscillator starts at once. The event-driven logic would redo the analog
+* operating point at each change of its outputs, so it is solved once, from
+* these values.
 .options noopalter
 {guess}
 {start}
@@ -405,8 +532,8 @@ def loop_deck(header, netlist, vdd, stop, delay, start, guess, locked):
 .control
 set num_threads=1
 set xtrtol=7
-option method=trap
-optran 1 0 0 100p 4n 0
+* gmin stepping always fails on this deck, so source stepping starts at once
+option method=trap gminsteps=0
 save v(in_p) v(in_n) v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
 + v(xdut.osc_ip) v(xdut.osc_in) v(inj_en) v(gate_en) v(clk_logic) i(vdd)
 + v(xdut.v_band) v(xdut.v_fine) v(xdut.strobe) v(bb_i) v(bb_q)
@@ -425,7 +552,7 @@ let phase_now = 360 * (ref_last - osc_last) / period
 let shift = {locked:.4f} + {START_ERROR:g} - phase_now
 let shift = shift - 180 * floor(shift / 180)
 let step_delay = {delay} + shift * period / 360
-echo "phase step of the forwarded clock: $&shift deg of the output, delay $&step_delay s"
+echo "phase step of the forwarded clock: $&shift deg of the output, delay $&step_delay s, from $&phase_now deg"
 alter @vsrc_p[pulse] = [ {clock_pulse("$&step_delay")} ]
 alter @vsrc_n[pulse] = [ {clock_pulse("$&step_delay", inverted=True)} ]
 
@@ -464,10 +591,35 @@ def initial_guess(point):
 
 
 def phase_step(log):
+    """Applied shift and the oscillator's phase after it, output deg."""
     for line in log.splitlines():
         if line.startswith("phase step of the forwarded clock:"):
-            return float(line.split(":")[1].split()[0])
+            words = line.split(":")[1].split()
+            shift, before = float(words[0]), float(words[-2])
+            return shift, (before + shift) % LOCK_SPACING
     raise BenchError("the loop run never reached injection enable, so no phase step was made")
+
+
+def states(log, after_ns):
+    """Sequencer states the wrapper logged after a time."""
+    found = []
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 5 and words[0] == "loop_top:" and words[3] == "state":
+            if float(words[1]) > after_ns:
+                found.append(int(words[4]))
+    return found
+
+
+def fine_codes(log, after_ns):
+    """Fine codes the logic drove after a time, from the wrapper's log lines."""
+    codes = []
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) > 6 and words[0] == "loop_top:" and words[5] == "fine":
+            if float(words[1]) > after_ns:
+                codes.append(int(words[6]))
+    return codes
 
 
 def crossing_time(time, signal, level):
@@ -477,7 +629,7 @@ def crossing_time(time, signal, level):
     return edges[0]
 
 
-def analyse(run, vdd):
+def analyse(run, vdd, start_phase):
     wave = read_wrdata(run / "loop.txt")
     time = wave.time
     reference = wave["v(in_p)"] - wave["v(in_n)"]
@@ -488,16 +640,27 @@ def analyse(run, vdd):
     phase_time, phase = measure.output_phase(time, wave["v(out_i_p)"], reference,
                                              half, reference_level=0.0, start=t_gate)
     lock = measure.lock_cycles(phase, window=LOCK_WINDOW)
-    settled = phase[-lock - 1:]
-    final = float(np.mean(settled))
-    # the phase step can leave a runt reference pulse at injection enable, so
-    # the start is read two reference cycles later
-    start_index = int(np.searchsorted(phase_time, t_inj)) + 2
-    start_error = float(phase[start_index] - final)
+    final = float(np.mean(phase[-lock - 1:]))
 
-    # the oscillator's own frequency just before injection, against the target
-    free = measure.frequency(time, wave["v(xdut.osc_ip)"] - wave["v(xdut.osc_in)"], 0.0,
-                             start=t_inj - 5e-9, stop=t_inj)
+    # The oscillator against the pins, the frame of the block runs and the
+    # model. Injection moves the phase by up to 8 deg a reference period, and
+    # the outputs start only as the gate opens, so the start is the phase the
+    # step placed, read against this record's final phase.
+    oscillator = wave["v(xdut.osc_ip)"] - wave["v(xdut.osc_in)"]
+    osc_time, osc_phase = measure.output_phase(time, oscillator, reference, 0.0,
+                                               start=t_inj)
+
+    # The step restarts the pulse sources, which leaves a runt reference
+    # pulse; its edge is dropped, because it is no injected period.
+    runts = loop_start.runt_edges(time, reference, 0.0, 0.3 / F_REF)
+    whole = ~np.isin(osc_time, runts)
+    osc_time, osc_phase = osc_time[whole], osc_phase[whole]
+    start_error = loop_start.start_error(start_phase, osc_phase, LOCK_WINDOW, LOCK_SPACING)
+    settled = loop_start.settled_from(osc_phase, LOCK_WINDOW)
+    start = float(np.mean(osc_phase[settled:])) + start_error
+    settle = osc_time[settled] - t_inj
+
+    free = measure.frequency(time, oscillator, 0.0, start=t_inj - 5e-9, stop=t_inj)
     free_error = (free / (F_REF / 2) - 1) * 100
 
     nominal = 2 / F_REF
@@ -510,68 +673,198 @@ def analyse(run, vdd):
     power = -float(np.mean(wave["i(vdd)"][window])) * vdd * 1e3
     pins = measure.differential_swing(time, wave["v(in_p)"], wave["v(in_n)"],
                                       start=t_gate)
-    return {
+    figures = {
         "lock_cycles": lock,
         "min_half_period_pct": shortest,
         "power_mw": power,
         "pin_amplitude_mv": pins * 1e3,
         "start_error_deg": start_error,
+        "settle_ns": settle * 1e9,
         "injection_free_error_pct": free_error,
         "locked_phase_deg": final,
         "gate_release_ns": t_gate * 1e9,
         "injection_enable_ns": t_inj * 1e9,
-    }, (phase_time, phase)
+    }
+    record = (np.concatenate(([0.0], osc_time - t_inj)), np.concatenate(([start], osc_phase)))
+    return figures, record + (time[-1] - t_inj,)
 
+
+# ----------------------------------------------------------------------------
+# Model from the same start
+# ----------------------------------------------------------------------------
+
+def code_search(blocks):
+    class Search(blocks.Tuning):
+        """The model's code search, started from FIRST_GUESS.
+
+        The first free-running run is sized from a guess of its frequency,
+        which must lie within 15 % of the truth, and the band range has moved.
+        """
+
+        def estimate(self, band, fine):
+            return super().estimate(band, fine) if self.points else FIRST_GUESS
+
+    return Search
+
+
+def model_params(corner, band, fine, tuning, response, path, trim_table):
+    return dict(response, **{
+        "corner": corner,
+        "f_ref": F_REF,
+        "band": band,
+        "fine": fine,
+        "f_free": tuning.points[band, fine],
+        "fine_step": tuning.fine_step(band),
+        "band_ratio": tuning.band_ratio(band),
+        "f_table": tuning.table(band),
+        # The run keeps its band and moves the fine code by single codes, so
+        # no settling run is made; a single fine code settles in about 3 ns.
+        "settle_band_s": 200e-9,
+        "settle_fine_s": 3e-9,
+        # Receiver and div16 from the pins, less whole reference periods,
+        # because the detector sees the strobe modulo one period
+        "delay_div16_s": path["receiver_div16_s"],
+        "delay_div8_s": path["div8_s"],
+        "delay_trim_s": list(trim_table),
+        "delay_tap_s": 0.5 * (path["tap_rise_s"] + path["tap_fall_s"]),
+        "detector_offset_s": 0.0,
+        # unused, the model runs noiseless like the transient
+        "noise": {"offsets_hz": [1e5, 1e7], "total": [-80.0, -120.0], "ref_jitter_s": 0.0},
+    })
+
+
+def model_run(run, params, trim, start_phase, duration):
+    from model.simulate import run_cases
+
+    # The cocotb runner hands its own sys.path to the simulator as PYTHONPATH
+    # and drops any other, so the case module's folder goes on sys.path.
+    here = str(Path(__file__).resolve().parent)
+    if here not in sys.path:
+        sys.path.insert(0, here)
+    folder = (run / "model").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    start_path = folder / "start.json"
+    result_path = folder / "result.json"
+    if result_path.exists():
+        result_path.unlink()
+    start_path.write_text(json.dumps({
+        "params": params,
+        "f_ref": F_REF,
+        "trim": trim,
+        "decim": (18 << 8) | (9 << 4) | DECIM_LOG2,
+        "start_phase_deg": start_phase,
+        "duration_s": duration,
+    }))
+    outcome = run_cases(ROOT / "benches/loop/loop_model.py", folder, log=folder / "model.log",
+                        environment={"SUNQUAD_LOOP_START": str(start_path),
+                                     "SUNQUAD_LOOP_RESULT": str(result_path)})
+    if not all(outcome.values()) or not result_path.exists():
+        raise BenchError(f"the model run failed, see {folder / 'model.log'}")
+    return json.loads(result_path.read_text())
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--band", type=int, help="skip the code search")
-    parser.add_argument("--fine", type=int)
-    parser.add_argument("--delay", type=float, default=0.0,
-                        help="forwarded-clock delay in s")
     parser.add_argument("--stop", type=float, help="end of the loop run in s, for debugging")
     args = parser.parse_args()
 
+    # model.blocks imports this bench, so it is loaded once the bench is
+    from model import blocks
+
     corner, run, header, netlist, vdd = corner_setup(args)
     target = F_REF / 2
+    setup = {"run": run, "header": header, "netlist": netlist, "vdd": vdd}
 
-    if args.band is not None and args.fine is not None:
-        band, fine = args.band, args.fine
-        f_free = free_running(run, header, netlist, vdd, band, fine)
-        runs = 1
-        if (band, fine) != (16, 128):
-            free_running(run, header, netlist, vdd, 16, 128)
-    else:
-        band, fine, f_free, runs = find_codes(run, header, netlist, vdd, target)
+    # Codes, from the model's code search
+    tuning = code_search(blocks)(setup)
+    band, fine = tuning.search(target)
+    f_free = tuning.points[band, fine]
     print(f"band = {band}")
     print(f"fine = {fine}")
     print(f"f_free_ghz = {f_free / 1e9:.5f}")
     print(f"free_error_pct = {(f_free / target - 1) * 100:.4f}")
-    print(f"code_search_runs = {runs}", flush=True)
+    print(f"code_search_runs = {len(tuning.points)}", flush=True)
 
-    locked = locked_phase(run, header, netlist, vdd, band, fine)
-    print(f"block_locked_phase_deg = {locked:.2f}", flush=True)
+    # Lock point, tap and strobe paths, trim curve; trim preset on the lock point
+    path = lock_point(run, header, netlist, vdd, band, fine)
+    trim_table = path["trim_s"]
+    tap = 0.5 * (path["tap_rise_s"] + path["tap_fall_s"])
+    try:
+        trim, miss = loop_start.trim_for_zero(path["locked_phase_deg"], 1 / target, tap,
+                                              path["receiver_div16_s"], trim_table)
+    except measure.MeasurementError as error:
+        raise BenchError(f"trim preset: {error}")
+    print(f"block_locked_phase_deg = {path['locked_phase_deg']:.2f}")
+    print(f"tap_delay_ps = {tap * 1e12:.1f}")
+    print(f"tap_rise_fall_ps = {(path['tap_rise_s'] - path['tap_fall_s']) * 1e12:.1f}")
+    print(f"trim = {trim}")
+    print(f"trim_miss_ps = {miss * 1e12:.1f}", flush=True)
 
-    start = bias_start(operating_point(run / "freerun_op_b16_f128.raw"))
-    ngspice(run, "loop_op.sp", op_deck(header, netlist, vdd), "loop_op.log")
+    # Phase response for the model
+    _, response = blocks.phase_response(setup, F_REF, band, fine, f_free)
+
+    # Whole loop
+    start = bias_start(tuning.bias[band, fine])
+    codes = {"band": band, "fine": fine, "trim": trim}
+    ngspice(run, "loop_op.sp", op_deck(header, netlist, vdd, codes), "loop_op.log")
     guess = initial_guess(operating_point(run / "loop_op.raw"))
-    compile_logic(run, band, fine)
+    compile_logic(run, band, fine, trim)
     # the run pauses at injection enable and ends a settle and hold later
-    stop = args.stop or 2e-9 + (INJ_CYCLE + 4) * 8 / target + SETTLE + HOLD_CYCLES / F_REF
+    stop = args.stop or (INJ_CYCLE + 2) * 8 / target + SETTLE + HOLD_CYCLES / F_REF
     log = ngspice(run, "loop.sp",
-                  loop_deck(header, netlist, vdd, stop, args.delay, start, guess, locked),
+                  loop_deck(header, netlist, vdd, stop, 0.0, start, guess,
+                            path["locked_phase_deg"], codes),
                   "loop.log")
-    figures, _ = analyse(run, vdd)
-    figures["phase_step_deg"] = phase_step(log)
+    shift, start_phase = phase_step(log)
+    figures, (step_time, step_phase, duration) = analyse(run, vdd, start_phase)
+    figures["phase_step_deg"] = shift
+    left = [state for state in states(log, figures["injection_enable_ns"] - 1) if state != 10]
+    if left:
+        raise BenchError(f"the logic left tracking after injection enable, for state {left[0]}")
+    moves = fine_codes(log, figures["injection_enable_ns"])
+    figures["fine_changes"] = len(moves)
+    figures["fine_span"] = max(moves + [fine]) - min(moves + [fine])
+
+    # Model from the same start
+    params = model_params(corner, band, fine, tuning, response, path, trim_table)
+    result = model_run(run, params, trim, start_phase, duration + 2e-9)
+    try:
+        error, apart, end = loop_start.model_agreement(step_time, step_phase,
+                                                       result["time_s"], result["phase_deg"],
+                                                       LOCK_WINDOW, LOCK_SPACING)
+    except measure.MeasurementError as error:
+        raise BenchError(f"model comparison: {error}")
+    figures["model_error_pct"] = error
+    figures["model_final_difference_deg"] = apart
+    figures["model_interval_ns"] = end * 1e9
+    figures["model_fine_changes"] = sum(1 for first, second in zip(result["fine"], result["fine"][1:])
+                                        if first[1] != second[1])
+
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float)
               else f"{name} = {value}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
+    print(f"cpu_minutes = {cpu / 60:.2f}")
+
+    if abs(apart) > LOCK_SPACING / 2:
+        raise BenchError(f"the model settled {apart:.0f} deg from the transistors, on the "
+                         f"other lock point")
+    if abs(abs(figures["start_error_deg"]) - START_ERROR) > START_SPREAD:
+        raise BenchError(f"the start error of {figures['start_error_deg']:.1f} deg misses "
+                         f"{START_ERROR:g} +-{START_SPREAD:g} deg")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError) as error:
+    except (RuntimeError, ValueError) as error:
+        # the block runs raise the BenchError of this module imported under its package name
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,35 +4,46 @@
 
 `timescale 1ns / 1ps
 
-// Preset codes and sequence, set by the bench at compile time
+// Preset codes and start, set by the bench at compile time
 `ifndef BAND
   `define BAND 16
 `endif
 `ifndef FINE
   `define FINE 128
 `endif
-`ifndef GATE_CYCLE
-  `define GATE_CYCLE 7
+`ifndef TRIM
+  `define TRIM 128
 `endif
-`ifndef INJ_CYCLE
-  `define INJ_CYCLE 10
+`ifndef DECIM_LOG2
+  `define DECIM_LOG2 6
+`endif
+`ifndef START_CYCLE
+  `define START_CYCLE 2
 `endif
 
 module loop_top (
-  input  logic [4:0]  in_vec,
+  input  logic [3:0]  in_vec,
   output logic [25:0] out_vec
 );
 
-  localparam logic [3:0] CTRL = 4'd0;
-  localparam logic [3:0] BAND = 4'd1;
-  localparam logic [3:0] FINE = 4'd2;
-  localparam logic [3:0] TRIM = 4'd3;
+  localparam logic [3:0] CTRL   = 4'd0;
+  localparam logic [3:0] BAND   = 4'd1;
+  localparam logic [3:0] FINE   = 4'd2;
+  localparam logic [3:0] TRIM   = 4'd3;
+  localparam logic [3:0] DECIM  = 4'd6;
+  localparam logic [3:0] STATUS = 4'd8;
 
-  localparam logic [15:0] MODE_MANUAL   = 16'd0;
-  localparam logic [15:0] MODE_TRACKING = 16'd2;
-  localparam logic [15:0] INJ           = 16'd4;
-  localparam logic [15:0] GATE          = 16'd8;
+  localparam logic [15:0] ENABLE         = 16'h0001;
+  localparam logic [15:0] MODE_AUTO      = 16'h0000;
+  localparam logic [15:0] MODE_MANUAL    = 16'h0004;
+  localparam logic [15:0] RESTART        = 16'h0008;
+  localparam logic [15:0] ENTRY_TRACKING = 16'h0020;
 
+  // DECIM keeps its reset band check limit (18) and rotational gain (9)
+  localparam logic [15:0] DECIM_VALUE = {8'd18, 4'd9, 4'(`DECIM_LOG2)};
+
+  logic        clk_oscillator;
+  logic        clk_setup;
   logic        clk_logic;
   logic        clk_det;
   logic        rst_n;
@@ -50,52 +61,96 @@ module loop_top (
   logic        locked;
   logic        ref_lost;
   logic        cal_fail;
+  logic        preset = 1'b1;
   integer      cycle;
 
-  assign {clk_logic, clk_det, rst_n, bb_i, bb_q} = in_vec;
-  assign out_vec = {band, fine, trim, inj_en, gate_en, locked, ref_lost, cal_fail};
+  // The registers are preset on a bench clock of 50 GHz in the first 0.3 ns,
+  // so the analog top starts at its preset codes instead of the reset codes
+  // and no band step has to settle in the transistor run. Until then the
+  // outputs show the preset codes, so the operating point is solved there.
+  assign {clk_oscillator, clk_det, bb_i, bb_q} = in_vec;
+  assign out_vec = preset ? {5'(`BAND), 8'(`FINE), 8'(`TRIM), 5'b00000}
+                          : {band, fine, trim, inj_en, gate_en, locked, ref_lost, cal_fail};
+  assign clk_logic = preset ? clk_setup : clk_oscillator;
 
   sunquad_ctrl dut (.*);
 
   // --------------------------------------------------------------------------
-  // Register writes, half a cycle ahead of the capturing edge
+  // Preset: reset, manual mode at the preset codes, decimation
   // --------------------------------------------------------------------------
 
-  // The first write waits three falling edges, because the logic's reset
-  // synchroniser releases on the second rising edge after rst_n and a write
-  // captured on that edge is lost. Trim is written only when TRIM is given;
-  // otherwise it keeps its reset value, mid-range.
+  task automatic setup_cycle();
+    #0.01 clk_setup = 1'b1;
+    #0.01 clk_setup = 1'b0;
+  endtask
+
+  task automatic setup_write(input logic [3:0] address, input logic [15:0] value);
+    reg_addr  = address;
+    reg_wdata = value;
+    reg_write = 1'b1;
+    setup_cycle();
+    reg_write = 1'b0;
+    $display("loop_top: %0.3f ns preset %0d = %0d", $realtime, address, value);
+  endtask
 
   initial begin
-    cycle     = 0;
+    preset    = 1'b1;
+    clk_setup = 1'b0;
+    rst_n     = 1'b0;
     reg_write = 1'b0;
-    reg_addr  = CTRL;
-    reg_wdata = MODE_MANUAL;
+    reg_addr  = STATUS;
+    reg_wdata = '0;
+    repeat (2) setup_cycle();
+    rst_n = 1'b1;
+
+    // the reset synchroniser releases on the second rising edge
+    repeat (3) setup_cycle();
+    setup_write(CTRL, MODE_MANUAL | ENABLE);
+    setup_write(BAND, 16'(`BAND));
+    setup_write(FINE, 16'(`FINE));
+    setup_write(TRIM, 16'(`TRIM));
+    setup_write(DECIM, DECIM_VALUE);
+    repeat (2) setup_cycle();
+    reg_addr = STATUS;
+    #0.01 preset = 1'b0;
   end
 
+  // --------------------------------------------------------------------------
+  // Start entry 2 on the oscillator's clock
+  // --------------------------------------------------------------------------
+
+  initial cycle = 0;
+
   always @(negedge clk_logic) begin
-    if (!rst_n) begin
-      cycle     <= 0;
-      reg_write <= 1'b0;
-    end else begin
-      cycle     <= cycle + 1;
-      reg_write <= 1'b1;
-      case (cycle)
-        3:           begin reg_addr <= BAND; reg_wdata <= 16'(`BAND); end
-        4:           begin reg_addr <= FINE; reg_wdata <= 16'(`FINE); end
-`ifdef TRIM
-        5:           begin reg_addr <= TRIM; reg_wdata <= 16'(`TRIM); end
-`endif
-        `GATE_CYCLE: begin reg_addr <= CTRL; reg_wdata <= MODE_MANUAL | GATE; end
-        `INJ_CYCLE:  begin reg_addr <= CTRL; reg_wdata <= MODE_TRACKING | INJ | GATE; end
-        default:     reg_write <= 1'b0;
-      endcase
+    if (!preset) begin
+      cycle <= cycle + 1;
+      if (cycle == `START_CYCLE) begin
+        reg_addr  <= CTRL;
+        reg_wdata <= ENABLE | MODE_AUTO | RESTART | ENTRY_TRACKING;
+        reg_write <= 1'b1;
+      end else begin
+        reg_addr  <= STATUS;
+        reg_write <= 1'b0;
+      end
     end
   end
 
+  // --------------------------------------------------------------------------
+  // Log
+  // --------------------------------------------------------------------------
+
   always @(posedge clk_logic) begin
-    if (reg_write)
-      $display("loop_top: %0.1f ns write %0d = %0d", $realtime, reg_addr, reg_wdata);
+    if (!preset && reg_write)
+      $display("loop_top: %0.3f ns write %0d = %0d", $realtime, reg_addr, reg_wdata);
   end
+
+  always @(band or fine or trim or inj_en or gate_en or locked)
+    if (!preset)
+      $display("loop_top: %0.3f ns band %0d fine %0d trim %0d inj_en %0d gate_en %0d locked %0d",
+               $realtime, band, fine, trim, inj_en, gate_en, locked);
+
+  always @(reg_rdata[11:8])
+    if (!preset && reg_addr == STATUS)
+      $display("loop_top: %0.3f ns state %0d", $realtime, reg_rdata[11:8]);
 
 endmodule

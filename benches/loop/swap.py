@@ -182,14 +182,12 @@ def logic(vdd):
     buffers = "\n".join(f"xbuf_{name} r_{name} {pin} vdd_bench 0 sg13g2_buf_1"
                         for name, pin in zip(to_pins, pin_names))
     return f"""* Logic through d_cosim
-vrst rst_a 0 pwl(0 0 2n 0 2.05n {vdd})
-arst [rst_a] [d_rst_n] cmos_slicer
 .model cmos_slicer adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
 apull one pullup
 .model pullup d_pullup(load=1e-15)
 .model tff d_tff(clk_delay=30p set_delay=30p reset_delay=30p ic=0 rise_delay=10p fall_delay=10p)
 
-actrl [d_clk_logic d_clk_det d_rst_n d_bb_i d_bb_q] [{digital}] ctrl
+actrl [d_clk_logic d_clk_det d_bb_i d_bb_q] [{digital}] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["loop_top.vvp"] delay=10p
 
 * Codes to the behavioural oscillator, 0 to 1 V

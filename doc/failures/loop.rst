@@ -6,7 +6,8 @@ loop: failure notes
 ===================
 
 The runs below are the loop bench (benches/loop/loop.py) at tt on the
-schematic, while the whole loop was first brought up.
+schematic, while the whole loop was first brought up and then restarted from
+its preset codes through the start entry.
 
 1. Frequency measure on two nodes
 ---------------------------------
@@ -121,3 +122,149 @@ within 5 deg. The settle before the hold is now 100 ns, and ff holds 234
 cycles.
 d_cosim reports a time reversal once in the ss run, where ngspice rejected a
 step after the logic had moved on; the logic's writes all landed as listed.
+
+10. Start on the unstable point
+-------------------------------
+
+With second-harmonic injection the lock points lie 180 deg of the output
+apart, so a start 90 deg from one of them sits on the unstable point between
+them. The first loop also left trim at its reset value, and tracking walked
+the locked phase to the detector's zero, so the start error measured against
+the final phase came out at -82, -90 and 75 deg at tt, ss and ff. The bench
+now presets trim from its own locked run, so that the strobe samples tap_i at
+the locked zero crossing of I, and places the phase step 60 deg from the lock
+point of that run. It fails when the start error against the final phase
+lies outside 60 +-15 deg.
+
+11. Band step at the start entry
+--------------------------------
+
+Start entry 2 loads BAND, FINE and TRIM onto the outputs in the same cycle in
+which it raises inj_en and gate_en. A band step needs well over 100 ns to
+settle (bias_dac note 10), so a start from the reset band would inject into
+an oscillator several percent off. The bench wrapper therefore presets the
+registers in manual mode on a 50 GHz bench clock in the first 0.3 ns, while
+the analog top starts from its operating point at the preset codes. Entry 2
+then reloads the same codes and only inj_en and gate_en change.
+
+12. Bridge outputs at the operating point
+-----------------------------------------
+
+With ``noopalter`` every dac_bridge output is 0 V while the operating point
+is solved, before the logic has run. The first run with the preset therefore
+started the bias at band 0: v_band sat at 1.03 V, the oscillator ran at
+1.55 GHz, the logic saw clk_logic at 194 MHz, flagged ref_lost and went to
+HOLD 5 ns after injection enable. An inverted bridge and a transparent latch
+with an initial state were tried and gave the same 0 V. Each code bit preset
+to 1 now stands at vdd through a behavioural source until 0.3 ns and follows
+its bridge from then on. This source sits in the bench's model of the logic,
+ahead of the kit buffers that stand for the logic's output cells.
+
+13. Operating point of the preset loop
+--------------------------------------
+
+The pseudo-transient operating point of note 7 (``optran 1 0 0``) converged
+at band 16 but left v_band 50 mV low, and the oscillator was still 0.24 %
+slow when injection was enabled at 61 ns. At band 25 it failed with time step
+too small. Newton's method first (``optran 0 0 0``) converged to a second
+state of the bias with v_band at 1.03 V. Source stepping from the held run's
+``.nodeset`` values gives exactly the held run's operating point (v_band
+0.39154 V against 0.39154 V) in about 1.4 CPU-minutes. The deck now skips gmin
+stepping, which always failed, and uses source stepping.
+
+14. Code search after the band range moved
+------------------------------------------
+
+The oscillator's band range moved down, and band 16, fine 128 fell from
+0.591 to 0.451 GHz at tt. The model's code search sizes its first
+free-running run for 0.65 GHz, so that run held 7 rising edges where 8 are
+needed and the bench stopped. The bench now starts the same search from a
+guess of 0.45 GHz.
+
+15. Strobe path
+---------------
+
+The strobe-path run of the model's block runs lasts 18 ns, and in it div16
+gives one runt div_ref pulse of 0.9 ns while its supply ramps up, which
+delay_trim does not pass, so no strobe edge came. The bench measures the
+strobe path in its own locked run instead, with trim stepped through 128, 0
+and 255, and builds its trim table from bit 7's step and the mean step of
+the lower seven bits, because bit 7 loads other stages than the lower bits.
+
+The first whole div_ref pulse after a trim change or after the divider's
+start comes out up to 220 ps off the settled delay: 1721 against 1564 ps at
+code 0 and 2693 against 2512 ps at code 128 at tt, and 3.43 against 3.21 ns
+at code 128 at ss. 180 ps is 39 deg of the output. Taken from such pulses,
+the table showed a false gap of 370 ps at the major carry, and a run with
+20 ns a code preset trim from it. Each code now holds for two whole div_ref
+pulses and the second is taken, which makes the locked run 102 ns. The
+settled delays are 1564, 2512 and 3447 ps at tt, so bit 7 adds 948 ps and the
+lower seven bits together 935 ps.
+
+16. Start error read at the outputs
+-----------------------------------
+
+At tt injection moves the phase by up to 8 deg a forwarded-clock period, and
+the outputs start only as the gate opens. For a step of 60.8 deg the phase
+of out_i_p two periods after injection enable was only 19 deg from the final
+phase. The start error is now the phase placed by the step, against the
+final phase of the oscillator in the same frame (osc_ip - osc_in against the
+pins), which is also the frame of the block runs and the model.
+
+17. Reference loss at an early start
+------------------------------------
+
+With the start entry written on the first clk_logic cycle after the preset,
+injection came at 40 ns at tt, and one cycle later the reference monitor
+raised ref_lost and the sequencer went to HOLD, dropped inj_en and restored
+fine code 128. The detector's clock domain leaves reset only after two
+clk_det edges, and the first whole strobe came at 21 ns, so the monitor had
+counted three clk_logic cycles without a strobe. The start entry is now
+written one cycle later (injection at about 60 ns), and the bench fails when
+the sequencer leaves TRACK after injection enable.
+
+18. Tracking decimation
+-----------------------
+
+At the reset value of DECIM[3:0] the tracking loop moves the fine code once
+in 64 detections (0.85 us at 1.2 GHz), longer than the whole run. At two
+detections a step the code did not move in the first 60 ns after injection
+enable, because a block of one early and one late decision is a tie. The
+bench writes DECIM[3:0] = 0, so every detection steps the fine code by one
+LSB and the run shows the tracking loop acting around the detector's zero.
+
+19. Model run under cocotb
+--------------------------
+
+The model's cocotb runner hands the simulator its own ``sys.path`` as
+PYTHONPATH and drops the one that the model's helper passes, so the case
+module in benches/loop was not found. The bench puts its own folder on
+``sys.path`` before it starts the run.
+
+20. Runt reference edge in the comparison
+-----------------------------------------
+
+The phase step restarts the forwarded clock's pulse sources, which leaves a
+runt reference pulse 0.04 ns after injection enable. The first ss run read
+its edge as a phase 72 deg off the next sample, and that one sample set the
+model error to 23.6 %. Reference pulses high for less than 0.3 of a period
+are now dropped from the transistor record, which gives 4.5 % for the same
+ss run.
+
+21. CPU time
+------------
+
+The ss run took 17.1 CPU-minutes on one ngspice thread, with the machine
+shared: 0.9 minutes for the three free-running runs, 3.6 for the locked run
+with the strobe path (102 ns), 0.4 for the phase response, 0.2 for the held
+operating point, 12.9 for the whole loop (about 1.4 of them for its
+operating point by source stepping and the rest for 215 ns of transient)
+and under 0.1 for the model. The ff run took 23.1 CPU-minutes, 16 of them in the whole loop. The tt
+run with the same code did not finish: its whole-loop ngspice process had
+used 47 CPU-minutes when it was stopped, against 13 to 16 at ss and ff, and
+it wrote nothing, so where the time went is not known. A tt run of the same
+deck to 120 ns at band 16, before the circuits changed, had taken 6.5 minutes.
+The planned 15 minutes a corner are not met.
+The locked run is the next to cut: the strobe path needs neither the
+oscillator nor injection and can run on the receiver, div16, delay_trim and
+detector alone.

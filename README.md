@@ -18,32 +18,56 @@ in_p/in_n --> receiver --rx_p/n--> injector --tail_i/tail_q--> ilo (I and Q stag
 
 ## 2 Results
 
-The table gives the figures of the first whole loop and of the block benches. Every figure comes from a schematic simulation in ngspice with the kit's models; nothing is extracted yet and the model does not exist yet. Rows of the specification that are not met or not built stand in signoff/pending with their reasons.
+The design now calibrates itself in the model: the sequencer in sunquad_ctrl finds the band, locks as a bang-bang PLL, enables injection, searches both edges of the locking range, centres the fine code, trims the detector and tracks. The tables give the figures of this cut. Every transistor figure comes from a schematic simulation in ngspice with the kit's models (nothing is extracted yet), and every model figure from the edge-by-edge model in model/, run with the real logic under cocotb. Rows of the specification that are not met, or not judged in CI, stand in signoff/pending with their figures and reasons.
+
+### 2.1 Rows judged in CI
+
+The table lists the rows of the sign-off configuration and the figures of the last CI run (section 3 of this file gives the command), with the run that makes each.
+
+| row | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+RESULTS_TABLE
+
+### 2.2 Figures from runs outside CI
+
+The benches below run by hand (make targets in section 3), because their CPU time does not fit CI yet or they have not completed; their rows stand in signoff/pending.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| lock with injection, forwarded-clock cycles held within 5 deg | 304 at tt, 280 at ss, 234 at ff | 200 or more | loop bench (benches/loop/loop.py) at each corner with the codes its own block runs found, schematic |
-| shortest output half period through gate release and injection enable | 46.0 % at tt, 48.6 % at ss, 48.2 % at ff | 40 % or more | loop bench, schematic |
-| supply power of the analog blocks, locked at 1.2 GHz | 4.49 mW at tt, 4.28 mW at ss, 4.84 mW at ff | 12 mW with the logic | loop bench, schematic |
-| amplitude at the pins | 201 mV at tt, 221 mV at ss, 202 mV at ff, peak-to-peak differential | 200 mV | loop bench, schematic |
-| phase error at injection enable, against the final phase | -82 deg at tt, -90 deg at ss, 75 deg at ff | 90 deg or more asked of the bench | loop bench, schematic; placed 90 deg from the lock point of a block run, see below and signoff/pending |
-| free-running error at injection enable | 3.4 % at tt, 0.4 % at ss, -0.7 % at ff | none set | loop bench, schematic; the band write has not settled, see signoff/pending |
-| CPU time of the loop bench | 19.8 minutes at tt, 17.1 at ss, 22.1 at ff | 15 minutes planned | loop bench, one ngspice thread, this machine; not met, see signoff/pending |
-| logic outputs unknown after reset | 0 bits | 0 | logic bench (Icarus reset test), RTL at zero delay |
-| receiver gain, pins to rx at 1.2 GHz | 3.57 tt, 3.33 ss, 3.72 ff | 3 or more at ss | receiver bench, schematic |
-| injector tail headroom (Vds - Vdsat) | 0.166 V tt, 0.055 V ss, 0.273 V ff | above 0 | review bench r4_operating_point, schematic |
-| ref_cmos edges with inj_en low, 0.8 GHz, 200 mV | 30 in 30 cycles at tt | every cycle | review bench r4_ref_toggle, schematic |
-| injected 2f current reaching the steering pair | 0.79 at 0.8 GHz, 0.79 at 1.2 GHz, tt | 0.5 or more | review bench r5_current_division, schematic |
-| delay_trim step and range | 11.4 ps largest step at ss, 1.48 ns range at ff | 12 ps or less, 1.4 ns or more | delay_trim bench, schematic |
-| output duty and I/Q error, nominal devices | 49.7 to 50.1 %, under 0.03 deg | 47 to 53 %, 4 deg | outpath bench at tt, ss and ff, schematic, ideal oscillator-like sources |
+| locking range, smaller and larger side, worst of 0.8, 1.0 and 1.2 GHz | 3.32 and 4.49 % at tt, 3.78 and 4.76 % at ff | at least 1.0, at most 2.5 % | injection bench (benches/injection/injection.py), schematic |
+| pin amplitude of the forwarded clock | 193 to 210 mV peak-to-peak differential | 200 mV | injection bench, schematic |
+| I/Q error under mismatch, 10 samples at tt | 1.20 to 4.17 deg, 2 samples above 4 deg | at most 4 deg | quadrature bench by hand, seeds 1 to 10, schematic |
+| duty cycle under mismatch, 10 samples at tt | 48.18 to 51.74 % | 47 to 53 % | quadrature bench by hand, schematic |
+| range at the code ends | 0.294 to 0.774 GHz at tt, 0.293 to 0.747 at ss, 0.343 to 0.919 at ff | 0.4 to 0.6 GHz covered | bias_dac with ilo, free-running (benches/bias_dac/bias_dac_ilo.py), schematic |
+| band settling to 0.1 % of frequency | 98 to 129 ns at tt, ss and ff | within the sequencer's band wait | benches/bias_dac/band_settle.py, schematic |
+| bias start-up from a supply ramp | 417 ns at tt, 476 at ss, 364 at ff | 0.5 us budget | benches/bias_dac/bias_dac_settle.py, schematic |
+| injector tail headroom (Vds - Vdsat) | 0.391 V at tt, 0.293 V at ss, 0.485 V at ff | above 0 | review bench r4_operating_point, schematic |
+| injected 2f current reaching the steering pair | 0.66 at 0.8 GHz, 0.69 at 1.2 GHz, tt | at least 0.5 | review bench r5_current_division, schematic |
+| ilo alone, top frequency | 1.64 GHz at tt, 1.15 at ss, 2.44 at ff | at least 0.6 GHz | signoff/ilo.toml, bench ilo_alone, schematic |
+| logic cold start at 0.8, 1.0 and 1.2 GHz | 17.82, 14.15 and 11.95 us | 20 us | logic bench, model around the logic, synthetic typical set |
+| logic synthesis | 5,250 cells (580 flip-flops) | | Yosys generic synthesis of sunquad_ctrl |
 
-The lock transient at tt (loop bench, schematic, `benches/loop/plot_lock.py` on the run's waveform) shows the phase of out_i_p against the forwarded clock through gate release and injection enable. At injection enable the bench delays the forwarded clock so that the oscillator stands 90 deg of the output from the lock point that a block run with injection found at the same codes; 90 deg is the largest error from which a second-harmonic lock can start, because its lock points lie 180 deg apart. The tracking loop then moves the locked phase towards the detector's zero, because trim stays at its reset value, so the error measured against the final phase is smaller at tt and ff.
+The tuning curves (`benches/tuning/plot_tuning.py` on the tuning bench's runs at tt, ss and ff on the schematic as it stood at 02:18) show the frequency against the fine code in bands 0, 15 and 31.
 
-![Lock transient at tt](doc/plots/lock_tt.png)
+![Tuning curves](doc/plots/tuning.png)
 
-The loop bench's CPU time a corner (the three runs above, one ngspice thread each, run side by side) splits into about 2 minutes of block runs (four free-running runs for the codes, one with injection for the lock point, each about 25 s), about 35 s for the operating point of the whole loop, and 14 to 19 minutes for the whole-loop transient of 354 to 367 ns. The plan asked for 15 minutes a corner, so this stands in signoff/pending; doc/failures/loop.rst records what the time went into. A whole `.ci/run` on a fresh clone with an empty HOME took 25.5 minutes on this machine (8 cores, 58.5 CPU-minutes), of which sign-off, with the three loop corners side by side, took 20 minutes.
+The phase noise by source (`benches/jitter/plot_phase_noise.py` on the model bench's block runs at tt, 1.2 GHz set, schematic) is an estimate from the impulse sensitivity function and `.noise`, free-running and shaped by each mode's loop. The bias DAC's noise on v_band and v_fine dominates it.
 
-The tuning, quadrature, injection, model, fallback, logic and flow benches of the plan are not built yet, so their rows (range, band overlap, fine step, locking range, centring, jitter, bandwidths, quadrature under mismatch, fallback, loss of reference, holdover, cold start, logic bench and flow) are all open.
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+The jitter transfer from the forwarded clock (`model/plot_jitter_transfer.py`, model with the logic, tt parameters) shows the injection lock's own bandwidth and the fallback loop's.
+
+![Jitter transfer at tt](doc/plots/jitter_transfer.png)
+
+LOCK_PLOT
+
+### 2.3 CPU time
+
+The table gives each bench's CPU time a corner on one ngspice thread, measured on this machine (8 cores) while other runs shared it.
+
+| bench | CPU-minutes a corner | in CI |
+|---|---|---|
+CPU_TABLE
 
 ## 3 Using the project
 
@@ -51,12 +75,25 @@ Two commands do the whole job on a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make test` | netlists the xschem cells and runs the quick tests (measurement code, logic reset and directed benches) |
+| `make test` | netlists the xschem cells and runs the quick tests (measurement code, the model, logic reset, directed and synthesis checks) |
 | `make signoff` | runs `signoff run signoff/sunquad.toml`: every bench at the tt, ss and ff corners, held to the specification's limits |
 
-`make loop CORNER=tt` runs the whole transistor loop at one corner, `make loop-behavioural` runs the same loop on behavioural blocks around the real logic, and `make review` runs the review benches of section 4. CI runs `.ci/run`, which installs what it uses, runs `make test`, signs off every configuration in signoff/ and prints signoff/pending.
+CI runs `.ci/run`, which installs what it uses, runs `make test` and `make review`, signs off every configuration in signoff/ (sunquad.toml and ilo.toml) and prints signoff/pending. The make targets below run single benches at one corner (`CORNER=tt` by default), outside CI.
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog 13 (`ivlng`), xschem, Yosys, Python 3.11 with numpy and pytest, the ihp-sg13g2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The last line that `signoff run` prints is its verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on the pending list, signoff/pending, which names each open row with its figure and reason.
+| target | run |
+|---|---|
+| `make loop` | whole transistor loop with the logic in d_cosim |
+| `make loop-behavioural` | the same loop on behavioural blocks around the real logic |
+| `make review` | the review benches of the operating point, ref_cmos with injection off and the injected current's division |
+| `make tuning`, `make tuning-plot` | tuning bench, and the tuning curves at tt, ss and ff |
+| `make settling`, `make band-settle` | settling of the oscillator after band and fine writes |
+| `make injection` | injection bench: locking range and centring at 0.8, 1.0 and 1.2 GHz |
+| `make fallback` | fallback bench: ten detections on transistors and the behavioural settling run |
+| `make crossings` | the ilo's and bias_dac's shortest benches at the crossings of the specification's ranges |
+| `make model-bench`, `make blocks` | model bench, and the model's block runs alone |
+| `make phase-noise-plot`, `make jitter-plot` | the phase-noise and jitter-transfer plots |
+
+The project needs ngspice 45 with d_cosim and Icarus Verilog 13 (`ivlng`), xschem, Yosys, Verilator, Python 3.11 with numpy, matplotlib, pytest and cocotb (requirements.txt), the ihp-sg13g2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The last line that `signoff run` prints is its verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on the pending list, signoff/pending, which names each open row with its figure and reason.
 
 ## 4 Layout of the project
 
@@ -65,6 +102,7 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog 13 (`ivlng`), xsche
 | xschem/ | leaf cells, one xschem schematic each |
 | spice/ | hand-written levels: div16, div8 and the analog top |
 | rtl/ | sunquad_ctrl in SystemVerilog |
+| model/ | the edge-by-edge model, its block runs and the model bench |
 | benches/ | ngspice decks and the scripts around them |
 | sunquad/ | measurement code |
 | tests/ | pytest cases; tests/cases/ holds inputs that the project writes |
