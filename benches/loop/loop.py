@@ -532,8 +532,9 @@ def loop_deck(header, netlist, vdd, stop, delay, start, guess, locked, codes):
 .control
 set num_threads=1
 set xtrtol=7
-* gmin stepping always fails on this deck, so source stepping starts at once
-option method=trap gminsteps=0
+* Gmin stepping fails on this deck, but source stepping converges only from
+* the point it leaves at tt, so both run.
+option method=trap
 save v(in_p) v(in_n) v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
 + v(xdut.osc_ip) v(xdut.osc_in) v(inj_en) v(gate_en) v(clk_logic) i(vdd)
 + v(xdut.v_band) v(xdut.v_fine) v(xdut.strobe) v(bb_i) v(bb_q)

@@ -268,3 +268,13 @@ The planned 15 minutes a corner are not met.
 The locked run is the next to cut: the strobe path needs neither the
 oscillator nor injection and can run on the receiver, div16, delay_trim and
 detector alone.
+
+22. Operating point at tt
+-------------------------
+
+The tt run of note 21 never finished because its operating point failed.
+With gmin stepping skipped (``gminsteps=0``) source stepping failed at tt,
+and the pseudo-transient operating point that ngspice then tries made no
+progress (a copy of the tt deck stopped at 20 ns showed it; the same copy at
+ss finished in 62 CPU-seconds). Source stepping after the failed gmin
+stepping converged at tt, so the deck now lets both run.
