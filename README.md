@@ -22,11 +22,36 @@ The design now calibrates itself in the model: the sequencer in sunquad_ctrl fin
 
 ### 2.1 Rows judged in CI
 
-The table lists the rows of the sign-off configuration and the figures of the last CI run (section 3 of this file gives the command), with the run that makes each.
+The table lists the rows judged by the sign-off configuration and their figures in the CI run of section 2.3, with the bench that makes each.
 
 | row | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| range_low, band 0 fine 0 | 0.292 GHz | 0.294 GHz | no figure | at most 0.40 GHz | tuning bench, schematic |
+| range_high, band 31 fine 255 | 0.792 GHz | 0.767 GHz | no figure | at least 0.60 GHz | tuning bench, schematic |
+| band_overlap | 74.2 % | 74.4 % | no figure | at least 20 % | tuning bench, schematic |
+| fine_step_min | 0.0392 % | 0.0319 % | no figure | at least 0.03 % | tuning bench, schematic |
+| fine_step_max | 0.0675 % (missed) | 0.0499 % | no figure | at most 0.06 % | tuning bench, schematic |
+| fine_range | 12.0 % | 11.4 % | no figure | at least 10 % | tuning bench, schematic |
+| model_lock_range | 3.02 % | 2.27 % | no figure | at least 1.0 % | model bench, model on schematic block runs |
+| centring | 0.361 % | 0.265 % | no figure | within 0.5 % | model bench with the logic |
+| drift_centring | 0.989 % (missed) | 1.94 % (missed) | no figure | within 0.5 % | model bench with the logic |
+| jitter_injection | 8.39 ps | 21.9 ps (missed) | no figure | at most 10 ps | model bench: ISF and .noise estimate plus the model's dither |
+| jitter_fallback | 184 ps (missed) | 192 ps (missed) | no figure | at most 25 ps | model bench: ISF and .noise estimate plus the model's dither |
+| bandwidth_fallback | 0.643 MHz | 0.810 MHz | no figure | at most 2 MHz | model bench with the logic |
+| bandwidth_tracking | 0.041 MHz | 0.181 MHz | no figure | at most 2 MHz | model bench with the logic |
+| loss_flag | 4.29 | 4.59 | no figure | at most 8 divided cycles | model bench with the logic |
+| holdover | 0.364 % | 0.292 % | no figure | at most 1 % | model bench with the logic |
+| cold_start | 17.5 us | 17.7 us | no figure | at most 20 us | model bench with the logic |
+| lock_typical, lock: forwarded-clock cycles held within 5 deg | 229 | 223 | 229 | at least 200 | loop bench: whole transistor loop with the logic in d_cosim, 1.2 GHz, schematic |
+| half_period: shortest output half period | 49.6 % | 49.5 % | 49.6 % | at least 40 % | loop bench, schematic |
+| power_analog: analog blocks locked at 1.2 GHz | 4.67 mW | 4.40 mW | 4.98 mW | at most 12 mW at tt | loop bench, schematic |
+| model_agreement: rms model minus transistor phase after the start step | 2.92 % | 3.48 % | 3.73 % | at most 20 % | loop bench, model against the schematic loop |
+| start error against the final phase | 61.8 deg | 62.3 deg | 61.1 deg | 60 +-15 deg asked of the bench | loop bench, schematic |
+| logic_bench, logic_cases | 0 failures in 17 cases | | | 0 failures, 3 cases or more | logic bench, model around the logic (synthetic typical set), once |
+| reset_unknowns | 0 bits | | | 0 | Icarus reset test, once |
+| ilo_top_frequency (schematic) | 1.64 GHz | 1.15 GHz | 2.44 GHz | at least 0.60 GHz | signoff/ilo.toml, bench ilo_alone, schematic |
+
+At ff the tuning bench stops (its transient at band 0, fine 191 aborts with a time step too small at a code pin's driver) and the model bench stops (the oscillator dies in its 125 C path run), so those rows have no ff figure and stand in signoff/pending. The locking-range, centring-on-transistors and fallback rows are not judged in CI (section 2.2).
 
 ### 2.2 Figures from runs outside CI
 
@@ -59,7 +84,9 @@ The jitter transfer from the forwarded clock (`model/plot_jitter_transfer.py`, m
 
 ![Jitter transfer at tt](doc/plots/jitter_transfer.png)
 
-LOCK_PLOT
+The lock transient at tt (`benches/loop/plot_lock.py` on the loop bench's tt run in the CI run of section 2.3, schematic) shows the oscillator's phase against the forwarded clock from injection enable, 60 deg from the lock point with trim preset, for the transistors and for the model started in the same state, and the fine code moving under the tracking loop.
+
+![Lock transient at tt](doc/plots/lock_tt.png)
 
 ### 2.3 CPU time
 
@@ -67,7 +94,18 @@ The table gives each bench's CPU time a corner on one ngspice thread, measured o
 
 | bench | CPU-minutes a corner | in CI |
 |---|---|---|
-CPU_TABLE
+| tuning | 4.5 at tt, 4.1 at ss (ff stops early) | yes |
+| quadrature | 3.0 to 3.8 a sample, about 68 for the 20 samples at tt | no (signoff sim signoff/sunquad.toml quadrature) |
+| model (block runs and the model with the logic) | 7.2 at tt, 6.5 at ss (ff stops early) | yes |
+| loop | 22.5 at tt, 18.6 at ss, 24.3 at ff | yes |
+| logic (reset test and cocotb bench) | 1.3, once | yes |
+| ilo_alone | under 0.2 | yes (signoff/ilo.toml) |
+| faults timing_capacitor and loss_threshold | the tuning bench at three corners and the logic bench again | yes |
+| injection | 37 to 39 | no (make injection) |
+| fallback | about 24, not completed | no (make fallback) |
+| review benches (make review) | about 4 in all | yes |
+
+The whole `.ci/run` of commit 08b6a2c on a fresh clone with an empty HOME took 37 minutes on this machine (8 cores), about 120 CPU-minutes in all, of which the loop bench took 65. That run had no quadrature bench in its configuration, as now; with its 20 samples, and with the injection and fallback benches, CI would pass 200 CPU-minutes, so these three stand outside CI and their budgets stand in signoff/pending. The figures of section 2.1 come from that run, and the duty and I/Q rows from the quadrature bench by hand (section 2.2).
 
 ## 3 Using the project
 
