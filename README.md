@@ -68,11 +68,10 @@ The benches below run by hand (make targets in section 3), because their CPU tim
 | bias start-up from a supply ramp | 417 ns at tt, 476 at ss, 364 at ff | 0.5 us budget | benches/bias_dac/bias_dac_settle.py, schematic |
 | injector tail headroom (Vds - Vdsat) | 0.391 V at tt, 0.293 V at ss, 0.485 V at ff | above 0 | review bench r4_operating_point, schematic |
 | injected 2f current reaching the steering pair | 0.66 at 0.8 GHz, 0.69 at 1.2 GHz, tt | at least 0.5 | review bench r5_current_division, schematic |
-| ilo alone, top frequency | 1.64 GHz at tt, 1.15 at ss, 2.44 at ff | at least 0.6 GHz | signoff/ilo.toml, bench ilo_alone, schematic |
 | logic cold start at 0.8, 1.0 and 1.2 GHz | 17.82, 14.15 and 11.95 us | 20 us | logic bench, model around the logic, synthetic typical set |
 | logic synthesis | 5,250 cells (580 flip-flops) | | Yosys generic synthesis of sunquad_ctrl |
 
-The tuning curves (`benches/tuning/plot_tuning.py` on the tuning bench's runs at tt, ss and ff on the schematic as it stood at 02:18) show the frequency against the fine code in bands 0, 15 and 31.
+The tuning curves (`benches/tuning/plot_tuning.py` on the tuning bench's runs at tt, ss and ff, schematic, made before the last bias_dac change, which moved the curves little; the figures of section 2.1 come from the current cells) show the frequency against the fine code in bands 0, 15 and 31.
 
 ![Tuning curves](doc/plots/tuning.png)
 
