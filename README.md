@@ -71,7 +71,7 @@ The benches below run by hand (make targets in section 3), because their CPU tim
 | logic cold start at 0.8, 1.0 and 1.2 GHz | 17.82, 14.15 and 11.95 us | 20 us | logic bench, model around the logic, synthetic typical set |
 | logic synthesis | 5,250 cells (580 flip-flops) | | Yosys generic synthesis of sunquad_ctrl |
 
-The tuning curves (`benches/tuning/plot_tuning.py` on the tuning bench's runs at tt, ss and ff, schematic, made before the last bias_dac change, which moved the curves little; the figures of section 2.1 come from the current cells) show the frequency against the fine code in bands 0, 15 and 31.
+The tuning curves (`benches/tuning/plot_tuning.py` on the tuning bench's runs at tt, ss and ff, schematic, made before the last bias_dac change, which moved the range ends at tt by about 2 %; the figures of section 2.1 come from the current cells) show the frequency against the fine code in bands 0, 15 and 31.
 
 ![Tuning curves](doc/plots/tuning.png)
 
