@@ -74,11 +74,13 @@ item stands in signoff/pending.
      - Review bench r4_operating_point (receiver and ilo at tt, ss and ff:
        injector tail headroom, receiver saturation margin at full swing) and
        r4_ref_toggle (inj_en low, 0.8 GHz, 200 mV: ref_cmos toggles every
-       cycle), both run by make review in CI. On the schematic the headroom
-       was 0.166, 0.055 and 0.273 V and the saturation margin 0.158, 0.086
-       and 0.204 V at tt, ss and ff, with 30 ref_cmos edges in 30 cycles.
-       The injector tail was widened from 4 to 16 um after the first ss run
-       showed -0.046 V.
+       cycle), both run by make review in CI. On the reworked ilo (injector
+       current from the band chain, tail 24 um) the headroom is 0.391, 0.293
+       and 0.485 V and the saturation margin 0.159, 0.086 and 0.204 V at tt,
+       ss and ff, with 30 ref_cmos edges in 30 cycles (schematic).
+       The injector tail was first widened from 4 to 16 um after an ss run
+       showed -0.046 V. The receiver's gain falls to 2.41 at ff, 1.14 V,
+       125 C (benches/injection/crossings.py), listed in signoff/pending.
    * - R5
      - A 5 pF tail filter at 1.2 GHz takes about 77 % of the injected second
        harmonic current, halving the locking range.
@@ -86,9 +88,10 @@ item stands in signoff/pending.
      - No filter capacitor on the injection node; at least half the injected
        2f current reaches the steering pair.
      - Review bench r5_current_division (ilo at 0.8 and 1.2 GHz, tt), run by
-       make review in CI: 0.79 of the injected 2f current reaches the
-       steering pair at 1.2 GHz (schematic, tt). Row lock_range on the
-       injection bench follows (not built yet).
+       make review in CI: on the reworked ilo 0.66 of the injected 2f
+       current reaches the steering pair at 0.8 GHz and 0.69 at 1.2 GHz
+       (schematic, tt). Row lock_range on the injection bench follows; that
+       bench runs by hand (make injection), outside CI for its CPU time.
    * - R6
      - Bands reach about 0.3 to 0.95 GHz at tt, so a 1.4 GHz forwarded clock
        calibrates and opens the gate at 0.70 GHz with cal_fail low.
@@ -172,9 +175,11 @@ item stands in signoff/pending.
        retiming: 5 to 6 ps against 13 to 16 ps from -40 to 125 C, and 12 to
        22 ps against 53 to 96 ps from 1.14 to 1.26 V (schematic, tt, ss and
        ff). The delay_trim bench shows the trim itself drifting by -121 ps at
-       ss from -40 to 125 C at code 128, so the case still holds. A model row
-       for the free-running error while temperature and supply ramp after
-       trimming is not built yet (pending review_strobe_drift).
+       ss from -40 to 125 C at code 128, so the case still holds. Row
+       drift_centring (model bench, strobe and tap delays from transistor
+       runs at -40 and 125 C) gives 0.99 % at tt and 1.94 % at ss against
+       0.5 %: the tap path slows while the strobe path does not, and no
+       matched tap delay is built (signoff/pending).
    * - S2
      - With a 0.03 % fine step and a 3.6 % band step, the fine range (7.65 %)
        cannot hold the band step, both edges of a 2.5 % locking range and
@@ -183,10 +188,9 @@ item stands in signoff/pending.
      - serious
      - bias_dac is designed for a band step of 2.5 % or less and a fine step
        of 0.04 to 0.06 %, so the fine range is at least 10 % in every band.
-     - A project row on the fine range of every band and on the 2.5 % upper
-       locking range, and cold starts midway between bands. Not built yet:
-       comes with the tuning bench and the model (pending
-       review_fine_range).
+     - Rows fine_range (tuning bench: 12.0 % at tt, 11.4 % at ss, no ff
+       figure yet) and lock_range_max (injection bench, by hand: 4.49 % at
+       tt, missed), and the logic bench's cold starts between bands.
    * - S3
      - A 45 ps trim step at ss is 19 deg of a 1.2 GHz forwarded clock; tracking
        to the detector's zero then costs sin 19 deg of the locking range,
@@ -195,10 +199,10 @@ item stands in signoff/pending.
      - delay_trim has 8 bits with a step of 12 ps or less at ss (trim[7:0],
        reset 128).
      - The delay_trim bench prints the step: 11.4 ps at most at ss and a
-       1.48 ns range at ff (schematic). The centring figure taken
-       after tracking has settled, worst over a sweep of initial strobe
-       delays, comes with the model (pending
-       review_centring_after_tracking).
+       1.48 ns range at ff (schematic). Row centring (model bench with
+       the logic, after the trim search and tracking): 0.36 % at tt and
+       0.26 % at ss; the logic bench's locked-phase cases sweep the strobe
+       offset.
    * - L1
      - Free-running runs at the code ends gave band 0, fine 0 at 0.412,
        0.426 and 0.457 GHz at tt, ss and ff, so the range never reached

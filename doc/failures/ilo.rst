@@ -408,3 +408,15 @@ larger ratio a code. This attempt was not carried into the schematics
 either.
 
 This entry stays open, together with note 10.
+
+12. Review benches after the rework
+-----------------------------------
+
+The review benches (benches/review) feed the ilo fixed tail voltages and a
+fixed injector current. They still used v_band 0.75 V, v_fine 0.55 V and
+50 uA, which suited the first cell, and on the reworked cell that lies far
+above band 31: r5_current_division found no oscillation and make review
+failed. The benches now use 0.395 and 0.375 V (about 0.6 GHz at tt), start
+their search near 0.4 and 0.6 GHz outputs with a 7 GHz/V first slope, and
+feed about 25 uA into ibias_inj, as the band chain does near mid-band. They
+then gave the headroom and current shares in the review table.
