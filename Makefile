@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CORNER   ?= tt
 
-.PHONY: all netlists test signoff loop loop-behavioural review tuning tuning-plot settling \
+.PHONY: all netlists test signoff path-drift loop loop-behavioural review tuning tuning-plot settling \
         band-settle injection fallback crossings model-bench blocks phase-noise-plot jitter-plot clean
 
 all: netlists
@@ -92,6 +92,9 @@ fallback: netlists
 
 crossings: netlists
 	$(PYTHON) benches/crossings/crossings.py
+
+path-drift: netlists
+	$(PYTHON) benches/outpath/path_drift.py --corner $(CORNER)
 
 model-bench: netlists
 	$(PYTHON) model/bench.py --corner $(CORNER)

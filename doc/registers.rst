@@ -50,7 +50,7 @@ Address  Name    Bits     Access  Reset  Field
 11       LOOP    [15:0]   RO      32768  loop filter integrator, fine code in 8.8 fixed point
 12       WINDOW  [4:0]    RW      0      lowest band accepted by the band search
 12       WINDOW  [12:8]   RW      31     highest band accepted by the band search
-13       WAIT    [7:0]    RW      15     settling wait after any other band write, in strobes
+13       WAIT    [7:0]    RW      15     settling wait after any other band write and at the start entry, in strobes
 13       WAIT    [11:8]   RW      2      settling wait after a fine write, in strobes
 13       WAIT    [15:12]  RW      5      start wait after reset release, in units of 8 clk_logic cycles
 14       EDGES   [7:0]    RO      0      lower edge code of the locking range, from the last edge search
@@ -59,7 +59,7 @@ Address  Name    Bits     Access  Reset  Field
 15       RATIO   [15:8]   RO      128    trim output
 =======  ======  =======  ======  =====  ==================================================================
 
-The settling waits count strobes, so they are times only for a given forwarded clock. Their reset values hold 200 ns after a band write, 107 ns after a step of one or two bands and 16 ns after a fine write up to a 1.2 GHz forwarded clock (13.3 ns a strobe). The shorter band wait serves the low bits of the band search and the steps of the band check, where a step moves the frequency by 7 % at most. Both band waits must be set from the measured settling of the band chain at each corner. The start wait counts clk_logic cycles at the reset codes, so it does not need the reference and lasts longer while the oscillator is still slow. Its reset value of 40 cycles is 0.5 us with clk_logic at 75 MHz.
+The settling waits count strobes, so they are times only for a given forwarded clock. Their reset values hold 200 ns after a band write, 107 ns after a step of one or two bands and 16 ns after a fine write up to a 1.2 GHz forwarded clock (13.3 ns a strobe). The shorter band wait serves the low bits of the band search and the steps of the band check, where a step moves the frequency by 7 % at most. Both band waits must be set from the measured settling of the band chain at each corner. The oscillator comes within 0.1 % of its final frequency 98 to 129 ns after a band step at tt, ss and ff, so WAIT[7:0] must be 10 or more at a 1.2 GHz forwarded clock. The start wait counts clk_logic cycles at the reset codes, so it does not need the reference and lasts longer while the oscillator is still slow. Its reset value of 40 cycles is 0.5 us with clk_logic at 75 MHz.
 
 3 Modes
 =======
@@ -68,7 +68,7 @@ In auto mode the sequencer of section 4 calibrates the oscillator and then track
 
 The sequencer restarts at the entry in CTRL[5:4] when restart is written as 1, when enable rises and when the mode changes. Reset release counts as a restart with entry 0, so the IP calibrates on its own after reset. A restart clears cal_fail and lock_lost.
 
-The start entry loads BAND, FINE and TRIM onto the outputs. Entry 1 raises inj_en and goes on with the edge search, centring, trim search and tracking. Entry 2 raises inj_en and gate_en at once and tracks. In fallback mode both entries run the PLL stages of section 4 from the loaded codes and then track. Entry 1 opens the gate once locked rises, and entry 2 opens it at once. The stages are needed because the tracking gains alone pull in a random start phase slowly and overshoot on the way.
+The start entry loads BAND, FINE and TRIM onto the outputs and waits in state ENTRY, with injection off, for WAIT[7:0] strobes, because the loaded band is a band write like any other. Entry 1 then raises inj_en, lets the lock pull in for another WAIT[7:0] strobes and 24 detections, and goes on with the edge search, centring, trim search and tracking. Entry 2 raises inj_en and gate_en together and tracks. In fallback mode both entries run the PLL stages of section 4 from the loaded codes and then track, with no injection to wait for, and the stages count their detections from the end of the same wait. Entry 1 opens the gate once locked rises, and entry 2 opens it as the codes are loaded. The stages are needed because the tracking gains alone pull in a random start phase slowly and overshoot on the way.
 
 The loop filter is proportional-integral on an integrator with eight fractional bits. In the bang-bang PLL each clk_logic cycle adds Ki times the decision sum of that cycle to the integrator, which saturates at 0 and 0xFFFF. The proportional term is Kp times the decision sum of the latest cycle that received decisions, held until the next such cycle. A first-order sigma-delta maps the sum of the two terms to the fine code, so a proportional step below one LSB still moves the average code. The gains come in three sets. Acquisition uses KP[15:8] and KI[15:8], the middle stage of the fallback PLL uses half of KP[15:8] and a quarter of KI[15:8], and every other loop state uses KP[7:0] and KI[7:0]. In tracking with injection the proportional term and the sigma-delta are not used. Detections are gathered into blocks, and a block closes at the first clk_logic cycle at which it holds at least 2^DECIM detections. The fine code then steps by one LSB in the direction of the majority of the block, and does not move on a tie.
 
@@ -94,6 +94,7 @@ State  Name         Action
 11     FALLBACK     bang-bang PLL with tracking gains and the sigma-delta, ACQUIRE on a slip
 12     HOLD         reference lost, codes frozen
 13     FAIL         calibration failed, gate_en and inj_en low
+14     ENTRY        start entry codes loaded, WAIT[7:0] strobes with injection off
 =====  ===========  ============================================================================
 
 The band search is a successive approximation over the five band bits from the most significant, at fine code 128 with injection off. Each trial band is written, a settling wait passes, and the clk_logic cycles in the next 32 strobes are counted. The wait is LOSS[15:8] strobes for the trials of the two lowest bits, which step the band by one or two, and WAIT[7:0] strobes otherwise. The first trial needs no wait after START, since band 16 and fine 128 have stood through the start wait. At the target frequency clk_logic (oscillator / 8) and the strobe (forwarded clock / 16) run at the same rate, so the count is 32. A count above 32 means the oscillator is fast and clears the bit. The search therefore ends at the highest band whose count is 32 or less.
@@ -104,7 +105,7 @@ Acquisition runs two rotational passes. Each pass waits WAIT[11:8] strobes, meas
 
 With injection to follow, the bang-bang PLL runs 24 detections with the acquisition gains, since its code only has to lie inside the locking range. In fallback mode the PLL is the final loop and runs in stages: 192 detections with the acquisition gains, then 64 with the middle gains, after which FALLBACK tracks with the tracking gains. The stages leave the integrator within about 0.2 LSB of the code that holds the phase, below the tracking Kp, so the tracking gains take over without a phase walk. The slip test of the lock detector restarts with the middle stage, because acquisition may have moved the phase by a quadrant on its way in. If the PLL code ends within 16 codes of 0 or 255, the band steps as above.
 
-For injection the loop is frozen at the PLL code, inj_en rises and 24 detections pass. The edge search then looks for the lowest and the highest fine code at which the oscillator stays locked. Each side is a 7-bit successive approximation of the distance from the PLL code, clipped at codes 0 and 255. Every trial code waits WAIT[11:8] strobes and dwells for 24 detections. The dwell ends at the first slip, which is a net movement of two quadrant steps in one direction since the dwell began. A locked phase that crosses one quadrant boundary as the code moves therefore is not a slip. After a slip the code returns to the last locked code, and WAIT[11:8] strobes and 4 detections pass for relock before the next trial. The two edge codes are kept in EDGES. If an edge lies within 16 codes of 0 or 255, the band steps by one towards that end and the sequence repeats from acquisition.
+For injection the loop is frozen at the PLL code, inj_en rises and 24 detections pass. The edge search then looks for the lowest and the highest fine code at which the oscillator stays locked. Each side is a 7-bit successive approximation of the distance from the PLL code, clipped at codes 0 and 255. Every trial code waits WAIT[11:8] strobes and dwells for 24 detections. The dwell ends at the first slip, which is a net movement of two quadrant steps in one direction since the dwell began, or four skips in the dwell. A locked phase that crosses one quadrant boundary as the code moves therefore is not a slip. The skips are needed because a phase that advances by about a quarter cycle a detection is read as alternate skips and pauses, which leave the net quadrant count at zero. After a slip the code returns to the last locked code, and WAIT[11:8] strobes and 4 detections pass for relock before the next trial. The two edge codes are kept in EDGES. If an edge lies within 16 codes of 0 or 255, the band steps by one towards that end and the sequence repeats from acquisition.
 
 The fine code is then set to the midpoint of the two edge codes, rounded up, and WAIT[11:8] strobes and 4 detections pass. The trim search is an 8-bit successive approximation of the trim from the most significant bit, at 12 detections a bit, after 1 strobe for the trial code to reach the detector. A majority of late decisions keeps the bit, so the search ends where the decisions turn from late to early as the strobe is delayed, which is the detector's stable zero. Tracking then starts with gate_en high.
 
@@ -117,7 +118,7 @@ The reference monitor counts clk_logic cycles in which the Gray strobe count of 
 
     threshold = max(2, 1 + ceil(LOSS x RATIO / 256))
 
-in clk_logic cycles, where RATIO is the count of the last 32-strobe window (32 times the ratio of clk_logic to div_ref). A frequency counter runs whenever the band search does not use it, so RATIO is at most 32 strobes old. At the reset value of LOSS the threshold is 2 cycles for a ratio up to 0.8, 3 cycles up to 1.6 and 4 cycles up to 2.4. The flag rises threshold + 0.5 to threshold + 1.5 clk_logic cycles after the last change of the strobe count, which comes on the retiming edge of clk_det half a strobe period after the strobe, and falls in the cycle after a change is seen again.
+in clk_logic cycles, where RATIO is the count of the last 32-strobe window (32 times the ratio of clk_logic to div_ref). A frequency counter runs whenever the band search does not use it, so RATIO is at most 32 strobes old. At the reset value of LOSS the threshold is 2 cycles for a ratio up to 0.8, 3 cycles up to 1.6 and 4 cycles up to 2.4. The flag rises threshold + 0.5 to threshold + 1.5 clk_logic cycles after the last change of the strobe count, which comes on the retiming edge of clk_det half a strobe period after the strobe, and falls in the cycle after a change is seen again. The clk_det domain leaves reset only after two strobes, so idle cycles are counted from the first change of the strobe count after reset. A reference that is absent from reset is flagged 255 + threshold clk_logic cycles after reset release instead.
 
 Counted from the last strobe, the flag therefore comes within 8 divided cycles for a ratio of 0.47 or more (7.5 divided cycles at a ratio of 0.5, which band 0 against a 1.2 GHz forwarded clock gives). The band search does not bring the ratio that low for a forwarded clock within 0.8 to 1.2 GHz, because its first trial is band 16 and later trials move towards the reference (0.83 at worst with the synthetic tuning of the model, band 16 against 1.2 GHz).
 
@@ -141,7 +142,8 @@ The table gives the latencies and the lock rule. The directed testbench checks t
 =======================================================  =========================================
 Quantity                                                 Value
 =======================================================  =========================================
-CTRL write to inj_en and gate_en of start entry 2        3 clk_logic cycles
+CTRL write to the codes of a start entry                 3 clk_logic cycles
+CTRL write to inj_en and gate_en of start entry 2        WAIT[7:0] to WAIT[7:0] + 7 strobes
 strobe edge to fine code change, proportional path       3 to 4 clk_logic cycles
 strobe edge to fine code change, integral path           4 to 5 clk_logic cycles
 last change of the strobe count to ref_lost rising       threshold + 0.5 to threshold + 1.5 cycles

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import params as parameters                          # noqa: E402
 from model.figures import (FigureError, locking_range, worst_high,  # noqa: E402
-                           worst_low, worst_magnitude)
+                           worst_low, worst_magnitude, worst_of_rows)
 from model.simulate import run_cases                             # noqa: E402
 from sunquad import noise as kicks                               # noqa: E402
 from sunquad.measure import MeasurementError                     # noqa: E402
@@ -25,6 +25,10 @@ from sunquad.measure import MeasurementError                     # noqa: E402
 F_REFS = (0.8e9, 1.0e9, 1.2e9)
 BAND_LOW = 1e5
 BAND_HIGH = 1e8
+JITTER_MODES = {
+    "injection": ("injection_bandwidth_mhz", "dither_injection_ps", "with injection"),
+    "fallback":  ("bandwidth_fallback_mhz", "dither_fallback_ps", "in fallback"),
+}
 
 
 class BenchFailure(SystemExit):
@@ -133,64 +137,80 @@ def main():
                            f"{folder / 'scenarios.log'}")
     results = {float(key): value for key, value in json.loads(results_path.read_text()).items()}
 
-    # Per forwarded clock
-    rows = {}
+    # Per forwarded clock; a figure whose scenario stopped stays None
+    rows, stops = {}, {}
     for f_ref, params in sets.items():
         result = results.get(f_ref)
         if result is None:
             raise BenchFailure(f"model: no results at {f_ref / 1e9:.1f} GHz")
+        stops[f_ref] = [f"{key[:-len('_error')]}: {text}" for key, text in result.items()
+                        if key.endswith("_error")]
         f_out = f_ref / 2
         noise = params["noise"]
-        oscillator_injection, reference_injection = mode_jitter_ps(
-            noise, f_out, result["injection_bandwidth_mhz"], "with injection")
-        oscillator_fallback, reference_fallback = mode_jitter_ps(
-            noise, f_out, result["bandwidth_fallback_mhz"], "in fallback")
+
+        def taken(*keys):
+            values = [result.get(key) for key in keys]
+            if not all(isinstance(value, (int, float)) and math.isfinite(value)
+                       for value in values):
+                return None
+            return values if len(values) > 1 else values[0]
+
+        parts = {}
+        for mode, (bandwidth, dither, label) in JITTER_MODES.items():
+            if taken(bandwidth, dither) is not None:
+                oscillator, reference = mode_jitter_ps(noise, f_out, result[bandwidth], label)
+                parts[mode] = (oscillator, reference, result[dither])
+        loss = taken("loss_flag_tracking", "loss_flag_fallback", "loss_flag_search")
         row = {
             "lock_range_pct": lock[f_ref],
-            "centre_error_pct": result["centre_error_pct"],
-            "drift_error_pct": result["drift_error_pct"],
-            "jitter_injection_ps": root_sum_square(oscillator_injection, reference_injection,
-                                                   result["dither_injection_ps"]),
-            "jitter_fallback_ps": root_sum_square(oscillator_fallback, reference_fallback,
-                                                  result["dither_fallback_ps"]),
-            "bandwidth_fallback_mhz": result["bandwidth_fallback_mhz"],
-            "bandwidth_tracking_mhz": result["bandwidth_tracking_mhz"],
-            "loss_flag_cycles": max(result["loss_flag_tracking"], result["loss_flag_fallback"],
-                                    result["loss_flag_search"]),
-            "holdover_error_pct": result["holdover_error_pct"],
-            "cold_start_us": result["cold_start_us"],
+            "centre_error_pct": taken("centre_error_pct"),
+            "drift_error_pct": taken("drift_error_pct"),
+            "jitter_injection_ps": root_sum_square(*parts["injection"])
+            if "injection" in parts else None,
+            "jitter_fallback_ps": root_sum_square(*parts["fallback"])
+            if "fallback" in parts else None,
+            "bandwidth_fallback_mhz": taken("bandwidth_fallback_mhz"),
+            "bandwidth_tracking_mhz": taken("bandwidth_tracking_mhz"),
+            "loss_flag_cycles": max(loss) if loss else None,
+            "holdover_error_pct": taken("holdover_error_pct"),
+            "cold_start_us": taken("cold_start_us"),
         }
         rows[f_ref] = row
-        print(f"# {f_ref / 1e9:.1f} GHz: " + ", ".join(f"{k} {v:.4g}" for k, v in row.items()))
+        print(f"# {f_ref / 1e9:.1f} GHz: " + ", ".join(
+            f"{k} {v:.4g}" if v is not None else f"{k} none" for k, v in row.items()))
         free = 1e12 * kicks.integrated_jitter(noise, carrier_hz=f_out, f_lo=BAND_LOW,
                                               f_hi=BAND_HIGH)
-        print(f"# {f_ref / 1e9:.1f} GHz jitter parts, ps rms: free-running oscillator "
-              f"{free:.3g}; with injection ({result['injection_bandwidth_mhz']:.3g} MHz) "
-              f"oscillator {oscillator_injection:.3g}, reference {reference_injection:.3g}, "
-              f"dither {result['dither_injection_ps']:.3g}; in fallback "
-              f"({result['bandwidth_fallback_mhz']:.3g} MHz) oscillator "
-              f"{oscillator_fallback:.3g}, reference {reference_fallback:.3g}, dither "
-              f"{result['dither_fallback_ps']:.3g}")
+        text = f"# {f_ref / 1e9:.1f} GHz jitter parts, ps rms: free-running oscillator {free:.3g}"
+        for mode, (oscillator, reference, dither) in parts.items():
+            bandwidth, _, label = JITTER_MODES[mode]
+            text += (f"; {label} ({result[bandwidth]:.3g} MHz) oscillator {oscillator:.3g}, "
+                     f"reference {reference:.3g}, dither {dither:.3g}")
+        print(text)
+        for stop in stops[f_ref]:
+            print(f"# {f_ref / 1e9:.1f} GHz scenario stopped, {stop}")
 
-    # Worst of 0.8, 1.0 and 1.2 GHz
-    def column(name):
-        values = [row[name] for row in rows.values()]
-        if not all(math.isfinite(value) for value in values):
-            raise BenchFailure(f"model: {name} did not come out at every frequency")
-        return values
+    # Worst of 0.8, 1.0 and 1.2 GHz, where every frequency gave the figure
+    worst = {"lock_range_pct": worst_low, "centre_error_pct": worst_magnitude,
+             "drift_error_pct": worst_magnitude, "jitter_injection_ps": worst_high,
+             "jitter_fallback_ps": worst_high, "bandwidth_fallback_mhz": worst_high,
+             "bandwidth_tracking_mhz": worst_high, "loss_flag_cycles": worst_high,
+             "holdover_error_pct": worst_high, "cold_start_us": worst_high}
+    figures, missing = worst_of_rows(rows, worst)
 
-    figures = {
-        "lock_range_pct": worst_low(column("lock_range_pct")),
-        "centre_error_pct": worst_magnitude(column("centre_error_pct")),
-        "drift_error_pct": worst_magnitude(column("drift_error_pct")),
-        "jitter_injection_ps": worst_high(column("jitter_injection_ps")),
-        "jitter_fallback_ps": worst_high(column("jitter_fallback_ps")),
-        "bandwidth_fallback_mhz": worst_high(column("bandwidth_fallback_mhz")),
-        "bandwidth_tracking_mhz": worst_high(column("bandwidth_tracking_mhz")),
-        "loss_flag_cycles": worst_high(column("loss_flag_cycles")),
-        "holdover_error_pct": worst_high(column("holdover_error_pct")),
-        "cold_start_us": worst_high(column("cold_start_us")),
-    }
+    # The drift row needs both path runs at the tracked frequency
+    drift = next(iter(sets.values()))["drift"]
+    span = (drift["temp_cold_c"], drift["temp_hot_c"])
+    if (span != (parameters.DRIFT_SPAN["temp_cold_c"], parameters.DRIFT_SPAN["temp_hot_c"])
+            and "drift_error_pct" in figures):
+        partial = figures.pop("drift_error_pct")
+        note = next(iter(sets.values())).get("drift_note") or "a path run is missing"
+        print(f"# drift_error_pct has no figure at {corner}: {note}, so the tap path cannot be "
+              f"run at the tracked frequency there; with the delays from {span[0]:g} to "
+              f"{span[1]:g} C only, the model gave {partial:.4f} %")
+    for name, where in missing.items():
+        print(f"# {name} has no figure at {corner}: a scenario stopped at "
+              + ", ".join(f"{f_ref / 1e9:.1f} GHz ({'; '.join(stops[f_ref]) or 'no value'})"
+                          for f_ref in where))
     print("# jitter figures are estimates: ISF and .noise of the oscillator and receiver "
           "from the block runs, each shaped by a first-order transfer at the bandwidth the "
           "model measured for its mode, root-sum-square with the bang-bang dither of the "

@@ -30,6 +30,7 @@ FIRST_GUESS    = 0.5e9      # band 16, fine 128 by design
 FREERUN_CYCLES = 7          # after FREERUN_FROM, for the settled-frequency fit
 FREERUN_FROM   = 4e-9
 FREERUN_SPREAD = 1.25       # a first window holds a frequency this far either side of its guess
+MEASURED_SPREAD = 1.1       # the same once a code nearby has been run
 STEPS_A_CYCLE  = 50         # trap steps an oscillator cycle
 BAND_RATIO     = 1.028      # design values, refined by the search runs
 FINE_STEP      = 4.5e-4
@@ -37,11 +38,14 @@ FINE_TOLERANCE = 1e-3       # a measured code this close to the target ends the 
 BAND_SLACK     = 0.75       # band steps from the target that end the band search
 SURVEY_SLACK   = 1.0        # the same for the model's shared survey
 SURVEY_FINE    = 64         # second fine code of the survey's fine step
+TEMP_DRIFT     = 0.006      # per C, first guess of the drift at fixed codes
+TEMP_TOLERANCE = 0.01       # runs away from the corner's temperature hold target this close
+TEMP_RUNS      = 4
 
-PRC_OFFSETS    = 10         # injected periods, 0 to 180 output deg
+PRC_OFFSETS    = 16         # injected periods kept, 0 to 180 output deg
 PRC_START      = 5e-9
 PRC_SPACING    = 2          # whole output cycles from one injected period to the next
-PRC_STRIDE     = 0.618      # golden fraction of 180 deg added a period
+PRC_STRIDE     = 0.382      # golden fraction of 180 deg added a period
 PRC_GUARD      = 0.5        # output cycles skipped after an injected period
 
 SETTLE_FINE    = 32         # fine codes of the settling step
@@ -257,24 +261,30 @@ def _measured(what, function, *args, **kwargs):
 # Free-running frequency and code search
 # ----------------------------------------------------------------------------
 
-def free_running(setup, band, fine, guess):
+def free_running(setup, band, fine, guess, temp=None, spread=FREERUN_SPREAD, operating=True):
     """Settled free-running frequency and operating point at one code pair.
 
-    The window holds FREERUN_CYCLES cycles of a frequency FREERUN_SPREAD below
-    the guess, with STEPS_A_CYCLE steps of one as far above it. A run whose
-    edges show the guess outside that spread is sized again from its own
-    frequency and run once more.
+    The window holds FREERUN_CYCLES + 1 cycles of a frequency spread below
+    the guess, and never less than FREERUN_CYCLES cycles FREERUN_SPREAD
+    below it, with STEPS_A_CYCLE steps a cycle of a frequency spread above
+    it. A run whose edges show the guess outside that spread is sized again
+    from its own frequency and run once more. temp runs the deck away from
+    the corner's temperature, and operating=False skips the operating point.
     """
-    name = f"freerun_b{band}_f{fine}"
+    place = "" if temp is None else f"{temp:g}c_"
+    name = f"freerun_{place}b{band}_f{fine}"
     what = f"free-running run at band {band} fine {fine}"
+    if temp is not None:
+        what += f", {temp:g} C"
     body = oscillator_block(band, fine, setup["vdd"], quiet_pins(), inj_en=False)
     body += "\n" + start_kick(setup["vdd"])
-    text = deck(setup, f"free-running oscillator at band {band} fine {fine}", body)
+    text = deck(setup, f"free-running oscillator at band {band} fine {fine}", body, temp=temp)
     for attempt in range(2):
-        stop = FREERUN_FROM + FREERUN_CYCLES * FREERUN_SPREAD / guess
+        cycles = max(FREERUN_CYCLES * FREERUN_SPREAD, (FREERUN_CYCLES + 1) * spread)
+        stop = FREERUN_FROM + cycles / guess
         wave = simulate(setup, name, text + control(
-            stop, time_step(FREERUN_SPREAD * guess), ["v(osc_ip)", "v(osc_in)"],
-            op_file=f"{name}_op.raw"))
+            stop, time_step(spread * guess), ["v(osc_ip)", "v(osc_in)"],
+            op_file=f"{name}_op.raw" if operating else None))
         edges = _measured(what, measure.crossings, wave.time,
                           differential(wave, "osc_ip", "osc_in"), 0.0, "rising",
                           start=FREERUN_FROM)
@@ -283,7 +293,7 @@ def free_running(setup, band, fine, guess):
                              f"to {stop * 1e9:.1f} ns, so the oscillator did not start "
                              f"(window sized for {guess / 1e9:.3f} GHz)")
         rough = (len(edges) - 1) / (edges[-1] - edges[0])
-        if len(edges) > FREERUN_CYCLES and rough < FREERUN_SPREAD * guess:
+        if len(edges) > FREERUN_CYCLES and rough < spread * guess:
             break
         if attempt:
             raise BenchError(f"{what}: {len(edges)} rising edges at about {rough / 1e9:.3f} GHz "
@@ -294,7 +304,7 @@ def free_running(setup, band, fine, guess):
               f"{guess / 1e9:.3f}; run again", flush=True)
         guess = rough
     frequency = _measured(what, kicks.settled_frequency, edges)
-    point = operating_point(setup["run"] / f"{name}_op.raw")
+    point = operating_point(setup["run"] / f"{name}_op.raw") if operating else None
     return frequency, point
 
 
@@ -309,7 +319,8 @@ class Tuning:
     def frequency(self, band, fine):
         if (band, fine) not in self.points:
             guess = self.estimate(band, fine)
-            frequency, point = free_running(self.setup, band, fine, guess)
+            spread = MEASURED_SPREAD if self.points else FREERUN_SPREAD
+            frequency, point = free_running(self.setup, band, fine, guess, spread=spread)
             self.points[band, fine] = frequency
             self.bias[band, fine] = point
             print(f"blocks: band {band:2d} fine {fine:3d}: {frequency / 1e9:.5f} GHz",
@@ -441,6 +452,46 @@ class Tuning:
         return [(b, f, self.points[b, f]) for (b, f) in sorted(self.points)
                 if abs(b - band) <= 2]
 
+    def codes_for(self, target):
+        """Codes whose estimated frequency at the corner is nearest target."""
+        band = min(max(math.floor(self.band_estimate(target) + 0.5), 0), 31)
+        step = math.log(target / self.estimate(band, 128)) / math.log(1 + self.fine_step(band))
+        return band, min(max(128 + round(step), 0), 255)
+
+    def codes_at(self, target, temp, corner_temp):
+        """Codes that give target at another temperature, from a short search.
+
+        The free-running frequency at fixed codes moves with temperature by
+        a ratio that is taken to hold over nearby codes, so each run at temp
+        gives that ratio against the corner's own tuning estimate, and the
+        band ratio and fine step measured at the corner place the next code.
+        Returns ((band, fine), frequency, runs), with codes None when the
+        code end nearest target runs beyond it, so no code gives target.
+        """
+        ratio = math.exp(TEMP_DRIFT * (temp - corner_temp))
+        runs = {}
+        for _ in range(TEMP_RUNS):
+            codes = self.codes_for(target / ratio)
+            if codes in runs:
+                break
+            estimate = self.estimate(*codes)
+            spread = MEASURED_SPREAD if runs else FREERUN_SPREAD
+            frequency, _ = free_running(self.setup, *codes, ratio * estimate, temp=temp,
+                                        spread=spread, operating=False)
+            runs[codes] = frequency
+            print(f"blocks: band {codes[0]:2d} fine {codes[1]:3d} at {temp:g} C: "
+                  f"{frequency / 1e9:.5f} GHz", flush=True)
+            if abs(frequency / target - 1) < TEMP_TOLERANCE:
+                return codes, frequency, runs
+            if (codes == (0, 0) and frequency > target
+                    or codes == (31, 255) and frequency < target):
+                return None, frequency, runs
+            ratio = frequency / estimate
+        tried = ", ".join(f"band {band} fine {fine} {frequency / 1e9:.4f} GHz"
+                          for (band, fine), frequency in runs.items())
+        raise BenchError(f"code search at {temp:g} C: no code within "
+                         f"{100 * TEMP_TOLERANCE:g} % of {target / 1e9:.4f} GHz ({tried})")
+
 
 # ----------------------------------------------------------------------------
 # Phase response to one injected reference period
@@ -457,7 +508,7 @@ def phase_response(setup, f_ref, band, fine, f_free):
     """
     period = 1.0 / f_free
     spacing = (PRC_SPACING + 0.5 * PRC_STRIDE) * period
-    bursts = [PRC_START + index * spacing for index in range(PRC_OFFSETS)]
+    bursts = [PRC_START + index * spacing for index in range(PRC_OFFSETS + 1)]
     stop = bursts[-1] + (PRC_SPACING + 0.5) * period
     body = oscillator_block(band, fine, setup["vdd"], forwarded_clock(f_ref, bursts),
                             inj_en=True)
@@ -489,8 +540,9 @@ def phase_response(setup, f_ref, band, fine, f_free):
     phase, shift = _measured(what, kicks.kick_shifts, edges, windows,
                              guard=PRC_GUARD * period)
 
-    # offsets in output degrees, modulo the 180 deg of second-harmonic injection
-    offset, shift = kicks.response_curve(phase, shift, 180.0)
+    # The first period is dropped, because the crossings before it still
+    # carry the oscillator's start and bias its fit by about 3 deg.
+    offset, shift = kicks.response_curve(phase[1:], shift[1:], 180.0)
     keep = np.concatenate([[True], np.diff(offset) > 1e-6])
     high, low, smaller = kicks.lock_range(shift[keep])
 
@@ -581,7 +633,7 @@ def paths(setup, f_ref, band, fine, f_free, temp=None):
     div16 can take up to 16 reference cycles to its first edge.
     """
     vdd = setup["vdd"]
-    label = "27" if temp is None else f"{temp}"
+    label = f"{header_temperature(setup) if temp is None else temp:g}"
     what = f"path run at {label} C"
     # The clock starts from the common mode, so the receiver's coupling starts
     # at its average and ref_cmos toggles within a few cycles
@@ -641,6 +693,7 @@ xlogic_clk clk_logic_b clk_logic vdd_bench 0 sg13g2_buf_1
         "receiver": receiver, "div16": divider, "trim": trimmed,
         "strobe": receiver + divider + trimmed,
         "tap": float(np.median(_measured(what, measure.delays_after, zero, tap))),
+        "f_osc": (len(zero) - 1) / (zero[-1] - zero[0]),
     }
     logic = _measured(what, measure.crossings, wave.time, wave["v(clk_logic)"], half,
                       "rising", start=PATH_FROM)
@@ -762,40 +815,74 @@ def measure_blocks(run_folder, header_path, netlist_path, vdd, f_ref_list, corne
               f"+{params['lock_range_hi_pct']:.2f} / -{params['lock_range_lo_pct']:.2f} %",
               flush=True)
 
-    # Paths at both ends of the temperature range. A corner between them
-    # takes its own delays by linear interpolation in temperature, which
-    # saves a run of the whole top.
+    # Paths at both ends of the temperature range, each at codes that give
+    # the top frequency at its own temperature, as the tracking loop holds it
     top = max(f_ref_list)
     band, fine = codes[top]
     f_free = sets[top]["f_free"]
-    ends = {label: paths(setup, top, band, fine, f_free,
-                         None if temp == temperature else temp)
-            for label, temp in DRIFT_TEMPS.items()}
     cold, hot = DRIFT_TEMPS["cold"], DRIFT_TEMPS["hot"]
     if not cold <= temperature <= hot:
         raise BenchError(f"corner temperature {temperature} C lies outside {cold} to {hot} C")
-    weight = (temperature - cold) / (hot - cold)
-    nominal = {key: (1 - weight) * ends["cold"][key] + weight * ends["hot"][key]
-               for key in ends["cold"]}
+    # A path run away from the corner's temperature only serves the drift
+    # when every end holds the top frequency, so the codes are searched first
+    found, misses = {}, []
+    for label, temp in DRIFT_TEMPS.items():
+        if temp == temperature:
+            found[label] = (band, fine), f_free, None
+        elif not misses:
+            codes_end, f_end, runs = tuning.codes_at(top / 2, temp, temperature)
+            if codes_end is None:
+                end_band, end_fine = next(reversed(runs))
+                misses.append(f"at {temp:g} C the code end band {end_band} fine {end_fine} "
+                              f"runs at {f_end / 1e9:.3f} GHz, beyond {top / 2e9:.3f} GHz")
+            else:
+                found[label] = codes_end, f_end, temp
+    if misses:
+        found = {label: value for label, value in found.items() if value[2] is None}
+    ends = {label: paths(setup, top, *codes_end, f_end, temp)
+            for label, (codes_end, f_end, temp) in found.items()}
+
+    # A corner between the ends takes its own delays by linear interpolation
+    # in temperature, which saves a run of the whole top
+    own = next((label for label, temp in DRIFT_TEMPS.items() if temp == temperature), None)
+    if own:
+        nominal = ends[own]
+    elif len(ends) == len(DRIFT_TEMPS):
+        weight = (temperature - cold) / (hot - cold)
+        nominal = {key: (1 - weight) * ends["cold"][key] + weight * ends["hot"][key]
+                   for key in ends["cold"]}
+    else:
+        nominal = paths(setup, top, band, fine, f_free)
     delay_div16 = nominal["receiver"] + nominal["div16"]
     trim = trim_delays(setup)
     offset = nominal["trim"] - trim[128]
     trim = [delay + offset for delay in trim]
+
+    # A missing end leaves the drift from the corner's own temperature
+    spans = {"cold": (cold, ends.get("cold", nominal)), "hot": (hot, ends.get("hot", nominal))}
     drift = {}
-    for label, end in ends.items():
+    for label, (temp, end) in spans.items():
         drift[f"strobe_{label}_s"] = delay_div16 + trim[128] + end["strobe"] - nominal["strobe"]
         drift[f"tap_{label}_s"] = end["tap"]
+        drift[f"temp_{label}_c"] = float(temp if label in ends else temperature)
+    note = "; ".join(misses)
     print(f"blocks: strobe path {nominal['strobe'] * 1e9:.3f} ns, tap {nominal['tap'] * 1e12:.0f} "
-          f"ps; from -40 to 125 C the strobe moves "
+          f"ps; from {drift['temp_cold_c']:g} to {drift['temp_hot_c']:g} C the strobe moves "
           f"{(drift['strobe_hot_s'] - drift['strobe_cold_s']) * 1e12:+.0f} ps and the tap "
           f"{(drift['tap_hot_s'] - drift['tap_cold_s']) * 1e12:+.0f} ps", flush=True)
+    for label, end in ends.items():
+        print(f"blocks: path run at {DRIFT_TEMPS[label]:g} C: oscillator "
+              f"{end['f_osc'] / 1e9:.4f} GHz, strobe {end['strobe'] * 1e12:.1f} ps, tap "
+              f"{end['tap'] * 1e12:.1f} ps", flush=True)
+    if note:
+        print(f"blocks: {note}", flush=True)
 
     # one ISF at the top frequency serves every set, in output phase
     from model import noise as jitter
     curves = jitter.isf_run(setup, sets[top], tuning.bias[band, fine])
-    for f_ref, params in sets.items():
+    for index, (f_ref, params) in enumerate(sets.items()):
         params["noise"], gains = jitter.oscillator_noise(
-            setup, params, tuning, nominal["rx_slew"], cycles[f_ref], curves)
+            setup, params, tuning, nominal["rx_slew"], cycles[f_ref], curves, index == 0)
         if f_ref == top:
             top_gains = gains
             print(f"blocks: tuning gains {gains['v_band'] / 1e9:.3f} GHz/V from v_band, "
@@ -809,6 +896,7 @@ def measure_blocks(run_folder, header_path, netlist_path, vdd, f_ref_list, corne
         "delay_trim_s": trim,
         "detector_offset_s": 0.0,
         "drift": drift,
+        "drift_note": note,
     })
 
     for params in sets.values():

@@ -216,3 +216,21 @@ def worst_low(values):
 
 def worst_high(values):
     return float(np.max(_finite(values, "values", minimum=1)))
+
+
+def worst_of_rows(rows, picks):
+    """Worst of each figure over the rows, {name: pick}, where every row has it.
+
+    rows maps each f_ref to {name: value or None}. Returns the figures and,
+    for each figure left out, the f_refs whose value is None. A value that
+    is neither None nor a finite number fails.
+    """
+    figures, missing = {}, {}
+    for name, pick in picks.items():
+        values = [row[name] for row in rows.values()]
+        if any(value is None for value in values):
+            missing[name] = [f_ref for f_ref, row in rows.items() if row[name] is None]
+        else:
+            figures[name] = pick(values)
+    return figures, missing
+

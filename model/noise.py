@@ -182,13 +182,21 @@ set filetype=ascii
 """
 
 
-def bias_noise_deck(setup, params, instants):
-    """Noise of v_band, v_fine and the receiver output, core held at one instant."""
+def bias_noise_deck(setup, params, instants, receiver=True):
+    """Noise of v_band, v_fine and the receiver output, core held at one instant.
+
+    The receiver's bias does not follow the codes, so its run can be left out
+    for all but one set.
+    """
     body = blocks.oscillator_block(params["band"], params["fine"], setup["vdd"],
                                    blocks.quiet_pins(), inj_en=False)
     body += "\n" + held_core(instants) + "\nvnoise_in noise_in 0 dc 0 ac 1\nrnoise_in noise_in 0 1k"
     text = blocks.deck(setup, "bias line and receiver noise", body)
-    return text + """.control
+    rx = """noise v(rx_p, rx_n) vnoise_in dec 5 1e5 2e10
+setplot noise5
+write noise_receiver.raw
+""" if receiver else ""
+    return text + f""".control
 set num_threads=1
 set filetype=ascii
 noise v(v_band) vnoise_in dec 5 1e3 1e9
@@ -197,10 +205,7 @@ write noise_v_band.raw
 noise v(v_fine) vnoise_in dec 5 1e3 1e9
 setplot noise3
 write noise_v_fine.raw
-noise v(rx_p, rx_n) vnoise_in dec 5 1e5 2e10
-setplot noise5
-write noise_receiver.raw
-.endc
+{rx}.endc
 .end
 """
 
@@ -224,19 +229,21 @@ def device_totals(data):
 # Phase noise by source
 # ----------------------------------------------------------------------------
 
-def oscillator_noise(setup, params, tuning, rx_slew, instants, curves):
+def oscillator_noise(setup, params, tuning, rx_slew, instants, curves, receiver=True):
     """Free-running L(f) by source, dBc/Hz, and the reference-path jitter.
 
     instants holds the core node voltages at INSTANTS points of one cycle.
-    Also returns the tuning gains of v_band and v_fine in Hz/V.
+    Also returns the tuning gains of v_band and v_fine in Hz/V. With
+    receiver False the receiver noise of an earlier call is read again.
     """
     bias = tuning.bias[params["band"], params["fine"]]
     run = setup["run"]
     for old in run.glob("noise_*.raw"):
-        old.unlink()
+        if receiver or old.name != "noise_receiver.raw":
+            old.unlink()
     tag = f"{params['f_ref'] / 1e9:.2f}g"
     blocks.spice(setup, f"noise_{tag}", noise_deck(setup, bias, instants))
-    blocks.spice(setup, f"bias_noise_{tag}", bias_noise_deck(setup, params, instants))
+    blocks.spice(setup, f"bias_noise_{tag}", bias_noise_deck(setup, params, instants, receiver))
 
     senses = []
     for index in range(INSTANTS):

@@ -24,6 +24,7 @@ SCALARS = (
     "delay_div16_s", "delay_div8_s", "delay_tap_s", "detector_offset_s",
 )
 DRIFT_KEYS = ("strobe_cold_s", "strobe_hot_s", "tap_cold_s", "tap_hot_s")
+DRIFT_SPAN = {"temp_cold_c": -40.0, "temp_hot_c": 125.0}
 
 BANDS = 32
 CODES = 256
@@ -115,6 +116,13 @@ def check(params):
     if not isinstance(drift, dict):
         raise ParameterError("drift is missing")
     out["drift"] = {key: _number(drift, key, 0.0, 1e-6) for key in DRIFT_KEYS}
+
+    # Sets without temperatures span the whole range
+    span = {key: drift.get(key, default) for key, default in DRIFT_SPAN.items()}
+    for key in DRIFT_SPAN:
+        out["drift"][key] = _number(span, key, -40.0, 125.0)
+    if out["drift"]["temp_cold_c"] > out["drift"]["temp_hot_c"]:
+        raise ParameterError("drift temp_cold_c lies above temp_hot_c")
 
     noise = params.get("noise")
     if not isinstance(noise, dict):

@@ -52,6 +52,9 @@ def main():
     if not all(outcome.values()):
         sys.exit(f"plot_jitter_transfer: a model run failed, see {folder / 'scenarios.log'}")
     result = next(iter(json.loads(results_path.read_text()).values()))
+    stops = [f"{key}: {text}" for key, text in result.items() if key.endswith("_error")]
+    if stops:
+        sys.exit(f"plot_jitter_transfer: a scenario stopped ({'; '.join(stops)})")
 
     figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     for tones, gains, label in (

@@ -38,6 +38,16 @@ def seed_of(f_ref, offset):
     return offset + round(f_ref / 1e8)
 
 
+def failed(f_ref, scenario, error):
+    """Record why a scenario stopped at one f_ref, leaving its later figures out.
+
+    A FigureError means that the logic and model did something a figure
+    cannot be taken from (no tracking, no 3 dB point). That is a result of
+    the design, so the other frequencies and scenarios still run.
+    """
+    record(f_ref, **{f"{scenario}_error": str(error)})
+
+
 # ----------------------------------------------------------------------------
 # Probes
 # ----------------------------------------------------------------------------
@@ -94,26 +104,30 @@ def rise_time(time, values):
 @cocotb.test()
 async def nominal(dut):
     for f_ref, params in parameter_sets().items():
-        loop = await cosim.start_loop(dut, params, seed_of(f_ref, 1000), noise=False)
-        model = loop.model
-        lock_time, centre = await cosim.run_to_track(loop, COLD_START_LIMIT)
-        if math.isinf(lock_time):
-            raise FigureError(f"no tracking at {f_ref / 1e9:.2f} GHz within 40 us")
+        try:
+            await nominal_at(dut, f_ref, params)
+        except FigureError as error:
+            failed(f_ref, "nominal", error)
 
-        begin = model.t
-        await loop.run(DITHER_TIME)
-        dither = dither_ps(model, begin)
 
-        f_out = f_ref / 2
-        cycles = await cosim.loss_flag_cycles(loop)
-        lost = model.t
-        await loop.run(10e-6)
-        _, _, frequency = probes_since(model, lost)
-        holdover = float(np.max(np.abs(100 * (frequency / f_out - 1))))
+async def nominal_at(dut, f_ref, params):
+    loop = await cosim.start_loop(dut, params, seed_of(f_ref, 1000), noise=False)
+    model = loop.model
+    lock_time, centre = await cosim.run_to_track(loop, COLD_START_LIMIT)
+    if math.isinf(lock_time):
+        raise FigureError(f"no tracking at {f_ref / 1e9:.2f} GHz within 40 us")
+    record(f_ref, cold_start_us=lock_time * 1e6, centre_error_pct=centre)
 
-        record(f_ref, cold_start_us=lock_time * 1e6, centre_error_pct=centre,
-               dither_injection_ps=dither, loss_flag_tracking=cycles,
-               holdover_error_pct=holdover)
+    begin = model.t
+    await loop.run(DITHER_TIME)
+    record(f_ref, dither_injection_ps=dither_ps(model, begin))
+
+    f_out = f_ref / 2
+    record(f_ref, loss_flag_tracking=await cosim.loss_flag_cycles(loop))
+    lost = model.t
+    await loop.run(10e-6)
+    _, _, frequency = probes_since(model, lost)
+    record(f_ref, holdover_error_pct=float(np.max(np.abs(100 * (frequency / f_out - 1)))))
 
 
 # ----------------------------------------------------------------------------
@@ -123,39 +137,45 @@ async def nominal(dut):
 @cocotb.test()
 async def drift(dut):
     for f_ref, params in parameter_sets().items():
-        drift = params["drift"]
-        strobe = params["delay_div16_s"] + params["delay_trim_s"][128]
-        loop = await cosim.start_loop(dut, params, seed_of(f_ref, 2000), noise=False)
-        model = loop.model
-        model.strobe_shift = drift["strobe_cold_s"] - strobe
-        model.tap_shift = drift["tap_cold_s"] - params["delay_tap_s"]
-        lock_time, _ = await cosim.run_to_track(loop, COLD_START_LIMIT, settle=1e-6)
-        if math.isinf(lock_time):
-            raise FigureError(f"no tracking at -40 C delays, {f_ref / 1e9:.2f} GHz")
+        try:
+            await drift_at(dut, f_ref, params)
+        except FigureError as error:
+            failed(f_ref, "drift", error)
 
-        begin = model.t
-        cosim.ramp(model, "strobe_shift", model.strobe_shift, drift["strobe_hot_s"] - strobe,
-                   begin, begin + 30e-6)
-        cosim.ramp(model, "tap_shift", model.tap_shift, drift["tap_hot_s"] - params["delay_tap_s"],
-                   begin, begin + 30e-6)
-        await loop.run(34e-6)
-        codes = cosim.code_recorder(loop)
-        await loop.run(1e-6)
-        drift_error = cosim.centre_error_pct(loop, codes)
-        still_tracking = cosim.tracking(loop)
 
-        # Tracking loop: step the strobe delay and time the locked phase's move
-        begin = model.t
-        model.strobe_shift += TRACKING_STEP_DEGREES / 360 / (f_ref / 2)
-        await loop.run(15e-6)
-        time, error, _ = probes_since(model, begin)
-        tracking_mhz = 0.35 / rise_time(time, error - error[0]) / 1e6
+async def drift_at(dut, f_ref, params):
+    drift = params["drift"]
+    strobe = params["delay_div16_s"] + params["delay_trim_s"][128]
+    loop = await cosim.start_loop(dut, params, seed_of(f_ref, 2000), noise=False)
+    model = loop.model
+    model.strobe_shift = drift["strobe_cold_s"] - strobe
+    model.tap_shift = drift["tap_cold_s"] - params["delay_tap_s"]
+    lock_time, _ = await cosim.run_to_track(loop, COLD_START_LIMIT, settle=1e-6)
+    if math.isinf(lock_time):
+        raise FigureError(f"no tracking at the cold end's delays, {f_ref / 1e9:.2f} GHz")
 
-        # Injection jitter transfer from small reference phase tones
-        gains = await tone_gains(loop, INJECTION_TONES)
-        record(f_ref, drift_error_pct=drift_error, drift_tracking=int(still_tracking),
-               bandwidth_tracking_mhz=tracking_mhz, injection_gains=gains,
-               injection_bandwidth_mhz=bandwidth_3db(INJECTION_TONES, gains) / 1e6)
+    begin = model.t
+    cosim.ramp(model, "strobe_shift", model.strobe_shift, drift["strobe_hot_s"] - strobe,
+               begin, begin + 30e-6)
+    cosim.ramp(model, "tap_shift", model.tap_shift, drift["tap_hot_s"] - params["delay_tap_s"],
+               begin, begin + 30e-6)
+    await loop.run(34e-6)
+    codes = cosim.code_recorder(loop)
+    await loop.run(1e-6)
+    record(f_ref, drift_error_pct=cosim.centre_error_pct(loop, codes),
+           drift_tracking=int(cosim.tracking(loop)))
+
+    # Tracking loop: step the strobe delay and time the locked phase's move
+    begin = model.t
+    model.strobe_shift += TRACKING_STEP_DEGREES / 360 / (f_ref / 2)
+    await loop.run(15e-6)
+    time, error, _ = probes_since(model, begin)
+    record(f_ref, bandwidth_tracking_mhz=0.35 / rise_time(time, error - error[0]) / 1e6)
+
+    # Injection jitter transfer from small reference phase tones
+    gains = await tone_gains(loop, INJECTION_TONES)
+    record(f_ref, injection_gains=gains)
+    record(f_ref, injection_bandwidth_mhz=bandwidth_3db(INJECTION_TONES, gains) / 1e6)
 
 
 # ----------------------------------------------------------------------------
@@ -165,30 +185,37 @@ async def drift(dut):
 @cocotb.test()
 async def fallback(dut):
     for f_ref, params in parameter_sets().items():
-        loop = await cosim.start_loop(dut, params, seed_of(f_ref, 3000), noise=False)
-        model = loop.model
-        band, fine = nearest_codes(f_ref / 2, frequency=model.frequency)
-        loop.write(cosim.BAND, band)
-        loop.write(cosim.FINE, fine)
-        loop.write(cosim.CTRL, cosim.ENABLE | cosim.MODE_FALLBACK | cosim.RESTART
-                   | cosim.ENTRY_TRACKING)
+        try:
+            await fallback_at(dut, f_ref, params)
+        except FigureError as error:
+            failed(f_ref, "fallback", error)
 
-        # The PLL stages run 4 to 5 us from the entry at 0.8 GHz, so the window
-        # opens once the logic has left them and reports lock
-        settled = await loop.run(FALLBACK_LOCK_LIMIT, until=lambda loop: (
-            loop.state["state"] == cosim.STATE_FALLBACK and loop.state["locked"] == 1))
-        if not settled:
-            raise FigureError(f"fallback at {f_ref / 1e9:.2f} GHz: no lock in the FALLBACK "
-                              f"state within {FALLBACK_LOCK_LIMIT * 1e6:.0f} us of the entry "
-                              f"(state {loop.state['state']}, locked {loop.state['locked']})")
-        begin = model.t
-        await loop.run(DITHER_TIME)
-        dither = dither_ps(model, begin)
-        gains = await tone_gains(loop, FALLBACK_TONES)
-        cycles = await cosim.loss_flag_cycles(loop)
-        record(f_ref, dither_fallback_ps=dither, fallback_gains=gains,
-               bandwidth_fallback_mhz=bandwidth_3db(FALLBACK_TONES, gains) / 1e6,
-               loss_flag_fallback=cycles, fallback_state=loop.state["state"])
+
+async def fallback_at(dut, f_ref, params):
+    loop = await cosim.start_loop(dut, params, seed_of(f_ref, 3000), noise=False)
+    model = loop.model
+    band, fine = nearest_codes(f_ref / 2, frequency=model.frequency)
+    loop.write(cosim.BAND, band)
+    loop.write(cosim.FINE, fine)
+    loop.write(cosim.CTRL, cosim.ENABLE | cosim.MODE_FALLBACK | cosim.RESTART
+               | cosim.ENTRY_TRACKING)
+
+    # The PLL stages run 4 to 5 us from the entry at 0.8 GHz, so the window
+    # opens once the logic has left them and reports lock
+    settled = await loop.run(FALLBACK_LOCK_LIMIT, until=lambda loop: (
+        loop.state["state"] == cosim.STATE_FALLBACK and loop.state["locked"] == 1))
+    if not settled:
+        raise FigureError(f"fallback at {f_ref / 1e9:.2f} GHz: no lock in the FALLBACK "
+                          f"state within {FALLBACK_LOCK_LIMIT * 1e6:.0f} us of the entry "
+                          f"(state {loop.state['state']}, locked {loop.state['locked']})")
+    begin = model.t
+    await loop.run(DITHER_TIME)
+    record(f_ref, dither_fallback_ps=dither_ps(model, begin))
+    gains = await tone_gains(loop, FALLBACK_TONES)
+    record(f_ref, fallback_gains=gains)
+    record(f_ref, bandwidth_fallback_mhz=bandwidth_3db(FALLBACK_TONES, gains) / 1e6)
+    record(f_ref, loss_flag_fallback=await cosim.loss_flag_cycles(loop),
+           fallback_state=loop.state["state"])
 
 
 # ----------------------------------------------------------------------------
@@ -202,6 +229,7 @@ async def loss_in_search(dut):
         searching = await loop.run(10e-6, until=lambda loop: loop.state["state"]
                                    == cosim.STATE_SEARCH)
         if not searching:
-            raise FigureError("the band search never started")
+            failed(f_ref, "loss_in_search", "the band search never started")
+            continue
         await loop.run(0.3e-6)
         record(f_ref, loss_flag_search=await cosim.loss_flag_cycles(loop))

@@ -21,6 +21,9 @@ module sunquad_ref_monitor #(
   logic [7:0]  idle;
   logic [7:0]  idle_next;
   logic        active;
+  logic        primed;
+  logic [7:0]  start_count;
+  logic        counting;
 
   // Threshold from the measured ratio
   assign product = scale * ratio;
@@ -32,8 +35,23 @@ module sunquad_ref_monitor #(
     else        limit <= (scaled < 5'd1) ? 5'd2 : scaled + 1'b1;
   end
 
+  // The clk_det domain leaves reset only after two strobes, so idle cycles
+  // count from the first change of the strobe count. A reference absent since
+  // reset starts the count after 255 cycles instead.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      primed      <= 1'b0;
+      start_count <= '0;
+    end else begin
+      primed      <= primed || active;
+      start_count <= (start_count == 8'hff) ? start_count : start_count + 1'b1;
+    end
+  end
+
+  assign counting = primed || start_count == 8'hff;
+
   // Idle cycles
-  assign idle_next = active ? 8'd0 : (idle == 8'hff) ? idle : idle + 1'b1;
+  assign idle_next = (active || !counting) ? 8'd0 : (idle == 8'hff) ? idle : idle + 1'b1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -77,6 +77,7 @@ module sunquad_sequencer #(
   localparam logic [3:0] S_FALLBACK = 4'd11;
   localparam logic [3:0] S_HOLD     = 4'd12;
   localparam logic [3:0] S_FAIL     = 4'd13;
+  localparam logic [3:0] S_ENTRY    = 4'd14;
 
   localparam logic [2:0] STEP_FLUSH   = 3'd0;
   localparam logic [2:0] STEP_SETTLE  = 3'd1;
@@ -128,6 +129,8 @@ module sunquad_sequencer #(
   logic signed [7:0]  quad_sum;
   logic signed [7:0]  dec_sum;
   logic               skipped;
+  logic [3:0]         skips;
+  logic [3:0]         skip_next;
   logic signed [12:0] rot_step;
 
   logic [7:0]         sar;
@@ -223,6 +226,7 @@ module sunquad_sequencer #(
 
   assign det_sum = {1'b0, det_count} + 9'(detections);
   assign quad_next = quad_sum + 8'(quadrant_delta);
+  assign skip_next = (5'(skips) + 5'(skip_delta) > 5'd15) ? 4'd15 : skips + skip_delta;
 
   always_comb begin
     case (kind)
@@ -311,6 +315,7 @@ module sunquad_sequencer #(
       quad_sum  <= '0;
       dec_sum   <= '0;
       skipped   <= 1'b0;
+      skips     <= '0;
       slip      <= 1'b0;
       rot_step  <= '0;
     end else begin
@@ -321,13 +326,17 @@ module sunquad_sequencer #(
           quad_sum  <= '0;
           dec_sum   <= '0;
           skipped   <= 1'b0;
+          skips     <= '0;
           slip      <= 1'b0;
           if (settled) det_count <= '0;
         end
         STEP_MEASURE: begin
           det_count <= (det_sum > 9'd255) ? 8'hff : det_sum[7:0];
           quad_sum  <= quad_next;
-          slip      <= quad_next >= 8'sd2 || quad_next <= -8'sd2;
+          // Near a quarter cycle a detection the steps alias into skips and
+          // pauses with no net count, so four skips in a dwell are a slip too.
+          slip      <= quad_next >= 8'sd2 || quad_next <= -8'sd2 || skip_next >= 4'd4;
+          skips     <= skip_next;
           dec_sum   <= dec_sum + 8'(decision_sum);
           if (skip_delta != '0) skipped <= 1'b1;
         end
@@ -337,6 +346,7 @@ module sunquad_sequencer #(
           quad_sum  <= '0;
           dec_sum   <= '0;
           skipped   <= 1'b0;
+          skips     <= '0;
           slip      <= 1'b0;
         end
       endcase
@@ -503,15 +513,12 @@ module sunquad_sequencer #(
             pass    <= '0;
             gate_en <= entry == 2'd2;
             launch(wait_band, FALLBACK_ACQUIRE, KIND_DWELL);
-          end else if (entry == 2'd2) begin
-            state   <= S_TRACK;
-            inj_en  <= 1'b1;
-            gate_en <= 1'b1;
-            launch(8'd0, 8'd0, KIND_ENDLESS);
           end else begin
-            state  <= S_INJECT;
-            inj_en <= 1'b1;
-            launch(wait_band, INJECT_DETECTIONS, KIND_DWELL);
+            // Injection waits WAIT[7:0] strobes for the loaded band to settle,
+            // as after any band write. Pass keeps the entry in case CTRL changes.
+            state <= S_ENTRY;
+            pass  <= (entry == 2'd2) ? 2'd1 : 2'd0;
+            launch(wait_band, 8'd0, KIND_DWELL);
           end
         end else begin
           state       <= S_START;
@@ -661,6 +668,22 @@ module sunquad_sequencer #(
               inj_en    <= 1'b1;
               set_fine(pll_code);
               launch(fine_wait, INJECT_DETECTIONS, KIND_DWELL);
+            end
+          end
+
+          // Start entry once the loaded band has settled
+          S_ENTRY: begin
+            inj_en <= 1'b1;
+            if (pass == 2'd1) begin
+              state   <= S_TRACK;
+              gate_en <= 1'b1;
+              launch(8'd0, 8'd0, KIND_ENDLESS);
+            end else begin
+              // A stored code can lie far from the centre of the locking range
+              // and the phase anywhere, so the lock gets the band wait again
+              // to pull in before the edge search.
+              state <= S_INJECT;
+              launch(wait_band, INJECT_DETECTIONS, KIND_DWELL);
             end
           end
 

@@ -211,15 +211,20 @@ def exact_band(target):
     return band + (goal - levels[band]) / (levels[band + 1] - levels[band])
 
 
+# Free-running frequency at fixed codes, 125 C against 27 C
+HOT_RATIO = 1.3
+
+
 @pytest.fixture
 def tuning(monkeypatch):
     from model import blocks
 
     runs = []
 
-    def free_running(setup, band, fine, guess):
-        runs.append((band, fine))
-        return uneven_tuning(band, fine), {}
+    def free_running(setup, band, fine, guess, temp=None, **options):
+        runs.append((band, fine) if temp is None else (band, fine, temp))
+        ratio = 1.0 if temp is None else HOT_RATIO ** ((temp - 27) / 98)
+        return uneven_tuning(band, fine) * ratio, {}
 
     monkeypatch.setattr(blocks, "free_running", free_running)
     survey = blocks.Tuning({})
@@ -245,3 +250,62 @@ def test_search_lands_within_the_fine_tolerance(tuning, target):
     band, fine = tuning.search(target)
     assert abs(uneven_tuning(band, fine) / target - 1) < blocks.FINE_TOLERANCE
     assert (band, fine) in tuning.runs
+
+
+# ----------------------------------------------------------------------------
+# Code search away from the corner's temperature
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("temp", [125, -40])
+def test_search_at_temperature_lands_within_its_tolerance(tuning, temp):
+    from model import blocks
+
+    tuning.survey([0.4e9, 0.5e9, 0.6e9])
+    codes, frequency, runs = tuning.codes_at(0.6e9, temp, 27)
+    ratio = HOT_RATIO ** ((temp - 27) / 98)
+    assert frequency == pytest.approx(uneven_tuning(*codes) * ratio)
+    assert abs(frequency / 0.6e9 - 1) < blocks.TEMP_TOLERANCE
+    assert len(runs) <= 3
+    assert all(len(run) == 2 for run in tuning.runs if run[:2] in tuning.points)
+
+
+def test_search_at_temperature_moves_the_right_way(tuning):
+    tuning.survey([0.4e9, 0.5e9, 0.6e9])
+    hot, _, _ = tuning.codes_at(0.6e9, 125, 27)
+    cold, _, _ = tuning.codes_at(0.6e9, -40, 27)
+    corner = tuning.codes_for(0.6e9)
+    assert hot[0] < corner[0] < cold[0]
+
+
+@pytest.mark.parametrize("target, end", [(0.2e9, (0, 0)), (1.5e9, (31, 255))])
+def test_target_beyond_the_codes_at_temperature_gives_none(tuning, target, end):
+    tuning.survey([0.4e9, 0.5e9, 0.6e9])
+    codes, frequency, runs = tuning.codes_at(target, 125, 27)
+    assert codes is None
+    assert list(runs)[-1] == end
+    assert frequency == pytest.approx(uneven_tuning(*end) * HOT_RATIO)
+
+
+def test_stopped_oscillator_at_temperature_fails(tuning, monkeypatch):
+    from model import blocks
+
+    tuning.survey([0.4e9, 0.5e9, 0.6e9])
+
+    def stopped(setup, band, fine, guess, temp=None, **options):
+        raise blocks.BenchError(f"free-running run at band {band} fine {fine}, {temp} C: "
+                                "the oscillator did not start")
+
+    monkeypatch.setattr(blocks, "free_running", stopped)
+    with pytest.raises(blocks.BenchError, match="did not start"):
+        tuning.codes_at(0.6e9, 125, 27)
+
+
+def test_drift_span_defaults_to_the_whole_range_and_rejects_a_reversed_one():
+    params = parameters.synthetic(1.0e9)
+    assert (params["drift"]["temp_cold_c"], params["drift"]["temp_hot_c"]) == (-40.0, 125.0)
+    params["drift"] = dict(params["drift"], temp_cold_c=125.0, temp_hot_c=27.0)
+    with pytest.raises(ParameterError):
+        parameters.check(params)
+    params["drift"] = dict(params["drift"], temp_cold_c="cold")
+    with pytest.raises(ParameterError):
+        parameters.check(params)

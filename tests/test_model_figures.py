@@ -100,3 +100,38 @@ def test_worst_high_and_low_in_both_orders(values):
     assert figures.worst_low(values) == 3.0
     with pytest.raises(FigureError):
         figures.worst_high([])
+
+
+# ----------------------------------------------------------------------------
+# Worst over the forwarded clocks, with figures left out
+# ----------------------------------------------------------------------------
+
+PICKS = {"lock_range_pct": figures.worst_low, "centre_error_pct": figures.worst_magnitude,
+         "cold_start_us": figures.worst_high}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_rows_picks_each_worst_in_either_order(order):
+    values = [{"lock_range_pct": 2.4, "centre_error_pct": 0.1, "cold_start_us": 11.0},
+              {"lock_range_pct": 1.1, "centre_error_pct": -0.4, "cold_start_us": 19.0}]
+    rows = dict(zip((0.8e9, 1.2e9), values[::order]))
+    result, missing = figures.worst_of_rows(rows, PICKS)
+    assert result == {"lock_range_pct": 1.1, "centre_error_pct": -0.4, "cold_start_us": 19.0}
+    assert missing == {}
+
+
+def test_worst_of_rows_leaves_out_a_figure_missing_at_one_frequency():
+    rows = {0.8e9: {"lock_range_pct": 2.4, "centre_error_pct": 0.1, "cold_start_us": None},
+            1.2e9: {"lock_range_pct": 0.2, "centre_error_pct": None, "cold_start_us": None}}
+    result, missing = figures.worst_of_rows(rows, PICKS)
+    assert result == {"lock_range_pct": 0.2}
+    assert missing == {"centre_error_pct": [1.2e9], "cold_start_us": [0.8e9, 1.2e9]}
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, "late"])
+def test_worst_of_rows_fails_on_a_garbled_value(value):
+    rows = {0.8e9: {"lock_range_pct": 2.4, "centre_error_pct": 0.1, "cold_start_us": 11.0},
+            1.2e9: {"lock_range_pct": 2.0, "centre_error_pct": value, "cold_start_us": 12.0}}
+    with pytest.raises(FigureError):
+        figures.worst_of_rows(rows, PICKS)
+

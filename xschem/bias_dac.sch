@@ -29,7 +29,7 @@ T {========================================================================} -60
 T {The band chain multiplies its feed by about 1.022 for each band code step, so the band overdrive} -600 -1810 0 0 0.3 0.3 {}
 T {(v_band - floor) moves in equal ratios from band to band and the frequency by about 2.4 % a band.} -600 -1780 0 0 0.3 0.3 {}
 T {v_band = floor + RA * I_band and v_fine = floor + RF * (I_fine - I_sunk), with RF * I_fine = RA * I_band.} -600 -1750 0 0 0.3 0.3 {}
-T {At fine code 0 the sinks take a = 0.32 of I_fine at band 0 and 0.21 at band 31, so the fine span stays near 12 %.} -600 -1720 0 0 0.3 0.3 {}
+T {At fine code 0 the sinks take a = 0.37 of I_fine at band 0 and 0.24 at band 31, so the fine span stays near 11 %.} -600 -1720 0 0 0.3 0.3 {}
 T {floor is a diode-connected replica of the ilo tail devices (L 0.26u) biased near their threshold.} -600 -1690 0 0 0.3 0.3 {}
 T {Idle sinks draw from dump, a copy of the fine branch, so the floor current and v_band do not move with the} -600 -1660 0 0 0.3 0.3 {}
 T {fine code and a steering switch moves little charge onto v_fine.} -600 -1630 0 0 0.3 0.3 {}
@@ -438,18 +438,18 @@ C {sg13g2_pr/cap_cmim.sym} 3700 500 0 0 {name=CVB model=cap_cmim w=10u l=10u m=1
 C {lab_pin.sym} 3700 470 0 1 {name=l249 lab=v_band}
 C {lab_pin.sym} 3700 530 0 1 {name=l250 lab=vss}
 T {v_band decoupling} 3830 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 650 0 0 {name=MNDC w=14u l=0.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 650 0 0 {name=MNDC w=14.5u l=0.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3680 650 0 0 {name=l251 lab=bias_ncas}
 C {lab_pin.sym} 3720 620 0 1 {name=l252 lab=dac_top}
 C {lab_pin.sym} 3720 680 0 1 {name=l253 lab=dac_drain}
 C {lab_pin.sym} 3720 650 0 1 {name=l254 lab=vss}
 T {cascode, same density as the sink cascodes} 3830 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 800 0 0 {name=MNDAC w=8.4u l=1u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 800 0 0 {name=MNDAC w=8.7u l=1u ng=58 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3680 800 0 0 {name=l255 lab=dac_top}
 C {lab_pin.sym} 3720 770 0 1 {name=l256 lab=dac_drain}
 C {lab_pin.sym} 3720 830 0 1 {name=l257 lab=vss}
 C {lab_pin.sym} 3720 800 0 1 {name=l258 lab=vss}
-T {sink reference, 56 units} 3830 780 0 0 0.2 0.2 {}
+T {sink reference, 58 units, sets the fine span} 3830 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -1000 0 0 {name=MNU0 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4580 -1000 0 0 {name=l259 lab=dac_top}
 C {lab_pin.sym} 4620 -1030 0 1 {name=l260 lab=sink0}
@@ -672,18 +672,18 @@ C {lab_pin.sym} 10020 -880 0 1 {name=l408 lab=steer6}
 C {lab_pin.sym} 10020 -820 0 1 {name=l409 lab=sink6}
 C {lab_pin.sym} 10020 -850 0 1 {name=l410 lab=vss}
 T {cascode} 10130 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10000 -700 0 0 {name=MNSF6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10000 -700 0 0 {name=MNSF6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 9980 -700 0 0 {name=l411 lab=fine6_b}
 C {lab_pin.sym} 10020 -730 0 1 {name=l412 lab=v_fine}
 C {lab_pin.sym} 10020 -670 0 1 {name=l413 lab=steer6}
 C {lab_pin.sym} 10020 -700 0 1 {name=l414 lab=vss}
-T {sinks from v_fine when the bit is low} 10130 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10000 -550 0 0 {name=MNSL6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sinks from v_fine when the bit is low, 0.5u per 32 units} 10130 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10000 -550 0 0 {name=MNSL6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 9980 -550 0 0 {name=l415 lab=fine6}
 C {lab_pin.sym} 10020 -580 0 1 {name=l416 lab=dump}
 C {lab_pin.sym} 10020 -520 0 1 {name=l417 lab=steer6}
 C {lab_pin.sym} 10020 -550 0 1 {name=l418 lab=vss}
-T {sinks from dump when the bit is high} 10130 -570 0 0 0.2 0.2 {}
+T {sinks from dump when the bit is high, 0.5u per 32 units} 10130 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 10000 -400 0 0 {name=MPV6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9980 -400 0 0 {name=l419 lab=fine6}
 C {lab_pin.sym} 10020 -370 0 1 {name=l420 lab=fine6_b}
@@ -707,18 +707,18 @@ C {lab_pin.sym} 10920 -880 0 1 {name=l432 lab=steer7}
 C {lab_pin.sym} 10920 -820 0 1 {name=l433 lab=sink7}
 C {lab_pin.sym} 10920 -850 0 1 {name=l434 lab=vss}
 T {cascode} 11030 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10900 -700 0 0 {name=MNSF7 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10900 -700 0 0 {name=MNSF7 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 10880 -700 0 0 {name=l435 lab=fine7_b}
 C {lab_pin.sym} 10920 -730 0 1 {name=l436 lab=v_fine}
 C {lab_pin.sym} 10920 -670 0 1 {name=l437 lab=steer7}
 C {lab_pin.sym} 10920 -700 0 1 {name=l438 lab=vss}
-T {sinks from v_fine when the bit is low} 11030 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10900 -550 0 0 {name=MNSL7 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sinks from v_fine when the bit is low, 0.5u per 32 units} 11030 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10900 -550 0 0 {name=MNSL7 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 10880 -550 0 0 {name=l439 lab=fine7}
 C {lab_pin.sym} 10920 -580 0 1 {name=l440 lab=dump}
 C {lab_pin.sym} 10920 -520 0 1 {name=l441 lab=steer7}
 C {lab_pin.sym} 10920 -550 0 1 {name=l442 lab=vss}
-T {sinks from dump when the bit is high} 11030 -570 0 0 0.2 0.2 {}
+T {sinks from dump when the bit is high, 0.5u per 32 units} 11030 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 10900 -400 0 0 {name=MPV7 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 10880 -400 0 0 {name=l443 lab=fine7}
 C {lab_pin.sym} 10920 -370 0 1 {name=l444 lab=fine7_b}

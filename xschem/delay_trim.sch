@@ -17,147 +17,29 @@ C {ipin.sym} -600 -240 0 0 {name=p10 lab=trim0}
 C {iopin.sym} -600 -160 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -600 -120 0 0 {name=p12 lab=vss}
 T {delay_trim.sch   Switched-load trim of the strobe delay} -600 -1000 0 0 0.4 0.4 {}
-T {Every bit is split evenly between a rising and a falling node, so a shift of the comparator threshold cancels.} -600 -940 0 0 0.25 0.25 {}
+T {Every bit is split evenly between a rising and a falling node. The comparators are skewed in opposite directions, so on a rising in their threshold shift with temperature adds up.} -600 -940 0 0 0.25 0.25 {}
 T {input buffer} -300 -840 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -260 -560 0 0 {name=MPI w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -560 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} -240 -530 0 1 {name=l2 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} -240 -590 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -240 -560 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {drives the first stage driver} -200 -570 0 0 0.2 0.2 {}
+T {drives the stage c driver} -200 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 -440 0 0 {name=MNI w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -440 0 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} -240 -470 0 1 {name=l6 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} -240 -410 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -240 -440 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {drives the first stage driver} -200 -450 0 0 0.2 0.2 {}
-T {stage a, rises on a rising in} 200 -840 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=MPD_A w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 -560 0 0 {name=l9 sig_type=std_logic lab=in_b}
-C {lab_pin.sym} 220 -530 0 1 {name=l10 sig_type=std_logic lab=xa_drv}
-C {lab_pin.sym} 220 -590 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 -560 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {small share of the stage resistance} 260 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -440 0 0 {name=MND_A w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -440 0 0 {name=l13 sig_type=std_logic lab=in_b}
-C {lab_pin.sym} 220 -470 0 1 {name=l14 sig_type=std_logic lab=xa_drv}
-C {lab_pin.sym} 220 -410 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 -440 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {small share of the stage resistance} 260 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -500 0 0 {name=RA w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -530 0 0 {name=l17 sig_type=std_logic lab=xa_drv}
-C {lab_pin.sym} 400 -470 0 0 {name=l18 sig_type=std_logic lab=xa}
-T {sets the step with little drift} 440 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -560 0 0 {name=MPC_A w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -560 0 0 {name=l19 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 620 -530 0 1 {name=l20 sig_type=std_logic lab=xa_cmp}
-C {lab_pin.sym} 620 -590 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 -560 0 1 {name=l22 sig_type=std_logic lab=vdd}
-T {wide, so its slope-dependent delay is small} 660 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -440 0 0 {name=MNC_A w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -440 0 0 {name=l23 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 620 -470 0 1 {name=l24 sig_type=std_logic lab=xa_cmp}
-C {lab_pin.sym} 620 -410 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 -440 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {wide, so its slope-dependent delay is small} 660 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -760 0 0 {name=MPS_A w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -760 0 0 {name=l27 sig_type=std_logic lab=xa_cmp}
-C {lab_pin.sym} 820 -730 0 1 {name=l28 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 820 -790 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -760 0 1 {name=l30 sig_type=std_logic lab=vdd}
-T {same load on every comparator} 860 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -640 0 0 {name=MNS_A w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -640 0 0 {name=l31 sig_type=std_logic lab=xa_cmp}
-C {lab_pin.sym} 820 -670 0 1 {name=l32 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 820 -610 0 1 {name=l33 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 -640 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {same load on every comparator} 860 -650 0 0 0.2 0.2 {}
-C {capa.sym} 1000 -500 0 0 {name=CW_A m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 -530 0 0 {name=l35 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 1000 -470 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {wire load} 1020 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=CB_A model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -130 0 0 {name=l37 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 600 -70 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {fixed load keeps the delay nearly linear in the trim load} 640 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=CL7_A model=cap_cmim w=13.4e-6 l=13.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 70 0 0 {name=l39 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 200 130 0 0 {name=l40 sig_type=std_logic lab=xa_load7}
-T {128 units, 0.5 % under so the 127 to 128 step matches the others} -180 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 190 0 0 {name=MSW7_A w=19.2u l=0.13u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 200 190 0 0 {name=l41 sig_type=std_logic lab=trim7}
-C {lab_pin.sym} 240 160 0 1 {name=l42 sig_type=std_logic lab=xa_load7}
-C {lab_pin.sym} 240 220 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 240 190 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {one 0.15u finger per unit capacitor} 280 180 0 0 0.2 0.2 {}
-T {stage b, falls on a rising in} 1300 -840 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -560 0 0 {name=MPD_B w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 -560 0 0 {name=l45 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 1320 -530 0 1 {name=l46 sig_type=std_logic lab=xb_drv}
-C {lab_pin.sym} 1320 -590 0 1 {name=l47 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 -560 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {small share of the stage resistance} 1360 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -440 0 0 {name=MND_B w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -440 0 0 {name=l49 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 1320 -470 0 1 {name=l50 sig_type=std_logic lab=xb_drv}
-C {lab_pin.sym} 1320 -410 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 -440 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {small share of the stage resistance} 1360 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -500 0 0 {name=RB w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 -530 0 0 {name=l53 sig_type=std_logic lab=xb_drv}
-C {lab_pin.sym} 1500 -470 0 0 {name=l54 sig_type=std_logic lab=xb}
-T {sets the step with little drift} 1540 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -560 0 0 {name=MPC_B w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 -560 0 0 {name=l55 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1720 -530 0 1 {name=l56 sig_type=std_logic lab=xb_cmp}
-C {lab_pin.sym} 1720 -590 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1720 -560 0 1 {name=l58 sig_type=std_logic lab=vdd}
-T {wide, so its slope-dependent delay is small} 1760 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -440 0 0 {name=MNC_B w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 -440 0 0 {name=l59 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1720 -470 0 1 {name=l60 sig_type=std_logic lab=xb_cmp}
-C {lab_pin.sym} 1720 -410 0 1 {name=l61 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 -440 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {wide, so its slope-dependent delay is small} 1760 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -760 0 0 {name=MPS_B w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1880 -760 0 0 {name=l63 sig_type=std_logic lab=xb_cmp}
-C {lab_pin.sym} 1920 -730 0 1 {name=l64 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1920 -790 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1920 -760 0 1 {name=l66 sig_type=std_logic lab=vdd}
-T {same load on every comparator} 1960 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -640 0 0 {name=MNS_B w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 -640 0 0 {name=l67 sig_type=std_logic lab=xb_cmp}
-C {lab_pin.sym} 1920 -670 0 1 {name=l68 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1920 -610 0 1 {name=l69 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1920 -640 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {same load on every comparator} 1960 -650 0 0 0.2 0.2 {}
-C {capa.sym} 2100 -500 0 0 {name=CW_B m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 -530 0 0 {name=l71 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 2100 -470 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {wire load} 2120 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 -100 0 0 {name=CB_B model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 -130 0 0 {name=l73 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1700 -70 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {fixed load keeps the delay nearly linear in the trim load} 1740 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CL7_B model=cap_cmim w=13.4e-6 l=13.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 70 0 0 {name=l75 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1300 130 0 0 {name=l76 sig_type=std_logic lab=xb_load7}
-T {128 units, 0.5 % under so the 127 to 128 step matches the others} 920 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 190 0 0 {name=MSW7_B w=19.2u l=0.13u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 190 0 0 {name=l77 sig_type=std_logic lab=trim7}
-C {lab_pin.sym} 1340 160 0 1 {name=l78 sig_type=std_logic lab=xb_load7}
-C {lab_pin.sym} 1340 220 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1340 190 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {one 0.15u finger per unit capacitor} 1380 180 0 0 0.2 0.2 {}
+T {drives the stage c driver} -200 -450 0 0 0.2 0.2 {}
 T {stage c, rises on a rising in} 2400 -840 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -560 0 0 {name=MPD_C w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 -560 0 0 {name=l81 sig_type=std_logic lab=yb}
+C {lab_pin.sym} 2380 -560 0 0 {name=l81 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 2420 -530 0 1 {name=l82 sig_type=std_logic lab=xc_drv}
 C {lab_pin.sym} 2420 -590 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 -560 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {small share of the stage resistance} 2460 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -440 0 0 {name=MND_C w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 -440 0 0 {name=l85 sig_type=std_logic lab=yb}
+C {lab_pin.sym} 2380 -440 0 0 {name=l85 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 2420 -470 0 1 {name=l86 sig_type=std_logic lab=xc_drv}
 C {lab_pin.sym} 2420 -410 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 -440 0 1 {name=l88 sig_type=std_logic lab=vss}
@@ -166,18 +48,18 @@ C {sg13g2_pr/rppd.sym} 2600 -500 0 0 {name=RC w=1e-6 l=8e-6 model=rppd body=vss 
 C {lab_pin.sym} 2600 -530 0 0 {name=l89 sig_type=std_logic lab=xc_drv}
 C {lab_pin.sym} 2600 -470 0 0 {name=l90 sig_type=std_logic lab=xc}
 T {sets the step with little drift} 2640 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -560 0 0 {name=MPC_C w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -560 0 0 {name=MPC_C w=9u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 -560 0 0 {name=l91 sig_type=std_logic lab=xc}
 C {lab_pin.sym} 2820 -530 0 1 {name=l92 sig_type=std_logic lab=xc_cmp}
 C {lab_pin.sym} 2820 -590 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 -560 0 1 {name=l94 sig_type=std_logic lab=vdd}
-T {wide, so its slope-dependent delay is small} 2860 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -440 0 0 {name=MNC_C w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {skewed high, so a rising node trips later when hot} 2860 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -440 0 0 {name=MNC_C w=3.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 -440 0 0 {name=l95 sig_type=std_logic lab=xc}
 C {lab_pin.sym} 2820 -470 0 1 {name=l96 sig_type=std_logic lab=xc_cmp}
 C {lab_pin.sym} 2820 -410 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2820 -440 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {wide, so its slope-dependent delay is small} 2860 -450 0 0 0.2 0.2 {}
+T {skewed high, so a rising node trips later when hot} 2860 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -760 0 0 {name=MPS_C w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2980 -760 0 0 {name=l99 sig_type=std_logic lab=xc_cmp}
 C {lab_pin.sym} 3020 -730 0 1 {name=l100 sig_type=std_logic lab=yc}
@@ -268,16 +150,7 @@ C {lab_pin.sym} 2440 1480 0 1 {name=l150 sig_type=std_logic lab=xc_load0}
 C {lab_pin.sym} 2440 1540 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2440 1510 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {one 0.15u finger per unit capacitor} 2480 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 1640 0 0 {name=CLd_C model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 1610 0 0 {name=l153 sig_type=std_logic lab=xc}
-C {lab_pin.sym} 2400 1670 0 0 {name=l154 sig_type=std_logic lab=xc_loadd}
-T {1 unit of 2.13 fF, perimeter included} 2020 1630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2420 1730 0 0 {name=MSWd_C w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2400 1730 0 0 {name=l155 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2440 1700 0 1 {name=l156 sig_type=std_logic lab=xc_loadd}
-C {lab_pin.sym} 2440 1760 0 1 {name=l157 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2440 1730 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {never on, evens the off load with stages a and b} 2480 1720 0 0 0.2 0.2 {}
 T {stage d, falls on a rising in} 3500 -840 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -560 0 0 {name=MPD_D w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3480 -560 0 0 {name=l159 sig_type=std_logic lab=yc}
@@ -295,18 +168,18 @@ C {sg13g2_pr/rppd.sym} 3700 -500 0 0 {name=RD w=1e-6 l=8e-6 model=rppd body=vss 
 C {lab_pin.sym} 3700 -530 0 0 {name=l167 sig_type=std_logic lab=xd_drv}
 C {lab_pin.sym} 3700 -470 0 0 {name=l168 sig_type=std_logic lab=xd}
 T {sets the step with little drift} 3740 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -560 0 0 {name=MPC_D w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -560 0 0 {name=MPC_D w=7u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3880 -560 0 0 {name=l169 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 3920 -530 0 1 {name=l170 sig_type=std_logic lab=xd_cmp}
 C {lab_pin.sym} 3920 -590 0 1 {name=l171 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3920 -560 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {wide, so its slope-dependent delay is small} 3960 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -440 0 0 {name=MNC_D w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {skewed low, so a falling node trips later when hot} 3960 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -440 0 0 {name=MNC_D w=4.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3880 -440 0 0 {name=l173 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 3920 -470 0 1 {name=l174 sig_type=std_logic lab=xd_cmp}
 C {lab_pin.sym} 3920 -410 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3920 -440 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {wide, so its slope-dependent delay is small} 3960 -450 0 0 0.2 0.2 {}
+T {skewed low, so a falling node trips later when hot} 3960 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -760 0 0 {name=MPS_D w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4080 -760 0 0 {name=l177 sig_type=std_logic lab=xd_cmp}
 C {lab_pin.sym} 4120 -730 0 1 {name=l178 sig_type=std_logic lab=yd}
@@ -397,16 +270,7 @@ C {lab_pin.sym} 3540 1480 0 1 {name=l228 sig_type=std_logic lab=xd_load0}
 C {lab_pin.sym} 3540 1540 0 1 {name=l229 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3540 1510 0 1 {name=l230 sig_type=std_logic lab=vss}
 T {one 0.15u finger per unit capacitor} 3580 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3500 1640 0 0 {name=CLd_D model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 1610 0 0 {name=l231 sig_type=std_logic lab=xd}
-C {lab_pin.sym} 3500 1670 0 0 {name=l232 sig_type=std_logic lab=xd_loadd}
-T {1 unit of 2.13 fF, perimeter included} 3120 1630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3520 1730 0 0 {name=MSWd_D w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3500 1730 0 0 {name=l233 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3540 1700 0 1 {name=l234 sig_type=std_logic lab=xd_loadd}
-C {lab_pin.sym} 3540 1760 0 1 {name=l235 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3540 1730 0 1 {name=l236 sig_type=std_logic lab=vss}
-T {never on, evens the off load with stages a and b} 3580 1720 0 0 0.2 0.2 {}
 T {output driver} 4600 -840 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4640 -560 0 0 {name=MPO w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4620 -560 0 0 {name=l237 sig_type=std_logic lab=yd}
@@ -424,3 +288,21 @@ C {capa.sym} 4840 -500 0 0 {name=CW_OUT m=1 value=2f footprint=1206 device="cera
 C {lab_pin.sym} 4840 -530 0 0 {name=l245 sig_type=std_logic lab=out}
 C {lab_pin.sym} 4840 -470 0 0 {name=l246 sig_type=std_logic lab=vss}
 T {wire load} 4860 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 1640 0 0 {name=CL7_C model=cap_cmim w=13.42e-6 l=13.42e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1670 0 0 {name=l501 sig_type=std_logic lab=xc_load7}
+T {128 units, 0.2 % under so the 127 to 128 step matches the others} 2020 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 1730 0 0 {name=MSW7_C w=19.2u l=0.13u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 1730 0 0 {name=l502 sig_type=std_logic lab=trim7}
+C {lab_pin.sym} 2440 1700 0 1 {name=l503 sig_type=std_logic lab=xc_load7}
+C {lab_pin.sym} 2440 1760 0 1 {name=l504 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2440 1730 0 1 {name=l505 sig_type=std_logic lab=vss}
+T {one 0.15u finger per unit capacitor} 2480 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 1640 0 0 {name=CL7_D model=cap_cmim w=13.42e-6 l=13.42e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 1670 0 0 {name=l507 sig_type=std_logic lab=xd_load7}
+T {128 units, 0.2 % under so the 127 to 128 step matches the others} 3120 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 1730 0 0 {name=MSW7_D w=19.2u l=0.13u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3500 1730 0 0 {name=l508 sig_type=std_logic lab=trim7}
+C {lab_pin.sym} 3540 1700 0 1 {name=l509 sig_type=std_logic lab=xd_load7}
+C {lab_pin.sym} 3540 1760 0 1 {name=l510 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3540 1730 0 1 {name=l511 sig_type=std_logic lab=vss}
+T {one 0.15u finger per unit capacitor} 3580 1720 0 0 0.2 0.2 {}

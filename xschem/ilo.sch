@@ -199,12 +199,12 @@ C {lab_pin.sym} 2140 -480 0 0 {name=l121 lab=pbias}
 C {lab_pin.sym} 2180 -450 0 0 {name=l122 lab=pbias}
 C {lab_pin.sym} 2180 -510 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 2180 -480 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -480 0 0 {name=MINJ_TAIL w=24u l=0.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -480 0 0 {name=MINJ_TAIL w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 -480 0 0 {name=l125 lab=pbias}
 C {lab_pin.sym} 2720 -450 0 0 {name=l126 lab=inj_src}
 C {lab_pin.sym} 2720 -510 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 2720 -480 0 1 {name=l128 lab=vdd}
-T {injector tail, 1:1 from ibias_inj, which follows the band current; 24 um so its Vdsat leaves headroom at ss with the top band's 60 uA} 2760 -500 0 0 0.2 0.2 {}
+T {injector tail at a third of ibias_inj, which follows the band current; 8 um keeps the larger side of the locking range under 2.5 %} 2760 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -480 0 0 {name=MREP_TAIL w=24u l=0.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3580 -480 0 0 {name=l129 lab=pbias}
 C {lab_pin.sym} 3620 -450 0 0 {name=l130 lab=rep_src}

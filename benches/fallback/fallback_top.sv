@@ -10,7 +10,7 @@ module fallback_top #(
   parameter logic [7:0]  TRIM_CODE = 8'd128,
   parameter logic [15:0] CTRL_WORD = 16'd0
 ) (
-  input  logic [4:0]  in_vec,
+  input  logic [7:0]  in_vec,
   output logic [25:0] out_vec
 );
 
@@ -36,9 +36,13 @@ module fallback_top #(
   logic        locked;
   logic        ref_lost;
   logic        cal_fail;
+  logic        ref_clock;
+  logic        tap;
+  logic        strobe;
   integer      cycle;
+  integer      edge_log;
 
-  assign {clk_logic, clk_det, rst_n, bb_i, bb_q} = in_vec;
+  assign {clk_logic, clk_det, rst_n, bb_i, bb_q, ref_clock, tap, strobe} = in_vec;
   assign out_vec = {band, fine, trim, inj_en, gate_en, locked, ref_lost, cal_fail};
 
   sunquad_ctrl dut (.*);
@@ -77,6 +81,20 @@ module fallback_top #(
   always @(posedge clk_logic) begin
     if (reg_write)
       $display("fallback_top: %0.3f ns write %0d = %0d", $realtime, reg_addr, reg_wdata);
+  end
+
+  // --------------------------------------------------------------------------
+  // Edge log for the phase figures
+  // --------------------------------------------------------------------------
+
+  initial edge_log = $fopen("edges.txt", "w");
+
+  always @(posedge ref_clock) $fdisplay(edge_log, "ref %0.3f", $realtime);
+  always @(posedge tap)       $fdisplay(edge_log, "tap %0.3f", $realtime);
+
+  always @(posedge strobe) begin
+    $fdisplay(edge_log, "strobe %0.3f", $realtime);
+    $fflush(edge_log);
   end
 
 endmodule

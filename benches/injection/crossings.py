@@ -57,30 +57,36 @@ def main():
     header_file = run / "model_lines.spice"
     header_file.write_text(crossing_header(args.crossing))
     setup = argparse.Namespace(corner=CROSSINGS[args.crossing][0], header=str(header_file),
-                               name=f"crossing_{args.crossing}")
+                               name=f"crossing_{args.crossing}", cells=None)
     _, run, header, netlist, vdd = injection.corner_setup(setup)
 
     failures = []
     for f_ref in FORWARDED:
         tag = f"{f_ref / 1e9:.1f}".replace(".", "p")
-        segments = [
-            injection.Segment("injecting", injection.START + 24 / f_ref, f_ref, 128, True,
-                              injection.LOCK_CYCLES),
-            injection.Segment("free", injection.DAC_SETTLE + 24 / f_ref, f_ref, 128, False, 0),
-        ]
-        results, waves = injection.simulate(run, header, netlist, vdd, 16, segments,
-                                            f"receiver_{tag}")
-        receiver = injection.receiver_figures(waves, results["injecting"], results["free"],
-                                              f_ref, vdd)
-        pins = measure.differential_swing(waves.time, waves["v(in_p)"], waves["v(in_n)"],
-                                          start=results["injecting"].start + injection.START)
-        print(f"pin_amplitude_mv_{tag} = {pins * 1e3:.1f}")
-        print(f"rx_gain_{tag} = {receiver['rx_gain']:.3f}")
-        print(f"ref_cycles_off_{tag} = {receiver['ref_cycles_off']}")
-        print(f"ref_edges_off_{tag} = {receiver['ref_edges_off']}", flush=True)
-        if f_ref == max(FORWARDED) and receiver["rx_gain"] < GAIN_MIN:
+        chain = injection.Chain((run, header, netlist, vdd), 16, f_ref, f"receiver_{tag}",
+                                extra="v(rx_p) v(rx_n) v(ref_cmos)")
+        injecting = chain.run(injection.Setting(128, True),
+                              round(injection.START * f_ref) + 24).waves
+        free = chain.run(injection.Setting(128, False), 24).waves
+
+        window = dict(start=injecting.time[-1] - 24 / f_ref, stop=injecting.time[-1])
+        pins = measure.phasor(injecting.time, injecting["v(in_p)"] - injecting["v(in_n)"],
+                              f_ref, **window)
+        rx = measure.phasor(injecting.time, injecting["v(rx_p)"] - injecting["v(rx_n)"],
+                            f_ref, **window)
+        swing = measure.differential_swing(injecting.time, injecting["v(in_p)"],
+                                           injecting["v(in_n)"], start=injection.START)
+        cycles = len(measure.crossings(free.time, free["v(in_p)"] - free["v(in_n)"], 0.0,
+                                       "rising"))
+        edges = len(measure.crossings(free.time, free["v(ref_cmos)"], vdd / 2, "rising"))
+        gain = abs(rx) / abs(pins)
+        print(f"pin_amplitude_mv_{tag} = {swing * 1e3:.1f}")
+        print(f"rx_gain_{tag} = {gain:.3f}")
+        print(f"ref_cycles_off_{tag} = {cycles}")
+        print(f"ref_edges_off_{tag} = {edges}", flush=True)
+        if f_ref == max(FORWARDED) and gain < GAIN_MIN:
             failures.append(f"rx_gain_{tag}")
-        if receiver["ref_edges_off"] != receiver["ref_cycles_off"]:
+        if edges != cycles:
             failures.append(f"ref_edges_off_{tag}")
 
     if failures:

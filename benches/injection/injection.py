@@ -11,6 +11,7 @@ SIGNOFF_DIR; by hand, `injection.py --corner tt` builds both from the project.
 import argparse
 import math
 import os
+import resource
 import shutil
 import sys
 from pathlib import Path
@@ -23,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.bench_common import corner_header, supply_voltage   # noqa: E402
 from benches.loop import loop                                     # noqa: E402
-from sunquad import lock, measure                                 # noqa: E402
+from sunquad import edge_search, lock, measure                    # noqa: E402
 from sunquad.waveform import WaveformError, read_wrdata           # noqa: E402
 
 CELLS = ("receiver", "bias_dac", "ilo", "quad_converter")
@@ -32,22 +33,25 @@ CELLS = ("receiver", "bias_dac", "ilo", "quad_converter")
 # Bench settings
 # ----------------------------------------------------------------------------
 
-FORWARDED     = (0.8e9, 1.0e9, 1.2e9)
-ADLER_DETUNE  = 0.010     # of the forwarded clock, each side, for the two fits
-CHECK_MARGIN  = 0.20      # of the predicted half-range, inside and outside each edge
+FORWARDED     = (1.0e9, 0.8e9, 1.2e9)    # middle clock first, to place the bands
+START         = 30e-9     # operating point to the first free-running measure
 CODE_RAMP     = 50e-12    # code and inj_en edges
-START         = 30e-9     # bias and tail filters, and the first pull-in
-DAC_SETTLE    = 15e-9     # a fine step settles within 12 ns
-STEP_CYCLES   = 32        # forwarded-clock cycles after each step of the fit runs
-CROSS_CYCLES  = 64        # after the fit's step from one side to the other
-STEP_TAU      = 3         # lock time constants after a step near an edge
-CROSS_TAU     = 6         # after the step from one edge to the other
-LOCK_CYCLES   = 12        # cycles judged for lock and averaged for the phase
-LOCK_WINDOW   = 5.0       # deg of the output
-SLIP_BEATS    = 1.5       # beat periods judged for a slip
-FREE_CYCLES   = 12        # output cycles of a free-running measure
+DAC_SETTLE    = 12e-9     # a fine step settles within 12 ns
+FREE_SKIP     = 2         # output cycles after injection off
+FREE_CYCLES   = 6         # output cycles of a free-running measure
+CHUNK_CYCLES  = 12        # forwarded-clock cycles of one chained run
+MAX_CHUNKS    = 24        # chained runs for one setting before the bench gives up
+HALF_RANGE    = 0.018     # expected half-range, to place the first codes
+STEP_GUESS    = 0.0006    # expected fine step, relative; 0.0004 to 0.0007 over bands and corners
+INSIDE        = 0.45      # second lock, share of the expected half-range below the centre
+MARGIN        = 0.2       # lock and runaway either side of a predicted edge, same share
+MAX_TRIALS    = 12        # settings tried at one edge
+END_MARGIN    = 16        # codes the logic keeps between an edge and the code end
+TOLERANCE     = 8         # codes an edge estimate may stray from its bracket
 STEPS_A_CYCLE = 50        # output cycle over the largest time step
 BAND_TRIES    = 4
+BAND16_GUESS  = 0.465e9   # band 16, fine 128 at tt, for the first band
+OFFSET_GUESS  = 200.0     # Adler offset at tt, deg, to aim the first pull-in
 
 
 class BenchError(RuntimeError):
@@ -73,69 +77,27 @@ def corner_setup(args):
         header = run / "header.spice"
         header.write_text(corner_header(args.corner, args.header))
         netlist = run / "cells.spice"
-        missing = [cell for cell in CELLS if not (ROOT / f"build/xschem/{cell}.spice").exists()]
+        folder = Path(args.cells) if args.cells else ROOT / "build/xschem"
+        paths = [folder / f"{cell}.spice" if (folder / f"{cell}.spice").exists()
+                 else ROOT / f"build/xschem/{cell}.spice" for cell in CELLS]
+        missing = [cell for cell, path in zip(CELLS, paths) if not path.exists()]
         if missing:
             raise BenchError(f"no netlist of {', '.join(missing)} in build/xschem: "
                              f"run make netlists")
-        netlist.write_text("".join((ROOT / f"build/xschem/{cell}.spice").read_text()
-                                   for cell in CELLS))
+        netlist.write_text("".join(path.read_text() for path in paths))
         vdd = supply_voltage(header.read_text())
+    if not netlist.exists() or not header.exists():
+        raise BenchError(f"missing {netlist if not netlist.exists() else header}")
     shutil.copy(loop.SPICEINIT, run / ".spiceinit")
     return corner, run, header, netlist, vdd
 
 
 # ----------------------------------------------------------------------------
-# Stimulus: a schedule of segments, each with its own clock, code and enable
+# Sources of one chained run
 # ----------------------------------------------------------------------------
 
-class Segment(NamedTuple):
-    name:      str
-    duration:  float
-    reference: float      # forwarded clock, Hz
-    fine:      int
-    injection: bool
-    judged:    int        # forwarded-clock cycles judged at the end
-
-
-def schedule_times(segments):
-    starts = np.concatenate(([0.0], np.cumsum([s.duration for s in segments])))
-    return starts[:-1], starts[1:]
-
-
-def clock_edges(segments):
-    """Times of every half cycle of a forwarded clock with stepped frequency.
-
-    The phase runs on through each step, so no edge is lost or doubled.
-    """
-    starts, stops = schedule_times(segments)
-    rates = np.array([segment.reference for segment in segments])
-    phase = np.concatenate(([0.0], np.cumsum(rates * (stops - starts))))
-    halves = 0.5 * np.arange(int(2 * phase[-1]) + 1)
-    which = np.clip(np.searchsorted(phase, halves, side="right") - 1, 0, len(segments) - 1)
-    times = starts[which] + (halves - phase[which]) / rates[which]
-    return times[times < stops[-1]]
-
-
-def clock_source(name, node, segments, inverted):
-    """One pin's source: a trapezoid clock with the link driver's edges.
-
-    Both pins start at the common mode, so the operating point leaves no
-    differential charge on the receiver's coupling capacitors.
-    """
-    swing = loop.PIN_SWING / 2 * (-1 if inverted else 1)
-    rise = loop.EDGE / 0.6
-    points = [(0.0, loop.SOURCE_CM)]
-    for index, edge in enumerate(clock_edges(segments)):
-        before = loop.SOURCE_CM + (swing if index % 2 else -swing)
-        after = loop.SOURCE_CM + (-swing if index % 2 else swing)
-        if index:
-            points.append((edge - rise / 2, before))
-        points.append((edge + rise / 2, after))
-    return pwl_source(name, node, points)
-
-
 def pwl_source(name, node, points):
-    pairs = [f"{time:.6e} {value:.5g}" for time, value in points]
+    pairs = [f"{time:.9e} {value:.6g}" for time, value in points]
     lines = [f"{name} {node} 0 pwl("]
     for first in range(0, len(pairs), 6):
         lines.append("+ " + " ".join(pairs[first:first + 6]))
@@ -143,40 +105,78 @@ def pwl_source(name, node, points):
     return "\n".join(lines)
 
 
-def step_source(name, node, segments, level, vdd):
-    """A logic input stepping at segment boundaries, level(segment) true or false."""
-    starts, _ = schedule_times(segments)
-    value = vdd if level(segments[0]) else 0.0
-    points = [(0.0, value)]
-    for segment, start in zip(segments[1:], starts[1:]):
-        new = vdd if level(segment) else 0.0
-        if new != value:
-            points += [(start, value), (start + CODE_RAMP, new)]
-            value = new
-    points.append((points[-1][0] + 1e-6, value))
+def clock_source(name, node, f_ref, start_phase, stop, inverted):
+    """One pin's trapezoid clock from start_phase (cycles) on.
+
+    Phase 0 is a rising edge of in_p, and a run that starts there starts at
+    the common mode, so the operating point leaves no differential charge on
+    the receiver's coupling capacitors. Chained runs start from the high
+    level that the run before ended on; one that starts at another phase
+    steps there at once, which shifts the clock against the oscillator.
+    """
+    swing = loop.PIN_SWING / 2 * (-1 if inverted else 1)
+    rise = loop.EDGE / 0.6
+    high = loop.SOURCE_CM + swing
+    first = math.floor(2 * start_phase) + 1
+    if start_phase == 0:
+        points = [(0.0, loop.SOURCE_CM)]
+        first = 0
+    else:
+        points = [(0.0, high)]
+        if start_phase % 1 >= 0.5:
+            points.append((rise, loop.SOURCE_CM - swing))
+    half = first
+    while True:
+        edge = (half / 2 - start_phase) / f_ref
+        if edge - rise / 2 >= stop:
+            break
+        after = loop.SOURCE_CM + (swing if half % 2 == 0 else -swing)
+        before = loop.SOURCE_CM + (-swing if half % 2 == 0 else swing)
+        if edge - rise / 2 > points[-1][0]:
+            points.append((edge - rise / 2, before))
+        points.append((max(edge + rise / 2, points[-1][0] + rise), after))
+        half += 1
+    points.append((stop + 1e-9, points[-1][1]))
     return pwl_source(name, node, points)
 
 
-def deck(header, netlist, vdd, band, segments, title):
-    stop = sum(s.duration for s in segments)
-    fastest = max(s.reference for s in segments) / 2
-    fine_bits = "\n".join(
-        step_source(f"vfine{bit}", f"fine{bit}", segments,
-                    lambda s, bit=bit: (s.fine >> bit) & 1, vdd)
-        for bit in range(8))
-    saved = "v(osc_ip) v(osc_in) v(in_p) v(in_n) v(ref_cmos) v(rx_p) v(rx_n)"
+def step_source(name, node, old, new):
+    if old == new:
+        return f"{name} {node} 0 {new:.6g}"
+    return pwl_source(name, node, [(0.0, old), (CODE_RAMP, new), (1.0, new)])
+
+
+HELD = {"vdd", "0", "inj_en", "src_p", "src_n"} | {f"band{bit}" for bit in range(5)} \
+    | {f"fine{bit}" for bit in range(8)}
+
+
+def deck(header, netlist, vdd, band, f_ref, setting, previous, state, start_phase, stop,
+         title, extra=""):
+    bits = []
+    for bit in range(8):
+        old = vdd if (previous.fine >> bit) & 1 else 0.0
+        new = vdd if (setting.fine >> bit) & 1 else 0.0
+        bits.append(step_source(f"vfine{bit}", f"fine{bit}", old, new))
+    enable = step_source("vinj", "inj_en", vdd if previous.injection else 0.0,
+                         vdd if setting.injection else 0.0)
+    if state is None:
+        start = f".ic v(osc_ip)={vdd} v(osc_in)={vdd * 0.5}"
+    else:
+        start = "\n".join(f".ic v({node})={value:.12g}" for node, value in sorted(state.items())
+                          if node not in HELD)
+    saved = f"v(osc_ip) v(osc_in) v(in_p) v(in_n) {extra}".strip()
     return f"""{title}
 {loop.includes(header, netlist)}
 
 * Supply, band code, fine code and injection enable
 vdd vdd 0 {vdd}
 {loop.code_sources("band", 5, band, vdd)}
-{fine_bits}
-{step_source("vinj", "inj_en", segments, lambda s: s.injection, vdd)}
+{chr(10).join(bits)}
+{enable}
 
 * Forwarded clock, 2 x 50 ohm, 200 mV peak-to-peak differential at the pins
-{clock_source("vsrc_p", "src_p", segments, False)}
-{clock_source("vsrc_n", "src_n", segments, True)}
+{clock_source("vsrc_p", "src_p", f_ref, start_phase, stop, False)}
+{clock_source("vsrc_n", "src_n", f_ref, start_phase, stop, True)}
 rsrc_p src_p in_p 50
 rsrc_n src_n in_n 50
 cpad_p in_p 0 {loop.PAD_LOAD}
@@ -188,356 +188,441 @@ xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fi
 xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
 + quad_converter
-.ic v(osc_ip)={vdd} v(osc_in)={vdd * 0.5}
+
+* State at the end of the run before
+{start}
 
 .control
 set num_threads=1
 option method=trap
-save {saved}
-tran 10p {stop:.6e} 0 {1 / (STEPS_A_CYCLE * fastest):.3e}
+save all
+tran 10p {stop:.9e} 0 {1 / (STEPS_A_CYCLE * f_ref / 2):.3e}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata run.txt {saved}
+set filetype=binary
+write state.raw
 .endc
 .end
 """
 
 
 # ----------------------------------------------------------------------------
-# One transient and its segments
+# Chain of runs, each starting from the state the last one left
 # ----------------------------------------------------------------------------
 
-class Result(NamedTuple):
-    segment: Segment
-    start:   float
-    stop:    float
-    phase:   np.ndarray      # output deg at each forwarded-clock edge in the segment
-    state:   object          # lock.LockState, None if free-running or undecided
-    value:   float           # locked phase (deg) or free-running frequency (Hz)
-    fault:   str
-
-    def locked(self, tag):
-        if self.state is None:
-            raise BenchError(f"{tag} {self.segment.name}: {self.fault or 'no lock state'}")
-        return self.state.locked
+class Setting(NamedTuple):
+    fine:      int
+    injection: bool
 
 
-def simulate(run, header, netlist, vdd, band, segments, name):
-    title = f"injection {name}: band {band}, {len(segments)} segments"
-    loop.ngspice(run, f"{name}.sp", deck(header, netlist, vdd, band, segments, title),
-                 f"{name}.log")
-    try:
-        waves = read_wrdata(run / "run.txt")
-    except WaveformError as error:
-        raise BenchError(str(error))
-    (run / "run.txt").replace(run / f"{name}.txt")
-    return judge(waves, segments)
+class Chain:
+    """Runs at one band and clock, each continuing the last one's state.
 
-
-def judge(waves, segments):
-    time = waves.time
-    output = waves["v(osc_ip)"] - waves["v(osc_in)"]
-    reference = waves["v(in_p)"] - waves["v(in_n)"]
-    edges, phase = measure.output_phase(time, output, reference, 0.0)
-    starts, stops = schedule_times(segments)
-    results = {}
-    for segment, start, stop in zip(segments, starts, stops):
-        inside = (edges > start) & (edges <= stop)
-        state, fault = None, ""
-        if segment.injection:
-            try:
-                state = lock.lock_state(phase[inside], segment.judged, window=LOCK_WINDOW)
-            except measure.MeasurementError as error:
-                fault = str(error)
-            value = float(np.mean(phase[inside][-LOCK_CYCLES:]))
-        else:
-            window = FREE_CYCLES / (segment.reference / 2)
-            value = measure.frequency(time, output, 0.0, start=stop - window, stop=stop)
-        results[segment.name] = Result(segment, start, stop, phase[inside], state, value,
-                                       fault)
-    return results, waves
-
-
-def slip_cycles(relative_half_range):
-    """Forwarded-clock cycles of SLIP_BEATS beats just outside the edge."""
-    beat = 1.0 / (relative_half_range * math.sqrt((1 + CHECK_MARGIN) ** 2 - 1))
-    return int(math.ceil(SLIP_BEATS * beat))
-
-
-def settle_cycles(relative_half_range, time_constants):
-    """Forwarded-clock cycles to settle a lock just inside the edge.
-
-    The locked phase relaxes with a time constant of 1 / (2 pi dL cos psi)
-    forwarded-clock cycles, dL the relative half-range and sin psi the
-    share of it taken by the detuning.
+    The forwarded clock keeps its phase across runs, because every run
+    lasts whole clock cycles from a quarter cycle on.
     """
-    cosine = math.sqrt(1 - (1 - CHECK_MARGIN) ** 2)
-    tau = 1.0 / (2 * math.pi * relative_half_range * cosine)
-    return LOCK_CYCLES + int(math.ceil(time_constants * tau))
+
+    def __init__(self, bench, band, f_ref, tag, extra=""):
+        self.bench, self.band, self.f_ref, self.tag = bench, band, f_ref, tag
+        self.extra = extra
+        self.state = None
+        self.setting = None
+        self.elapsed = 0.0
+        self.runs = 0
+        self.last_phase = None
+        self.last = None
+        self.locked = False
+        self.f_start = None
+
+    def run(self, setting, cycles, aim=None):
+        """One run of about cycles clock cycles, ending a quarter cycle past an edge.
+
+        aim, in output deg, shifts the clock at the start so that the
+        oscillator, running free before, meets it near that phase.
+        """
+        run, header, netlist, vdd = self.bench
+        fresh = self.state is None
+        start_phase = 0.0 if fresh else 0.25
+        if aim is not None and not fresh:
+            start_phase = self.aligned_phase(aim)
+        stop = (cycles + (0.25 - start_phase) % 1.0) / self.f_ref
+        previous = setting if fresh else self.setting
+        name = f"{self.tag}_{self.runs:02d}"
+        title = (f"injection {name}: band {self.band}, fine {setting.fine}, "
+                 f"injection {'on' if setting.injection else 'off'}")
+        text = deck(header, netlist, vdd, self.band, self.f_ref, setting, previous,
+                    self.state, start_phase, stop, title, self.extra)
+        loop.ngspice(run, f"{name}.sp", text, f"{name}.log")
+        try:
+            waves = read_wrdata(run / "run.txt")
+            end, self.state = edge_search.final_state(run / "state.raw")
+        except (WaveformError, measure.MeasurementError) as error:
+            raise BenchError(f"{name}: {error}")
+        (run / "state.raw").unlink()
+        (run / "run.txt").replace(run / f"{name}.txt")
+        if abs(end - stop) > 1e-12:
+            raise BenchError(f"{name}: the run stopped at {end:.4e} s, not {stop:.4e} s")
+
+        time = waves.time
+        output = waves["v(osc_ip)"] - waves["v(osc_in)"]
+        reference = waves["v(in_p)"] - waves["v(in_n)"]
+        edges, phase = measure.output_phase(time, output, reference, 0.0)
+        if self.last_phase is not None:
+            phase = edge_search.join_phase(self.last_phase, phase)
+        self.last_phase = float(phase[-1])
+        record = Record(self.elapsed + edges, phase, time, output, waves)
+        self.elapsed += stop
+        self.runs += 1
+        self.setting = setting
+        self.last = record
+        return record
+
+    def aligned_phase(self, aim):
+        """Clock phase to start at so that the next clock edge finds the
+        free-running output near aim (output deg, modulo 180)."""
+        record = self.last
+        rising = measure.crossings(record.time, record.output, 0.0, "rising")
+        if len(rising) < 5:
+            raise BenchError(f"{self.tag}: too few output edges to aim the clock")
+        f_out = 4 / (rising[-1] - rising[-5])
+        elapsed = (record.time[-1] - rising[-1]) * f_out
+        share = (aim / 360.0 - elapsed) % 0.5
+        return 1.0 - share * self.f_ref / f_out
 
 
-# ----------------------------------------------------------------------------
-# Codes near half the forwarded clock
-# ----------------------------------------------------------------------------
+class Record(NamedTuple):
+    edges:  np.ndarray     # absolute reference-edge times
+    phase:  np.ndarray     # output deg at each
+    time:   np.ndarray     # run's own time
+    output: np.ndarray
+    waves:  object
 
-def band_codes(run, header, netlist, vdd, targets):
-    """Band and first fine code for each target output frequency.
 
-    The bands are searched once for all three targets, from the reset band,
-    by Newton steps on log frequency at fine 128. The fine code comes from
-    the design step; the fits with injection find the exact centre.
+class Trial(NamedTuple):
+    code:      int
+    verdict:   edge_search.Verdict
+    phase:     float       # phase the lock settles to, output deg
+    cycles:    int
+    drift:     float       # deg a cycle at the end
+    from_lock: bool        # started from a lock at the code before
+
+
+def hold(chain, code, outward, aim=None):
+    """Injection on at code until the phase locks or runs away.
+
+    A runaway counts only after a lock, where the phase starts on the stable
+    branch; from a slip or a free-running start only a lock or a whole slip
+    decides.
     """
-    measured = {}
-
-    def frequency(band):
-        if band not in measured:
-            measured[band] = loop.free_running(run, header, netlist, vdd, band, 128)
-            print(f"injection: band {band:2d} fine 128: {measured[band] / 1e9:.4f} GHz",
+    changed = chain.setting is None or chain.setting.fine != code
+    from_lock = chain.locked
+    if not from_lock:
+        outward = 0
+    first = edge_search.LOCK_SAMPLES + 4
+    start = chain.elapsed
+    edges, phase, verdict = [], [], None
+    for chunk in range(MAX_CHUNKS):
+        record = chain.run(Setting(code, True), first if chunk == 0 else CHUNK_CYCLES,
+                           aim if chunk == 0 else None)
+        edges.append(record.edges)
+        phase.append(record.phase)
+        times, values = np.concatenate(edges), np.concatenate(phase)
+        settled = start + (DAC_SETTLE if changed else 0.0)
+        settled_from = min(int(np.searchsorted(times, settled)), len(values) - 1)
+        if len(values) < edge_search.LOCK_SAMPLES:
+            continue
+        verdict = edge_search.judge_trial(values, settled_from, outward)
+        if verdict.state != "open":
+            cycles = len(values)
+            print(f"# {chain.tag} fine {code:3d}: {verdict.state}, drift "
+                  f"{values[-1] - values[0]:+.1f} deg to {values[-1]:.1f}, rate "
+                  f"{edge_search.rate(values):+.3f} deg a cycle, {cycles} cycles",
                   flush=True)
-        return measured[band]
+            chain.locked = verdict.state == "locked"
+            return Trial(code, verdict, verdict.final, cycles, edge_search.rate(values),
+                         from_lock)
+    moved = "no phase record" if verdict is None else f"moved {verdict.moved:+.1f} deg"
+    raise BenchError(f"{chain.tag} fine {code}: neither locked nor running away after "
+                     f"{MAX_CHUNKS} runs ({moved})")
 
-    def ratio():
-        bands = sorted(measured)
+
+def free_running(chain, code):
+    """Injection off at code; the free-running frequency over FREE_CYCLES."""
+    changed = chain.setting is None or chain.setting.fine != code
+    settle = DAC_SETTLE if changed else 0.0
+    f_out = chain.f_ref / 2
+    cycles = math.ceil((settle + (FREE_SKIP + FREE_CYCLES + 1) / f_out) * chain.f_ref)
+    record = chain.run(Setting(code, False), cycles)
+    chain.locked = False
+    stop = record.time[-1]
+    try:
+        frequency = measure.frequency(record.time, record.output, 0.0,
+                                      start=stop - (FREE_CYCLES + 0.5) / f_out, stop=stop)
+    except measure.MeasurementError as error:
+        raise BenchError(f"{chain.tag} fine {code}: no free-running frequency: {error}")
+    print(f"# {chain.tag} fine {code:3d}: free-running {frequency / 1e9:.5f} GHz", flush=True)
+    return frequency
+
+
+# ----------------------------------------------------------------------------
+# Band, fit and edges at one forwarded clock
+# ----------------------------------------------------------------------------
+
+class BandGuess:
+    """Frequencies at fine 128 measured so far, and the band they point to."""
+
+    def __init__(self):
+        self.measured = {}
+        self.offset = OFFSET_GUESS     # Adler offset of the last clock, deg
+
+    def ratio(self):
+        bands = sorted(self.measured)
         if len(bands) < 2:
             return loop.BAND_RATIO
-        return (measured[bands[-1]] / measured[bands[0]]) ** (1 / (bands[-1] - bands[0]))
+        return (self.measured[bands[-1]] / self.measured[bands[0]]) ** (
+            1 / (bands[-1] - bands[0]))
 
-    codes = {}
-    frequency(16)
-    for target in sorted(targets, reverse=True):
-        band = min(measured, key=lambda code: abs(math.log(measured[code] / target)))
-        for _ in range(BAND_TRIES):
-            step = int(round(math.log(target / frequency(band)) / math.log(ratio())))
-            trial = min(max(band + step, 0), 31)
-            if trial == band:
-                break
-            frequency(trial)
-            band = trial
-        band = min(measured, key=lambda code: abs(math.log(measured[code] / target)))
-        offset = math.log(target / measured[band]) / math.log(1 + loop.FINE_STEP)
-        codes[target] = (band, min(max(128 + int(round(offset)), 0), 255))
-    return codes, len(measured)
+    def band(self, target):
+        if not self.measured:
+            return 16 + int(round(math.log(target / BAND16_GUESS) / math.log(loop.BAND_RATIO)))
+        near = min(self.measured, key=lambda band: abs(math.log(self.measured[band] / target)))
+        step = int(round(math.log(target / self.measured[near]) / math.log(self.ratio())))
+        return min(max(near + step, 0), 31)
 
 
-# ----------------------------------------------------------------------------
-# Fits, then runs either side of each edge
-# ----------------------------------------------------------------------------
-
-def adler_segments(f_ref, fine):
-    """Locked phase at two clocks and two fine codes, then the free-running frequency."""
-    span = int(round(ADLER_DETUNE / loop.FINE_STEP))
-    low, high = max(fine - span, 0), min(fine + span, 255)
-    return [
-        Segment("ref_high", START + STEP_CYCLES / f_ref, f_ref * (1 + ADLER_DETUNE), fine,
-                True, LOCK_CYCLES),
-        Segment("ref_low", STEP_CYCLES / f_ref, f_ref * (1 - ADLER_DETUNE), fine, True,
-                LOCK_CYCLES),
-        Segment("code_high", DAC_SETTLE + STEP_CYCLES / f_ref, f_ref, high, True,
-                LOCK_CYCLES),
-        Segment("code_low", DAC_SETTLE + CROSS_CYCLES / f_ref, f_ref, low, True,
-                LOCK_CYCLES),
-        Segment("free", DAC_SETTLE + 2 * FREE_CYCLES / f_ref, f_ref, fine, False, 0),
-    ]
+def centre_window():
+    # The fine step grows with the code (about 0.04 % a code near 0 and
+    # 0.07 % near 255 at tt), so the lower edge lies more codes away.
+    reach = int(math.ceil(1.5 * HALF_RANGE / STEP_GUESS))
+    return END_MARGIN + 2 * reach, 255 - END_MARGIN - reach
 
 
-def adler_runs(run, header, netlist, vdd, f_ref, band, fine, tag):
-    segments = adler_segments(f_ref, fine)
-    results, waves = simulate(run, header, netlist, vdd, band, segments, f"adler_{tag}")
-    receiver = receiver_figures(waves, results["code_high"], results["free"], f_ref, vdd)
-    reference, codes = adler_fits(results, tag)
-    pins = measure.differential_swing(waves.time, waves["v(in_p)"], waves["v(in_n)"],
-                                      start=results["ref_low"].start,
-                                      stop=results["ref_low"].stop)
-    inside = {"reference": [(s.reference, True) for s in segments[:2]],
-              "code": [(s.fine, True) for s in segments[2:4]]}
-    return reference, codes, pins, receiver, inside
+def start_chain(bench, guess, f_ref, tag, band=None):
+    """Fresh run at fine 128, injection off, until the target sits in the window."""
+    target = f_ref / 2
+    low, high = centre_window()
+    band = guess.band(target) if band is None else band
+    for attempt in range(BAND_TRIES):
+        chain = Chain(bench, band, f_ref, f"{tag}_b{band}")
+        frequency = free_running_start(chain)
+        chain.f_start = frequency
+        guess.measured[band] = frequency
+        centre = 128 + math.log(target / frequency) / math.log(1 + STEP_GUESS)
+        print(f"# {tag} band {band:2d} fine 128: {frequency / 1e9:.5f} GHz, "
+              f"centre near code {centre:.0f}", flush=True)
+        if low <= centre <= high:
+            return chain, int(round(centre)), frequency
+        band = guess.band(target)
+    raise BenchError(f"{tag}: no band within {BAND_TRIES} tries puts "
+                     f"{target / 1e9:.3f} GHz between codes {low} and {high}")
 
 
-def adler_fits(results, tag):
-    for name in ("ref_high", "ref_low", "code_high", "code_low"):
-        if not results[name].locked(tag):
-            raise BenchError(f"{tag}: the fit run {name} does not lock "
-                             f"(drift {results[name].state.drift:+.1f} deg); the locking "
-                             f"range is below {100 * ADLER_DETUNE:g} % or the codes are off")
-
-    centre = 2 * results["free"].value
-    reference = lock.adler_from_centre(
-        [results["ref_high"].segment.reference, results["ref_low"].segment.reference],
-        [results["ref_high"].value, results["ref_low"].value], centre)
-    codes = lock.adler_from_offset(
-        [results["code_high"].segment.fine, results["code_low"].segment.fine],
-        [results["code_high"].value, results["code_low"].value], reference.offset)
-    return reference, codes
+def free_running_start(chain):
+    f_out = chain.f_ref / 2
+    cycles = math.ceil(START * chain.f_ref)
+    record = chain.run(Setting(128, False), cycles)
+    stop = record.time[-1]
+    try:
+        return measure.frequency(record.time, record.output, 0.0,
+                                 start=stop - (FREE_CYCLES + 0.5) / f_out, stop=stop)
+    except measure.MeasurementError as error:
+        raise BenchError(f"{chain.tag}: no free-running frequency at start: {error}")
 
 
-def receiver_figures(waves, injecting, free, f_ref, vdd):
-    """Receiver gain into the injector, and ref_cmos edges with injection off."""
-    time = waves.time
-    window = dict(start=injecting.stop - 24 / f_ref, stop=injecting.stop)
-    pins = measure.phasor(time, waves["v(in_p)"] - waves["v(in_n)"], f_ref, **window)
-    rx = measure.phasor(time, waves["v(rx_p)"] - waves["v(rx_n)"], f_ref, **window)
-
-    cycles = len(measure.crossings(time, waves["v(in_p)"] - waves["v(in_n)"], 0.0, "rising",
-                                   start=free.start, stop=free.stop))
-    edges = len(measure.crossings(time, waves["v(ref_cmos)"], vdd / 2, "rising",
-                                  start=free.start, stop=free.stop))
-    return {"rx_gain": abs(rx) / abs(pins), "ref_cycles_off": cycles,
-            "ref_edges_off": edges}
+class BandStep(Exception):
+    def __init__(self, side):
+        super().__init__(side)
+        self.side = side
 
 
-class Check(NamedTuple):
-    name:  str
-    fit:   lock.Adler     # reference in clock frequency, codes in fine code
-    inner: float
-    outer: float
+def bracket_edge(chain, side, inside_code, outside_code, inside=None, aim=None):
+    """A lock inside the edge and, straight after it, a runaway beyond it.
 
-
-def check_segment(check, duration, judged, f_ref, fine, prefix):
-    if check.name.startswith("ref"):
-        return Segment(f"{prefix}_{check.name}", duration, check.outer if prefix != "in"
-                       else check.inner, fine, True, judged)
-    code = check.outer if prefix != "in" else check.inner
-    return Segment(f"{prefix}_{check.name}", duration, f_ref, int(code), True, judged)
-
-
-def check_runs(run, header, netlist, vdd, f_ref, band, fine, reference, codes, inside, tag):
-    """One run inside and one outside each edge, in clock and in fine code.
-
-    The inside runs come first, each from a locked state close by, and the
-    outside runs follow, each judged over the beat at the margin. The last
-    segment measures the free-running frequency at the midpoint code. The
-    locked fit runs join the brackets, so an inside run that slips widens
-    its bracket. An outside run that does not slip is run again further
-    out, placed from the half-range that its inside run's phase implies.
+    side is +1 for the upper code edge and -1 for the lower. The fine code
+    raises the frequency, so beyond either edge the phase runs outwards in
+    the sense of side. A setting that slips after anything but a lock is
+    tried again from the next lock inside it. Past the predicted edge the
+    walk doubles its step at each further lock. A runaway that passes its
+    slowest point before the fine DAC settles halves a wide bracket.
     """
-    relative = reference.half_range / reference.centre
-    lower, upper = (int(round(edge)) for edge in codes.edges)
-    reach = max(1, int(round(CHECK_MARGIN * codes.half_range)))
-    # the clock above the centre pulls like a low code when codes.sense is -1
-    above, below = (lower, upper) if codes.sense < 0 else (upper, lower)
-    toward = 1 if above < below else -1
-    middle = (lower + upper) // 2
-
-    checks = {
-        "ref_above": Check("ref_above", reference,
-                           reference.centre + (1 - CHECK_MARGIN) * reference.half_range,
-                           reference.centre + (1 + CHECK_MARGIN) * reference.half_range),
-        "code_above": Check("code_above", codes, above + toward * reach,
-                            above - toward * reach),
-        "code_below": Check("code_below", codes, below - toward * reach,
-                            below + toward * reach),
-        "ref_below": Check("ref_below", reference,
-                           reference.centre - (1 - CHECK_MARGIN) * reference.half_range,
-                           reference.centre - (1 + CHECK_MARGIN) * reference.half_range),
-    }
-    codes_reach = all(0 <= checks[name].outer <= 255 for name in ("code_above", "code_below"))
-    if not codes_reach:
-        print(f"# {tag}: the predicted code edges {lower} and {upper} leave no run outside "
-              f"within the fine code, so the code runs are left out", flush=True)
-        del checks["code_above"], checks["code_below"]
-        middle = fine
-
-    # inside runs, then outside runs in the reverse order
-    step = settle_cycles(relative, STEP_TAU) / f_ref
-    cross = settle_cycles(relative, CROSS_TAU) / f_ref
-    slips = slip_cycles(relative)
-    order = list(checks)
-    segments = []
-    for index, name in enumerate(order):
-        crossing = index == len(order) // 2
-        duration = (cross if crossing else step) + (START if index == 0 else DAC_SETTLE)
-        segments.append(check_segment(checks[name], duration, LOCK_CYCLES, f_ref, fine, "in"))
-    for name in reversed(order):
-        segments.append(check_segment(checks[name], DAC_SETTLE + (slips + 2) / f_ref, slips,
-                                      f_ref, fine, "out"))
-    segments.append(Segment("free_middle", DAC_SETTLE + 2 * FREE_CYCLES / f_ref, f_ref,
-                            middle, False, 0))
-    results, _ = simulate(run, header, netlist, vdd, band, segments, f"check_{tag}")
-    report_states(results, tag)
-
-    runs = {name: [(check.inner, results[f"in_{name}"].locked(tag))] for name, check
-            in checks.items()}
-    again = []
-    for name, check in checks.items():
-        outside = results[f"out_{name}"]
-        if outside.state is not None:
-            runs[name].append((check.outer, outside.state.locked))
-            if not outside.state.locked:
+    step = max(1, abs(outside_code - inside_code) // 2)
+    outside = None
+    code = inside_code if inside is None else outside_code
+    for _ in range(MAX_TRIALS):
+        if not 0 <= code <= 255:
+            raise BandStep(side)
+        trial = hold(chain, code, side, aim if inside is None and outside is None else None)
+        if trial.verdict.state == "locked":
+            inside = trial
+            if outside is not None:
+                code = outside.code
+            elif side * (outside_code - code) > 0:
+                code = outside_code
+            else:
+                code += side * step
+                step *= 2
+        else:
+            outside = trial
+            gap = 0 if inside is None else abs(outside.code - inside.code)
+            after_lock = trial.from_lock and inside is not None
+            if after_lock and (trial.verdict.folded or gap <= 2 * TOLERANCE + 1):
+                edge_search.code_edge([(outside.code, False)], inside.code)
+                return inside, outside
+            if after_lock:
+                # passed its slowest point while the DAC settled: halve the bracket
+                code = inside.code + side * (gap // 2)
                 continue
-        # both runs again about the edge that the inside run's phase implies
-        centre = check.fit.centre
-        local = abs(check.outer - centre) / (1 + CHECK_MARGIN)
-        if runs[name][0][1]:
-            local = max(local, check.fit.local_half_range(check.inner,
-                                                          results[f"in_{name}"].value))
-        side = 1 if check.outer > centre else -1
-        inner = centre + side * (1 - CHECK_MARGIN) * local
-        outer = centre + side * (1 + CHECK_MARGIN) * local
-        if name.startswith("code"):
-            inner, outer = ((math.floor(inner), math.ceil(outer)) if side > 0
-                            else (math.ceil(inner), math.floor(outer)))
-            if not 0 <= outer <= 255:
-                raise BenchError(f"{tag}: the {name} edge lies beyond the fine code")
-        again.append(check._replace(inner=inner, outer=outer))
+            code -= side * max(1, step // 2)
+            if inside is not None and side * (code - inside.code) <= 0:
+                code = inside.code + side * max(1, gap // 2)
+    raise BenchError(f"{chain.tag}: no lock and runaway pair on the "
+                     f"{'upper' if side > 0 else 'lower'} side after {MAX_TRIALS} settings")
 
-    if again:
-        relative_again = max(abs(c.outer - c.fit.centre) / (1 + CHECK_MARGIN)
-                             / c.fit.half_range for c in again) * relative
-        slips = 2 * slip_cycles(relative_again)
-        relock = settle_cycles(relative_again, CROSS_TAU) / f_ref
-        segments = []
-        for index, check in enumerate(again):
-            segments += [
-                check_segment(check, (START if index == 0 else DAC_SETTLE) + relock,
-                              LOCK_CYCLES, f_ref, fine, "in"),
-                check_segment(check, DAC_SETTLE + (slips + 2) / f_ref, slips, f_ref, fine,
-                              "again")]
-        retried, _ = simulate(run, header, netlist, vdd, band, segments, f"again_{tag}")
-        report_states(retried, tag)
-        for check in again:
-            runs[check.name] += [(check.inner, retried[f"in_{check.name}"].locked(tag)),
-                                 (check.outer, retried[f"again_{check.name}"].locked(tag))]
 
-    def bracket(name):
-        check = checks[name]
-        centre, side = check.fit.centre, check.inner
-        fits = [(x, True) for x, _ in inside["reference" if name.startswith("ref") else "code"]
-                if (x - centre) * (side - centre) > 0]
-        return lock.edge_bracket(centre, fits + runs[name])
+def one_clock(bench, guess, f_ref):
+    tag = f"{f_ref / 1e9:.1f}".replace(".", "p")
+    band = None
+    for attempt in range(BAND_TRIES):
+        chain, centre, f_start = start_chain(bench, guess, f_ref, tag, band)
+        try:
+            return measure_clock(chain, guess, centre, f_ref, tag)
+        except BandStep as step:
+            # an edge within the end margin: the logic steps the band the same way
+            band = chain.band + step.side
+            print(f"# {tag}: an edge lies within {END_MARGIN} codes of the end at band "
+                  f"{chain.band}, band {band} next", flush=True)
+    raise BenchError(f"{tag}: no band keeps both edges {END_MARGIN} codes inside")
 
-    above_edge, below_edge = bracket("ref_above"), bracket("ref_below")
-    if not codes_reach:
-        return above_edge, below_edge, None
-    code_above, code_below = bracket("code_above"), bracket("code_below")
 
-    code_edges = sorted((code_above.middle, code_below.middle))
-    if code_edges != [lower, upper]:
-        # a bracket moved, so this midpoint is measured apart
-        middle = int(math.floor(sum(code_edges) / 2))
-        f_middle = loop.free_running(run, header, netlist, vdd, band, middle)
+def adler_fit(first, pull_in, lower, centre):
+    """Adler's relation in fine code through two locks, with the centre
+    from the free-running start, or the pull-in's phase as the offset where
+    the pull-in sat at that centre."""
+    # a slip between the two locks moves the record by whole half turns
+    turns = round((lower.phase - pull_in.phase) / 180.0)
+    codes, phases = [first, lower.code], [pull_in.phase, lower.phase - 180.0 * turns]
+    if first == centre:
+        return lock.adler_from_offset(codes, phases, 2 * pull_in.phase)
+    return lock.adler_from_centre(codes, phases, centre)
+
+
+def measure_clock(chain, guess, centre, f_ref, tag):
+    expected = HALF_RANGE / STEP_GUESS
+    margin = max(2, int(round(MARGIN * expected)))
+
+    # pull-in near the centre and a lock well inside the lower edge
+    first = 128 if abs(centre - 128) <= expected / 2 else centre
+    pull_in = hold(chain, first, 0, guess.offset / 2)
+    waves = chain.last.waves
+    pins = measure.differential_swing(waves.time, waves["v(in_p)"], waves["v(in_n)"])
+    low_code = min(int(round(centre - INSIDE * expected)), first - margin)
+    low = hold(chain, low_code, -1)
+    if low.verdict.state == "locked":
+        fit = adler_fit(first, pull_in, low, centre)
+        outside_code = min(low_code - 1, int(math.floor(fit.centre - fit.half_range - margin)))
+        low_inside, low_outside = bracket_edge(chain, -1, low_code, outside_code, low)
     else:
-        f_middle = results["free_middle"].value
+        low_inside, low_outside = bracket_edge(chain, -1, low_code + margin, low_code)
 
-    # Each edge code is known only within its bracket, so the midpoint is
-    # known within a quarter of the two bracket widths.
-    spread = (abs(code_above.slipping - code_above.locked)
-              + abs(code_below.slipping - code_below.locked)) / 4
-    code_pct = 100 * relative / codes.half_range
-    centring = {"edges": code_edges, "middle": middle,
-                "error_pct": 100 * (f_middle / (f_ref / 2) - 1),
-                "resolution_pct": spread * code_pct}
-    return above_edge, below_edge, centring
+    # Adler's relation through the pull-in and the last lower lock places the upper edge
+    fit = adler_fit(first, pull_in, low_inside, centre)
+    half = fit.half_range
+    guess.offset = fit.offset
+    print(f"# {tag} fit: half-range {half:.1f} codes about code {fit.centre:.1f}, "
+          f"offset {fit.offset:.1f} deg", flush=True)
+    predicted = (fit.centre - half, fit.centre + half)
+    f_low = free_running(chain, low_outside.code)
+    if low_outside.verdict.folded and low_outside.code != 128:
+        # with the start's frequency at fine 128 as a second point, an edge
+        # too close to code 0 shows before the upper side is searched
+        edge = edge_search.fold_detuning(f_ref, f_low, low_outside.verdict.slowest, -1)
+        start = 2 * chain.f_start / f_ref - 1
+        slope = (start - (2 * f_low / f_ref - 1)) / (128 - low_outside.code)
+        if slope > 0 and low_outside.code + (edge - (2 * f_low / f_ref - 1)) / slope < END_MARGIN:
+            raise BandStep(-1)
+
+    # upper edge from a fresh pull-in just inside it, the clock aimed at its lock point
+    high_code = int(math.ceil(predicted[1] - margin))
+    share = float(np.clip(fit.sense * (high_code - fit.centre) / fit.half_range, -1, 1))
+    aim = (fit.offset + math.degrees(math.asin(share))) / 2
+    high_inside, high_outside = bracket_edge(
+        chain, 1, high_code, int(math.ceil(predicted[1] + margin)), aim=aim)
+    f_high = free_running(chain, high_outside.code)
+
+    # A runaway that starts at its slowest, a few codes past a lock close to
+    # the edge, gives no fold, and its bracket, taken at the middle, stands in.
+    edges, folds = [], []
+    for side, inside, outside, frequency in ((-1, low_inside, low_outside, f_low),
+                                             (1, high_inside, high_outside, f_high)):
+        folds.append(outside.verdict.folded)
+        if outside.verdict.folded:
+            edges.append(edge_search.fold_detuning(f_ref, frequency, outside.verdict.slowest,
+                                                   side))
+        else:
+            middle = 0.5 * (inside.code + outside.code)
+            f_edge = np.interp(middle, [low_outside.code, high_outside.code], [f_low, f_high])
+            edges.append(2 * f_edge / f_ref - 1)
+    sides = edge_search.fold_sides(f_ref, edges, [low_outside.code, high_outside.code],
+                                   [f_low, f_high])
+    if sides.step <= 0:
+        raise BenchError(f"{tag}: the fine code lowers the frequency")
+
+    # The fold estimates must agree with each bracket. The tuning is taken as
+    # straight between the two runs beyond the edges, while the fine step
+    # grows with the code, which puts an edge code a few codes off. Such a
+    # code is held to its bracket, which then sets its spread.
+    codes = []
+    for index, (name, code, inside, outside) in enumerate(
+            (("low", sides.low_code, low_inside, low_outside),
+             ("high", sides.high_code, high_inside, high_outside))):
+        side = 1 if outside.code > inside.code else -1
+        if side * (code - inside.code) < -TOLERANCE or side * (outside.code - code) < 1 - TOLERANCE:
+            raise BenchError(f"{tag}: the {name} edge code from the runaway, {code}, lies "
+                             f"outside its bracket {inside.code} to {outside.code}")
+        held = int(np.clip(code, min(inside.code, outside.code - side),
+                           max(inside.code, outside.code - side)))
+        folds[index] = folds[index] and held == code
+        codes.append(held)
+    sides = sides._replace(low_code=codes[0], high_code=codes[1])
+    if sides.low_code < END_MARGIN:
+        raise BandStep(-1)
+    if sides.high_code > 255 - END_MARGIN:
+        raise BandStep(1)
+
+    # The midpoint's free-running frequency is taken on the line between the
+    # two runs beyond the edges. The tuning bends by about 0.01 % of the
+    # frequency over that span (0.50026 against 0.50032 GHz measured at tt,
+    # 1.0 GHz), and a run of its own would cost a fine DAC settling.
+    middle = (sides.low_code + sides.high_code + 1) // 2
+    f_middle = float(np.interp(middle, [low_outside.code, high_outside.code], [f_low, f_high]))
+    centring = 100 * (f_middle / (f_ref / 2) - 1)
+
+    # each edge code is known to half a code, plus the drift left in its lock,
+    # or to half its bracket where the bracket stands in
+    spread = [0.5 + abs(inside.drift) / 180 / sides.step if folded
+              else 0.5 * abs(outside.code - inside.code)
+              for inside, outside, folded in ((low_inside, low_outside, folds[0]),
+                                              (high_inside, high_outside, folds[1]))]
+    resolution = 100 * sides.step * sum(spread) / 2
+    return Result(chain.band, half, (low_inside.code, low_outside.code),
+                  (high_inside.code, high_outside.code), sides, middle, centring,
+                  resolution, pins, chain.elapsed, chain.runs)
 
 
-def report_states(results, tag):
-    for name, result in results.items():
-        if result.segment.injection and result.state is None:
-            print(f"# {tag} {name}: {result.fault}")
-        elif result.segment.injection:
-            print(f"# {tag} {name}: {'locked' if result.state.locked else 'slips'}, "
-                  f"drift {result.state.drift:+.1f} deg over {result.segment.judged} cycles",
-                  flush=True)
+class Result(NamedTuple):
+    band:       int
+    half_range: float
+    low:        tuple        # (locking, running-away) codes
+    high:       tuple
+    sides:      edge_search.FoldSides
+    middle:     int
+    centring:   float
+    resolution: float
+    pins:       float
+    time:       float
+    runs:       int
 
 
 # ----------------------------------------------------------------------------
@@ -549,68 +634,56 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--header", help="model lines to use instead of the corner's")
     parser.add_argument("--name", help="run folder under build/injection, by hand")
+    parser.add_argument("--cells", help="folder of leaf netlists to use before build/xschem")
     parser.add_argument("--forwarded-ghz", type=float, nargs="+",
                         help="forwarded clocks, by hand; the figures need all three")
     args = parser.parse_args()
 
     corner, run, header, netlist, vdd = corner_setup(args)
+    bench = (run, header, netlist, vdd)
     forwarded = [f * 1e9 for f in args.forwarded_ghz] if args.forwarded_ghz else FORWARDED
-    codes, searched = band_codes(run, header, netlist, vdd, [f / 2 for f in forwarded])
-    print(f"band_search_runs = {searched}")
+    guess = BandGuess()
 
-    smaller, larger, errors, resolutions, unmeasured = {}, {}, {}, {}, []
+    results = {}
     for f_ref in forwarded:
-        tag = f"{f_ref / 1e9:.1f}".replace(".", "p")
-        band, fine = codes[f_ref / 2]
-        reference, code_fit, pins, receiver, inside = adler_runs(
-            run, header, netlist, vdd, f_ref, band, fine, tag)
-        print(f"pin_amplitude_mv_{tag} = {pins * 1e3:.1f}")
-        print(f"rx_gain_{tag} = {receiver['rx_gain']:.3f}")
-        print(f"ref_cycles_off_{tag} = {receiver['ref_cycles_off']}")
-        print(f"ref_edges_off_{tag} = {receiver['ref_edges_off']}")
-        print(f"band_{tag} = {band}")
-        print(f"fine_{tag} = {fine}")
-        print(f"f_free_ghz_{tag} = {reference.centre / 2e9:.5f}")
-        print(f"adler_half_range_pct_{tag} = {100 * reference.half_range / reference.centre:.3f}")
-        print(f"adler_offset_deg_{tag} = {reference.offset:.1f}")
-        print(f"adler_centre_code_{tag} = {code_fit.centre:.1f}")
-        print(f"adler_half_range_codes_{tag} = {code_fit.half_range:.1f}", flush=True)
+        results[f_ref] = one_clock(bench, guess, f_ref)
 
-        above, below, centring = check_runs(
-            run, header, netlist, vdd, f_ref, band, fine, reference, code_fit, inside, tag)
-        up = 100 * (above.middle / reference.centre - 1)
-        down = 100 * (1 - below.middle / reference.centre)
-        smaller[f_ref], larger[f_ref] = min(up, down), max(up, down)
-        print(f"edge_up_pct_{tag} = {up:.3f}")
-        print(f"edge_down_pct_{tag} = {down:.3f}")
-        print(f"edge_up_ghz_{tag} = {above.middle / 1e9:.5f}")
-        print(f"edge_down_ghz_{tag} = {below.middle / 1e9:.5f}")
-        print(f"edge_bracket_pct_{tag} = "
-              f"{100 * CHECK_MARGIN * reference.half_range / reference.centre:.3f}", flush=True)
-        if centring is None:
-            unmeasured.append(tag)
-            continue
-        errors[f_ref] = centring["error_pct"]
-        resolutions[f_ref] = centring["resolution_pct"]
-        print(f"edge_code_low_{tag} = {centring['edges'][0]:g}")
-        print(f"edge_code_high_{tag} = {centring['edges'][1]:g}")
-        print(f"centre_code_{tag} = {centring['middle']}")
-        print(f"centre_error_pct_{tag} = {centring['error_pct']:.4f}")
-        print(f"centre_resolution_pct_{tag} = {centring['resolution_pct']:.4f}", flush=True)
+    smaller, larger, errors, resolutions = {}, {}, {}, {}
+    for f_ref in sorted(results):
+        result = results[f_ref]
+        tag = f"{f_ref / 1e9:.1f}".replace(".", "p")
+        sides = result.sides
+        print(f"pin_amplitude_mv_{tag} = {result.pins * 1e3:.1f}")
+        print(f"band_{tag} = {result.band}")
+        print(f"fit_half_range_codes_{tag} = {result.half_range:.1f}")
+        print(f"edge_code_low_{tag} = {sides.low_code}")
+        print(f"edge_code_high_{tag} = {sides.high_code}")
+        print(f"bracket_low_{tag} = {abs(result.low[0] - result.low[1])}")
+        print(f"bracket_high_{tag} = {abs(result.high[0] - result.high[1])}")
+        print(f"fine_step_pct_{tag} = {100 * sides.step:.4f}")
+        print(f"centre_code_{tag} = {result.middle}")
+        print(f"lock_above_pct_{tag} = {sides.above:.3f}")
+        print(f"lock_below_pct_{tag} = {sides.below:.3f}")
+        print(f"centre_error_pct_{tag} = {result.centring:.4f}")
+        print(f"centre_resolution_pct_{tag} = {result.resolution:.4f}")
+        print(f"simulated_ns_{tag} = {result.time * 1e9:.1f}")
+        print(f"runs_{tag} = {result.runs}", flush=True)
+        smaller[f_ref] = min(sides.above, sides.below)
+        larger[f_ref] = max(sides.above, sides.below)
+        errors[f_ref] = result.centring
+        resolutions[f_ref] = result.resolution
 
     picks = [("lock_range_pct", lock.smallest, smaller),
-             ("lock_range_max_pct", lock.largest, larger)]
-    if not unmeasured:
-        picks += [("centre_error_pct", lock.largest_magnitude, errors),
-                  ("centre_resolution_pct", lock.largest, resolutions)]
+             ("lock_range_max_pct", lock.largest, larger),
+             ("centre_error_pct", lock.largest_magnitude, errors),
+             ("centre_resolution_pct", lock.largest, resolutions)]
     for name, pick, values in picks:
         f_ref, value = pick(values)
         print(f"{name} = {value:.4f}")
         print(f"{name}_at_ghz = {f_ref / 1e9:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     print(f"# corner {corner}")
-    if unmeasured:
-        raise BenchError(f"no centring figure: the code edges at {', '.join(unmeasured)} GHz "
-                         f"run off the fine code")
 
 
 if __name__ == "__main__":

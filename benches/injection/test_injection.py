@@ -1,8 +1,8 @@
 # ============================================================================
-# test_injection.py   Bench logic around a synthetic Adler oscillator
+# test_injection.py   Sources of the chained runs
 # ============================================================================
 
-import math
+import re
 import sys
 from pathlib import Path
 
@@ -11,110 +11,108 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import injection                  # noqa: E402
-from sunquad import lock          # noqa: E402
+import injection   # noqa: E402
 
-F_REF     = 1.0e9
-FREE      = 0.5e9       # free-running frequency at fine code 128
-FINE_STEP = 0.00045     # relative, per code
-OFFSET    = 40.0        # reference deg
+F_REF = 1.2e9
 
 
-def oscillator(half_range, narrow=0.0, wide=0.0):
-    """simulate() of a bench whose oscillator follows Adler's relation.
-
-    narrow shrinks the side with the clock below the centre, and wide widens
-    the side with the clock above it, each by that share.
-    """
-    def free(code):
-        return FREE * (1 + FINE_STEP * (code - 128))
-
-    def simulate(run, header, netlist, vdd, band, segments, name):
-        starts, stops = injection.schedule_times(segments)
-        results = {}
-        for segment, start, stop in zip(segments, starts, stops):
-            detuning = segment.reference / (2 * free(segment.fine)) - 1
-            if not segment.injection:
-                results[segment.name] = injection.Result(segment, start, stop, np.zeros(2),
-                                                         None, free(segment.fine), "")
-                continue
-            edge = half_range * (1 + wide if detuning > 0 else 1 - narrow)
-            if abs(detuning) <= edge:
-                phase = 0.5 * (OFFSET + math.degrees(math.asin(detuning / edge)))
-                state = lock.LockState(True, 0.0, 0.0)
-            else:
-                phase, state = 0.0, lock.LockState(False, 200.0, 200.0)
-            results[segment.name] = injection.Result(segment, start, stop, np.zeros(2),
-                                                     state, phase, "")
-        return results, None
-
-    return simulate
+def points(source):
+    body = source.split("pwl(", 1)[1].replace("\n+", " ").replace(")", " ")
+    return np.array([float(x) for x in body.split()]).reshape(-1, 2)
 
 
-def fitted(monkeypatch, half_range, narrow=0.0, wide=0.0, fine=140):
-    monkeypatch.setattr(injection, "simulate", oscillator(half_range, narrow, wide))
-    segments = injection.adler_segments(F_REF, fine)
-    results, _ = injection.simulate(None, None, None, 1.2, 16, segments, "adler")
-    reference, codes = injection.adler_fits(results, "test")
-    inside = {"reference": [(s.reference, True) for s in segments[:2]],
-              "code": [(s.fine, True) for s in segments[2:4]]}
-    return reference, codes, inside
+def test_fresh_clock_starts_at_the_common_mode_and_ends_high():
+    stop = 3.25 / F_REF
+    wave = points(injection.clock_source("v", "n", F_REF, 0.0, stop, False))
+    assert wave[0, 1] == pytest.approx(0.6)
+    assert np.interp(stop, wave[:, 0], wave[:, 1]) == pytest.approx(0.7)
 
 
-def test_fits_find_half_range_and_centre_code(monkeypatch):
-    reference, codes, _ = fitted(monkeypatch, 0.022)
-
-    assert reference.centre == pytest.approx(2 * FREE * (1 + FINE_STEP * 12))
-    assert reference.half_range / reference.centre == pytest.approx(0.022, rel=1e-6)
-    # half the forwarded clock is the free-running frequency at code 128
-    assert codes.centre == pytest.approx(128, abs=0.5)
-    assert codes.half_range == pytest.approx(0.022 / FINE_STEP, rel=0.03)
-
-
-def test_checks_confirm_a_symmetric_range(monkeypatch):
-    reference, codes, inside = fitted(monkeypatch, 0.022)
-    above, below, centring = injection.check_runs(
-        None, None, None, 1.2, F_REF, 16, 140, reference, codes, inside, "test")
-
-    assert above.middle / reference.centre - 1 == pytest.approx(0.022, rel=1e-6)
-    assert 1 - below.middle / reference.centre == pytest.approx(0.022, rel=1e-6)
-    assert centring["edges"] == pytest.approx([128 - 49, 128 + 49], abs=1.5)
-    assert centring["error_pct"] == pytest.approx(0.0, abs=100 * FINE_STEP)
-    # 20 % of a 2.2 % edge on each side
-    assert centring["resolution_pct"] == pytest.approx(0.44, rel=0.05)
+def test_chained_clock_continues_the_phase():
+    # a run from a quarter cycle falls half a cycle before its first rising edge
+    wave = points(injection.clock_source("v", "n", F_REF, 0.25, 4 / F_REF, False))
+    assert wave[0, 1] == pytest.approx(0.7)
+    rising = [t for (t, v), (_, before) in zip(wave[1:], wave[:-1]) if v > before]
+    assert rising[0] == pytest.approx(0.75 / F_REF + 0.5 * injection.loop.EDGE / 0.6)
+    assert np.interp(4 / F_REF, wave[:, 0], wave[:, 1]) == pytest.approx(0.7)
 
 
-def test_skew_within_the_margin_stays_within_the_resolution(monkeypatch):
-    # the two-point fit cannot see a skew, and a skew smaller than the check
-    # margin moves no bracket, so it shows only as resolution
-    reference, codes, inside = fitted(monkeypatch, 0.022, narrow=0.15)
-    _, _, centring = injection.check_runs(
-        None, None, None, 1.2, F_REF, 16, 140, reference, codes, inside, "test")
-
-    true_error = 100 * 0.15 * 0.022 / 2
-    assert abs(centring["error_pct"] - true_error) <= centring["resolution_pct"]
+def test_clock_shifted_into_the_low_half_steps_down_first():
+    wave = points(injection.clock_source("v", "n", F_REF, 0.75, 2.5 / F_REF, False))
+    assert wave[0, 1] == pytest.approx(0.7)
+    assert wave[1, 1] == pytest.approx(0.5)
+    rising = [t for (t, v), (_, before) in zip(wave[1:], wave[:-1]) if v > before]
+    assert rising[0] == pytest.approx(0.25 / F_REF + 0.5 * injection.loop.EDGE / 0.6)
+    assert np.all(np.diff(wave[:, 0]) > 0)
 
 
-def test_checks_run_again_beyond_a_wide_side(monkeypatch):
-    reference, codes, inside = fitted(monkeypatch, 0.022, wide=0.3)
-    monkeypatch.setattr(injection.loop, "free_running",
-                        lambda run, header, netlist, vdd, band, fine:
-                        FREE * (1 + FINE_STEP * (fine - 128)))
-    above, below, centring = injection.check_runs(
-        None, None, None, 1.2, F_REF, 16, 140, reference, codes, inside, "test")
-
-    true_edge = 2 * FREE * (1 + FINE_STEP * 12) * (1 + 0.022 * 1.3)
-    assert above.locked < true_edge < above.slipping
-    assert above.slipping - above.locked < 0.5 * 0.022 * 1.3 * reference.centre
-    assert below.slipping < 2 * FREE * (1 + FINE_STEP * 12) * (1 - 0.022) < below.locked
-    # the clock's wide side is the low-code side, so the midpoint code falls
-    assert centring["middle"] < 128
+def test_inverted_pin_mirrors_the_other():
+    p = points(injection.clock_source("v", "n", F_REF, 0.25, 2 / F_REF, False))
+    n = points(injection.clock_source("v", "n", F_REF, 0.25, 2 / F_REF, True))
+    assert np.allclose(p[:, 0], n[:, 0])
+    assert np.allclose(p[:, 1] + n[:, 1], 1.2)
 
 
-def test_code_edges_off_the_fine_code_leave_no_centring(monkeypatch):
-    reference, codes, inside = fitted(monkeypatch, 0.06)
-    above, below, centring = injection.check_runs(
-        None, None, None, 1.2, F_REF, 16, 140, reference, codes, inside, "test")
+def test_step_source_holds_or_ramps():
+    assert injection.step_source("v", "n", 1.2, 1.2) == "v n 0 1.2"
+    ramp = points(injection.step_source("v", "n", 0.0, 1.2))
+    assert ramp[:2].tolist() == [[0.0, 0.0], [injection.CODE_RAMP, 1.2]]
 
-    assert centring is None
-    assert above.middle / reference.centre - 1 == pytest.approx(0.06, rel=1e-6)
+
+class FakeChain:
+    """Locks between two codes; a runaway is folded if it follows a lock
+    no more than `reach` codes away."""
+
+    def __init__(self, low, high, reach=20):
+        self.low, self.high, self.reach = low, high, reach
+        self.locked, self.code, self.trials = True, 128, []
+
+
+def fake_hold(chain, code, outward, aim=None):
+    from sunquad.edge_search import Verdict
+    locked = chain.low <= code <= chain.high
+    from_lock = chain.locked
+    folded = from_lock and abs(code - chain.code) <= chain.reach
+    chain.trials.append(code)
+    chain.locked, chain.code = locked, code
+    verdict = Verdict("locked" if locked else "outside", 0.0, 0.0, 1.0, folded, 0.0)
+    return injection.Trial(code, verdict, 0.0, 20, 0.0, from_lock)
+
+
+@pytest.mark.parametrize("side, inside, outside", [(1, 150, 162), (-1, 100, 88)])
+def test_bracket_edge_walks_out_past_a_wide_range(monkeypatch, side, inside, outside):
+    monkeypatch.setattr(injection, "hold", fake_hold)
+    chain = FakeChain(60, 190)
+    lock, runaway = injection.bracket_edge(chain, side, inside, outside)
+    edge = chain.high if side > 0 else chain.low
+    assert lock.verdict.state == "locked" and runaway.verdict.state == "outside"
+    assert runaway.from_lock and runaway.verdict.folded
+    assert side * (lock.code - edge) <= 0 < side * (runaway.code - edge)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_bracket_edge_steps_back_from_a_first_runaway(monkeypatch, side):
+    monkeypatch.setattr(injection, "hold", fake_hold)
+    chain = FakeChain(110, 146)
+    chain.locked = False
+    start = 150 if side > 0 else 106
+    lock, runaway = injection.bracket_edge(chain, side, start, start + side * 12)
+    edge = chain.high if side > 0 else chain.low
+    assert side * (lock.code - edge) <= 0 < side * (runaway.code - edge)
+    assert runaway.from_lock
+
+
+def test_bracket_edge_halves_a_bracket_without_a_fold(monkeypatch):
+    monkeypatch.setattr(injection, "hold", fake_hold)
+    chain = FakeChain(60, 140, reach=10)
+    first = fake_hold(chain, 100, -1)
+    lock, runaway = injection.bracket_edge(chain, -1, 100, 40, first)
+    assert runaway.verdict.folded or abs(runaway.code - lock.code) <= 5
+    assert lock.code >= 60 > runaway.code
+
+
+def test_bracket_edge_raises_a_band_step_at_the_code_end(monkeypatch):
+    monkeypatch.setattr(injection, "hold", fake_hold)
+    chain = FakeChain(0, 255)
+    with pytest.raises(injection.BandStep):
+        injection.bracket_edge(chain, 1, 230, 250)

@@ -65,6 +65,7 @@ module tb_directed;
   localparam int S_FALLBACK = 11;
   localparam int S_HOLD     = 12;
   localparam int S_FAIL     = 13;
+  localparam int S_ENTRY    = 14;
 
   // --------------------------------------------------------------------------
   // Bench state
@@ -393,6 +394,7 @@ module tb_directed;
     logic [15:0] data;
     realtime     delay, start_time;
     real         divided, error;
+    integer      entry_strobes;
     bit          reached;
     int          gate_seen;
 
@@ -491,7 +493,18 @@ module tb_directed;
     write_reg(CTRL, ENABLE | AUTO | RESTART | AT_TRACK);
     check(!inj_en, "entry not taken before the restart reaches the sequencer");
     repeat (2) @(posedge clk_logic);
-    #1 check(inj_en && gate_en, "tracking entry raises inj_en and gate_en on the third edge");
+    #1 check(band == dut.manual_band && state_now() == S_ENTRY && !inj_en && !gate_en,
+             $sformatf("tracking entry: band %0d, state %0d, inj_en %0b, gate_en %0b on the third edge",
+                       band, state_now(), inj_en, gate_en));
+
+    // Injection waits WAIT[7:0] strobes after the loaded band
+    entry_strobes = strobes;
+    wait (inj_en || strobes - entry_strobes > 40);
+    entry_strobes = strobes - entry_strobes;
+    $display("entry_wait_strobes = %0d", entry_strobes);
+    check(inj_en && gate_en && entry_strobes >= 15 && entry_strobes <= 22,
+          $sformatf("tracking entry enabled injection after %0d strobes, WAIT[7:0] is 15",
+                    entry_strobes));
     repeat (3) @(negedge clk_logic);
     check(fine == 8'd128, $sformatf("tracking entry loads FINE, fine %0d", fine));
     fine_last   = fine;

@@ -286,6 +286,53 @@ async def band_gap_sweep(dut):
 
 
 # ----------------------------------------------------------------------------
+# Start entry at injection from a band away from the reset band
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def entry_three_bands_away(dut):
+    # The reference sits three bands above the reset band 16, and the band
+    # settles as slowly as the slowest transistor run (129 ns to 0.1 %).
+    f_ref = 2 * synthetic_frequency(19, 120)
+    params = synthetic(f_ref)
+    params["settle_band_s"] = 129e-9
+    loop = await start(dut, f_ref, 61, params)
+    model = loop.model
+    loaded, injected = [], []
+
+    def watch_entry(loop, time):
+        if not loaded and loop.state["band"] == params["band"]:
+            loaded.append(time)
+        if loaded and not injected and loop.state["inj_en"]:
+            injected.append((time, model.band_state))
+
+    loop.watchers.append(watch_entry)
+    loop.write(cosim.BAND, params["band"])
+    loop.write(cosim.FINE, params["fine"])
+    loop.write(cosim.TRIM, 128)
+    loop.write(cosim.CTRL, cosim.ENABLE | cosim.MODE_AUTO | cosim.RESTART
+               | cosim.ENTRY_INJECTION)
+    lock_time, error = await cold_start(loop)
+    loop.watchers.remove(watch_entry)
+
+    wait = await loop.read(cosim.WAIT) & 0xFF
+    if injected:
+        strobes = (injected[0][0] - loaded[0]) * f_ref / 16
+        band_error = 100 * (model.frequency(injected[0][1], params["fine"])
+                            / model.frequency(params["band"], params["fine"]) - 1)
+    else:
+        strobes, band_error = 0.0, math.inf
+    state = loop.state
+    passed = (params["band"] - 16 == 3 and strobes >= wait and abs(band_error) <= 0.1
+              and lock_time <= COLD_START_LIMIT and abs(error) <= CENTRE_LIMIT
+              and state["locked"] == 1 and state["gate_en"] == 1)
+    report("entry_three_bands_away", passed,
+           f"band 16 to {params['band']}, inj_en {strobes:.1f} strobes after the band "
+           f"(WAIT {wait}), band error then {band_error:+.3f} %, track at "
+           f"{lock_time * 1e6:.2f} us, centre error {error:+.3f} %, locked {state['locked']}")
+
+
+# ----------------------------------------------------------------------------
 # Locked phase away from the detector's zero
 # ----------------------------------------------------------------------------
 

@@ -47,16 +47,16 @@ BAND_RATIO   = 1.028      # design band step, refined by the search
 FINE_STEP    = 0.00045    # design fine step
 INJECT_STOP  = 40e-9
 INJECT_FROM  = 25e-9
-LOCK_STOP    = 102e-9     # locked run with the strobe path
-LOCK_FROM    = 25e-9
-TRIM_STEPS   = [(0.0, 128), (36e-9, 0), (67e-9, 255)]
-PRESET_END   = 0.3e-9     # the logic's registers are preset by then
-START_CYCLE  = 1          # clk_logic cycles after the preset to the start entry
-INJ_CYCLE    = START_CYCLE + 4
-DECIM_LOG2   = 0          # every detection is a tracking step
+LOCK_STOP    = 75e-9      # locked run with the strobe path at trim 128
+LOCK_FROM    = 55e-9      # the locked phase still drifts with the bias at ss
+RESET_CODES  = {"band": 16, "fine": 128, "trim": 128}
+SETUP_END    = 0.3e-9     # the host's register writes and the start entry are done by then
+WAIT_BAND    = 10         # strobes, 133 ns at 1.2 GHz against 98 to 129 ns of band settling
+ENTRY_LIMIT  = 400e-9     # latest injection enable before the run gives up
+DECIM_LOG2   = 2          # a tracking step every four detections
 START_ERROR  = 60.0       # output deg from the lock point at injection enable
 START_SPREAD = 15.0       # allowed miss of the start error against the final phase
-SETTLE       = 30e-9      # after injection enable
+SETTLE       = 70e-9      # after injection enable; the pull-in takes about 60 ns at ss
 HOLD_CYCLES  = 210        # forwarded-clock cycles of hold
 MAX_STEP     = 30e-12     # 55 steps an output cycle at 0.6 GHz
 LOCK_WINDOW  = 5.0        # deg
@@ -234,9 +234,6 @@ def free_running(run, header, netlist, vdd, band, fine):
 
 
 def lock_deck(header, netlist, vdd, band, fine):
-    from model.blocks import stepped_code
-
-    trim_steps = stepped_code("trim", 8, TRIM_STEPS, vdd)
     return f"""locked oscillator, taps and strobe path at band {band} fine {fine}
 {includes(header, netlist, HAND_WRITTEN[:2])}
 vdd vdd 0 {vdd}
@@ -244,7 +241,7 @@ vdd_bench vdd_bench 0 {vdd}
 vinj inj_en 0 {vdd}
 {code_sources("band", 5, band, vdd)}
 {code_sources("fine", 8, fine, vdd)}
-{trim_steps}
+{code_sources("trim", 8, 128, vdd)}
 {forwarded_clock()}
 xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
 xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
@@ -281,11 +278,11 @@ wrdata lock.txt v(osc_ip) v(osc_in) v(in_p) v(in_n) v(tap_i) v(div_ref) v(strobe
 
 
 def trim_delay(time, div_ref, strobe, begin, end, half):
-    """div_ref to strobe, rising, at the last whole pulse in a trim window.
+    """div_ref to strobe, rising, at the last whole pulse in a window.
 
     Only pulses high for 3 ns or more count, because div16 starts with a
-    runt. delay_trim's first pulse after a code change or a runt is up to
-    180 ps off its settled delay, so a window holds two pulses after it.
+    runt. delay_trim's first pulse after a runt is up to 180 ps off its
+    settled delay, so the window must hold two whole pulses.
     """
     rises = measure.crossings(time, div_ref, half, "rising", start=begin + 0.5e-9, stop=end)
     falls = measure.crossings(time, div_ref, half, "falling")
@@ -302,18 +299,23 @@ def trim_delay(time, div_ref, strobe, begin, end, half):
     return delays[-1]
 
 
-def lock_point(run, header, netlist, vdd, band, fine):
+def lock_point(setup, band, fine):
     """Locked phase of the oscillator, its tap path and the strobe path.
 
     The locked phase is taken against the forwarded clock at the pins, modulo
     180 deg of the output, the spacing of the two lock points. The delay from
     a rising pin edge to div_ref is known modulo one forwarded-clock period,
-    which is all the detector sees.
+    which is all the detector sees. The trim curve comes from delay_trim
+    alone at four codes, moved onto the locked run's delay at code 128.
     """
-    ngspice(run, "lock.sp", lock_deck(header, netlist, vdd, band, fine), "lock.log")
+    from model.blocks import trim_delays
+
+    run = setup["run"]
+    ngspice(run, "lock.sp", lock_deck(setup["header"], setup["netlist"], setup["vdd"], band,
+                                      fine), "lock.log")
     wave = read_wrdata(run / "lock.txt")
     time = wave.time
-    half = vdd / 2
+    half = setup["vdd"] / 2
     output = wave["v(osc_ip)"] - wave["v(osc_in)"]
     pins = wave["v(in_p)"] - wave["v(in_n)"]
     what = f"locked run at band {band} fine {fine}"
@@ -329,28 +331,28 @@ def lock_point(run, header, netlist, vdd, band, fine):
             measure.crossings(time, wave["v(tap_i)"], half, "rising", start=LOCK_FROM - 5e-9),
             measure.crossings(time, wave["v(clk_logic)"], half, "rising", start=LOCK_FROM))
         edges = measure.crossings(time, pins, 0.0, "rising")
-        ends = [begin for begin, _ in TRIM_STEPS[1:]] + [LOCK_STOP]
-        trims = {code: trim_delay(time, wave["v(div_ref)"], wave["v(strobe)"], begin, end, half)
-                 for (begin, code), end in zip(TRIM_STEPS, ends)}
+        rise, centre = trim_delay(time, wave["v(div_ref)"], wave["v(strobe)"], 0.0, LOCK_STOP,
+                                  half)
     except measure.MeasurementError as error:
         raise BenchError(f"{what}: {error}")
     if np.ptp(phase) > LOCK_WINDOW:
         raise BenchError(f"the oscillator did not lock in the {what}: its phase moved "
                          f"{np.ptp(phase):.1f} deg")
 
-    # Bit 7 loads other stages than the lower bits, so the table is built from
-    # bit 7's own step and the mean step of the lower seven bits.
-    low, top, full = (trims[code][1] for code in (0, 128, 255))
+    # Bit 7 loads other stages than the lower bits, and at ss code 127 comes
+    # out later than 128, so the table takes bit 7's own step and the mean
+    # step of the lower seven bits from the upper half.
+    trims = trim_delays(setup)
+    low, top, full = (trims[code] + centre - trims[128] for code in (0, 128, 255))
     step = (full - top) / 127
     code = np.arange(256)
     table = low + (top - low) * (code >= 128) + step * (code % 128)
-    if step <= 0 or top <= low:
-        raise BenchError(f"{what}: delay_trim does not rise with the code: 0 {low * 1e12:.0f}, "
-                         f"128 {top * 1e12:.0f}, 255 {full * 1e12:.0f} ps")
-    rise, _ = trims[TRIM_STEPS[-1][1]]
+    if step <= 0 or top - low <= 127 * step:
+        raise BenchError(f"{what}: delay_trim does not rise with the code: 0 "
+                         f"{low * 1e12:.0f}, 128 {top * 1e12:.0f}, 255 {full * 1e12:.0f} ps")
     receiver_div16 = (rise - edges[edges < rise][-1]) % (1 / F_REF)
-    print(f"loop: delay_trim {low * 1e12:.0f}, {top * 1e12:.0f} and {full * 1e12:.0f} ps at "
-          f"codes 0, 128 and 255", flush=True)
+    print(f"loop: delay_trim {table[0] * 1e12:.0f}, {table[128] * 1e12:.0f} and "
+          f"{table[255] * 1e12:.0f} ps at codes 0, 128 and 255", flush=True)
     return {
         "locked_phase_deg": float(np.mean(phase)) % LOCK_SPACING,
         "tap_rise_s": float(np.median(tap_rise)),
@@ -410,7 +412,7 @@ def compile_logic(run, band, fine, trim=128):
         str(path) for path in (ROOT / "rtl").glob("*.sv"))
     command = ["iverilog", "-g2012", "-s", "loop_top", "-o", str(run / "loop_top.vvp"),
                f"-DBAND={band}", f"-DFINE={fine}", f"-DTRIM={trim}",
-               f"-DDECIM_LOG2={DECIM_LOG2}", f"-DSTART_CYCLE={START_CYCLE}"] + sources
+               f"-DDECIM_LOG2={DECIM_LOG2}", f"-DWAIT_BAND={WAIT_BAND}"] + sources
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
@@ -427,17 +429,18 @@ def code_bit(name, codes):
     return (codes[code] >> int(name[len(code):])) & 1 if code in codes else 0
 
 
-def logic_cosim(vdd, codes):
+def logic_cosim(vdd):
     """sunquad_ctrl in d_cosim with its bridges.
 
     With noopalter the operating point sees every bridge output at 0 V,
-    before the logic has run, which would start the bias at band 0. Each code
-    bit preset to 1 therefore stands at vdd until the logic's preset is done
-    at 0.3 ns, and follows its bridge from then on.
+    before the logic has run, which would start the bias at band 0. Each bit
+    that is 1 in the reset codes therefore stands at vdd until the host's
+    writes are done at 0.3 ns, and follows its bridge from then on.
     """
+    codes = RESET_CODES
     digital = " ".join(f"d_{name}" for name in LOGIC_OUT)
     bridged = " ".join(f"{'r' if code_bit(name, codes) else 'l'}_{name}" for name in LOGIC_OUT)
-    held = "\n".join(f"bpreset_{name} l_{name} 0 v = time < {PRESET_END} ? {vdd} : v(r_{name})"
+    held = "\n".join(f"breset_{name} l_{name} 0 v = time < {SETUP_END} ? {vdd} : v(r_{name})"
                       for name in LOGIC_OUT if code_bit(name, codes))
     return f"""abridge_in [s_clk_logic s_clk_det s_bb_i s_bb_q]
 +          [d_clk_logic d_clk_det d_bb_i d_bb_q] bridge_in
@@ -452,9 +455,8 @@ abridge_out [{digital}] [{bridged}] bridge_out
 {held}"""
 
 
-def logic_held(vdd, codes=None):
+def logic_held(vdd, codes=RESET_CODES):
     """The logic's outputs held at the given codes, for the operating point."""
-    codes = codes or {"band": 16, "fine": 128, "trim": 128}
     lines = []
     for name in LOGIC_OUT:
         high = code_bit(name, codes)
@@ -501,9 +503,9 @@ xin_bb_q      s_bb_q      bb_q      vdd_bench 0 sg13g2_buf_1
 {buffers}"""
 
 
-def op_deck(header, netlist, vdd, codes):
-    return f"""whole Sunquad loop with the logic's outputs held at the preset codes, operating point
-{loop_circuit(header, netlist, vdd, 0.0, logic_held(vdd, codes))}
+def op_deck(header, netlist, vdd):
+    return f"""whole Sunquad loop with the logic's outputs held at the reset codes, operating point
+{loop_circuit(header, netlist, vdd, 0.0, logic_held(vdd))}
 
 .control
 set num_threads=1
@@ -515,11 +517,11 @@ write loop_op.raw all
 """
 
 
-def loop_deck(header, netlist, vdd, stop, delay, start, guess, locked, codes):
+def loop_deck(header, netlist, vdd, stop, delay, start, guess, locked):
     return f"""whole Sunquad loop on transistors with sunquad_ctrl in d_cosim
-{loop_circuit(header, netlist, vdd, delay, logic_cosim(vdd, codes))}
+{loop_circuit(header, netlist, vdd, delay, logic_cosim(vdd))}
 
-* Start: the operating point with the logic's outputs at the preset codes, the
+* Start: the operating point with the logic's outputs at the reset codes, the
 * bias held at its operating point at those codes, and an unbalanced I stage
 * so the oscillator starts at once. The event-driven logic would redo the analog
 * operating point at each change of its outputs, so it is solved once, from
@@ -630,7 +632,7 @@ def crossing_time(time, signal, level):
     return edges[0]
 
 
-def analyse(run, vdd, start_phase):
+def analyse(run, vdd, start_phase, f_free):
     wave = read_wrdata(run / "loop.txt")
     time = wave.time
     reference = wave["v(in_p)"] - wave["v(in_n)"]
@@ -661,8 +663,10 @@ def analyse(run, vdd, start_phase):
     start = float(np.mean(osc_phase[settled:])) + start_error
     settle = osc_time[settled] - t_inj
 
+    # The start entry's band step must have settled by injection enable
     free = measure.frequency(time, oscillator, 0.0, start=t_inj - 5e-9, stop=t_inj)
     free_error = (free / (F_REF / 2) - 1) * 100
+    band_error = (free / f_free - 1) * 100
 
     nominal = 2 / F_REF
     shortest = min(measure.shortest_half_period(time, wave[name], half, nominal,
@@ -682,6 +686,7 @@ def analyse(run, vdd, start_phase):
         "start_error_deg": start_error,
         "settle_ns": settle * 1e9,
         "injection_free_error_pct": free_error,
+        "band_settle_error_pct": band_error,
         "locked_phase_deg": final,
         "gate_release_ns": t_gate * 1e9,
         "injection_enable_ns": t_inj * 1e9,
@@ -718,9 +723,10 @@ def model_params(corner, band, fine, tuning, response, path, trim_table):
         "fine_step": tuning.fine_step(band),
         "band_ratio": tuning.band_ratio(band),
         "f_table": tuning.table(band),
-        # The run keeps its band and moves the fine code by single codes, so
-        # no settling run is made; a single fine code settles in about 3 ns.
-        "settle_band_s": 200e-9,
+        # No settling run is made. The comparison starts at injection enable,
+        # after the band wait, and tracking moves the fine code by single
+        # codes, which settle in about 3 ns.
+        "settle_band_s": 129e-9,
         "settle_fine_s": 3e-9,
         # Receiver and div16 from the pins, less whole reference periods,
         # because the detector sees the strobe modulo one period
@@ -753,6 +759,7 @@ def model_run(run, params, trim, start_phase, duration):
         "f_ref": F_REF,
         "trim": trim,
         "decim": (18 << 8) | (9 << 4) | DECIM_LOG2,
+        "wait": (5 << 12) | (2 << 8) | WAIT_BAND,
         "start_phase_deg": start_phase,
         "duration_s": duration,
     }))
@@ -791,8 +798,8 @@ def main():
     print(f"free_error_pct = {(f_free / target - 1) * 100:.4f}")
     print(f"code_search_runs = {len(tuning.points)}", flush=True)
 
-    # Lock point, tap and strobe paths, trim curve; trim preset on the lock point
-    path = lock_point(run, header, netlist, vdd, band, fine)
+    # Lock point, tap and strobe paths, trim curve; trim for the start entry
+    path = lock_point(setup, band, fine)
     trim_table = path["trim_s"]
     tap = 0.5 * (path["tap_rise_s"] + path["tap_fall_s"])
     try:
@@ -809,20 +816,20 @@ def main():
     # Phase response for the model
     _, response = blocks.phase_response(setup, F_REF, band, fine, f_free)
 
-    # Whole loop
-    start = bias_start(tuning.bias[band, fine])
-    codes = {"band": band, "fine": fine, "trim": trim}
-    ngspice(run, "loop_op.sp", op_deck(header, netlist, vdd, codes), "loop_op.log")
+    # Whole loop from the reset codes; the start entry loads the codes
+    tuning.frequency(RESET_CODES["band"], RESET_CODES["fine"])
+    start = bias_start(tuning.bias[RESET_CODES["band"], RESET_CODES["fine"]])
+    ngspice(run, "loop_op.sp", op_deck(header, netlist, vdd), "loop_op.log")
     guess = initial_guess(operating_point(run / "loop_op.raw"))
     compile_logic(run, band, fine, trim)
     # the run pauses at injection enable and ends a settle and hold later
-    stop = args.stop or (INJ_CYCLE + 2) * 8 / target + SETTLE + HOLD_CYCLES / F_REF
+    stop = args.stop or ENTRY_LIMIT + SETTLE + HOLD_CYCLES / F_REF
     log = ngspice(run, "loop.sp",
                   loop_deck(header, netlist, vdd, stop, 0.0, start, guess,
-                            path["locked_phase_deg"], codes),
+                            path["locked_phase_deg"]),
                   "loop.log")
     shift, start_phase = phase_step(log)
-    figures, (step_time, step_phase, duration) = analyse(run, vdd, start_phase)
+    figures, (step_time, step_phase, duration) = analyse(run, vdd, start_phase, f_free)
     figures["phase_step_deg"] = shift
     left = [state for state in states(log, figures["injection_enable_ns"] - 1) if state != 10]
     if left:

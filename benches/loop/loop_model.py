@@ -10,7 +10,7 @@ import cocotb
 
 from model.analog import AnalogModel
 from model.cosim import (BAND, CTRL, DECIM, ENABLE, ENTRY_TRACKING, FINE, MODE_AUTO,
-                         MODE_MANUAL, RESTART, TRIM, Loop)
+                         RESTART, TRIM, WAIT, Loop)
 
 
 @cocotb.test()
@@ -24,22 +24,22 @@ async def phase_step(dut):
     loop = Loop(dut, model)
     await loop.reset()
 
-    # Preset codes in manual mode, as on the transistors
-    loop.write(CTRL, ENABLE | MODE_MANUAL)
+    # The host's registers and start entry 2, as on the transistors
     loop.write(BAND, band)
     loop.write(FINE, fine)
     loop.write(TRIM, trim)
     loop.write(DECIM, start["decim"])
-    await loop.settle_writes()
-
-    # The transistor run starts with the bias at its preset-code operating
-    # point, so the lagged codes are set there too.
-    model.band_state, model.fine_state = float(band), float(fine)
-
-    # Start entry 2, then the phase step as inj_en rises
+    loop.write(WAIT, start["wait"])
     loop.write(CTRL, ENABLE | MODE_AUTO | RESTART | ENTRY_TRACKING)
     if not await loop.run(2e-6, until=lambda loop: loop.state["inj_en"] == 1):
         raise AssertionError("inj_en never rose after the start entry")
+
+    # The model's band lag is one exponential, which does not follow the band
+    # chain's overshoot, so the comparison starts from settled codes, as the
+    # transistors' free-running error before injection shows.
+    model.band_state, model.fine_state = float(band), float(fine)
+
+    # Phase step as inj_en rises
     error = 360.0 * (model.theta - model.reference.phase(model.t) / 2)
     model.step_reference_phase((error - start["start_phase_deg"]) % 180.0)
     step_time = model.t

@@ -356,8 +356,7 @@ def main():
     shutil.copy(loop.SPICEINIT, RUN / ".spiceinit")
 
     loop.compile_logic(RUN, 16, 128)
-    target = loop.F_REF / 2
-    stop = args.stop or (2e-9 + (loop.INJ_CYCLE + 2) * 8 / target + loop.SETTLE
+    stop = args.stop or (2e-9 + loop.ENTRY_LIMIT + loop.SETTLE
                          + loop.HOLD_CYCLES / loop.F_REF)
 
     failed = []

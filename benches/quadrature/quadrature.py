@@ -5,10 +5,12 @@
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -20,6 +22,7 @@ from benches.bench_common import BenchError, corner_header, supply_voltage    # 
 from benches.loop.loop import EDGE, OUT_WIRE, PAD_LOAD, PIN_SWING, SOURCE_CM  # noqa: E402
 from sunquad import measure                                                   # noqa: E402
 from sunquad.quadrature import OUTPUTS, pair_means, quadrature, worst_of      # noqa: E402
+from sunquad.start_state import NodeRecord, start_lines                       # noqa: E402
 from sunquad.waveform import WaveformError, read_wrdata                       # noqa: E402
 
 PDK_ROOT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -31,19 +34,48 @@ CELLS     = ["receiver", "bias_dac", "ilo", "quad_converter", "clock_gate", "qua
 # Bench settings
 # ----------------------------------------------------------------------------
 
-F_OUT        = (0.4e9, 0.6e9)
-STEPS        = 100        # largest time step of a locked run, per output cycle
-FREE_STEPS   = 50         # the same in a free-running run, which reads no CMOS edge
-FREE_START   = 1          # output cycles before the frequency is read
-FREE_CYCLES  = 4
-TOLERANCE    = 0.003      # free-running error accepted by the code search
-BAND_RATIO   = 1.03       # mean band step at tt, refined by the search
-FINE_STEP    = 0.00045    # design fine step
-SEARCH_RUNS  = 8
-LOCK_SETTLE  = 12         # output cycles from start to the measure window
-MEASURE      = 6          # output cycles measured in lock
-LOCK_WINDOW  = 5.0        # deg of the output, peak to peak over the window
-OSC_NODES    = ("osc_ip", "osc_in", "osc_qp", "osc_qn")
+F_OUT          = (0.4e9, 0.6e9)
+MAX_STEP       = 1 / 60e9   # locked runs, against 30 ps CMOS edges at either frequency
+FREE_STEPS     = 50         # time steps an output cycle in free-running runs
+FREE_START     = 0.5        # output cycles before the frequency is read
+FREE_STOP      = 2.6
+
+# codes
+FIRST_CODES    = {0.6e9: (24, 128), 0.4e9: (9, 128)}
+BAND_RATIO     = 1.028
+FINE_STEP      = 0.0003     # mean step at tt over 30 to 90 codes from mid-scale
+FINE_REACH     = 120        # codes from mid-scale before the band moves
+FINE_SPAN      = 10         # fewest codes between two runs that measure the fine step
+TOLERANCE      = 0.005      # free-running error that ends the code search
+SEARCH_RUNS    = 5
+
+# locked run
+STATE_PHASE    = 80.0       # output deg from I rising to the start, after the converter switched
+LOCK_PHASE     = {0.6e9: 79.5, 0.4e9: 96.0}    # output deg from I rising to the reference edge
+SETTLE         = 0.4        # output cycles before the measure window
+MEASURE        = 1          # whole cycles of every output and pair
+TAIL           = 1.05       # output cycles after them, for the later outputs
+LOCK_WINDOW    = 3.0        # output deg, peak to peak over the window
+PATH_CYCLES    = 2          # clock cycles that open the gate before the start state
+PATH_EDGE      = 30e-12
+PATH_STEP      = 50e-12     # only the logic state is read
+PATH_SETTLE    = 1e-9       # held inputs, for the path delay
+
+OSC_NODES      = ("osc_ip", "osc_in", "osc_qp", "osc_qn")
+STATE_NODES    = OSC_NODES + ("xilo.si_p", "xilo.si_n", "xilo.sq_p", "xilo.sq_n",
+                              "xilo.tail_i", "xilo.tail_q")
+CODE_BITS      = re.compile(r"xbias\.(band|fine)\d_b$", re.IGNORECASE)
+
+# Typical cycle at the first codes (tt, nominal devices, I rising) for the start
+# of the free-running run. A start far from the cycle kicks v_band through the
+# band devices' gate-drain capacitance, and the frequency then creeps for about
+# 40 ns.
+START_STATE    = {
+    0.6e9: dict(zip(STATE_NODES, (0.8942, 0.8942, 0.6296, 1.1240, 0.5969, 0.2580,
+                                  0.4311, 0.6357, 0.2409, 0.3373))),
+    0.4e9: dict(zip(STATE_NODES, (0.9439, 0.9439, 0.6719, 1.1569, 0.6597, 0.3393,
+                                  0.5049, 0.7344, 0.3257, 0.4152))),
+}
 
 # stage nodes in the order of OUTPUTS
 STAGES = {
@@ -186,10 +218,11 @@ def join_continuations(text):
 
 
 def ngspice(run, name, text):
+    """Run name.sp in run and return the file name.txt that it must write."""
     (run / f"{name}.sp").write_text(text)
-    waves = run / f"{name}.txt"
-    if waves.exists():
-        waves.unlink()
+    output = run / f"{name}.txt"
+    if output.exists():
+        output.unlink()
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
     before = os.times()
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, env=env,
@@ -198,12 +231,9 @@ def ngspice(run, name, text):
     print(f"# {name}: {after.children_user - before.children_user:.1f} s", flush=True)
     (run / f"{name}.log").write_text(result.stdout + result.stderr)
     if (result.returncode != 0 or "simulation(s) aborted" in result.stdout
-            or not waves.exists()):
+            or not output.exists()):
         raise BenchError(f"quadrature: ngspice failed on {name}.sp, see {run / name}.log")
-    try:
-        return read_wrdata(waves)
-    except WaveformError as error:
-        raise BenchError(f"quadrature: {error}")
+    return output
 
 
 # ----------------------------------------------------------------------------
@@ -215,19 +245,36 @@ def code_sources(prefix, width, value, vdd):
                      for bit in range(width))
 
 
-def pins(reference_hz):
-    """Forwarded clock from 2 x 50 ohm with real edges, or the pins at rest."""
+def pins(reference_hz=None, first=0.0, stop=0.0):
+    """Forwarded clock from 2 x 50 ohm with real edges, or the pins at rest.
+
+    The clock sits at its common mode at t = 0 and its first rising edge is
+    centred at first. The operating point then charges the injector's
+    coupling capacitors to the mean of the running clock. A clock that
+    starts at one level leaves the injector gates half the swing off, and
+    they creep back over several cycles.
+    """
     if reference_hz is None:
         sources = (f"vsrc_p src_p 0 {SOURCE_CM}\n"
                    f"vsrc_n src_n 0 {SOURCE_CM}")
     else:
         # the 100 ohm termination halves the open-circuit swing at the pins
-        high, low = SOURCE_CM + PIN_SWING / 2, SOURCE_CM - PIN_SWING / 2
-        period = 1.0 / reference_hz
+        swing = PIN_SWING / 2
+        half = 0.5 / reference_hz
         rise = EDGE / 0.6
-        flat = period / 2 - rise
-        sources = (f"vsrc_p src_p 0 pulse({low} {high} 0 {rise:.4g} {rise:.4g} {flat:.6g} {period:.6g})\n"
-                   f"vsrc_n src_n 0 pulse({high} {low} 0 {rise:.4g} {rise:.4g} {flat:.6g} {period:.6g})")
+        # edge centres from the last one before first, rising at even counts
+        count = np.arange(-int(first / half), int((stop - first) / half) + 2)
+        edges = first + half * count
+        keep = edges >= rise
+        level = -swing if count[keep][0] % 2 == 0 else swing
+        corners = [(0.0, 0.0), (rise / 2, level)]
+        for centre in edges[keep]:
+            corners += [(centre - rise / 2, level), (centre + rise / 2, -level)]
+            level = -level
+        points = [" ".join(f"{time:.6g} {SOURCE_CM + sign * value:.6g}"
+                           for time, value in corners) for sign in (1, -1)]
+        sources = (f"vsrc_p src_p 0 pwl({points[0]})\n"
+                   f"vsrc_n src_n 0 pwl({points[1]})")
     return f"""{sources}
 rsrc_p src_p in_p 50
 rsrc_n src_n in_n 50
@@ -235,7 +282,7 @@ cpad_p in_p 0 {PAD_LOAD:g}
 cpad_n in_n 0 {PAD_LOAD:g}"""
 
 
-def oscillator(band, fine, inj_en, vdd):
+def oscillator(band, fine, inj_en, vdd, start):
     return f"""{code_sources("band", 5, band, vdd)}
 {code_sources("fine", 8, fine, vdd)}
 vinj inj_en 0 {vdd if inj_en else 0}
@@ -255,7 +302,7 @@ xdiv_load div_load tap_i vdd_bench 0 sg13g2_inv_2{FIXED}
 xsample_i 0 tap_i 0 0 sg13_lv_nmos w=8u l=0.13u ng=4 m=1{FIXED and " mm_ok=0"}
 xsample_q 0 tap_q 0 0 sg13_lv_nmos w=8u l=0.13u ng=4 m=1{FIXED and " mm_ok=0"}
 
-.ic v(osc_ip)={vdd} v(osc_in)={vdd - 0.5}"""
+{start}"""
 
 
 def output_path(vdd):
@@ -273,7 +320,7 @@ xdriver gated_ip gated_in gated_qp gated_qn out_i_p out_i_n out_q_p out_q_n vdd 
 {loads}"""
 
 
-def deck(title, header, netlist, vdd, body, stop, step, vectors):
+def deck(title, header, netlist, vdd, body, analyses):
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -287,99 +334,201 @@ vdd_bench vdd_bench 0 {vdd}
 .control
 set num_threads=1
 option method=trap
-save {" ".join(vectors)}
-tran 10p {stop:.6g} 0 {step:.6g}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata {{name}}.txt {" ".join(vectors)}
+{analyses}
 .endc
 .end
 """
 
 
+def transient(stop, step, vectors, output):
+    return (f"save {' '.join(vectors)}\n"
+            f"tran 10p {stop:.6g} 0 {step:.6g}\n"
+            f"wrdata {output}.txt {' '.join(vectors)}")
+
+
 # ----------------------------------------------------------------------------
-# Code search: free-running oscillator with its converter
+# Free-running oscillator with its converter
 # ----------------------------------------------------------------------------
 
-def free_running(run, header, netlist, vdd, band, fine, target):
+class FreeRun(NamedTuple):
+    band:      int
+    fine:      int
+    frequency: float
+    iq_error:  float
+    start:     dict     # every node STATE_PHASE after a rising zero crossing of I
+
+
+def free_running(run, header, netlist, vdd, target, band, fine, start, name):
+    """Frequency, I/Q error and a state on the cycle of the free-running oscillator.
+
+    start holds node voltages for .ic (STATE_NODES) and .nodeset (the rest).
+    """
     period = 1.0 / target
-    name = f"free_b{band}_f{fine}"
-    text = deck(f"free-running oscillator at band {band} fine {fine}", header, netlist, vdd,
-                pins(None) + "\n\n" + oscillator(band, fine, False, vdd),
-                (FREE_START + FREE_CYCLES + 0.5) * period, period / FREE_STEPS,
-                [f"v({node})" for node in OSC_NODES])
-    wave = ngspice(run, name, text.replace("{name}", name))
-    t = wave.time
-    v_i = wave["v(osc_ip)"] - wave["v(osc_in)"]
-    v_q = wave["v(osc_qp)"] - wave["v(osc_qn)"]
-    start = FREE_START * period
+    text = deck(f"free-running oscillator and converter at band {band} fine {fine}",
+                header, netlist, vdd,
+                pins() + "\n\n"
+                + oscillator(band, fine, False, vdd, start_lines(start, STATE_NODES)),
+                f"save all\n"
+                f"tran 10p {FREE_STOP * period:.6g} 0 {period / FREE_STEPS:.6g}\n"
+                f"wrdata {name}.txt all")
     try:
-        frequency = measure.frequency(t, v_i, 0.0, start=start)
+        record = NodeRecord(ngspice(run, name, text))
+        t = record.time
+        v_i = record["osc_ip"] - record["osc_in"]
+        v_q = record["osc_qp"] - record["osc_qn"]
+        begin = FREE_START * period
+        frequency = 1.0 / np.mean([measure.period(t, v, 0.0, direction, start=begin)
+                                   for v in (v_i, v_q) for direction in ("rising", "falling")])
         errors = np.concatenate([measure.iq_phase_errors(t, v_i, v_q, 0.0, direction,
-                                                         start=start)
+                                                         start=begin)
                                  for direction in ("rising", "falling")])
+        rises = measure.crossings(t, v_i, 0.0, "rising", start=begin)
+        if len(rises) < 2:
+            raise measure.MeasurementError(f"{len(rises)} rising crossings of I, 2 needed")
+        state = record.at(rises[-2] + STATE_PHASE / 360.0 * (rises[-1] - rises[-2]))
     except measure.MeasurementError as error:
         raise BenchError(f"quadrature: no free-running oscillation at band {band} "
                          f"fine {fine}: {error}")
-    return frequency, float(errors[np.argmax(np.abs(errors))])
+    return FreeRun(band, fine, frequency, float(errors[np.argmax(np.abs(errors))]), state)
 
 
-def find_codes(run, header, netlist, vdd, target, steps, results):
-    """Band and fine code whose free-running frequency is nearest the target.
+def without_code_bits(state):
+    """State less the DAC's inverted code bits, which change with the code."""
+    return {node: value for node, value in state.items() if not CODE_BITS.match(node)}
 
-    Each step predicts both codes from the run nearest the target and the band
-    and fine steps (log frequency a code), and each new run refines the step it
-    spans. results holds the runs made so far, for any target, by codes.
+
+def output_path_guess(run, header, netlist, vdd, state, target):
+    """Clock gate, driver and loads at the start state, with the gate open.
+
+    The locked run's operating point needs a guess at every node, or ngspice
+    falls back to gmin stepping, which takes several seconds here. The gate's
+    enable is retimed by the clock, so a static solve leaves it closed for
+    the first one or two cycles. The path alone is therefore clocked by ideal
+    four-phase edges for PATH_CYCLES cycles, then held at the converter's
+    levels in state until it settles, and read at the end. The run starts
+    from zero volts (uic), which the clocking clears, and saves the gmin
+    stepping of its own operating point. No figure is read from it.
     """
-    band_step, fine_step = steps
-    made = 0
+    period = 1.0 / target
+    high = {node: state[node] > vdd / 2 for node in STAGES["converter"]}
+    quarters = [quarter for quarter in range(4)
+                if all(((90 * quarter + 45 - phase) % 360 < 180) == high[node]
+                       for node, phase in zip(STAGES["converter"], (0, 90, 180, 270)))]
+    if not quarters:
+        raise BenchError(f"quadrature: converter levels {high} at the start are no phase "
+                         "of a four-phase clock")
+    hold = (PATH_CYCLES + (90 * quarters[0] + 45) / 360) * period
+
+    sources = []
+    for node, phase in zip(STAGES["converter"], (0, 90, 180, 270)):
+        corners, level = [(0.0, 0.0)], 0.0
+        for cycle in range(PATH_CYCLES + 2):
+            for edge, new in ((cycle + phase / 360, vdd), (cycle + phase / 360 + 0.5, 0.0)):
+                centre = edge * period
+                if 0 < centre - PATH_EDGE / 2 and centre + PATH_EDGE / 2 < hold:
+                    corners += [(centre - PATH_EDGE / 2, level), (centre + PATH_EDGE / 2, new)]
+                    level = new
+        corners[0] = (0.0, corners[1][1])
+        points = " ".join(f"{time:.6g} {value:.6g}" for time, value in corners)
+        sources.append(f"v{node} {node} 0 pwl({points})")
+
+    text = deck("output path clocked to the start state", header, netlist, vdd,
+                "\n".join(sources) + "\n\n" + output_path(vdd),
+                f"save all\ntran 10p {hold + PATH_SETTLE:.6g} 0 {PATH_STEP:.6g} uic\n"
+                f"wrdata path.txt all")
+    try:
+        record = NodeRecord(ngspice(run, "path", text))
+        end = record.at(record.time[-1])
+    except measure.MeasurementError as error:
+        raise BenchError(f"quadrature: output path start: {error}")
+    return {node: value for node, value in end.items() if node not in STAGES["converter"]}
+
+
+def predict_codes(band, fine, frequency, target, fine_step=FINE_STEP):
+    """Codes for the target from one free-running frequency and the fine step.
+
+    The fine code takes the whole offset while it stays within FINE_REACH of
+    mid-scale, because its step is better known than the band step.
+    """
+    band_step, fine_step = np.log(BAND_RATIO), np.log(1 + fine_step)
+    level = np.log(target / frequency) + (fine - 128) * fine_step
+    shift = 0
+    if abs(level) > FINE_REACH * fine_step:
+        shift = int(np.sign(level) * np.ceil((abs(level) - FINE_REACH * fine_step)
+                                             / band_step))
+    new_band = int(np.clip(band + shift, 0, 31))
+    new_fine = int(np.clip(128 + round((level - (new_band - band) * band_step) / fine_step),
+                           0, 255))
+    return new_band, new_fine
+
+
+def find_codes(run, header, netlist, vdd, target):
+    """Codes and the free-running run that the locked run starts from.
+
+    The first run is at fixed codes on a typical cycle, and each later run
+    starts on the cycle of the one before at the codes that it predicts. The
+    fine step measured between two runs in one band replaces the typical
+    step. Once a run lies within TOLERANCE of the target, the fine code alone
+    is moved once more, without a run, and the band stays. Mismatch spreads
+    the first frequency by up to 12 %, and a band step taken on trust left
+    up to 2.3 % of error.
+    """
+    tag = f"{target / 1e6:.0f}mhz"
+    band, fine = FIRST_CODES[target]
+    runs, start = [], START_STATE[target]
     while True:
-        (band, fine), (f_near, _) = min(results.items(),
-                                        key=lambda item: abs(np.log(item[1][0] / target)))
-        if abs(f_near / target - 1) <= TOLERANCE:
-            break
-        level = np.log(target / f_near) + (fine - 128) * fine_step
-        new_band = int(np.clip(band + round(level / band_step), 0, 31))
-        new_fine = int(np.clip(128 + round((level - (new_band - band) * band_step)
-                                           / fine_step), 0, 255))
-        if (new_band, new_fine) in results:
-            break
-        if made == SEARCH_RUNS:
+        if len(runs) == SEARCH_RUNS:
             raise BenchError(f"quadrature: no codes within {TOLERANCE:.1%} of "
                              f"{target / 1e9:.3f} GHz after {SEARCH_RUNS} runs")
-        f_new = free_running(run, header, netlist, vdd, new_band, new_fine, target)
-        results[new_band, new_fine] = f_new
-        made += 1
-        print(f"# band {new_band:2d} fine {new_fine:3d}: {f_new[0] / 1e9:.5f} GHz", flush=True)
+        runs.append(free_running(run, header, netlist, vdd, target, band, fine, start,
+                                 f"free_{tag}_{len(runs) + 1}"))
+        last = runs[-1]
+        print(f"# band {band:2d} fine {fine:3d}: {last.frequency / 1e9:.5f} GHz", flush=True)
+        start = without_code_bits(last.start)
 
-        rise = np.log(f_new[0] / f_near)
-        if new_band == band and new_fine != fine and rise / (new_fine - fine) > 0:
-            fine_step = rise / (new_fine - fine)
-        elif new_band != band:
-            found = (rise - (new_fine - fine) * fine_step) / (new_band - band)
-            band_step = found if found > 0 else band_step
+        step = FINE_STEP
+        same = [earlier for earlier in runs[:-1]
+                if earlier.band == band and abs(earlier.fine - fine) >= FINE_SPAN]
+        if same:
+            measured = (last.frequency / same[-1].frequency) ** (1 / (fine - same[-1].fine)) - 1
+            step = measured if 0.5 < measured / FINE_STEP < 2 else FINE_STEP
 
-    return band, fine, results[band, fine], (band_step, fine_step), made
+        new_band, new_fine = predict_codes(band, fine, last.frequency, target, step)
+        if abs(last.frequency / target - 1) <= TOLERANCE:
+            if new_band == band:
+                fine = new_fine
+            return band, fine, runs, step
+        band, fine = new_band, new_fine
 
 
 # ----------------------------------------------------------------------------
 # Locked run: receiver, oscillator and the whole output path
 # ----------------------------------------------------------------------------
 
-def locked(run, header, netlist, vdd, band, fine, target):
+def locked(run, header, netlist, vdd, band, fine, target, state, path, settle, cycles):
     period = 1.0 / target
     name = f"locked_{target / 1e6:.0f}mhz"
     nodes = OSC_NODES + STAGES["converter"] + STAGES["gate"] + OUTPUTS
     vectors = [f"v({node})" for node in nodes] + ["v(in_p)", "v(in_n)", "i(vdd)"]
-    body = "\n\n".join([pins(2 * target), oscillator(band, fine, True, vdd), output_path(vdd)])
+    stop = (settle + cycles + TAIL) * period
+    first = (LOCK_PHASE[target] - STATE_PHASE) / 360.0 * period % (period / 2)
+    guess = dict(state, **path)
+    body = "\n\n".join([pins(2 * target, first, stop),
+                        oscillator(band, fine, True, vdd, start_lines(guess, STATE_NODES)),
+                        output_path(vdd)])
     text = deck(f"output path locked at {target / 1e9:.3f} GHz, band {band} fine {fine}",
                 header, netlist, vdd, body,
-                (LOCK_SETTLE + MEASURE + 0.5) * period, period / STEPS, vectors)
-    wave = ngspice(run, name, text.replace("{name}", name))
+                transient(stop, MAX_STEP, vectors, name))
+    try:
+        wave = read_wrdata(ngspice(run, name, text))
+    except WaveformError as error:
+        raise BenchError(f"quadrature: {error}")
 
     t = wave.time
-    start = LOCK_SETTLE * period
+    start = settle * period
     v_i = wave["v(osc_ip)"] - wave["v(osc_in)"]
     v_q = wave["v(osc_qp)"] - wave["v(osc_qn)"]
     reference = wave["v(in_p)"] - wave["v(in_n)"]
@@ -395,15 +544,19 @@ def locked(run, header, netlist, vdd, band, fine, target):
     except measure.MeasurementError as error:
         raise BenchError(f"quadrature: locked run at {target / 1e9:.3f} GHz: {error}")
 
+    # One period gives the output frequency here, and it reads up to 1 % off
+    # while injection pulls the phase in, so lock is judged by the phase alone.
     drift = float(np.ptp(phase))
     error = output / target - 1
-    if drift > LOCK_WINDOW or abs(error) > 1e-3:
+    if drift > LOCK_WINDOW:
         raise BenchError(f"quadrature: not locked at {target / 1e9:.3f} GHz (band {band} "
-                         f"fine {fine}): the phase moved {drift:.1f} deg and the output "
-                         f"is {error:+.3%} off over the measure window")
+                         f"fine {fine}): the phase moved {drift:.1f} deg over the "
+                         f"measure window")
     power = -float(np.mean(wave["i(vdd)"][t >= start])) * vdd * 1e3
     return figures, {
+        "lock_phase_deg":          float(np.mean(phase) % 180.0),
         "lock_drift_deg":          drift,
+        "lock_error_pct":          error * 100,
         "iq_error_osc_locked_deg": float(osc_errors[np.argmax(np.abs(osc_errors))]),
         "power_mw":                power,
         **split,
@@ -443,6 +596,10 @@ def main():
     parser.add_argument("--mismatch-in", nargs="+", choices=sorted(GROUPS) + ["none"],
                         help="keep mismatch in these blocks only (none: nominal devices), "
                              "for runs outside signoff")
+    parser.add_argument("--settle", type=float, default=SETTLE,
+                        help="output cycles before the measure window")
+    parser.add_argument("--cycles", type=int, default=MEASURE,
+                        help="I cycles measured in lock (more for a settling check)")
     args = parser.parse_args()
     if args.mismatch_in and os.environ.get("SIGNOFF_HEADER"):
         raise BenchError("quadrature: --mismatch-in is for runs outside signoff")
@@ -452,22 +609,27 @@ def main():
     run, header, netlist, vdd = setup(args)
     before = os.times()
 
-    results, free_errors, locked_errors = [], [], []
-    steps = (np.log(BAND_RATIO), np.log(1 + FINE_STEP))
-    searched = {(16, 128): free_running(run, header, netlist, vdd, 16, 128, max(F_OUT))}
-    print(f"# band 16 fine 128: {searched[16, 128][0] / 1e9:.5f} GHz", flush=True)
-    for target in sorted(F_OUT, reverse=True):
+    targets = sorted(F_OUT, reverse=True)
+    results, free_errors, locked_errors, path = [], [], [], None
+    for target in targets:
         tag = f"{target / 1e6:.0f}mhz"
-        band, fine, (f_free, free_error), steps, runs = find_codes(
-            run, header, netlist, vdd, target, steps, searched)
+        band, fine, runs, step = find_codes(run, header, netlist, vdd, target)
+        first, second = runs[0], runs[-1]
         print(f"band_{tag} = {band}")
         print(f"fine_{tag} = {fine}")
-        print(f"free_error_pct_{tag} = {(f_free / target - 1) * 100:.4f}")
-        print(f"search_runs_{tag} = {runs}")
-        print(f"iq_error_osc_free_deg_{tag} = {free_error:.4f}", flush=True)
-        free_errors.append(free_error)
+        print(f"search_runs_{tag} = {len(runs)}")
+        print(f"first_error_pct_{tag} = {(first.frequency / target - 1) * 100:.4f}")
+        print(f"free_error_pct_{tag} = {(second.frequency / target - 1) * 100:.4f}")
+        print(f"fine_step_pct_{tag} = {step * 100:.4f}")
+        print(f"iq_error_osc_free_deg_{tag} = {second.iq_error:.4f}", flush=True)
+        free_errors.append(second.iq_error)
+        state = without_code_bits(second.start)
 
-        figures, extra = locked(run, header, netlist, vdd, band, fine, target)
+        # the logic levels at STATE_PHASE are the same at both frequencies
+        if path is None:
+            path = output_path_guess(run, header, netlist, vdd, state, target)
+        figures, extra = locked(run, header, netlist, vdd, band, fine, target, state, path,
+                                args.settle, args.cycles)
         print(f"iq_error_deg_{tag} = {figures.iq_error_deg:.4f}")
         print(f"duty_min_pct_{tag} = {figures.duty_min_pct:.4f}")
         print(f"duty_max_pct_{tag} = {figures.duty_max_pct:.4f}")

@@ -28,11 +28,17 @@ END_CODES  = (0, 255)
 # common to both codes of a step and drops out of their ratio.
 FIRST_CROSSING  = 2
 LAST_CROSSING   = 5
-STEPS_PER_CYCLE = 30
 
 # A loose truncation-error limit keeps every step at the largest step, so all
-# runs of a band share one time grid and its error drops out of their ratio.
-GRID_OPTION     = "option trtol=1000"
+# runs of a band share one time grid and most of its error drops out of their
+# ratio. At 30 steps a cycle the rest still moved single crossings by up to
+# 0.5 ps and the fine steps by up to 0.02 %, so the grid is 60 steps a cycle.
+STEPS_PER_CYCLE = 60
+
+# Without truncation control the trapezoidal rule leaves stiff nodes, such as
+# a code pin behind its inverter, ringing from step to step, and at ff this
+# once ended a run with a time step too small. xmu just under 0.5 damps it.
+GRID_OPTIONS    = ["option trtol=1000", "option xmu=0.49"]
 
 # Each band's time step and run length come from the range ends, taking the
 # bands as spread evenly in log frequency and each one as spanning FINE_SPAN.
@@ -106,7 +112,7 @@ def code_frequencies(run, header, netlist, vdd, ends):
         outputs.append(output)
     text = deck.circuit("* tuning: fine codes from their own operating points",
                         header, netlist, vdd, [(0.0, 0, 0)])
-    text += deck.control([GRID_OPTION] + lines)
+    text += deck.control(GRID_OPTIONS + lines)
     waves = deck.run_ngspice(run, "tuning_codes", text, outputs)
     table = {}
     for code, output in zip(plan, outputs):

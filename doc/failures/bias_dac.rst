@@ -368,3 +368,158 @@ way (ilo failure note 11, attempt 4) held the DC tail current within 0.79
 to 1.19 of tt, but the oscillator's own f / I still moved by 1.57 times
 between tt and ff hot with low supply, and the range at tt fell to 1.63
 times. The schematic was not changed, and ilo notes 10 and 11 stay open.
+
+17. Fine carries when hot
+-------------------------
+
+With the sink reference at 60 units (entry 18, attempt 1) the tuning bench
+at ss read 0.0270 % for the step from fine code 127 to 128 in band 0,
+against 0.0363 % from code 0 to 1, and 0.032 % at the same carry in bands 15
+and 31. The code sweep at ss put that step at 0.705 LSB in band 0 and 0.859
+LSB in band 31, with 0.93 and 0.95 LSB at the 63 and 191 carries. At tt and
+125 C the 127 to 128 step was 0.64 LSB, and at tt and 27 C 0.975 LSB, so
+the error comes with temperature.
+
+The table gives the current of each sink per unit, all sinks steered to
+v_fine, at band 0 and tt, 125 C, with the 60-unit reference.
+
+.. list-table:: Sink current per unit against the mean (tt, 125 C, band 0)
+   :header-rows: 1
+
+   * - switches
+     - bit 0
+     - bit 3
+     - bit 5
+     - bit 6
+     - bit 7
+   * - all 0.5u/0.13u
+     - 1.0038
+     - 1.0027
+     - 1.0019
+     - 1.0008
+     - 0.9985
+   * - 0.5u per 8 units from bit 3 up
+     - 1.0011
+     - 1.0000
+     - 1.0000
+     - 1.0000
+     - 1.0000
+
+At ss and 125 C the 3.3 uA of the 128-unit sink dropped 16 mV across its
+0.5u/0.13u switch. v_fine is only 0.31 V at band 0 there, so the sink
+cascodes had 28 mV of Vds and worked in triode, and the drop came off the
+sink's own Vds. Setting the drain and source areas of every sink and switch
+to nearly zero changed no current, so junction leakage is not the cause.
+
+Wider switches on the large bits remove the error, but their channel charge
+lands on v_fine at each write and slows the fine settling. The table gives
+the smallest and largest fine step of the code sweep at ss over the carries
+of bands 0 and 31, and the longest settling to half an LSB at tt
+(bias_dac_settle.py), for the switch widths tried with the 59-unit
+reference of entry 18.
+
+.. list-table:: Switch widths of the large bits
+   :header-rows: 1
+
+   * - switches (MNSF and MNSL)
+     - fine steps at ss
+     - settling at tt
+   * - all 0.5u
+     - 0.71 to 1.01 LSB (60 units)
+     - 6.59 ns (56 units)
+   * - 0.5u per 8 units from bit 3 up
+     - 0.99 to 1.03 LSB
+     - 8.41 ns
+   * - 0.5u per 16 units from bit 4 up
+     - 0.99 to 1.02 LSB
+     - 7.51 ns
+   * - 0.5u per 32 units from bit 5 up
+     - 0.98 to 1.02 LSB
+     - 7.05 ns
+
+The switches of bits 6 and 7 are now 1u and 2u, the last row. Both large
+sinks then see the drop of a 32-unit sink, and bits 0 to 5 carry too little
+current for their smaller drop to matter. With the final 58-unit reference
+the code sweep gives 0.99 to 1.02 LSB over the same carries at tt, ss and
+ff, and the longest fine settling at tt is 7.05 ns. The sink cascodes still
+run in triode at ss in the low bands. A lower cascode bias would give them
+room, but bias_ncas also serves the band chain (entry 3), so it was left as
+it is.
+
+18. Fine step at the top of band 31 at ff
+-----------------------------------------
+
+Reference runs of the tuning bench's deck at ff (200 steps a cycle, usual
+truncation control) gave 0.0583 % for the band 31 step from code 191 to 192
+and 0.0610 % from 254 to 255, above the 0.06 % of row fine_step_max. This
+is not a carry error. Along the code the step grows by about 1.2 times in
+every band, because the tail current grows faster than linearly with
+v_fine, and the fine range is widest at ff. The smallest fine range is at
+ss in band 31, where the oscillator flattens, so the fine span is squeezed
+between the ff step and the ss range. The sink reference now has 58 units
+instead of 56 (MNDAC 8.7u with 58 fingers, MNDC 14.5u at the same cascode
+density), which makes every sink 3.4 % smaller. The table gives the tuning
+bench runs of the four attempts (schematic, 60 steps a cycle).
+
+.. list-table:: Attempts on the fine span (tuning bench)
+   :header-rows: 1
+
+   * - attempt
+     - corner
+     - fine steps
+     - smallest fine range
+   * - 1: 60 units, switches all 0.5u
+     - tt
+     - 0.0368 to 0.0505 %
+     - 10.80 %
+   * - 1: 60 units, switches all 0.5u
+     - ss
+     - 0.0270 to 0.0463 %
+     - 10.14 %
+   * - 1: 60 units, switches all 0.5u
+     - ff (band 31, reference runs)
+     - 0.0536 to 0.0558 %
+     - not run
+   * - 2: 59 units, switches 0.5u per 8 units
+     - tt
+     - 0.0371 to 0.0515 %
+     - 10.98 %
+   * - 2: 59 units, switches 0.5u per 8 units
+     - ss
+     - 0.0367 to 0.0471 %
+     - 10.34 %
+   * - 2: 59 units, switches 0.5u per 8 units
+     - ff
+     - 0.0409 to 0.0568 %
+     - 12.18 %
+   * - 3: 59 units, switches 0.5u per 32 units
+     - tt
+     - 0.0380 to 0.0528 %
+     - 11.17 %
+   * - 3: 59 units, switches 0.5u per 32 units
+     - ss
+     - 0.0372 to 0.0487 %
+     - 10.12 %
+   * - 3: 59 units, switches 0.5u per 32 units
+     - ff
+     - 0.0417 to 0.0568 %
+     - 12.41 %
+   * - 4: 58 units, switches 0.5u per 32 units
+     - tt
+     - 0.0385 to 0.0537 %
+     - 11.35 %
+   * - 4: 58 units, switches 0.5u per 32 units
+     - ss
+     - 0.0378 to 0.0493 %
+     - 10.31 %
+   * - 4: 58 units, switches 0.5u per 32 units
+     - ff
+     - 0.0420 to 0.0579 %
+     - 12.61 %
+
+Attempt 3 ran with a reworked quad_converter, which widened the ss ranges
+of bands 0 to 16 and narrowed those of bands 30 and 31, so attempt 4 moved
+the span back by one unit. The ss fine range and the ff top step are now
+both about 3 % inside their limits, so the fine span cannot move much
+either way. A flatter step along the code would need a load on v_fine that
+compresses at the top, which was not tried.

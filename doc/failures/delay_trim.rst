@@ -66,3 +66,62 @@ inverter threshold, but the drift grew to 170 ps. Most of it comes from the
 MOS delays around each node, which at 1.14 V on slow devices are shorter
 when hot. The wider threshold inverter brought it to 121 ps at ss, against
 53 ps the other way at ff. It is not fixed.
+
+6. Drift against the tap path
+-----------------------------
+
+Tracking holds the detector at its zero, so the strobe path must drift as
+the tap path does (row drift_centring, quad_converter failures, entry 1).
+Crossing times of every node at code 128, from -40 to 125 C, showed where the
+trim's drift sits. Each RC node drifted by +4 to +5 % (+36 ps on stage a at
+ss, +29 ps at tt), and each threshold inverter by -70 to -64 ps at ss on
+stages a and b and -38 ps on stages c and d, against -28 to -14 ps at tt. On
+its slow input the threshold inverter switches with both devices near
+threshold, and at 1.14 V on slow devices their current at vdd/2 rises from
+20 to 67 uA (4u NMOS) from -40 to 125 C, against 67 to 145 uA at tt. That
+part grows with the number of nodes, so stages a and b were merged into c
+and d, and bit 7 now sits with the other bits on the two remaining nodes.
+The input buffer drives the stage c driver. The drift at code 128 went from
++12, -121 and +53 ps (tt, ss, ff) to +15, -76 and +40 ps. The dummy unit
+that evened the off load with stages a and b went with them.
+
+7. Attempts on the comparator drift
+-----------------------------------
+
+The table lists what was tried on the two-node trim, with the drift at code
+128 from -40 to 125 C (delay_trim bench deck at each temperature).
+
+==============================================  ======================
+attempt                                         drift tt / ss / ff (ps)
+==============================================  ======================
+two nodes, comparators 8u/4u                    +15 / -76 / +40
+20 fF MIM from each buffer output back to its   +21 / -72 / no figure
+node, for regeneration
+comparator c 16u/2u, d 4u/8u (skewed)           +148 / +10 / +169
+comparator c 6u/6u, d 12u/3u (skewed the        -44 / -131 / no edge
+other way)                                      at code 0
+comparator c 10u/3.5u, d 6u/5u                  +56 / -41 / +76
+comparator c 9u/3.8u, d 7u/4.5u (kept)          +35 / -58 / +57
+==============================================  ======================
+
+Feedback through a capacitor only loaded the node. A skewed comparator
+moves its threshold with temperature and shifts the drift by about as much
+at every corner, so it sets the level and not the spread between ss and tt.
+The kept skew brings tt in line with the tap path. At ss the strobe path
+still falls by 109 ps from -40 to 125 C while the tap path rises by 11 ps
+(paths runs of the model's block runs), so drift_centring stays unmet at ss.
+
+With the bit-7 capacitors at 13.42 um (0.2 % under 128 units, since bit 7
+now shares its nodes) the delay_trim bench gives the figures below.
+
+======  ==========  =============  =============  ===========
+corner  range (ps)  step min (ps)  step max (ps)  power (uW)
+======  ==========  =============  =============  ===========
+tt      1854        6.42           8.59           95
+ss      2285        7.23           11.67          89
+ff      1477        4.44           6.30           105
+======  ==========  =============  =============  ===========
+
+With 13.40 um capacitors the smallest step fell at 127 to 128 (6.05 ps at
+ss, 2.16 ps at ff). The ss step of 11.67 ps at code 64 is within the 12 ps
+limit by a small margin.

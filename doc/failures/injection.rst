@@ -7,11 +7,12 @@ injection: failure notes
 
 The injection bench (benches/injection/injection.py) runs the receiver,
 bias_dac and ilo, loaded by quad_converter, from a 2 x 50 ohm source at 200 mV
-peak-to-peak differential at the pins. At each forwarded clock it finds the
-band and a first fine code, fits Adler's relation to the locked phase at two
-clock detunings and two fine codes, and then runs just inside and just
-outside each predicted edge, in clock frequency and in fine code. All runs
-below are on the schematic. None is extracted and none comes from the model.
+peak-to-peak differential at the pins. Entries 1 to 6 describe the first
+form of the bench, which fitted Adler's relation to the locked phase at two
+clock detunings and two fine codes and then ran just inside and just outside
+each predicted edge in separate transients. Entry 7 describes the chained
+form that replaced it. All runs below are on the schematic. None is
+extracted and none comes from the model.
 
 1. Locking range beyond the fine code
 -------------------------------------
@@ -147,3 +148,213 @@ bias_dac, receiver and ilo at the reset codes showed the currents. This is
 not mended here, because the receiver and bias_dac belong to other blocks.
 The pin amplitude is 193 mV with the low-side resistors, because the source
 is set for a 100 ohm termination.
+
+7. Chained runs
+---------------
+
+What failed: the bench of entries 1 to 5 took 37 to 39 CPU-minutes a
+corner, against 8 planned, because every setting was a transient of its own
+from the operating point and every slip was judged over 1.5 beats.
+
+The bench now runs each forwarded clock as a chain of short transients
+(12 to 20 clock cycles each). Every run writes the node voltages at its
+last point, and the next run starts from them as .ic values, so the
+oscillator, the bias DAC and the receiver's coupling capacitors carry on
+where they stopped. A first check (tt, band 25, 60 ns against two runs of
+30 ns) gave the same locked phase within 0.02 deg. Each run costs about
+1.3 CPU-s of start-up against 0.7 CPU-s a simulated nanosecond, so the
+bench can decide after every run whether a setting has locked or slipped,
+and moves on as soon as it knows. The fine code pins step between runs, as
+the logic's edge search steps them.
+
+The decisions are made on the output phase sampled at each forwarded-clock
+edge, in output degrees. They are listed in the next table.
+
+=========  ================================================================
+decision   rule
+=========  ================================================================
+locked     the last 10 samples drift by at most 0.08 deg a cycle, or the
+           rate has fallen below 0.15 deg a cycle and by 0.85 or more
+           over each of the last three 4-cycle spans (the rest of the
+           decay is then added to the phase)
+outside    a whole slip (180 deg), or, in a setting that follows a lock,
+           10 deg moved outwards and a rate twice the slowest since the
+           fine DAC settled and at least 0.32 deg a cycle
+=========  ================================================================
+
+A phase that heads for a stable point only slows down, so one that speeds
+up again after a lock has passed the point of largest pull, which is the
+edge. A setting that follows a slip or a free-running run is judged on a
+lock or a whole slip alone, and if it slips it is tried again from the next
+lock inside it. One code beyond the edge the slowest rate is 180 times the
+fine step (about 0.12 deg a cycle), so the lock rule is sound to about one
+code.
+
+The slowest rate of the runaway also gives the edge itself. Beyond the edge
+the phase moves 180 (d - g) output degrees a cycle, where d is the run's
+relative detuning 2 f_free / f_ref - 1 and g the pull, which depends on the
+phase. At its slowest the phase passes the largest pull, which is the edge,
+so the side of the locking range is |d| less the slowest rate over 180. The
+free-running frequency is measured right after each runaway, with injection
+off at the same code, over 6 output cycles. The last locking code follows
+from a line through the two free-running points. The fine step grows with
+the code (about 0.045 % a code at the low end and 0.07 % at the high end),
+so that code can fall a few codes outside its lock and runaway bracket, and
+it is then held to the bracket. A runaway that passes its slowest point
+while the fine DAC is still settling gives no edge, and its bracket is
+halved until it does or until it is five codes wide, whose middle then
+stands in. The centring resolution that the bench prints is half a code
+for a resolved edge, plus the drift left in its lock, or half the bracket
+otherwise, averaged over the two edges. The midpoint's free-running
+frequency is taken on the same line, which at tt and 1.0 GHz differed from
+a run of its own by 0.012 % (0.50026 against 0.50032 GHz).
+
+benches/injection/crossings.py now uses the same chain (one injected run
+and one free-running run at each clock); it was not run again after the
+change.
+
+The order at each clock is a free-running start (30 ns, v_band settles by
+then), a pull-in near the centre with the clock aimed at the lock point of
+the clock before, a lock inside the lower edge, a runaway beyond it, the
+free-running frequency there, a pull-in just inside the upper edge with the
+clock aimed at the lock point that Adler's relation through the two locks
+gives, a runaway beyond the upper edge and its free-running frequency. An
+edge within 16 codes of a code end steps the band, as the logic does.
+
+8. Settling after the operating point
+-------------------------------------
+
+What failed: with a 15 ns free-running start, the locks at 1.0 GHz and tt
+reached up to code 163 above the centre while the lower edge lay 14 codes
+below it, which read as a locking range twice as wide above as below.
+Cause: the free-running frequency falls by 1.4 % over the first 25 ns after
+the operating point while v_band settles (0.511 GHz at 1 ns, 0.504 GHz at
+25 ns, band 18, fine 128, 120 ns free-running run at tt, schematic), so
+settings made early in the chain saw a faster oscillator than the
+free-running runs made later. Fix: the start is now 30 ns, after which
+v_band moves by less than 0.2 mV, and the same clock gave 1.67 % below and
+1.86 % above as the free-running detunings at the two runaway codes.
+
+The same run shows the free-running frequency wandering by about 0.05 %
+over a 250 ns beat after v_band has settled (0.5018 to 0.5024 GHz from
+80 to 112 ns). The forwarded clock keeps running while injection is off,
+and it leaks into the oscillator through the open injector, so a
+free-running measurement near half the clock carries an error of that size.
+It moves each side and the centring figure by up to 0.05 %.
+
+9. Injector current cut to a third
+----------------------------------
+
+What failed: the locking range was 3.3 to 4.8 % on its larger side
+(entry 1), against the 2.5 % that the fine code is sized for. Cause: the
+injector tail, MINJ_TAIL in the ilo, mirrored ibias_inj 1:1. Fix: MINJ_TAIL
+was narrowed in steps on private copies of the ilo and then in the
+schematic, and MINJ_P and MINJ_N were left as they were, because the pair
+switches fully at the rx swing and the injected current follows the tail.
+The steps are listed in the next table (injection bench, schematic, tt).
+
+==========  ==========================  ========================================
+MINJ_TAIL   run                         result
+==========  ==========================  ========================================
+24 um       1.2 GHz alone, chained      3.53 % below, 4.05 % above, edge codes
+                                        49 and 199
+12 um       1.0 GHz, stopped part-way   lower edge between codes 89 and 99,
+                                        free-running 2.5 % below half the clock
+                                        at code 89, upper edge above code 167
+8 um        whole bench                 1.19 to 1.84 %, table below
+==========  ==========================  ========================================
+
+At 12 um the lower side at 1.0 GHz lay between about 1.8 and 2.5 % (the
+fine step there was 0.072 % a code), against 1.58 % at 8 um, so the range
+follows the tail current roughly in proportion. The next table gives the final schematic at tt and ss (injection bench
+with signoff's environment set by hand, one run a corner, schematic). The
+ss run used the bench before its last three changes (the lower lock placed
+below the pull-in, the halving of a bracket without a fold, and the fit's
+half-turn correction). At ss and 1.0 GHz its lower runaway passed its
+slowest point while the DAC settled, so that edge is the middle of a
+33-code bracket, hence the 0.42 % resolution.
+
+======  =======  ====  ==========  =========  =========  ==========  ==========
+corner  clock    band  edge codes  below (%)  above (%)  centre (%)  resol. (%)
+======  =======  ====  ==========  =========  =========  ==========  ==========
+tt      0.8 GHz  9     119, 197    1.693      1.837      +0.077      0.048
+tt      1.0 GHz  18    91, 162     1.583      1.797      +0.130      0.043
+tt      1.2 GHz  24    90, 148     1.194      1.544      +0.180      0.037
+ss      0.8 GHz  9     90, 165     1.675      1.760      +0.069      0.085
+ss      1.0 GHz  17    114, 174    1.375      1.466      +0.044      0.415
+ss      1.2 GHz  23    128, 177    1.191      1.224      +0.041      0.222
+======  =======  ====  ==========  =========  =========  ==========  ==========
+
+The rows lock_range (1.19 % at tt and ss against 1.0 %), lock_range_max
+(1.84 % at tt, 1.76 % at ss, against 2.5 %) and centring_transistors
+(+0.18 % at tt, +0.07 % at ss, against 0.5 %) are met at both corners. The
+stretch row (2.0 %) is missed. Each free-running frequency carries up to
+0.05 % from the clock leaking in (entry 8), which the printed resolution
+does not include. The injector tail's headroom at ss rose from
+0.293 V to 0.341 V at the operating point (review bench r4_operating_point
+at ss, schematic), because the pair now runs at a third of the current that
+sets its gate common mode.
+
+Every clock locks further above the free-running frequency than below it,
+and the centring error has the same sign and about half the difference of
+the two sides (+0.18 % against (1.544 - 1.194) / 2 = 0.175 % at 1.2 GHz).
+So the injection raises the mean frequency of the locked oscillator,
+independent of the phase, and the range is centred above the free-running
+frequency rather than being narrower on one side. At tt the shift grows
+with the clock (0.07, 0.11 and 0.18 % at 0.8, 1.0 and 1.2 GHz), and at ss it
+is 0.04 to 0.07 %. Its origin inside the stage was not isolated. It limits the stretch row, because a range
+wide enough for 2.0 % below would reach about 2.6 % above at 1.2 GHz.
+
+10. CPU time of the chained bench
+---------------------------------
+
+What failed: the chained bench still takes more than the 8 CPU-minutes a
+corner planned for it. The attempts are listed in the next table (tt,
+schematic, one ngspice thread, this machine shared with other runs).
+
+=======  ======================================================  =============================
+attempt  change                                                  result
+=======  ======================================================  =============================
+1        chained runs, three-lock Adler fit in fine code,        6.8 CPU-minutes for 1.2 GHz
+         6-code brackets from the fit, whole slip or a 45 deg    alone (527 ns simulated,
+         runaway (MINJ_TAIL 24 um)                               34 runs)
+2        edge from the runaway's slowest point, brackets         stopped after about 400 clock
+         0.2 of the expected half-range either side              cycles at 1.0 GHz
+         (MINJ_TAIL 12 um)
+3        pull-ins aimed at the lock point, decay rule for        12.4 CPU-minutes at tt
+         locks, 10 deg runaway, midpoint on the tuning line,     (1225 ns simulated in 83
+         30 ns start, band window (MINJ_TAIL 8 um)               runs, three of them band
+                                                                 starts that were stepped),
+                                                                 14.3 at ss
+=======  ======================================================  =============================
+
+Cause: ngspice takes about 0.6 CPU-s a simulated nanosecond on this deck
+(receiver, bias_dac, ilo and quad_converter, about 285 transistors), and
+the time is set by the number of accepted points under the largest step
+of 1/50 output cycle, not by the tolerances (reltol 2e-3 and trtol 20 each
+saved under 12 %, and a 50 ps step moved the locked phase by 2 deg). The
+lock itself relaxes with a time constant of 1 / (2 pi L cos psi) clock
+cycles, 9 to 16 cycles for the 1.2 to 1.8 % half-ranges here, and each of
+the six to nine settings a clock needs takes three to six of them. The
+three clocks then need 290 to 500 ns each, 0.8 GHz the most. Meeting 8
+CPU-minutes would need about a third fewer cycles again, for example by
+judging locks from the decay alone at every setting, or a deck that
+simulates faster. The bench is left at 12 to 15 CPU-minutes a corner.
+
+Two later runs stopped with the faults they found. At ff the upper edge
+code from the runaway fell five codes below its bracket, because the line
+through the two free-running points misses the larger fine step at the
+high codes, and the bench then held a code to two codes of its bracket; it
+now holds it to the bracket and takes the bracket's spread. A rerun at tt
+with the bracket halving stopped in the Adler fit, because a slip between
+the pull-in and the lower lock had moved the record by two half turns; the
+fit now removes whole half turns first.
+
+The last run, at ff with all of these changes, stopped at 0.8 GHz on the
+upper side after its 8 settings: a runaway from code 178 to 202 passed its
+slowest point while the DAC settled, and the halving then found 181 locked
+and 184 running away only after two whole slips. The limit is now 12
+settings, which has not been run. The same run had finished 1.0 GHz (band
+12, lower edge between codes 95 and 101, free-running 1.80 % below half the
+clock at 95 and 2.36 % above at 179, where the upper runaway was), so ff has
+no figures.

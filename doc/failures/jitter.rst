@@ -18,23 +18,24 @@ periodic noise analysis and its devices are silent in a transient.
 -------------
 
 The runs of one corner are listed below with their CPU time in the model
-bench run at tt on the final leaf netlists (build/model/tt, one ngspice
+bench's last sign-off run at tt (build/model_f/final3_tt, one ngspice
 thread each, on this machine while other runs shared it).
 
 =====================  ==============================================  ========
 run                    content                                         CPU, s
 =====================  ==============================================  ========
-free-running, 6 runs   receiver, bias_dac, ilo, quad_converter         90
-phase response, 3      the same with inj_en high, 10 single periods    89
-paths, 2               the top with inj_en low at -40 and 125 C:       91
-                       receiver, div16, delay_trim, detector on the
-                       running taps, div8
-delay_trim             4 codes, one instance each, kit inverters       23
-ISF                    30 charge kicks, ilo and quad_converter         31
-.noise, 3 sets         8 held operating points, 2 sense nodes          22
-bias-line noise, 3     v_band, v_fine and receiver .noise              18
-settling               bias_dac with the core held, 300 ns             14
-total                                                                   377
+free-running, 8 runs   receiver, bias_dac, ilo, quad_converter; seven  100
+                       at the corner, one at -40 C
+phase response, 3      the same with inj_en high, 17 single periods    108
+paths, 1               the top with inj_en low at the corner's         36
+                       temperature: receiver, div16, delay_trim,
+                       detector on the running taps, div8
+delay_trim             4 codes, one instance each, kit inverters       14
+ISF                    30 charge kicks, ilo and quad_converter         23
+.noise, 3 sets         8 held operating points, 2 sense nodes          15
+bias-line noise, 3     v_band and v_fine .noise, receiver once         13
+settling               bias_dac with the core held, 300 ns             12
+total                                                                   321
 =====================  ==============================================  ========
 
 The code search is one survey for all three frequencies. It runs band 16 at
@@ -48,13 +49,18 @@ for the phase response. A free-running run lasts seven cycles after 4 ns
 and fits the cycle frequencies with a settling exponential, because the
 oscillator's start disturbs the tail, which recovers with a time constant of
 about 15 ns. The fit from 4 ns gives the frequency of an 80 ns run within
-0.02 %.
+0.02 %. Runs whose estimate comes from a code already run are stepped for
+a frequency 1.1 times above the estimate, the first ones for 1.25 times.
 
 The path runs start the forwarded clock at the common mode, so ref_cmos
 toggles from the first cycle. They halt at a strobe edge once clk_logic has
-had eight oscillator cycles to follow a tap edge. A corner between -40 and
-125 C (tt) takes its own delays by linear interpolation in temperature
-between the two runs, and ss and ff use the run at their own temperature.
+had eight oscillator cycles to follow a tap edge. A run at the other end of
+the temperature range holds codes from a short free-running search at that
+temperature, because the codes that the tracking loop holds move with the
+oscillator's drift (model failure notes 12 and 14). It is made only when
+both ends have codes within 1 % of 0.6 GHz. A corner between -40 and 125 C
+(tt) then takes its own delays by linear interpolation in temperature
+between the two runs, and otherwise from a run at its own temperature.
 delay_trim is measured on the second div_ref edge, because the first pulse
 after power-up came out 365 ps slow at code 0 and 190 ps slow at code 128.
 Its table is shifted so that code 128 matches the delay in the path run,
@@ -72,12 +78,14 @@ the band needs more than 0.8 of it.
 
 The phase response is taken in one transient per forwarded-clock frequency,
 at the codes whose free-running frequency is nearest f_ref / 2. inj_en stays
-high, the pins rest at the common mode, and single reference periods arrive
-a little over two output cycles apart. Each period lands a golden fraction
+high, the pins rest at the common mode, and 17 single reference periods
+arrive 2.19 output cycles apart. Each period lands a golden fraction (0.382)
 of 180 deg later in the output cycle than the last, so the offsets stay
 spread although every period moves the oscillator. The shift of each period
 is the step between straight-line fits of the zero crossings before it and
-from half a cycle after it.
+from half a cycle after it. The first period only leads in, because the
+crossings before it still carry the oscillator's start, and the other 16
+make the response.
 
 The two figures of the response are defined in the table.
 
@@ -132,22 +140,22 @@ noiseless model run with the logic is added root-sum-square.
 4. Results at tt
 ----------------
 
-The sets of the model bench run at tt on the final cells are summarised
-below (schematic, build/model/tt).
+The sets of the model bench's last sign-off run at tt are summarised below
+(schematic, injector's tail at a third, leaf netlists of 09:37,
+build/model_f/final3_tt).
 
 ======================  ============  ============  ============
 key                     0.8 GHz       1.0 GHz       1.2 GHz
 ======================  ============  ============  ============
-band, fine              11, 128       19, 128       25, 128
-f_free                  0.4053 GHz    0.5004 GHz    0.6020 GHz
-band_ratio              1.0249        1.0296        1.0337
-lock range              +4.30 / -4.08 +3.73 / -3.03 +3.12 / -3.15
+band, fine              9, 128        18, 128       24, 128
+f_free                  0.3943 GHz    0.4999 GHz    0.6024 GHz
+band_ratio              1.0271        1.0298        1.0343
+lock range              +1.55 / -1.43 +1.33 / -1.19 +1.16 / -0.96
 ======================  ============  ============  ============
 
-The settings shared by the three sets are a fine step of 4.73e-4, settle_fine_s
-2.3 ns, settle_band_s 106 ns, pins to div_ref 538 ps, div8 221 ps, tap 318 ps
-and delay_trim 1.60, 2.52 and 3.43 ns at codes 0, 128 and 255. From -40 to
-125 C the strobe path moves by -2 ps and the tap path by +36 ps.
+The settings shared by the three sets are a fine step of 4.50e-4, settle_fine_s
+2.7 ns, settle_band_s 110 ns, pins to div_ref 533 ps, div8 231 ps, tap 295 ps
+and delay_trim 0.87, 1.85 and 2.62 ns at codes 0, 128 and 255.
 
 The table gives L(f) at 1 MHz and the free-running rms jitter from 100 kHz
 to 100 MHz of the 1.2 GHz set by source.
@@ -155,33 +163,33 @@ to 100 MHz of the 1.2 GHz set by source.
 ===============  ==============  ==================
 source           L(1 MHz), dBc   free-running, ps
 ===============  ==============  ==================
-bias_dac         -71.7           429
-loads, latch     -98.0           27.2
-band_tail        -100.5          21.4
-fine_tail        -103.1          15.5
-steering         -104.1          7.4
-injector         -106.6          10.7
-relaxation_pair  -113.1          3.7
-total            -71.6           431
+bias_dac         -72.5           387
+loads, latch     -97.3           30.3
+band_tail        -101.2          19.6
+steering         -102.9          8.5
+fine_tail        -103.7          14.3
+injector         -113.9          4.4
+relaxation_pair  -115.4          2.1
+total            -72.5           389
 ===============  ==============  ==================
 
 The jitter estimate of each mode at tt splits as in the next table (ps rms,
-100 kHz to 100 MHz). The forwarded clock contributes 0.03 ps or less in
+100 kHz to 100 MHz). The forwarded clock contributes 0.02 ps or less in
 either mode.
 
 =========  =========  ==============  ==========  =========  ==============  ==========
 f_ref      injection  oscillator      dither      fallback   oscillator      dither
            bandwidth  with injection  injection   bandwidth  in fallback     fallback
 =========  =========  ==============  ==========  =========  ==============  ==========
-0.8 GHz    31.0 MHz   8.13            1.04        0.42 MHz   184             4.72
-1.0 GHz    31.3 MHz   8.31            1.13        0.49 MHz   179             3.88
-1.2 GHz    36.0 MHz   7.46            0.83        0.64 MHz   158             3.83
+0.8 GHz    10.5 MHz   18.0            3.35        0.41 MHz   163             5.01
+1.0 GHz    13.1 MHz   16.1            2.34        0.44 MHz   172             6.22
+1.2 GHz    11.3 MHz   18.7            2.08        0.54 MHz   158             3.38
 =========  =========  ==============  ==========  =========  ==============  ==========
 
-jitter_injection_ps is therefore 8.39 ps (limit 10) and jitter_fallback_ps
-184 ps (limit 25) at tt. doc/plots/phase_noise_tt.png shows the 1.2 GHz
+jitter_injection_ps is therefore 18.8 ps (limit 10) and jitter_fallback_ps
+172 ps (limit 25) at tt. doc/plots/phase_noise_tt.png shows the 1.2 GHz
 set by source and shaped for both modes, and doc/plots/jitter_transfer.png
-the model's transfer at 1.0 GHz.
+the model's transfer at 1.0 GHz, both from this run's parameter sets.
 
 5. Bias DAC noise dominates
 ---------------------------
@@ -267,30 +275,35 @@ power-up.
 8. CPU time
 -----------
 
-The block runs took 502 to 537 CPU-seconds a corner before, and 377 s at tt
+The block runs took 502 to 537 CPU-seconds a corner before, 377 s at tt
 after the changes listed in the model note (doc/failures/model.rst, section
-8), against about 240 planned.
+8), and 287 to 296 s at the three corners in the last sign-off runs, with
+the code search away from the corner's temperature and 16 injected
+periods, against about 240 planned.
 
 9. Corners
 ----------
 
-The model bench gave the figures below at ss (schematic, build/model/ss).
-The run at ff stopped because the oscillator does not run at ff and 125 C
-(doc/failures/model.rst, section 12).
+The last sign-off runs of the model bench gave the figures below, on the
+cells with the injector's tail cut to a third (schematic, leaf netlists of
+09:37, build/model_f/final3_*). The strobe and tap paths are those at the
+corner's own temperature, because at the far end of the range no code
+gives 0.6 GHz (doc/failures/model.rst, section 12).
 
-======================  ================  ================
-figure                  tt                ss
-======================  ================  ================
-codes at 1.2 GHz        25, 128           25, 128
-lock range at 1.2 GHz   +3.12 / -3.15 %   +2.28 / -2.31 %
-lock range at 0.8 GHz   +4.30 / -4.08 %   +3.82 / -3.42 %
-injection bandwidth     31.0 to 36.0 MHz  8.8 to 16.1 MHz
-strobe path, -40..125   -2 ps             -172 ps
-tap path, -40..125      +36 ps            +28 ps
-jitter with injection   8.39 ps           21.9 ps
-jitter in fallback      184 ps            192 ps
-======================  ================  ================
+======================  ================  ================  ================
+figure                  tt                ss                ff
+======================  ================  ================  ================
+codes at 1.2 GHz        24, 128           24, 128           19, 128
+lock range at 1.2 GHz   +1.16 / -0.96 %   +0.77 / -0.86 %   +1.19 / -1.17 %
+lock range at 0.8 GHz   +1.55 / -1.43 %   +1.39 / -1.41 %   +1.57 / -1.41 %
+injection bandwidth     10.5 to 13.1 MHz  5.1 to 10.4 MHz   6.7 to 14.2 MHz
+strobe path             2.386 ns          3.063 ns          1.868 ns
+tap path                295 ps            400 ps            230 ps
+jitter with injection   18.8 ps           26.0 ps           26.5 ps
+jitter in fallback      172 ps            124 ps            162 ps
+======================  ================  ================  ================
 
-At ss the injection-locking bandwidth at 1.2 GHz is only 8.8 MHz, so the
-bias DAC's noise passes above it and the jitter with injection exceeds the
-10 ps limit as well.
+The injection-locking bandwidth follows the locking range, and with a third
+of the injector current it fell from 31 to 36 MHz at tt to 10 to 13 MHz.
+The bias DAC's noise then passes above it, and the jitter with injection
+exceeds the 10 ps limit at every corner.

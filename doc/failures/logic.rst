@@ -112,3 +112,23 @@ On a patched copy of the RTL, the doubled threshold of the loss fault then gave 
 ============================================================
 
 The logic bench case beyond_every_band_2g0 had the band window at 5 to 25, so it failed on the window and never reached the test for a reference beyond every band. With the whole range open, a 2.0 GHz forwarded clock calibrated at band 30, opened the gate and tracked, also with the logic of the previous pass. At band 31 (0.78 GHz against a 1.0 GHz target) the oscillator falls 1.77 output cycles behind between detections, which the quadrant steps read as a lead of 0.23 cycles without a skip, so the band check stepped down to band 30, where the aliased error looked small. The bang-bang PLL then locked at 6 oscillator cycles a strobe instead of 8. The band check now treats a clk_logic count 2 or more from 32 as beyond its limit and takes the direction from the count, and it fails calibration when the count is still that far after its two steps. The case now runs with the whole range open and reports cal_fail from 2.73 us with the gate closed, and a new case below_every_band_0g5 does the same at band 0.
+
+17 Injection before the band settled at the start entry
+=======================================================
+
+Start entries 1 and 2 loaded BAND, FINE and TRIM in the same cycle in which they raised inj_en (and gate_en for entry 2), so a stored calibration at a band other than the present one was injected into an oscillator still several percent off. The oscillator needs 98 to 129 ns to come within 0.1 % of its final frequency after a band step at tt, ss and ff (bias_dac note 13), and the loop bench had to preset the codes in manual mode to avoid the step. The entries now load the codes and wait in a new state ENTRY (14) for WAIT[7:0] strobes with injection off, as after any band write, before they raise inj_en. Entry 1 then gives the lock another WAIT[7:0] strobes and 24 detections to pull in before the edge search, which it had before the change as well. The new logic bench case entry_three_bands_away starts at injection from band 16 into band 19, with the band lag of the model set to 129 ns. With the RTL of the previous commit it reports inj_en 0.0 strobes after the band load and the oscillator 8.48 % off at that moment. With the change it reports 19.2 strobes (WAIT[7:0] is 15), -0.005 %, tracking at 8.65 us and a centre error of +0.125 %. The directed testbench checks that entry 2 holds inj_en and gate_en low through the wait and raises them 15 to 22 strobes after the CTRL write (20 measured).
+
+18 Loss flag before the first strobe
+====================================
+
+A start entry written in the first clk_logic cycles after reset raised ref_lost one cycle after injection enable in the loop bench (loop note 17). The clk_det domain leaves reset only after two clk_det edges, so the strobe count stood still for three clk_logic cycles and the reference monitor took that for a loss. The monitor now counts idle cycles only from the first change of the strobe count after reset. A reference that never arrives is still flagged, 255 + threshold clk_logic cycles after reset release, so that a host sees it. The patch of the loss-threshold fault still applies to the reference monitor (with an offset of 18 lines), and on the patched copy the logic bench reports failures = 1 (loss_at_half_ratio, 9.65 divided cycles).
+
+19 Edge search blind to a quarter cycle a detection
+===================================================
+
+With the wait of note 17 the logic bench case locked_phase_offsets missed at 2 %/5 deg and 2 %/30 deg (centre errors +0.933 and +0.933 %), and after the second WAIT[7:0] of entry 1 at 2 %/5 deg alone. A cocotb run of that start that logged each clk_logic cycle showed the cause: at the first upper trial, 64 codes above the loaded code and 3.7 % above the centre of the locking range, the phase advanced by 0.24 to 0.26 output cycles a detection. The detector read that as a skip of two quadrants on every other detection and no step in between, so the net quadrant count stayed at zero for the whole dwell, the trial counted as locked and the upper edge came out at code 210 instead of about 172. Without the wait the injection started at another phase and the case had passed. Two changes were tried, each on the two cases of the logic bench that start at injection:
+
+1. Any skip in a dwell is a slip: centre errors -0.661 % at 1 %/30 deg and +1.478 % at 2 %/5 deg, because a phase pulling in after a code step can skip once.
+2. Four skips in a dwell are a slip (kept): every offset within +0.003 to +0.086 %, and the whole logic bench at 0 failures in 18 cases.
+
+A locked or pulling-in phase gives at most an occasional skip in 24 detections, while a phase moving by a quarter cycle gives about twelve. The count is a 4-bit saturating register in the sequencer. Yosys generic synthesis now gives 5,291 cells with 593 flip-flops (5,250 and 580 before). The OpenROAD flow was not run on this change.

@@ -278,3 +278,134 @@ and the pseudo-transient operating point that ngspice then tries made no
 progress (a copy of the tt deck stopped at 20 ns showed it; the same copy at
 ss finished in 62 CPU-seconds). Source stepping after the failed gmin
 stepping converged at tt, so the deck now lets both run.
+
+23. Start through the start entry alone
+---------------------------------------
+
+Notes 11 and 17 came from the logic, which injected at the start entry before
+the loaded band had settled and flagged a loss before the first strobe after
+reset (logic notes 17 and 18). With both mended the manual preset is gone.
+The bench wrapper resets the logic and writes BAND, FINE, TRIM, DECIM, WAIT
+and then CTRL with start entry 2 on a 50 GHz bench clock in the first
+0.3 ns, which stands for a host that writes its stored calibration and costs
+no transistor time. The logic's outputs drive the analog top from the start,
+so the operating point is solved at the reset codes (band 16, fine 128, trim
+128) and the band step to the loaded band settles in the transistor run. The
+bench writes WAIT[7:0] = 10, 133 ns at 1.2 GHz, against the 98 to 129 ns
+that the band chain takes to 0.1 % at tt, ss and ff. The model run takes the
+same writes and starts its comparison from settled codes at injection enable.
+
+The tt run (signoff sim, schematic) loaded band 25, fine 120 and trim 148 at
+0.25 ns and enabled injection and the gate at 217.9 ns. The detector's clock
+domain leaves reset only after two strobes and the counts cross two
+synchronisers, so 85 ns pass before the wait starts counting. Just before
+injection enable the oscillator ran 0.028 % from the code search's
+free-running frequency at the loaded codes (figure band_settle_error_pct).
+
+24. Locked run without the trim steps
+-------------------------------------
+
+The locked run of note 15 stepped the trim through 128, 0 and 255 and lasted
+102 ns (3.6 CPU-minutes at ss). It now holds trim at 128, which leaves two
+whole div_ref pulses after div16's start for the delay at that code, and the
+trim curve comes from delay_trim alone at codes 0, 127, 128 and 255 (the
+model's own trim run), moved onto the locked run's delay at code 128. A first
+tt run of 52 ns gave 1592, 2510 and 3421 ps at codes 0, 128 and 255, against
+1564, 2512 and 3447 ps from the stepped run of note 15, and the two runs took
+1.5 and 0.3 CPU-minutes.
+
+The same 52 ns run failed at ss: the locked phase moved 15.6 deg between 25
+and 52 ns, from 115 to 100 deg, and was still moving 0.3 deg a nanosecond at
+the end. A run of 75 ns taken from 45 ns failed again with 5.5 deg (101.3
+to 96.0 deg). The injection pulls the phase most of the way within 30 ns, but
+the rest falls off slowly, 0.1 deg a nanosecond at 70 ns, as the bias and
+tail filters settle from the stopped oscillator's operating point (note 8)
+and the detuning with them. The locked phase is now the mean from 55 to 75
+ns, where it moves about 2.5 deg at ss, and lies within about 2 deg of its
+final value, far inside the 15 deg that the start error may miss by.
+
+25. Trim curve across the major carry at ss
+-------------------------------------------
+
+With the locked run of note 24 passing, the ss run stopped at the trim curve.
+delay_trim alone gave 3207 ps at code 127 and 3199 ps at code 128 (second
+pulse after the start, 2050 ps at code 0 and 4343 ps at code 255), so the
+curve interpolated from the four codes fell across the major carry and the
+trim preset, which needs a rising curve, could not use it. The curve is now
+built as in note 15, from bit 7's own step (codes 0 and 128) and the mean
+step of the lower seven bits in the upper half (codes 128 and 255), which
+rises as long as bit 7 outweighs 127 lower steps (by 5 ps at ss). Near code
+127 the preset can then miss by the 8 ps that the carry falls back, 1.7 deg
+of the output.
+
+26. Lock at ss with the tracking walk
+-------------------------------------
+
+The first complete ss run through the start entry (signoff sim, schematic)
+held lock for 165 forwarded-clock cycles, against 200. Two things added up.
+Injection pulled the oscillator's phase to within 5 deg of its lock point
+only 62 ns after injection enable, against 12 ns at tt, so half of the 30 ns
+settle and more went into the hold. And with a tracking step on every
+detection (note 18) the fine code walked down by 10 LSB in the run, as at
+tt, which moved the locked phase by 8 deg at ss against about 3 deg at tt,
+because the weaker injection at ss turns the same detuning into a larger
+phase. The settle is now 70 ns, and DECIM[3:0] = 2 makes a tracking step
+every four detections (53 ns at 1.2 GHz), which still shows the tracking
+loop moving the code within the run. The ss run with both changes held lock
+for 227 cycles, with the phase within 5 deg 56 ns after injection enable and
+the fine code moved by 3 LSB.
+
+27. CPU time through the start entry
+------------------------------------
+
+The planned 15 CPU-minutes a corner are not met. The table gives the CPU
+time of each run of the bench on one ngspice thread, with the machine shared
+by other runs, for the first tt run (notes 23 and 24, trim curve
+interpolated, 30 ns settle) and the ss run of note 26 before its settle was
+lengthened.
+
+=============================================  ============  ============
+Run                                            tt            ss
+=============================================  ============  ============
+code search, free-running                      1.0 (4)       0.7 (3)
+locked run with the strobe path                1.5 (52 ns)   1.8 (75 ns)
+delay_trim at four codes                       0.2           0.3
+phase response                                 0.3           0.6
+operating point with the outputs held          0.8           0.6
+whole loop, 410 to 422 ns                      22.1          19.4
+model under cocotb                             under 0.1     under 0.1
+total                                          25.6          23.3
+=============================================  ============  ============
+
+The whole loop reaches injection enable at 217 ns. The first 85 ns pass
+before the band wait starts counting, because the detector's clock domain
+leaves reset two strobes after the first and the counts cross two
+synchronisers, and WAIT[7:0] then takes 133 ns. At 2.7 to 3.1 CPU-seconds a
+nanosecond the way to injection enable alone costs 10 to 11 minutes, and the
+settle and the 200 cycles that the lock row needs cost 9 to 13 more. Three
+attempts at the rate were measured, each on a copy of a deck at tt:
+
+1. Solver and step settings on the first 20 ns of the locked run (39.1 and
+   42.2 CPU-seconds for two runs of the unchanged deck): KLU 41.0 s, a
+   largest step of 50 ps 42.0 s (831 time points instead of 987, with more
+   Newton iterations each), reltol 2e-3 41.0 s, vntol 1e-5 with abstol
+   1e-10 34.7 s with 4363 against 4443 Newton iterations. None is beyond the
+   spread of the unchanged deck.
+2. The whole loop with the logic's outputs held by sources instead of
+   d_cosim: 2.25 CPU-seconds a nanosecond with injection and gate off (40 ns
+   against 20 ns of the same deck), against 2.7 to 3.1 for the whole run, so
+   the logic, its bridges and the open gate add a quarter to a third, and the
+   logic cannot be dropped in any case.
+3. The whole loop's operating point from ``.ic`` on every node of the held
+   run instead of ``.nodeset``: 11 CPU-seconds instead of 45 to 85, but
+   v_band jumped by 6 mV within 1 ns of the start and was still 2.6 mV off
+   after 20 ns, so it was not kept.
+
+The one cut kept is the locked run of note 24. With the settle of note 26
+the bench took 23.3 CPU-minutes at ss and 32.0 at ff (27.7 of them in the
+whole loop of 448 ns, 3.7 CPU-seconds a nanosecond, and 2.9 in the locked
+run). The tt run of note 23 (25.6) was made before notes 25 and 26 and was
+not repeated. A loop that passes the start entry's band wait on transistors
+and holds lock for 200 cycles needs 23 to 32 CPU-minutes a corner on this
+machine with the cells of this session, and at ff it passes the 30 minutes
+beyond which the specification lets two shorter runs stand in for it.

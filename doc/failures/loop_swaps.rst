@@ -70,3 +70,12 @@ Phase spread in lock (deg)          5.2
 Strobe after tap_i rising (deg)     108.5
 bb_i XOR bb_q in the hold           0
 ==================================  =======
+
+3. Schedule after the start-entry change
+----------------------------------------
+
+The swap runs above were made with the earlier wrapper of the loop bench.
+The wrapper now starts the logic through start entry 2 from the reset codes
+and waits WAIT[7:0] strobes before injection enable (loop note 23), and
+swap.py compiles it for band 16, fine 128 and trim 128, so injection comes
+about 0.2 us later in every step. The swaps were not run again with it.

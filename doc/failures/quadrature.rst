@@ -9,11 +9,17 @@ Quadrature bench: design failures
 The quadrature bench (benches/quadrature/quadrature.py) runs the receiver,
 bias_dac, ilo, quad_converter, clock_gate and quad_driver schematics at tt,
 one mismatch sample a run, with the kit's mismatch sections for MOS devices,
-resistors and capacitors. For each output frequency it first finds the band
-and fine codes with short free-running runs of the oscillator and converter,
-then runs the whole output path with the oscillator locked to a forwarded
-clock at twice the output frequency. The I/Q error and duty cycle are taken
-over six output cycles after twelve cycles of settling.
+resistors and capacitors. For each output frequency short free-running runs
+of the oscillator and converter, 2.6 output cycles each, find the band and
+fine codes. The first starts on a typical cycle at fixed codes, and each
+later one starts on the cycle of the run before at the codes that it
+predicts, until one lies within 0.5 % of the target. The fine step measured
+between two runs in one band then moves the fine code once more. The whole
+output path is run at those codes from the last run's state, taken 80 deg
+after a rising zero crossing of I, with injection on from the start and the
+forwarded clock placed at the lock point. The I/Q error and duty cycle are
+taken over one whole cycle of every output and pair, between 0.4 and 2.45
+output cycles.
 
 Each entry gives what failed, the cause, the fix or its state, and the runs
 that showed it. Every figure is from the schematic. The circuits changed
@@ -37,21 +43,21 @@ at 0.400 to 0.476 GHz over seeds 1 to 10 of entry 2. Runs of the oscillator
 and converter with mismatch kept in one cell (seed 10, first bias_dac
 revision after the 48 um ilo) moved band 16 from 0.454 GHz with mismatch
 in the receiver alone to 0.498 GHz with mismatch in the bias_dac alone and
-to 0.466 GHz in the ilo alone, so the bias_dac now sets most of the spread. The bench's
-code search absorbs it, but the band window and the cold-start band search
-must allow for it.
+to 0.466 GHz in the ilo alone, so the bias_dac now sets most of the spread.
+The code search absorbs it, but the band window and the cold-start band
+search must allow for it.
 
 2. I/Q error above 4 deg
 ------------------------
 
-The I/Q error row of the specification (4 deg or less) is missed by two of
-ten samples on the present circuits. The bench was run by hand for seeds 1
-to 10 with the largest time step at 1/100 of a cycle (entry 3), on the ilo
-with 48 um by 0.26 um tail devices. Seeds 1 to 4 ran on one bias_dac
-revision and seeds 5 to 10 on the next, because the bias_dac schematic was
-changed between them. The table gives the figures that the bench prints,
-worst over both pairs and both frequencies, with the oscillator's own
-error (both zero crossings of each stage, locked) for comparison.
+The I/Q error row of the specification (4 deg or less) was missed by two of
+ten samples on the ilo with 48 um by 0.26 um tail devices and its 24 um
+injector tail. That version of the bench settled for twelve cycles, measured
+six, and took the largest time step at 1/100 of a cycle (entry 3). Seeds 1
+to 4 ran on one bias_dac revision and seeds 5 to 10 on the next. The table
+gives the figures that the bench printed, worst over both pairs and both
+frequencies, with the oscillator's own error (both zero crossings of each
+stage, locked) for comparison.
 
 ====  =========  ==========  ========  =========  ===
 seed  I/Q error  oscillator  duty low  duty high  CPU
@@ -69,9 +75,9 @@ seed  I/Q error  oscillator  duty low  duty high  CPU
 10    1.39       1.02        49.26     50.55      226
 ====  =========  ==========  ========  =========  ===
 
-The duty cycle stays within 47 to 53 % in every sample. On the ilo with
-12 um by 0.26 um tail devices and the coarser time step, seeds 1 to 10 gave
-1.15 to 7.27 deg, with seeds 6 and 10 above the limit (4.47 and 7.27 deg).
+On the ilo with 12 um by 0.26 um tail devices and the coarser time step,
+seeds 1 to 10 gave 1.15 to 7.27 deg, with seeds 6 and 10 above the limit
+(4.47 and 7.27 deg).
 
 The bench measures the mean I/Q error of each pair at every stage of the
 path (oscillator zero crossings, converter outputs, gate outputs, outputs),
@@ -96,13 +102,13 @@ converter a small offset of an input pair shifts its output edge by the
 offset over the oscillator's slew, which is slow against a CMOS edge. In
 the oscillator the share often sits on one pair only (seed 4, and seed 10
 of the earlier ilo), so it comes from a crossing offset between the two
-halves of one stage rather than from the coupling between the stages. Both
-circuits belong to other blocks and were not changed here, so the row
-iq_error stands unmet. With mismatch kept in the converter alone
-(``--mismatch-in quad_converter``, seeds 6 and 7, other draws than the full
-samples) the outputs showed 1.58 and 1.18 deg, with the oscillator at
-0.04 deg. The converter alone thus stays inside the limit in those draws,
-and the misses come where its share and the oscillator's add.
+halves of one stage rather than from the coupling between the stages. With
+mismatch kept in the converter alone (``--mismatch-in quad_converter``,
+seeds 6 and 7, other draws than the full samples) the outputs showed 1.58
+and 1.18 deg, with the oscillator at 0.04 deg. The converter alone thus
+stays inside the limit in those draws, and the misses come where its share
+and the oscillator's add. Both circuits belong to other blocks and were not
+changed here. Entry 6 gives the figures on the present circuits.
 
 3. Numerical scatter of the edge times
 --------------------------------------
@@ -115,43 +121,218 @@ across them in the cycles that no edge of the forwarded clock forced a
 shorter step, so the linear interpolation of the crossing time was off by a
 few picoseconds. The same locked run at 0.6 GHz with the largest step at
 1/100 of a cycle gave 0.03 deg and a duty cycle of 49.80 % on all four
-outputs, and the bench now uses it for the locked runs. It costs about
-20 % more CPU time a sample. The
-figures of entry 1 and of the earlier ilo in entry 2 were made with the
-coarser step. Shown by the bench under signoff at tt without mismatch and
-by the same locked run repeated with the finer step.
+outputs.
+
+A step set as a fraction of the cycle is 25 ps at 0.4 GHz, which is again
+as long as an output edge. In a 14-cycle locked run at seed 1 (ilo with the
+8 um injector tail) the I/Q error of single cycles at 0.4 GHz wandered by
+0.16 deg on the p pair and 0.29 deg on the n pair in a five-cycle pattern,
+while the oscillator's own error stayed within 0.01 deg. With the largest
+step at 16.7 ps at both frequencies the same run held both pairs within
+0.10 and 0.07 deg, and the bench now uses that step. A 20 ps step moved
+single cycles by up to 0.13 deg at 0.4 GHz and 0.08 deg at 0.6 GHz against
+the 16.7 ps run, so it was not taken. A step of 1/75 of a cycle at 0.6 GHz
+took more time points than 1/100, because ngspice rejected more steps at
+the edges, and scattered by 0.19 deg.
 
 4. CPU time above the budget
 ----------------------------
 
 The bench was planned at 15 CPU-minutes for 20 samples, about 45 s a
-sample. Seeds 1 to 10 of entry 2 took 180 to 226 s each (one ngspice
-thread, on a shared machine), so 20 samples take about 68 CPU-minutes. The
-whole path holds about 500 PSP devices at about 12 us a device evaluation,
-ngspice takes 4.4 Newton iterations a time point and 85 to 100 time points
-an output cycle, so one output cycle of the whole path costs 3 to 4 s. Each
-sample simulates 37 such cycles (18.5 at each frequency, about 80 s a run)
-and five to seven free-running runs of the oscillator and converter at 6 to
-12 s each. Three attempts were made to bring it down.
+sample on one ngspice thread. The version of entry 2 took 180 to 226 s a
+sample, about 68 CPU-minutes for 20. The whole path holds about 500 PSP
+devices, ngspice takes 4.4 Newton iterations a time point and about 100
+time points an output cycle, so one cycle of the whole path costs 3 to 5 s.
+That version ran 37 such cycles a sample and five to seven free-running
+runs of the oscillator and converter.
 
-The table lists the attempts and the time each gave.
+The table lists every attempt with the CPU time of one sample. Times from
+seed 1 are single runs on the shared machine, where the same run varied by
+about 15 % with the load of other runs.
 
-====================================================  ====================
-attempt                                               time a sample
-====================================================  ====================
-free-running segment, injection enable, settle and    about 260 s, from one
-measure in one run of the whole path, with the        30-cycle run of 129 s
-detector and the TSPC dividers as tap loads           at 0.5 GHz
-tap loads replaced by the sampler input device and    193 s (seed 1)
-kit inverters (the operating point no longer needs
-source stepping), injection from the start, free-
-running error from the code search
-both codes predicted at once from the nearest run,    139 to 193 s
-search runs shared between the two frequencies,       (seeds 1 to 10,
-shorter free-running runs                             1/50 step)
-====================================================  ====================
+===================================================  =====================
+attempt                                              time a sample
+===================================================  =====================
+free-running segment, injection enable, settle and   about 260 s, from one
+measure in one run of the whole path, with the       30-cycle run of 129 s
+detector and the TSPC dividers as tap loads          at 0.5 GHz
+tap loads replaced by the sampler input device and   193 s (seed 1)
+kit inverters, injection from the start,
+free-running error from the code search
+both codes predicted at once from the nearest run,   139 to 193 s
+search runs shared between the two frequencies,      (seeds 1 to 10,
+shorter free-running runs                            1/50 step)
+one free-running run for each frequency, codes by    59.6 s (seed 1)
+the typical fine step, start on the free-running
+cycle, clock starting at its common mode, 3.5
+locked cycles
+operating-point guess at every node from the         44.3 s (seed 1)
+free-running state and a run of the output path
+alone, 2.95 locked cycles, 1/100 step
+a second free-running run at the predicted codes,    56.4 s (seed 1)
+fine step measured between the two runs
+one free-running run again, 16.7 ps step at both     45.2 to 47.3 s, but
+frequencies (entry 3)                                6 of 11 samples failed
+free-running runs until one lies within 0.5 %,       see entry 6
+output path clocked open before the start (started
+from zero volts), 2.45 locked cycles
+===================================================  =====================
 
-Relaxing trtol to 20 or reltol to 3e-3 cut the transient time by 20 % and
-8 % in a trial, and was not kept because its effect on the edge timing was
-not measured. The finer step of entry 3 put back about 20 %. The budget
-stays unmet.
+The operating point was the largest single cost once the runs were short.
+The locked run's operating point fell back to gmin stepping and took 4 to
+7 s whenever its start state disagreed with a stable DC solution. Three
+causes were found with runs that swapped one group of guesses at a time.
+The converter outputs lag the oscillator's zero crossings by about 240 ps,
+so a state taken near a crossing holds them on the wrong side. The output
+path lags by 430 ps at 0.6 GHz and is never quiet. The bias_dac's inverted
+code bits differ between the free-running codes and the locked codes. The
+bench therefore takes the state 80 deg after a rising crossing of I, drops
+the inverted code bits from the guess, and takes the guess for the clock
+gate, driver and loads from a short run of that path alone, clocked as
+described below. The locked operating point then takes under 1 s. The
+free-running runs at the first codes still need gmin stepping (about 2.3 s
+each), because they start from the typical cycle alone.
+
+Codes from one free-running run and a typical fine step of 0.030 % failed
+on seeds 7, 9 and 10 of the present circuits. The predicted codes left the
+oscillator 0.95 to 2.26 % off, where injection did not pull it in, because
+the fine step over 50 to 90 codes ranged from about 0.021 to 0.066 % and a
+band change came with an unknown band step. A second run at the predicted
+codes, with the fine step measured between the two, still failed on seed 7,
+whose first codes ran 12.4 % slow, because the last prediction changed the
+band. The search now runs until a run lies within 0.5 % and moves only the
+fine code after that, and it takes a measured fine step only within half
+and twice the typical one (seed 4 measured 0.067 % over 11 codes and seed 7
+0.013 % over 26 codes near the top of the fine range). Most samples need two
+runs at about 4 s each, and seed 7 needed four at each frequency.
+
+On seeds 4, 5 and 6 the window held no whole cycle of one output, because
+the clock gate stayed closed for one or two cycles. Its enable is retimed by
+the clock, and the output path's operating point had left the retiming
+latches closed. The output path alone is now clocked by four-phase edges for
+two cycles before its state is read, so the gate is open from the start and
+every output toggles from the first quarter cycle. The short run of the
+path alone starts from zero volts (uic), which saves the gmin stepping of
+its operating point, and no figure is read from it.
+
+5. Start transients and settling
+--------------------------------
+
+The first short runs started the forwarded clock at one level of a pulse
+source. The operating point then charged the injector's coupling
+capacitors to that level, and once the clock ran, the injector gates sat
+95 mV above their mean and crept back with a time constant of about two
+cycles (seed 1, 24 um injector tail, gates probed). The injection changed
+over the first five cycles and so did the tail current, which kicked
+v_band by 0.5 mV through the band devices' gate-drain capacitance, and
+the I/Q error moved by about 1 deg over those cycles. The clock now starts
+at its common mode halfway up an edge, and the free-running run starts on
+a typical cycle, whose tail voltages avoid the same kick on v_band (a start
+from two oscillator nodes alone moved v_band by 1.7 mV and the frequency by
+1.4 % over 40 ns).
+
+The locking range fell to about 2.3 % when the injector tail went from
+24 um to 8 um, and the lock now settles with a time constant of about ten
+output cycles. A start away from the lock point therefore decays slowly,
+and the start phase (LOCK_PHASE) was set from the settled phase of a
+14-cycle run at seed 1. It must be set again when the injector changes.
+The bench prints the phase in the window (lock_phase_deg) for that check.
+
+The settling was checked with the bench at seed 1 run for 14 locked cycles
+(``--cycles 14``) on the circuits of entry 6. The table compares the
+figures of the bench's window with those of the last two cycles of the same
+run. The window's figures equal those of seed 1 in entry 6.
+
+=========  ======  =================  =============  ==============
+frequency  cycles  I/Q error (deg)    duty low (%)   duty high (%)
+=========  ======  =================  =============  ==============
+0.6 GHz    window  1.244              49.53          50.64
+0.6 GHz    last    1.283              49.57          50.61
+0.4 GHz    window  1.146              49.46          50.45
+0.4 GHz    last    1.259              49.46          50.47
+=========  ======  =================  =============  ==============
+
+The duty cycles agree within 0.04 %, and the I/Q error at 0.6 GHz within
+0.04 deg. At 0.4 GHz the I/Q error of the p pair wanders between 1.19 and
+1.26 deg from the second cycle on, with a period of about five cycles,
+while the oscillator's own error stays within 0.01 deg. The window's cycle
+is the first and reads 1.15 deg, 0.08 deg below the mean of the later
+cycles and 0.11 deg below the last two. The n pair's first cycle at
+0.4 GHz reads 0.16 deg larger than its later cycles (-0.56 against -0.37 to
+-0.45 deg). The figure is therefore settled to about 0.1 deg at 0.6 GHz
+and to about 0.15 deg at 0.4 GHz, where it tends to read low. A window one
+cycle later at 0.4 GHz would cost about 3 s a sample. It was not taken,
+because the budget is already exceeded (entry 6) and the worst figure of
+every sample near the limit came from 0.6 GHz.
+
+6. Twenty samples on the present circuits
+-----------------------------------------
+
+Seeds 1 to 20 were run one at a time with the bench as it now stands
+(``quadrature.py --seed N``, the seed that signoff gives sample N), on the
+ilo with the 8 um injector tail and the bias_dac with the 59-unit sink
+reference. The table gives the figures that the bench prints, worst over
+both pairs and both frequencies, the oscillator's own locked error, the
+free-running runs of the code search at both frequencies, and the CPU time
+of the sample on one ngspice thread.
+
+====  =========  ==========  ========  =========  ====  ===
+seed  I/Q error  oscillator  duty low  duty high  runs  CPU
+      (deg)      (deg)       (%)       (%)              (s)
+====  =========  ==========  ========  =========  ====  ===
+1     1.24       0.33        49.46     50.64      4     44
+2     3.10       2.15        49.26     50.02      4     49
+3     3.70       1.76        48.64     50.43      4     46
+4     3.73       2.77        48.77     50.99      5     54
+5     2.27       0.45        48.83     50.31      3     45
+6     4.10       2.21        48.10     51.72      4     46
+7     4.25       1.55        48.84     50.57      8     68
+8     2.13       1.07        49.26     50.16      4     46
+9     1.92       0.63        49.57     50.47      4     43
+10    1.48       1.07        49.21     50.51      8     61
+11    1.20       0.80        49.18     50.16      4     46
+12    1.36       0.82        49.30     50.75      6     58
+13    2.41       1.15        48.68     51.02      4     48
+14    0.74       1.41        49.59     49.92      5     46
+15    1.16       0.63        49.37     50.10      6     58
+16    1.49       0.91        49.24     50.25      4     45
+17    3.97       1.58        48.35     50.73      4     41
+18    0.42       0.40        49.50     49.68      3     36
+19    1.09       0.80        48.85     50.59      6     52
+20    3.91       1.74        48.87     51.09      5     53
+====  =========  ==========  ========  =========  ====  ===
+
+The I/Q error row is missed by seed 6 (4.10 deg) and seed 7 (4.25 deg),
+which stay in as listed misses, and seeds 17 and 20 lie within 0.1 deg of
+the limit. The same two seeds missed it in entry 2 on earlier circuits
+(4.17 and 4.08 deg). The table gives the shares of the worse pair at
+0.6 GHz, in degrees, as entry 2 does.
+
+======  ====  ==========  =========  =====  ======  =======
+sample  pair  oscillator  converter  gate   driver  outputs
+======  ====  ==========  =========  =====  ======  =======
+seed 6  n     0.68        2.63       -0.14  0.94    4.10
+seed 7  p     -0.84       -2.53      -0.39  -0.49   -4.25
+======  ====  ==========  =========  =====  ======  =======
+
+The shares are close to those of entry 2, so the cause found there, the
+converter's input offset added to the oscillator's crossing offset, still
+holds. The duty cycle stays
+within 48.10 and 51.72 %, so both duty rows are met. Samples 1 and 2 of
+``signoff sim signoff/sunquad.toml quadrature --corner tt --samples 2`` gave
+the same figures as seeds 1 and 2 (41.6 CPU-s a sample in that run).
+
+Seed 16 first stopped with an error, because the lock check then also read
+the output frequency from one period, which showed +1.15 % while injection
+pulled the phase in. The check now judges lock by the phase alone (at most
+3 deg over the window, against at most 2.1 deg in these samples, and about
+4 deg for an oscillator 0.5 % off), and seed 16 was run again. The figures
+do not depend on the check.
+
+The CPU time is 36 to 68 s a sample, 49 s on average, and 16.4 CPU-minutes
+for the 20 samples, against the 15 planned. At the first codes the
+free-running frequency ran from 12.4 % below to 5.3 % above the target over
+the 20 seeds. Samples 3.5 % or more off need a band change and six to eight
+free-running runs in all (seeds 7, 10, 12 and 15), and they take the
+longest. The budget is thus missed by about 10 %, and the attempts of
+entry 4 found no further cut that keeps the figures within 0.1 deg.

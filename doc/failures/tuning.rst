@@ -15,7 +15,9 @@ their settling is extrapolated. The settling bench
 one transient. Every run below is on the schematic. The ilo and bias_dac
 schematics were reworked while the benches were built, so the runs name the
 revision they used: A is the revision first committed, B and C are later
-revisions of both cells, and D is C with a later bias_dac.
+revisions of both cells, D is C with a later bias_dac, and E has the fine
+DAC of bias_dac failure notes 17 and 18 with the reworked ilo injector and
+quad_converter.
 
 1. Code steps inside one transient
 ----------------------------------
@@ -50,7 +52,7 @@ trtol is now 1000, so every step is the largest step and all codes of a band
 share one grid, and each crossing is refined on the cubic through four
 samples (sunquad.tuning.cubic_crossings). The same step then read 0.0522 %
 at 35 steps a cycle and 0.0526 % at 50, within 0.001 % of the reference.
-The bench runs 30 steps a cycle.
+The bench ran 30 steps a cycle until entry 8.
 
 3. Range ends still settling
 ----------------------------
@@ -106,11 +108,112 @@ ss         129.9            125.6           3.9              5.6
 6. Fine step at the 191 to 192 carry
 ------------------------------------
 
-Open. On revision D the tuning bench at tt gave a largest fine step of
-0.0675 % at band 15, code 191 to 192, above the 0.06 % of row fine_step_max.
-The neighbouring steps in that band were 0.042 to 0.052 %. On revision C the
+On revision D the tuning bench at tt gave a largest fine step of 0.0675 % at
+band 15, code 191 to 192, above the 0.06 % of row fine_step_max. The
+neighbouring steps in that band were 0.042 to 0.052 %. On revision C the
 largest step was 0.0574 % at tt (band 0, code 63 to 64), 0.0538 % at ss
-(band 15, 191 to 192) and 0.0597 % at ff (band 31, 254 to 255), so the major
-carries and the top of the fine range sit close to the limit. The step at a
-carry comes from the match of the fine DAC's bit weights, which belongs to
-bias_dac.
+(band 15, 191 to 192) and 0.0597 % at ff (band 31, 254 to 255).
+
+The DAC was not the cause. The code sweep of bias_dac alone at tt put every
+fine step of revision D within 0.97 to 1.01 of the mean step, and at the
+operating points of the bench v_fine moved by 92 uV from code 191 to 192 at
+band 15, as at its other carries. A reference run of the two codes (200
+steps a cycle, the usual truncation control, reltol 1e-4) gave 0.0472 %. The
+0.0675 % was an error of the bench's time grid, described in entry 8.
+
+7. Time step too small at ff
+----------------------------
+
+On revision D the ff run stopped at band 0, fine 191, where the transient
+aborted at 1.15 ns with a time step too small at node band4. The code alone,
+with the same netlists and the same largest step (87.689 ps), failed in the
+same way, and with a largest step of 87.688 ps it ran. With trtol at 1000 the
+step never shrinks for truncation error, and at 88 ps the trapezoidal rule
+leaves a node whose time constant is a few picoseconds with an error that
+changes sign at every step and hardly decays. The band4 pin behind its kit
+inverter is such a node, and it alternated between about 1 and 200 nV until
+Newton failed at every step size. The table gives the changes tried on the
+failing code alone.
+
+.. list-table:: Changes tried on band 0, fine 191 at ff (revision D)
+   :header-rows: 1
+
+   * - change
+     - result
+   * - abstol 1e-11, chgtol 1e-15 or itl4 100
+     - aborts at 1.15 ns
+   * - abstol 1e-10
+     - runs
+   * - usual truncation control (trtol 7)
+     - runs, but each code takes its own grid
+   * - Gear integration
+     - runs
+   * - xmu 0.49 or 0.45
+     - runs
+
+The bench now sets xmu to 0.49, which damps that ringing by about 4 % a step
+and keeps the trapezoidal rule for the oscillator. Over the 20 steps of
+bands 0 and 15 at tt (45 steps a cycle), xmu 0.49 left every step within
+0.003 % of the reference runs, as without it. The whole ff run completes on
+revision E.
+
+8. Step error of the 30-step grid
+---------------------------------
+
+Reference runs at tt (200 steps a cycle, usual truncation control, reltol
+1e-4) were made of all ten step pairs of bands 0 and 15 on revision D. They
+give steps that rise smoothly along the code, from 0.0406 to 0.0492 % in
+band 0 and from 0.0417 to 0.0505 % in band 15. At 30 steps a cycle the same
+pairs read up to 0.020 % away from them. The crossings of two codes one
+apart drifted apart by 0.1 to 0.5 ps from a steady progression, and linear,
+four-point cubic and Hermite crossings all gave the same drift, so the error
+lies in the simulated waveform and not in the crossing fit. A tighter reltol
+(1e-4) changed no frequency by more than 1e-7. The table gives the largest
+error against the reference runs for the 10 pairs of band 0 and band 15 and
+the CPU time a code at tt (xmu 0.49 from 45 steps on).
+
+.. list-table:: Fine step error against the step count (tt, revision D)
+   :header-rows: 1
+
+   * - steps a cycle
+     - largest step error
+     - CPU a code
+   * - 30
+     - 0.020 %
+     - 5.9 s
+   * - 45
+     - 0.0027 %
+     - 5.8 s
+   * - 50
+     - 0.0013 %
+     - 7.8 s
+   * - 60
+     - 0.0004 %
+     - 8.9 s
+
+The bench now runs 60 steps a cycle. The range ends keep their own
+truncation control and are not affected. On revision E a whole run takes
+5.2 CPU-minutes at tt, 4.4 at ss and 5.1 at ff, against 4.3 at tt with 30
+steps. The operating points and the range ends, about a third of the run,
+do not grow with the step count.
+
+9. Results on revision E
+------------------------
+
+The table gives the figures of the tuning bench on revision E (signoff sim
+at each corner, schematic).
+
+=========  ==========  ===========  ===========  ================  ===========
+corner     f_low       f_high       overlap      fine steps        fine range
+=========  ==========  ===========  ===========  ================  ===========
+tt         0.3004 GHz  0.8236 GHz   73.1 %       0.0385 to 0.0537  11.35 %
+ss         0.3041 GHz  0.7886 GHz   73.8 %       0.0378 to 0.0493  10.31 %
+ff         0.3489 GHz  0.9786 GHz   74.5 %       0.0420 to 0.0579  12.61 %
+=========  ==========  ===========  ===========  ================  ===========
+
+The fine steps are in percent. At tt and ff the smallest step is at band 0,
+code 0 to 1, and the largest at band 31, code 254 to 255, because the step
+grows along the code (bias_dac failure note 18). At ss the oscillator
+flattens at the top of band 31, so the smallest step lies there (code 254 to
+255) and the largest at band 15, code 254 to 255. The ss fine range (band
+31) and the ff top step are both about 3 % inside their limits.

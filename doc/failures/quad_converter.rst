@@ -1,0 +1,172 @@
+..
+   ===========================================================================
+   quad_converter.rst   Design failures met on the oscillator-to-CMOS converters
+   ===========================================================================
+
+quad_converter design failures
+==============================
+
+Each entry gives what failed, the cause, the fix or its state, and the run
+that showed it. Every figure is from the schematic, at the corner's process
+and supply. The tap path is timed from the oscillator's differential zero
+crossing (osc_ip minus osc_in) to tap_i at vdd/2, and the strobe path from
+the forwarded-clock pins to strobe, with delay_trim at code 128.
+
+1. Tap path drift against the strobe path
+-----------------------------------------
+
+Tracking holds the detector at its zero, so any difference in drift between
+the strobe path and the tap path moves the locked phase and detunes the
+oscillator (row drift_centring). The model bench put that error at 0.99 % at
+tt and 1.94 % at ss. Runs of the paths function of the model's block runs at
+-40 and 125 C (oscillator at band 25, fine 128 at tt and ss, forwarded clock
+1.2 GHz) split the drift by block. The table gives the change from -40 to
+125 C on the cells before this work.
+
+==============  ========  ========  ============
+part            tt (ps)   ss (ps)   ff (ps)
+==============  ========  ========  ============
+receiver        -10.4     -45.8     +10.0
+div16           +0.2      +0.8      +2.3
+delay_trim      +8.7      -127.0    +47.7
+tap path        +35.9     +28.5     +30.1 (to 85 C)
+tap - strobe    +37.5     +200.5    no figure
+==============  ========  ========  ============
+
+At ff the oscillator stops at 125 C, also with the converter replaced by an
+empty cell, so the ff tap figure runs to 85 C only and the ff difference has
+no figure. The ff strobe parts come from the same deck without the
+oscillator.
+
+Most of the tap drift comes from the pair stage. When hot, the oscillator's
+crossing level falls by about 80 mV and its swing shrinks (tt), while the
+tail current on the rppd reference barely changes, so the amp node switches
+later. Up to cmos_ip the converter adds about 30 ps at tt. At ss the stage
+crossings of the same runs moved by +15 ps at amp, +4 at mid, +4 at cmos and
++7 in the tap buffer.
+
+The following attempts were made on the converter, each on recorded
+oscillator waveforms replayed into the converter with the detector and div8
+as tap loads.
+
+================================================  =========================
+attempt                                           tap drift, tt / ss / ff
+                                                  (ff to 85 C), ps
+================================================  =========================
+none (reference)                                  +36.9 / +28.9 / +30.8
+first tap inverter starved by devices biased at   -71 / -406 / +3 (4u and
+vdd/2, to copy the trim comparators' slowing      8u); rising and falling
+when cold at ss                                   taps differ by up to
+                                                  350 ps at ss, and three
+                                                  sizings stopped toggling
+rppd and MIM node before the last tap inverter    -32 / -35 / -3
+RREF on rhigh, 0.5u by 4u (tails slower)          +12.7 / -10.4 / +21.4
+RREF on rhigh, 0.5u by 3u                         +23.7 / +5.6 / +27.0
+settled converter of entry 2                      +26.1 / +10.9 / +27.3
+================================================  =========================
+
+The starved inverter gave the wanted shape, far more drift at ss than at tt,
+but the charge held on its source nodes made the rising and falling tap
+edges drift differently, and either edge can be the lock point. It was
+dropped. The RC node drifts alike at every corner, so it only shifts the
+difference. The reference on rhigh lowers the tail current cold and raises
+it hot and was kept (entry 2 sets its length).
+
+With the converter of entry 2 and the two-node delay_trim (delay_trim
+failures, entry 6), the same path runs give the table below. The bench
+benches/outpath/path_drift.py makes the same two runs from build/xschem at
+one corner and prints each part's drift (tt: tap minus strobe 7.1 ps, about
+80 CPU-seconds).
+
+==============  ========  ========  ==================
+part            tt (ps)   ss (ps)   ff (ps)
+==============  ========  ========  ==================
+receiver        -10.4     -45.9     +10.0
+div16           +0.2      +0.8      +2.3
+delay_trim      +32.0     -63.7     +55.0
+tap path        +29.1     +11.1     +39.2 (to 85 C)
+tap - strobe    +7.3      +119.9    no figure
+==============  ========  ========  ==================
+
+The tt difference is inside the 20 ps that the row allows there. The ss
+difference of about 120 ps is not, and it comes from the trim comparators,
+whose slowing when cold at 1.14 V on slow devices has no counterpart in the
+tap path. The row stays unmet at ss.
+
+Note that these path runs hold the codes, so the oscillator runs far from
+0.6 GHz at the ends of the range (band 25, fine 128 gave about 0.44 GHz at
+-40 C and 1.13 GHz at 125 C at tt). The model bench run on the settled cells
+at tt, which runs the paths at the tracked frequency, printed no
+drift_error_pct, because at -40 C the top code (band 31, fine 255) reached
+only 0.542 GHz.
+
+2. I/Q error from the converter offset
+--------------------------------------
+
+Two of ten quadrature samples gave 4.17 and 4.08 deg, with the converter's
+share at 2.63 and 2.43 deg (quadrature failures, entry 2). A deck of ten
+quad_converter instances on shared trapezoid inputs (0.66 to 1.20 V, 0.34 ns
+edges, 0.6 GHz, 500 ohm source, 8 fF on each CMOS output and 25 fF on each
+tap) with the kit's mismatch models at tt gives the spread of the 40 rising
+CMOS delays. Keeping mismatch in one group of devices at a time (seed 1)
+split the 3.34 ps spread into the input pairs 2.20 ps, the mirror loads
+1.35 ps, the first inverters 1.63 ps, and tails, second inverters and
+cross-coupling 1.20 ps. The table gives the variants tried.
+
+=====================================  ========  =======  ============
+variant                                spread    delay    power an
+                                       (ps)      (ps)     instance (mW)
+=====================================  ========  =======  ============
+reference (pair 2u/0.18u, loads        3.34      244.7    0.75
+2u/0.26u, tail 3u/0.5u)
+pair 3u/0.18u, loads 3u/0.4u, first    4.57      311.5    0.67
+inverter at 0.18u, RREF on rhigh 4u
+RREF on rhigh 4u alone                 3.91      254.8    0.69
+RREF on rhigh 3u (kept below)          3.31      243.9    0.76
+pair 3u                                3.25      255.2    0.77
+pair 3u, loads 3u/0.26u, tail 4.5u     2.75      229.8    0.96
+as above, first inverter 3u/1.5u       2.61      229.0    0.98
+the same with a 4u pair                2.67      238.8    0.98
+=====================================  ========  =======  ============
+
+Longer devices slowed the amp node, and a threshold mismatch after the pair
+costs more time on a slower node, so the spread grew. More tail current
+works the other way. The settled converter has a 3u by 0.18u pair (about
+15 fF on each oscillator node, by the estimate that gave 10 fF before), 3u
+by 0.26u mirror loads, 4.5u tails on an rhigh reference of 0.5u by 3u, and
+a 3u/1.5u first inverter. Its spread is 2.61 ps with seed 1 and 2.83 ps
+with seed 2 (0.56 and 0.61 deg at 0.6 GHz), against 3.34 and 3.48 ps for the
+old converter with the same seeds. The four converters take about 0.23 mW
+more in this deck, from the larger tail current.
+
+The output path bench (benches/outpath/outpath.py) at tt without mismatch
+gives 0.01 deg of I/Q error, a duty cycle of 49.68 to 49.74 % and 0.91 mW
+in the converter at 0.6 GHz on the settled cell.
+
+The quadrature bench (benches/quadrature/quadrature.py, by hand at tt) was
+run again on the settled cells, whose ilo and bias_dac had also changed
+since the earlier table. The table gives the I/Q error and the converter's
+share in the worse pair at 0.6 GHz.
+
+====  =========  ==============  ===============  ===================
+seed  I/Q error  earlier table   converter share  oscillator share
+      (deg)      (deg)           (deg)            (deg)
+====  =========  ==============  ===============  ===================
+1     1.42       1.20
+2     2.71       3.05
+3     3.89       3.74            -1.73            -1.77
+4     4.03       3.87            -1.46            -2.85
+5     1.99       2.38
+6     3.38       4.17            +1.68            +0.91
+7     3.70       4.08            -2.00            -0.84
+8     1.81       2.21
+9     2.11       2.00
+10    1.64       1.39
+====  =========  ==============  ===============  ===================
+
+The two samples that the converter pushed over the limit now pass, with the
+converter's share down from 2.63 and 2.43 deg to 1.68 and 2.00 deg. Seed 4
+now reaches 4.03 deg, and there the oscillator's share (-2.85 deg on the
+complementary pair) is twice the converter's. The duty cycle stayed within
+48.6 to 51.4 % in every sample. One of ten samples is above 4 deg, so the
+row iq_error stays unmet.
