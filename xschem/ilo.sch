@@ -199,7 +199,7 @@ C {lab_pin.sym} 2140 -480 0 0 {name=l121 lab=pbias}
 C {lab_pin.sym} 2180 -450 0 0 {name=l122 lab=pbias}
 C {lab_pin.sym} 2180 -510 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 2180 -480 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -480 0 0 {name=MINJ_TAIL w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -480 0 0 {name=MINJ_TAIL w=9.6u l=0.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 -480 0 0 {name=l125 lab=pbias}
 C {lab_pin.sym} 2720 -450 0 0 {name=l126 lab=inj_src}
 C {lab_pin.sym} 2720 -510 0 0 {name=l127 lab=vdd}

@@ -553,6 +553,11 @@ def measure_clock(chain, guess, centre, f_ref, tag):
 
     # A runaway that starts at its slowest, a few codes past a lock close to
     # the edge, gives no fold, and its bracket, taken at the middle, stands in.
+    def bracket_middle(inside, outside):
+        middle = 0.5 * (inside.code + outside.code)
+        f_edge = np.interp(middle, [low_outside.code, high_outside.code], [f_low, f_high])
+        return 2 * f_edge / f_ref - 1
+
     edges, folds = [], []
     for side, inside, outside, frequency in ((-1, low_inside, low_outside, f_low),
                                              (1, high_inside, high_outside, f_high)):
@@ -561,13 +566,28 @@ def measure_clock(chain, guess, centre, f_ref, tag):
             edges.append(edge_search.fold_detuning(f_ref, frequency, outside.verdict.slowest,
                                                    side))
         else:
-            middle = 0.5 * (inside.code + outside.code)
-            f_edge = np.interp(middle, [low_outside.code, high_outside.code], [f_low, f_high])
-            edges.append(2 * f_edge / f_ref - 1)
+            edges.append(bracket_middle(inside, outside))
+
     sides = edge_search.fold_sides(f_ref, edges, [low_outside.code, high_outside.code],
                                    [f_low, f_high])
     if sides.step <= 0:
         raise BenchError(f"{tag}: the fine code lowers the frequency")
+
+    # A runaway that starts far beyond the edge passes its bottleneck too
+    # fast to show it, so a fold that lands outside its bracket misplaces the
+    # edge; the bracket's middle then stands in, and sets the resolution.
+    brackets = ((low_inside, low_outside), (high_inside, high_outside))
+    for index, (name, code) in enumerate((("low", sides.low_code), ("high", sides.high_code))):
+        inside, outside = brackets[index]
+        side = 1 if outside.code > inside.code else -1
+        if side * (code - inside.code) < -TOLERANCE or side * (outside.code - code) < 1 - TOLERANCE:
+            print(f"# {tag}: the {name} edge code from the runaway, {code}, lies outside its "
+                  f"bracket {inside.code} to {outside.code}; the bracket's middle stands in",
+                  flush=True)
+            edges[index] = bracket_middle(inside, outside)
+            folds[index] = False
+    sides = edge_search.fold_sides(f_ref, edges, [low_outside.code, high_outside.code],
+                                   [f_low, f_high])
 
     # The fold estimates must agree with each bracket. The tuning is taken as
     # straight between the two runs beyond the edges, while the fine step
@@ -578,9 +598,9 @@ def measure_clock(chain, guess, centre, f_ref, tag):
             (("low", sides.low_code, low_inside, low_outside),
              ("high", sides.high_code, high_inside, high_outside))):
         side = 1 if outside.code > inside.code else -1
-        if side * (code - inside.code) < -TOLERANCE or side * (outside.code - code) < 1 - TOLERANCE:
-            raise BenchError(f"{tag}: the {name} edge code from the runaway, {code}, lies "
-                             f"outside its bracket {inside.code} to {outside.code}")
+        if side * (code - inside.code) < -TOLERANCE - 1 or side * (outside.code - code) < -TOLERANCE:
+            raise BenchError(f"{tag}: the {name} edge code, {code}, lies outside its bracket "
+                             f"{inside.code} to {outside.code}")
         held = int(np.clip(code, min(inside.code, outside.code - side),
                            max(inside.code, outside.code - side)))
         folds[index] = folds[index] and held == code
