@@ -50,7 +50,8 @@ item stands in signoff/pending.
        design, see S2).
      - Logic bench cases cold_start_between_bands and band_gap_sweep (11
        starts 0.1 % apart across a band midpoint, random clock phases;
-       worst 15.12 us and 0.080 % off centre, model around the logic).
+       worst 13.49 us and 0.085 % off centre, model around the logic, CI
+       run of commit a414fa6).
    * - R3
      - An independent fine DAC adds a fixed conductance a code, so the
        relative fine step falls about as 1/f and spans 2.5:1 over the bands.
@@ -74,10 +75,10 @@ item stands in signoff/pending.
      - Review bench r4_operating_point (receiver and ilo at tt, ss and ff:
        injector tail headroom, receiver saturation margin at full swing) and
        r4_ref_toggle (inj_en low, 0.8 GHz, 200 mV: ref_cmos toggles every
-       cycle), both run by make review in CI. On the reworked ilo (injector
-       current from the band chain, tail 24 um) the headroom is 0.391, 0.293
-       and 0.485 V and the saturation margin 0.159, 0.086 and 0.204 V at tt,
-       ss and ff, with 30 ref_cmos edges in 30 cycles (schematic).
+       cycle), both run by make review in CI. With the injector tail at 0.4
+       of ibias_inj (9.6 um) the headroom is 0.450, 0.358 and 0.541 V at tt,
+       ss and ff (make review, schematic); with the 24 um tail it was 0.391,
+       0.293 and 0.485 V.
        The injector tail was first widened from 4 to 16 um after an ss run
        showed -0.046 V. The receiver's gain falls to 2.41 at ff, 1.14 V,
        125 C (benches/injection/crossings.py), listed in signoff/pending.
@@ -88,9 +89,9 @@ item stands in signoff/pending.
      - No filter capacitor on the injection node; at least half the injected
        2f current reaches the steering pair.
      - Review bench r5_current_division (ilo at 0.8 and 1.2 GHz, tt), run by
-       make review in CI: on the reworked ilo 0.66 of the injected 2f
-       current reaches the steering pair at 0.8 GHz and 0.69 at 1.2 GHz
-       (schematic, tt). Row lock_range on the injection bench follows; that
+       make review in CI: 0.61 of the injected 2f current reaches the
+       steering pair at 0.8 GHz and 0.66 at 1.2 GHz with the 9.6 um
+       injector tail (schematic, tt). Row lock_range on the injection bench follows; that
        bench runs by hand (make injection), outside CI for its CPU time.
    * - R6
      - Bands reach about 0.3 to 0.95 GHz at tt, so a 1.4 GHz forwarded clock
@@ -157,10 +158,11 @@ item stands in signoff/pending.
      - moderate
      - Edges predicted from the locked phase at two detunings, then one run
        each side of each edge; the logic fault aimed at the logic bench.
-     - The injection bench predicts the edges from two locked runs and
-       checks each side once, but still takes 37 to 39 CPU-minutes a corner
-       (signoff/pending, injection_cpu_time). CPU time of each bench and the
-       wall time of the CI run are in the README.
+     - The injection bench chains short runs from each other's final state,
+       predicts the edges from two locks and decides a runaway at its
+       slowest point; it takes 11 to 14 CPU-minutes a corner, so it stays
+       outside CI (signoff/pending, injection_cpu_time). CPU time of each
+       bench and the wall time of the CI run are in the README.
    * - S1
      - After calibration at -40 C, a 5 % change of the 2 ns CMOS strobe path
        moves the strobe 100 ps (43 deg at 1.2 GHz) while the oscillator taps
@@ -175,11 +177,14 @@ item stands in signoff/pending.
        retiming: 5 to 6 ps against 13 to 16 ps from -40 to 125 C, and 12 to
        22 ps against 53 to 96 ps from 1.14 to 1.26 V (schematic, tt, ss and
        ff). The delay_trim bench shows the trim itself drifting by -121 ps at
-       ss from -40 to 125 C at code 128, so the case still holds. Row
-       drift_centring (model bench, strobe and tap delays from transistor
-       runs at -40 and 125 C) gives 0.99 % at tt and 1.94 % at ss against
-       0.5 %: the tap path slows while the strobe path does not, and no
-       matched tap delay is built (signoff/pending).
+       ss from -40 to 125 C at code 128, so the case still holds. After the
+       quad_converter and delay_trim rework the tap path drifts 7 ps against
+       the strobe path at tt and 120 ps at ss from -40 to 125 C
+       (benches/outpath/path_drift.py, make path-drift, schematic). Row
+       drift_centring (model bench) has no figure: at fixed codes the
+       oscillator runs 2.7 times faster at 125 C than at -40 C, so no code
+       gives 0.6 GHz at one end of the range (signoff/pending,
+       temperature_drift).
    * - S2
      - With a 0.03 % fine step and a 3.6 % band step, the fine range (7.65 %)
        cannot hold the band step, both edges of a 2.5 % locking range and
@@ -188,9 +193,10 @@ item stands in signoff/pending.
      - serious
      - bias_dac is designed for a band step of 2.5 % or less and a fine step
        of 0.04 to 0.06 %, so the fine range is at least 10 % in every band.
-     - Rows fine_range (tuning bench: 12.0 % at tt, 11.4 % at ss, no ff
-       figure yet) and lock_range_max (injection bench, by hand: 4.49 % at
-       tt, missed), and the logic bench's cold starts between bands.
+     - Rows fine_range (tuning bench: 11.4 % at tt, 10.3 % at ss, 12.6 % at
+       ff) and lock_range_max (injection bench, by hand, outside CI: 2.03 %
+       at ss with the injector tail at 0.4 of ibias_inj), and the logic
+       bench's cold starts between bands.
    * - S3
      - A 45 ps trim step at ss is 19 deg of a 1.2 GHz forwarded clock; tracking
        to the detector's zero then costs sin 19 deg of the locking range,
@@ -198,11 +204,11 @@ item stands in signoff/pending.
      - serious
      - delay_trim has 8 bits with a step of 12 ps or less at ss (trim[7:0],
        reset 128).
-     - The delay_trim bench prints the step: 11.4 ps at most at ss and a
-       1.48 ns range at ff (schematic). Row centring (model bench with
-       the logic, after the trim search and tracking): 0.36 % at tt and
-       0.26 % at ss; the logic bench's locked-phase cases sweep the strobe
-       offset.
+     - The delay_trim bench prints the step: 11.7 ps at most at ss and a
+       1.48 ns range at ff after the trim rework (schematic). Row centring
+       (model bench with the logic, after the trim search and tracking):
+       0.094 % at tt, 0.046 % at ss and 0.193 % at ff; the logic bench's
+       locked-phase cases sweep the strobe offset.
    * - L1
      - Free-running runs at the code ends gave band 0, fine 0 at 0.412,
        0.426 and 0.457 GHz at tt, ss and ff, so the range never reached
@@ -222,8 +228,11 @@ item stands in signoff/pending.
      - ibias_inj now comes from the band chain's output, so the injector's
        current follows the band current.
      - Rows lock_range, lock_range_stretch, lock_range_max and
-       centring_transistors (injection bench). The range is still 3.3 to
-       4.8 % at tt and ff (signoff/pending).
+       centring_transistors (injection bench, outside CI for its CPU time).
+       With the injector tail at 0.4 of ibias_inj the sides are 1.10 and
+       2.03 % at ss (schematic, by hand); the stretch row is missed because
+       the range lies further above the free-running frequency than below
+       (doc/failures/injection.rst).
    * - L3
      - After a band write the oscillator was still 3.4 % off 37 ns later.
      - serious
@@ -252,6 +261,9 @@ item stands in signoff/pending.
      - The loop bench took 17 to 22 CPU-minutes a corner.
      - moderate
      - Shorter dead time before injection enable and a shorter settle.
+       The start entry's band wait later added 217 ns of whole-loop
+       transient before injection, so the bench takes 23 to 32
+       CPU-minutes a corner (signoff/pending, loop_cpu_time).
      - CPU time a bench and corner in the README.
    * - L7
      - Strobe-path drift, fine range and trim resolution (cases S1 to S3).
@@ -269,8 +281,9 @@ item stands in signoff/pending.
      - moderate
      - Applies once the ilo is drawn: each circuit fault then patches the
        layout script too.
-     - Faults timing_capacitor (tuning bench, row range_low) and
-       injector_drains (model bench, row model_lock_range).
+     - Fault timing_capacitor (tuning bench, row range_low) in sign-off;
+       injector_drains (model bench, row model_lock_range) waits in
+       signoff/pending while its row fails at ss on a clean copy.
    * - W3
      - A mend found at the crossings after the layout would resize devices
        inside the drawn cell.
@@ -287,7 +300,10 @@ item stands in signoff/pending.
      - Register writes that open the loop in manual mode would let the loop
        rows pass with the digital loop open.
      - serious
-     - A start entry (CTRL entry 1 or 2) loads band, fine and trim and
+     - A start entry (CTRL entry 1 or 2) loads band, fine and trim, waits
+       WAIT[7:0] strobes with injection off for the band to settle, and
        starts the sequencer at injection or at tracking.
-     - The loop bench's log of the fine code moving under the loop filter;
-       the logic's directed bench checks the entry's latency.
+     - The loop bench starts through entry 2 alone, from the reset codes,
+       and logs the fine code moving under the loop filter; the logic
+       bench's case entry_three_bands_away and the directed bench check the
+       entry's wait.

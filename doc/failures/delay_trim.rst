@@ -125,3 +125,13 @@ ff      1477        4.44           6.30           105
 With 13.40 um capacitors the smallest step fell at 127 to 128 (6.05 ps at
 ss, 2.16 ps at ff). The ss step of 11.67 ps at code 64 is within the 12 ps
 limit by a small margin.
+
+8. Schematic that netlists with an error code
+---------------------------------------------
+
+What failed: after the stage merge, xschem wrote a correct netlist of
+delay_trim but exited with code 10, so `make netlists` stopped on a fresh
+clone. Cause: two net labels (xc and xd at the bit-7 capacitors) were
+placed twice at the same point, which xschem reports as overlapped
+instances. Fix: the second copy of each label was removed; the netlist is
+unchanged line for line (xschem run on every schematic, exit code 0).

@@ -420,3 +420,26 @@ failed. The benches now use 0.395 and 0.375 V (about 0.6 GHz at tt), start
 their search near 0.4 and 0.6 GHz outputs with a 7 GHz/V first slope, and
 feed about 25 uA into ibias_inj, as the band chain does near mid-band. They
 then gave the headroom and current shares in the review table.
+
+13. Frequency against temperature at fixed codes
+------------------------------------------------
+
+What failed: row drift_centring has no figure at any corner. The model
+bench now runs its -40 C and 125 C path runs at codes that give the tracked
+frequency at that temperature, and no code does at one end: band 31, fine
+255 reaches 0.540 GHz at tt and 0.312 GHz at ss at -40 C, and band 0, fine
+0 runs at 0.887 GHz at ff and 125 C (model bench, schematic). At tt, band
+25, fine 128 runs at 0.419, 0.602 and 1.120 GHz at -40, 27 and 125 C, a
+factor of 2.7. The oscillator did not stop at ff and 125 C at the codes
+that its frequency allows; the stop of model note 12 came from running it
+at band 20, where its current is far above the range.
+
+Cause: the same as notes 10 and 11. The tails run near threshold from the
+constant-gm reference, whose current rises with temperature, and the
+frequency follows the tail current. The spread over temperature at one
+process is larger than the spread over the crossings, so the range that
+the tuning bench measures at each corner's own temperature does not hold
+over the operating range. Fix: not taken. It needs the tail bias of note 11
+(a reference that holds the oscillator's f / I over temperature), which
+moves every band and the fine span, so it comes before the ilo is drawn
+(signoff/pending, temperature_drift and crossings_runs).

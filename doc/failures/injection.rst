@@ -358,3 +358,57 @@ settings, which has not been run. The same run had finished 1.0 GHz (band
 12, lower edge between codes 95 and 101, free-running 1.80 % below half the
 clock at 95 and 2.36 % above at 179, where the upper runaway was), so ff has
 no figures.
+
+11. Injector tail at 0.4 of ibias_inj
+-------------------------------------
+
+What failed: with the tail at a third of ibias_inj (entry 9) the model
+bench's locking-range bound fell to 0.96 % at tt and 0.77 % at ss against
+the 1.0 % of row model_lock_range, because the bound from the phase
+response to one injected period reads about 0.8 of this bench's smaller
+side. Fix taken: MINJ_TAIL at 9.6 um in three fingers (0.4 of ibias_inj).
+The table gives the injection bench by hand at ss and ff with that tail
+(signoff's environment, schematic).
+
+======  =======  ====  ==========  =========  =========  ==========
+corner  clock    band  edge codes  below (%)  above (%)  centre (%)
+======  =======  ====  ==========  =========  =========  ==========
+ss      0.8 GHz  9     92, 177     1.926      2.034      +0.090
+ss      1.0 GHz  17    121, 185    1.392      1.616      +0.117
+ss      1.2 GHz  23    135, 184    1.098      1.279      +0.117
+ff      0.8 GHz  3     112, 197    1.692      2.529      +0.450
+ff      1.0 GHz  12    98, 181     2.012      2.206      +0.120
+ff      1.2 GHz  19    78, 158     2.100      2.007      -0.034
+======  =======  ====  ==========  =========  =========  ==========
+
+The model bench then gave 1.18 % at tt, 0.87 % at ss and 1.21 % at ff, so
+the ss bound is still missed, and at ff the upper side at 0.8 GHz reaches
+2.53 % against the 2.5 % of lock_range_max. The three tails tried (24, 8
+and 9.6 um) show that no single injector current meets both rows: the ss
+bound needs about 0.46 of ibias_inj and the ff upper side allows about 0.39.
+The gap comes from the range lying further above the free-running frequency
+than below (entry 9), which widens the larger side at ff, and from the
+model's bound reading low against this bench. The ff run at 0.8 GHz took
+its lower edge from a 35-code bracket, so its centring figure carries a
+resolution of about 0.8 %.
+
+The tt run of the same bench stopped at 1.0 GHz: the fold of the upper
+runaway at code 191, twelve codes beyond the last lock at 179, put the edge
+at code 161, inside the lock. A runaway that starts far beyond the edge
+passes its bottleneck too fast to show it. The bench now takes the
+bracket's middle when a fold lands outside its bracket, and says so. Run
+again at tt by hand (`injection.py --corner tt`, schematic, 14.0
+CPU-minutes on a loaded machine), it gave the figures below, the upper
+edge at 1.0 GHz from the middle of the 179 to 191 bracket.
+
+======  =======  ====  ==========  =========  =========  ==========
+corner  clock    band  edge codes  below (%)  above (%)  centre (%)
+======  =======  ====  ==========  =========  =========  ==========
+tt      0.8 GHz  9     127, 214    1.792      2.142      +0.196
+tt      1.0 GHz  18    97, 185     1.618      2.307      +0.360
+tt      1.2 GHz  24    96, 166     1.337      1.918      +0.310
+======  =======  ====  ==========  =========  =========  ==========
+
+So at tt and ss the rows lock_range, lock_range_max and
+centring_transistors are met by hand, and at ff lock_range_max is missed
+by 0.03 %.

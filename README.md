@@ -18,93 +18,98 @@ in_p/in_n --> receiver --rx_p/n--> injector --tail_i/tail_q--> ilo (I and Q stag
 
 ## 2 Results
 
-The design now calibrates itself in the model: the sequencer in sunquad_ctrl finds the band, locks as a bang-bang PLL, enables injection, searches both edges of the locking range, centres the fine code, trims the detector and tracks. The tables give the figures of this cut. Every transistor figure comes from a schematic simulation in ngspice with the kit's models (nothing is extracted yet), and every model figure from the edge-by-edge model in model/, run with the real logic under cocotb. Rows of the specification that are not met, or not judged in CI, stand in signoff/pending with their figures and reasons.
+The design calibrates itself in the model and locks on transistors: the sequencer in sunquad_ctrl finds the band, locks as a bang-bang PLL, enables injection, searches both edges of the locking range, centres the fine code, trims the detector and tracks, and the whole transistor loop starts through the logic's start entry. Every transistor figure comes from a schematic simulation in ngspice with the kit's models (nothing is extracted yet), and every model figure from the edge-by-edge model in model/, run with the real logic under cocotb. Rows of the specification that are not met, or not judged in CI, stand in signoff/pending with their figures and reasons.
 
 ### 2.1 Rows judged in CI
 
-The table lists the rows judged by the sign-off configuration and their figures in the CI run of section 2.3, with the bench that makes each.
+The table lists the rows judged by the sign-off configuration and their figures in the CI run of section 2.3 (commit a414fa6), with the bench that makes each.
 
 | row | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| range_low, band 0 fine 0 | 0.292 GHz | 0.294 GHz | no figure | at most 0.40 GHz | tuning bench, schematic |
-| range_high, band 31 fine 255 | 0.792 GHz | 0.767 GHz | no figure | at least 0.60 GHz | tuning bench, schematic |
-| band_overlap | 74.2 % | 74.4 % | no figure | at least 20 % | tuning bench, schematic |
-| fine_step_min | 0.0392 % | 0.0319 % | no figure | at least 0.03 % | tuning bench, schematic |
-| fine_step_max | 0.0675 % (missed) | 0.0499 % | no figure | at most 0.06 % | tuning bench, schematic |
-| fine_range | 12.0 % | 11.4 % | no figure | at least 10 % | tuning bench, schematic |
-| model_lock_range | 3.02 % | 2.27 % | no figure | at least 1.0 % | model bench, model on schematic block runs |
-| centring | 0.361 % | 0.265 % | no figure | within 0.5 % | model bench with the logic |
-| drift_centring | 0.989 % (missed) | 1.94 % (missed) | no figure | within 0.5 % | model bench with the logic |
-| jitter_injection | 8.39 ps | 21.9 ps (missed) | no figure | at most 10 ps | model bench: ISF and .noise estimate plus the model's dither |
-| jitter_fallback | 184 ps (missed) | 192 ps (missed) | no figure | at most 25 ps | model bench: ISF and .noise estimate plus the model's dither |
-| bandwidth_fallback | 0.643 MHz | 0.810 MHz | no figure | at most 2 MHz | model bench with the logic |
-| bandwidth_tracking | 0.041 MHz | 0.181 MHz | no figure | at most 2 MHz | model bench with the logic |
-| loss_flag | 4.29 | 4.59 | no figure | at most 8 divided cycles | model bench with the logic |
-| holdover | 0.364 % | 0.292 % | no figure | at most 1 % | model bench with the logic |
-| cold_start | 17.5 us | 17.7 us | no figure | at most 20 us | model bench with the logic |
-| lock_typical, lock: forwarded-clock cycles held within 5 deg | 229 | 223 | 229 | at least 200 | loop bench: whole transistor loop with the logic in d_cosim, 1.2 GHz, schematic |
-| half_period: shortest output half period | 49.6 % | 49.5 % | 49.6 % | at least 40 % | loop bench, schematic |
-| power_analog: analog blocks locked at 1.2 GHz | 4.67 mW | 4.40 mW | 4.98 mW | at most 12 mW at tt | loop bench, schematic |
-| model_agreement: rms model minus transistor phase after the start step | 2.92 % | 3.48 % | 3.73 % | at most 20 % | loop bench, model against the schematic loop |
-| start error against the final phase | 61.8 deg | 62.3 deg | 61.1 deg | 60 +-15 deg asked of the bench | loop bench, schematic |
-| logic_bench, logic_cases | 0 failures in 17 cases | | | 0 failures, 3 cases or more | logic bench, model around the logic (synthetic typical set), once |
+| range_low, band 0 fine 0 | 0.299 GHz | 0.303 GHz | 0.347 GHz | at most 0.40 GHz | tuning bench, schematic |
+| range_high, band 31 fine 255 | 0.821 GHz | 0.787 GHz | 0.976 GHz | at least 0.60 GHz | tuning bench, schematic |
+| band_overlap | 73.2 % | 73.8 % | 74.6 % | at least 20 % | tuning bench, schematic |
+| fine_step_min | 0.0385 % | 0.0380 % | 0.0424 % | at least 0.03 % | tuning bench, schematic |
+| fine_step_max | 0.0538 % | 0.0494 % | 0.0582 % | at most 0.06 % | tuning bench, schematic |
+| fine_range | 11.4 % | 10.4 % | 12.7 % | at least 10 % | tuning bench, schematic |
+| model_lock_range | 1.18 % | 0.870 % (missed) | 1.21 % | at least 1.0 % | model bench, model on schematic block runs |
+| centring | 0.094 % | 0.046 % | 0.193 % | within 0.5 % | model bench with the logic |
+| drift_centring | no figure | no figure | no figure | within 0.5 % | model bench with the logic (no code gives 0.6 GHz at one end of the temperature range) |
+| jitter_injection | 16.2 ps (missed) | 20.3 ps (missed) | 17.9 ps (missed) | at most 10 ps | model bench: ISF and .noise estimate plus the model's dither |
+| jitter_fallback | 185 ps (missed) | 156 ps (missed) | 167 ps (missed) | at most 25 ps | model bench: ISF and .noise estimate plus the model's dither |
+| bandwidth_fallback | 1.19 MHz | 1.19 MHz | 0.83 MHz | at most 2 MHz | model bench with the logic |
+| bandwidth_tracking | 0.072 MHz | 0.104 MHz | 0.071 MHz | at most 2 MHz | model bench with the logic |
+| loss_flag | 4.71 | 5.02 | 4.42 | at most 8 divided cycles | model bench with the logic |
+| holdover | 0.120 % | 0.041 % | 0.515 % | at most 1 % | model bench with the logic |
+| cold_start | 17.5 us | 16.9 us | 17.3 us | at most 20 us | model bench with the logic |
+| iq_error, worst of 20 mismatch samples | 4.02 deg (missed, 1 of 20) | | | at most 4 deg | quadrature bench, 0.4 and 0.6 GHz outputs, schematic |
+| duty_low, duty_high, 20 mismatch samples | 48.20 to 51.41 % | | | 47 to 53 % | quadrature bench, schematic |
+| fallback_lock | 9218 | 8385 | 9173 | at least 200 cycles | fallback bench: settling run with blocks fitted at the corner |
+| fallback_count, fallback_sign | 0, 0 of 10 | 0, 0 of 10 | 0, 0 of 10 | 0 | fallback bench: ten detections early and ten late on transistors, schematic |
+| lock_typical, lock: forwarded-clock cycles held within 5 deg | 257 | 241 | 266 | at least 200 | loop bench: whole transistor loop with the logic in d_cosim, 1.2 GHz, started through start entry 2, schematic |
+| half_period: shortest output half period | 49.5 % | 49.3 % | 49.3 % | at least 40 % | loop bench, schematic |
+| power_analog: analog blocks locked at 1.2 GHz | 4.73 mW | 4.54 mW | 5.23 mW | at most 12 mW at tt | loop bench, schematic |
+| model_agreement: rms model minus transistor phase after the start step | 8.34 % | 5.53 % | 8.50 % | at most 20 % | loop bench, model against the schematic loop |
+| start error against the final phase | 61.4 deg | 62.0 deg | 60.3 deg | 60 +-15 deg asked of the bench | loop bench, schematic |
+| logic_bench, logic_cases | 0 failures in 18 cases | | | 0 failures, 3 cases or more | logic bench, model around the logic (synthetic typical set), once |
 | reset_unknowns | 0 bits | | | 0 | Icarus reset test, once |
 | ilo_top_frequency (schematic) | 1.64 GHz | 1.15 GHz | 2.44 GHz | at least 0.60 GHz | signoff/ilo.toml, bench ilo_alone, schematic |
 
-At ff the tuning bench stops (its transient at band 0, fine 191 aborts with a time step too small at a code pin's driver) and the model bench stops (the oscillator dies in its 125 C path run), so those rows have no ff figure and stand in signoff/pending. The locking-range, centring-on-transistors and fallback rows are not judged in CI (section 2.2).
+The faults of the configuration are the loss threshold doubled in the logic, which the logic bench catches, and the timing-capacitor slip in the ilo, which the tuning bench catches on row range_low. The locking-range and centring-on-transistors rows are not judged in CI (section 2.2).
 
 ### 2.2 Figures from runs outside CI
 
-The benches below run by hand (make targets in section 3), because their CPU time does not fit CI yet or they have not completed; their rows stand in signoff/pending.
+The benches below run by hand (make targets in section 3), because their CPU time does not fit CI or they are studies; their rows stand in signoff/pending.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| locking range, smaller and larger side, worst of 0.8, 1.0 and 1.2 GHz | 3.32 and 4.49 % at tt, 3.78 and 4.76 % at ff | at least 1.0, at most 2.5 % | injection bench (benches/injection/injection.py), schematic |
+| locking range, smaller side, worst of 0.8, 1.0 and 1.2 GHz | 1.34 % at tt, 1.10 at ss, 1.69 at ff | at least 1.0 % (2.0 % stretch) | injection bench (make injection), schematic, injector tail 0.4 of ibias_inj |
+| locking range, larger side | 2.31 % at tt, 2.03 at ss, 2.53 at ff (missed) | at most 2.5 % | injection bench, schematic |
+| free-running error at the midpoint of the edge codes | 0.360 % at tt, 0.117 at ss, 0.450 at ff | within 0.5 % | injection bench, schematic |
 | pin amplitude of the forwarded clock | 193 to 210 mV peak-to-peak differential | 200 mV | injection bench, schematic |
-| I/Q error under mismatch, 10 samples at tt | 1.20 to 4.17 deg, 2 samples above 4 deg | at most 4 deg | quadrature bench by hand, seeds 1 to 10, schematic |
-| duty cycle under mismatch, 10 samples at tt | 48.18 to 51.74 % | 47 to 53 % | quadrature bench by hand, schematic |
-| range at the code ends | 0.294 to 0.774 GHz at tt, 0.293 to 0.747 at ss, 0.343 to 0.919 at ff | 0.4 to 0.6 GHz covered | bias_dac with ilo, free-running (benches/bias_dac/bias_dac_ilo.py), schematic |
-| band settling to 0.1 % of frequency | 98 to 129 ns at tt, ss and ff | within the sequencer's band wait | benches/bias_dac/band_settle.py, schematic |
-| bias start-up from a supply ramp | 417 ns at tt, 476 at ss, 364 at ff | 0.5 us budget | benches/bias_dac/bias_dac_settle.py, schematic |
-| injector tail headroom (Vds - Vdsat) | 0.391 V at tt, 0.293 V at ss, 0.485 V at ff | above 0 | review bench r4_operating_point, schematic |
-| injected 2f current reaching the steering pair | 0.66 at 0.8 GHz, 0.69 at 1.2 GHz, tt | at least 0.5 | review bench r5_current_division, schematic |
-| logic cold start at 0.8, 1.0 and 1.2 GHz | 17.82, 14.15 and 11.95 us | 20 us | logic bench, model around the logic, synthetic typical set |
-| logic synthesis | 5,250 cells (580 flip-flops) | | Yosys generic synthesis of sunquad_ctrl |
+| frequency at fixed codes over temperature | 0.419, 0.602 and 1.120 GHz at -40, 27 and 125 C (tt, band 25, fine 128); band 31 fine 255 reaches 0.540 GHz at tt and -40 C | 0.4 to 0.6 GHz at every temperature | model bench's code search at -40 and 125 C, schematic |
+| tap path against strobe path, -40 to 125 C | +7 ps at tt, +120 ps at ss | about 20 ps at tt, 50 ps at ss for drift_centring | benches/outpath/path_drift.py (make path-drift), schematic |
+| delay_trim range and largest step | 1854, 2285 and 1477 ps, 8.6, 11.7 and 6.3 ps at tt, ss and ff | 1.4 ns at ff, 12 ps at ss | delay_trim bench, schematic |
+| quad_converter input offset | 2.6 to 2.8 ps rms | | converter bench, 40 converters at each of two seeds, tt, schematic |
+| band settling to 0.1 % of frequency | 98 to 129 ns at tt, ss and ff | within the sequencer's band wait | benches/bias_dac/band_settle.py, schematic, before the fine DAC's switch change |
+| injector tail headroom (Vds - Vdsat) | 0.450 V at tt, 0.358 at ss, 0.541 at ff | above 0 | review bench r4_operating_point (make review, in CI), schematic |
+| injected 2f current reaching the steering pair | 0.61 at 0.8 GHz, 0.66 at 1.2 GHz, tt | at least 0.5 | review bench r5_current_division (make review, in CI), schematic |
+| logic synthesis | 5,291 cells (593 flip-flops) | | Yosys generic synthesis of sunquad_ctrl |
 
-The tuning curves (`benches/tuning/plot_tuning.py` on the tuning bench's runs at tt, ss and ff, schematic, made before the last bias_dac change, which moved the range ends at tt by about 2 %; the figures of section 2.1 come from the current cells) show the frequency against the fine code in bands 0, 15 and 31.
+The tuning curves (`benches/tuning/plot_tuning.py` on the tuning bench's signoff runs at tt, ss and ff on the current cells, schematic) show the frequency against the fine code in bands 0, 15 and 31.
 
 ![Tuning curves](doc/plots/tuning.png)
 
-The phase noise by source (`benches/jitter/plot_phase_noise.py` on the model bench's block runs at tt, 1.2 GHz set, schematic) is an estimate from the impulse sensitivity function and `.noise`, free-running and shaped by each mode's loop. The bias DAC's noise on v_band and v_fine dominates it.
+The phase noise by source (`benches/jitter/plot_phase_noise.py` on the model bench's block runs at tt, 1.2 GHz set, schematic, before the injector tail moved from a third to 0.4 of ibias_inj) is an estimate from the impulse sensitivity function and `.noise`, free-running and shaped by each mode's loop. The bias DAC's noise on v_band and v_fine dominates it.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The jitter transfer from the forwarded clock (`model/plot_jitter_transfer.py`, model with the logic, tt parameters) shows the injection lock's own bandwidth and the fallback loop's.
+The jitter transfer from the forwarded clock (`model/plot_jitter_transfer.py`, model with the logic, tt parameters from the same block runs) shows the injection lock's own bandwidth and the fallback loop's.
 
 ![Jitter transfer at tt](doc/plots/jitter_transfer.png)
 
-The lock transient at tt (`benches/loop/plot_lock.py` on the loop bench's tt run in the CI run of section 2.3, schematic) shows the oscillator's phase against the forwarded clock from injection enable, 60 deg from the lock point with trim preset, for the transistors and for the model started in the same state, and the fine code moving under the tracking loop.
+The lock transient at tt (`benches/loop/plot_lock.py` on a loop bench run at tt under `signoff sim`, made before the bench's last changes to its settle time and tracking decimation, schematic) shows the oscillator's phase against the forwarded clock from injection enable, 60 deg from the lock point, for the transistors and for the model started in the same state, and the fine code moving under the tracking loop.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
 ### 2.3 CPU time
 
-The table gives each bench's CPU time a corner on one ngspice thread, measured on this machine (8 cores) while other runs shared it.
+The table gives each bench's CPU time a corner on one ngspice thread, from the CI run of commit a414fa6 on this machine (8 cores) unless it says otherwise.
 
 | bench | CPU-minutes a corner | in CI |
 |---|---|---|
-| tuning | 4.5 at tt, 4.1 at ss (ff stops early) | yes |
-| quadrature | 3.0 to 3.8 a sample, about 68 for the 20 samples at tt | no (signoff sim signoff/sunquad.toml quadrature) |
-| model (block runs and the model with the logic) | 7.2 at tt, 6.5 at ss (ff stops early) | yes |
-| loop | 22.5 at tt, 18.6 at ss, 24.3 at ff | yes |
-| logic (reset test and cocotb bench) | 1.3, once | yes |
+| tuning | 3.6 at tt, 3.5 at ss, 3.6 at ff | yes |
+| quadrature | 0.48 to 0.82 a sample, 12.0 for the 20 samples at tt | yes |
+| model (block runs and the model with the logic) | 4.5 at tt, 3.8 at ss, 4.2 at ff | yes |
+| loop | 19.0 at tt, 16.8 at ss, 20.7 at ff | yes |
+| fallback | 4.1 at tt, 3.8 at ss, 5.1 at ff (6.4 to 7.9 on a machine loaded with 8 runs) | yes |
+| logic (reset test and cocotb bench) | about 1.3, once | yes |
 | ilo_alone | under 0.2 | yes (signoff/ilo.toml) |
 | faults timing_capacitor and loss_threshold | the tuning bench at three corners and the logic bench again | yes |
-| injection | 37 to 39 | no (make injection) |
-| fallback | about 24, not completed | no (make fallback) |
+| injection | 14.0 at tt, 11.1 at ss, 19.5 at ff, by hand on a machine loaded with 8 runs | no (make injection) |
 | review benches (make review) | about 4 in all | yes |
 
-The whole `.ci/run` of commit 08b6a2c on a fresh clone with an empty HOME took 37 minutes on this machine (8 cores), about 120 CPU-minutes in all, of which the loop bench took 65. That run had no quadrature bench in its configuration, as now; with its 20 samples, and with the injection and fallback benches, CI would pass 200 CPU-minutes, so these three stand outside CI and their budgets stand in signoff/pending. The figures of section 2.1 come from that run, and the duty and I/Q rows from the quadrature bench by hand (section 2.2).
+The whole `.ci/run` of commit a414fa6 on a fresh clone with an empty HOME took 33 minutes on this machine (8 cores) and 121 CPU-minutes in all, of which the loop bench took 56 and the spec benches together ran for 25.6 minutes of wall time. The injection bench, at 11 to 14 CPU-minutes a corner, would fit the 200 CPU-minute budget but stays outside CI until its rows are settled (section 2.2). The wall time is set by the loop bench at ff, above the 30 minutes asked, and stands in signoff/pending.
 
 ## 3 Using the project
 
@@ -127,6 +132,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test` and `make revie
 | `make injection` | injection bench: locking range and centring at 0.8, 1.0 and 1.2 GHz |
 | `make fallback` | fallback bench: ten detections on transistors and the behavioural settling run |
 | `make crossings` | the ilo's and bias_dac's shortest benches at the crossings of the specification's ranges |
+| `make path-drift` | the strobe and tap paths at -40 and 125 C, for the drift between them |
 | `make model-bench`, `make blocks` | model bench, and the model's block runs alone |
 | `make phase-noise-plot`, `make jitter-plot` | the phase-noise and jitter-transfer plots |
 
