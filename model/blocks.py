@@ -147,6 +147,14 @@ def stepped_code(prefix, width, steps, vdd):
     return "\n".join(lines)
 
 
+OSCILLATOR_INSTANCES = """xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
+xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
++ quad_converter"""
+
+
 def oscillator_block(band, fine, vdd, stimulus, inj_en):
     """Receiver, bias, oscillator and converter as in the analog top."""
     band_lines = band if isinstance(band, str) else code_sources("band", 5, band, vdd)
@@ -157,12 +165,7 @@ vdd_bench vdd_bench 0 {vdd}
 {fine_lines}
 vinj inj_en 0 {vdd if inj_en else 0}
 {stimulus}
-xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
-xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
-xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
-+ quad_converter"""
+{OSCILLATOR_INSTANCES}"""
 
 
 def start_kick(vdd):

@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
 
 import loop                                      # noqa: E402
+from model import blocks                         # noqa: E402
 from bench_common import corner_header, supply_voltage   # noqa: E402
 from sunquad import detection, fallback, measure   # noqa: E402
 from sunquad.measure import MeasurementError     # noqa: E402
@@ -103,12 +104,7 @@ def stepped_bits(prefix, width, first, second, at, vdd):
     return "\n".join(lines)
 
 
-OSCILLATOR_BLOCK = """xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
-xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
-xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
-+ quad_converter"""
+OSCILLATOR_BLOCK = blocks.OSCILLATOR_INSTANCES
 
 
 def gain_code(fine):
