@@ -281,16 +281,22 @@ item stands in signoff/pending.
      - moderate
      - Applies once the ilo is drawn: each circuit fault then patches the
        layout script too.
-     - Fault timing_capacitor (tuning bench, row range_low) in sign-off;
-       injector_drains (model bench, row model_lock_range) waits in
-       signoff/pending while its row fails at ss on a clean copy.
+     - Faults timing_capacitor (tuning bench, row range_low) and
+       injector_drains (model bench, row model_lock_range) in sign-off, on
+       the schematic. A patched copy run by hand at tt gave a model locking
+       range of 0.18 % against 1.56 % on the clean cells (model bench,
+       schematic block runs).
    * - W3
      - A mend found at the crossings after the layout would resize devices
        inside the drawn cell.
      - serious
      - Crossing runs come with the corners, before the ilo is drawn.
      - benches/crossings (ilo and bias_dac) and benches/injection/crossings.py
-       (receiver). Open items are in signoff/pending (crossings_runs).
+       (receiver). With the tail bias on a Vsg-over-rsil reference the tuning
+       covers 0.4 to 0.6 GHz at all four crossings (bias_dac_ilo, bands 0
+       and 31, schematic; ilo failure note 14). The receiver's gain and the
+       fine-step settling at fast, hot and low supply were not run again and
+       stay in signoff/pending (crossings_runs).
    * - W4
      - Same case as L5.
      - serious

@@ -26,19 +26,19 @@ HAND_WRITTEN = ["spice/div16.spice", "spice/div8.spice"]
 # Run settings
 # ----------------------------------------------------------------------------
 
-FIRST_GUESS    = 0.5e9      # band 16, fine 128 by design
+FIRST_GUESS    = 0.52e9     # band 16, fine 128 by design
 FREERUN_CYCLES = 7          # after FREERUN_FROM, for the settled-frequency fit
 FREERUN_FROM   = 4e-9
 FREERUN_SPREAD = 1.25       # a first window holds a frequency this far either side of its guess
 MEASURED_SPREAD = 1.1       # the same once a code nearby has been run
 STEPS_A_CYCLE  = 50         # trap steps an oscillator cycle
-BAND_RATIO     = 1.028      # design values, refined by the search runs
-FINE_STEP      = 4.5e-4
+BAND_RATIO     = 1.052      # design values, refined by the search runs
+FINE_STEP      = 4.8e-4
 FINE_TOLERANCE = 1e-3       # a measured code this close to the target ends the search
 BAND_SLACK     = 0.75       # band steps from the target that end the band search
 SURVEY_SLACK   = 1.0        # the same for the model's shared survey
 SURVEY_FINE    = 64         # second fine code of the survey's fine step
-TEMP_DRIFT     = 0.006      # per C, first guess of the drift at fixed codes
+TEMP_DRIFT     = 0.0        # per C, first guess of the drift at fixed codes: under 10 % from -40 to 125 C
 TEMP_TOLERANCE = 0.01       # runs away from the corner's temperature hold target this close
 TEMP_RUNS      = 4
 
@@ -169,7 +169,9 @@ vinj inj_en 0 {vdd if inj_en else 0}
 
 
 def start_kick(vdd):
-    return f".ic v(osc_ip)={vdd} v(osc_in)={0.5 * vdd}"
+    # One plate only: with both outputs of the I stage held, the operating
+    # point of the whole top did not converge at ss and -40 C.
+    return f".ic v(osc_ip)={vdd}"
 
 
 def control(stop, step, vectors, op_file=None, until=None):

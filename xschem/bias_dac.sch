@@ -26,15 +26,61 @@ C {iopin.sym} -600 -480 0 0 {name=p19 lab=vss}
 T {========================================================================} -600 -1900 0 0 0.3 0.3 {}
 T {bias_dac.sch   Tail gate voltages and bias currents} -600 -1870 0 0 0.3 0.3 {}
 T {========================================================================} -600 -1840 0 0 0.3 0.3 {}
-T {The band chain multiplies its feed by about 1.022 for each band code step, so the band overdrive} -600 -1810 0 0 0.3 0.3 {}
-T {(v_band - floor) moves in equal ratios from band to band and the frequency by about 2.4 % a band.} -600 -1780 0 0 0.3 0.3 {}
-T {v_band = floor + RA * I_band and v_fine = floor + RF * (I_fine - I_sunk), with RF * I_fine = RA * I_band.} -600 -1750 0 0 0.3 0.3 {}
-T {At fine code 0 the sinks take a = 0.37 of I_fine at band 0 and 0.24 at band 31, so the fine span stays near 11 %.} -600 -1720 0 0 0.3 0.3 {}
-T {floor is a diode-connected replica of the ilo tail devices (L 0.26u) biased near their threshold.} -600 -1690 0 0 0.3 0.3 {}
-T {Idle sinks draw from dump, a copy of the fine branch, so the floor current and v_band do not move with the} -600 -1660 0 0 0.3 0.3 {}
-T {fine code and a steering switch moves little charge onto v_fine.} -600 -1630 0 0 0.3 0.3 {}
+T {The band chain multiplies its feed by 1.0837 for each band code step, 12.1 times from band 0 to band 31,} -600 -1810 0 0 0.3 0.3 {}
+T {and the ilo's tails mirror its branches: band tails 8.6 times I_A each, fine tails twice (I_F - I_sunk) each.} -600 -1780 0 0 0.3 0.3 {}
+T {The feed comes from Vsg of a PMOS across an rsil resistor: the ilo's swing follows its loads' Vsg and its} -600 -1750 0 0 0.3 0.3 {}
+T {f / I rises with temperature, so a current that falls 1.6 times from -40 to 125 C holds the frequency within 10 %.} -600 -1720 0 0 0.3 0.3 {}
+T {The sinks take 0.51 of the fine branch at fine code 0 in every band, so the fine span stays near 12 %.} -600 -1690 0 0 0.3 0.3 {}
+T {Idle sinks draw from dump, a copy of the fine branch, so a steering switch moves little charge onto v_fine.} -600 -1660 0 0 0.3 0.3 {}
 T {Every chain mirror has input and output cascodes on one bias, so each copy sits at its diode's Vds.} -600 -1600 0 0 0.3 0.3 {}
 T {The extra fingers of each stage have their own cascode at the same density, so the bit ratios hold at every corner.} -600 -1570 0 0 0.3 0.3 {}
+T {Vsg over rsil reference} -1000 -1300 0 0 0.4 0.4 {}
+C {sg13g2_pr/rsil.sym} -900 -1000 0 0 {name=RV w=0.5u l=1100u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -1030 0 1 {name=l901 lab=vdd}
+C {lab_pin.sym} -900 -970 0 1 {name=l902 lab=vref_a}
+T {15.4 kOhm; rsil's +3100 ppm/K makes the reference fall 1.6 times from -40 to 125 C, as the ilo's f/I rises} -770 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 -850 0 0 {name=MV1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -920 -850 0 0 {name=l903 lab=vref_a}
+C {lab_pin.sym} -880 -880 0 1 {name=l904 lab=vdd}
+C {lab_pin.sym} -880 -820 0 1 {name=l905 lab=vref_b}
+C {lab_pin.sym} -880 -850 0 1 {name=l906 lab=vdd}
+T {its Vsg stands across RV, about 38 uA at tt; short, so Vsg follows the loads' threshold} -770 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 -700 0 0 {name=MV2 w=32u l=0.26u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -920 -700 0 0 {name=l907 lab=vref_b}
+C {lab_pin.sym} -880 -730 0 1 {name=l908 lab=vref_a}
+C {lab_pin.sym} -880 -670 0 1 {name=l909 lab=vref_c}
+C {lab_pin.sym} -880 -700 0 1 {name=l910 lab=vdd}
+T {follower that carries RV's current; wide, so its gate stays above ground at ss and -40 C} -770 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 -550 0 0 {name=MV3 w=8u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -920 -550 0 0 {name=l911 lab=vref_c}
+C {lab_pin.sym} -880 -580 0 1 {name=l912 lab=vref_c}
+C {lab_pin.sym} -880 -520 0 1 {name=l913 lab=vss}
+C {lab_pin.sym} -880 -550 0 1 {name=l914 lab=vss}
+T {diode of the loop mirror} -770 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 -400 0 0 {name=MV4 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -920 -400 0 0 {name=l915 lab=vref_c}
+C {lab_pin.sym} -880 -430 0 1 {name=l916 lab=vref_b}
+C {lab_pin.sym} -880 -370 0 1 {name=l917 lab=vss}
+C {lab_pin.sym} -880 -400 0 1 {name=l918 lab=vss}
+T {1:8 copy that biases MV1 at about 5 uA} -770 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 -250 0 0 {name=MVSU w=0.15u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -920 -250 0 0 {name=l919 lab=vdd}
+C {lab_pin.sym} -880 -280 0 1 {name=l920 lab=vref_b}
+C {lab_pin.sym} -880 -220 0 1 {name=l921 lab=vss}
+C {lab_pin.sym} -880 -250 0 1 {name=l922 lab=vss}
+T {start-up leak, well under 1 uA, pulls MV2's gate down at power-up} -770 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 -100 0 0 {name=MV5 w=8u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -920 -100 0 0 {name=l923 lab=vref_c}
+C {lab_pin.sym} -880 -130 0 1 {name=l924 lab=vsg_pgate}
+C {lab_pin.sym} -880 -70 0 1 {name=l925 lab=vss}
+C {lab_pin.sym} -880 -100 0 1 {name=l926 lab=vss}
+T {1:1 copy of RV's current to the PMOS gate line} -770 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 50 0 0 {name=MV6 w=10u l=1u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -920 50 0 0 {name=l927 lab=vsg_pgate}
+C {lab_pin.sym} -880 20 0 1 {name=l928 lab=vdd}
+C {lab_pin.sym} -880 80 0 1 {name=l929 lab=vsg_pgate}
+C {lab_pin.sym} -880 50 0 1 {name=l930 lab=vdd}
+T {PMOS diode of the reference, 3.8 uA a um} -770 30 0 0 0.2 0.2 {}
 T {Constant-gm reference and start-up} 0 -1300 0 0 0.4 0.4 {}
 T {Bias current outputs} 900 -1300 0 0 0.4 0.4 {}
 T {Band chain} 1800 -1300 0 0 0.4 0.4 {}
@@ -105,17 +151,17 @@ C {lab_pin.sym} 980 -850 0 0 {name=l35 lab=chain5}
 C {lab_pin.sym} 1020 -820 0 1 {name=l36 lab=ibias_inj}
 C {lab_pin.sym} 1020 -880 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1020 -850 0 1 {name=l38 lab=vdd}
-T {1x the band chain output, about 17 to 33 uA at tt, so the injection follows the tail current over bands and corners} 1130 -870 0 0 0.2 0.2 {}
+T {1x the band chain output, 6.4 uA at band 0 to 75 uA at band 31 at tt, so the injection follows the tail current over bands and corners} 1130 -870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -700 0 0 {name=CREF model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -730 0 1 {name=l39 lab=ref_pgate}
 C {lab_pin.sym} 1000 -670 0 1 {name=l40 lab=vdd}
 T {gate filter on the mirror} 1130 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -1000 0 0 {name=MPC w=6u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1880 -1000 0 0 {name=l41 lab=ref_pgate}
-C {lab_pin.sym} 1920 -970 0 1 {name=l42 lab=chain0}
-C {lab_pin.sym} 1920 -1030 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 1920 -1000 0 1 {name=l44 lab=vdd}
-T {chain feed, 15 uA, so a band step settles in tens of ns} 2030 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -1000 0 0 {name=MPCV w=1.8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 -1000 0 0 {name=l931 lab=vsg_pgate}
+C {lab_pin.sym} 1920 -1030 0 1 {name=l932 lab=vdd}
+C {lab_pin.sym} 1920 -970 0 1 {name=l933 lab=chain0}
+C {lab_pin.sym} 1920 -1000 0 1 {name=l934 lab=vdd}
+T {chain feed, 0.18 of the reference, about 7 uA at tt; sets band 0 near 0.25 GHz at tt} 2030 -1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -850 0 0 {name=MNI0 w=11.25u l=0.5u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 -850 0 0 {name=l45 lab=bias_ncas}
 C {lab_pin.sym} 1920 -880 0 1 {name=l46 lab=chain0}
@@ -140,19 +186,19 @@ C {lab_pin.sym} 1920 -430 0 1 {name=l58 lab=chain1}
 C {lab_pin.sym} 1920 -370 0 1 {name=l59 lab=cascode0}
 C {lab_pin.sym} 1920 -400 0 1 {name=l60 lab=vss}
 T {output cascode} 2030 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -250 0 0 {name=MNE0 w=0.5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -250 0 0 {name=MNE0 w=1.88u l=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 -250 0 0 {name=l61 lab=chain0}
 C {lab_pin.sym} 1920 -280 0 1 {name=l62 lab=extra0}
 C {lab_pin.sym} 1920 -220 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1920 -250 0 1 {name=l64 lab=vss}
-T {1/45 extra when band0 is high} 2030 -270 0 0 0.2 0.2 {}
+T {bit 0: 0.0837 of the diode, x1.0837} 2030 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -100 0 0 {name=MNW0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 -100 0 0 {name=l65 lab=band0}
 C {lab_pin.sym} 1920 -130 0 1 {name=l66 lab=extra_cascode0}
 C {lab_pin.sym} 1920 -70 0 1 {name=l67 lab=extra0}
 C {lab_pin.sym} 1920 -100 0 1 {name=l68 lab=vss}
 T {switch} 2030 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 50 0 0 {name=MNCE0 w=0.25u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 50 0 0 {name=MNCE0 w=0.94u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 50 0 0 {name=l69 lab=bias_ncas}
 C {lab_pin.sym} 1920 20 0 1 {name=l70 lab=chain1}
 C {lab_pin.sym} 1920 80 0 1 {name=l71 lab=extra_cascode0}
@@ -182,13 +228,13 @@ C {lab_pin.sym} 1920 680 0 1 {name=l86 lab=chain2}
 C {lab_pin.sym} 1920 620 0 1 {name=l87 lab=cascode1}
 C {lab_pin.sym} 1920 650 0 1 {name=l88 lab=vdd}
 T {output cascode} 2030 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 800 0 0 {name=MPE1 w=1u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 800 0 0 {name=MPE1 w=3.92u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 800 0 0 {name=l89 lab=chain1}
 C {lab_pin.sym} 1920 830 0 1 {name=l90 lab=extra1}
 C {lab_pin.sym} 1920 770 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1920 800 0 1 {name=l92 lab=vdd}
-T {2/45 extra when band1 is high} 2030 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 950 0 0 {name=MPCE1 w=1u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 1: 0.174 of the diode, x1.0837^2} 2030 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 950 0 0 {name=MPCE1 w=3.92u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 950 0 0 {name=l93 lab=bias_pcas}
 C {lab_pin.sym} 1920 980 0 1 {name=l94 lab=extra_cascode1}
 C {lab_pin.sym} 1920 920 0 1 {name=l95 lab=extra1}
@@ -224,19 +270,19 @@ C {lab_pin.sym} 1920 1670 0 1 {name=l114 lab=chain3}
 C {lab_pin.sym} 1920 1730 0 1 {name=l115 lab=cascode2}
 C {lab_pin.sym} 1920 1700 0 1 {name=l116 lab=vss}
 T {output cascode} 2030 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1850 0 0 {name=MNE2 w=2u l=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1850 0 0 {name=MNE2 w=8.34u l=4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 1850 0 0 {name=l117 lab=chain2}
 C {lab_pin.sym} 1920 1820 0 1 {name=l118 lab=extra2}
 C {lab_pin.sym} 1920 1880 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1920 1850 0 1 {name=l120 lab=vss}
-T {4/44 extra when band2 is high} 2030 1830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2000 0 0 {name=MNW2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2: 0.379 of the diode, x1.0837^4} 2030 1830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2000 0 0 {name=MNW2 w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 2000 0 0 {name=l121 lab=band2}
 C {lab_pin.sym} 1920 1970 0 1 {name=l122 lab=extra_cascode2}
 C {lab_pin.sym} 1920 2030 0 1 {name=l123 lab=extra2}
 C {lab_pin.sym} 1920 2000 0 1 {name=l124 lab=vss}
-T {switch} 2030 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2150 0 0 {name=MNCE2 w=1u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch, 0.2 V at most at the top band} 2030 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2150 0 0 {name=MNCE2 w=4.17u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 2150 0 0 {name=l125 lab=bias_ncas}
 C {lab_pin.sym} 1920 2120 0 1 {name=l126 lab=chain3}
 C {lab_pin.sym} 1920 2180 0 1 {name=l127 lab=extra_cascode2}
@@ -266,24 +312,24 @@ C {lab_pin.sym} 1920 2780 0 1 {name=l142 lab=chain4}
 C {lab_pin.sym} 1920 2720 0 1 {name=l143 lab=cascode3}
 C {lab_pin.sym} 1920 2750 0 1 {name=l144 lab=vdd}
 T {output cascode} 2030 2730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2900 0 0 {name=MPE3 w=6u l=4u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2900 0 0 {name=MPE3 w=28.4u l=4u ng=57 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 2900 0 0 {name=l145 lab=chain3}
 C {lab_pin.sym} 1920 2930 0 1 {name=l146 lab=extra3}
 C {lab_pin.sym} 1920 2870 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 1920 2900 0 1 {name=l148 lab=vdd}
-T {12/63 extra when band3 is high} 2030 2880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3050 0 0 {name=MPCE3 w=6u l=0.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 3: 0.903 of the diode, x1.0837^8} 2030 2880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3050 0 0 {name=MPCE3 w=28.4u l=0.5u ng=57 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 3050 0 0 {name=l149 lab=bias_pcas}
 C {lab_pin.sym} 1920 3080 0 1 {name=l150 lab=extra_cascode3}
 C {lab_pin.sym} 1920 3020 0 1 {name=l151 lab=extra3}
 C {lab_pin.sym} 1920 3050 0 1 {name=l152 lab=vdd}
 T {own cascode, same density as MPC} 2030 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3200 0 0 {name=MNW3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3200 0 0 {name=MNW3 w=3u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 3200 0 0 {name=l153 lab=band3}
 C {lab_pin.sym} 1920 3170 0 1 {name=l154 lab=chain4}
 C {lab_pin.sym} 1920 3230 0 1 {name=l155 lab=extra_cascode3}
 C {lab_pin.sym} 1920 3200 0 1 {name=l156 lab=vss}
-T {switch, passes the low diode node} 2030 3180 0 0 0.2 0.2 {}
+T {switch, 0.2 V at most at the top band} 2030 3180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3350 0 0 {name=MNI4 w=15u l=0.5u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 3350 0 0 {name=l157 lab=bias_ncas}
 C {lab_pin.sym} 1920 3320 0 1 {name=l158 lab=chain4}
@@ -308,19 +354,19 @@ C {lab_pin.sym} 1920 3770 0 1 {name=l170 lab=chain5}
 C {lab_pin.sym} 1920 3830 0 1 {name=l171 lab=cascode4}
 C {lab_pin.sym} 1920 3800 0 1 {name=l172 lab=vss}
 T {output cascode} 2030 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3950 0 0 {name=MNE4 w=12.5u l=4u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3950 0 0 {name=MNE4 w=78.6u l=4u ng=157 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 3950 0 0 {name=l173 lab=chain4}
 C {lab_pin.sym} 1920 3920 0 1 {name=l174 lab=extra4}
 C {lab_pin.sym} 1920 3980 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 1920 3950 0 1 {name=l176 lab=vss}
-T {25/60 extra when band4 is high} 2030 3930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 4100 0 0 {name=MNW4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 4: 2.62 of the diode, x1.0837^16} 2030 3930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 4100 0 0 {name=MNW4 w=6u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 4100 0 0 {name=l177 lab=band4}
 C {lab_pin.sym} 1920 4070 0 1 {name=l178 lab=extra_cascode4}
 C {lab_pin.sym} 1920 4130 0 1 {name=l179 lab=extra4}
 C {lab_pin.sym} 1920 4100 0 1 {name=l180 lab=vss}
-T {switch} 2030 4080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 4250 0 0 {name=MNCE4 w=6.25u l=0.5u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch, 0.2 V at most at the top band} 2030 4080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 4250 0 0 {name=MNCE4 w=39.3u l=0.5u ng=157 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 4250 0 0 {name=l181 lab=bias_ncas}
 C {lab_pin.sym} 1920 4220 0 1 {name=l182 lab=chain5}
 C {lab_pin.sym} 1920 4280 0 1 {name=l183 lab=extra_cascode4}
@@ -341,7 +387,7 @@ C {lab_pin.sym} 2780 -1000 0 0 {name=l191 lab=ref_pgate}
 C {lab_pin.sym} 2820 -970 0 1 {name=l192 lab=bias_ncas}
 C {lab_pin.sym} 2820 -1030 0 1 {name=l193 lab=vdd}
 C {lab_pin.sym} 2820 -1000 0 1 {name=l194 lab=vdd}
-T {about 15 uA, tracks the chain current} 2930 -1020 0 0 0.2 0.2 {}
+T {about 15 uA from the constant-gm reference; the cascodes hold the chain diodes' Vds over the chain's 6 to 75 uA} 2930 -1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 -850 0 0 {name=CNC model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -880 0 1 {name=l195 lab=bias_ncas}
 C {lab_pin.sym} 2800 -820 0 1 {name=l196 lab=vss}
@@ -357,13 +403,13 @@ C {lab_pin.sym} 2780 -550 0 0 {name=l201 lab=bias_ncas}
 C {lab_pin.sym} 2820 -580 0 1 {name=l202 lab=bias_nstack}
 C {lab_pin.sym} 2820 -520 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 2820 -550 0 1 {name=l204 lab=vss}
-T {triode, about 0.12 V under the cascodes at 15 uA} 2930 -570 0 0 0.2 0.2 {}
+T {triode, about 0.12 V under the cascodes at 15 uA of bias} 2930 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -400 0 0 {name=MNBP w=6u l=1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 -400 0 0 {name=l205 lab=ref_ngate}
 C {lab_pin.sym} 2820 -430 0 1 {name=l206 lab=bias_pcas}
 C {lab_pin.sym} 2820 -370 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 2820 -400 0 1 {name=l208 lab=vss}
-T {about 15 uA, tracks the chain current} 2930 -420 0 0 0.2 0.2 {}
+T {about 15 uA from the constant-gm reference; the cascodes hold the chain diodes' Vds over the chain's 6 to 75 uA} 2930 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -250 0 0 {name=MPBA w=20u l=0.5u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 -250 0 0 {name=l209 lab=bias_pcas}
 C {lab_pin.sym} 2820 -220 0 1 {name=l210 lab=bias_pcas}
@@ -375,65 +421,49 @@ C {lab_pin.sym} 2780 -100 0 0 {name=l213 lab=bias_pcas}
 C {lab_pin.sym} 2820 -70 0 1 {name=l214 lab=bias_pstack}
 C {lab_pin.sym} 2820 -130 0 1 {name=l215 lab=vdd}
 C {lab_pin.sym} 2820 -100 0 1 {name=l216 lab=vdd}
-T {triode, about 0.12 V under the cascodes at 15 uA} 2930 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -1000 0 0 {name=MPA w=2u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {triode, about 0.12 V under the cascodes at 15 uA of bias} 2930 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -1000 0 0 {name=MPA w=8u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3680 -1000 0 0 {name=l217 lab=chain5}
 C {lab_pin.sym} 3720 -970 0 1 {name=l218 lab=v_band}
 C {lab_pin.sym} 3720 -1030 0 1 {name=l219 lab=vdd}
 C {lab_pin.sym} 3720 -1000 0 1 {name=l220 lab=vdd}
-T {band branch current} 3830 -1020 0 0 0.2 0.2 {}
+T {band branch, 0.4 of the chain output} 3830 -1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -850 0 0 {name=MPF w=20u l=2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3680 -850 0 0 {name=l221 lab=chain5}
 C {lab_pin.sym} 3720 -820 0 1 {name=l222 lab=v_fine}
 C {lab_pin.sym} 3720 -880 0 1 {name=l223 lab=vdd}
 C {lab_pin.sym} 3720 -850 0 1 {name=l224 lab=vdd}
 T {fine branch current} 3830 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -700 0 0 {name=MPR w=0.4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -700 0 0 {name=MPR w=2.34u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3680 -700 0 0 {name=l225 lab=chain5}
 C {lab_pin.sym} 3720 -670 0 1 {name=l226 lab=dac_top}
 C {lab_pin.sym} 3720 -730 0 1 {name=l227 lab=vdd}
 C {lab_pin.sym} 3720 -700 0 1 {name=l228 lab=vdd}
-T {band-scaled part of the sink reference} 3830 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -620 0 0 {name=MPRC w=0.33u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3680 -620 0 0 {name=l460 lab=ref_pgate}
-C {lab_pin.sym} 3720 -590 0 1 {name=l461 lab=dac_top}
-C {lab_pin.sym} 3720 -650 0 1 {name=l462 lab=vdd}
-C {lab_pin.sym} 3720 -620 0 1 {name=l463 lab=vdd}
-T {fixed part, a larger sink share in the low bands offsets the square-law growth of the fine span with the band} 3830 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3700 -550 0 0 {name=RA w=0.5u l=62u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3700 -580 0 1 {name=l229 lab=v_band}
-C {lab_pin.sym} 3700 -520 0 1 {name=l230 lab=floor}
-T {band overdrive = I_A * RA} 3830 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3700 -400 0 0 {name=RF w=0.5u l=6.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3700 -430 0 1 {name=l231 lab=v_fine}
-C {lab_pin.sym} 3700 -370 0 1 {name=l232 lab=floor}
-T {fine full scale, RF * I_F = RA * I_A} 3830 -420 0 0 0.2 0.2 {}
+T {sink reference, 0.117 of the chain output: 255 units sink 0.51 of the fine branch, a 12 % fine span in every band, which holds a 5.2 % band step, two 2.5 % lock edges and 16 codes at each end} 3830 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -550 0 0 {name=MNBR w=5.6u l=0.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 -550 0 0 {name=l935 lab=v_band}
+C {lab_pin.sym} 3720 -580 0 1 {name=l936 lab=v_band}
+C {lab_pin.sym} 3720 -520 0 1 {name=l937 lab=vss}
+C {lab_pin.sym} 3720 -550 0 1 {name=l938 lab=vss}
+T {diode at the band tails' length, so each 48u tail carries 8.6 times the band branch} 3830 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -400 0 0 {name=MNFR w=18u l=0.26u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 -400 0 0 {name=l939 lab=v_fine}
+C {lab_pin.sym} 3720 -430 0 1 {name=l940 lab=v_fine}
+C {lab_pin.sym} 3720 -370 0 1 {name=l941 lab=vss}
+C {lab_pin.sym} 3720 -400 0 1 {name=l942 lab=vss}
+T {diode at the fine tails' length, so each 36u tail carries twice the fine branch} 3830 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -250 0 0 {name=MPDUMP w=20u l=2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3680 -250 0 0 {name=l233 lab=chain5}
 C {lab_pin.sym} 3720 -220 0 1 {name=l234 lab=dump}
 C {lab_pin.sym} 3720 -280 0 1 {name=l235 lab=vdd}
 C {lab_pin.sym} 3720 -250 0 1 {name=l236 lab=vdd}
 T {copy of the fine branch for the idle sinks} 3830 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3700 -100 0 0 {name=RD w=0.5u l=6.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3700 -130 0 1 {name=l237 lab=dump}
-C {lab_pin.sym} 3700 -70 0 1 {name=l238 lab=floor}
-T {dump sits near v_fine, so steering moves little charge} 3830 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 50 0 0 {name=MPFL w=12u l=1u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3680 50 0 0 {name=l239 lab=ref_pgate}
-C {lab_pin.sym} 3720 80 0 1 {name=l240 lab=floor}
-C {lab_pin.sym} 3720 20 0 1 {name=l241 lab=vdd}
-C {lab_pin.sym} 3720 50 0 1 {name=l242 lab=vdd}
-T {standing floor current, holds the floor steady over the bands} 3830 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 200 0 0 {name=MNR w=96u l=0.26u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3680 200 0 0 {name=l243 lab=floor}
-C {lab_pin.sym} 3720 170 0 1 {name=l244 lab=floor}
-C {lab_pin.sym} 3720 230 0 1 {name=l245 lab=vss}
-C {lab_pin.sym} 3720 200 0 1 {name=l246 lab=vss}
-T {replica of the band tail, twice its width, sets the floor near its threshold} 3830 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3700 350 0 0 {name=CFL model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 3700 320 0 1 {name=l247 lab=floor}
-C {lab_pin.sym} 3700 380 0 1 {name=l248 lab=vss}
-T {floor decoupling} 3830 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -100 0 0 {name=MNDR w=18u l=0.26u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 -100 0 0 {name=l943 lab=dump}
+C {lab_pin.sym} 3720 -130 0 1 {name=l944 lab=dump}
+C {lab_pin.sym} 3720 -70 0 1 {name=l945 lab=vss}
+C {lab_pin.sym} 3720 -100 0 1 {name=l946 lab=vss}
+T {copy of MNFR, so dump sits at v_fine and steering moves little charge} 3830 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3700 500 0 0 {name=CVB model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 3700 470 0 1 {name=l249 lab=v_band}
 C {lab_pin.sym} 3700 530 0 1 {name=l250 lab=vss}

@@ -19,7 +19,7 @@ C {iopin.sym} -2520 -160 0 0 {name=p12 lab=vss}
 T {ilo.sch   Quadrature relaxation oscillator and injector} -2520 -800 0 0 0.2 0.2 {}
 T {Two-integrator quadrature relaxation oscillator with second-harmonic injection into the stage tails.} -2520 -760 0 0 0.2 0.2 {}
 T {Each stage: diode PMOS loads with a PMOS latch, crossed pull-ups, NMOS relaxation pair with CT between its sources,} -2520 -740 0 0 0.2 0.2 {}
-T {steering pair driven by the other stage, band and fine tail near saturation. Q steers I directly and I steers Q crossed,} -2520 -720 0 0 0.2 0.2 {}
+T {steering pair driven by the other stage, band and fine tails that mirror bias_dac's branches. Q steers I directly and I steers Q crossed,} -2520 -720 0 0 0.2 0.2 {}
 T {so Q lags I by a quarter period. The diode loads carry the on-side current and hold the low level near vdd - Vsg,} -2520 -700 0 0 0.2 0.2 {}
 T {so the swing stays nearly fixed and the frequency follows the tail current. No capacitor on tail_i or tail_q, where it would shunt the injected current.} -2520 -680 0 0 0.2 0.2 {}
 T {I stage} -1800 -560 0 0 0.2 0.2 {}
@@ -45,13 +45,13 @@ C {lab_pin.sym} -1100 -360 0 0 {name=l13 lab=osc_ip}
 C {lab_pin.sym} -1060 -330 0 0 {name=l14 lab=osc_in}
 C {lab_pin.sym} -1060 -390 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} -1060 -360 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1800 -240 0 0 {name=MPULL_IP w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 -240 0 0 {name=MPULL_IP w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1820 -240 0 0 {name=l17 lab=si_n}
 C {lab_pin.sym} -1780 -210 0 0 {name=l18 lab=osc_ip}
 C {lab_pin.sym} -1780 -270 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} -1780 -240 0 1 {name=l20 lab=vdd}
-T {pull-up gated by the far capacitor plate, sharpens the rise and sets the top of the tuning range} -1740 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1080 -240 0 0 {name=MPULL_IN w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pull-up gated by the far capacitor plate, 3 um: it speeds the switching, so the delay share of the period stays small at the top and the fine span stays near 11 % in every band} -1740 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1080 -240 0 0 {name=MPULL_IN w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1100 -240 0 0 {name=l21 lab=si_p}
 C {lab_pin.sym} -1060 -210 0 0 {name=l22 lab=osc_in}
 C {lab_pin.sym} -1060 -270 0 0 {name=l23 lab=vdd}
@@ -67,10 +67,10 @@ C {lab_pin.sym} -1100 -100 0 0 {name=l29 lab=osc_ip}
 C {lab_pin.sym} -1060 -130 0 0 {name=l30 lab=osc_in}
 C {lab_pin.sym} -1060 -70 0 0 {name=l31 lab=si_n}
 C {lab_pin.sym} -1060 -100 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -1400 20 0 0 {name=CT_I model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1400 20 0 0 {name=CT_I model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -1400 -10 0 0 {name=l33 lab=si_p}
 C {lab_pin.sym} -1400 50 0 0 {name=l34 lab=si_n}
-T {timing capacitor, 84 fF, about the output node load, so the top of the range stays below saturation at ss} -1360 0 0 0 0.2 0.2 {}
+T {timing capacitor, 45 fF, so the top band reaches 0.6 GHz at ss and -40 C with the tail well out of triode} -1360 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1800 160 0 0 {name=MSTEER_IP w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1820 160 0 0 {name=l35 lab=osc_qp}
 C {lab_pin.sym} -1780 130 0 0 {name=l36 lab=si_p}
@@ -87,13 +87,13 @@ C {lab_pin.sym} -1820 320 0 0 {name=l43 lab=v_band}
 C {lab_pin.sym} -1780 290 0 0 {name=l44 lab=tail_i}
 C {lab_pin.sym} -1780 350 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} -1780 320 0 1 {name=l46 lab=vss}
-T {band tail, twice the minimum length against flicker noise, wide so it stays in saturation at ss in the top band} -1740 300 0 0 0.2 0.2 {}
+T {band tail, twice the minimum length against flicker noise, a mirror of bias_dac's band branch (8.6 times), wide so it stays in saturation at ss in the top band} -1740 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1080 320 0 0 {name=MFINE_I w=36u l=0.26u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1100 320 0 0 {name=l47 lab=v_fine}
 C {lab_pin.sym} -1060 290 0 0 {name=l48 lab=tail_i}
 C {lab_pin.sym} -1060 350 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} -1060 320 0 1 {name=l50 lab=vss}
-T {fine tail, 3/4 of the band tail so the fine DAC span moves f by about 12 %} -1020 300 0 0 0.2 0.2 {}
+T {fine tail, a mirror of bias_dac's fine branch (2 times), so the fine DAC span moves f by about 11 %} -1020 300 0 0 0.2 0.2 {}
 C {capa.sym} -2050 -40 0 0 {name=CW_IP m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -2050 -70 0 0 {name=l51 lab=osc_ip}
 C {lab_pin.sym} -2050 -10 0 0 {name=l52 lab=vss}
@@ -127,12 +127,12 @@ C {lab_pin.sym} 520 -360 0 0 {name=l69 lab=osc_qp}
 C {lab_pin.sym} 560 -330 0 0 {name=l70 lab=osc_qn}
 C {lab_pin.sym} 560 -390 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 560 -360 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -240 0 0 {name=MPULL_QP w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -240 0 0 {name=MPULL_QP w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -200 -240 0 0 {name=l73 lab=sq_n}
 C {lab_pin.sym} -160 -210 0 0 {name=l74 lab=osc_qp}
 C {lab_pin.sym} -160 -270 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} -160 -240 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -240 0 0 {name=MPULL_QN w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -240 0 0 {name=MPULL_QN w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -240 0 0 {name=l77 lab=sq_p}
 C {lab_pin.sym} 560 -210 0 0 {name=l78 lab=osc_qn}
 C {lab_pin.sym} 560 -270 0 0 {name=l79 lab=vdd}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 520 -100 0 0 {name=l85 lab=osc_qp}
 C {lab_pin.sym} 560 -130 0 0 {name=l86 lab=osc_qn}
 C {lab_pin.sym} 560 -70 0 0 {name=l87 lab=sq_n}
 C {lab_pin.sym} 560 -100 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 220 20 0 0 {name=CT_Q model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 20 0 0 {name=CT_Q model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 -10 0 0 {name=l89 lab=sq_p}
 C {lab_pin.sym} 220 50 0 0 {name=l90 lab=sq_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 160 0 0 {name=MSTEER_QP w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -199,12 +199,12 @@ C {lab_pin.sym} 2140 -480 0 0 {name=l121 lab=pbias}
 C {lab_pin.sym} 2180 -450 0 0 {name=l122 lab=pbias}
 C {lab_pin.sym} 2180 -510 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 2180 -480 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -480 0 0 {name=MINJ_TAIL w=9.6u l=0.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -480 0 0 {name=MINJ_TAIL w=7.2u l=0.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 -480 0 0 {name=l125 lab=pbias}
 C {lab_pin.sym} 2720 -450 0 0 {name=l126 lab=inj_src}
 C {lab_pin.sym} 2720 -510 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 2720 -480 0 1 {name=l128 lab=vdd}
-T {injector tail at a third of ibias_inj, which follows the band current; 8 um keeps the larger side of the locking range under 2.5 %} 2760 -500 0 0 0.2 0.2 {}
+T {injector tail at 0.3 of ibias_inj (7.2 um against the 24 um replica), which follows the band current; keeps the larger side of the locking range under 2.5 % with the mirrored tails} 2760 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -480 0 0 {name=MREP_TAIL w=24u l=0.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3580 -480 0 0 {name=l129 lab=pbias}
 C {lab_pin.sym} 3620 -450 0 0 {name=l130 lab=rep_src}

@@ -78,12 +78,13 @@ def main():
     parser.add_argument("--header", help="file with the corner's model lines")
     parser.add_argument("--bands", help="comma-separated band codes")
     parser.add_argument("--fines", help="comma-separated fine codes, 0 and 255 among them")
+    parser.add_argument("--temp", type=float, help="temperature in C instead of the corner's")
     parser.add_argument("--workdir", default="build/benches/bias_dac")
     args = parser.parse_args()
 
     workdir = Path(args.workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    header = corner_header(args.corner, args.header)
+    header = corner_header(args.corner, args.header, temp=args.temp)
     vdd = supply_voltage(header)
     bands = tuple(int(b) for b in args.bands.split(",")) if args.bands else BANDS
     fines = tuple(int(f) for f in args.fines.split(",")) if args.fines else FINES

@@ -33,8 +33,8 @@ from sunquad.waveform import WaveformError, read_wrdata   # noqa: E402
 F_TOP            = 1.2e9    # fastest forwarded clock, so the shortest detection
 OUTPUT_LOW       = 0.57e9   # accepted free-running window at the preset codes
 OUTPUT_HIGH      = F_TOP / 2
-FIRST_BAND       = 23       # about 0.59 GHz at tt and ss
-BAND_RATIO       = 1.03     # design band step, refined by a second run
+FIRST_BAND       = 19       # about 0.6 GHz at tt (27 at ss, 10 at ff)
+BAND_RATIO       = 1.052    # design band step, refined by a second run
 FINE_CODE        = 128
 GAIN_STEP        = 32       # fine codes of the gain step in the free-running run
 SNAPSHOT         = 30e-9    # the tail filters are within 0.05 % by then

@@ -42,7 +42,7 @@ FREE_CYCLES   = 6         # output cycles of a free-running measure
 CHUNK_CYCLES  = 12        # forwarded-clock cycles of one chained run
 MAX_CHUNKS    = 24        # chained runs for one setting before the bench gives up
 HALF_RANGE    = 0.018     # expected half-range, to place the first codes
-STEP_GUESS    = 0.0006    # expected fine step, relative; 0.0004 to 0.0007 over bands and corners
+STEP_GUESS    = 0.00048   # expected fine step, relative; 0.042 to 0.053 % over bands and corners (tuning bench)
 INSIDE        = 0.45      # second lock, share of the expected half-range below the centre
 MARGIN        = 0.2       # lock and runaway either side of a predicted edge, same share
 MAX_TRIALS    = 12        # settings tried at one edge
@@ -50,7 +50,7 @@ END_MARGIN    = 16        # codes the logic keeps between an edge and the code e
 TOLERANCE     = 8         # codes an edge estimate may stray from its bracket
 STEPS_A_CYCLE = 50        # output cycle over the largest time step
 BAND_TRIES    = 4
-BAND16_GUESS  = 0.465e9   # band 16, fine 128 at tt, for the first band
+BAND16_GUESS  = 0.52e9    # band 16, fine 128 at tt, for the first band
 OFFSET_GUESS  = 200.0     # Adler offset at tt, deg, to aim the first pull-in
 
 
@@ -393,10 +393,12 @@ class BandGuess:
 
 
 def centre_window():
-    # The fine step grows with the code (about 0.04 % a code near 0 and
-    # 0.07 % near 255 at tt), so the lower edge lies more codes away.
-    reach = int(math.ceil(1.5 * HALF_RANGE / STEP_GUESS))
-    return END_MARGIN + 2 * reach, 255 - END_MARGIN - reach
+    # The fine step is within about 10 % of its mean over the codes of a
+    # band, so the window is symmetric, with a quarter of margin on the
+    # expected half-range. It spans more codes than a band step (about
+    # 5 %, 105 codes), so some band always puts the centre inside it.
+    reach = int(math.ceil(1.25 * HALF_RANGE / STEP_GUESS))
+    return END_MARGIN + reach, 255 - END_MARGIN - reach
 
 
 def start_chain(bench, guess, f_ref, tag, band=None):

@@ -40,11 +40,11 @@ SOURCE_CM    = 0.6
 EDGE         = 60e-12     # 20-80 % of a link driver's edge, about
 PAD_LOAD     = 100e-15    # pad, ESD and package estimate on each pin
 OUT_WIRE     = 50e-15
-FIRST_GUESS  = 0.45e9     # band 16, fine 128 at tt, for the first free-running run
+FIRST_GUESS  = 0.52e9     # band 16, fine 128 at tt, for the first free-running run
 FREERUN_STOP = 55e-9
 FREERUN_FROM = 35e-9      # the bias and tail filters settle over about 30 ns
-BAND_RATIO   = 1.028      # design band step, refined by the search
-FINE_STEP    = 0.00045    # design fine step
+BAND_RATIO   = 1.052      # design band step, refined by the search
+FINE_STEP    = 0.00048    # design fine step
 INJECT_STOP  = 40e-9
 INJECT_FROM  = 25e-9
 LOCK_STOP    = 75e-9      # locked run with the strobe path at trim 128
@@ -172,7 +172,7 @@ xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fi
 xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
 + quad_converter
-.ic v(osc_ip)={vdd} v(osc_in)={vdd * 0.5}
+.ic v(osc_ip)={vdd}
 .control
 set num_threads=1
 option method=trap
@@ -261,7 +261,7 @@ xin_clk_logic s_clk_logic clk_logic vdd_bench 0 sg13g2_buf_1
 xin_clk_det   s_clk_det   clk_det   vdd_bench 0 sg13g2_buf_1
 xin_bb_i      s_bb_i      bb_i      vdd_bench 0 sg13g2_buf_1
 xin_bb_q      s_bb_q      bb_q      vdd_bench 0 sg13g2_buf_1
-.ic v(osc_ip)={vdd} v(osc_in)={vdd * 0.5}
+.ic v(osc_ip)={vdd}
 
 .control
 set num_threads=1
@@ -525,11 +525,12 @@ def loop_deck(header, netlist, vdd, stop, delay, start, guess, locked):
 * bias held at its operating point at those codes, and an unbalanced I stage
 * so the oscillator starts at once. The event-driven logic would redo the analog
 * operating point at each change of its outputs, so it is solved once, from
-* these values.
+* these values. Only osc_ip is held: with both plates of the I stage held the
+* operating point failed and the pseudo-transient one ran for most of an hour.
 .options noopalter
 {guess}
 {start}
-.ic v(xdut.osc_ip)={vdd} v(xdut.osc_in)={vdd - 0.5}
+.ic v(xdut.osc_ip)={vdd}
 
 .control
 set num_threads=1

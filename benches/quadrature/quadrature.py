@@ -41,9 +41,9 @@ FREE_START     = 0.5        # output cycles before the frequency is read
 FREE_STOP      = 2.6
 
 # codes
-FIRST_CODES    = {0.6e9: (24, 128), 0.4e9: (9, 128)}
-BAND_RATIO     = 1.028
-FINE_STEP      = 0.0003     # mean step at tt over 30 to 90 codes from mid-scale
+FIRST_CODES    = {0.6e9: (19, 150), 0.4e9: (10, 150)}
+BAND_RATIO     = 1.052
+FINE_STEP      = 0.00048    # mean step at tt over 30 to 90 codes from mid-scale
 FINE_REACH     = 120        # codes from mid-scale before the band moves
 FINE_SPAN      = 10         # fewest codes between two runs that measure the fine step
 TOLERANCE      = 0.005      # free-running error that ends the code search
@@ -71,10 +71,10 @@ CODE_BITS      = re.compile(r"xbias\.(band|fine)\d_b$", re.IGNORECASE)
 # band devices' gate-drain capacitance, and the frequency then creeps for about
 # 40 ns.
 START_STATE    = {
-    0.6e9: dict(zip(STATE_NODES, (0.8942, 0.8942, 0.6296, 1.1240, 0.5969, 0.2580,
-                                  0.4311, 0.6357, 0.2409, 0.3373))),
-    0.4e9: dict(zip(STATE_NODES, (0.9439, 0.9439, 0.6719, 1.1569, 0.6597, 0.3393,
-                                  0.5049, 0.7344, 0.3257, 0.4152))),
+    0.6e9: dict(zip(STATE_NODES, (1.0166, 1.0166, 0.6768, 1.1754, 0.6852, 0.3993,
+                                  0.5201, 0.6777, 0.3817, 0.4633))),
+    0.4e9: dict(zip(STATE_NODES, (1.0534, 1.0534, 0.7173, 1.1861, 0.7181, 0.4721,
+                                  0.5729, 0.7238, 0.4573, 0.5255))),
 }
 
 # stage nodes in the order of OUTPUTS

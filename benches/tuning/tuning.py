@@ -45,11 +45,12 @@ GRID_OPTIONS    = ["option trtol=1000", "option xmu=0.49"]
 FINE_SPAN       = 1.12
 
 # The range ends run longer, and the tail of their settling is extrapolated
-# from 6 ns on. The bottom end runs 40 ns, so even at 0.25 GHz its window
-# holds the 7 crossings that the extrapolation needs.
+# from 6 ns on. The bottom end runs 56 ns, so even at 0.15 GHz (band 0 at ss
+# runs near 0.17 GHz) its window holds the 7 crossings that the extrapolation
+# needs.
 END_START       = 6e-9
-END_STOP        = {(0, 0): 40e-9, (31, 255): 30e-9}
-END_MAX_STEP    = {(0, 0): 60e-12, (31, 255): 25e-12}    # s, 40 a cycle at 0.42 and 1 GHz
+END_STOP        = {(0, 0): 56e-9, (31, 255): 30e-9}
+END_MAX_STEP    = {(0, 0): 60e-12, (31, 255): 15e-12}    # s, 40 a cycle at 0.42 and 1.7 GHz
 END_TOLERANCE   = 2e-4
 
 

@@ -523,3 +523,34 @@ the span back by one unit. The ss fine range and the ff top step are now
 both about 3 % inside their limits, so the fine span cannot move much
 either way. A flatter step along the code would need a load on v_fine that
 compresses at the top, which was not tried.
+
+19. Mirrored tails on a Vsg-over-rsil reference
+-----------------------------------------------
+
+What failed: ilo entries 10, 11 and 13, and entry 16 here. The tails sat
+near threshold behind the floor replica and RA, fed from the constant-gm
+reference, so the frequency at fixed codes followed a current that rose
+with temperature and moved the wrong way at the crossings.
+
+Fix: the chain's feed (MPCV, 0.18 of the reference) now comes from a PMOS
+Vsg across a 1100 um by 0.5 um rsil resistor (MV1 to MV6, start-up leak
+MVSU), whose current falls about 1.6 times from -40 to 125 C as the ilo's
+f / I rises (ilo entry 14). RA, RF, RD, the floor replica and its bias are
+gone. The band branch ends in MNBR (5.6u/0.26u) and the fine branch in MNFR
+(18u/0.26u), at the tails' length, so each band tail carries 8.6 times the
+band branch and each fine tail twice the fine branch. The chain steps by
+1.0837 a code (bits 0.0837, 0.174, 0.379, 0.903 and 2.62 of their diodes),
+12.1 times from band 0 to band 31, and its switches were widened for the
+larger extra currents. The sink reference (MPR) is now 0.117 of the chain
+output and MPRC is gone, so 255 sink units take 0.51 of the fine branch in
+every band and the fine span holds near 12 %. ibias_inj runs from 6.4 uA
+at band 0 to 75 uA at band 31 at tt (4.3 to 49 uA at ss, 9.8 to 113 uA at
+ff, DC operating points, schematic). The constant-gm reference still biases
+the cascodes and ibias_rx.
+
+The tuning bench meets its six rows at every corner with these cells
+(tuning entry 10). The model bench's jitter estimate fell with the lower
+tuning gain: 8.2 / 12.0 / 10.7 ps with injection and 90 / 85 / 72 ps in
+fallback at tt / ss / ff, from 16 to 20 and 156 to 185 ps (model bench,
+schematic block runs), so entry 15 stays open for both rows, with the
+fallback row still about 3.5 times over.

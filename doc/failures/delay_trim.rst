@@ -135,3 +135,34 @@ clone. Cause: two net labels (xc and xd at the bit-7 capacitors) were
 placed twice at the same point, which xschem reports as overlapped
 instances. Fix: the second copy of each label was removed; the netlist is
 unchanged line for line (xschem run on every schematic, exit code 0).
+
+9. Strobe drift at ss against the new tap path
+----------------------------------------------
+
+What failed: once the converter's mirror loads were widened (quad_converter
+failures, entry 3), the tap path drifts by +29, -5 and +60 ps from -40 to
+125 C at tt, ss and ff. The strobe path drifts by +21, -109 and +69 ps, so
+the difference is within 20 ps at tt and ff and +104 ps at ss
+(benches/outpath/path_drift.py, schematic). Cause: at 1.14 V on slow devices
+the receiver (-46 ps) and the trim comparators (-64 ps) get faster when hot,
+because they switch with both devices near threshold (entry 6). The tap path
+has no such stage, since every converter stage after the pair is driven by
+a fast edge.
+
+One change on the trim was tried. The buffers after the comparators were
+halved to 1.5u/0.75u, to take load off the comparator outputs, whose slow
+swing near threshold is the part that speeds up when hot. The drift at code
+128 was taken with the bench deck at -40 and 125 C (build/full_G/trim, about
+26 CPU-seconds a corner).
+
+==================================  ========  ========  ========
+delay_trim drift at code 128        tt (ps)   ss (ps)   ff (ps)
+==================================  ========  ========  ========
+kept trim (entry 7)                 +35.2     -58.3     +57.2
+buffers 1.5u/0.75u                  +50.0     -34.9     +66.6
+==================================  ========  ========  ========
+
+The smaller buffers shifted the drift by +15, +23 and +9 ps, nearly alike at
+every corner. They would take about 23 ps off the ss difference and push the
+ff difference to about -18 ps, so they were not kept. The trim is unchanged
+and the row drift_centring stays unmet at ss.

@@ -254,7 +254,7 @@ current density (a floor that equals the tail's gate voltage at its band-0
 current), so that v_band - floor sets a ratio and not an absolute current,
 and to retune RA, the chain ratio and the sink share around it. That was
 not done in the time given, so the corners ss, ff and tt pass their range
-rows while two crossings fail, and this entry stays open.
+rows while two crossings fail. Entry 14 closes this entry.
 
 11. Tail tracking and triode tails at the crossings
 ----------------------------------------------------
@@ -407,7 +407,7 @@ to the highest and the frequency 1.63 times, so the chain would need a
 larger ratio a code. This attempt was not carried into the schematics
 either.
 
-This entry stays open, together with note 10.
+Entry 14 closes this entry, together with note 10.
 
 12. Review benches after the rework
 -----------------------------------
@@ -439,7 +439,78 @@ constant-gm reference, whose current rises with temperature, and the
 frequency follows the tail current. The spread over temperature at one
 process is larger than the spread over the crossings, so the range that
 the tuning bench measures at each corner's own temperature does not hold
-over the operating range. Fix: not taken. It needs the tail bias of note 11
+over the operating range. Fix: entry 14. It needed the tail bias of note 11
 (a reference that holds the oscillator's f / I over temperature), which
-moves every band and the fine span, so it comes before the ilo is drawn
+moves every band and the fine span, so it had to come before the ilo is drawn
 (signoff/pending, temperature_drift and crossings_runs).
+
+14. Tail bias that holds the frequency over temperature
+-------------------------------------------------------
+
+What failed: entries 10, 11 and 13. At fixed codes the frequency rose 2.7
+times from -40 to 125 C, and two crossings missed the range.
+
+Cause, in two parts. Runs of the ilo with its tails mirrored from ideal
+currents (scratch decks, schematic, tt, 250 uA a stage) gave 0.450, 0.511
+and 0.715 GHz at -40, 27 and 125 C, so the oscillator's own f / I rises 1.6
+times over the range. The output swing, which the diode loads set near one
+load Vsg, fell from 0.61 to 0.45 V over the same range, and the rest comes
+from the switching delays. On top of that the constant-gm current rose with
+temperature. The tail current must therefore fall about 1.6 times from -40
+to 125 C. A PMOS Vsg across a resistor does this when the resistor is rsil
+(+3100 ppm/K): the same reference on rppd held its current within 1 % over
+the range (37.9, 38.1 and 37.9 uA at tt), so the fall comes from the
+resistor.
+
+Fix: bias_dac now feeds its band chain from that reference, and its band and
+fine branches end in NMOS diodes at the tails' length, so the tails mirror
+them (bias_dac entry 19). Because the current no longer climbs with
+temperature, the process spread at fixed codes is now the larger part
+(about 2.2 times from ss to ff), so the chain spans 12.1 times and the
+timing capacitor went from 7.5 to 5.5 um squares, which moves the top band
+at ss and -40 C from 0.47 to above 0.6 GHz (the larger capacitor left the
+tail in triode there, tail node at 0.05 V at the bottom of the swing).
+Wider loads and a wider stack were tried and did not lift that top. These
+sizing runs were free-running runs of scratch copies of both cells
+(schematic, 15 fF on each output). With the wide chain the fine span fell from 12.7 % near 0.8 GHz to 7.9 % at the
+top band at ff, because the switching delays take a growing share of the
+period there. Crossed pull-ups of 3 um instead of 1.5 um speed the
+switching and hold the fine span between 9.7 and 11.0 % at bands 0, 16 and
+31 at every corner (4.5 and 6 um flattened it further but ran faster and
+narrower). The injector went to 0.3 of ibias_inj (injection entry 12).
+
+The table gives the free-running frequency at fixed codes of the settled
+cells (`bias_dac_ilo.py --corner C --temp T`, schematic).
+
+.. list-table:: Frequency at band 16, fine 128 against temperature
+   :header-rows: 1
+
+   * - corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 0.566 GHz
+     - 0.515 GHz
+     - 0.548 GHz
+   * - ss
+     - 0.397 GHz
+     - 0.362 GHz
+     - 0.364 GHz
+   * - ff
+     - 0.781 GHz
+     - 0.728 GHz
+     - 0.770 GHz
+
+The remaining drift is within 10 %, curved with its low point near room
+temperature, against a fine range of 12 %. The top band falls by 21 % at
+ff over the range (1.644 to 1.300 GHz), where the tails run their largest
+currents, and the range ends move with it (band 0, fine 0 at 0.265, 0.241
+and 0.254 GHz at tt, same runs). The crossing runs
+(benches/crossings/crossings.py, bias_dac_ilo at bands 0 and 31, schematic)
+now cover 0.4 to 0.6 GHz at all four crossings: 0.180 to 0.800 GHz slow and
+cold, 0.314 to 1.212 GHz fast and hot at low supply, 0.259 to 1.133 GHz
+with ff devices and wcs passives, and 0.226 to 1.033 GHz with ss devices
+and bcs passives. At fast and hot with low supply band 0 spans 24 % of fine
+code, twice its span elsewhere, which that crossing's fine step would have
+to allow. Entries 10, 11 and 13 are closed by this one.

@@ -412,3 +412,56 @@ tt      1.2 GHz  24    96, 166     1.337      1.918      +0.310
 So at tt and ss the rows lock_range, lock_range_max and
 centring_transistors are met by hand, and at ff lock_range_max is missed
 by 0.03 %.
+
+12. Locking range with the mirrored tails
+-----------------------------------------
+
+What failed: after the tail bias rework (ilo entry 14, bias_dac entry 19)
+the injector kept 0.4 of ibias_inj, which now follows a chain whose current
+is a fixed share of the tail current, and the tt run of this bench
+(`injection.py --corner tt`, schematic, 15.4 CPU-minutes) gave 2.72 % above
+and 1.61 % below at 0.8 GHz, with a centring error of +0.55 %. The ff run
+stopped: with a band step near 5 % and the centre window of the old fine
+DAC (codes 106 to 194, sized for a step that grew from 0.04 to 0.07 % over
+the codes) no band put 0.4 GHz inside the window.
+
+Fix: the injector tail went to 7.2 um, 0.3 of the 24 um replica, and the
+bench's window is now symmetric about the middle code (63 to 192) with the
+measured mean step of 0.048 %. The table gives the runs of the settled
+cells (`injection.py --corner C`, schematic).
+
+.. list-table:: Locking range with the injector tail at 0.3 of ibias_inj
+   :header-rows: 1
+
+   * - corner
+     - smaller side
+     - larger side
+     - centring
+     - CPU-minutes
+   * - tt
+     - 1.41 % (0.8 GHz)
+     - 2.24 % (0.8 GHz)
+     - +0.41 %
+     - 9.2
+   * - ss
+     - 1.60 % (1.2 GHz)
+     - 2.11 % (0.8 GHz)
+     - +0.25 %
+     - 9.7
+   * - ff
+     - 0.90 % (0.8 GHz)
+     - 3.02 % (0.8 GHz)
+     - +1.05 %
+     - 16.4
+
+At tt and ss the three rows are met. At ff the range lies well above the
+free-running frequency: 3.02 / 0.90 % at 0.8 GHz (band 1), 2.49 / 0.95 % at
+1.0 GHz (band 6) and 2.25 / 1.25 % at 1.2 GHz (band 10). The offset of the
+range's centre scales with the injector current (at tt it fell from +0.55
+to +0.41 % as the tail went from 0.4 to 0.3 of ibias_inj), and at ff and
+0.8 GHz it is 0.54 of the half-range. A larger side of at most 2.5 % then
+allows a half-range of 1.62 % and a smaller side of at least 1 % needs
+2.17 %, so no injector size meets both at ff. The offset grows towards the
+low bands, where ff runs its smallest tail currents; its cause was not
+isolated in this work. The rows lock_range, lock_range_max and
+centring_transistors stay open at ff.

@@ -594,3 +594,16 @@ after the 6 deg strobe step came out near 65 ns, which suggests that the
 phase jumped rather than followed the tracking loop, for example by a slip
 of the injection lock with the centre 0.67 % off. The case was not run
 down in the time given.
+
+19. Operating point of the path run at ss and -40 C
+---------------------------------------------------
+
+What failed: after the tail bias rework the model bench's path run at
+-40 C at ss spent over 13 CPU-minutes in its operating point without
+finishing (gmin and source stepping failed, then the transient operating
+point ran on). The same deck converged at once without the initial
+conditions, and with only osc_ip held (scratch copies of the run's deck).
+
+Fix: the start kick holds only osc_ip at vdd. The latch drives osc_in low
+from there, so the I stage still starts unbalanced. Every block run of the
+model uses the same kick.

@@ -170,3 +170,123 @@ now reaches 4.03 deg, and there the oscillator's share (-2.85 deg on the
 complementary pair) is twice the converter's. The duty cycle stayed within
 48.6 to 51.4 % in every sample. One of ten samples is above 4 deg, so the
 row iq_error stays unmet.
+
+3. Tap path drift on the Vsg-over-rsil bias
+-------------------------------------------
+
+What failed: with bias_dac feeding the band chain from a Vsg-over-rsil
+reference, the oscillator holds 0.6 GHz over the whole temperature range, and
+the tap path drifted far more than the strobe path. The bench
+benches/outpath/path_drift.py (schematic, 1.2 GHz forwarded clock, trim code
+128, codes near 0.6 GHz at both ends, ilo and bias_dac netlists of 13:40)
+gave the table below on the converter of entry 2 (runs build/outpath/path_drift
+old_tt, base_ss and old_ff).
+
+==============  ========  ========  ========
+part            tt (ps)   ss (ps)   ff (ps)
+==============  ========  ========  ========
+receiver        -10.5     -45.9     +11.0
+div16           +0.1      +0.8      +1.6
+delay_trim      +31.9     -63.7     +55.7
+strobe path     +21.5     -108.8    +68.3
+tap path        +79.4     +37.0     +163.5
+tap - strobe    +57.9     +145.8    +95.2
+==============  ========  ========  ========
+
+Cause: at a fixed frequency the oscillator's swing shrinks when hot and its
+differential slope at the crossing falls (0.60 to 0.44 V single-ended and
+3.2 to 2.0 V/ns at tt, 0.51 to 0.32 V and 2.2 to 1.2 V/ns at ff). The
+3u by 0.26u mirror loads needed a large Vsg for the hot tail current, so at
+ff and 125 C their diode node sat at 0.46 V with the tail at 0.37 V. The
+input pair then ran in triode and the amp node swung only from 0.37 to
+0.73 V. Nearly all the drift sat in the pair stage, whose delay went from 90
+to 176 ps at tt and from 127 to 262 ps at ff, while the four inverters after
+it changed by -12 ps at tt. Stage delays come from the same path decks rerun
+with the converter nodes saved (build/full_G/diag).
+
+Fix: the mirror loads are 9u by 0.26u, which lifts the diode node to 0.67 V
+at ff and 125 C and keeps the pair saturated. The wider loads moved the duty
+cycle at cmos_ip up by about 2.3 % (52.3 % at tt and -40 C), so the NMOS of
+the first inverter went from 1.5u to 1u to raise its threshold, which gives
+51.3 %. The tap path at tt and -40 C is 13 % slower (295 to 333 ps) and
+3 % faster at 125 C.
+
+The attempts are listed below. Replay runs drive the converter alone with the
+oscillator nodes recorded in the path runs, with the detector and div8 as tap
+loads (build/full_G/replay/TAG_CORNER_TEMP, about 45 CPU-seconds a corner),
+and take the strobe figures of the first table. Path runs are the full bench
+at each corner (build/outpath/path_drift/l9_CORNER and l9n10_CORNER, 60 to
+88 CPU-seconds a corner).
+
+=================================  ======  ================  =================  ==========
+attempt                            run     tap drift         tap - strobe       CPU a
+                                           tt/ss/ff (ps)     tt/ss/ff (ps)      corner (s)
+=================================  ======  ================  =================  ==========
+none (converter of entry 2)        path    +79.4 / +37.0 /   +57.9 / +145.8 /   73 to 81
+                                           +163.5            +95.2
+input pair 6u by 0.18u             replay  no figure /       no figure /        45
+                                           +35.2 / +310.4    +144.0 / +242.1
+RREF 0.5u by 4u                    replay  +59.7 / +13.9 /   +38.2 / +122.7 /   45
+                                           +1900             mid stage stuck
+mirror loads 6u by 0.26u           replay  +34.7 / +4.9 /    +13.2 / +113.7 /   45
+                                           +69.5             +1.2
+mirror loads 9u by 0.26u           path    +26.8 / -5.5 /    +5.1 / +103.3 /    75 to 88
+                                           +55.0             -13.5
+mirror loads 9u, first inverter    path    +29.4 / -4.6 /    +8.1 / +104.2 /    60 to 75
+NMOS 1u (kept)                             +59.7             -8.8
+=================================  ======  ================  =================  ==========
+
+The wider pair made things worse, because its larger drain capacitance and
+lower headroom left the amp node swinging 0.41 to 0.53 V hot at ff, and its
+tt replay failed at the operating point. Less tail current (RREF 4u) left the
+amp node too small a swing to toggle the first inverter at ff and 125 C.
+
+With the kept converter written to the schematic, the bench on
+build/xschem (runs build/outpath/path_drift/tt, ss and ff, schematic,
+75 to 86 CPU-seconds a corner) gives the table below. The codes are band 18
+fine 128 at tt, band 26 fine 128 at ss and band 10 fine 160 at ff, where the
+oscillator ran at 0.639 and 0.598 GHz at tt, 0.639 and 0.571 GHz at ss and
+0.629 and 0.578 GHz at ff (-40 and 125 C). The tap path at ss and -40 C went
+from 370 to 447 ps, 21 % slower.
+
+==============  ========  ========  ========
+part            tt (ps)   ss (ps)   ff (ps)
+==============  ========  ========  ========
+receiver        -10.8     -45.9     +10.5
+div16           +0.2      +0.8      +2.5
+delay_trim      +32.0     -63.7     +55.4
+strobe path     +21.4     -108.8    +68.5
+tap path        +29.4     -4.6      +59.7
+tap - strobe    +8.1      +104.2    -8.8
+==============  ========  ========  ========
+
+The quadrature bench (signoff sim, tt, two mismatch samples, schematic)
+gave the figures below on the two path-run converters. The 9u loads alone
+moved duty_high to within 0.5 % of its limit with only two samples, which
+the first-inverter change took back.
+
+===============================  ==============  ===============  ================
+converter                        iq_error (deg)  duty_low (%)     duty_high (%)
+===============================  ==============  ===============  ================
+mirror loads 9u                  0.85 and 1.97   50.04            52.51
+as above, first inverter NMOS    0.71 and 2.00   49.53            51.57
+1u (kept)
+===============================  ==============  ===============  ================
+
+At tt and ff the difference is within 20 ps. At ss it is not, because the
+strobe path gets 109 ps faster from -40 to 125 C. The receiver and the trim
+comparators work near threshold at 1.14 V on slow devices and speed up when
+hot, and nothing in the tap path behaves that way (delay_trim failures,
+entry 9).
+
+The kept converter was then taken back out. The model bench at ff on it
+(`model/bench.py --corner ff`, schematic block runs) found the phase
+response's locking range at 0.8 GHz moved from +2.47 / -1.98 % to +2.57 /
+-1.10 %, at 1.0 GHz from +2.10 / -1.43 % to +2.22 / -1.00 %, and the
+centring row at ff from 0.36 to 0.77 %, past its 0.5 % limit, while
+drift_error_pct fell to 0.22 % at tt, 1.03 % at ss and 0.56 % at ff. The
+likely cause is the load that the input pair puts on the oscillator's
+outputs, whose Miller part grows with the pair's gain once the wider loads
+keep it saturated, but this was not checked. The
+converter of entry 2 stands in the schematic, and the 9u loads are kept
+only in this entry's table. Row drift_centring stays open.

@@ -336,3 +336,20 @@ the 20 seeds. Samples 3.5 % or more off need a band change and six to eight
 free-running runs in all (seeds 7, 10, 12 and 15), and they take the
 longest. The budget is thus missed by about 10 %, and the attempts of
 entry 4 found no further cut that keeps the figures within 0.1 deg.
+
+7. I/Q error after the tail bias rework
+---------------------------------------
+
+What failed: the 20 mismatch samples at tt on the reworked ilo and bias_dac
+(`signoff sim signoff/sunquad.toml quadrature --corner tt`, schematic) gave
+an I/Q error of up to 5.81 deg (sample 4), with 3 of 20 samples above the
+4 deg of row iq_error, against 1 of 20 (4.025 deg) before. Duty stayed
+within 47.24 to 50.47 %.
+
+Cause: the oscillator's own share grew. At 0.6 GHz its sigma is 1.7 to 2.0
+deg against 0.9 to 1.1 deg for the converter (the bench's share by stage).
+The rework cut the timing capacitor from 84 to 45 fF and doubled the
+crossed pull-ups, which switch the stage, and the likely reason is that a
+device mismatch of the same size now moves the stage's crossing further;
+this was not checked device by device. Fix: not found in this work. The
+row stays open with these figures.

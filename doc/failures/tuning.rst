@@ -217,3 +217,43 @@ grows along the code (bias_dac failure note 18). At ss the oscillator
 flattens at the top of band 31, so the smallest step lies there (code 254 to
 255) and the largest at band 15, code 254 to 255. The ss fine range (band
 31) and the ff top step are both about 3 % inside their limits.
+
+10. Range ends after the tail bias rework
+-----------------------------------------
+
+What failed: with the reworked tuning (ilo entry 14) the bench stopped at
+two corners. At ss band 0, fine 0 runs near 0.17 GHz, and its 34 ns
+window from 6 ns held 6 rising crossings against the 7 that the
+extrapolation needs. At ff band 31, fine 255 runs near 1.66 GHz, where the
+25 ps step left 24 steps a cycle and the three window frequencies moved by
+-0.002 % and then +0.023 %, which the bench rightly refused as a settling
+tail.
+
+Fix: the bottom end runs 56 ns and the top end takes at most 15 ps a step
+(40 a cycle at 1.7 GHz). The runs of the settled cells then met all six
+rows at every corner (`signoff sim signoff/sunquad.toml tuning`,
+schematic). The table gives the figures.
+
+.. list-table:: Tuning rows after the rework (schematic)
+   :header-rows: 1
+
+   * - corner
+     - range
+     - band overlap
+     - fine steps
+     - fine range
+   * - tt
+     - 0.237 to 1.100 GHz
+     - 62.1 %
+     - 0.041 to 0.054 %
+     - 12.45 %
+   * - ss
+     - 0.167 to 0.753 GHz
+     - 46.3 %
+     - 0.042 to 0.053 %
+     - 12.68 %
+   * - ff
+     - 0.366 to 1.656 GHz
+     - 60.4 %
+     - 0.040 to 0.053 %
+     - 12.10 %

@@ -63,17 +63,18 @@ The benches below run by hand (make targets in section 3), because their CPU tim
 
 | figure | value | limit | run |
 |---|---|---|---|
-| locking range, smaller side, worst of 0.8, 1.0 and 1.2 GHz | 1.34 % at tt, 1.10 at ss, 1.69 at ff | at least 1.0 % (2.0 % stretch) | injection bench (make injection), schematic, injector tail 0.4 of ibias_inj |
-| locking range, larger side | 2.31 % at tt, 2.03 at ss, 2.53 at ff (missed) | at most 2.5 % | injection bench, schematic |
-| free-running error at the midpoint of the edge codes | 0.360 % at tt, 0.117 at ss, 0.450 at ff | within 0.5 % | injection bench, schematic |
-| pin amplitude of the forwarded clock | 193 to 210 mV peak-to-peak differential | 200 mV | injection bench, schematic |
-| frequency at fixed codes over temperature | 0.419, 0.602 and 1.120 GHz at -40, 27 and 125 C (tt, band 25, fine 128); band 31 fine 255 reaches 0.540 GHz at tt and -40 C | 0.4 to 0.6 GHz at every temperature | model bench's code search at -40 and 125 C, schematic |
-| tap path against strobe path, -40 to 125 C | +7 ps at tt, +120 ps at ss | about 20 ps at tt, 50 ps at ss for drift_centring | benches/outpath/path_drift.py (make path-drift), schematic |
+| locking range, smaller side, worst of 0.8, 1.0 and 1.2 GHz | 1.41 % at tt, 1.60 at ss, 0.90 at ff (missed) | at least 1.0 % (2.0 % stretch) | injection bench (make injection), schematic, injector tail 0.3 of ibias_inj |
+| locking range, larger side | 2.24 % at tt, 2.11 at ss, 3.02 at ff (missed) | at most 2.5 % | injection bench, schematic |
+| free-running error at the midpoint of the edge codes | +0.41 % at tt, +0.25 at ss, +1.05 at ff (missed) | within 0.5 % | injection bench, schematic |
+| pin amplitude of the forwarded clock | 201 to 210 mV peak-to-peak differential | 200 mV | injection bench, schematic |
+| frequency at band 16, fine 128 at -40, 27 and 125 C | 0.566, 0.515, 0.548 GHz at tt; 0.397, 0.362, 0.364 at ss; 0.781, 0.728, 0.770 at ff | within the 12 % fine range | benches/bias_dac/bias_dac_ilo.py --temp, schematic |
+| tuning at the four crossings, band 0 fine 0 to band 31 fine 255 | 0.180 to 0.800 GHz slow and cold, 0.314 to 1.212 fast and hot at 1.14 V, 0.259 to 1.133 mos ff with wcs passives, 0.226 to 1.033 mos ss with bcs passives | 0.4 to 0.6 GHz covered | benches/crossings/crossings.py (make crossings), schematic |
+| tap path against strobe path, -40 to 125 C | +58 ps at tt, +146 at ss, +95 at ff | about 20 ps for drift_centring | benches/outpath/path_drift.py (make path-drift), schematic |
 | delay_trim range and largest step | 1854, 2285 and 1477 ps, 8.6, 11.7 and 6.3 ps at tt, ss and ff | 1.4 ns at ff, 12 ps at ss | delay_trim bench, schematic |
 | quad_converter input offset | 2.6 to 2.8 ps rms | | converter bench, 40 converters at each of two seeds, tt, schematic |
-| band settling to 0.1 % of frequency | 98 to 129 ns at tt, ss and ff | within the sequencer's band wait | benches/bias_dac/band_settle.py, schematic, before the fine DAC's switch change |
-| injector tail headroom (Vds - Vdsat) | 0.450 V at tt, 0.358 at ss, 0.541 at ff | above 0 | review bench r4_operating_point (make review, in CI), schematic |
-| injected 2f current reaching the steering pair | 0.61 at 0.8 GHz, 0.66 at 1.2 GHz, tt | at least 0.5 | review bench r5_current_division (make review, in CI), schematic |
+| band settling to 0.1 % of frequency | 98 to 129 ns at tt, ss and ff | within the sequencer's band wait | benches/bias_dac/band_settle.py, schematic, on the bias_dac before its tail bias rework (not run again) |
+| injector tail headroom (Vds - Vdsat) | 0.462 V at tt, 0.372 at ss, 0.551 at ff | above 0 | review bench r4_operating_point (make review, in CI), schematic |
+| injected 2f current reaching the steering pair | 0.53 at 0.8 GHz, 0.63 at 1.2 GHz, tt | at least 0.5 | review bench r5_current_division (make review, in CI), schematic |
 | logic synthesis | 5,291 cells (593 flip-flops) | | Yosys generic synthesis of sunquad_ctrl |
 
 The tuning curves (`benches/tuning/plot_tuning.py` on the tuning bench's signoff runs at tt, ss and ff on the current cells, schematic) show the frequency against the fine code in bands 0, 15 and 31.
