@@ -103,7 +103,7 @@ blocks: netlists
 	$(PYTHON) benches/jitter/block_runs.py --corner $(CORNER)
 
 phase-noise-plot:
-	$(PYTHON) benches/jitter/plot_phase_noise.py build/jitter/tt/blocks.json
+	$(PYTHON) benches/jitter/plot_phase_noise.py build/model/tt/model_logic
 
 jitter-plot:
 	$(PYTHON) model/plot_jitter_transfer.py

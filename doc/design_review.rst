@@ -46,8 +46,10 @@ item stands in signoff/pending.
      - serious
      - Band check with the rotational detector after the search, stepping
        the band up to twice; a band step when acquisition or an edge comes
-       within 16 codes of an end; band step 3.6 % or less (2.5 % in this
-       design, see S2).
+       within 16 codes of an end; band step 3.6 % or less. After the tail
+       bias rework the band step is 4.6 % on average and 6.8 % at the 15
+       to 16 carry at ss, above this bound (signoff/pending,
+       band_step_plan; S2).
      - Logic bench cases cold_start_between_bands and band_gap_sweep (11
        starts 0.1 % apart across a band midpoint, random clock phases;
        worst 13.49 us and 0.085 % off centre, model around the logic, CI
@@ -60,9 +62,11 @@ item stands in signoff/pending.
        bias_dac; largest to smallest step 1.6 or less.
      - Rows fine_step_min, fine_step_max and fine_range (tuning bench:
        single steps at the major carries and both ends in bands 0, 15 and
-       31, every corner). bias_dac now adds a fixed part to the sink
-       reference so the fine span follows the band (bias_dac notes 11 to
-       14).
+       31, every corner). The sinks' reference is now a fixed share of the
+       band chain's output, and the tails mirror the chain, so the fine
+       span stays at 12.1 to 12.7 % and the steps at 0.040 to 0.054 % at
+       every corner (bias_dac note 19, tuning note 10, tuning bench under
+       signoff sim, schematic).
    * - R4
      - The PMOS injector's gates must sit at or below about 0.47 V at ss while
        a directly coupled receiver sits near 0.92 V at ff; a shorting disable
@@ -75,10 +79,10 @@ item stands in signoff/pending.
      - Review bench r4_operating_point (receiver and ilo at tt, ss and ff:
        injector tail headroom, receiver saturation margin at full swing) and
        r4_ref_toggle (inj_en low, 0.8 GHz, 200 mV: ref_cmos toggles every
-       cycle), both run by make review in CI. With the injector tail at 0.4
-       of ibias_inj (9.6 um) the headroom is 0.450, 0.358 and 0.541 V at tt,
-       ss and ff (make review, schematic); with the 24 um tail it was 0.391,
-       0.293 and 0.485 V.
+       cycle), both run by make review in CI. With the injector tail at 0.3
+       of ibias_inj (7.2 um) and the mirrored tails the headroom is 0.462,
+       0.372 and 0.551 V at tt, ss and ff (make review, schematic); with the
+       24 um tail and the earlier bias it was 0.391, 0.293 and 0.485 V.
        The injector tail was first widened from 4 to 16 um after an ss run
        showed -0.046 V. The receiver's gain falls to 2.41 at ff, 1.14 V,
        125 C (benches/injection/crossings.py), listed in signoff/pending.
@@ -89,9 +93,9 @@ item stands in signoff/pending.
      - No filter capacitor on the injection node; at least half the injected
        2f current reaches the steering pair.
      - Review bench r5_current_division (ilo at 0.8 and 1.2 GHz, tt), run by
-       make review in CI: 0.61 of the injected 2f current reaches the
-       steering pair at 0.8 GHz and 0.66 at 1.2 GHz with the 9.6 um
-       injector tail (schematic, tt). Row lock_range on the injection bench follows; that
+       make review in CI: 0.53 of the injected 2f current reaches the
+       steering pair at 0.8 GHz and 0.63 at 1.2 GHz with the 7.2 um
+       injector tail and the mirrored tails (schematic, tt). Row lock_range on the injection bench follows; that
        bench runs by hand (make injection), outside CI for its CPU time.
    * - R6
      - Bands reach about 0.3 to 0.95 GHz at tt, so a 1.4 GHz forwarded clock
@@ -160,8 +164,9 @@ item stands in signoff/pending.
        each side of each edge; the logic fault aimed at the logic bench.
      - The injection bench chains short runs from each other's final state,
        predicts the edges from two locks and decides a runaway at its
-       slowest point; it takes 11 to 14 CPU-minutes a corner, so it stays
-       outside CI (signoff/pending, injection_cpu_time). CPU time of each
+       slowest point; it takes 9 to 17 CPU-minutes a corner, and with it
+       the CI run of commit 74f9314 (177 CPU-minutes) would pass 200, so
+       it stays outside CI (signoff/pending, injection_cpu_time). CPU time of each
        bench and the wall time of the CI run are in the README.
    * - S1
      - After calibration at -40 C, a 5 % change of the 2 ns CMOS strobe path
@@ -178,25 +183,30 @@ item stands in signoff/pending.
        22 ps against 53 to 96 ps from 1.14 to 1.26 V (schematic, tt, ss and
        ff). The delay_trim bench shows the trim itself drifting by -121 ps at
        ss from -40 to 125 C at code 128, so the case still holds. After the
-       quad_converter and delay_trim rework the tap path drifts 7 ps against
-       the strobe path at tt and 120 ps at ss from -40 to 125 C
+       tail bias rework (ilo failure note 14) the oscillator holds 0.6 GHz at
+       both ends of the range, and the tap path drifts +58, +146 and +95 ps
+       against the strobe path from -40 to 125 C at tt, ss and ff
        (benches/outpath/path_drift.py, make path-drift, schematic). Row
-       drift_centring (model bench) has no figure: at fixed codes the
-       oscillator runs 2.7 times faster at 125 C than at -40 C, so no code
-       gives 0.6 GHz at one end of the range (signoff/pending,
-       temperature_drift).
+       drift_centring (model bench) now has a figure, 0.75 / 1.33 / 1.39 %
+       against 0.5 %, and stays in signoff/pending. A converter with wider
+       mirror loads cut the drift to +8, +104 and -9 ps but moved the ff
+       locking range, so it was not kept (quad_converter failure note 3).
    * - S2
      - With a 0.03 % fine step and a 3.6 % band step, the fine range (7.65 %)
        cannot hold the band step, both edges of a 2.5 % locking range and
        16 codes at each end (9.6 %); calibration then alternates between two
        bands without end.
      - serious
-     - bias_dac is designed for a band step of 2.5 % or less and a fine step
-       of 0.04 to 0.06 %, so the fine range is at least 10 % in every band.
-     - Rows fine_range (tuning bench: 11.4 % at tt, 10.3 % at ss, 12.6 % at
-       ff) and lock_range_max (injection bench, by hand, outside CI: 2.03 %
-       at ss with the injector tail at 0.4 of ibias_inj), and the logic
-       bench's cold starts between bands.
+     - bias_dac was first designed for a band step of 2.5 % or less and a
+       fine step of 0.04 to 0.06 %. After the tail bias rework the process
+       spread asks for a band step near 5 %, so the fine range is 12 %: it
+       holds a 5.2 % band step, two 2.5 % edges and 16 codes of 0.048 % at
+       each end (11.7 %).
+     - Rows fine_range (tuning bench: 12.45 % at tt, 12.68 % at ss, 12.10 %
+       at ff, signoff sim, schematic) and lock_range_max (injection bench,
+       by hand on the settled cells: 2.24, 2.11 and 3.02 % at tt, ss and ff with the
+       injector tail at 0.3 of ibias_inj), and the logic bench's cold starts
+       between bands.
    * - S3
      - A 45 ps trim step at ss is 19 deg of a 1.2 GHz forwarded clock; tracking
        to the detector's zero then costs sin 19 deg of the locking range,
@@ -207,16 +217,18 @@ item stands in signoff/pending.
      - The delay_trim bench prints the step: 11.7 ps at most at ss and a
        1.48 ns range at ff after the trim rework (schematic). Row centring
        (model bench with the logic, after the trim search and tracking):
-       0.094 % at tt, 0.046 % at ss and 0.193 % at ff; the logic bench's
+       0.090 % at tt, 0.194 % at ss and 0.364 % at ff (CI run of commit
+       74f9314); the logic bench's
        locked-phase cases sweep the strobe offset.
    * - L1
      - Free-running runs at the code ends gave band 0, fine 0 at 0.412,
        0.426 and 0.457 GHz at tt, ss and ff, so the range never reached
        0.4 GHz, and at ss band 31's fine span was 4.4 %.
      - serious
-     - Tails widened and lengthened, floor replica and band chain rescaled,
-       a fixed part in the sink reference so the fine span follows the band
-       (ilo note 8, bias_dac notes 11 to 14).
+     - Tails widened and lengthened, then made mirrors of bias_dac's band
+       and fine branches on a Vsg-over-rsil reference, with a band chain of
+       12.1 times and the sink reference a fixed share of the chain's output
+       (ilo notes 8 and 14, bias_dac notes 11 to 14 and 19).
      - Rows range_low, range_high, band_overlap, fine_step_min,
        fine_step_max and fine_range (tuning bench, every corner) and the
        crossing runs of benches/crossings (make crossings).
@@ -229,10 +241,11 @@ item stands in signoff/pending.
        current follows the band current.
      - Rows lock_range, lock_range_stretch, lock_range_max and
        centring_transistors (injection bench, outside CI for its CPU time).
-       With the injector tail at 0.4 of ibias_inj the sides are 1.10 and
-       2.03 % at ss (schematic, by hand); the stretch row is missed because
-       the range lies further above the free-running frequency than below
-       (doc/failures/injection.rst).
+       With the injector tail at 0.3 of ibias_inj the sides are 1.41 and
+       2.24 % at tt, 1.60 and 2.11 % at ss and 0.90 and 3.02 % at ff
+       (schematic, by hand); at ff and in the stretch row the range lies
+       further above the free-running frequency than below
+       (doc/failures/injection.rst entry 12).
    * - L3
      - After a band write the oscillator was still 3.4 % off 37 ns later.
      - serious
@@ -262,8 +275,9 @@ item stands in signoff/pending.
      - moderate
      - Shorter dead time before injection enable and a shorter settle.
        The start entry's band wait later added 217 ns of whole-loop
-       transient before injection, so the bench takes 23 to 32
-       CPU-minutes a corner (signoff/pending, loop_cpu_time).
+       transient before injection, so the bench takes 20 to 24
+       CPU-minutes a corner in the CI run of commit 74f9314
+       (signoff/pending, loop_cpu_time).
      - CPU time a bench and corner in the README.
    * - L7
      - Strobe-path drift, fine range and trim resolution (cases S1 to S3).

@@ -409,3 +409,19 @@ not repeated. A loop that passes the start entry's band wait on transistors
 and holds lock for 200 cycles needs 23 to 32 CPU-minutes a corner on this
 machine with the cells of this session, and at ff it passes the 30 minutes
 beyond which the specification lets two shorter runs stand in for it.
+
+28. Operating point of the whole loop after the tail bias rework
+----------------------------------------------------------------
+
+What failed: on the reworked ilo and bias_dac the loop bench at tt ran its
+whole-loop transient for over 44 CPU-minutes without finishing. A copy of
+its deck cut to 2 ns showed why: gmin and source stepping both failed on
+the operating point, and ngspice fell back to its pseudo-transient
+operating point, which ran for the full 10 minutes that the copy was
+given.
+
+Fix: the start holds only osc_ip at vdd, as the model's block runs now do
+(model entry 19), because with both plates of the I stage held gmin and
+source stepping failed. The cut copy then solved
+its operating point by source stepping and ran, and the CI run of commit
+74f9314 locked at every corner in 20 to 24 CPU-minutes a corner.

@@ -22,50 +22,50 @@ The design calibrates itself in the model and locks on transistors: the sequence
 
 ### 2.1 Rows judged in CI
 
-The table lists the rows judged by the sign-off configuration and their figures in the CI run of section 2.3 (commit a414fa6), with the bench that makes each.
+The table lists the rows judged by the sign-off configuration and their figures in the CI run of section 2.3 (commit 74f9314), with the bench that makes each. The injection rows come from the injection bench run by hand on the same cells at each corner; they are not judged in CI (section 2.3) and stand in signoff/pending.
 
 | row | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| range_low, band 0 fine 0 | 0.299 GHz | 0.303 GHz | 0.347 GHz | at most 0.40 GHz | tuning bench, schematic |
-| range_high, band 31 fine 255 | 0.821 GHz | 0.787 GHz | 0.976 GHz | at least 0.60 GHz | tuning bench, schematic |
-| band_overlap | 73.2 % | 73.8 % | 74.6 % | at least 20 % | tuning bench, schematic |
-| fine_step_min | 0.0385 % | 0.0380 % | 0.0424 % | at least 0.03 % | tuning bench, schematic |
-| fine_step_max | 0.0538 % | 0.0494 % | 0.0582 % | at most 0.06 % | tuning bench, schematic |
-| fine_range | 11.4 % | 10.4 % | 12.7 % | at least 10 % | tuning bench, schematic |
-| model_lock_range | 1.18 % | 0.870 % (missed) | 1.21 % | at least 1.0 % | model bench, model on schematic block runs |
-| centring | 0.094 % | 0.046 % | 0.193 % | within 0.5 % | model bench with the logic |
-| drift_centring | no figure | no figure | no figure | within 0.5 % | model bench with the logic (no code gives 0.6 GHz at one end of the temperature range) |
-| jitter_injection | 16.2 ps (missed) | 20.3 ps (missed) | 17.9 ps (missed) | at most 10 ps | model bench: ISF and .noise estimate plus the model's dither |
-| jitter_fallback | 185 ps (missed) | 156 ps (missed) | 167 ps (missed) | at most 25 ps | model bench: ISF and .noise estimate plus the model's dither |
-| bandwidth_fallback | 1.19 MHz | 1.19 MHz | 0.83 MHz | at most 2 MHz | model bench with the logic |
-| bandwidth_tracking | 0.072 MHz | 0.104 MHz | 0.071 MHz | at most 2 MHz | model bench with the logic |
-| loss_flag | 4.71 | 5.02 | 4.42 | at most 8 divided cycles | model bench with the logic |
-| holdover | 0.120 % | 0.041 % | 0.515 % | at most 1 % | model bench with the logic |
-| cold_start | 17.5 us | 16.9 us | 17.3 us | at most 20 us | model bench with the logic |
-| iq_error, worst of 20 mismatch samples | 4.02 deg (missed, 1 of 20) | | | at most 4 deg | quadrature bench, 0.4 and 0.6 GHz outputs, schematic |
-| duty_low, duty_high, 20 mismatch samples | 48.20 to 51.41 % | | | 47 to 53 % | quadrature bench, schematic |
-| fallback_lock | 9218 | 8385 | 9173 | at least 200 cycles | fallback bench: settling run with blocks fitted at the corner |
+| range_low, band 0 fine 0 | 0.237 GHz | 0.167 GHz | 0.366 GHz | at most 0.40 GHz | tuning bench, schematic |
+| range_high, band 31 fine 255 | 1.102 GHz | 0.754 GHz | 1.656 GHz | at least 0.60 GHz | tuning bench, schematic |
+| band_overlap | 62.1 % | 46.3 % | 60.4 % | at least 20 % | tuning bench, schematic |
+| fine_step_min | 0.0410 % | 0.0419 % | 0.0398 % | at least 0.03 % | tuning bench, schematic |
+| fine_step_max | 0.0536 % | 0.0534 % | 0.0525 % | at most 0.06 % | tuning bench, schematic |
+| fine_range | 12.45 % | 12.68 % | 12.10 % | at least 10 % | tuning bench, schematic |
+| lock_range, smaller side | 1.41 % | 1.60 % | 0.90 % (missed) | at least 1.0 % (2.0 % stretch) | injection bench by hand, schematic, injector tail 0.3 of ibias_inj |
+| lock_range_max, larger side | 2.24 % | 2.11 % | 3.02 % (missed) | at most 2.5 % | injection bench by hand, schematic |
+| centring_transistors | +0.41 % | +0.25 % | +1.05 % (missed) | within 0.5 % | injection bench by hand, schematic |
+| model_lock_range | 1.56 % | 1.36 % | 1.31 % | at least 1.0 % | model bench, model on schematic block runs |
+| centring | 0.090 % | 0.194 % | 0.364 % | within 0.5 % | model bench with the logic |
+| drift_centring | 0.747 % (missed) | 1.330 % (missed) | 1.388 % (missed) | within 0.5 % | model bench with the logic, path delays from runs at -40 and 125 C |
+| jitter_injection | 8.24 ps | 12.0 ps (missed) | 10.7 ps (missed) | at most 10 ps | model bench: ISF and .noise estimate plus the model's dither |
+| jitter_fallback | 90.2 ps (missed) | 85.1 ps (missed) | 71.9 ps (missed) | at most 25 ps | model bench: ISF and .noise estimate plus the model's dither |
+| bandwidth_fallback | 0.65 MHz | 0.82 MHz | 0.59 MHz | at most 2 MHz | model bench with the logic |
+| bandwidth_tracking | 0.071 MHz | 0.109 MHz | 0.072 MHz | at most 2 MHz | model bench with the logic |
+| loss_flag | 4.05 | 5.21 | 4.34 | at most 8 divided cycles | model bench with the logic |
+| holdover | 0.117 % | 0.222 % | 0.391 % | at most 1 % | model bench with the logic |
+| cold_start | 17.6 us | 18.5 us | 18.8 us | at most 20 us | model bench with the logic |
+| iq_error, worst of 20 mismatch samples | 5.81 deg (missed, 3 of 20) | | | at most 4 deg | quadrature bench, 0.4 and 0.6 GHz outputs, schematic |
+| duty_low, duty_high, 20 mismatch samples | 47.24 to 50.47 % | | | 47 to 53 % | quadrature bench, schematic |
+| fallback_lock | 8760 | 8694 | 8863 | at least 200 cycles | fallback bench: settling run with blocks fitted at the corner |
 | fallback_count, fallback_sign | 0, 0 of 10 | 0, 0 of 10 | 0, 0 of 10 | 0 | fallback bench: ten detections early and ten late on transistors, schematic |
-| lock_typical, lock: forwarded-clock cycles held within 5 deg | 257 | 241 | 266 | at least 200 | loop bench: whole transistor loop with the logic in d_cosim, 1.2 GHz, started through start entry 2, schematic |
-| half_period: shortest output half period | 49.5 % | 49.3 % | 49.3 % | at least 40 % | loop bench, schematic |
-| power_analog: analog blocks locked at 1.2 GHz | 4.73 mW | 4.54 mW | 5.23 mW | at most 12 mW at tt | loop bench, schematic |
-| model_agreement: rms model minus transistor phase after the start step | 8.34 % | 5.53 % | 8.50 % | at most 20 % | loop bench, model against the schematic loop |
-| start error against the final phase | 61.4 deg | 62.0 deg | 60.3 deg | 60 +-15 deg asked of the bench | loop bench, schematic |
+| lock_typical, lock: forwarded-clock cycles held within 5 deg | 269 | 261 | 268 | at least 200 | loop bench: whole transistor loop with the logic in d_cosim, 1.2 GHz, started through start entry 2, schematic |
+| half_period: shortest output half period | 48.5 % | 48.4 % | 48.5 % | at least 40 % | loop bench, schematic |
+| power_analog: analog blocks locked at 1.2 GHz | 4.65 mW | 4.29 mW | 5.25 mW | at most 12 mW at tt | loop bench, schematic |
+| model_agreement: rms model minus transistor phase after the start step | 9.68 % | 6.16 % | 2.30 % | at most 20 % | loop bench, model against the schematic loop |
+| start error against the final phase | 60.6 deg | 62.1 deg | 60.0 deg | 60 +-15 deg asked of the bench | loop bench, schematic |
 | logic_bench, logic_cases | 0 failures in 18 cases | | | 0 failures, 3 cases or more | logic bench, model around the logic (synthetic typical set), once |
 | reset_unknowns | 0 bits | | | 0 | Icarus reset test, once |
-| ilo_top_frequency (schematic) | 1.64 GHz | 1.15 GHz | 2.44 GHz | at least 0.60 GHz | signoff/ilo.toml, bench ilo_alone, schematic |
+| ilo_top_frequency (schematic) | 2.08 GHz | 1.48 GHz | 2.94 GHz | at least 0.60 GHz | signoff/ilo.toml, bench ilo_alone, schematic |
 
-The faults of the configuration are the loss threshold doubled in the logic, which the logic bench catches, and the timing-capacitor slip in the ilo, which the tuning bench catches on row range_low. The locking-range and centring-on-transistors rows are not judged in CI (section 2.2).
+The faults of the configuration are the loss threshold doubled in the logic, which the logic bench catches, the timing-capacitor slip in the ilo, which the tuning bench catches on row range_low, and the injector's drains on one stage, which the model bench catches on row model_lock_range.
 
 ### 2.2 Figures from runs outside CI
 
-The benches below run by hand (make targets in section 3), because their CPU time does not fit CI or they are studies; their rows stand in signoff/pending.
+The benches below run by hand (make targets in section 3), because they are studies or sweeps that CI does not need; rows that they bear on stand in signoff/pending.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| locking range, smaller side, worst of 0.8, 1.0 and 1.2 GHz | 1.41 % at tt, 1.60 at ss, 0.90 at ff (missed) | at least 1.0 % (2.0 % stretch) | injection bench (make injection), schematic, injector tail 0.3 of ibias_inj |
-| locking range, larger side | 2.24 % at tt, 2.11 at ss, 3.02 at ff (missed) | at most 2.5 % | injection bench, schematic |
-| free-running error at the midpoint of the edge codes | +0.41 % at tt, +0.25 at ss, +1.05 at ff (missed) | within 0.5 % | injection bench, schematic |
 | pin amplitude of the forwarded clock | 201 to 210 mV peak-to-peak differential | 200 mV | injection bench, schematic |
 | frequency at band 16, fine 128 at -40, 27 and 125 C | 0.566, 0.515, 0.548 GHz at tt; 0.397, 0.362, 0.364 at ss; 0.781, 0.728, 0.770 at ff | within the 12 % fine range | benches/bias_dac/bias_dac_ilo.py --temp, schematic |
 | tuning at the four crossings, band 0 fine 0 to band 31 fine 255 | 0.180 to 0.800 GHz slow and cold, 0.314 to 1.212 fast and hot at 1.14 V, 0.259 to 1.133 mos ff with wcs passives, 0.226 to 1.033 mos ss with bcs passives | 0.4 to 0.6 GHz covered | benches/crossings/crossings.py (make crossings), schematic |
@@ -77,11 +77,11 @@ The benches below run by hand (make targets in section 3), because their CPU tim
 | injected 2f current reaching the steering pair | 0.53 at 0.8 GHz, 0.63 at 1.2 GHz, tt | at least 0.5 | review bench r5_current_division (make review, in CI), schematic |
 | logic synthesis | 5,291 cells (593 flip-flops) | | Yosys generic synthesis of sunquad_ctrl |
 
-The tuning curves (`benches/tuning/plot_tuning.py` on the tuning bench's signoff runs at tt, ss and ff on the current cells, schematic) show the frequency against the fine code in bands 0, 15 and 31.
+The tuning curves (`benches/tuning/plot_tuning.py` on the tuning bench's runs at tt, ss and ff in the CI run of commit 74f9314, schematic) show the frequency against the fine code in bands 0, 15 and 31.
 
 ![Tuning curves](doc/plots/tuning.png)
 
-The phase noise by source (`benches/jitter/plot_phase_noise.py` on the model bench's block runs at tt, 1.2 GHz set, schematic, before the injector tail moved from a third to 0.4 of ibias_inj) is an estimate from the impulse sensitivity function and `.noise`, free-running and shaped by each mode's loop. The bias DAC's noise on v_band and v_fine dominates it.
+The phase noise by source (`benches/jitter/plot_phase_noise.py` on the model bench's block runs at tt under `signoff sim`, 1.2 GHz set, on the cells of commit 74f9314, schematic) is an estimate from the impulse sensitivity function and `.noise`, free-running and shaped by each mode's loop. The diode loads' flicker noise leads below about 1 MHz, with the bias DAC's noise on v_band and v_fine and the band tail next.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -89,28 +89,28 @@ The jitter transfer from the forwarded clock (`model/plot_jitter_transfer.py`, m
 
 ![Jitter transfer at tt](doc/plots/jitter_transfer.png)
 
-The lock transient at tt (`benches/loop/plot_lock.py` on a loop bench run at tt under `signoff sim`, made before the bench's last changes to its settle time and tracking decimation, schematic) shows the oscillator's phase against the forwarded clock from injection enable, 60 deg from the lock point, for the transistors and for the model started in the same state, and the fine code moving under the tracking loop.
+The lock transient at tt (`benches/loop/plot_lock.py` on the loop bench's tt run in the CI run of commit 74f9314, schematic) shows the oscillator's phase against the forwarded clock from injection enable, 60 deg from the lock point, for the transistors and for the model started in the same state, and the fine code moving under the tracking loop.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
 ### 2.3 CPU time
 
-The table gives each bench's CPU time a corner on one ngspice thread, from the CI run of commit a414fa6 on this machine (8 cores) unless it says otherwise.
+The table gives each bench's CPU time a corner on one ngspice thread, from the CI run of commit 74f9314 on this machine (8 cores) unless it says otherwise.
 
 | bench | CPU-minutes a corner | in CI |
 |---|---|---|
-| tuning | 3.6 at tt, 3.5 at ss, 3.6 at ff | yes |
-| quadrature | 0.48 to 0.82 a sample, 12.0 for the 20 samples at tt | yes |
-| model (block runs and the model with the logic) | 4.5 at tt, 3.8 at ss, 4.2 at ff | yes |
-| loop | 19.0 at tt, 16.8 at ss, 20.7 at ff | yes |
-| fallback | 4.1 at tt, 3.8 at ss, 5.1 at ff (6.4 to 7.9 on a machine loaded with 8 runs) | yes |
+| tuning | 5.1 at tt, 4.4 at ss, 5.0 at ff | yes |
+| quadrature | 0.54 to 1.05 a sample, 15.4 for the 20 samples at tt | yes |
+| model (block runs and the model with the logic) | 6.2 at tt, 6.6 at ss, 7.0 at ff | yes |
+| loop | 22.0 at tt, 19.9 at ss, 24.4 at ff | yes |
+| fallback | 5.3 at tt, 5.6 at ss, 7.0 at ff | yes |
+| injection | 9.2 at tt, 9.7 at ss, 16.4 at ff, by hand on a machine loaded with other runs | no (make injection) |
 | logic (reset test and cocotb bench) | about 1.3, once | yes |
 | ilo_alone | under 0.2 | yes (signoff/ilo.toml) |
-| faults timing_capacitor and loss_threshold | the tuning bench at three corners and the logic bench again | yes |
-| injection | 14.0 at tt, 11.1 at ss, 19.5 at ff, by hand on a machine loaded with 8 runs | no (make injection) |
+| faults timing_capacitor, injector_drains and loss_threshold | the tuning and model benches at three corners and the logic bench again | yes |
 | review benches (make review) | about 4 in all | yes |
 
-The whole `.ci/run` of commit a414fa6 on a fresh clone with an empty HOME took 33 minutes on this machine (8 cores) and 121 CPU-minutes in all, of which the loop bench took 56 and the spec benches together ran for 25.6 minutes of wall time. The injection bench, at 11 to 14 CPU-minutes a corner, would fit the 200 CPU-minute budget but stays outside CI until its rows are settled (section 2.2). The wall time is set by the loop bench at ff, above the 30 minutes asked, and stands in signoff/pending.
+The whole `.ci/run` of commit 74f9314 on a fresh clone with an empty HOME took 50 minutes on this machine (8 cores) and 177 CPU-minutes in all: 30.5 minutes of wall time for the spec benches, whose critical path is the loop bench at ff, 12.4 for the three faults, and about 7 for the quick tests and review benches. The injection bench, at 9 to 16 CPU-minutes a corner, would take CI past the 200 CPU-minute budget, so it runs by hand. The wall time is above the 30 minutes asked and stands in signoff/pending (ci_time), with the loop bench's CPU time (loop_cpu_time).
 
 ## 3 Using the project
 
