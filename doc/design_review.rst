@@ -287,8 +287,12 @@ item stands in signoff/pending.
    * - W1
      - The planned benches and faults passed 200 CPU-minutes.
      - moderate
-     - The loop bench measures only what its comparison needs.
-     - CPU time a bench and corner in the README.
+     - The loop bench measures only what its comparison needs; the
+       injection bench stays outside CI.
+     - CPU time a bench and corner in the README. The CI run of commit
+       74f9314, with the three faults, took 177 CPU-minutes; the injection
+       bench's 9 to 16 a corner would take it past 200
+       (signoff/pending, injection_cpu_time).
    * - W2
      - Circuit faults patching the ilo schematic would not reach an
        extracted ilo.

@@ -395,8 +395,9 @@ class BandGuess:
 def centre_window():
     # The fine step is within about 10 % of its mean over the codes of a
     # band, so the window is symmetric, with a quarter of margin on the
-    # expected half-range. It spans more codes than a band step (about
-    # 5 %, 105 codes), so some band always puts the centre inside it.
+    # expected half-range. It spans about 6.2 % of frequency, more than the
+    # 4.6 % mean band step but less than the 6.8 % step at the 15 to 16
+    # carry at ss, where a clock can fall outside every band's window.
     reach = int(math.ceil(1.25 * HALF_RANGE / STEP_GUESS))
     return END_MARGIN + reach, 255 - END_MARGIN - reach
 
