@@ -60,10 +60,20 @@ loop-behavioural:
 # Review benches, at tt, ss and ff where the finding needs corners
 # ----------------------------------------------------------------------------
 
-review: netlists
-	for corner in tt ss ff; do \
-	  $(PYTHON) benches/review/r4_operating_point.py $$corner || exit 1; done
+# Each run has its own folder, so `make -j5 review` runs them side by side.
+REVIEW := review-operating-tt review-operating-ss review-operating-ff review-toggle review-division
+
+.PHONY: $(REVIEW)
+
+review: $(REVIEW)
+
+review-operating-tt review-operating-ss review-operating-ff: review-operating-%: netlists
+	$(PYTHON) benches/review/r4_operating_point.py $*
+
+review-toggle: netlists
 	$(PYTHON) benches/review/r4_ref_toggle.py tt
+
+review-division: netlists
 	$(PYTHON) benches/review/r5_current_division.py --corner tt
 
 # ----------------------------------------------------------------------------

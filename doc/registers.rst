@@ -59,7 +59,7 @@ Address  Name    Bits     Access  Reset  Field
 15       RATIO   [15:8]   RO      128    trim output
 =======  ======  =======  ======  =====  ==================================================================
 
-The settling waits count strobes, so they are times only for a given forwarded clock. Their reset values hold 200 ns after a band write, 107 ns after a step of one or two bands and 16 ns after a fine write up to a 1.2 GHz forwarded clock (13.3 ns a strobe). The shorter band wait serves the low bits of the band search and the steps of the band check, where a step moves the frequency by 7 % at most. Both band waits must be set from the measured settling of the band chain at each corner. The oscillator comes within 0.1 % of its final frequency 98 to 129 ns after a band step at tt, ss and ff, so WAIT[7:0] must be 10 or more at a 1.2 GHz forwarded clock. The start wait counts clk_logic cycles at the reset codes, so it does not need the reference and lasts longer while the oscillator is still slow. Its reset value of 40 cycles is 0.5 us with clk_logic at 75 MHz.
+The settling waits count strobes, so they are times only for a given forwarded clock. Their reset values hold 200 ns after a band write, 107 ns after a step of one or two bands and 27 ns after a fine write up to a 1.2 GHz forwarded clock (13.3 ns a strobe). The shorter band wait serves the low bits of the band search and the steps of the band check, where a step moves the frequency by 7 % at most. Both band waits must be set from the measured settling of the band chain at each corner. On the present band chain the oscillator comes within 0.1 % of its final frequency 166, 230 and 336 ns after the slowest band step at ff, tt and ss (the 15 to 16 carry or a step of eight), and within half a fine LSB 22 ns after a full-scale fine step at ss, so at a 1.2 GHz forwarded clock the band waits would need 32 strobes and the fine wait holds. The band waits keep their reset values until the chain is sped up, because 32 strobes at a 0.8 GHz forwarded clock would take the cold start past 20 us. The start wait counts clk_logic cycles at the reset codes, so it does not need the reference and lasts longer while the oscillator is still slow. Its reset value of 40 cycles is 0.5 us with clk_logic at 75 MHz.
 
 3 Modes
 =======
@@ -127,6 +127,8 @@ The threshold must stay above the longest normal gap between strobes also just a
 In TRACK and FALLBACK the flag drops inj_en, restores the integrator sampled at the close of the block of 2^DECIM detections before the latest one, and freezes the fine code there. The gate stays open for holdover. In the other running states the flag freezes the codes. When strobes return the sequencer waits WAIT[11:8] strobes and counts the clk_logic cycles in 32 strobes at the held codes. After holdover a count within 31 to 33 relocks with the held band through acquisition, injection, centring and the trim search, starting from the held fine code. Any other count, or a loss outside holdover, restarts at the band search.
 
 Calibration fails, cal_fail rises and the sequencer rests in FAIL with gate_en and inj_en low, when the band search ends outside WINDOW, when the band would step below band 0 or above band 31, or outside WINDOW, when the clk_logic count still lies 2 or more from 32 after the two band steps of the check, and when acquisition repeats more than three times. A reference beyond every band therefore fails at band 0 or band 31, because the count there stays 2 or more from 32 and the fine code cannot reach 6 % beyond its centre. FAIL holds until a restart, or until the reference is lost and returns, which starts a new band search.
+
+WINDOW resets to every band, because the schematic's tuning needs nearly all of them. The tuning bench's band ends (CI run of commit 74f9314, schematic) put fine code 128 of band b near 0.251 x 1.047^b GHz at tt, 0.178 x 1.046^b at ss and 0.388 x 1.046^b at ff. A 0.4 GHz output then ends the band search at band 0 at ff, and a 0.6 GHz output at band 27 at ss, or at band 28 with the -7.6 % by which bias_dac's mismatch moves the frequency at fixed codes (20 samples at tt, quadrature bench), after which the band check may step once more. Only bands 30 and 31 are never needed on the schematic, and they serve outputs above about 0.95 GHz at tt. The extracted cell runs slower and its bands are set again from its own tuning, so the reset values are chosen then. A host that knows its part's tuning, for instance from a stored calibration, narrows WINDOW to reject references outside its own range.
 
 6 Decisions and timing
 ======================

@@ -15,6 +15,8 @@ RATE_SPAN    = 4        # reference cycles over which a rate is taken
 FULL_SLIP    = 180.0    # output deg of one whole slip
 DECAY_RATIO  = 0.85     # rate ratio from one RATE_SPAN to the next in a decaying lock
 DECAY_RATE   = 0.15     # output deg a cycle, below any runaway's slowest a code or two out
+RISE         = 1.2      # latest over slowest outward rate that marks a runaway past its slowest
+RISE_STEP    = 0.08     # output deg a cycle the latest rate must also gain on the slowest
 
 
 # ----------------------------------------------------------------------------
@@ -119,9 +121,10 @@ def judge_trial(phase, settled_from, outward, *, rate_locked=RATE_LOCKED,
     at most rate_locked a cycle, or when its rate has fallen below
     DECAY_RATE and by DECAY_RATIO or more over each of the last three spans
     of RATE_SPAN cycles; the rest of a decay is then added to the phase. A
-    runaway a code or two beyond the edge never runs that slowly. It is outside when it has slipped a whole
-    turn, or when it has moved runaway degrees outwards and runs at twice
-    its slowest settled rate and at least four times rate_locked. A phase
+    runaway a code or two beyond the edge never runs that slowly. It is
+    outside when it has slipped a whole turn, or when it has moved runaway
+    degrees outwards and runs at RISE times its slowest settled rate, at
+    least RISE_STEP above it and at least four times rate_locked. A phase
     heading for a stable point only slows down, so speeding up again means
     it has passed the point of largest pull, which is the edge.
     """
@@ -165,7 +168,7 @@ def judge_trial(phase, settled_from, outward, *, rate_locked=RATE_LOCKED,
             return verdict("locked", float(phase[-1] + rest))
 
     if outward and len(settled) >= 3 * RATE_SPAN and moved[-1] >= runaway:
-        if latest > max(2.0 * slowest, 4.0 * rate_locked):
+        if latest > max(RISE * slowest, slowest + RISE_STEP, 4.0 * rate_locked):
             return verdict("outside")
     return verdict("open")
 

@@ -212,3 +212,23 @@ def test_a_slow_runaway_is_never_taken_for_a_lock():
     states = [edge_search.judge_trial(record[:end], 0, +1).state for end in range(20, 301)]
     assert "locked" not in states
     assert "outside" in states
+
+
+def test_a_runaway_is_called_once_its_rate_has_risen_past_the_slowest():
+    record = adler_run(0.026, lock_point(0.01), 120)
+    for end in range(12, 121):
+        verdict = edge_search.judge_trial(record[:end], 0, +1)
+        if verdict.state != "open":
+            break
+    assert verdict.state == "outside" and verdict.folded
+    assert verdict.rate >= edge_search.RISE * verdict.slowest
+    # the slowest rate gives the edge, 180 (detuning - half-range) deg a cycle
+    assert verdict.slowest == pytest.approx(180 * (0.026 - HALF_RANGE), rel=0.02)
+
+
+@pytest.mark.parametrize("detuning", [0.004, 0.012, 0.0195])
+def test_an_aimed_start_inwards_of_the_lock_point_only_locks(detuning):
+    record = adler_run(detuning, lock_point(detuning) - 8.0, 200)
+    states = [edge_search.judge_trial(record[:end], 0, +1).state for end in range(12, 201)]
+    assert "outside" not in states
+    assert "locked" in states

@@ -4,8 +4,11 @@
 # ============================================================================
 
 import argparse
+import resource
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
@@ -18,22 +21,31 @@ from sunquad.waveform import read_wrdata                                  # noqa
 # Code sequence
 # ----------------------------------------------------------------------------
 
-START_BAND = 15
-START_FINE = 128
-FIRST      = 30e-9       # oscillator running, first step
-EDGE       = 50e-12      # code driver input edges
-TOLERANCE  = 1e-3        # relative frequency
-TAIL_CYCLES = 4          # cycles averaged for the final frequency
+START_BAND  = 16
+START_FINE  = 128
+FIRST       = 30e-9       # oscillator running, first step
+EDGE        = 50e-12      # code driver input edges
+TOLERANCE   = 1e-3        # relative frequency
+TAIL_CYCLES = 4           # cycles averaged for the final frequency
+DRIFT_SPAN  = 20e-9       # two spans at the window's end must agree
+DRIFT_MAX   = TOLERANCE / 4
 
+# Search steps of eight, both carries and single steps of bit 0. A carry
+# swings the oscillator far past its final band, because bit 4 acts at the
+# chain's last stage while the lower bits travel through four stages.
 # (name, band, fine, window)
 STEPS = [
-    ("band_carry",  16, 128, 200e-9),
-    ("band_one",    17, 128, 150e-9),
-    ("fine_carry",  17, 127,  30e-9),
-    ("fine_one",    17, 128,  30e-9),
+    ("band_eight_down", 8,  128, 400e-9),
+    ("band_eight_up",   16, 128, 450e-9),
+    ("band_carry_down", 15, 128, 500e-9),
+    ("band_carry_up",   16, 128, 500e-9),
+    ("band_one_up",     17, 128, 400e-9),
+    ("band_one_down",   16, 128, 400e-9),
+    ("fine_carry",      16, 127,  60e-9),
+    ("fine_one",        16, 128,  60e-9),
 ]
 
-DIGITS = {}
+DIGITS = {"step_fine_carry_pct": 4, "step_fine_one_pct": 4}
 
 
 def step_times():
@@ -104,6 +116,15 @@ wrdata {workdir}/band_settle.txt v(osc_ip) v(osc_in) v(v_band) v(v_fine)
 # Figures
 # ----------------------------------------------------------------------------
 
+def drift(ends, freqs, stop):
+    """Relative change between the mean frequencies of the last two spans."""
+    last = (ends > stop - DRIFT_SPAN) & (ends <= stop)
+    before = (ends > stop - 2 * DRIFT_SPAN) & (ends <= stop - DRIFT_SPAN)
+    if not last.any() or not before.any():
+        raise settling.MeasurementError(f"no cycles in the drift spans before {stop:g} s")
+    return float(np.mean(freqs[last]) / np.mean(freqs[before]) - 1.0)
+
+
 def analyse(waves):
     ends, freqs = settling.cycle_frequencies(waves.time, waves["v(osc_ip)"] - waves["v(osc_in)"])
     times, stop = step_times()
@@ -113,11 +134,21 @@ def analyse(waves):
     for (name, _, _, _), start, end in zip(STEPS, times, bounds):
         settled, final = settling.frequency_settling(ends, freqs, start, end, TOLERANCE,
                                                      TAIL_CYCLES)
+
+        # A slow tail inside the window would pass for settled
+        moving = drift(ends, freqs, end)
+        if abs(moving) > DRIFT_MAX:
+            raise settling.MeasurementError(
+                f"{name}: frequency drifts {100 * moving:+.3f} % over the last "
+                f"{1e9 * DRIFT_SPAN:g} ns of its window")
+
         figures[f"settle_{name}_ns"] = 1e9 * settled
         if previous is not None:
             figures[f"step_{name}_pct"] = 100.0 * (final / previous - 1.0)
+        figures[f"f_{name}_ghz"] = 1e-9 * final
         previous = final
-    figures["settle_band_max_ns"] = max(figures["settle_band_carry_ns"], figures["settle_band_one_ns"])
+    figures["settle_band_max_ns"] = max(value for key, value in figures.items()
+                                        if key.startswith("settle_band_"))
     figures["settle_fine_max_ns"] = max(figures["settle_fine_carry_ns"], figures["settle_fine_one_ns"])
     return figures
 
@@ -126,10 +157,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--header", help="file with the corner's model lines")
-    parser.add_argument("--workdir", default="build/benches/bias_dac/band_settle")
+    parser.add_argument("--workdir")
     args = parser.parse_args()
 
-    workdir = Path(args.workdir).resolve()
+    workdir = Path(args.workdir or f"build/benches/bias_dac/band_settle/{args.corner}").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = corner_header(args.corner, args.header)
     vdd = supply_voltage(header)
@@ -144,7 +175,10 @@ def main():
     except settling.MeasurementError as error:
         raise SystemExit(f"band_settle: {error}")
     for name, value in figures.items():
-        print(f"{name} = {value:.{DIGITS.get(name, 2)}f}")
+        digits = DIGITS.get(name, 5 if name.startswith("f_") else 2)
+        print(f"{name} = {value:.{digits}f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":

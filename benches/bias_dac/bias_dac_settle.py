@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -115,10 +116,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--header", help="file with the corner's model lines")
-    parser.add_argument("--workdir", default="build/benches/bias_dac")
+    parser.add_argument("--workdir")
     args = parser.parse_args()
 
-    workdir = Path(args.workdir).resolve()
+    workdir = Path(args.workdir or f"build/benches/bias_dac/settle/{args.corner}").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = corner_header(args.corner, args.header)
     vdd = supply_voltage(header)
@@ -131,6 +132,8 @@ def main():
     figures = analyse(read_wrdata(data_file))
     for name, value in figures.items():
         print(f"{name} = {value:.{DIGITS.get(name, 2)}f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":

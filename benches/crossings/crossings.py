@@ -31,21 +31,29 @@ BENCHES = {
 
 
 def crossing_header(base, changes):
-    lines = []
+    lines, changed = [], set()
     for line in corner_lines(base).splitlines():
         word = line.strip().lower()
         library = word.split()[-1] if word.startswith(".lib") else ""
         if "mos" in changes and library.startswith("mos_"):
             line = line.rsplit(" ", 1)[0] + f" mos_{changes['mos']}"
+            changed.add("mos")
         if "res" in changes and library.startswith("res_"):
             line = line.rsplit(" ", 1)[0] + f" res_{changes['res']}"
+            changed.add("res")
         if "cap" in changes and library.startswith("cap_"):
             line = line.rsplit(" ", 1)[0] + f" cap_{changes['cap']}"
+            changed.add("cap")
         if "temp" in changes and word.startswith(".temp"):
             line = f".temp {changes['temp']}"
+            changed.add("temp")
         if "vdd" in changes and word.startswith(".param vdd"):
             line = f".param vdd={changes['vdd']}"
+            changed.add("vdd")
         lines.append(line)
+    missing = set(changes) - changed
+    if missing:
+        raise SystemExit(f"crossings: no line of corner {base} for {', '.join(sorted(missing))}")
     return "\n".join(lines) + "\n"
 
 

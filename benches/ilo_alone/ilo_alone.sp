@@ -42,7 +42,9 @@ cwire_qn osc_qn 0 5f
 set num_threads=1
 option method=trap
 save v(osc_ip) v(osc_in)
-tran 5p 60n 0 10p
+* 250 ns holds cycles 10 to 30 down to about 0.13 GHz, so a slowed cell still
+* gives a figure; 6 ps is 50 steps of a 3 GHz cycle.
+tran 5p 250n 0 6p
 let osc_i = v(osc_ip) - v(osc_in)
 meas tran t_first when osc_i=0 rise=10
 meas tran t_last when osc_i=0 rise=30

@@ -4,12 +4,12 @@
 # ============================================================================
 """Receiver gain into the injector and ref_cmos with injection off at one crossing.
 
-The ilo runs at the reset codes (band 16, fine 128), since the receiver's
-load does not depend on the lock. Outside CI; one crossing per call.
+The crossings are those of benches/crossings/crossings.py. The ilo runs at
+the reset codes (band 16, fine 128), since the receiver's load does not
+depend on the lock. Outside CI; one crossing per call.
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -17,34 +17,14 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import injection                                          # noqa: E402
-from benches.bench_common import corner_header           # noqa: E402
-from benches.loop import loop                             # noqa: E402
-from sunquad import measure                               # noqa: E402
-from sunquad.waveform import WaveformError                # noqa: E402
+import injection                                                    # noqa: E402
+from benches.crossings.crossings import CROSSINGS, crossing_header  # noqa: E402
+from benches.loop import loop                                       # noqa: E402
+from sunquad import measure                                         # noqa: E402
+from sunquad.waveform import WaveformError                          # noqa: E402
 
-# ----------------------------------------------------------------------------
-# Crossings: transistor corner, passives, supply and temperature
-# ----------------------------------------------------------------------------
-
-CROSSINGS = {
-    "ss_cold":     ("ss", "wcs", 1.14, -40),
-    "ff_hot_low":  ("ff", "bcs", 1.14, 125),
-    "ff_res_wcs":  ("ff", "wcs", 1.26, -40),
-    "ss_res_bcs":  ("ss", "bcs", 1.14, 125),
-}
 FORWARDED = (1.2e9, 0.8e9)
 GAIN_MIN  = 3.0
-
-
-def crossing_header(name):
-    mos, passives, vdd, temp = CROSSINGS[name]
-    text = corner_header(mos, temp=temp, vdd=vdd)
-    text, count = re.subn(r"\b(res|cap)_(typ|wcs|bcs)\b", rf"\1_{passives}", text)
-    if count != 2:
-        raise injection.BenchError(f"{name}: {count} resistor and capacitor lines in the "
-                                   f"corner header, 2 expected")
-    return f"* crossing {name}\n{text}"
 
 
 def main():
@@ -54,9 +34,10 @@ def main():
 
     run = ROOT / "build" / "injection" / f"crossing_{args.crossing}"
     run.mkdir(parents=True, exist_ok=True)
+    base, changes = CROSSINGS[args.crossing]
     header_file = run / "model_lines.spice"
-    header_file.write_text(crossing_header(args.crossing))
-    setup = argparse.Namespace(corner=CROSSINGS[args.crossing][0], header=str(header_file),
+    header_file.write_text(f"* crossing {args.crossing}\n{crossing_header(base, changes)}")
+    setup = argparse.Namespace(corner=base, header=str(header_file),
                                name=f"crossing_{args.crossing}", cells=None)
     _, run, header, netlist, vdd = injection.corner_setup(setup)
 
@@ -80,8 +61,11 @@ def main():
                                        "rising"))
         edges = len(measure.crossings(free.time, free["v(ref_cmos)"], vdd / 2, "rising"))
         gain = abs(rx) / abs(pins)
+        rx_cm = measure.window_mean(injecting.time,
+                                    (injecting["v(rx_p)"] + injecting["v(rx_n)"]) / 2, **window)
         print(f"pin_amplitude_mv_{tag} = {swing * 1e3:.1f}")
         print(f"rx_gain_{tag} = {gain:.3f}")
+        print(f"rx_common_mode_v_{tag} = {rx_cm:.3f}")
         print(f"ref_cycles_off_{tag} = {cycles}")
         print(f"ref_edges_off_{tag} = {edges}", flush=True)
         if f_ref == max(FORWARDED) and gain < GAIN_MIN:

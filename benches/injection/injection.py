@@ -11,6 +11,7 @@ SIGNOFF_DIR; by hand, `injection.py --corner tt` builds both from the project.
 import argparse
 import math
 import os
+import re
 import resource
 import shutil
 import sys
@@ -38,20 +39,32 @@ START         = 30e-9     # operating point to the first free-running measure
 CODE_RAMP     = 50e-12    # code and inj_en edges
 DAC_SETTLE    = 12e-9     # a fine step settles within 12 ns
 FREE_SKIP     = 2         # output cycles after injection off
-FREE_CYCLES   = 6         # output cycles of a free-running measure
+FREE_CYCLES   = 6         # least output cycles of a free-running measure
+MAX_BEAT      = 160       # most clock cycles of a free-running measure
+AIM_CYCLES    = 7         # output cycles before an aimed start, to time the clock
 CHUNK_CYCLES  = 12        # forwarded-clock cycles of one chained run
 MAX_CHUNKS    = 24        # chained runs for one setting before the bench gives up
 HALF_RANGE    = 0.018     # expected half-range, to place the first codes
 STEP_GUESS    = 0.00048   # expected fine step, relative; 0.042 to 0.053 % over bands and corners (tuning bench)
 INSIDE        = 0.45      # second lock, share of the expected half-range below the centre
-MARGIN        = 0.2       # lock and runaway either side of a predicted edge, same share
+MARGIN        = 0.2       # least distance of the second lock from the pull-in, same share
+INSIDE_CODES  = 12        # codes from a predicted edge to the lock inside it
+RUNAWAY_CODES = 12        # codes from a predicted edge to the runaway beyond it
+FAR_CODES     = 20        # codes beyond its edge past which a runaway is run again closer
+MAX_REACH     = 48        # codes from a lock to a runaway aimed at its phase
+AIM_MARGIN    = 8.0       # output deg an aimed pull-in starts inwards of its predicted lock
+PHASE_SLOPE   = 0.75      # output deg a fine code in lock, until two locks give it
 MAX_TRIALS    = 12        # settings tried at one edge
 END_MARGIN    = 16        # codes the logic keeps between an edge and the code end
 TOLERANCE     = 8         # codes an edge estimate may stray from its bracket
 STEPS_A_CYCLE = 50        # output cycle over the largest time step
 BAND_TRIES    = 4
-BAND16_GUESS  = 0.52e9    # band 16, fine 128 at tt, for the first band
+BAND_RATIO    = 1.046     # mean band step at every corner (tuning bench)
 OFFSET_GUESS  = 200.0     # Adler offset at tt, deg, to aim the first pull-in
+
+# band 16 at fine 128, and the edge codes less the centre code at 1.0 GHz
+BAND16_GUESS  = {"tt": 0.52e9,    "ss": 0.36e9,    "ff": 0.80e9}
+RANGE_GUESS   = {"tt": (-38, 42), "ss": (-31, 40), "ff": (-22, 54)}
 
 
 class BenchError(RuntimeError):
@@ -232,9 +245,12 @@ class Chain:
         self.elapsed = 0.0
         self.runs = 0
         self.last_phase = None
+        self.last_edge = None
+        self.tail = None
         self.last = None
         self.locked = False
         self.f_start = None
+        self.free = {}
 
     def run(self, setting, cycles, aim=None):
         """One run of about cycles clock cycles, ending a quarter cycle past an edge.
@@ -268,11 +284,31 @@ class Chain:
         time = waves.time
         output = waves["v(osc_ip)"] - waves["v(osc_in)"]
         reference = waves["v(in_p)"] - waves["v(in_n)"]
-        edges, phase = measure.output_phase(time, output, reference, 0.0)
+
+        # The clock edges next to a run boundary have an output edge on one
+        # side only, so the last output cycles of the run before are put in
+        # front; a clock shifted by an aim starts a record of its own.
+        joined = self.tail is not None and start_phase == 0.25
+        absolute = self.elapsed + time
+        if joined:
+            absolute = np.concatenate([self.tail[0], absolute[1:]])
+            output_all = np.concatenate([self.tail[1], output[1:]])
+            reference_all = np.concatenate([self.tail[2], reference[1:]])
+        else:
+            output_all, reference_all = output, reference
+        edges, phase = measure.output_phase(absolute, output_all, reference_all, 0.0)
+        if joined:
+            new = edges > self.last_edge + 0.5 / self.f_ref
+            edges, phase = edges[new], phase[new]
+        if len(phase) == 0:
+            raise BenchError(f"{name}: no clock edge with an output phase")
         if self.last_phase is not None:
             phase = edge_search.join_phase(self.last_phase, phase)
         self.last_phase = float(phase[-1])
-        record = Record(self.elapsed + edges, phase, time, output, waves)
+        self.last_edge = float(edges[-1])
+        keep = absolute >= absolute[-1] - 3.0 * 2.0 / self.f_ref
+        self.tail = (absolute[keep], output_all[keep], reference_all[keep])
+        record = Record(edges, phase, time, output, waves)
         self.elapsed += stop
         self.runs += 1
         self.setting = setting
@@ -306,64 +342,128 @@ class Trial(NamedTuple):
     phase:     float       # phase the lock settles to, output deg
     cycles:    int
     drift:     float       # deg a cycle at the end
-    from_lock: bool        # started from a lock at the code before
+    from_lock: bool        # started from a lock, or aimed at the stable branch
+    aimed:     bool
 
 
 def hold(chain, code, outward, aim=None):
     """Injection on at code until the phase locks or runs away.
 
-    A runaway counts only after a lock, where the phase starts on the stable
-    branch; from a slip or a free-running start only a lock or a whole slip
-    decides.
+    A runaway counts only where the phase starts on the stable branch: after
+    a lock, or aimed there on a code that has already settled. From a slip
+    or a free-running start only a lock or a whole slip decides.
     """
     changed = chain.setting is None or chain.setting.fine != code
-    from_lock = chain.locked
+    aimed = aim is not None and not changed
+    from_lock = chain.locked or aimed
     if not from_lock:
         outward = 0
-    first = edge_search.LOCK_SAMPLES + 4
+    settle = DAC_SETTLE if changed else 0.0
+    first = math.ceil(settle * chain.f_ref) + 4 * edge_search.RATE_SPAN + 2
     start = chain.elapsed
     edges, phase, verdict = [], [], None
     for chunk in range(MAX_CHUNKS):
         record = chain.run(Setting(code, True), first if chunk == 0 else CHUNK_CYCLES,
                            aim if chunk == 0 else None)
-        edges.append(record.edges)
-        phase.append(record.phase)
+        keep = record.edges >= start
+        edges.append(record.edges[keep])
+        phase.append(record.phase[keep])
         times, values = np.concatenate(edges), np.concatenate(phase)
-        settled = start + (DAC_SETTLE if changed else 0.0)
-        settled_from = min(int(np.searchsorted(times, settled)), len(values) - 1)
         if len(values) < edge_search.LOCK_SAMPLES:
             continue
+        settled = start + settle
+        settled_from = min(int(np.searchsorted(times, settled)), len(values) - 1)
         verdict = edge_search.judge_trial(values, settled_from, outward)
         if verdict.state != "open":
             cycles = len(values)
-            print(f"# {chain.tag} fine {code:3d}: {verdict.state}, drift "
-                  f"{values[-1] - values[0]:+.1f} deg to {values[-1]:.1f}, rate "
-                  f"{edge_search.rate(values):+.3f} deg a cycle, {cycles} cycles",
-                  flush=True)
+            slowest = ""
+            if verdict.state == "outside":
+                slowest = (f", slowest {verdict.slowest:.3f}"
+                           f"{' past its slowest' if verdict.folded else ''}")
+            print(f"# {chain.tag} fine {code:3d}: {verdict.state}"
+                  f"{' (aimed)' if aimed else ''}, drift {values[-1] - values[0]:+.1f} deg "
+                  f"to {values[-1]:.1f}, rate {edge_search.rate(values):+.3f} deg a cycle"
+                  f"{slowest}, {cycles} cycles", flush=True)
             chain.locked = verdict.state == "locked"
             return Trial(code, verdict, verdict.final, cycles, edge_search.rate(values),
-                         from_lock)
+                         from_lock, aimed)
     moved = "no phase record" if verdict is None else f"moved {verdict.moved:+.1f} deg"
     raise BenchError(f"{chain.tag} fine {code}: neither locked nor running away after "
                      f"{MAX_CHUNKS} runs ({moved})")
 
 
 def free_running(chain, code):
-    """Injection off at code; the free-running frequency over FREE_CYCLES."""
+    """Injection off at code; the mean free-running frequency over one beat.
+
+    The clock leaks through the open injector and pulls the oscillator by
+    up to 0.1 % over each beat against half the clock, so the frequency is
+    taken over the whole output cycles closest to one beat, and at least
+    FREE_CYCLES. A code measured before at this band and clock is not run
+    again.
+    """
+    if code in chain.free:
+        return chain.free[code]
     changed = chain.setting is None or chain.setting.fine != code
     settle = DAC_SETTLE if changed else 0.0
     f_out = chain.f_ref / 2
-    cycles = math.ceil((settle + (FREE_SKIP + FREE_CYCLES + 1) / f_out) * chain.f_ref)
-    record = chain.run(Setting(code, False), cycles)
+    begin = chain.elapsed + settle + FREE_SKIP / f_out
+    detuning = abs(2 * expected_frequency(chain, code) / chain.f_ref - 1)
+    beat = min(1 / max(detuning, 1e-9), MAX_BEAT) / chain.f_ref
+    length = settle + (FREE_SKIP + 1) / f_out + max(FREE_CYCLES / f_out, 1.1 * beat)
+    times, outputs = [], []
+    for _ in range(4):
+        offset = chain.elapsed
+        record = chain.run(Setting(code, False), math.ceil(length * chain.f_ref))
+        skip = 1 if times else 0
+        times.append(offset + record.time[skip:])
+        outputs.append(record.output[skip:])
+        rising = measure.crossings(np.concatenate(times), np.concatenate(outputs), 0.0,
+                                   "rising", start=begin)
+        if len(rising) > FREE_CYCLES:
+            mean = (len(rising) - 1) / (rising[-1] - rising[0])
+            detuning = abs(2 * mean / chain.f_ref - 1)
+            cycles = max(FREE_CYCLES, round(min(1 / max(detuning, 1e-9), MAX_BEAT) / 2))
+            if len(rising) > cycles:
+                frequency = cycles / (rising[-1] - rising[-1 - cycles])
+                break
+            length = (max(cycles - len(rising), AIM_CYCLES) + 2) / f_out
+        else:
+            length = (FREE_CYCLES + AIM_CYCLES) / f_out
+    else:
+        raise BenchError(f"{chain.tag} fine {code}: no free-running frequency over a beat")
     chain.locked = False
-    stop = record.time[-1]
-    try:
-        frequency = measure.frequency(record.time, record.output, 0.0,
-                                      start=stop - (FREE_CYCLES + 0.5) / f_out, stop=stop)
-    except measure.MeasurementError as error:
-        raise BenchError(f"{chain.tag} fine {code}: no free-running frequency: {error}")
-    print(f"# {chain.tag} fine {code:3d}: free-running {frequency / 1e9:.5f} GHz", flush=True)
+    print(f"# {chain.tag} fine {code:3d}: free-running {frequency / 1e9:.5f} GHz over "
+          f"{cycles} cycles", flush=True)
+    chain.free[code] = frequency
     return frequency
+
+
+def expected_frequency(chain, code):
+    """Free-running frequency at code on the line through those measured, or
+    from the start's at fine 128 and the expected step."""
+    if len(chain.free) >= 2:
+        codes = sorted(chain.free)
+        slope = (chain.free[codes[-1]] - chain.free[codes[0]]) / (codes[-1] - codes[0])
+        near = min(codes, key=lambda known: abs(known - code))
+        return chain.free[near] + slope * (code - near)
+    if chain.free:
+        near, frequency = next(iter(chain.free.items()))
+        return frequency * (1 + STEP_GUESS) ** (code - near)
+    return chain.f_start * (1 + STEP_GUESS) ** (code - 128)
+
+
+def visit(chain, code, outward, aim, measure_first=False):
+    """Injection off at code until the fine DAC settles, then on with the
+    clock aimed at aim, so the phase starts on the stable branch. With
+    measure_first the free-running frequency is measured on the way."""
+    if measure_first:
+        free_running(chain, code)
+    elif chain.setting.fine != code:
+        f_out = chain.f_ref / 2
+        cycles = math.ceil(max(DAC_SETTLE, AIM_CYCLES / f_out) * chain.f_ref)
+        chain.run(Setting(code, False), cycles)
+        chain.locked = False
+    return hold(chain, code, outward, aim)
 
 
 # ----------------------------------------------------------------------------
@@ -371,25 +471,42 @@ def free_running(chain, code):
 # ----------------------------------------------------------------------------
 
 class BandGuess:
-    """Frequencies at fine 128 measured so far, and the band they point to."""
+    """Frequencies at fine 128 measured so far, and the band they point to.
 
-    def __init__(self):
+    It also carries what the last clock found, to place the next clock's
+    first codes: the Adler offset and the edge codes less the centre code.
+    Before the first clock these come from the corner's process, and after
+    it from the clock before. They outweigh the Adler fit, which takes the
+    range as centred on the free-running frequency, so it misses by 10 to 16
+    codes at ff.
+    """
+
+    def __init__(self, process="tt"):
         self.measured = {}
+        self.band16 = BAND16_GUESS.get(process, BAND16_GUESS["tt"])
         self.offset = OFFSET_GUESS     # Adler offset of the last clock, deg
+        self.half = HALF_RANGE / STEP_GUESS
+        self.low, self.high = RANGE_GUESS.get(process, (None, None))
+        self.weight = 1.0              # share of low and high in a prediction, against the fit
 
     def ratio(self):
         bands = sorted(self.measured)
         if len(bands) < 2:
-            return loop.BAND_RATIO
+            return BAND_RATIO
         return (self.measured[bands[-1]] / self.measured[bands[0]]) ** (
             1 / (bands[-1] - bands[0]))
 
     def band(self, target):
         if not self.measured:
-            return 16 + int(round(math.log(target / BAND16_GUESS) / math.log(loop.BAND_RATIO)))
+            return 16 + int(round(math.log(target / self.band16) / math.log(BAND_RATIO)))
         near = min(self.measured, key=lambda band: abs(math.log(self.measured[band] / target)))
         step = int(round(math.log(target / self.measured[near]) / math.log(self.ratio())))
         return min(max(near + step, 0), 31)
+
+
+def process_of(header):
+    match = re.search(r"cornerMOSlv\.lib\s+mos_(\w+)", header)
+    return match.group(1) if match else "tt"
 
 
 def centre_window():
@@ -440,48 +557,78 @@ class BandStep(Exception):
         self.side = side
 
 
-def bracket_edge(chain, side, inside_code, outside_code, inside=None, aim=None):
-    """A lock inside the edge and, straight after it, a runaway beyond it.
+def bracket_edge(chain, side, inside, code, trial=None, fresh=False):
+    """A lock inside the edge and a runaway beyond it that shows its slowest point.
 
     side is +1 for the upper code edge and -1 for the lower. The fine code
     raises the frequency, so beyond either edge the phase runs outwards in
-    the sense of side. A setting that slips after anything but a lock is
-    tried again from the next lock inside it. Past the predicted edge the
-    walk doubles its step at each further lock. A runaway that passes its
-    slowest point before the fine DAC settles halves a wide bracket.
+    the sense of side. inside is a lock on this side, code the first setting
+    beyond it to try, and trial a setting already stepped there from a lock.
+    Each new setting is visited: the free-running frequency is measured
+    while the fine DAC settles, and the clock is then aimed at the inside
+    lock's phase, so the phase starts on the stable branch and passes its
+    slowest point wherever the setting lies. A stepped runaway is run again
+    in that way. A setting that locks moves the next one RUNAWAY_CODES
+    further out. With fresh set, the lock returned is one found here.
     """
-    step = max(1, abs(outside_code - inside_code) // 2)
-    outside = None
-    code = inside_code if inside is None else outside_code
+    outside, closer, measure_first = None, False, True
     for _ in range(MAX_TRIALS):
-        if not 0 <= code <= 255:
-            raise BandStep(side)
-        trial = hold(chain, code, side, aim if inside is None and outside is None else None)
+        if trial is None:
+            if not 0 <= code <= 255:
+                raise BandStep(side)
+            trial = visit(chain, code, side, inside.phase, measure_first)
+        if trial.verdict.state == "outside" and not trial.aimed:
+            free_running(chain, trial.code)
+            again = hold(chain, trial.code, side, inside.phase)
+            if again.verdict.state == "locked":
+                raise BenchError(f"{chain.tag} fine {trial.code}: runs away from the lock "
+                                 f"at {inside.code} but locks from an aimed start")
+            trial = again
         if trial.verdict.state == "locked":
-            inside = trial
-            if outside is not None:
-                code = outside.code
-            elif side * (outside_code - code) > 0:
-                code = outside_code
-            else:
-                code += side * step
-                step *= 2
-        else:
-            outside = trial
-            gap = 0 if inside is None else abs(outside.code - inside.code)
-            after_lock = trial.from_lock and inside is not None
-            if after_lock and (trial.verdict.folded or gap <= 2 * TOLERANCE + 1):
+            inside, fresh = trial, False
+            gap = None if outside is None else abs(outside.code - inside.code)
+            if outside is not None and (outside.verdict.folded or gap <= 2 * TOLERANCE + 1):
                 edge_search.code_edge([(outside.code, False)], inside.code)
                 return inside, outside
-            if after_lock:
-                # passed its slowest point while the DAC settled: halve the bracket
-                code = inside.code + side * (gap // 2)
+            if outside is None:
+                code, measure_first = inside.code + side * RUNAWAY_CODES, True
+            else:
+                code, measure_first = inside.code + side * (gap // 2), False
+            trial = None
+            continue
+
+        outside = trial
+        gap = abs(outside.code - inside.code)
+        if outside.verdict.folded and not fresh and not closer:
+            # The edge that a runaway gives moves inwards with its distance
+            # beyond the edge (0.09 % at 32 codes, tt, 0.8 GHz, lower side),
+            # so one run far beyond is run again RUNAWAY_CODES beyond its edge.
+            edge = fold_code(chain, outside, side)
+            nearer = int(round(edge)) + side * RUNAWAY_CODES
+            if side * (outside.code - edge) > FAR_CODES and side * (nearer - inside.code) > 0:
+                code, closer, measure_first, trial = nearer, True, True, None
                 continue
-            code -= side * max(1, step // 2)
-            if inside is not None and side * (code - inside.code) <= 0:
-                code = inside.code + side * max(1, gap // 2)
+        if not fresh and (outside.verdict.folded or gap <= 2 * TOLERANCE + 1):
+            edge_search.code_edge([(outside.code, False)], inside.code)
+            return inside, outside
+        if gap <= 1:
+            raise BenchError(f"{chain.tag}: no lock between codes {inside.code} and "
+                             f"{outside.code}")
+        code, measure_first, trial = inside.code + side * (gap // 2), False, None
     raise BenchError(f"{chain.tag}: no lock and runaway pair on the "
                      f"{'upper' if side > 0 else 'lower'} side after {MAX_TRIALS} settings")
+
+
+def fold_code(chain, runaway, side):
+    """Edge code from a runaway's slowest point, on the tuning line known so far."""
+    frequency = free_running(chain, runaway.code)
+    detuning = 2 * frequency / chain.f_ref - 1
+    edge = edge_search.fold_detuning(chain.f_ref, frequency, runaway.verdict.slowest, side)
+    step = (expected_frequency(chain, runaway.code + 1)
+            - expected_frequency(chain, runaway.code - 1)) / chain.f_ref
+    if step <= 0:
+        raise BenchError(f"{chain.tag}: the fine code lowers the frequency")
+    return runaway.code - (detuning - edge) / step
 
 
 def one_clock(bench, guess, f_ref):
@@ -511,47 +658,85 @@ def adler_fit(first, pull_in, lower, centre):
     return lock.adler_from_centre(codes, phases, centre)
 
 
+def wrapped(difference):
+    """Phase difference in output deg, whole half turns off."""
+    return difference - 180.0 * round(difference / 180.0)
+
+
 def measure_clock(chain, guess, centre, f_ref, tag):
     expected = HALF_RANGE / STEP_GUESS
     margin = max(2, int(round(MARGIN * expected)))
 
-    # pull-in near the centre and a lock well inside the lower edge
-    first = 128 if abs(centre - 128) <= expected / 2 else centre
-    pull_in = hold(chain, first, 0, guess.offset / 2)
+    # The range lies where the clock before found it, or where the process
+    # puts it; the edge codes less the centre code move by up to 10 codes
+    # from clock to clock, and the range's middle lies up to 23 codes above
+    # the centre code at ff.
+    middle = centre if guess.low is None else centre + 0.5 * (guess.low + guess.high)
+
+    # pull-in near the middle and a lock well inside the lower edge
+    first = 128 if abs(middle - 128) <= expected / 2 else int(round(middle))
+    share = float(np.clip((first - centre) / guess.half, -0.9, 0.9))
+    pull_in = hold(chain, first, 0, (guess.offset + math.degrees(math.asin(share))) / 2)
     waves = chain.last.waves
     pins = measure.differential_swing(waves.time, waves["v(in_p)"], waves["v(in_n)"])
-    low_code = min(int(round(centre - INSIDE * expected)), first - margin)
+    low_code = int(round(middle - INSIDE * expected))
+    if guess.low is not None:
+        low_code = int(round(centre + guess.low)) + INSIDE_CODES
+    low_code = min(low_code, first - margin)
     low = hold(chain, low_code, -1)
     if low.verdict.state == "locked":
         fit = adler_fit(first, pull_in, low, centre)
-        outside_code = min(low_code - 1, int(math.floor(fit.centre - fit.half_range - margin)))
-        low_inside, low_outside = bracket_edge(chain, -1, low_code, outside_code, low)
+        predicted = fit.centre - fit.half_range
+        if guess.low is not None:
+            predicted = guess.weight * (centre + guess.low) + (1 - guess.weight) * predicted
+        outside_code = min(int(math.floor(predicted)) - RUNAWAY_CODES, low_code - 1)
+        outside_code = max(outside_code, low_code - MAX_REACH)
+        low_inside, low_outside = bracket_edge(chain, -1, low, outside_code)
     else:
-        low_inside, low_outside = bracket_edge(chain, -1, low_code + margin, low_code)
+        low_inside, low_outside = bracket_edge(chain, -1, pull_in, None, low, fresh=True)
 
-    # Adler's relation through the pull-in and the last lower lock places the upper edge
+    # Adler's relation through the pull-in and the last lower lock
     fit = adler_fit(first, pull_in, low_inside, centre)
     half = fit.half_range
-    guess.offset = fit.offset
+    guess.offset, guess.half = fit.offset, half
     print(f"# {tag} fit: half-range {half:.1f} codes about code {fit.centre:.1f}, "
           f"offset {fit.offset:.1f} deg", flush=True)
-    predicted = (fit.centre - half, fit.centre + half)
     f_low = free_running(chain, low_outside.code)
-    if low_outside.verdict.folded and low_outside.code != 128:
-        # with the start's frequency at fine 128 as a second point, an edge
-        # too close to code 0 shows before the upper side is searched
-        edge = edge_search.fold_detuning(f_ref, f_low, low_outside.verdict.slowest, -1)
-        start = 2 * chain.f_start / f_ref - 1
-        slope = (start - (2 * f_low / f_ref - 1)) / (128 - low_outside.code)
-        if slope > 0 and low_outside.code + (edge - (2 * f_low / f_ref - 1)) / slope < END_MARGIN:
-            raise BandStep(-1)
 
-    # upper edge from a fresh pull-in just inside it, the clock aimed at its lock point
-    high_code = int(math.ceil(predicted[1] - margin))
-    share = float(np.clip(fit.sense * (high_code - fit.centre) / fit.half_range, -1, 1))
-    aim = (fit.offset + math.degrees(math.asin(share))) / 2
-    high_inside, high_outside = bracket_edge(
-        chain, 1, high_code, int(math.ceil(predicted[1] + margin)), aim=aim)
+    # The lower edge code on the line through the start's frequency at fine
+    # 128. An edge too close to code 0 shows before the upper side is searched.
+    start = 2 * chain.f_start / f_ref - 1
+    detuning = 2 * f_low / f_ref - 1
+    slope = (start - detuning) / (128 - low_outside.code)
+    if slope <= 0:
+        raise BenchError(f"{tag}: the fine code lowers the frequency")
+    low_edge = 0.5 * (low_inside.code + low_outside.code)
+    if low_outside.verdict.folded:
+        edge = edge_search.fold_detuning(f_ref, f_low, low_outside.verdict.slowest, -1)
+        low_edge = low_outside.code + (edge - detuning) / slope
+    if low_edge < END_MARGIN:
+        raise BandStep(-1)
+
+    # The upper edge lies a range's width above, the width from the clock
+    # before or the process, weighed against the fit's. The lock just inside
+    # it is aimed inwards of the lock point that the two locks' phases give,
+    # on the stable branch.
+    width = 2 * half
+    if guess.low is not None:
+        width = guess.weight * (guess.high - guess.low) + (1 - guess.weight) * width
+    predicted = low_edge + width
+    high_code = max(int(math.ceil(predicted)) - INSIDE_CODES, first + margin)
+    per_code = wrapped(pull_in.phase - low_inside.phase) / (first - low_inside.code)
+    if per_code <= 0:
+        per_code = PHASE_SLOPE
+    aim = pull_in.phase + per_code * (high_code - first) - AIM_MARGIN
+    high = visit(chain, high_code, 1, aim)
+    if high.verdict.state == "locked":
+        outside_code = max(int(math.ceil(predicted)) + RUNAWAY_CODES, high_code + 1)
+        outside_code = min(outside_code, high_code + MAX_REACH)
+        high_inside, high_outside = bracket_edge(chain, 1, high, outside_code)
+    else:
+        high_inside, high_outside = bracket_edge(chain, 1, pull_in, None, high, fresh=True)
     f_high = free_running(chain, high_outside.code)
 
     # A runaway that starts at its slowest, a few codes past a lock close to
@@ -629,6 +814,8 @@ def measure_clock(chain, guess, centre, f_ref, tag):
               for inside, outside, folded in ((low_inside, low_outside, folds[0]),
                                               (high_inside, high_outside, folds[1]))]
     resolution = 100 * sides.step * sum(spread) / 2
+    guess.low, guess.high = sides.low_code - centre, sides.high_code - centre
+    guess.weight = 0.75
     return Result(chain.band, half, (low_inside.code, low_outside.code),
                   (high_inside.code, high_outside.code), sides, middle, centring,
                   resolution, pins, chain.elapsed, chain.runs)
@@ -652,6 +839,11 @@ class Result(NamedTuple):
 # Bench
 # ----------------------------------------------------------------------------
 
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
@@ -665,11 +857,13 @@ def main():
     corner, run, header, netlist, vdd = corner_setup(args)
     bench = (run, header, netlist, vdd)
     forwarded = [f * 1e9 for f in args.forwarded_ghz] if args.forwarded_ghz else FORWARDED
-    guess = BandGuess()
+    guess = BandGuess(process_of(header.read_text()))
 
-    results = {}
+    results, minutes = {}, {}
     for f_ref in forwarded:
+        before = cpu_minutes()
         results[f_ref] = one_clock(bench, guess, f_ref)
+        minutes[f_ref] = cpu_minutes() - before
 
     smaller, larger, errors, resolutions = {}, {}, {}, {}
     for f_ref in sorted(results):
@@ -690,7 +884,8 @@ def main():
         print(f"centre_error_pct_{tag} = {result.centring:.4f}")
         print(f"centre_resolution_pct_{tag} = {result.resolution:.4f}")
         print(f"simulated_ns_{tag} = {result.time * 1e9:.1f}")
-        print(f"runs_{tag} = {result.runs}", flush=True)
+        print(f"runs_{tag} = {result.runs}")
+        print(f"ngspice_cpu_minutes_{tag} = {minutes[f_ref]:.2f}", flush=True)
         smaller[f_ref] = min(sides.above, sides.below)
         larger[f_ref] = max(sides.above, sides.below)
         errors[f_ref] = result.centring
@@ -704,8 +899,7 @@ def main():
         f_ref, value = pick(values)
         print(f"{name} = {value:.4f}")
         print(f"{name}_at_ghz = {f_ref / 1e9:.1f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice_cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    print(f"ngspice_cpu_minutes = {cpu_minutes():.2f}")
     print(f"# corner {corner}")
 
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_injection.py   Sources of the chained runs
+# test_injection.py   Sources and edge search of the chained runs
 # ============================================================================
 
 import re
@@ -60,59 +60,141 @@ def test_step_source_holds_or_ramps():
 
 
 class FakeChain:
-    """Locks between two codes; a runaway is folded if it follows a lock
-    no more than `reach` codes away."""
+    """Locks between two codes. A stepped runaway shows its slowest point
+    when it starts no more than reach codes from the lock before it; an
+    aimed one always does."""
 
     def __init__(self, low, high, reach=20):
         self.low, self.high, self.reach = low, high, reach
-        self.locked, self.code, self.trials = True, 128, []
+        self.locked, self.code, self.trials, self.measured = True, 128, [], []
+        self.tag = "fake"
 
 
 def fake_hold(chain, code, outward, aim=None):
     from sunquad.edge_search import Verdict
+    aimed = aim is not None and code == chain.code
+    from_lock = chain.locked or aimed
     locked = chain.low <= code <= chain.high
-    from_lock = chain.locked
-    folded = from_lock and abs(code - chain.code) <= chain.reach
-    chain.trials.append(code)
+    folded = aimed or (from_lock and abs(code - chain.code) <= chain.reach)
+    chain.trials.append((code, aimed))
     chain.locked, chain.code = locked, code
-    verdict = Verdict("locked" if locked else "outside", 0.0, 0.0, 1.0, folded, 0.0)
-    return injection.Trial(code, verdict, 0.0, 20, 0.0, from_lock)
+    verdict = Verdict("locked" if locked else "outside", 0.0, 0.0, 1.0, folded and not locked,
+                      0.0)
+    return injection.Trial(code, verdict, 0.0, 20, 0.0, from_lock, aimed)
 
 
-@pytest.mark.parametrize("side, inside, outside", [(1, 150, 162), (-1, 100, 88)])
-def test_bracket_edge_walks_out_past_a_wide_range(monkeypatch, side, inside, outside):
+def fake_visit(chain, code, outward, aim, measure_first=False):
+    if measure_first:
+        fake_free(chain, code)
+    chain.code, chain.locked = code, False
+    return fake_hold(chain, code, outward, aim)
+
+
+def fake_free(chain, code):
+    chain.measured.append(code)
+    chain.code, chain.locked = code, False
+    return 0.5e9
+
+
+def fake_fold(chain, runaway, side):
+    return (chain.high if side > 0 else chain.low) + 0.5 * side
+
+
+@pytest.fixture
+def fake(monkeypatch):
     monkeypatch.setattr(injection, "hold", fake_hold)
-    chain = FakeChain(60, 190)
-    lock, runaway = injection.bracket_edge(chain, side, inside, outside)
+    monkeypatch.setattr(injection, "visit", fake_visit)
+    monkeypatch.setattr(injection, "free_running", fake_free)
+    monkeypatch.setattr(injection, "fold_code", fake_fold)
+
+
+def lock_at(chain, code):
+    chain.code, chain.locked = code, True
+    return fake_hold(chain, code, 0)
+
+
+def check_bracket(chain, side, lock, runaway):
     edge = chain.high if side > 0 else chain.low
     assert lock.verdict.state == "locked" and runaway.verdict.state == "outside"
-    assert runaway.from_lock and runaway.verdict.folded
+    assert runaway.verdict.folded
     assert side * (lock.code - edge) <= 0 < side * (runaway.code - edge)
 
 
 @pytest.mark.parametrize("side", [1, -1])
-def test_bracket_edge_steps_back_from_a_first_runaway(monkeypatch, side):
-    monkeypatch.setattr(injection, "hold", fake_hold)
-    chain = FakeChain(110, 146)
-    chain.locked = False
-    start = 150 if side > 0 else 106
-    lock, runaway = injection.bracket_edge(chain, side, start, start + side * 12)
+def test_an_aimed_runaway_beyond_the_edge_ends_the_search(fake, side):
+    chain = FakeChain(80, 170)
+    inside = lock_at(chain, 160 if side > 0 else 90)
+    lock, runaway = injection.bracket_edge(chain, side, inside, 180 if side > 0 else 70)
+    check_bracket(chain, side, lock, runaway)
+    assert lock is inside and runaway.aimed
+    assert chain.measured == [runaway.code]
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_a_runaway_far_beyond_its_edge_is_run_again_closer(fake, side):
+    chain = FakeChain(80, 170)
+    inside = lock_at(chain, 160 if side > 0 else 90)
+    far = 200 if side > 0 else 50
+    lock, runaway = injection.bracket_edge(chain, side, inside, far)
+    check_bracket(chain, side, lock, runaway)
     edge = chain.high if side > 0 else chain.low
-    assert side * (lock.code - edge) <= 0 < side * (runaway.code - edge)
-    assert runaway.from_lock
+    assert runaway.code == edge + side * injection.RUNAWAY_CODES
+    assert chain.measured == [far, runaway.code]
 
 
-def test_bracket_edge_halves_a_bracket_without_a_fold(monkeypatch):
-    monkeypatch.setattr(injection, "hold", fake_hold)
+@pytest.mark.parametrize("side", [1, -1])
+def test_the_walk_goes_on_past_a_wide_range(fake, side):
+    chain = FakeChain(40, 215)
+    inside = lock_at(chain, 160 if side > 0 else 90)
+    lock, runaway = injection.bracket_edge(chain, side, inside, 176 if side > 0 else 74)
+    check_bracket(chain, side, lock, runaway)
+    assert abs(runaway.code - lock.code) == injection.RUNAWAY_CODES
+
+
+def test_a_stepped_runaway_is_run_again_from_an_aimed_start(fake):
     chain = FakeChain(60, 140, reach=10)
-    first = fake_hold(chain, 100, -1)
-    lock, runaway = injection.bracket_edge(chain, -1, 100, 40, first)
-    assert runaway.verdict.folded or abs(runaway.code - lock.code) <= 5
-    assert lock.code >= 60 > runaway.code
+    pull_in = lock_at(chain, 128)
+    stepped = fake_hold(chain, 100, 1)
+    assert stepped.verdict.state == "locked"
+    stepped = fake_hold(chain, 150, 1)
+    assert not stepped.aimed
+    lock, runaway = injection.bracket_edge(chain, 1, pull_in, None, stepped, fresh=True)
+    check_bracket(chain, 1, lock, runaway)
+    assert runaway.aimed and runaway.code == 150
+    assert lock is not pull_in and 128 < lock.code <= 140
 
 
-def test_bracket_edge_raises_a_band_step_at_the_code_end(monkeypatch):
-    monkeypatch.setattr(injection, "hold", fake_hold)
+def test_a_runaway_where_a_lock_was_expected_halves_towards_the_lock(fake):
+    chain = FakeChain(60, 170)
+    inside = lock_at(chain, 100)
+    first = injection.visit(chain, 190, 1, 0.0)
+    lock, runaway = injection.bracket_edge(chain, 1, inside, None, first, fresh=True)
+    check_bracket(chain, 1, lock, runaway)
+    assert lock.code > inside.code
+
+
+def test_bracket_edge_raises_a_band_step_at_the_code_end(fake):
     chain = FakeChain(0, 255)
+    inside = lock_at(chain, 230)
     with pytest.raises(injection.BandStep):
-        injection.bracket_edge(chain, 1, 230, 250)
+        injection.bracket_edge(chain, 1, inside, 246)
+
+
+def test_a_lock_after_a_runaway_from_the_same_code_fails_the_bench(fake):
+    chain = FakeChain(60, 140)
+    inside = lock_at(chain, 120)
+    stepped = fake_hold(chain, 150, 1)
+    chain.high = 160
+    with pytest.raises(injection.BenchError, match="locks from an aimed start"):
+        injection.bracket_edge(chain, 1, inside, None, stepped)
+
+
+def test_the_process_comes_from_the_header():
+    assert injection.process_of(".lib /kit/cornerMOSlv.lib mos_ff\n") == "ff"
+    assert injection.process_of("* no models\n") == "tt"
+
+
+def test_the_first_band_follows_the_process():
+    assert injection.BandGuess("tt").band(0.5e9) == 15
+    assert injection.BandGuess("ff").band(0.5e9) == 6
+    assert injection.BandGuess("ss").band(0.5e9) == 23

@@ -49,10 +49,10 @@ INJECT_STOP  = 40e-9
 INJECT_FROM  = 25e-9
 LOCK_STOP    = 75e-9      # locked run with the strobe path at trim 128
 LOCK_FROM    = 55e-9      # the locked phase still drifts with the bias at ss
-RESET_CODES  = {"band": 16, "fine": 128, "trim": 128}
-SETUP_END    = 0.3e-9     # the host's register writes and the start entry are done by then
-WAIT_BAND    = 10         # strobes, 133 ns at 1.2 GHz against 98 to 129 ns of band settling
-ENTRY_LIMIT  = 400e-9     # latest injection enable before the run gives up
+SETUP_END    = 0.5e-9     # the host's register writes and the start entry's wait are done by then
+WAIT_BAND    = 0          # strobes, as the bias starts at its operating point at the loaded codes
+HANDOVER     = 10e-9      # logic on clk_logic from here, injection enable at its next rising edge
+ENTRY_LIMIT  = 60e-9      # latest injection enable before the run gives up
 DECIM_LOG2   = 2          # a tracking step every four detections
 START_ERROR  = 60.0       # output deg from the lock point at injection enable
 START_SPREAD = 15.0       # allowed miss of the start error against the final phase
@@ -204,7 +204,7 @@ def operating_point(path):
 
 
 def bias_start(point):
-    """The bias DAC's operating point at the reset codes, as .ic lines in xdut.
+    """The bias DAC's operating point at the loaded codes, as .ic lines in xdut.
 
     The bias reference takes about 0.5 us to start from a supply ramp, and the
     pseudo-transient operating point leaves it part-way, so its nodes are held
@@ -412,7 +412,8 @@ def compile_logic(run, band, fine, trim=128):
         str(path) for path in (ROOT / "rtl").glob("*.sv"))
     command = ["iverilog", "-g2012", "-s", "loop_top", "-o", str(run / "loop_top.vvp"),
                f"-DBAND={band}", f"-DFINE={fine}", f"-DTRIM={trim}",
-               f"-DDECIM_LOG2={DECIM_LOG2}", f"-DWAIT_BAND={WAIT_BAND}"] + sources
+               f"-DDECIM_LOG2={DECIM_LOG2}", f"-DWAIT_BAND={WAIT_BAND}",
+               f"-DHANDOVER={HANDOVER * 1e9:g}"] + sources
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
@@ -429,19 +430,20 @@ def code_bit(name, codes):
     return (codes[code] >> int(name[len(code):])) & 1 if code in codes else 0
 
 
-def logic_cosim(vdd):
+def logic_cosim(vdd, codes):
     """sunquad_ctrl in d_cosim with its bridges.
 
     With noopalter the operating point sees every bridge output at 0 V,
-    before the logic has run, which would start the bias at band 0. Each bit
-    that is 1 in the reset codes therefore stands at vdd until the host's
-    writes are done at 0.3 ns, and follows its bridge from then on.
+    before the logic has run, and the logic drives its reset codes until the
+    start entry loads the codes. Each output therefore stands at its level in
+    the loaded codes until the host's set-up is done, and follows its bridge
+    from then on.
     """
-    codes = RESET_CODES
     digital = " ".join(f"d_{name}" for name in LOGIC_OUT)
-    bridged = " ".join(f"{'r' if code_bit(name, codes) else 'l'}_{name}" for name in LOGIC_OUT)
-    held = "\n".join(f"breset_{name} l_{name} 0 v = time < {SETUP_END} ? {vdd} : v(r_{name})"
-                      for name in LOGIC_OUT if code_bit(name, codes))
+    bridged = " ".join(f"r_{name}" for name in LOGIC_OUT)
+    held = "\n".join(f"breset_{name} l_{name} 0 v = time < {SETUP_END} ? "
+                      f"{vdd if code_bit(name, codes) else 0} : v(r_{name})"
+                      for name in LOGIC_OUT)
     return f"""abridge_in [s_clk_logic s_clk_det s_bb_i s_bb_q]
 +          [d_clk_logic d_clk_det d_bb_i d_bb_q] bridge_in
 .model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
@@ -455,7 +457,7 @@ abridge_out [{digital}] [{bridged}] bridge_out
 {held}"""
 
 
-def logic_held(vdd, codes=RESET_CODES):
+def logic_held(vdd, codes):
     """The logic's outputs held at the given codes, for the operating point."""
     lines = []
     for name in LOGIC_OUT:
@@ -503,9 +505,9 @@ xin_bb_q      s_bb_q      bb_q      vdd_bench 0 sg13g2_buf_1
 {buffers}"""
 
 
-def op_deck(header, netlist, vdd):
-    return f"""whole Sunquad loop with the logic's outputs held at the reset codes, operating point
-{loop_circuit(header, netlist, vdd, 0.0, logic_held(vdd))}
+def op_deck(header, netlist, vdd, codes):
+    return f"""whole Sunquad loop, the logic's outputs held at the loaded codes, operating point
+{loop_circuit(header, netlist, vdd, 0.0, logic_held(vdd, codes))}
 
 .control
 set num_threads=1
@@ -517,26 +519,27 @@ write loop_op.raw all
 """
 
 
-def loop_deck(header, netlist, vdd, stop, delay, start, guess, locked):
+def loop_deck(header, netlist, vdd, codes, stop, delay, start, guess, locked):
     return f"""whole Sunquad loop on transistors with sunquad_ctrl in d_cosim
-{loop_circuit(header, netlist, vdd, delay, logic_cosim(vdd))}
+{loop_circuit(header, netlist, vdd, delay, logic_cosim(vdd, codes))}
 
-* Start: the operating point with the logic's outputs at the reset codes, the
-* bias held at its operating point at those codes, and an unbalanced I stage
-* so the oscillator starts at once. The event-driven logic would redo the analog
-* operating point at each change of its outputs, so it is solved once, from
-* these values. Only osc_ip is held: with both plates of the I stage held the
-* operating point failed and the pseudo-transient one ran for most of an hour.
+* Start: the operating point with the logic's outputs at the loaded codes and
+* the bias held at its operating point at those codes. The event-driven logic
+* would redo the analog operating point at each change of its outputs, so it
+* is solved once, from these values. A charge of 24 fC on osc_ip starts the
+* oscillator at once. With osc_ip held at vdd instead, the operating point at
+* the loaded codes failed and the pseudo-transient one had not finished after
+* 11 CPU-minutes.
 .options noopalter
 {guess}
 {start}
-.ic v(xdut.osc_ip)={vdd}
+ikick 0 xdut.osc_ip pwl(0 0 20p 200u 120p 200u 140p 0)
 
 .control
 set num_threads=1
 set xtrtol=7
-* Gmin stepping fails on this deck, but source stepping converges only from
-* the point it leaves at tt, so both run.
+* Gmin and source stepping fail on this deck at tt, and the pseudo-transient
+* operating point then converges from the held run's values.
 option method=trap
 save v(in_p) v(in_n) v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
 + v(xdut.osc_ip) v(xdut.osc_in) v(inj_en) v(gate_en) v(clk_logic) i(vdd)
@@ -664,7 +667,7 @@ def analyse(run, vdd, start_phase, f_free):
     start = float(np.mean(osc_phase[settled:])) + start_error
     settle = osc_time[settled] - t_inj
 
-    # The start entry's band step must have settled by injection enable
+    # The oscillator must run at the code search's frequency by injection enable
     free = measure.frequency(time, oscillator, 0.0, start=t_inj - 5e-9, stop=t_inj)
     free_error = (free / (F_REF / 2) - 1) * 100
     band_error = (free / f_free - 1) * 100
@@ -724,8 +727,8 @@ def model_params(corner, band, fine, tuning, response, path, trim_table):
         "fine_step": tuning.fine_step(band),
         "band_ratio": tuning.band_ratio(band),
         "f_table": tuning.table(band),
-        # No settling run is made. The comparison starts at injection enable,
-        # after the band wait, and tracking moves the fine code by single
+        # No settling run is made. The comparison starts at injection enable
+        # from settled codes, and tracking moves the fine code by single
         # codes, which settle in about 3 ns.
         "settle_band_s": 129e-9,
         "settle_fine_s": 3e-9,
@@ -776,6 +779,12 @@ def model_run(run, params, trim, start_phase, duration):
 # Main
 # ----------------------------------------------------------------------------
 
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
@@ -816,19 +825,23 @@ def main():
 
     # Phase response for the model
     _, response = blocks.phase_response(setup, F_REF, band, fine, f_free)
+    cpu = {"blocks": cpu_seconds()}
 
-    # Whole loop from the reset codes; the start entry loads the codes
-    tuning.frequency(RESET_CODES["band"], RESET_CODES["fine"])
-    start = bias_start(tuning.bias[RESET_CODES["band"], RESET_CODES["fine"]])
-    ngspice(run, "loop_op.sp", op_deck(header, netlist, vdd), "loop_op.log")
+    # Whole loop from its operating point at the codes that the start entry
+    # loads, so the entry's band wait is written to zero
+    codes = {"band": band, "fine": fine, "trim": trim}
+    start = bias_start(tuning.bias[band, fine])
+    ngspice(run, "loop_op.sp", op_deck(header, netlist, vdd, codes), "loop_op.log")
     guess = initial_guess(operating_point(run / "loop_op.raw"))
+    cpu["held_op"] = cpu_seconds()
     compile_logic(run, band, fine, trim)
     # the run pauses at injection enable and ends a settle and hold later
     stop = args.stop or ENTRY_LIMIT + SETTLE + HOLD_CYCLES / F_REF
     log = ngspice(run, "loop.sp",
-                  loop_deck(header, netlist, vdd, stop, 0.0, start, guess,
+                  loop_deck(header, netlist, vdd, codes, stop, 0.0, start, guess,
                             path["locked_phase_deg"]),
                   "loop.log")
+    cpu["loop"] = cpu_seconds()
     shift, start_phase = phase_step(log)
     figures, (step_time, step_phase, duration) = analyse(run, vdd, start_phase, f_free)
     figures["phase_step_deg"] = shift
@@ -857,10 +870,12 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float)
               else f"{name} = {value}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    cpu = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
-    print(f"cpu_minutes = {cpu / 60:.2f}")
+    cpu["model"] = cpu_seconds()
+    last = 0.0
+    for stage, total in cpu.items():
+        print(f"cpu_{stage}_minutes = {(total - last) / 60:.2f}")
+        last = total
+    print(f"cpu_minutes = {last / 60:.2f}")
 
     if abs(apart) > LOCK_SPACING / 2:
         raise BenchError(f"the model settled {apart:.0f} deg from the transistors, on the "

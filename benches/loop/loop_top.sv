@@ -20,6 +20,9 @@
 `ifndef WAIT_BAND
   `define WAIT_BAND 15
 `endif
+`ifndef HANDOVER
+  `define HANDOVER 10.0
+`endif
 
 module loop_top (
   input  logic [3:0]  in_vec,
@@ -65,10 +68,11 @@ module loop_top (
   logic        cal_fail;
   logic        setup = 1'b1;
 
-  // The host's writes run on a bench clock of 50 GHz in the first 0.3 ns, so
-  // that no register write costs transistor time. The outputs are the
-  // logic's own from the start, so the operating point is solved at the reset
-  // codes and the start entry's band step settles in the transistor run.
+  // The host's writes and the start entry's band wait run on a bench clock of
+  // 50 GHz in the first 0.4 ns, so that they cost no transistor time. The
+  // bench solves the operating point at the loaded codes, so a wait of zero
+  // strobes is all the entry needs. The logic takes clk_logic from HANDOVER
+  // and raises inj_en and gate_en on its first rising edge.
   assign {clk_oscillator, clk_det, bb_i, bb_q} = in_vec;
   assign out_vec   = {band, fine, trim, inj_en, gate_en, locked, ref_lost, cal_fail};
   assign clk_logic = setup ? clk_setup : clk_oscillator;
@@ -112,10 +116,16 @@ module loop_top (
     setup_write(WAITS, WAIT_VALUE);
     setup_write(CTRL, ENABLE | MODE_AUTO | RESTART | ENTRY_TRACKING);
 
-    // restart, its registered request and the load of the codes
-    repeat (3) setup_cycle();
+    // Restart, its registered request and the load of the codes, then the
+    // flush, the zero band wait and the empty dwell of state ENTRY
+    repeat (7) setup_cycle();
     reg_addr = STATUS;
-    #0.01 setup = 1'b0;
+
+    // Hand over on a low phase of clk_logic, so the mux makes no runt edge
+    #(`HANDOVER - $realtime);
+    wait (!clk_oscillator);
+    setup = 1'b0;
+    $display("loop_top: %0.3f ns clk_logic handed over", $realtime);
   end
 
   // --------------------------------------------------------------------------

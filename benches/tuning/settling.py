@@ -22,21 +22,21 @@ from sunquad.measure import MeasurementError   # noqa: E402
 FINE_WRITES = [
     (0.0,    15, 127, "start"),
     (30e-9,  15, 128, "fine_carry"),
-    (50e-9,  15, 129, "fine_step"),
+    (70e-9,  15, 129, "fine_step"),
 ]
-FINE_STOP     = 70e-9
-FINE_MAX_STEP = 40e-12     # s, 40 steps a cycle at 0.6 GHz
+FINE_STOP     = 110e-9
+FINE_MAX_STEP = 20e-12     # s, 50 steps a cycle at 1 GHz
 
 # A band write reaches v_band only after rippling down the band chain, and the
-# 15 to 16 carry first swings the oscillator about 25 % high, so each band
-# write gets a window of over 300 ns.
+# 15 to 16 carry first swings the oscillator nearly twice as high, so each band
+# write gets a window of 500 ns.
 BAND_WRITES = [
     (0.0,    15, 128, "start"),
     (30e-9,  16, 128, "band_carry"),
-    (360e-9, 17, 128, "band_step"),
+    (530e-9, 17, 128, "band_step"),
 ]
-BAND_STOP     = 690e-9
-BAND_MAX_STEP = 45e-12     # s, 37 steps a cycle at 0.6 GHz
+BAND_STOP     = 1030e-9
+BAND_MAX_STEP = 20e-12     # s, 50 steps a cycle at 1 GHz
 
 TOLERANCE = 1e-3           # of the final frequency
 
@@ -45,7 +45,10 @@ def settle_times(run, header, netlist, vdd, name, writes, stop, max_step):
     """Settling time and final frequency after every write of one run."""
     text = deck.circuit(f"* settling after {name} code writes", header, netlist, vdd,
                         [write[:3] for write in writes])
-    text += deck.control(deck.transient(stop, max_step, f"{name}.txt"))
+
+    # ngspice lands on the stop time with sub-femtosecond steps, which 12
+    # digits write as equal times
+    text += deck.control(["option numdgt=15", *deck.transient(stop, max_step, f"{name}.txt")])
     waves = deck.run_ngspice(run, name, text, [f"{name}.txt"])[f"{name}.txt"]
     time, value = deck.differential(waves)
 

@@ -554,3 +554,197 @@ tuning gain: 8.2 / 12.0 / 10.7 ps with injection and 90 / 85 / 72 ps in
 fallback at tt / ss / ff, from 16 to 20 and 156 to 185 ps (model bench,
 schematic block runs), so entry 15 stays open for both rows, with the
 fallback row still about 3.5 times over.
+
+20. Settling on the reworked chain
+----------------------------------
+
+The band and fine settling of entries 13 and 14 were run again on the
+cells of entry 19. band_settle.py now steps band 16 to 8 and back, the
+carries 16 to 15 and 15 to 16, bit 0 up and down (16 to 17 and back) and
+then fine 128 to 127 and back, with 400 to 500 ns after each band step.
+A window now fails unless the mean frequencies of its last two 20 ns spans
+agree within 0.025 %, because a first run at tt with the former 150 and
+200 ns windows gave 184 ns inside 200 ns with the tail still moving. The
+table gives the time until every oscillator cycle stays within 0.1 % of
+the final frequency (band_settle.py, schematic, bias_dac and ilo, codes
+from kit buffers). The last column is the fast, hot, low-supply crossing
+of entry 14 (ff, 1.14 V, 125 C).
+
+.. list-table:: Settling to 0.1 % of frequency on the reworked chain
+   :header-rows: 1
+
+   * - step
+     - tt
+     - ss
+     - ff
+     - ff, 1.14 V, 125 C
+   * - band 16 to 8
+     - 196 ns
+     - 282 ns
+     - 143 ns
+     - 254 ns
+   * - band 8 to 16
+     - 230 ns
+     - 331 ns
+     - 166 ns
+     - 302 ns
+   * - band 16 to 15
+     - 161 ns
+     - 238 ns
+     - 130 ns
+     - 226 ns
+   * - band 15 to 16
+     - 220 ns
+     - 336 ns
+     - 160 ns
+     - 308 ns
+   * - band 16 to 17
+     - 207 ns
+     - 302 ns
+     - 150 ns
+     - 279 ns
+   * - band 17 to 16
+     - 217 ns
+     - 312 ns
+     - 157 ns
+     - 291 ns
+   * - fine 127 to 128
+     - 3.1 ns
+     - 2.6 ns
+     - 1.3 ns
+     - 4.1 ns
+
+The fine step (0.044 % at tt) is smaller than the tolerance, so its row
+only shows that the oscillator follows at once. The tuning deck's own
+settling run (benches/tuning/settling.py, with the receiver and
+quad_converter as loads) gives 221, 338 and 161 ns after the 15 to 16
+carry and 207, 310 and 149 ns after 16 to 17 at tt, ss and ff, within 3 ns
+of band_settle.py. At its former 45 ps time step the cycles at ff
+scattered by 0.06 % rms and gave 465 ns, so it now steps at most 20 ps.
+
+The 15 to 16 carry now drives the oscillator 97 % above its final
+frequency at tt (96 % at ss, 94 % at ff) 10 to 16 ns after the write,
+because the chain spans 12.1 times over the bands and bit 4 acts at the
+last stage before the lower bits have left the first. A step of bit 0
+moves nothing for 18 to 36 ns and then settles with a time constant of
+about 36 ns at tt, 52 ns at ss and 26 ns at ff, against 20 ns at tt before
+the rework. So a single step settles almost as late as a carry or a step
+of eight. The chain's feed (MPCV) carries 6.1 uA at tt, 3.8 uA at ss,
+9.3 uA at ff and 3.9 uA fast, hot and at low supply (DC operating points
+at band 16, schematic), against 15 uA before, while the stage devices
+kept their L 4u gates. The Vsg-over-rsil current falls when hot, as
+entry 19 intends, so the chain is slowest at ss and at the hot crossing.
+
+bias_dac_settle.py gives the fine settling to half an LSB on v_fine, with
+the ilo tails of bias_common.py as load, at the three corners and at the
+four crossings of benches/crossings/crossings.py. The table gives its
+figures (schematic).
+
+.. list-table:: Fine settling to half an LSB and start-up
+   :header-rows: 1
+
+   * - condition
+     - one code, worst
+     - 129 to 0
+     - 0 to 255
+     - 255 to 128
+     - start-up
+     - ibias_rx
+   * - tt
+     - 2.8 ns
+     - 6.1 ns
+     - 2.7 ns
+     - 3.0 ns
+     - 564 ns
+     - 53.0 uA
+   * - ss
+     - 5.1 ns
+     - 22.0 ns
+     - 4.3 ns
+     - 11.5 ns
+     - 777 ns
+     - 60.4 uA
+   * - ff
+     - 1.9 ns
+     - 3.6 ns
+     - 2.0 ns
+     - 2.1 ns
+     - 418 ns
+     - 50.9 uA
+   * - ss, 1.14 V, -40 C
+     - 2.3 ns
+     - 3.8 ns
+     - 2.3 ns
+     - 2.6 ns
+     - 479 ns
+     - 33.6 uA
+   * - ff, 1.14 V, 125 C
+     - 5.1 ns
+     - 24.6 ns
+     - 3.7 ns
+     - 12.0 ns
+     - 616 ns
+     - 83.8 uA
+   * - tt supply and temperature, mos ff, res and cap wcs
+     - 3.2 ns
+     - 8.7 ns
+     - 3.1 ns
+     - 3.3 ns
+     - 587 ns
+     - 49.0 uA
+   * - tt supply and temperature, mos ss, res and cap bcs
+     - 2.3 ns
+     - 4.7 ns
+     - 2.3 ns
+     - 2.6 ns
+     - 534 ns
+     - 57.8 uA
+
+The full-scale step down misses the plan's 12 ns at ss (22.0 ns) and fast,
+hot and at low supply (24.6 ns, 14.8 ns before the rework). A copy of the
+ss deck that also wrote the internal nodes shows the cause. The 128-unit
+sink's drain nodes swing by 14 to 19 mV at the step and kick the sink
+reference (dac_top, -0.77 mV) and the cascode bias (bias_ncas, -1.7 mV)
+through the sink and cascode gates. dac_top then recovers with a time
+constant near 5 ns, because the sink reference runs on 0.117 of the chain
+output (about 1.8 uA at band 16 at ss). At code 0 v_fine sits at 261 mV
+at ss and 158 mV fast and hot, where the sink cascodes work in triode
+(entry 17), so the sink current follows both disturbances. The start-up
+from a 100 ns supply ramp now exceeds the 0.5 us of entry 9 at tt, ss and
+at three crossings. Entry 9 traces the start-up to the chain's stage nodes
+charging from the feed, which is now lower.
+
+The sequencer's waits count strobes (Sunquad control logic: registers,
+section 2), and at a 1.2 GHz forwarded clock a strobe is 13.3 ns. The
+table compares them with the worst settling above over tt, ss, ff and the
+hot crossing, and gives the reset value that would leave about 25 %
+margin on it.
+
+.. list-table:: Sequencer waits against the settling at 1.2 GHz
+   :header-rows: 1
+
+   * - wait
+     - reset value
+     - worst settling it must cover
+     - holds
+     - reset value with margin
+   * - WAIT[7:0], band write and start entry
+     - 15 strobes, 200 ns
+     - 336 ns (ss, band 15 to 16)
+     - at ff only (166 ns), not at tt (230 ns), ss or the hot crossing
+     - 32 strobes, 427 ns
+   * - LOSS[15:8], band step of one or two
+     - 8 strobes, 107 ns
+     - 336 ns (ss, band 15 to 16)
+     - at no corner (160 ns at ff)
+     - 32 strobes, 427 ns
+   * - WAIT[11:8], fine write
+     - 2 strobes, 27 ns
+     - 24.6 ns (ff, 1.14 V, 125 C, code 129 to 0)
+     - everywhere, with 2.1 ns to spare at the hot crossing and 4.7 ns at ss
+     - 3 strobes, 40 ns
+
+A step of the band check can cross the 15 to 16 carry, so the shorter
+band wait must cover it as well, and it saves little over WAIT[7:0]. The
+three clk_logic cycles that the sequencer lets pass after a code write are
+not counted here. The waits were not changed, and the entry stays open.

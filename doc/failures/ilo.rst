@@ -514,3 +514,28 @@ with ff devices and wcs passives, and 0.226 to 1.033 GHz with ss devices
 and bcs passives. At fast and hot with low supply band 0 spans 24 % of fine
 code, twice its span elsewhere, which that crossing's fine step would have
 to allow. Entries 10, 11 and 13 are closed by this one.
+
+15. Timing-capacitor fault on the top-frequency row
+---------------------------------------------------
+
+What failed: the timing-capacitor fault moved to the ilo's own configuration,
+where it must fail row ilo_top_frequency (0.6 GHz or more with v_band and
+v_fine at vdd). That row has only a floor, so the slip has to slow the
+cell. A decimal slip in the width alone (CT_I and CT_Q at 55 by 5.5 um,
+about 0.45 pF each) did not fail it: the ilo_alone bench gave 0.947, 0.635
+and 1.475 GHz at tt, ss and ff against 2.077, 1.483 and 2.942 GHz on the
+clean cell (signoff's fault run on a patched copy, schematic).
+
+Cause: at the top of the tuning the tails carry their largest current, so
+the switching delays set most of the period. At tt the period grew from
+0.48 to 1.06 ns for 405 fF more, which puts about 0.06 ns of the 0.48 ns on
+the 45 fF capacitor and the rest on the latch and the pull-ups.
+
+Fix: the fault enters both capacitors as 55 um squares (about 4.5 pF each),
+a decimal slip in both fields. The cell then runs at 0.201, 0.132 and
+0.326 GHz at tt, ss and ff, and the row fails at every corner. The
+ilo_alone deck now runs 250 ns instead of 60 ns, so cycles 10 to 30 still
+fall in its window down to about 0.13 GHz and a slowed cell gives a figure
+instead of a failed measure; its largest step went from 10 to 6 ps, 50
+steps of a 3 GHz cycle. The clean figures did not move (2.077, 1.483 and
+2.942 GHz). One corner takes under a minute.

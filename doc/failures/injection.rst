@@ -465,3 +465,88 @@ allows a half-range of 1.62 % and a smaller side of at least 1 % needs
 low bands, where ff runs its smallest tail currents; its cause was not
 isolated in this work. The rows lock_range, lock_range_max and
 centring_transistors stay open at ff.
+
+13. CPU time in CI
+------------------
+
+What failed: the bench took 9.2, 9.7 and 16.4 CPU-minutes at tt, ss and ff
+by hand (entry 12), against the 12 that CI allows a corner. Under `signoff
+sim` at ff on a quiet machine it took 12.9 CPU-minutes for 1586 ns in 117
+runs.
+
+Cause: at ff the range lies about half its half-range above the
+free-running frequency, while the Adler fit centres it there, so the first
+settings missed the edges by 15 to 37 codes. The walk then went out in slow
+locks close to the edge, and two runaways stepped 28 and 29 codes from a
+lock passed their slowest point while the fine DAC settled. Each bracket
+was then halved from a slip, which only a whole slip of 100 to 150 clock
+cycles could decide. These settings and two extra band starts took about half of
+the simulated time. Every chained run also lost the two clock edges next to
+its start, so the rate jumped by two or three cycles' drift at every
+boundary, which held back the lock decisions.
+
+Fix: the phase record now runs on across runs, the last output cycles of a
+run being put in front of the next. Every runaway is visited: the fine DAC
+settles with injection off while the free-running frequency is measured,
+and injection then starts with the clock aimed at the inside lock's phase.
+The phase so starts on the stable branch and passes its slowest point
+wherever the code lies, and no bracket is halved from a slip. The first
+codes come from the edges of the clock before, weighed 3 to 1 against the
+fit, or at the first clock from the corner's process, and so does the
+first band. A runaway is called once its rate has risen 20 % and
+0.08 deg a cycle above its slowest (twice its slowest before), and a
+setting's first run is long enough for the decay rule.
+
+Two errors of the measurement showed on the way and are removed. The clock
+leaking through the open injector pulls the free-running oscillator over
+each beat against half the clock: at ss, 1.2 GHz, band 27 and code 120 the
+frequency over 6 output cycles swung from -1.84 to -2.05 % about a mean of
+-1.917 % (150 ns run, schematic), so each side carried up to 0.1 % rather
+than the 0.05 % of entry 8. The free-running frequency is now the mean over
+the whole output cycles closest to one beat. The edge that a runaway gives
+also moves with its distance beyond the edge on the lower side. At tt,
+0.8 GHz and band 10, runaways 32, 20, 10 and 6 codes below the edge gave
+1.342, 1.381, 1.414 and 1.425 % below, while on the upper side runaways 6
+to 32 codes beyond gave 2.223 to 2.244 % above (schematic). A runaway is
+therefore placed 12 codes beyond the predicted edge, and one more than 20
+codes beyond its edge is run again closer. As a check at ss and 0.8 GHz,
+code 189 locks and code 191 runs away when stepped from a lock at 180,
+where this bench puts the last locking code at 188, a code or two short,
+and entry 12 put it at 193.
+
+Runs: the table gives the runs of this bench under `signoff sim
+signoff/sunquad.toml injection` (schematic, three runs at once on this
+machine, CPU time of the whole command).
+
+.. list-table:: Locking range and CPU time with visited runaways
+   :header-rows: 1
+
+   * - corner
+     - smaller side
+     - larger side
+     - centring
+     - CPU-minutes
+     - simulated, runs
+   * - tt
+     - 1.37 % (0.8 GHz)
+     - 2.23 % (0.8 GHz)
+     - +0.42 %
+     - 3.8
+     - 964 ns, 37
+   * - ss
+     - 1.46 % (1.2 GHz)
+     - 1.89 % (0.8 GHz)
+     - +0.16 %
+     - 3.9
+     - 1082 ns, 41
+   * - ff
+     - 0.81 % (0.8 GHz)
+     - 3.00 % (0.8 GHz)
+     - +1.12 %
+     - 5.7
+     - 1336 ns, 52
+
+The ss figures moved most from entry 12, the larger side by 0.22 % at
+0.8 GHz, where the check above bears out the new edge. At ff the rows
+lock_range, lock_range_max and centring_transistors stay open as in
+entry 12.

@@ -425,3 +425,58 @@ Fix: the start holds only osc_ip at vdd, as the model's block runs now do
 source stepping failed. The cut copy then solved
 its operating point by source stepping and ran, and the CI run of commit
 74f9314 locked at every corner in 20 to 24 CPU-minutes a corner.
+
+29. Start at the loaded codes
+-----------------------------
+
+What failed: the loop bench took 22.0, 19.9 and 24.4 CPU-minutes at tt, ss
+and ff in the CI run of commit 74f9314, against the 15 planned, and about
+half of each whole-loop run went by before injection enable at 217 ns.
+
+Cause: the whole loop was solved at the reset codes (band 16, fine 128, trim
+128), so the start entry's band step settled on transistors under WAIT[7:0]
+= 10 strobes (133 ns). That wait began counting only after the clk_det
+domain had left reset two strobes after the first and the counts had crossed
+the synchronisers (85 ns).
+
+Fix: the held run, the bias's ``.ic`` values and the holds on the logic's
+outputs now take the codes that the start entry loads, so the loop starts at
+its operating point there and the bench writes WAIT[7:0] = 0. With a zero
+wait, state ENTRY counts no strobe. After the load it passes its 3 flush
+cycles, the wait and an empty dwell in 5 clk_logic cycles, and the logic is
+unchanged. The wrapper runs these cycles on its 50 GHz bench clock after the
+register writes and hands clk_logic over to div8 at 10 ns, and inj_en and
+gate_en rise on its first rising edge. The clk_det domain's reset and the
+synchronisers now pass during the settle. A copy of the deck without
+injection ran within 0.04 % of the code search's frequency from the fourth
+cycle (8 ns) to its end at 60 ns. With osc_ip held at vdd as before, the
+operating point failed at the loaded codes and the pseudo-transient one had
+not finished after 11 CPU-minutes, so a charge of 24 fC into osc_ip at 0 ns
+now starts the oscillator, and the operating point converges from the held
+run's values.
+
+The runs under ``signoff sim`` on the schematic (band 19, fine 147, trim 129
+at tt and band 10, fine 99, trim 74 at ff) enabled injection at 13.6 and
+13.5 ns. They held lock for 267 and 266 cycles, with a shortest half period
+of 48.5 and 48.6 %, 4.64 and 5.25 mW, a model error of 4.17 and 2.15 % and a
+start error of 60.3 and 60.1 deg. The oscillator ran 0.026 % from the code
+search's frequency just before injection enable at both corners, and the
+tracking loop moved the fine code by one LSB at about 134, 187 and 240 ns in
+both runs. d_cosim reports a time reversal at each change of the logic's
+outputs in the tt run, and every change landed as logged. The ss corner was
+not run. The table gives the CPU time of each run of the bench on one ngspice
+thread, with the machine shared, taken from the times of the files in the run
+folders.
+
+=============================================  ============  ============
+Run                                            tt            ff
+=============================================  ============  ============
+code search, free-running                      0.4 (3)       0.8 (4)
+locked run with the strobe path                1.2           1.4
+delay_trim at four codes                       0.2           0.1
+phase response                                 0.5           0.4
+operating point with the outputs held          0.9           0.4
+whole loop, 258.6 and 258.5 ns                 9.7           9.8
+model under cocotb                             under 0.1     under 0.1
+total                                          12.8          13.0
+=============================================  ============  ============

@@ -88,3 +88,59 @@ current. The load is now 3.0 um long, which gives 3.00 there and leaves 0.086
 V of saturation margin at ss. This case has no margin left, and a bias current
 that tracks the rppd would restore it. Shown by run_receiver.py with that
 corner's model lines given by --header.
+
+8. Gain at the crossings after the tail bias rework
+---------------------------------------------------
+
+The receiver's crossing runs (benches/injection/crossings.py, outside CI)
+were repeated on the cells of the tail bias rework (bias_dac failure note
+19). The bench now takes its crossings from benches/crossings/crossings.py,
+so the two passive crossings keep the tt supply and temperature, unlike
+injection failure note 6. Receiver, bias_dac and ilo run at the reset codes
+with 200 mV at the pins, injection on for the gain and off for ref_cmos.
+The table gives the results (schematic), with ibias_rx from
+bias_dac_settle.py at the same crossings.
+
+.. list-table:: Receiver at the crossings
+   :header-rows: 1
+
+   * - crossing
+     - pins
+     - gain at 1.2 GHz
+     - gain at 0.8 GHz
+     - rx common mode
+     - ibias_rx
+   * - ss, 1.14 V, -40 C, res and cap wcs
+     - 209.3 mV
+     - 3.20
+     - 3.47
+     - 0.86 V
+     - 33.6 uA
+   * - ff, 1.14 V, 125 C, res and cap bcs
+     - 192.9 mV
+     - 2.41
+     - 2.43
+     - 0.43 V
+     - 83.8 uA
+   * - mos ff, res and cap wcs, 1.2 V, 27 C
+     - 209.3 mV
+     - 3.69
+     - 3.89
+     - 0.69 V
+     - 49.0 uA
+   * - mos ss, res and cap bcs, 1.2 V, 27 C
+     - 192.8 mV
+     - 3.72
+     - 3.89
+     - 0.77 V
+     - 57.8 uA
+
+ref_cmos toggled on each of the 24 forwarded-clock cycles with injection
+off, at both clocks and every crossing.
+
+The gain still misses 3 when fast, hot and at low supply, at the same
+2.41 as before the rework. ibias_rx still comes from the constant-gm
+reference, which gives 83.8 uA there against 53.0 uA at tt. The load drop
+then puts rx at 0.43 V and the input pair in triode, as injection failure
+note 6 found. Entry 7's 3.00 holds only for the bench's fixed 50 uA. The
+receiver and bias_dac were not changed, and the entry stays open.
