@@ -11,8 +11,9 @@ Sunquad design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 a second reading of the plan found three more cases (S1 to S3), the
-review of the first whole loop found L1 to L7, and a reading of the work
-that followed it found W1 to W5. Each
+review of the first whole loop found L1 to L7, a reading of the work
+that followed it found W1 to W5, and the review of the corners found V1
+to V12 and P1 to P5, of which V1, V9 and P3 are in the table so far. Each
 finding below has its failing case, its severity, the fix taken or the reason
 for none, and the test or run that covers it. Where the covering run is not
 built yet, the last column names the part of the work that brings it, and the
@@ -163,11 +164,11 @@ item stands in signoff/pending.
      - Edges predicted from the locked phase at two detunings, then one run
        each side of each edge; the logic fault aimed at the logic bench.
      - The injection bench chains short runs from each other's final state,
-       predicts the edges from two locks and decides a runaway at its
-       slowest point; it takes 9 to 17 CPU-minutes a corner, and with it
-       the CI run of commit 74f9314 (177 CPU-minutes) would pass 200, so
-       it stays outside CI (signoff/pending, injection_cpu_time). CPU time of each
-       bench and the wall time of the CI run are in the README.
+       predicts the edges from two locks, places its first codes from the
+       clock before and decides a runaway at its slowest point; it takes
+       3.9, 4.0 and 5.8 CPU-minutes a corner in the CI run of commit a7421db,
+       where it runs at every corner (injection failure note 13). CPU time
+       of each bench and the wall time of the CI run are in the README.
    * - S1
      - After calibration at -40 C, a 5 % change of the 2 ns CMOS strobe path
        moves the strobe 100 ps (43 deg at 1.2 GHz) while the oscillator taps
@@ -240,21 +241,24 @@ item stands in signoff/pending.
      - ibias_inj now comes from the band chain's output, so the injector's
        current follows the band current.
      - Rows lock_range, lock_range_stretch, lock_range_max and
-       centring_transistors (injection bench, outside CI for its CPU time).
-       With the injector tail at 0.3 of ibias_inj the sides are 1.41 and
-       2.24 % at tt, 1.60 and 2.11 % at ss and 0.90 and 3.02 % at ff
-       (schematic, by hand); at ff and in the stretch row the range lies
-       further above the free-running frequency than below
-       (doc/failures/injection.rst entry 12).
+       centring_transistors (injection bench, in CI at every corner).
+       With the injector tail at 0.3 of ibias_inj the sides are 1.37 and
+       2.23 % at tt, 1.46 and 1.89 % at ss and 0.81 and 3.00 % at ff
+       (CI run of commit a7421db, schematic); at ff and in the stretch row
+       the range lies further above the free-running frequency than below
+       (doc/failures/injection.rst entries 12 and 13).
    * - L3
      - After a band write the oscillator was still 3.4 % off 37 ns later.
      - serious
-     - The band chain is fed at 15 uA and settles to 0.1 % in 98 to 129 ns
+     - The band chain was fed at 15 uA and settled to 0.1 % in 98 to 129 ns
        at tt, ss and ff; the sequencer waits 15 strobes after a search step
-       and 8 after a step of one or two bands.
+       and 8 after a step of one or two bands. The tail bias rework cut the
+       feed to 3.8 to 9.3 uA, and the slowest band step now settles in 230,
+       336 and 166 ns at tt, ss and ff, which the waits do not hold at a
+       1.2 GHz forwarded clock (V9, signoff/pending, band_wait).
      - benches/bias_dac/band_settle.py and benches/tuning/settling.py
-       (make band-settle, make settling), and the model's settle_band_s from
-       the model bench's block runs.
+       (make band-settle, make settling; bias_dac failure note 20), and the
+       model's settle_band_s from the model bench's block runs.
    * - L4
      - The band, fine and steering transistors at 0.13 um turn their flicker
        noise into frequency noise that the fallback loop barely suppresses.
@@ -275,9 +279,10 @@ item stands in signoff/pending.
      - moderate
      - Shorter dead time before injection enable and a shorter settle.
        The start entry's band wait later added 217 ns of whole-loop
-       transient before injection, so the bench takes 20 to 24
-       CPU-minutes a corner in the CI run of commit 74f9314
-       (signoff/pending, loop_cpu_time).
+       transient before injection (20 to 24 CPU-minutes a corner in the CI
+       run of commit 74f9314). The bench now solves the operating point at
+       the loaded codes and writes a band wait of zero, so injection is
+       enabled 13.6 ns into the whole-loop run (loop failure note 29).
      - CPU time a bench and corner in the README.
    * - L7
      - Strobe-path drift, fine range and trim resolution (cases S1 to S3).
@@ -287,21 +292,21 @@ item stands in signoff/pending.
    * - W1
      - The planned benches and faults passed 200 CPU-minutes.
      - moderate
-     - The loop bench measures only what its comparison needs; the
-       injection bench stays outside CI.
+     - The loop bench measures only what its comparison needs and starts
+       at the loaded codes; the injection bench runs in CI (V1); the
+       timing-capacitor fault runs on the ilo's bench of seconds (P3).
      - CPU time a bench and corner in the README. The CI run of commit
-       74f9314, with the three faults, took 177 CPU-minutes; the injection
-       bench's 9 to 16 a corner would take it past 200
-       (signoff/pending, injection_cpu_time).
+       a7421db, with the three faults, took 81 CPU-minutes and
+       17.8 minutes on 8 cores.
    * - W2
      - Circuit faults patching the ilo schematic would not reach an
        extracted ilo.
      - moderate
      - Applies once the ilo is drawn: each circuit fault then patches the
        layout script too.
-     - Faults timing_capacitor (tuning bench, row range_low) and
-       injector_drains (model bench, row model_lock_range) in sign-off, on
-       the schematic. A patched copy run by hand at tt gave a model locking
+     - Faults timing_capacitor (signoff/ilo.toml, ilo_alone bench, row
+       ilo_top_frequency) and injector_drains (model bench, row
+       model_lock_range) in sign-off, on the schematic. A patched copy run by hand at tt gave a model locking
        range of 0.18 % against 1.56 % on the clean cells (model bench,
        schematic block runs).
    * - W3
@@ -327,7 +332,41 @@ item stands in signoff/pending.
      - A start entry (CTRL entry 1 or 2) loads band, fine and trim, waits
        WAIT[7:0] strobes with injection off for the band to settle, and
        starts the sequencer at injection or at tracking.
-     - The loop bench starts through entry 2 alone, from the reset codes,
-       and logs the fine code moving under the loop filter; the logic
+     - The loop bench starts through entry 2 alone, at the loaded codes,
+       and logs the fine code moving under the loop filter (three tracking
+       steps in each run); the logic
        bench's case entry_three_bands_away and the directed bench check the
        entry's wait.
+   * - V1
+     - The injection bench was left out of CI for its CPU time, so the
+       technique's own rows were never judged at a landing.
+     - serious
+     - Its first codes come from the clock before, every runaway starts on
+       the stable branch, and the phase record runs on across chained runs,
+       which took it from 12.9 to 5.7 CPU-minutes at ff (signoff sim, schematic); the loop bench's
+       band wait and the timing-capacitor fault's bench make the rest of
+       the room.
+     - Rows lock_range, lock_range_stretch, lock_range_max and
+       centring_transistors in the sign-off report of the CI run of commit
+       a7421db, at tt, ss and ff.
+   * - V9
+     - The band wait was set from 98 to 129 ns of settling measured before
+       the bias rework.
+     - serious
+     - Open. The settling was measured again on the reworked chain: 230,
+       336 and 166 ns at tt, ss and ff for the slowest step, so the waits
+       would need 32 strobes at a 1.2 GHz forwarded clock, which take a
+       cold start at 0.8 GHz past 20 us at ff. The chain is to be sped up
+       before the waits are set (signoff/pending, band_wait).
+     - benches/bias_dac/band_settle.py at tt, ss, ff and fast, hot and low
+       supply (bias_dac failure note 20); row cold_start.
+   * - P3
+     - The timing-capacitor fault made the cell faster, which a row with a
+       floor cannot catch.
+     - moderate
+     - The fault enters both capacitors as 55 um squares. A slip in the
+       width alone left the top frequency above 0.6 GHz at every corner,
+       because switching delays set most of the period at the top of the
+       tuning (ilo failure note 15).
+     - Fault timing_capacitor in signoff/ilo.toml: 0.201, 0.132 and
+       0.326 GHz at tt, ss and ff against 0.6 GHz (schematic), caught.

@@ -18,11 +18,11 @@ in_p/in_n --> receiver --rx_p/n--> injector --tail_i/tail_q--> ilo (I and Q stag
 
 ## 2 Results
 
-The design calibrates itself in the model and locks on transistors: the sequencer in sunquad_ctrl finds the band, locks as a bang-bang PLL, enables injection, searches both edges of the locking range, centres the fine code, trims the detector and tracks, and the whole transistor loop starts through the logic's start entry. Every transistor figure comes from a schematic simulation in ngspice with the kit's models (nothing is extracted yet), and every model figure from the edge-by-edge model in model/, run with the real logic under cocotb. Rows of the specification that are not met, or not judged in CI, stand in signoff/pending with their figures and reasons.
+The design calibrates itself in the model and locks on transistors: the sequencer in sunquad_ctrl finds the band, locks as a bang-bang PLL, enables injection, searches both edges of the locking range, centres the fine code, trims the detector and tracks, and the whole transistor loop starts through the logic's start entry. Every transistor figure comes from a schematic simulation in ngspice with the kit's models (nothing is extracted yet), and every model figure from the edge-by-edge model in model/, run with the real logic under cocotb. Rows of the specification that are not met stand in signoff/pending with their figures and reasons.
 
 ### 2.1 Rows judged in CI
 
-The table lists the rows judged by the sign-off configuration and their figures in the CI run of section 2.3 (commit 74f9314), with the bench that makes each. The injection rows come from the injection bench run by hand on the same cells at each corner; they are not judged in CI (section 2.3) and stand in signoff/pending.
+The table lists the rows judged by the sign-off configurations and their figures in the CI run of section 2.3 (commit a7421db), with the bench that makes each.
 
 | row | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -32,9 +32,10 @@ The table lists the rows judged by the sign-off configuration and their figures 
 | fine_step_min | 0.0410 % | 0.0419 % | 0.0398 % | at least 0.03 % | tuning bench, schematic |
 | fine_step_max | 0.0536 % | 0.0534 % | 0.0525 % | at most 0.06 % | tuning bench, schematic |
 | fine_range | 12.45 % | 12.68 % | 12.10 % | at least 10 % | tuning bench, schematic |
-| lock_range, smaller side | 1.41 % | 1.60 % | 0.90 % (missed) | at least 1.0 % (2.0 % stretch) | injection bench by hand, schematic, injector tail 0.3 of ibias_inj |
-| lock_range_max, larger side | 2.24 % | 2.11 % | 3.02 % (missed) | at most 2.5 % | injection bench by hand, schematic |
-| centring_transistors | +0.41 % | +0.25 % | +1.05 % (missed) | within 0.5 % | injection bench by hand, schematic |
+| lock_range, smaller side | 1.37 % | 1.46 % | 0.81 % (missed) | at least 1.0 % (2.0 % stretch) | injection bench, schematic, injector tail 0.3 of ibias_inj |
+| lock_range_max, larger side | 2.23 % | 1.89 % | 3.00 % (missed) | at most 2.5 % | injection bench, schematic |
+| centring_transistors | +0.42 % | +0.16 % | +1.12 % (missed) | within 0.5 % | injection bench, schematic |
+| pin amplitude of the forwarded clock | 201.5 to 201.9 mV | 209.8 to 210.2 mV | 193.3 to 194.3 mV | 200 mV peak-to-peak differential | injection bench, 2 x 50 ohm source, schematic |
 | model_lock_range | 1.56 % | 1.36 % | 1.31 % | at least 1.0 % | model bench, model on schematic block runs |
 | centring | 0.090 % | 0.194 % | 0.364 % | within 0.5 % | model bench with the logic |
 | drift_centring | 0.747 % (missed) | 1.330 % (missed) | 1.388 % (missed) | within 0.5 % | model bench with the logic, path delays from runs at -40 and 125 C |
@@ -49,16 +50,16 @@ The table lists the rows judged by the sign-off configuration and their figures 
 | duty_low, duty_high, 20 mismatch samples | 47.24 to 50.47 % | | | 47 to 53 % | quadrature bench, schematic |
 | fallback_lock | 8760 | 8694 | 8863 | at least 200 cycles | fallback bench: settling run with blocks fitted at the corner |
 | fallback_count, fallback_sign | 0, 0 of 10 | 0, 0 of 10 | 0, 0 of 10 | 0 | fallback bench: ten detections early and ten late on transistors, schematic |
-| lock_typical, lock: forwarded-clock cycles held within 5 deg | 269 | 261 | 268 | at least 200 | loop bench: whole transistor loop with the logic in d_cosim, 1.2 GHz, started through start entry 2, schematic |
-| half_period: shortest output half period | 48.5 % | 48.4 % | 48.5 % | at least 40 % | loop bench, schematic |
-| power_analog: analog blocks locked at 1.2 GHz | 4.65 mW | 4.29 mW | 5.25 mW | at most 12 mW at tt | loop bench, schematic |
-| model_agreement: rms model minus transistor phase after the start step | 9.68 % | 6.16 % | 2.30 % | at most 20 % | loop bench, model against the schematic loop |
-| start error against the final phase | 60.6 deg | 62.1 deg | 60.0 deg | 60 +-15 deg asked of the bench | loop bench, schematic |
+| lock_typical, lock: forwarded-clock cycles held within 5 deg | 267 | 256 | 266 | at least 200 | loop bench: whole transistor loop with the logic in d_cosim, 1.2 GHz, started through start entry 2 at the loaded codes, schematic |
+| half_period: shortest output half period | 48.5 % | 48.4 % | 48.6 % | at least 40 % | loop bench, schematic |
+| power_analog: analog blocks locked at 1.2 GHz | 4.64 mW | 4.29 mW | 5.25 mW | at most 12 mW at tt | loop bench, schematic |
+| model_agreement: rms model minus transistor phase after the start step | 4.17 % | 3.11 % | 2.15 % | at most 20 % | loop bench, model against the schematic loop |
+| start error against the final phase | 60.3 deg | 61.5 deg | 60.1 deg | 60 +-15 deg asked of the bench | loop bench, schematic |
 | logic_bench, logic_cases | 0 failures in 18 cases | | | 0 failures, 3 cases or more | logic bench, model around the logic (synthetic typical set), once |
 | reset_unknowns | 0 bits | | | 0 | Icarus reset test, once |
 | ilo_top_frequency (schematic) | 2.08 GHz | 1.48 GHz | 2.94 GHz | at least 0.60 GHz | signoff/ilo.toml, bench ilo_alone, schematic |
 
-The faults of the configuration are the loss threshold doubled in the logic, which the logic bench catches, the timing-capacitor slip in the ilo, which the tuning bench catches on row range_low, and the injector's drains on one stage, which the model bench catches on row model_lock_range.
+The faults are the loss threshold doubled in the logic, which the logic bench catches, the injector's drains on one stage, which the model bench catches on row model_lock_range, and, in signoff/ilo.toml, the timing capacitors entered as 55 um squares, which the ilo_alone bench catches on row ilo_top_frequency (0.201, 0.132 and 0.326 GHz at tt, ss and ff). All three were caught in the CI run of commit a7421db.
 
 ### 2.2 Figures from runs outside CI
 
@@ -66,13 +67,14 @@ The benches below run by hand (make targets in section 3), because they are stud
 
 | figure | value | limit | run |
 |---|---|---|---|
-| pin amplitude of the forwarded clock | 201 to 210 mV peak-to-peak differential | 200 mV | injection bench, schematic |
 | frequency at band 16, fine 128 at -40, 27 and 125 C | 0.566, 0.515, 0.548 GHz at tt; 0.397, 0.362, 0.364 at ss; 0.781, 0.728, 0.770 at ff | within the 12 % fine range | benches/bias_dac/bias_dac_ilo.py --temp, schematic |
 | tuning at the four crossings, band 0 fine 0 to band 31 fine 255 | 0.180 to 0.800 GHz slow and cold, 0.314 to 1.212 fast and hot at 1.14 V, 0.259 to 1.133 mos ff with wcs passives, 0.226 to 1.033 mos ss with bcs passives | 0.4 to 0.6 GHz covered | benches/crossings/crossings.py (make crossings), schematic |
 | tap path against strobe path, -40 to 125 C | +58 ps at tt, +146 at ss, +95 at ff | about 20 ps for drift_centring | benches/outpath/path_drift.py (make path-drift), schematic |
 | delay_trim range and largest step | 1854, 2285 and 1477 ps, 8.6, 11.7 and 6.3 ps at tt, ss and ff | 1.4 ns at ff, 12 ps at ss | delay_trim bench, schematic |
 | quad_converter input offset | 2.6 to 2.8 ps rms | | converter bench, 40 converters at each of two seeds, tt, schematic |
-| band settling to 0.1 % of frequency | 98 to 129 ns at tt, ss and ff | within the sequencer's band wait | benches/bias_dac/band_settle.py, schematic, on the bias_dac before its tail bias rework (not run again) |
+| band settling to 0.1 % of frequency, slowest step | 230 ns at tt, 336 at ss, 166 at ff, 308 fast and hot at 1.14 V | the band waits, 200 and 107 ns at a 1.2 GHz clock (missed, signoff/pending band_wait) | benches/bias_dac/band_settle.py (make band-settle), schematic |
+| fine settling to half an LSB, code 129 to 0 | 6.1 ns at tt, 22.0 at ss, 3.6 at ff; 3.8 to 24.6 ns at the four crossings | 12 ns planned (missed at ss and fast, hot, low supply); the fine wait is 27 ns | benches/bias_dac/bias_dac_settle.py, schematic |
+| receiver gain into the injector at 1.2 GHz, four crossings | 3.20 slow and cold, 2.41 fast and hot at 1.14 V, 3.69 and 3.72 passives against transistors | 3 planned (missed fast and hot at low supply) | benches/injection/crossings.py, schematic; ref_cmos toggled on every cycle with injection off |
 | injector tail headroom (Vds - Vdsat) | 0.462 V at tt, 0.372 at ss, 0.551 at ff | above 0 | review bench r4_operating_point (make review, in CI), schematic |
 | injected 2f current reaching the steering pair | 0.53 at 0.8 GHz, 0.63 at 1.2 GHz, tt | at least 0.5 | review bench r5_current_division (make review, in CI), schematic |
 | logic synthesis | 5,291 cells (593 flip-flops) | | Yosys generic synthesis of sunquad_ctrl |
@@ -89,28 +91,28 @@ The jitter transfer from the forwarded clock (`model/plot_jitter_transfer.py`, m
 
 ![Jitter transfer at tt](doc/plots/jitter_transfer.png)
 
-The lock transient at tt (`benches/loop/plot_lock.py` on the loop bench's tt run in the CI run of commit 74f9314, schematic) shows the oscillator's phase against the forwarded clock from injection enable, 60 deg from the lock point, for the transistors and for the model started in the same state, and the fine code moving under the tracking loop.
+The lock transient at tt (`benches/loop/plot_lock.py` on the loop bench's tt run in the CI run of commit a7421db, schematic) shows the oscillator's phase against the forwarded clock from injection enable, 60 deg from the lock point, for the transistors and for the model started in the same state, and the fine code moving under the tracking loop.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
 ### 2.3 CPU time
 
-The table gives each bench's CPU time a corner on one ngspice thread, from the CI run of commit 74f9314 on this machine (8 cores) unless it says otherwise.
+The table gives each bench's CPU time a corner on one ngspice thread, as the bench prints it, from the CI run of commit a7421db on this machine (8 cores) unless it says otherwise.
 
 | bench | CPU-minutes a corner | in CI |
 |---|---|---|
-| tuning | 5.1 at tt, 4.4 at ss, 5.0 at ff | yes |
-| quadrature | 0.54 to 1.05 a sample, 15.4 for the 20 samples at tt | yes |
-| model (block runs and the model with the logic) | 6.2 at tt, 6.6 at ss, 7.0 at ff | yes |
-| loop | 22.0 at tt, 19.9 at ss, 24.4 at ff | yes |
-| fallback | 5.3 at tt, 5.6 at ss, 7.0 at ff | yes |
-| injection | 9.2 at tt, 9.7 at ss, 16.4 at ff, by hand on a machine loaded with other runs | no (make injection) |
-| logic (reset test and cocotb bench) | about 1.3, once | yes |
-| ilo_alone | under 0.2 | yes (signoff/ilo.toml) |
-| faults timing_capacitor, injector_drains and loss_threshold | the tuning and model benches at three corners and the logic bench again | yes |
-| review benches (make review) | about 4 in all | yes |
+| tuning | 2.0 at tt, 1.8 at ss, 2.0 at ff | yes |
+| injection | 3.9 at tt, 4.0 at ss, 5.8 at ff | yes |
+| quadrature | 7.4 for the 20 samples at tt | yes |
+| model (block runs and the model with the logic) | 2.6 at tt, 2.7 at ss, 3.0 at ff | yes |
+| loop | 8.2 at tt, 6.4 at ss, 7.9 at ff | yes |
+| fallback | 2.3 at tt, 2.6 at ss, 3.2 at ff | yes |
+| logic (reset test and cocotb bench) | 0.4, once (by hand, same commit) | yes |
+| ilo_alone | 0.4 at tt (by hand, same commit) | yes (signoff/ilo.toml) |
+| faults injector_drains, loss_threshold and timing_capacitor | the model bench at three corners (2.5 to 2.8), the logic bench and the ilo_alone bench again | yes |
+| review benches (make -j5 review) | 3.5 in all, five runs side by side | yes |
 
-The whole `.ci/run` of commit 74f9314 on a fresh clone with an empty HOME took 50 minutes on this machine (8 cores) and 177 CPU-minutes in all: 30.5 minutes of wall time for the spec benches, whose critical path is the loop bench at ff, 12.4 for the three faults, and about 7 for the quick tests and review benches. The injection bench, at 9 to 16 CPU-minutes a corner, would take CI past the 200 CPU-minute budget, so it runs by hand. The wall time is above the 30 minutes asked and stands in signoff/pending (ci_time), with the loop bench's CPU time (loop_cpu_time).
+The whole `.ci/run` of commit a7421db on a fresh clone with an empty HOME took 17.8 minutes on this machine (8 cores) and 81 CPU-minutes in all: 12.4 minutes of wall time for the spec benches of signoff/sunquad.toml, 2.9 for its two faults, and the rest for the set-up, quick tests and review benches, with signoff/ilo.toml alongside. The same benches took about twice these CPU times in the CI run of commit 74f9314 (tuning 4.4 to 5.1 CPU-minutes a corner), which ran on a machine loaded with other work. On a 2-core machine the 81 CPU-minutes come to 41 minutes of wall time at least, within the 120 at which CI stops.
 
 ## 3 Using the project
 
@@ -121,7 +123,7 @@ Two commands do the whole job on a fresh machine with the tools below:
 | `make test` | netlists the xschem cells and runs the quick tests (measurement code, the model, logic reset, directed and synthesis checks) |
 | `make signoff` | runs `signoff run signoff/sunquad.toml`: every bench at the tt, ss and ff corners, held to the specification's limits |
 
-CI runs `.ci/run`, which installs what it uses, runs `make test` and `make review`, signs off every configuration in signoff/ (sunquad.toml and ilo.toml) and prints signoff/pending. The make targets below run single benches at one corner (`CORNER=tt` by default), outside CI.
+CI runs `.ci/run`, which installs what it uses, runs `make test` and `make -j5 review`, signs off every configuration in signoff/ (sunquad.toml and ilo.toml, side by side) and prints signoff/pending. The make targets below run single benches at one corner (`CORNER=tt` by default), outside CI.
 
 | target | run |
 |---|---|
