@@ -145,8 +145,13 @@ item stands in signoff/pending.
      - serious
      - 200 mV peak-to-peak differential at the pins; receiver gain 3 or more
        at 1.2 GHz at ss.
-     - The loop bench prints the amplitude at the pins (loop.pin_amplitude_mv)
-       at every corner.
+     - The loop and injection benches print the amplitude at the pins at
+       every corner: 201.5 to 201.9 mV at tt, 209.8 to 210.2 at ss and 193.3
+       to 194.3 at ff on the injection bench (CI run of commit a7421db,
+       schematic). At ff the 2 x 50 ohm source falls short of 200 mV where
+       the termination's rppd runs low (signoff/pending, pin_amplitude_ff).
+       The receiver's gain at 1.2 GHz is 2.41 at the fast, hot, low-supply
+       crossing (receiver failure note 8, signoff/pending, crossings_runs).
    * - R11
      - A fixed loss threshold of 6 clk_logic cycles is 12 divided cycles
        while a low band runs the oscillator at half rate.
