@@ -150,12 +150,12 @@ def stepped_code(prefix, width, steps, vdd):
 OSCILLATOR_INSTANCES = """xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
 xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj prop osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
 + quad_converter"""
 
 
-def oscillator_block(band, fine, vdd, stimulus, inj_en):
+def oscillator_block(band, fine, vdd, stimulus, inj_en, prop=False):
     """Receiver, bias, oscillator and converter as in the analog top."""
     band_lines = band if isinstance(band, str) else code_sources("band", 5, band, vdd)
     fine_lines = fine if isinstance(fine, str) else code_sources("fine", 8, fine, vdd)
@@ -164,6 +164,7 @@ vdd_bench vdd_bench 0 {vdd}
 {band_lines}
 {fine_lines}
 vinj inj_en 0 {vdd if inj_en else 0}
+vprop prop 0 {vdd if prop else 0}
 {stimulus}
 {OSCILLATOR_INSTANCES}"""
 
@@ -266,7 +267,8 @@ def _measured(what, function, *args, **kwargs):
 # Free-running frequency and code search
 # ----------------------------------------------------------------------------
 
-def free_running(setup, band, fine, guess, temp=None, spread=FREERUN_SPREAD, operating=True):
+def free_running(setup, band, fine, guess, temp=None, spread=FREERUN_SPREAD, operating=True,
+                 prop=None):
     """Settled free-running frequency and operating point at one code pair.
 
     The window holds FREERUN_CYCLES + 1 cycles of a frequency spread below
@@ -277,11 +279,13 @@ def free_running(setup, band, fine, guess, temp=None, spread=FREERUN_SPREAD, ope
     the corner's temperature, and operating=False skips the operating point.
     """
     place = "" if temp is None else f"{temp:g}c_"
-    name = f"freerun_{place}b{band}_f{fine}"
+    name = f"freerun_{place}b{band}_f{fine}" + ("" if prop is None else f"_prop{int(prop)}")
     what = f"free-running run at band {band} fine {fine}"
     if temp is not None:
         what += f", {temp:g} C"
-    body = oscillator_block(band, fine, setup["vdd"], quiet_pins(), inj_en=False)
+    if prop:
+        what += ", prop high"
+    body = oscillator_block(band, fine, setup["vdd"], quiet_pins(), inj_en=False, prop=bool(prop))
     body += "\n" + start_kick(setup["vdd"])
     text = deck(setup, f"free-running oscillator at band {band} fine {fine}", body, temp=temp)
     for attempt in range(2):
@@ -311,6 +315,17 @@ def free_running(setup, band, fine, guess, temp=None, spread=FREERUN_SPREAD, ope
     frequency = _measured(what, kicks.settled_frequency, edges)
     point = operating_point(setup["run"] / f"{name}_op.raw") if operating else None
     return frequency, point
+
+
+def prop_step(setup, band, fine, f_free):
+    """Relative frequency step of the proportional tails at one code pair.
+
+    Both runs share one guess and so one time grid, because the step is a
+    few parts in 10^4 and a change of grid moves the frequency by about as much.
+    """
+    low, high = (free_running(setup, band, fine, f_free, spread=MEASURED_SPREAD,
+                              operating=False, prop=level)[0] for level in (0, 1))
+    return float(high / low - 1.0)
 
 
 class Tuning:
@@ -598,7 +613,7 @@ vinj inj_en 0 0
 xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
 xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 {held}"""
     text = deck(setup, "tuning-line settling after fine and band steps", body)
     text += control(stop, SETTLE_STEP, ["v(v_band)", "v(v_fine)"])
@@ -812,13 +827,14 @@ def measure_blocks(run_folder, header_path, netlist_path, vdd, f_ref_list, corne
             "fine_step": float(tuning.fine_step(band)),
             "band_ratio": float(tuning.band_ratio(band)),
             "f_table": [(int(b), int(f), float(hz)) for b, f, hz in tuning.table(band)],
+            "prop_step": prop_step(setup, band, fine, f_free),
         }
         cycles[f_ref], response = phase_response(setup, f_ref, band, fine, f_free)
         params.update(response)
         sets[f_ref] = params
         print(f"blocks: {f_ref / 1e9:.2f} GHz: band {band} fine {fine}, lock range "
-              f"+{params['lock_range_hi_pct']:.2f} / -{params['lock_range_lo_pct']:.2f} %",
-              flush=True)
+              f"+{params['lock_range_hi_pct']:.2f} / -{params['lock_range_lo_pct']:.2f} %, "
+              f"prop step {100 * params['prop_step']:.4f} %", flush=True)
 
     # Paths at both ends of the temperature range, each at codes that give
     # the top frequency at its own temperature, as the tracking loop holds it

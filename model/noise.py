@@ -87,7 +87,7 @@ def isf_run(setup, params, bias):
     body = f"""vdd vdd 0 {vdd}
 vinj inj_en 0 0
 {held}
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
 + quad_converter
 {chr(10).join(sources)}
@@ -166,7 +166,7 @@ def noise_deck(setup, bias, instants):
     body = f"""vdd vdd 0 {vdd}
 vinj inj_en 0 0
 {held}
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
 + quad_converter
 {held_core(instants)}

@@ -76,6 +76,11 @@ def check(params):
         _number(params, key, 1e8, 1e10)
     _number(params, "fine_step", 1e-6, 1e-2)
     _number(params, "band_ratio", 1.0 + 1e-4, 1.5)
+
+    # The proportional tails' step comes from the block runs; the loop bench's
+    # own parameter set has no such runs yet.
+    if "prop_step" in params:
+        out["prop_step"] = _number(params, "prop_step", 0.0, 1e-2)
     for key in ("settle_band_s", "settle_fine_s", "delay_div16_s", "delay_div8_s",
                 "delay_tap_s"):
         _number(params, key, 0.0, 1e-6)
@@ -179,6 +184,7 @@ def load(path):
 SYNTHETIC_CENTRE = 0.5e9
 SYNTHETIC_BAND_RATIO = 1.03
 SYNTHETIC_FINE_STEP = 4.5e-4
+SYNTHETIC_PROP_STEP = 2.0e-4
 
 
 def synthetic_frequency(band, fine):
@@ -224,6 +230,7 @@ def synthetic(f_ref, corner="tt", lock_hi_pct=2.2, lock_lo_pct=2.2):
         "fine": fine,
         "f_free": synthetic_frequency(band, fine),
         "fine_step": SYNTHETIC_FINE_STEP,
+        "prop_step": SYNTHETIC_PROP_STEP,
         "band_ratio": SYNTHETIC_BAND_RATIO,
         "f_table": table,
         "prc_offset_deg": offsets,

@@ -6,7 +6,7 @@
 + band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ inj_en gate_en
++ inj_en gate_en prop
 + out_i_p out_i_n out_q_p out_q_n
 + clk_logic clk_det bb_i bb_q
 + vdd vss
@@ -25,7 +25,7 @@ xbias band4 band3 band2 band1 band0
 * Oscillator and output clock path
 * ----------------------------------------------------------------------------
 
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd vss ilo
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj prop osc_ip osc_in osc_qp osc_qn vdd vss ilo
 
 xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q
 +          vdd vss quad_converter

@@ -10,6 +10,7 @@ C {ipin.sym} -2520 -520 0 0 {name=p3 lab=inj_en}
 C {ipin.sym} -2520 -480 0 0 {name=p4 lab=v_band}
 C {ipin.sym} -2520 -440 0 0 {name=p5 lab=v_fine}
 C {ipin.sym} -2520 -400 0 0 {name=p6 lab=ibias_inj}
+C {ipin.sym} -2520 -380 0 0 {name=p13 lab=prop}
 C {opin.sym} -2520 -360 0 0 {name=p7 lab=osc_ip}
 C {opin.sym} -2520 -320 0 0 {name=p8 lab=osc_in}
 C {opin.sym} -2520 -280 0 0 {name=p9 lab=osc_qp}
@@ -22,6 +23,7 @@ T {Each stage: diode PMOS loads with a PMOS latch, crossed pull-ups, NMOS relaxa
 T {steering pair driven by the other stage, band and fine tails that mirror bias_dac's branches. Q steers I directly and I steers Q crossed,} -2520 -720 0 0 0.2 0.2 {}
 T {so Q lags I by a quarter period. The diode loads carry the on-side current and hold the low level near vdd - Vsg,} -2520 -700 0 0 0.2 0.2 {}
 T {so the swing stays nearly fixed and the frequency follows the tail current. No capacitor on tail_i or tail_q, where it would shunt the injected current.} -2520 -680 0 0 0.2 0.2 {}
+T {prop switches a small current, a tenth of a fine-tail unit, into each tail by the source of its device, so the capacitance on the tail never changes with prop.} -2520 -660 0 0 0.2 0.2 {}
 T {I stage} -1800 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1800 -480 0 0 {name=MLOAD_IP w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1820 -480 0 0 {name=l1 lab=osc_ip}
@@ -170,6 +172,51 @@ C {lab_pin.sym} 520 320 0 0 {name=l103 lab=v_fine}
 C {lab_pin.sym} 560 290 0 0 {name=l104 lab=tail_q}
 C {lab_pin.sym} 560 350 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 560 320 0 1 {name=l106 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1080 480 0 0 {name=MPROP_I w=0.3u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1100 480 0 0 {name=l300 lab=prop_nref}
+C {lab_pin.sym} -1060 450 0 0 {name=l301 lab=tail_i}
+C {lab_pin.sym} -1060 510 0 0 {name=l302 lab=prop_si}
+C {lab_pin.sym} -1060 480 0 1 {name=l303 lab=vss}
+T {proportional tail, 1/1200 of the fine tail through MPREF and MPNREF, a step near 0.02 % (half a fine LSB); a 0.3/0.26 tail on v_fine alone gave 0.11 %, and a 0.3 um copy of the 3 um fine-tail fingers stepped 0.42 of a fine LSB at tt but 0.61 at ff} -1020 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1080 640 0 0 {name=MPSW_I w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1100 640 0 0 {name=l304 lab=prop}
+C {lab_pin.sym} -1060 610 0 0 {name=l305 lab=prop_si}
+C {lab_pin.sym} -1060 670 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} -1060 640 0 1 {name=l307 lab=vss}
+T {prop switches the proportional tail's source, so the tail node always sees the same drain; drain-steering with a vdd dump took 11 ns to settle at tt, from the 0.7 fC its node dumped into the tail at each edge} -1020 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 480 0 0 {name=MPROP_Q w=0.3u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 480 0 0 {name=l320 lab=prop_nref}
+C {lab_pin.sym} 560 450 0 0 {name=l321 lab=tail_q}
+C {lab_pin.sym} 560 510 0 0 {name=l322 lab=prop_sq}
+C {lab_pin.sym} 560 480 0 1 {name=l323 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 640 0 0 {name=MPSW_Q w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 640 0 0 {name=l324 lab=prop}
+C {lab_pin.sym} 560 610 0 0 {name=l325 lab=prop_sq}
+C {lab_pin.sym} 560 670 0 0 {name=l326 lab=vss}
+C {lab_pin.sym} 560 640 0 1 {name=l327 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 640 0 0 {name=MPREF w=3u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 640 0 0 {name=l350 lab=v_fine}
+C {lab_pin.sym} 2020 610 0 0 {name=l351 lab=prop_pref}
+C {lab_pin.sym} 2020 670 0 0 {name=l352 lab=vss}
+C {lab_pin.sym} 2020 640 0 1 {name=l353 lab=vss}
+T {one finger of the fine tail, same width and length, so the copy tracks it over corners; MPNREF divides its current by 100} 2060 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 480 0 0 {name=MPREF_LOAD w=2u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 480 0 0 {name=l354 lab=prop_pref}
+C {lab_pin.sym} 2020 510 0 0 {name=l355 lab=prop_pref}
+C {lab_pin.sym} 2020 450 0 0 {name=l356 lab=vdd}
+C {lab_pin.sym} 2020 480 0 1 {name=l357 lab=vdd}
+T {1:1 with MPMIRROR} 2060 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 480 0 0 {name=MPMIRROR w=2u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 480 0 0 {name=l358 lab=prop_pref}
+C {lab_pin.sym} 2420 510 0 0 {name=l359 lab=prop_nref}
+C {lab_pin.sym} 2420 450 0 0 {name=l360 lab=vdd}
+C {lab_pin.sym} 2420 480 0 1 {name=l361 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 640 0 0 {name=MPNREF w=30u l=0.26u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 640 0 0 {name=l362 lab=prop_nref}
+C {lab_pin.sym} 2420 610 0 0 {name=l363 lab=prop_nref}
+C {lab_pin.sym} 2420 670 0 0 {name=l364 lab=vss}
+C {lab_pin.sym} 2420 640 0 1 {name=l365 lab=vss}
+T {100 fingers of the proportional tail's 0.3 um, so the narrow devices mirror each other; the division sits in this mirror, whose diode carries the whole unit current and recovers within a cycle from the tails' gate charge (a 1:10 PMOS mirror into a one-finger diode left 30 % of the step unsettled 3 ns after a prop edge)} 2460 620 0 0 0.2 0.2 {}
 C {capa.sym} -430 -40 0 0 {name=CW_QP m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -430 -70 0 0 {name=l107 lab=osc_qp}
 C {lab_pin.sym} -430 -10 0 0 {name=l108 lab=vss}

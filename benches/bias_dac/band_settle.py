@@ -86,7 +86,7 @@ def deck(header, vdd, workdir):
 vdd vdd 0 {vdd}
 {chr(10).join(sources)}
 xbias {codes} v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n 0 v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xilo rx_p rx_n 0 v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 
 * receiver side and loads
 vrxcm rx_cm 0 0.8

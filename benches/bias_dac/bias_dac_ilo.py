@@ -37,7 +37,7 @@ def deck(header, vdd, points, workdir):
 vdd vdd 0 {vdd}
 {sources}
 xbias {' '.join(CODE_PINS)} v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n 0 v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xilo rx_p rx_n 0 v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 vrxcm rx_cm 0 0.8
 rrxp rx_cm rx_p 1k
 rrxn rx_cm rx_n 1k

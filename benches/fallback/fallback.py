@@ -120,6 +120,7 @@ vdd vdd 0 {vdd}
 {loop.code_sources("band", 5, band, vdd)}
 {stepped_bits("fine", 8, fine, gain_code(fine), step_at, vdd)}
 vinj inj_en 0 0
+vprop prop 0 0
 vin_p in_p 0 {loop.SOURCE_CM}
 vin_n in_n 0 {loop.SOURCE_CM}
 {OSCILLATOR_BLOCK}
@@ -254,6 +255,7 @@ vdd_div vdd_div 0 pwl(0 0 1n {vdd})
 {loop.code_sources("early", 8, TRIM_EARLY, vdd)}
 {loop.code_sources("late", 8, TRIM_LATE, vdd)}
 vinj inj_en 0 0
+vprop prop 0 0
 
 * Forwarded clock, 2 x 50 ohm, 200 mV peak-to-peak differential at the pins
 vsrc_p src_p 0 pulse({clock_pulse(0, period, high)})

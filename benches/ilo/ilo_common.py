@@ -74,7 +74,7 @@ ribias vdd ibias_inj {IBIAS_RES:g}
 
 * receiver outputs
 {rx_sources(reference_hz)}
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 
 * converter inputs and route
 {loads}

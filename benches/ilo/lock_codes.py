@@ -45,7 +45,7 @@ xdrx rx_diode rx_diode 0 0 sg13_lv_nmos w=8u l=0.4u ng=4 m=1
 
 * receiver outputs
 {ilo.rx_sources(reference_hz)}
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd_ilo 0 ilo
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd_ilo 0 ilo
 {loads}
 
 .ic v(osc_ip)={vdd} v(osc_in)={vdd - 0.5}

@@ -22,7 +22,7 @@ rrxn rx_cm rx_n 1k
 * Cell, with v_band and v_fine on vdd and inj_en on vss
 * ----------------------------------------------------------------------------
 
-xilo rx_p rx_n 0 vdd vdd ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xilo rx_p rx_n 0 vdd vdd ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 
 * Capacitors stand in for quad_converter, so the configuration holds the ilo
 * alone: 10 fF of converter input and 5 fF of route on each output.

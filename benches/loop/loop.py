@@ -169,7 +169,7 @@ vdd vdd 0 {vdd}
 xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
 xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
 + quad_converter
 .ic v(osc_ip)={vdd}
@@ -246,7 +246,7 @@ vinj inj_en 0 {vdd}
 xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
 xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
 + quad_converter
 
@@ -479,7 +479,8 @@ vdd_bench vdd_bench 0 {vdd}
 * Forwarded clock, 2 x 50 ohm, 200 mV peak-to-peak differential at the pins
 {forwarded_clock(delay=delay)}
 
-xdut in_p in_n {pins} inj_en gate_en out_i_p out_i_n out_q_p out_q_n
+* prop rests low: the proportional tails are off while injection holds the lock
+xdut in_p in_n {pins} inj_en gate_en 0 out_i_p out_i_n out_q_p out_q_n
 + clk_logic clk_det bb_i bb_q vdd 0 sunquad_analog
 
 * Output loads: a kit clock buffer and 50 fF of wire on each output

@@ -48,7 +48,7 @@ xmpinj ibias_inj pbias vdd vdd sg13_lv_pmos w=2e-6 l=0.5e-6 ng=1 m=1
 * ----------------------------------------------------------------------------
 
 xrx in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 cconvip osc_ip 0 15f
 cconvin osc_in 0 15f
 cconvqp osc_qp 0 15f

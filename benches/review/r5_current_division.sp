@@ -27,7 +27,7 @@ vrxn src_n 0 pulse({rx_high} {rx_low} 0 {edge} {edge} {0.5/fref-edge} {1/fref})
 rrxp src_p rx_p 1k
 rrxn src_n rx_n 1k
 
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 
 * converter input and route on each output
 cconv_ip osc_ip 0 10f

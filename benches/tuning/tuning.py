@@ -54,6 +54,16 @@ END_MAX_STEP    = {(0, 0): 60e-12, (31, 255): 15e-12}    # s, 40 a cycle at 0.42
 END_TOLERANCE   = 2e-4
 
 
+# The proportional tail is measured at fine 128 in each step band, from
+# runs long enough that the cycle-by-cycle share of the step after a prop
+# edge can be read against the two static runs on the same time grid.
+PROP_FINE        = 128
+PROP_LAST        = 12
+PROP_EDGE_CYCLE  = 4.5
+PROP_SETTLE_BAND = 15
+PROP_SETTLE_SHARE = 0.1
+
+
 def code_plan():
     plan = [(band, fine) for band in STEP_BANDS for fine in STEP_CODES]
     plan += [(band, fine) for band in END_BANDS for fine in END_CODES]
@@ -125,9 +135,85 @@ def code_frequencies(run, header, netlist, vdd, ends):
     return table
 
 
+def prop_runs(run, header, netlist, vdd, ends):
+    """Prop step at fine 128 in each step band, and its settling in one band.
+
+    Returns the step in percent a band and, for PROP_SETTLE_BAND, the share
+    of the step in each whole cycle after the edge, with the edge's time.
+    """
+    lines, outputs, timing = [], {}, {}
+    for band in STEP_BANDS:
+        max_step, stop = code_timing(band, PROP_FINE, ends[0, 0].frequency,
+                                     ends[31, 255].frequency)
+        stop *= (PROP_LAST + 1.0) / (LAST_CROSSING + 1.0)
+        timing[band] = (max_step, stop)
+        lines += deck.alter_codes(vdd, band, PROP_FINE)
+        for level in (0, 1):
+            output = f"prop_b{band}_p{level}.txt"
+            lines += deck.alter_prop(vdd, level)
+            lines += deck.transient(stop, max_step, output)
+            outputs[band, level] = output
+    text = deck.circuit("* tuning: proportional tail, static", header, netlist, vdd,
+                        [(0.0, 0, 0)]) + deck.control(GRID_OPTIONS + lines)
+    waves = deck.run_ngspice(run, "tuning_prop", text, list(outputs.values()))
+
+    steps, edges = {}, {}
+    for band in STEP_BANDS:
+        low, high = (deck.differential(waves[outputs[band, level]]) for level in (0, 1))
+        try:
+            steps[band] = 100 * (tuning.cycle_frequency(*high, FIRST_CROSSING, LAST_CROSSING)
+                                 / tuning.cycle_frequency(*low, FIRST_CROSSING, LAST_CROSSING) - 1)
+            edges[band] = (tuning.cubic_crossings(*low), tuning.cubic_crossings(*high))
+        except MeasurementError as error:
+            raise BenchError(f"tuning: prop at band {band}: {error}")
+
+    band = PROP_SETTLE_BAND
+    low, high = edges[band]
+    if len(low) <= PROP_LAST or len(high) <= PROP_LAST:
+        raise BenchError(f"tuning: prop runs at band {band} hold fewer than "
+                         f"{PROP_LAST + 1} rising crossings")
+    edge = low[int(PROP_EDGE_CYCLE)] + (PROP_EDGE_CYCLE % 1) * (low[int(PROP_EDGE_CYCLE) + 1]
+                                                              - low[int(PROP_EDGE_CYCLE)])
+    max_step, stop = timing[band]
+    text = deck.circuit("* tuning: proportional tail, prop edge", header, netlist, vdd,
+                        [(0.0, 0, 0)], prop_edge=edge)
+    text += deck.control(GRID_OPTIONS + deck.alter_codes(vdd, band, PROP_FINE)
+                         + deck.transient(stop, max_step, "prop_edge.txt"))
+    stepped = tuning.cubic_crossings(*deck.differential(
+        deck.run_ngspice(run, "tuning_prop_edge", text, ["prop_edge.txt"])["prop_edge.txt"]))
+    if len(stepped) <= PROP_LAST:
+        raise BenchError("tuning: the prop edge run holds too few crossings")
+
+    shares = []
+    for k in range(int(PROP_EDGE_CYCLE) + 1, PROP_LAST):
+        rate = [1.0 / (record[k + 1] - record[k]) for record in (low, high, stepped)]
+        shares.append((stepped[k] - edge, (rate[2] - rate[0]) / (rate[1] - rate[0])))
+    return steps, edge, shares
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+
+def report_prop(steps, fine_steps, shares):
+    """Prop step against the fine step from 127 to 128, and its settling."""
+    for band, step in sorted(steps.items()):
+        print(f"prop_step_b{band}_pct = {step:.5f}")
+        print(f"prop_to_fine_b{band} = {step / fine_steps[band]:.4f}")
+    for delay, share in shares:
+        print(f"# prop edge +{delay * 1e9:.3f} ns: cycle holds {share:.3f} of the static step")
+    settled = [delay for delay, share in shares if abs(share - 1) > PROP_SETTLE_SHARE]
+    first = shares[0][0]
+    last_off = max(settled) if settled else None
+    if last_off is None:
+        print(f"prop_settle_ns = {first * 1e9:.4f}")
+    elif last_off < shares[-1][0]:
+        later = [delay for delay, _ in shares if delay > last_off]
+        print(f"prop_settle_ns = {later[0] * 1e9:.4f}")
+    else:
+        raise BenchError("tuning: the prop step had not settled within "
+                         f"{PROP_SETTLE_SHARE:.0%} by crossing {PROP_LAST}")
+
 
 def report(table, ends):
     try:
@@ -180,6 +266,10 @@ def main():
     table = code_frequencies(run, header, netlist, vdd, ends)
     write_table(run / "tuning_table.txt", table, ends, corner)
     report(table, ends)
+    steps, _, shares = prop_runs(run, header, netlist, vdd, ends)
+    fine = {band: 100 * (table[band, PROP_FINE] / table[band, PROP_FINE - 1] - 1)
+            for band in STEP_BANDS}
+    report_prop(steps, fine, shares)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")

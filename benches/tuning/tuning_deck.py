@@ -116,7 +116,19 @@ def alter_codes(vdd, band, fine):
 # Deck
 # ----------------------------------------------------------------------------
 
-def circuit(title, header, netlist, vdd, steps):
+def prop_source(vdd, edge=None):
+    """Drive ahead of prop's inverter: low at rest, or rising at time edge."""
+    if edge is None:
+        return f"vdrive_prop drive_prop 0 dc {drive_level(0, vdd)}"
+    return (f"vdrive_prop drive_prop 0 pwl(0 {drive_level(0, vdd)} {edge:.6e} "
+            f"{drive_level(0, vdd)} {edge + CODE_EDGE:.6e} {drive_level(1, vdd)})")
+
+
+def alter_prop(vdd, level):
+    return [f"alter vdrive_prop dc={drive_level(level, vdd)}"]
+
+
+def circuit(title, header, netlist, vdd, steps, prop_edge=None):
     """Deck up to .control: codes through kit inverters, the blocks and their loads."""
     return f"""{title}
 .include {header}
@@ -126,6 +138,8 @@ def circuit(title, header, netlist, vdd, steps):
 * supply and code pins
 vdd vdd 0 {vdd}
 {code_sources(vdd, steps)}
+{prop_source(vdd, prop_edge)}
+xdrive_prop prop drive_prop vdd 0 sg13g2_inv_1
 
 * forwarded-clock pins at rest, injection off
 vsrc_p src_p 0 {SOURCE_CM}
@@ -138,7 +152,7 @@ vinj inj_en 0 0
 xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
 xbias {" ".join(BAND_PINS + FINE_PINS)}
 + v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj prop osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
 + quad_converter
 

@@ -539,3 +539,75 @@ fall in its window down to about 0.13 GHz and a slowed cell gives a figure
 instead of a failed measure; its largest step went from 10 to 6 ps, 50
 steps of a 3 GHz cycle. The clean figures did not move (2.077, 1.483 and
 2.942 GHz). One corner takes under a minute.
+
+16. Proportional tails
+----------------------
+
+What was built: each stage gained a proportional tail, a small current that
+prop switches into tail_i and tail_q, so the fallback loop's proportional
+path acts on the oscillator without the synchronisers. The step is sized
+near 0.02 %, about half a fine LSB. A bang-bang loop's bandwidth is about
+sqrt(2/pi) times the relative step over 2 pi times the rms timing error at
+the detector, so 1.75 MHz with 10 to 15 ps of error needs 0.014 to 0.021 %.
+At 50 MHz detections a 0.02 % step moves the output 4 ps a detection.
+
+What failed, in order (tuning bench at tt, band 15, fine 128 unless named,
+schematic, uncommitted cells):
+
+- A 0.3/0.26 um tail on v_fine with a source switch stepped 0.11 %, five
+  times the target, and the kit's minimum width leaves no smaller copy at
+  the fine tail's length.
+- A 0.15/0.78 um tail on v_fine, steered by drain switches into the tail or
+  to vdd, stepped 0.057 % in band 0 and 0.016 % in band 31: the long,
+  narrow device in weak inversion does not track the 0.26 um fine tail over
+  the bands.
+- A 1:5 current divider behind the steering pair gave a step of -0.11 %.
+  With no current at all the steering pair alone moved f by -0.14 %, which
+  is the 2 fF of its node switched onto the tail. A dummy cell on the
+  opposite phase cancelled that (0.00002 %), but the node still swung
+  between about 0.7 V (dump to vdd) and the tail's level, and the 0.7 fC it
+  dumped into the tail at each edge took 11 ns to settle to 10 % of the
+  step at tt, against 0.08 fC of step charge a cycle.
+- A source switch with the division in a 1:10 PMOS mirror into a
+  one-finger diode left 30 % of the step unsettled 3 ns after the edge,
+  because the diode's 40 nA recovered slowly from the tails' gate charge.
+- A 0.3 um copy of the fine tail's 3 um fingers, divided in the last mirror,
+  settled within the first cycle, but stepped 0.42 of a fine LSB at tt and
+  0.61 at ff, from the narrow-width effect between the copy and the tail.
+
+Fix: MPREF is one finger of the fine tail (3/0.26 um on v_fine), a 1:1
+PMOS mirror feeds its current to MPNREF, 100 fingers of 0.3/0.26 um, and
+each proportional tail is one such finger, so every narrow device mirrors a
+narrow device and the division sits in a diode that carries the whole unit
+current. prop switches each tail's source, so the tail node always sees
+the same drain. The tuning bench measures the step at fine 128 in bands 0,
+15 and 31 and the share of the step in each cycle after a prop edge.
+
+.. list-table:: Proportional step at fine 128 (tuning bench, schematic)
+   :header-rows: 1
+
+   * - corner
+     - band 0
+     - band 15
+     - band 31
+     - settled to 10 %
+   * - tt
+     - 0.0275 %
+     - 0.0245 %
+     - 0.0192 %
+     - first cycle, 1.0 ns
+   * - ss
+     - 0.0293 %
+     - 0.0253 %
+     - 0.0199 %
+     - first cycle, 1.5 ns
+   * - ff
+     - 0.0287 %
+     - 0.0253 %
+     - 0.0185 %
+     - first cycle, 0.65 ns
+
+At band 15 the three corners agree within 4 %, and across the bands the
+step falls by about 30 % from band 0 to band 31, as the fine step does less
+steeply (0.53 to 0.39 of a fine LSB at tt). prop rests low in every bench
+until the logic drives it.
