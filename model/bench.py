@@ -12,6 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -92,6 +94,48 @@ def mode_jitter_ps(noise, f_out, bandwidth_mhz, mode):
 
 def root_sum_square(*values):
     return math.sqrt(sum(value ** 2 for value in values))
+
+
+# ----------------------------------------------------------------------------
+# Free-running phase noise
+# ----------------------------------------------------------------------------
+
+def level_at(noise, source, offset):
+    """L(f) of one source of the estimate at an offset, dBc/Hz."""
+    offsets = np.log10(noise["offsets_hz"])
+    return float(np.interp(math.log10(offset), offsets, noise[source]))
+
+
+def flicker_corner(noise, f_lo=BAND_LOW, f_hi=1e9):
+    """Offset where the total's 1/f^3 part meets its 1/f^2 part, Hz.
+
+    A two-slope fit, f^2 S(f) = white + flicker / f, weighted to relative
+    error from f_lo to f_hi. The device sources have exactly this form, but
+    the bias lines carry their DAC's own spectrum, so the parts are fitted
+    rather than read back.
+    """
+    offsets = np.asarray(noise["offsets_hz"], dtype=float)
+    keep = (offsets >= f_lo) & (offsets <= f_hi)
+    offsets = offsets[keep]
+    scaled = 10 ** (np.asarray(noise["total"], dtype=float)[keep] / 10) * offsets ** 2
+    basis = np.column_stack([np.ones_like(offsets), 1 / offsets]) / scaled[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(offsets), rcond=None)
+    if not (white > 0 and flicker > 0):
+        return None
+    return float(flicker / white)
+
+
+def print_phase_noise(f_ref, noise, offset=1e6):
+    f_out = f_ref / 2
+    sources = sorted(key for key in noise
+                     if key not in ("offsets_hz", "total", "ref_jitter_s"))
+    corner = flicker_corner(noise)
+    corner_text = f"{corner / 1e6:.3g} MHz" if corner else "none fitted"
+    print(f"# {f_ref / 1e9:.1f} GHz free-running phase noise at {f_out / 1e9:.2f} GHz out, "
+          f"{offset / 1e6:g} MHz offset: total {level_at(noise, 'total', offset):.1f} dBc/Hz, "
+          f"flicker corner {corner_text}")
+    print(f"# {f_ref / 1e9:.1f} GHz phase noise by source at {offset / 1e6:g} MHz, dBc/Hz: "
+          + ", ".join(f"{source} {level_at(noise, source, offset):.1f}" for source in sources))
 
 
 # ----------------------------------------------------------------------------
@@ -186,6 +230,7 @@ def main():
             text += (f"; {label} ({result[bandwidth]:.3g} MHz) oscillator {oscillator:.3g}, "
                      f"reference {reference:.3g}, dither {dither:.3g}")
         print(text)
+        print_phase_noise(f_ref, noise)
         for stop in stops[f_ref]:
             print(f"# {f_ref / 1e9:.1f} GHz scenario stopped, {stop}")
 
