@@ -44,6 +44,15 @@ TAIL_DEVICES = {
 }
 SENSE_OF_NODE = {"osc_ip": "osc_ip", "si_p": "tail_i"}
 
+# Held off in the deck, as prop rests low while injection holds the lock; in
+# fallback a 30 nA tail switched half the time adds nothing that shows.
+PROP_DEVICES = ("xilo.xmprop_", "xilo.xmpsw_", "xilo.xmpref", "xilo.xmpmirror",
+                "xilo.xmpnref")
+
+# A device that no group names may carry at most this share of a sense's
+# noise, so a new device in the cell cannot drop out of the estimate unseen.
+UNNAMED_SHARE = 0.01
+
 # devices outside the core reach both tails together
 COMMON_GROUPS = {"xilo.xmbias": "injector", "xilo.xmmirror": "injector",
                  "xilo.xmpbias": "injector", "xilo.xminj_tail": "injector",
@@ -255,6 +264,8 @@ def oscillator_noise(setup, params, tuning, rx_slew, instants, curves, receiver=
             per_sense[label] = device_totals(read_noise(path))
         senses.append(per_sense)
 
+    unnamed_devices(senses)
+
     phases = 360.0 * np.arange(INSTANTS) / INSTANTS
     quarter = INSTANTS // 4
     power = {}
@@ -327,6 +338,35 @@ def oscillator_noise(setup, params, tuning, rx_slew, instants, curves, receiver=
     result["total"] = [float(value) for value in 10 * np.log10(sum(power.values()))]
     result["ref_jitter_s"] = reference_jitter(run, params["f_ref"], rx_slew)
     return result, gains
+
+
+def named_prefixes():
+    """Every device prefix the estimate counts or leaves out on purpose."""
+    prefixes = []
+    for device in STAGE_DEVICES:
+        stem = device.rsplit("_", 1)[0]
+        prefixes += [f"xilo.{stem}_{side}" for side in ("ip", "in", "qp", "qn")]
+    for device in TAIL_DEVICES:
+        stem, side = device.rsplit("_", 1)
+        other = {"i": "q", "p": "n"}[side]
+        prefixes += [f"xilo.{stem}_{side}", f"xilo.{stem}_{other}"]
+    return prefixes + list(COMMON_GROUPS) + list(PROP_DEVICES) + ["rprobe_"]
+
+
+def unnamed_devices(senses):
+    """Stop on any device that no group names and that carries noise that shows."""
+    prefixes = named_prefixes()
+    for index, per_sense in enumerate(senses):
+        for label, devices in per_sense.items():
+            total = sum(float(np.max(value)) for value in devices.values())
+            for name, value in devices.items():
+                if any(name.startswith(prefix) for prefix in prefixes):
+                    continue
+                if float(np.max(value)) > UNNAMED_SHARE * total:
+                    raise BenchError(f"noise run: {name} carries "
+                                     f"{100 * float(np.max(value)) / total:.1f} % of the noise "
+                                     f"at sense {label}, instant {index}, and no source group "
+                                     "names it")
 
 
 def _find(devices, prefix):
