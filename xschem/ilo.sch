@@ -204,23 +204,19 @@ C {lab_pin.sym} 2680 -480 0 0 {name=l125 lab=pbias}
 C {lab_pin.sym} 2720 -450 0 0 {name=l126 lab=inj_src}
 C {lab_pin.sym} 2720 -510 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 2720 -480 0 1 {name=l128 lab=vdd}
-T {injector tail at 0.3 of ibias_inj (7.2 um against the 24 um replica), which follows the band current; keeps the larger side of the locking range under 2.5 % with the mirrored tails} 2760 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -480 0 0 {name=MREP_TAIL w=24u l=0.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3580 -480 0 0 {name=l129 lab=pbias}
-C {lab_pin.sym} 3620 -450 0 0 {name=l130 lab=rep_src}
-C {lab_pin.sym} 3620 -510 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 3620 -480 0 1 {name=l132 lab=vdd}
-T {replica of the injector tail} 3660 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -360 0 0 {name=MREP_PAIR w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3580 -360 0 0 {name=l133 lab=gate_cm}
-C {lab_pin.sym} 3620 -330 0 0 {name=l134 lab=gate_cm}
-C {lab_pin.sym} 3620 -390 0 0 {name=l135 lab=rep_src}
-C {lab_pin.sym} 3620 -360 0 1 {name=l136 lab=vdd}
-T {both pair halves at balance} 3660 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3640 -230 0 0 {name=RCM w=0.5e-6 l=6.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {injector tail at 0.3 of ibias_inj (7.2 um against MPBIAS's 24 um), which follows the band current; keeps the larger side of the locking range under 2.5 % with the mirrored tails} 2760 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3640 -480 0 0 {name=RCM_TOP w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3640 -510 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 3640 -450 0 0 {name=l130 lab=gate_cm}
+T {gate_cm at a third of vdd keeps the pair in saturation above the tails in the lowest band at ff, and the injector tail out of triode in the top band at ss} 3680 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 -360 0 0 {name=CCM model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -390 0 0 {name=l131 lab=gate_cm}
+C {lab_pin.sym} 3600 -330 0 0 {name=l132 lab=vss}
+T {0.6 pF holds gate_cm against the pair's common-mode kick} 3640 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3640 -230 0 0 {name=RCM w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3640 -260 0 0 {name=l137 lab=gate_cm}
 C {lab_pin.sym} 3640 -200 0 0 {name=l138 lab=vss}
-T {3.4 kohm, gate common mode 0.1 to 0.2 V over the bands keeps the tail in saturation at ss} 3680 -250 0 0 0.2 0.2 {}
+T {25 kohm, half of RCM_TOP} 3680 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -360 0 0 {name=MINJ_P w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 -360 0 0 {name=l139 lab=inj_gp}
 C {lab_pin.sym} 2720 -330 0 0 {name=l140 lab=tail_i}

@@ -58,6 +58,7 @@ MAX_TRIALS    = 12        # settings tried at one edge
 END_MARGIN    = 16        # codes the logic keeps between an edge and the code end
 TOLERANCE     = 8         # codes an edge estimate may stray from its bracket
 STEPS_A_CYCLE = 50        # output cycle over the largest time step
+SWING_CYCLES  = 10        # last clock cycles of a start run that set the source swing
 BAND_TRIES    = 4
 BAND_RATIO    = 1.046     # mean band step at every corner (tuning bench)
 OFFSET_GUESS  = 200.0     # Adler offset at tt, deg, to aim the first pull-in
@@ -118,8 +119,9 @@ def pwl_source(name, node, points):
     return "\n".join(lines)
 
 
-def clock_source(name, node, f_ref, start_phase, stop, inverted):
-    """One pin's trapezoid clock from start_phase (cycles) on.
+def clock_source(name, node, f_ref, start_phase, stop, inverted, scale=1.0):
+    """One pin's trapezoid clock from start_phase (cycles) on, its swing
+    scaled from the one that a 100 ohm termination would take to 200 mV.
 
     Phase 0 is a rising edge of in_p, and a run that starts there starts at
     the common mode, so the operating point leaves no differential charge on
@@ -127,7 +129,7 @@ def clock_source(name, node, f_ref, start_phase, stop, inverted):
     level that the run before ended on; one that starts at another phase
     steps there at once, which shifts the clock against the oscillator.
     """
-    swing = loop.PIN_SWING / 2 * (-1 if inverted else 1)
+    swing = loop.PIN_SWING / 2 * scale * (-1 if inverted else 1)
     rise = loop.EDGE / 0.6
     high = loop.SOURCE_CM + swing
     first = math.floor(2 * start_phase) + 1
@@ -164,7 +166,7 @@ HELD = {"vdd", "0", "inj_en", "src_p", "src_n"} | {f"band{bit}" for bit in range
 
 
 def deck(header, netlist, vdd, band, f_ref, setting, previous, state, start_phase, stop,
-         title, extra=""):
+         title, extra="", scale=1.0):
     bits = []
     for bit in range(8):
         old = vdd if (previous.fine >> bit) & 1 else 0.0
@@ -188,8 +190,8 @@ vdd vdd 0 {vdd}
 {enable}
 
 * Forwarded clock, 2 x 50 ohm, 200 mV peak-to-peak differential at the pins
-{clock_source("vsrc_p", "src_p", f_ref, start_phase, stop, False)}
-{clock_source("vsrc_n", "src_n", f_ref, start_phase, stop, True)}
+{clock_source("vsrc_p", "src_p", f_ref, start_phase, stop, False, scale)}
+{clock_source("vsrc_n", "src_n", f_ref, start_phase, stop, True, scale)}
 rsrc_p src_p in_p 50
 rsrc_n src_n in_n 50
 cpad_p in_p 0 {loop.PAD_LOAD}
@@ -237,9 +239,10 @@ class Chain:
     lasts whole clock cycles from a quarter cycle on.
     """
 
-    def __init__(self, bench, band, f_ref, tag, extra=""):
+    def __init__(self, bench, band, f_ref, tag, extra="", scale=1.0):
         self.bench, self.band, self.f_ref, self.tag = bench, band, f_ref, tag
         self.extra = extra
+        self.scale = scale
         self.state = None
         self.setting = None
         self.elapsed = 0.0
@@ -269,7 +272,7 @@ class Chain:
         title = (f"injection {name}: band {self.band}, fine {setting.fine}, "
                  f"injection {'on' if setting.injection else 'off'}")
         text = deck(header, netlist, vdd, self.band, self.f_ref, setting, previous,
-                    self.state, start_phase, stop, title, self.extra)
+                    self.state, start_phase, stop, title, self.extra, self.scale)
         loop.ngspice(run, f"{name}.sp", text, f"{name}.log")
         try:
             waves = read_wrdata(run / "run.txt")
@@ -488,6 +491,7 @@ class BandGuess:
         self.half = HALF_RANGE / STEP_GUESS
         self.low, self.high = RANGE_GUESS.get(process, (None, None))
         self.weight = 1.0              # share of low and high in a prediction, against the fit
+        self.scale = 1.0               # source swing against the one for a 100 ohm termination
 
     def ratio(self):
         bands = sorted(self.measured)
@@ -525,8 +529,10 @@ def start_chain(bench, guess, f_ref, tag, band=None):
     low, high = centre_window()
     band = guess.band(target) if band is None else band
     for attempt in range(BAND_TRIES):
-        chain = Chain(bench, band, f_ref, f"{tag}_b{band}")
+        chain = Chain(bench, band, f_ref, f"{tag}_b{band}", scale=guess.scale)
         frequency = free_running_start(chain)
+        set_swing(chain)
+        guess.scale = chain.scale
         chain.f_start = frequency
         guess.measured[band] = frequency
         centre = 128 + math.log(target / frequency) / math.log(1 + STEP_GUESS)
@@ -537,6 +543,22 @@ def start_chain(bench, guess, f_ref, tag, band=None):
         band = guess.band(target)
     raise BenchError(f"{tag}: no band within {BAND_TRIES} tries puts "
                      f"{target / 1e9:.3f} GHz between codes {low} and {high}")
+
+
+def set_swing(chain):
+    """Source swing for 200 mV at the pins, from the start run's pins.
+
+    The termination's rppd runs about 3 % low at ff and 5 % high at ss, so a
+    source set for 100 ohm misses 200 mV there. The pins are linear in the
+    source, so one correction holds for the rest of the chain.
+    """
+    waves = chain.last.waves
+    stop = waves.time[-1]
+    pins = measure.differential_swing(waves.time, waves["v(in_p)"], waves["v(in_n)"],
+                                      start=stop - SWING_CYCLES / chain.f_ref)
+    chain.scale *= loop.PIN_SWING / pins
+    print(f"# {chain.tag}: {pins * 1e3:.1f} mV at the pins, source swing now "
+          f"{chain.scale:.4f} of nominal", flush=True)
 
 
 def free_running_start(chain):
