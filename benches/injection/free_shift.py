@@ -91,12 +91,19 @@ def ideal_injector(text, shape, amplitude, f_ref):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, vdd, band, fine, mode, f_ref, stop, pin_scale, ilo_extra=""):
+def deck(header, netlist, vdd, band, fine, mode, f_ref, stop, pin_scale, ilo_extra="",
+         rx_apart=False):
     codes = loop.code_sources("band", 5, band, vdd) + "\n" + loop.code_sources("fine", 8, fine, vdd)
     enable = vdd if mode in ("on_dc", "on_clock") else 0.0
     if mode in ("off_dc", "on_dc"):
         pins = (f"vsrc_p src_p 0 {loop.SOURCE_CM}\n"
                 f"vsrc_n src_n 0 {loop.SOURCE_CM}")
+    elif mode == "off_dummy":
+        # the clock's edges on a resistor alone, for the time steps they force
+        pins = (f"vsrc_p src_p 0 {loop.SOURCE_CM}\n"
+                f"vsrc_n src_n 0 {loop.SOURCE_CM}\n"
+                + injection.clock_source("vdummy", "dummy", f_ref, 0.0, stop, False, pin_scale)
+                + "\nrdummy dummy 0 1k")
     else:
         # from the common mode, so the coupling capacitors start uncharged
         pins = "\n".join([injection.clock_source("vsrc_p", "src_p", f_ref, 0.0, stop, False,
@@ -121,7 +128,7 @@ rsrc_n src_n in_n 50
 cpad_p in_p 0 {loop.PAD_LOAD}
 cpad_n in_n 0 {loop.PAD_LOAD}
 
-xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
+{rx_feed(rx_apart)}
 xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
 xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
@@ -141,6 +148,16 @@ wrdata run.txt {saved}
 .endc
 .end
 """
+
+
+def rx_feed(apart):
+    """The receiver on bias_dac's ibias_rx, or apart on an ideal bias, with
+    bias_dac's branch ending in a diode."""
+    if not apart:
+        return "xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver"
+    return ("irx_bias vdd rx_bias 50u\n"
+            "xreceiver in_p in_n rx_p rx_n ref_cmos rx_bias vdd 0 receiver\n"
+            "xrx_diode ibias_rx ibias_rx 0 0 sg13_lv_nmos w=8u l=0.4u ng=4 m=1")
 
 
 def cycle_count(time, output):
@@ -172,7 +189,7 @@ def main():
     parser.add_argument("--corner", default="ff")
     parser.add_argument("--band", type=int, default=1)
     parser.add_argument("--fine", type=int, default=128)
-    parser.add_argument("--mode", required=True, choices=("off_dc", "off_clock", "on_dc", "on_clock"))
+    parser.add_argument("--mode", required=True, choices=("off_dc", "off_clock", "off_dummy", "on_dc", "on_clock"))
     parser.add_argument("--detuning-pct", type=float, default=8.0,
                         help="clock against twice the free-running frequency")
     parser.add_argument("--f-free-ghz", type=float, default=0.4,
@@ -182,6 +199,8 @@ def main():
     parser.add_argument("--pin-scale", type=float, default=1.0)
     parser.add_argument("--ilo", help="ilo netlist to probe instead of build/xschem/ilo.spice")
     parser.add_argument("--extra", default="", help="extra deck lines")
+    parser.add_argument("--rx-apart", action="store_true",
+                        help="receiver on an ideal bias")
     parser.add_argument("--ideal", choices=("square", "sine", "dc"),
                         help="ideal currents into the tails in place of the injector pair")
     parser.add_argument("--ideal-ua", type=float, default=4.8,
@@ -200,21 +219,22 @@ def main():
         f_ref = args.f_ref_ghz * 1e9
     else:
         f_ref = 2 * args.f_free_ghz * 1e9 * (1 + args.detuning_pct / 100)
+    ilo_text = probed_ilo(ilo_text)
     if args.ideal:
         ilo_text = ideal_injector(ilo_text, args.ideal, args.ideal_ua * 1e-6, f_ref)
     netlist = run / "cells.spice"
     netlist.write_text("".join((ROOT / f"build/xschem/{cell}.spice").read_text() for cell in CELLS)
-                       + probed_ilo(ilo_text))
+                       + ilo_text)
     loop.shutil.copy(loop.SPICEINIT, run / ".spiceinit")
     stop = args.stop_ns * 1e-9
     text = deck(header, netlist, vdd, args.band, args.fine, args.mode, f_ref, stop,
-                args.pin_scale, args.extra)
+                args.pin_scale, args.extra, args.rx_apart)
     loop.ngspice(run, "run.sp", text, "run.log")
     waves = read_wrdata(run / "run.txt")
     time = waves.time
     output = waves["v(osc_ip)"] - waves["v(osc_in)"]
 
-    if args.mode == "on_clock" or args.ideal in ("square", "sine"):
+    if args.mode in ("on_clock", "off_clock", "off_dummy") or args.ideal in ("square", "sine"):
         f_mean, begin, end, beats = whole_beats(time, output, f_ref, SETTLE)
         print(f"beats = {beats}")
     else:

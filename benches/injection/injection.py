@@ -700,7 +700,9 @@ def measure_clock(chain, guess, centre, f_ref, tag):
     share = float(np.clip((first - centre) / guess.half, -0.9, 0.9))
     pull_in = hold(chain, first, 0, (guess.offset + math.degrees(math.asin(share))) / 2)
     waves = chain.last.waves
-    pins = measure.differential_swing(waves.time, waves["v(in_p)"], waves["v(in_n)"])
+    # the first clock cycle still carries the pins' state from the run before
+    pins = measure.differential_swing(waves.time, waves["v(in_p)"], waves["v(in_n)"],
+                                      start=waves.time[0] + 1.0 / f_ref)
     low_code = int(round(middle - INSIDE * expected))
     if guess.low is not None:
         low_code = int(round(centre + guess.low)) + INSIDE_CODES
