@@ -65,7 +65,7 @@ OFFSET_GUESS  = 200.0     # Adler offset at tt, deg, to aim the first pull-in
 
 # band 16 at fine 128, and the edge codes less the centre code at 1.0 GHz
 BAND16_GUESS  = {"tt": 0.52e9,    "ss": 0.36e9,    "ff": 0.80e9}
-RANGE_GUESS   = {"tt": (-38, 42), "ss": (-31, 40), "ff": (-22, 54)}
+RANGE_GUESS   = {"tt": (-37, 43), "ss": (-33, 36), "ff": (-37, 42)}
 
 
 class BenchError(RuntimeError):
@@ -480,8 +480,7 @@ class BandGuess:
     first codes: the Adler offset and the edge codes less the centre code.
     Before the first clock these come from the corner's process, and after
     it from the clock before. They outweigh the Adler fit, which takes the
-    range as centred on the free-running frequency, so it misses by 10 to 16
-    codes at ff.
+    range as centred on the free-running frequency.
     """
 
     def __init__(self, process="tt"):
@@ -691,8 +690,8 @@ def measure_clock(chain, guess, centre, f_ref, tag):
 
     # The range lies where the clock before found it, or where the process
     # puts it; the edge codes less the centre code move by up to 10 codes
-    # from clock to clock, and the range's middle lies up to 23 codes above
-    # the centre code at ff.
+    # from clock to clock, and the range's middle lies up to 4 codes above
+    # the centre code.
     middle = centre if guess.low is None else centre + 0.5 * (guess.low + guess.high)
 
     # pull-in near the middle and a lock well inside the lower edge

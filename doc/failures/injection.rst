@@ -550,3 +550,150 @@ The ss figures moved most from entry 12, the larger side by 0.22 % at
 0.8 GHz, where the check above bears out the new edge. At ff the rows
 lock_range, lock_range_max and centring_transistors stay open as in
 entry 12.
+
+14. Injector pair in triode at the low bands
+--------------------------------------------
+
+What failed: every corner locked further above the free-running frequency
+than below it, most at ff and 0.8 GHz (0.81 % below, 3.00 % above, entry
+13), and the offset grew with the injector current and towards the low
+bands.
+
+The cause was isolated with short runs of benches/injection/free_shift.py,
+which holds the receiver, bias_dac, ilo and quad_converter at fixed codes
+and measures the mean frequency over whole beats. A clock 8 % above and
+8 % below twice the free-running frequency pulls the oscillator towards
+itself by about the same amount on each side, so the mean of the two runs
+is the part of the shift that does not depend on the phase. The table
+gives the runs at ff, band 1, fine 128 on the ilo of commit a14e688
+(schematic), against 0.407207 GHz with inj_en low and the pins at DC.
+
+=======================================  ==========  ========
+run                                      GHz         shift
+=======================================  ==========  ========
+inj_en high, pins at DC                  0.407260    +0.013 %
+inj_en high, clock 0.8796 GHz, 7 beats   0.405694    -0.373 %
+inj_en high, clock 0.7493 GHz, 6 beats   0.403566    -0.894 %
+=======================================  ==========  ========
+
+Injection with a beating clock therefore lowers the mean frequency by
+0.63 %, independent of the phase, while enabling it with silent pins does
+nothing. The lock then reaches 0.63 % further on the side where the
+oscillator runs fast. The mean drain currents did not move (2.400 uA into
+each tail with inj_en low, 2.407 and 2.402 uA beating), so it is neither a
+step of the DC current nor a rectified one. An ideal square current of 0 to
+4.8 uA at the clock into tail_i, in antiphase into tail_q, moved the mean
+frequency by only -0.07 % against an ideal DC current of the same mean, so
+a clean second-harmonic current barely shifts this oscillator.
+
+The waveforms showed the difference. The gates sat at 0.048 V, because
+gate_cm was ibias_inj (about 16 uA at ff in band 1) through the 3.4 kohm
+of RCM, which put inj_src at 0.60 to 0.62 V while the tails swing from 0.53
+to 0.62 V. The pair ran in triode, with each drain current swinging from
+-2.8 to +7.3 uA on a 4.8 uA tail with inj_en low, and from -14 to +15 uA
+with the clock. It acted as a conductance from tail_i to tail_q, whose
+second harmonics are in antiphase, and the clock modulated that
+conductance, so its mean changed when the pair switched. At the high bands
+gate_cm rose with ibias_inj and the tails fell, so the pair saturated
+there (inj_src 0.19 V or more above the tails at ff in band 19).
+
+Fix: RCM_TOP from vdd and RCM (50 and 25 kohm) set gate_cm to a third of
+vdd (0.38, 0.40 and 0.42 V at ss, tt and ff), and the replica tail and
+replica pair went. gate_cm must lie above the tails' top less a PMOS
+threshold, for the pair, and below vdd less the pair's Vsg and the
+injector tail's saturation voltage, for the tail. Both bounds move with
+vdd, and the pair's Vsg spreads little over the corners (0.49 to 0.56 V
+from ss to ff, because ss runs hot and ff cold), so a third of vdd stays
+inside the window from the lowest band at ff to the top band at ss. CCM
+holds gate_cm against the pair's common-mode kick. On the same deck after the change inj_src sits at
+0.869 V with inj_en low and 0.75 to 0.80 V with the clock, above the tails'
+top of 0.628 V. The table gives the phase-independent shift before and
+after (free_shift.py, clocks 8 % above and below, schematic).
+
+======  =====  ==========  ==========  ==========
+corner  band   before      after       pull after
+======  =====  ==========  ==========  ==========
+ff      1      -0.63 %     -0.04 %     0.23 %
+tt      10     -0.24 %     -0.05 %     0.23 %
+======  =====  ==========  ==========  ==========
+
+The 0.04 % left comes from the injector tail's output conductance, whose
+current rises 2 % (4.585 to 4.683 uA) as inj_src falls by 0.1 V when the
+pair switches. The review bench r4_operating_point gives the injector
+tail's headroom (Vds less Vdsat over the cycle) as 0.219, 0.149 and
+0.293 V at tt, ss and ff, and r5_current_division a share of 0.525 at
+0.8 GHz and 0.629 at 1.2 GHz, as before.
+
+The injection bench (`signoff sim signoff/sunquad.toml injection`,
+schematic, commit c1fcd86, one corner at a time) then gave the figures in
+the next table, with the tail left at 0.3 of ibias_inj.
+
+======  =======  ====  =========  =========  ==========
+corner  clock    band  below (%)  above (%)  centre (%)
+======  =======  ====  =========  =========  ==========
+tt      0.8 GHz  10    1.666      1.961      +0.161
+tt      1.0 GHz  15    1.668      1.929      +0.131
+tt      1.2 GHz  19    1.615      1.844      +0.135
+ss      0.8 GHz  18    1.550      1.801      +0.139
+ss      1.0 GHz  23    1.522      1.675      +0.104
+ss      1.2 GHz  27    1.415      1.575      +0.029
+ff      0.8 GHz  1     1.672      1.986      +0.157
+ff      1.0 GHz  6     1.624      1.933      +0.148
+ff      1.2 GHz  10    1.615      1.864      +0.156
+======  =======  ====  =========  =========  ==========
+
+The rows lock_range (1.415 % at least), lock_range_max (1.986 % at most)
+and centring_transistors (+0.161 % at most) are met at every corner. The
+stretch row (2.0 %) is missed. The sides now span 1.42 to 1.99 %, a ratio
+of 1.40 over the corners and clocks, so no tail current puts every side
+within the 2.0 to 2.5 % of the plan, and 0.3 of ibias_inj leaves about
+equal margins to 1.0 and 2.5 %. The +0.1 to +0.16 % still left at most
+clocks is about the 0.04 % above plus the shift of the free-running
+reference of entry 15.
+
+15. Clock with the injector off
+-------------------------------
+
+What failed: entries 8 and 13 took the wander of the free-running
+frequency near half the clock for the clock leaking through the open
+injector. Runs on the fixed ilo (free_shift.py, ff, band 1, fine 128,
+inj_en low, clocks 8 % above and below, whole beats, schematic) do not bear
+that out. The table gives the shift of each against its own run with the
+pins at DC.
+
+=================================================  ==========  ==========
+run                                                clock high  clock low
+=================================================  ==========  ==========
+clock at the pins                                  +0.065 %    +0.016 %
+clock at the pins, pair's drains off the tails     +0.060 %    +0.019 %
+clock at the pins, receiver on an ideal bias too   +0.081 %    +0.041 %
+clock on a lone 1 kohm resistor, pins at DC        +0.043 %    -0.018 %
+=================================================  ==========  ==========
+
+With no path through the injector or through ibias_rx the shift stays, and
+a clock that reaches nothing gives a pull of the same size, so most of it
+comes from the time steps that the clock's edges force on the oscillator,
+not from a leak. The bench already takes the free-running frequency over a
+whole beat, which removes the pull. The part left (+0.02 to +0.04 %) raises
+the free-running reference and so lowers the centring figure a little.
+
+A wider MTIE (4 um for 1 um) was tried against the leak. It cut the
+gates' differential swing from 32 to 7.4 mV peak-to-peak with inj_en low
+but moved the shifts only to +0.073 and +0.033 %, so MTIE stayed at 1 um.
+
+16. Pin amplitude from the termination
+--------------------------------------
+
+What failed: the bench's 2 x 50 ohm source was set for a 100 ohm
+termination, which gave 193.3 to 194.3 mV peak-to-peak differential at the
+pins at ff, where rppd runs low, and 209.8 to 210.2 mV at ss, against the
+200 mV that the locking-range rows name.
+
+Fix: the first free-running run of each clock measures the pins over its
+last 10 clock cycles, and the source swing is scaled by 200 mV over that
+figure for the rest of the bench (1.0343 at ff and 0.9535 at ss). The
+bench prints the pins measured in each clock's pull-in. In the runs of
+entry 14 they read 200.0 to 201.0 mV at ff and 200.0 to 200.5 mV at tt,
+and 200.2 to 204.6 mV at ss, where the 204.6 mV at 1.0 GHz came from the
+pull-in's first clock cycle, which still carried the unscaled pins of the
+run before. The pull-in's first cycle is now left out of that figure.
