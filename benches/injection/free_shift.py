@@ -5,13 +5,13 @@
 """Free-running frequency of the receiver, bias DAC and ilo at fixed codes,
 with injection off, on with silent pins, and on with a clock that beats.
 
-A beating run is judged over whole beats, and runs at +d and -d about the
-lock point are averaged, so the pull towards the clock cancels.
+A beating run is judged over whole beats. The pull towards the clock is
+about the same at +d and -d from twice the free-running frequency, so the
+mean of two such runs gives the shift that does not depend on the phase.
 """
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -49,12 +49,8 @@ def probed_ilo(text):
         words = line.split()
         if words and words[0].upper() in PROBES:
             node, probe = PROBES[words[0].upper()]
-            if words[0].upper() == "XMINJ_TAIL":
-                words[1] = probe
-                sources.append(f"v{probe} {probe} {node} 0")
-            else:
-                words[1] = probe
-                sources.append(f"v{probe} {probe} {node} 0")
+            words[1] = probe
+            sources.append(f"v{probe} {probe} {node} 0")
             line = " ".join(words)
         if line.strip().lower() == ".ends":
             lines.extend(sources)

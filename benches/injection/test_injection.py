@@ -46,6 +46,12 @@ def test_clock_shifted_into_the_low_half_steps_down_first():
     assert np.all(np.diff(wave[:, 0]) > 0)
 
 
+def test_source_swing_scales_about_the_common_mode():
+    wave = points(injection.clock_source("v", "n", F_REF, 0.25, 2 / F_REF, False, 1.05))
+    assert wave[:, 1].max() == pytest.approx(0.6 + 0.1 * 1.05)
+    assert wave[:, 1].min() == pytest.approx(0.6 - 0.1 * 1.05)
+
+
 def test_inverted_pin_mirrors_the_other():
     p = points(injection.clock_source("v", "n", F_REF, 0.25, 2 / F_REF, False))
     n = points(injection.clock_source("v", "n", F_REF, 0.25, 2 / F_REF, True))

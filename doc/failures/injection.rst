@@ -581,10 +581,11 @@ Injection with a beating clock therefore lowers the mean frequency by
 nothing. The lock then reaches 0.63 % further on the side where the
 oscillator runs fast. The mean drain currents did not move (2.400 uA into
 each tail with inj_en low, 2.407 and 2.402 uA beating), so it is neither a
-step of the DC current nor a rectified one. An ideal square current of 0 to
-4.8 uA at the clock into tail_i, in antiphase into tail_q, moved the mean
-frequency by only -0.07 % against an ideal DC current of the same mean, so
-a clean second-harmonic current barely shifts this oscillator.
+step of the DC current nor a rectified one. With inj_en low and the pins at
+DC, an ideal square current of 0 to 4.8 uA at the clock into tail_i, in
+antiphase into tail_q, moved the mean frequency by only -0.07 % against an
+ideal DC current of the same mean, so a clean second-harmonic current
+barely shifts this oscillator.
 
 The waveforms showed the difference. The gates sat at 0.048 V, because
 gate_cm was ibias_inj (about 16 uA at ff in band 1) through the 3.4 kohm
@@ -602,12 +603,12 @@ vdd (0.38, 0.40 and 0.42 V at ss, tt and ff), and the replica tail and
 replica pair went. gate_cm must lie above the tails' top less a PMOS
 threshold, for the pair, and below vdd less the pair's Vsg and the
 injector tail's saturation voltage, for the tail. Both bounds move with
-vdd, and the pair's Vsg spreads little over the corners (0.49 to 0.56 V
-from ss to ff, because ss runs hot and ff cold), so a third of vdd stays
-inside the window from the lowest band at ff to the top band at ss. CCM
-holds gate_cm against the pair's common-mode kick. On the same deck after the change inj_src sits at
-0.869 V with inj_en low and 0.75 to 0.80 V with the clock, above the tails'
-top of 0.628 V. The table gives the phase-independent shift before and
+vdd, and the pair's Vsg spreads little over the corners, because ss runs
+hot and ff cold, so a third of vdd stays inside the window from the lowest
+band at ff to the top band at ss. CCM holds gate_cm against the pair's
+common-mode kick. On the same deck after the change inj_src sits at
+0.869 V with inj_en low and 0.75 to 0.80 V with the clock, above the
+tails' top of 0.628 V. The table gives the phase-independent shift before and
 after (free_shift.py, clocks 8 % above and below, schematic).
 
 ======  =====  ==========  ==========  ==========
@@ -625,31 +626,32 @@ tail's headroom (Vds less Vdsat over the cycle) as 0.219, 0.149 and
 0.8 GHz and 0.629 at 1.2 GHz, as before.
 
 The injection bench (`signoff sim signoff/sunquad.toml injection`,
-schematic, commit c1fcd86, one corner at a time) then gave the figures in
-the next table, with the tail left at 0.3 of ibias_inj.
+schematic, commit 2a015ed, one corner at a time) then gave the figures in
+the next table, with the tail left at 0.3 of ibias_inj. They took 4.50,
+5.12 and 4.64 CPU-minutes at tt, ss and ff.
 
 ======  =======  ====  =========  =========  ==========
 corner  clock    band  below (%)  above (%)  centre (%)
 ======  =======  ====  =========  =========  ==========
-tt      0.8 GHz  10    1.666      1.961      +0.161
-tt      1.0 GHz  15    1.668      1.929      +0.131
+tt      0.8 GHz  10    1.671      1.957      +0.161
+tt      1.0 GHz  15    1.670      1.946      +0.140
 tt      1.2 GHz  19    1.615      1.844      +0.135
 ss      0.8 GHz  18    1.550      1.801      +0.139
-ss      1.0 GHz  23    1.522      1.675      +0.104
+ss      1.0 GHz  23    1.525      1.667      +0.103
 ss      1.2 GHz  27    1.415      1.575      +0.029
-ff      0.8 GHz  1     1.672      1.986      +0.157
-ff      1.0 GHz  6     1.624      1.933      +0.148
-ff      1.2 GHz  10    1.615      1.864      +0.156
+ff      0.8 GHz  1     1.691      1.977      +0.161
+ff      1.0 GHz  6     1.633      1.937      +0.188
+ff      1.2 GHz  10    1.615      1.866      +0.154
 ======  =======  ====  =========  =========  ==========
 
-The rows lock_range (1.415 % at least), lock_range_max (1.986 % at most)
-and centring_transistors (+0.161 % at most) are met at every corner. The
-stretch row (2.0 %) is missed. The sides now span 1.42 to 1.99 %, a ratio
+The rows lock_range (1.415 % at least), lock_range_max (1.977 % at most)
+and centring_transistors (+0.188 % at most) are met at every corner. The
+stretch row (2.0 %) is missed. The sides now span 1.42 to 1.98 %, a ratio
 of 1.40 over the corners and clocks, so no tail current puts every side
 within the 2.0 to 2.5 % of the plan, and 0.3 of ibias_inj leaves about
-equal margins to 1.0 and 2.5 %. The +0.1 to +0.16 % still left at most
-clocks is about the 0.04 % above plus the shift of the free-running
-reference of entry 15.
+equal margins to 1.0 and 2.5 %. Of the +0.03 to +0.19 % of centring error
+left, about 0.04 % is the shift above and +0.02 to +0.04 % the
+free-running reference of entry 15. The rest was not isolated.
 
 15. Clock with the injector off
 -------------------------------
@@ -675,7 +677,7 @@ a clock that reaches nothing gives a pull of the same size, so most of it
 comes from the time steps that the clock's edges force on the oscillator,
 not from a leak. The bench already takes the free-running frequency over a
 whole beat, which removes the pull. The part left (+0.02 to +0.04 %) raises
-the free-running reference and so lowers the centring figure a little.
+the free-running reference, and the centring figure with it.
 
 A wider MTIE (4 um for 1 um) was tried against the leak. It cut the
 gates' differential swing from 32 to 7.4 mV peak-to-peak with inj_en low
@@ -692,8 +694,8 @@ pins at ff, where rppd runs low, and 209.8 to 210.2 mV at ss, against the
 Fix: the first free-running run of each clock measures the pins over its
 last 10 clock cycles, and the source swing is scaled by 200 mV over that
 figure for the rest of the bench (1.0343 at ff and 0.9535 at ss). The
-bench prints the pins measured in each clock's pull-in. In the runs of
-entry 14 they read 200.0 to 201.0 mV at ff and 200.0 to 200.5 mV at tt,
-and 200.2 to 204.6 mV at ss, where the 204.6 mV at 1.0 GHz came from the
-pull-in's first clock cycle, which still carried the unscaled pins of the
-run before. The pull-in's first cycle is now left out of that figure.
+bench prints the pins measured in each clock's pull-in. A first run read
+204.6 mV at ss and 1.0 GHz, because the pull-in's first clock cycle still
+carried the unscaled pins of the run before, so that cycle is now left out.
+In the runs of entry 14 the pins read 199.9 to 200.0 mV at every corner
+and clock.
