@@ -127,7 +127,7 @@ cpad_n in_n 0 {loop.PAD_LOAD}
 {rx_feed(rx_apart)}
 xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj osc_ip osc_in osc_qp osc_qn vdd 0 ilo
+xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
 xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
 + quad_converter
 .ic v(osc_ip)={vdd} v(osc_in)={vdd * 0.5}
