@@ -45,13 +45,13 @@ C {lab_pin.sym} -1100 -360 0 0 {name=l13 lab=osc_ip}
 C {lab_pin.sym} -1060 -330 0 0 {name=l14 lab=osc_in}
 C {lab_pin.sym} -1060 -390 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} -1060 -360 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1800 -240 0 0 {name=MPULL_IP w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 -240 0 0 {name=MPULL_IP w=6u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1820 -240 0 0 {name=l17 lab=si_n}
 C {lab_pin.sym} -1780 -210 0 0 {name=l18 lab=osc_ip}
 C {lab_pin.sym} -1780 -270 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} -1780 -240 0 1 {name=l20 lab=vdd}
-T {pull-up gated by the far capacitor plate, 3 um: it speeds the switching, so the delay share of the period stays small at the top and the fine span stays near 11 % in every band} -1740 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1080 -240 0 0 {name=MPULL_IN w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pull-up gated by the far capacitor plate, 6u by 0.26u: it speeds the switching, so the delay share of the period stays small at the top; twice the minimum length, because its length mismatch set most of the I/Q error at 0.13u} -1740 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1080 -240 0 0 {name=MPULL_IN w=6u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1100 -240 0 0 {name=l21 lab=si_p}
 C {lab_pin.sym} -1060 -210 0 0 {name=l22 lab=osc_in}
 C {lab_pin.sym} -1060 -270 0 0 {name=l23 lab=vdd}
@@ -127,12 +127,12 @@ C {lab_pin.sym} 520 -360 0 0 {name=l69 lab=osc_qp}
 C {lab_pin.sym} 560 -330 0 0 {name=l70 lab=osc_qn}
 C {lab_pin.sym} 560 -390 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 560 -360 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -240 0 0 {name=MPULL_QP w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -240 0 0 {name=MPULL_QP w=6u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -200 -240 0 0 {name=l73 lab=sq_n}
 C {lab_pin.sym} -160 -210 0 0 {name=l74 lab=osc_qp}
 C {lab_pin.sym} -160 -270 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} -160 -240 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -240 0 0 {name=MPULL_QN w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -240 0 0 {name=MPULL_QN w=6u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -240 0 0 {name=l77 lab=sq_p}
 C {lab_pin.sym} 560 -210 0 0 {name=l78 lab=osc_qn}
 C {lab_pin.sym} 560 -270 0 0 {name=l79 lab=vdd}

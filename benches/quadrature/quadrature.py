@@ -41,7 +41,7 @@ FREE_START     = 0.5        # output cycles before the frequency is read
 FREE_STOP      = 2.6
 
 # codes
-FIRST_CODES    = {0.6e9: (19, 150), 0.4e9: (10, 150)}
+FIRST_CODES    = {0.6e9: (21, 180), 0.4e9: (12, 150)}
 BAND_RATIO     = 1.052
 FINE_STEP      = 0.00048    # mean step at tt over 30 to 90 codes from mid-scale
 FINE_REACH     = 120        # codes from mid-scale before the band moves
@@ -71,10 +71,10 @@ CODE_BITS      = re.compile(r"xbias\.(band|fine)\d_b$", re.IGNORECASE)
 # band devices' gate-drain capacitance, and the frequency then creeps for about
 # 40 ns.
 START_STATE    = {
-    0.6e9: dict(zip(STATE_NODES, (1.0166, 1.0166, 0.6768, 1.1754, 0.6852, 0.3993,
-                                  0.5201, 0.6777, 0.3817, 0.4633))),
-    0.4e9: dict(zip(STATE_NODES, (1.0534, 1.0534, 0.7173, 1.1861, 0.7181, 0.4721,
-                                  0.5729, 0.7238, 0.4573, 0.5255))),
+    0.6e9: dict(zip(STATE_NODES, (1.0202, 1.0202, 0.6718, 1.1637, 0.6748, 0.3897,
+                                  0.5000, 0.6087, 0.3694, 0.4491))),
+    0.4e9: dict(zip(STATE_NODES, (1.0588, 1.0588, 0.7137, 1.1798, 0.7135, 0.4687,
+                                  0.5600, 0.6728, 0.4520, 0.5171))),
 }
 
 # stage nodes in the order of OUTPUTS
@@ -100,6 +100,34 @@ GROUPS = {
 }
 FIXED = ""    # suffix of the bench's load cells, _fixed when some blocks lose mismatch
 
+# device groups inside a block, by instance name
+DEVICE_GROUPS = {
+    "ilo_load":       ("ilo", r"XMLOAD_"),
+    "ilo_latch":      ("ilo", r"XMLATCH_"),
+    "ilo_pull":       ("ilo", r"XMPULL_"),
+    "ilo_relax":      ("ilo", r"XMRLX_"),
+    "ilo_steer":      ("ilo", r"XMSTEER_"),
+    "ilo_cap":        ("ilo", r"XCT_"),
+    "ilo_tail":       ("ilo", r"XM(BAND|FINE)_"),
+    "ilo_inj_pair":   ("ilo", r"XMINJ_[PN]$"),
+    "ilo_injector":   ("ilo", r"XMINJ_TAIL|XM(REP|BIAS|MIRROR|PBIAS|EN|SW|TIE)|XR|XCC_"),
+    "receiver":       ("receiver", r"."),
+    "bias_dac":       ("bias_dac", r"."),
+    "conv_pair":      ("quad_converter", r"XM[AB]_"),
+    "conv_load":      ("quad_converter", r"XML[AB]_"),
+    "conv_tail":      ("quad_converter", r"XMT_|XMREF|XRREF"),
+    "conv_first":     ("quad_converter", r"XM[PN]1_"),
+    "conv_second":    ("quad_converter", r"XM[PN]2_"),
+    "conv_cross":     ("quad_converter", r"XM[PN]X_"),
+    "conv_tap":       ("quad_converter", r"XM[PN]T[12]_"),
+}
+
+# Pelgrom coefficients of the kit's mismatch sections, per um of sqrt(W L)
+PELGROM_VT   = {"sg13_lv_nmos": 3.9e-3, "sg13_lv_pmos": 2.2e-3}
+PELGROM_BETA = {"sg13_lv_nmos": 0.005, "sg13_lv_pmos": 0.0033}
+PELGROM_CAP  = 0.01
+SIGMA_LENGTH = 2e-9
+
 
 # ----------------------------------------------------------------------------
 # Corner, sample and run folder
@@ -115,7 +143,9 @@ def setup(args):
             if not path.exists():
                 raise BenchError(f"quadrature: missing {path}")
     else:
-        tag = "_".join(args.mismatch_in) if args.mismatch_in else "all"
+        tag = "_".join(args.mismatch_in or args.devices or ["all"])
+        if args.shift:
+            tag = "shift_" + "_".join(item.replace("=", "_") for item in args.shift)
         run = ROOT / "build/quadrature" / f"{args.corner}_seed{args.seed}_{tag}"
         run.mkdir(parents=True, exist_ok=True)
         header = run / "header.spice"
@@ -129,8 +159,19 @@ def setup(args):
             parts.append(path.read_text())
         text = "\n".join(parts)
         if args.mismatch_in:
-            keep = [group for group in args.mismatch_in if group != "none"]
-            text = restrict_mismatch(text, keep, LOAD_CELLS)
+            blocks = {cell for group in args.mismatch_in if group != "none"
+                      for cell in GROUPS[group]}
+            text = restrict_mismatch(text, lambda cell, device: cell in blocks, LOAD_CELLS)
+        elif args.devices:
+            patterns = [DEVICE_GROUPS[group] for group in args.devices]
+            text = restrict_mismatch(
+                text, lambda cell, device: any(cell == owner and re.match(pattern, device)
+                                               for owner, pattern in patterns),
+                LOAD_CELLS)
+        elif args.shift:
+            text = restrict_mismatch(text, lambda cell, device: False, LOAD_CELLS)
+            for item in args.shift:
+                text = shift_device(text, item)
         netlist.write_text(text)
     run.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, run / ".spiceinit")
@@ -158,15 +199,15 @@ def mismatch_header(text, seed):
 # ----------------------------------------------------------------------------
 
 def restrict_mismatch(netlist, keep, loads=()):
-    """Netlist text with mismatch off (mm_ok=0) in every block outside keep.
+    """Netlist text with mismatch off (mm_ok=0) on every device that keep refuses.
 
-    Kit standard cells used by those blocks, and the bench's load cells, are
-    copied under a _fixed suffix with mismatch off. Note that the kit draws no
-    number for a device with mm_ok=0, so the devices that keep mismatch draw
-    other values than in the full sample of the same seed. The split is
-    statistical, not by sample.
+    keep(cell, instance) says whether a device keeps its mismatch. Kit
+    standard cells used outside the kept devices, and the bench's load cells,
+    are copied under a _fixed suffix with mismatch off. Note that the kit
+    draws no number for a device with mm_ok=0, so the devices that keep
+    mismatch draw other values than in the full sample of the same seed. The
+    split is statistical, not by sample.
     """
-    blocks = {cell for group in keep for cell in GROUPS[group]}
     lines, inside, cells = [], None, set(loads)
     for line in join_continuations(netlist):
         words = line.split()
@@ -174,7 +215,7 @@ def restrict_mismatch(netlist, keep, loads=()):
             inside = words[1]
         elif words and words[0].lower() == ".ends":
             inside = None
-        elif inside and inside not in blocks and words and words[0][0] in "xX":
+        elif inside and words and words[0][0] in "xX" and not keep(inside, words[0]):
             model = next((word for word in reversed(words[1:]) if "=" not in word), "")
             if model in KIT_DEVICES:
                 line += " mm_ok=0"
@@ -183,6 +224,67 @@ def restrict_mismatch(netlist, keep, loads=()):
                 line = " ".join(word + "_fixed" if word == model else word for word in words)
         lines.append(line)
     return "\n".join(lines) + "\n" + fixed_cells(cells)
+
+
+def shift_device(netlist, item):
+    """Netlist text with one device moved by a number of its own mismatch sigmas.
+
+    item reads CELL.INSTANCE=SIGMAS or CELL.INSTANCE:KIND=SIGMAS. For a MOS
+    device, KIND vt (the default) adds a gate source that raises its
+    threshold magnitude by the kit's Pelgrom sigma for its W and L, l
+    lengthens it by the kit's fixed length sigma, and beta widens it by the
+    kit's mobility sigma. A cap_cmim grows in area by its sigma.
+    """
+    try:
+        target, sigmas = item.split("=")
+        target, kind = target.split(":") if ":" in target else (target, "vt")
+        cell, instance = target.split(".")
+        sigmas = float(sigmas)
+    except ValueError:
+        raise BenchError(f"quadrature: shift {item} is not CELL.INSTANCE[:KIND]=SIGMAS")
+    lines, inside, done = [], None, False
+    for line in join_continuations(netlist):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1]
+        elif words and words[0].lower() == ".ends":
+            inside = None
+        elif inside == cell and words and words[0].lower() == instance.lower():
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            width, length = (spice_number(params[key]) for key in ("w", "l"))
+            area = np.sqrt(width * length * 1e12)
+            model = next((word for word in reversed(words[1:]) if "=" not in word), "")
+            if model in PELGROM_VT and kind == "vt":
+                step = sigmas * PELGROM_VT[model] / area
+                gate = f"{words[2]}__{words[0].lower()}"
+                sign = -1 if model.endswith("nmos") else 1
+                line = " ".join(words[:2] + [gate] + words[3:])
+                line += f"\nv{words[0]}__shift {gate} {words[2]} {sign * step:.6g}"
+                print(f"# shift {target}: threshold {step * 1e3:+.3f} mV", flush=True)
+            elif model in PELGROM_VT and kind in ("l", "beta"):
+                key, value = (("l", length + sigmas * SIGMA_LENGTH) if kind == "l" else
+                              ("w", width * (1 + sigmas * PELGROM_BETA[model] / area)))
+                line = " ".join(f"{key}={value:.6g}" if word.startswith(f"{key}=") else word
+                                for word in words)
+                print(f"# shift {target}: {key} {value:.6g}", flush=True)
+            elif model == "cap_cmim":
+                step = sigmas * PELGROM_CAP / area
+                line = " ".join(f"w={width * (1 + step):.6g}" if word.startswith("w=")
+                                else word for word in words)
+                print(f"# shift {target}: area {step * 100:+.3f} %", flush=True)
+            else:
+                raise BenchError(f"quadrature: no {kind} sigma for {model}")
+            done = True
+        lines.append(line)
+    if not done:
+        raise BenchError(f"quadrature: no device {instance} in {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    text = text.lower()
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
 
 def fixed_cells(names):
@@ -361,10 +463,12 @@ class FreeRun(NamedTuple):
     start:     dict     # every node STATE_PHASE after a rising zero crossing of I
 
 
-def free_running(run, header, netlist, vdd, target, band, fine, start, name):
+def free_running(run, header, netlist, vdd, target, band, fine, start, name,
+                 cycles=FREE_STOP):
     """Frequency, I/Q error and a state on the cycle of the free-running oscillator.
 
     start holds node voltages for .ic (STATE_NODES) and .nodeset (the rest).
+    A run longer than FREE_STOP is read over its second half.
     """
     period = 1.0 / target
     text = deck(f"free-running oscillator and converter at band {band} fine {fine}",
@@ -372,14 +476,14 @@ def free_running(run, header, netlist, vdd, target, band, fine, start, name):
                 pins() + "\n\n"
                 + oscillator(band, fine, False, vdd, start_lines(start, STATE_NODES)),
                 f"save all\n"
-                f"tran 10p {FREE_STOP * period:.6g} 0 {period / FREE_STEPS:.6g}\n"
+                f"tran 10p {cycles * period:.6g} 0 {period / FREE_STEPS:.6g}\n"
                 f"wrdata {name}.txt all")
     try:
         record = NodeRecord(ngspice(run, name, text))
         t = record.time
         v_i = record["osc_ip"] - record["osc_in"]
         v_q = record["osc_qp"] - record["osc_qn"]
-        begin = FREE_START * period
+        begin = (FREE_START if cycles <= FREE_STOP else cycles / 2) * period
         frequency = 1.0 / np.mean([measure.period(t, v, 0.0, direction, start=begin)
                                    for v in (v_i, v_q) for direction in ("rising", "falling")])
         errors = np.concatenate([measure.iq_phase_errors(t, v_i, v_q, 0.0, direction,
@@ -465,7 +569,7 @@ def predict_codes(band, fine, frequency, target, fine_step=FINE_STEP):
     return new_band, new_fine
 
 
-def find_codes(run, header, netlist, vdd, target):
+def find_codes(run, header, netlist, vdd, target, free_cycles=FREE_STOP):
     """Codes and the free-running run that the locked run starts from.
 
     The first run is at fixed codes on a typical cycle, and each later run
@@ -484,7 +588,8 @@ def find_codes(run, header, netlist, vdd, target):
             raise BenchError(f"quadrature: no codes within {TOLERANCE:.1%} of "
                              f"{target / 1e9:.3f} GHz after {SEARCH_RUNS} runs")
         runs.append(free_running(run, header, netlist, vdd, target, band, fine, start,
-                                 f"free_{tag}_{len(runs) + 1}"))
+                                 f"free_{tag}_{len(runs) + 1}",
+                                 free_cycles))
         last = runs[-1]
         print(f"# band {band:2d} fine {fine:3d}: {last.frequency / 1e9:.5f} GHz", flush=True)
         start = without_code_bits(last.start)
@@ -596,24 +701,40 @@ def main():
     parser.add_argument("--mismatch-in", nargs="+", choices=sorted(GROUPS) + ["none"],
                         help="keep mismatch in these blocks only (none: nominal devices), "
                              "for runs outside signoff")
+    parser.add_argument("--devices", nargs="+", choices=sorted(DEVICE_GROUPS),
+                        help="keep mismatch in these device groups only, for runs "
+                             "outside signoff")
+    parser.add_argument("--shift", nargs="+", metavar="CELL.INSTANCE=SIGMAS",
+                        help="nominal devices but these, each moved by a number of its "
+                             "mismatch sigmas, for runs outside signoff")
+    parser.add_argument("--frequency", type=float, nargs="+", choices=F_OUT,
+                        default=F_OUT, help="output frequencies, for runs outside signoff")
+    parser.add_argument("--free-cycles", type=float, default=FREE_STOP,
+                        help="output cycles of each free-running run, more for a changed "
+                             "cell whose cycle the start state misses")
     parser.add_argument("--settle", type=float, default=SETTLE,
                         help="output cycles before the measure window")
     parser.add_argument("--cycles", type=int, default=MEASURE,
                         help="I cycles measured in lock (more for a settling check)")
     args = parser.parse_args()
-    if args.mismatch_in and os.environ.get("SIGNOFF_HEADER"):
-        raise BenchError("quadrature: --mismatch-in is for runs outside signoff")
+    restricted = bool(args.mismatch_in or args.devices or args.shift)
+    if os.environ.get("SIGNOFF_HEADER") and (restricted or set(args.frequency) != set(F_OUT)):
+        raise BenchError("quadrature: --mismatch-in, --devices, --shift and --frequency "
+                         "are for runs outside signoff")
+    if sum(bool(option) for option in (args.mismatch_in, args.devices, args.shift)) > 1:
+        raise BenchError("quadrature: give one of --mismatch-in, --devices and --shift")
 
     global FIXED
-    FIXED = "_fixed" if args.mismatch_in else ""
+    FIXED = "_fixed" if restricted else ""
     run, header, netlist, vdd = setup(args)
     before = os.times()
 
-    targets = sorted(F_OUT, reverse=True)
+    targets = sorted(args.frequency, reverse=True)
     results, free_errors, locked_errors, path = [], [], [], None
     for target in targets:
         tag = f"{target / 1e6:.0f}mhz"
-        band, fine, runs, step = find_codes(run, header, netlist, vdd, target)
+        band, fine, runs, step = find_codes(run, header, netlist, vdd, target,
+                                            args.free_cycles)
         first, second = runs[0], runs[-1]
         print(f"band_{tag} = {band}")
         print(f"fine_{tag} = {fine}")
@@ -624,6 +745,8 @@ def main():
         print(f"iq_error_osc_free_deg_{tag} = {second.iq_error:.4f}", flush=True)
         free_errors.append(second.iq_error)
         state = without_code_bits(second.start)
+        print(f"# start state at {tag}: "
+              + ", ".join(f"{state[node]:.4f}" for node in STATE_NODES), flush=True)
 
         # the logic levels at STATE_PHASE are the same at both frequencies
         if path is None:
