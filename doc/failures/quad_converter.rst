@@ -290,3 +290,46 @@ outputs, whose Miller part grows with the pair's gain once the wider loads
 keep it saturated, but this was not checked. The
 converter of entry 2 stands in the schematic, and the 9u loads are kept
 only in this entry's table. Row drift_centring stays open.
+
+4. Converter share of the I/Q error
+-----------------------------------
+
+What failed: after the pull-ups of the ilo went to 6u by 0.26u, the
+converter's share of the I/Q error (sigma 0.84 / 1.08 deg for the p and n
+pair at 0.6 GHz, tt, seeds 1 to 20, schematic) was as large as the
+oscillator's, and seed 12 reached 4.53 deg with 2.6 deg from the converter
+(quadrature failures, entries 8 and 12).
+
+Cause: with mismatch kept in one group of devices (quadrature failures,
+entry 8), the input pairs gave 0.72 deg rms, the mirror loads 0.48, the
+second inverters 0.43 (and 0.2 more in the clock gate), the first
+inverters 0.42, and the tails and cross-coupling about 0.2 each.
+
+Fix: every device of the signal path is twice as wide at the same length:
+input pair 6u by 0.18u, mirror loads 6u by 0.26u, tail 9u by 0.5u (4.5 times
+the reference), first inverter 6u and 3u, second inverter 4u, cross-coupling
+2u and 1u. The pull-down of the second inverter is 2u, not 2.4u, which puts
+the nominal duty cycle back at 48.6 to 48.7 % at 0.6 GHz (48.2 % with
+2.4u, 47.9 % with 2.8u). The table gives the 20 seeds at 0.6 GHz for each
+step.
+
+==================================  ======  =============  =============  ==========
+converter                           worst   converter      duty (%)       range_high
+                                    (deg)   p / n (deg)                   ss (GHz)
+==================================  ======  =============  =============  ==========
+entry 2                             4.53    0.84 / 1.08    47.41..50.23   0.707
+first stage twice as wide           4.59    0.79 / 1.01    47.07..49.72   0.676
+all stages twice as wide            3.97    0.78 / 0.94    47.15..49.68   0.679
+==================================  ======  =============  =============  ==========
+
+The gain is smaller than the square root of two that the threshold part
+would give, because the length sigma of the kit is a fixed 2 nm and does
+not fall with width. The input pairs add about 15 fF to each oscillator
+node, equal on all four, which costs 0.03 GHz of the top end at ss
+(tuning bench, 0.678 GHz, every tuning row met at ss). On nominal devices the
+bench's whole path draws 5.27 mW at 0.6 GHz against 4.41 mW before, from
+the doubled tails and from the higher band that the resized ilo needs
+(band 21 against 19). The split was not measured. The injection bench was not run on this converter.
+Entry 3 found that a converter with wider mirror loads moved the locking
+range at ff, so the ff rows of the injection bench must be checked before
+this converter is merged.

@@ -353,3 +353,158 @@ crossed pull-ups, which switch the stage, and the likely reason is that a
 device mismatch of the same size now moves the stage's crossing further;
 this was not checked device by device. Fix: not found in this work. The
 row stays open with these figures.
+
+8. Share of each device group
+-----------------------------
+
+The bench was extended for runs outside signoff (``--frequency``,
+``--devices`` and ``--shift``, commit 5fa367a). ``--devices GROUP`` keeps the
+kit's mismatch in one group of devices and sets ``mm_ok=0`` on every other
+device, and ``--shift CELL.INSTANCE[:KIND]=SIGMAS`` runs nominal devices but
+one, whose threshold (a gate source), length (2 nm a sigma) or mobility
+(a wider device) is moved by the kit's own sigma for its size. Every run
+below is at 0.6 GHz and tt on the schematic of commit a14e688 (the ilo with
+3u by 0.13u pull-ups and the converter of quad_converter entry 2), about
+9 CPU-seconds each. The table gives the rms over seeds 1 to 10 of the
+oscillator's and the converter's shares (bench stage split, p and n pair),
+and the largest share of a one-sigma threshold shift on one device of the
+group. Seeds 1 to 20 with all mismatch give the first line.
+
+===================  =================  =================  =======================
+group                oscillator p / n   converter p / n    one-sigma threshold
+                     rms (deg)          rms (deg)          shift, one device (deg)
+===================  =================  =================  =======================
+all devices          1.70 / 1.32        0.90 / 1.13
+ilo pull-ups         0.77 / 0.81        0.08 / 0.11        0.33 (MPULL_QP)
+ilo band and fine    0.59 / 0.60        0.26 / 0.28        0.41 (MBAND_I),
+tails                                                      0.23 (MFINE_I)
+ilo steering pairs   0.51 / 0.36        0.03 / 0.05        0.11
+ilo relaxation       0.26 / 0.37        0.09 / 0.06        0.04
+pairs
+ilo diode loads      0.10 / 0.13        0.05 / 0.03        0.03
+ilo latch            0.03 / 0.04        0.00 / 0.01        0.03
+ilo timing           0.02 / 0.02        0.00 / 0.00        0.02 (area)
+capacitors
+ilo injector pair    0.01 / 0.01        0.00 / 0.01        0.00
+ilo injector bias    0.01 / 0.01        0.00 / 0.01
+receiver             0.01 / 0.01        0.00 / 0.01
+bias_dac             0.01 / 0.01        0.04 / 0.02
+converter input      0.04 / 0.03        0.71 / 0.73        no figure, operating
+pairs                                                      point failed
+converter mirror     0.01 / 0.01        0.47 / 0.48        0.25 (MLB_ip)
+loads
+converter second     0.00 / 0.00        0.42 / 0.44        0.00, with 0.2 more
+inverters                                                  in the gate
+converter first      0.00 / 0.00        0.37 / 0.46        0.29 (MN1_ip)
+inverters
+converter tails      0.01 / 0.01        0.18 / 0.21        0.08
+converter cross      0.00 / 0.00        0.19 / 0.17        0.06
+coupling
+===================  =================  =================  =======================
+
+The pull-ups lead, and their length matters as much as their threshold. A
+2 nm longer MPULL_IP moved the n pair by 0.17 deg a sigma against 0.12 for
+its threshold, so width alone does not help a 0.13u device, whose length
+sigma is 1.5 %. The shift of one device differs by stage (0.33 deg on
+MPULL_QP against 0.12 on MPULL_IP), and the sum of the group shares (about
+1.1 deg a pair) is below the 1.3 to 1.7 deg of all devices together, which
+ten seeds a group do not resolve. The tails act through the current of one
+stage against the other, so a threshold shift on MBAND_I moves both pairs
+alike and also moves the converter's share by the change of slope. Latch,
+loads, capacitors, injector, receiver and bias_dac add under 0.15 deg each.
+
+9. Lengths of the noise plan
+----------------------------
+
+Loads 64u, relaxation pairs 24u and steering pairs 40u, all at 0.26u (the
+lengths planned against flicker noise, widths doubled), took the top
+frequency of the ilo alone at ss from 1.48 to 0.48 GHz (signoff/ilo.toml,
+ilo_alone, schematic), under the 0.6 GHz of row ilo_top_frequency. One
+group at a time gave 1.15 GHz for the loads, 1.45 GHz for the relaxation
+pairs and 0.67 GHz for the steering pairs, whose gates load the other
+stage's outputs. The trial was dropped before any mismatch run, and the
+steering pairs cannot take this length without a faster stage.
+
+10. Relaxation and steering pairs enlarged
+------------------------------------------
+
+With 6u by 0.26u pull-ups and 4u by 0.26u latch devices, relaxation pairs of
+24u by 0.26u cut the oscillator's share from 1.18 / 0.83 to 0.94 / 0.70 deg
+rms (20 seeds at 0.6 GHz, worst 3.88 deg), but the tuning bench at ss then
+stopped at band 0 fine 0 with too few crossings in its window, and its top
+end (band 31 fine 255) ran at 0.545 GHz against 0.6. On 6u by 0.26u
+pull-ups, the top end at ss from the tuning bench's end deck (about 11
+CPU-seconds) was 0.574 GHz with 28u by 0.18u steering pairs, 0.615 GHz with
+40u by 0.13u, 0.632 GHz with 17u by 0.18u relaxation pairs and 0.630 GHz
+with 24u by 0.13u. Each costs most of the room at ss for a small share, so
+none was kept.
+
+11. Stronger pull-ups
+---------------------
+
+Pull-ups of 9u and 12u by 0.26u run faster at ss (top end 0.763 and
+0.817 GHz against 0.707 for 6u), but the oscillator's share did not fall
+(1.19 / 0.90 and 1.24 / 0.97 deg rms) and the converter's rose (1.00 / 1.31
+and 1.30 / 1.74 deg). The cause was not traced. The lowest duty cycle fell to 46.93 and 46.44 %, past the
+47 % of row duty_low, and 12u gave three of 20 seeds above 4 deg at
+0.6 GHz. Lengths of 0.39u (6u, 9u, 13.5u and 18u wide) ran at 0.637 to
+0.702 GHz at ss and were not run under mismatch. Latch devices of 4u by
+0.26u with the 6u pull-ups changed the worst figure by 0.02 deg and cost
+0.09 GHz of ilo_alone at ss, as the latch's share of entry 8 predicts, so
+the latch stays at 2u by 0.13u.
+
+12. Twenty samples on the resized cells
+---------------------------------------
+
+The trials were run with ``quadrature.py --frequency 0.6e9`` on seeds 1 to
+20 (the seeds of signoff's samples 1 to 20), all mismatch, schematic, with
+longer free-running runs (``--free-cycles 8``) where the changed cell missed
+the typical start state. Each size keeps the kit's draws of the same seed,
+so the rows compare sample by sample. Range_high at ss comes from the
+tuning bench (T1 and the kept cells) or its end deck (the rest). CPU
+minutes are those of the 20 runs.
+
+====================================  =====  ===  ===========  ===========  ============  ==========  ===
+trial                                 worst  >4   oscillator   converter    duty (%)      range_high  CPU
+                                      (deg)  deg  p / n (deg)  p / n (deg)                ss (GHz)    min
+====================================  =====  ===  ===========  ===========  ============  ==========  ===
+cells of a14e688                      5.31   2    1.70 / 1.32  0.90 / 1.13  47.24..50.47  0.754       3.6
+T1 pull-ups 6u/0.26u, latch 4u/0.26u  4.51   1    1.18 / 0.83  0.85 / 1.09  47.43..50.23  0.677       4.4
+T2 T1 and relaxation 24u/0.26u        3.88   0    0.94 / 0.70  0.88 / 1.03  48.25..50.65  0.545       6.6
+T3 pull-ups 6u/0.26u                  4.53   1    1.16 / 0.83  0.84 / 1.08  47.41..50.23  0.707       5.9
+T4 pull-ups 9u/0.26u                  4.77   1    1.19 / 0.90  1.00 / 1.31  46.93..49.76  0.763       6.0
+T5 pull-ups 12u/0.26u                 5.72   3    1.24 / 0.97  1.30 / 1.74  46.44..49.63  0.817       7.6
+C1 T3, converter first stage doubled  4.59   1    1.21 / 0.85  0.79 / 1.01  47.07..49.72  0.676       6.0
+C2 C1, converter inverters doubled    3.97   0    1.21 / 0.86  0.78 / 0.94  47.15..49.68  0.679       5.8
+====================================  =====  ===  ===========  ===========  ============  ==========  ===
+
+The kept cells are C2 with the converter's last pull-down at 2u
+(quad_converter entry 4). The bench's first codes and typical start cycle
+were set again for them (band 21 fine 180 and band 12 fine 150, nominal
+devices). ``signoff sim signoff/sunquad.toml quadrature --corner tt``
+(20 samples, schematic, commit 5fa367a, 7.0 CPU-minutes) gave the figures
+below.
+
+=============  ============================  ==========================
+row            figure                        limit
+=============  ============================  ==========================
+iq_error       0.59 to 4.81 deg, 2 of 20     at most 4 deg (missed)
+               above the limit
+duty_low       47.57 to 48.59 %              at least 47 %
+duty_high      48.76 to 50.09 %              at most 53 %
+=============  ============================  ==========================
+
+The misses are samples 19 (4.81 deg) and 4 (4.46 deg), both at 0.4 GHz on
+the p pair, where the oscillator gives -3.05 and +3.47 deg and the
+converter -1.80 and +1.44 deg. At 0.6 GHz the worst sample is 12 with
+3.97 deg. On nominal devices the error at 0.6 GHz rose from 0.07 to
+0.33 deg with the resized cells (n pair), a cause not traced. The oscillator's share now has a sigma of 1.24 / 0.88 deg at
+0.6 GHz, and its leading groups are the tails, the steering pairs and the
+relaxation pairs. The last two cost speed at ss (entry 10). The tails lie
+outside this change. A run with band and fine tails of 96u and 72u by 0.52u
+(same W/L, four times the area, netlist edited for the run only) gave
+0.96 / 0.83 deg for the oscillator and 0.63 / 0.80 deg for the converter at
+0.6 GHz, worst 3.99 deg, but it moved band 0 fine 0 above 0.48 GHz, so no
+codes reached 0.4 GHz. Tails degenerated by rppd, which the noise budget
+plans, would cut their threshold share by about one plus gm Rs. Row
+iq_error stays open.
