@@ -323,13 +323,19 @@ all stages twice as wide            3.97    0.78 / 0.94    47.15..49.68   0.679
 ==================================  ======  =============  =============  ==========
 
 The gain is smaller than the square root of two that the threshold part
-would give, because the length sigma of the kit is a fixed 2 nm and does
-not fall with width. The input pairs add about 15 fF to each oscillator
-node, equal on all four, which costs 0.03 GHz of the top end at ss
-(tuning bench, 0.678 GHz, every tuning row met at ss). On nominal devices the
-bench's whole path draws 5.27 mW at 0.6 GHz against 4.41 mW before, from
-the doubled tails and from the higher band that the resized ilo needs
-(band 21 against 19). The split was not measured. The injection bench was not run on this converter.
-Entry 3 found that a converter with wider mirror loads moved the locking
-range at ff, so the ff rows of the injection bench must be checked before
-this converter is merged.
+would give, because the length sigma of the kit is a fixed 2 nm and does not
+fall with width. The input pairs add about 15 fF to each oscillator node,
+equal on all four, which costs 0.03 GHz of the top end at ss (tuning bench,
+0.678 GHz, every tuning row met at ss). On nominal devices the bench's whole
+path draws 5.27 mW at 0.6 GHz against 4.41 mW before, from the doubled tails
+and from the higher band that the resized ilo needs (band 21 against 19).
+The split was not measured. Entry 3 found that a converter with wider mirror
+loads moved the locking range at ff, so the injection bench was run at ff on
+the resized cells (signoff sim, schematic, commit ef955f0, 5.2 CPU-minutes).
+At 0.8 GHz the range spans 0.92 % below and 2.22 % above the free-running
+frequency, against 0.81 and 3.00 % in the CI run of commit a7421db, and its
+centre lies 0.67 % above it, against 1.12 %. Row lock_range_max is now met
+at ff, and rows lock_range and centring_transistors stay missed there.
+At tt (5.1 CPU-minutes) the three rows are met with 1.33 %, 1.86 % and
++0.29 %, against 1.37 %, 2.23 % and +0.42 % before. The bench was not run
+at ss.
