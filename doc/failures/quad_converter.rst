@@ -337,5 +337,6 @@ frequency, against 0.81 and 3.00 % in the CI run of commit a7421db, and its
 centre lies 0.67 % above it, against 1.12 %. Row lock_range_max is now met
 at ff, and rows lock_range and centring_transistors stay missed there.
 At tt (5.1 CPU-minutes) the three rows are met with 1.33 %, 1.86 % and
-+0.29 %, against 1.37 %, 2.23 % and +0.42 % before. The bench was not run
-at ss.
++0.29 %, against 1.37 %, 2.23 % and +0.42 % before, and at ss (4.1
+CPU-minutes) with 1.30 %, 1.55 % and +0.12 %, against 1.46 %, 1.89 % and
++0.16 %.
