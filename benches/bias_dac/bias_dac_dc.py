@@ -31,7 +31,7 @@ def bit_source(pin, control, weight, vdd):
 def deck(header, vdd, workdir):
     sources = [bit_source(f"band{k}", "band_code", 2 ** k, vdd) for k in range(4, -1, -1)]
     sources += [bit_source(f"fine{k}", "fine_code", 2 ** k, vdd) for k in range(7, -1, -1)]
-    probes = "v(v_band) v(v_fine) v(xdut.floor) i(vdd) i(vrx) i(vinj)"
+    probes = "v(v_band) v(v_fine) v(xdut.chain5) i(vdd) i(vrx) i(vinj)"
     steps = []
     for fine in BAND_SWEEP_FINE:
         steps += [f"alter vfinecode dc = {fine}", "dc vbandcode 0 31 1",
@@ -85,19 +85,10 @@ def load(workdir):
 def report(table, vdd):
     results = {}
     for band in (0, 16, 31):
-        vb, vf0, floor = table[(band, 0)][0], table[(band, 0)][1], table[(band, 0)][2]
-        results[f"v_band_b{band}"] = vb
-        results[f"v_fine_b{band}_f0"] = vf0
+        results[f"v_band_b{band}"] = table[(band, 0)][0]
+        results[f"v_fine_b{band}_f0"] = table[(band, 0)][1]
         results[f"v_fine_b{band}_f255"] = table[(band, 255)][1]
-        results[f"floor_b{band}"] = floor
-
-    # band steps of the overdrive above the replica floor, fine at 128
-    ratios = measure.step_ratios([table[(band, 128)][0] - table[(band, 128)][2]
-                                  for band in range(32)])
-    results["band_step_min_pct"] = float(ratios.min())
-    results["band_step_max_pct"] = float(ratios.max())
-    results["overdrive_b0"] = table[(0, 128)][0] - table[(0, 128)][2]
-    results["overdrive_b31"] = table[(31, 128)][0] - table[(31, 128)][2]
+        results[f"chain5_b{band}"] = table[(band, 0)][2]
 
     # fine steps against the mean step, over every adjacent pair that was swept
     for band in FINE_SWEEP_BANDS:
@@ -105,7 +96,6 @@ def report(table, vdd):
         codes = [fine for fine in range(256) if (band, fine) in table]
         steps = measure.code_steps(codes, [table[(band, fine)][1] for fine in codes])
         results[f"fine_span_b{band}"] = last - first
-        results[f"fine_share_b{band}"] = (last - first) / (last - table[(band, 255)][2])
         results[f"fine_dnl_min_b{band}"] = float(steps.min())
         results[f"fine_dnl_max_b{band}"] = float(steps.max())
         moves = [abs(table[(band, fine)][0] - table[(band, 255)][0])
@@ -137,7 +127,7 @@ def main():
     table = load(workdir)
     if args.table:
         with open(args.table, "w") as out:
-            out.write("band fine v_band v_fine floor\n")
+            out.write("band fine v_band v_fine chain5\n")
             for (band, fine), row in sorted(table.items()):
                 out.write(f"{band} {fine} {row[0]:.6f} {row[1]:.6f} {row[2]:.6f}\n")
     for name, value in report(table, vdd).items():
