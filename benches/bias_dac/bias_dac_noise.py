@@ -14,7 +14,7 @@ from bias_common import (BIAS_LOADS, TAIL_LOADS, bits, corner_header,  # noqa: E
 
 CODE_PINS = [f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
 FREQUENCY = 1e6
-LISTED = 8
+LISTED = 12
 
 
 def deck(header, vdd, band, fine, line, workdir):
@@ -54,8 +54,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--header", help="file with the corner's model lines")
-    parser.add_argument("--band", type=int, default=11)
-    parser.add_argument("--fine", type=int, default=119)
+    # codes of the model bench's 1.2 GHz set at tt
+    parser.add_argument("--band", type=int, default=19)
+    parser.add_argument("--fine", type=int, default=128)
     parser.add_argument("--workdir", default="build/benches/bias_dac_noise")
     args = parser.parse_args()
 
