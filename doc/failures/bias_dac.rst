@@ -748,3 +748,303 @@ A step of the band check can cross the 15 to 16 carry, so the shorter
 band wait must cover it as well, and it saves little over WAIT[7:0]. The
 three clk_logic cycles that the sequencer lets pass after a code write are
 not counted here. The waits were not changed, and the entry stays open.
+
+21. Two figures for the bias-line noise
+---------------------------------------
+
+Entry 15 set 197 nV/sqrt(Hz) on v_band at 1 MHz, from the model bench's
+.noise of the whole block (receiver, bias_dac, ilo and converter, core
+held), against 63.5 nV/sqrt(Hz) from bias_dac_noise.py, and the factor of
+three was never traced. The two figures came from different cells. The
+197 was run on the cells of commit b6d3908 (chain fed with 5 uA, RA and
+the floor replica at their first scale, ilo tails 4u/0.13u), and the 63.5
+on those of commit c38c050, whose rework raised the chain's feed to 15 uA
+and scaled RA, RF and RD to 0.65. Both decks were run again on both sets
+of cells at band 11, fine 119, tt (schematic), with the core held at the
+model run's first instant. The table gives the results.
+
+.. list-table:: v_band and v_fine at 1 MHz, the two decks on the same cells (tt, schematic)
+   :header-rows: 1
+
+   * - cells
+     - v_band, bias_dac alone
+     - v_band, whole block
+     - v_fine, bias_dac alone
+     - v_fine, whole block
+   * - b6d3908
+     - 194.0 nV/sqrt(Hz)
+     - 196.9 nV/sqrt(Hz)
+     - 163.6 nV/sqrt(Hz)
+     - 163.7 nV/sqrt(Hz)
+   * - c38c050
+     - 63.5 nV/sqrt(Hz)
+     - 63.7 nV/sqrt(Hz)
+     - 53.8 nV/sqrt(Hz)
+     - 53.8 nV/sqrt(Hz)
+   * - a14e688
+     - 29.1 nV/sqrt(Hz)
+     - 29.1 nV/sqrt(Hz)
+     - 26.2 nV/sqrt(Hz)
+     - 26.2 nV/sqrt(Hz)
+
+The decks agree within 1.5 % on every set, so neither the ilo's tails, the
+receiver, the held core nor the reading of the noise plot moves the line
+noise, and model/noise.py was left as it is. At the model's 1.2 GHz set
+(band 19, fine 128) the cells of commit a14e688 give 32.09 and 27.65
+nV/sqrt(Hz) in both decks. bias_dac_noise.py now runs at those codes by
+default and lists twelve devices.
+
+22. Feed filter and its start-up bypass
+---------------------------------------
+
+The chain's feed transistor MPCV now takes its gate from feed_gate, which
+RF (rppd, about 3 MOhm) and CF (cap_cmim, about 4 pF to vdd) filter at
+13 kHz from vsg_pgate. Band writes do not move this node. A transmission
+gate (MNFB, MPFB) shorts RF until a timer (MPT charging CT, two inverters)
+opens it after the supply rises. Four timer and switch designs were run
+(bias_dac_settle.py, tt, schematic, and the model bench at ss).
+
+.. list-table:: Bypass attempts
+   :header-rows: 1
+
+   * - attempt
+     - result
+     - cause and fix
+   * - 1: switches 0.3u/0.13u, CT 0.2 pF
+     - start-up 1472 ns, v_fine still drifting at 1.5 us
+     - CF follows vdd up during the supply ramp and has to be discharged
+       to 0.58 V, and the small switches see only 0.6 V of gate drive
+       there, so feed_gate was left at 0.69 V; switches made 2u/0.13u
+   * - 2: switches 2u/0.13u, CT 0.2 pF
+     - feed_gate 6.9 mV from vsg_pgate when the bypass opened (about 300 ns)
+     - the reference itself had only just settled, and the rest decays with
+       RC, about 12 us; CT raised to 0.4 pF
+   * - 3: switches 2u/0.13u, CT 0.4 pF charged by a 0.3u/20u PMOS
+     - feed_gate within 20 uV of vsg_pgate when the bypass opens near 500 ns
+     - the model bench at ss (commit e03bdde) lost the operating point of
+       its -40 C path run at band 25, fine 117 (timestep too small at
+       xreceiver.tail_main), which the cells without the timer pass; gmin
+       stepping pulls timer towards vss while its operating point is at vdd,
+       so the bypass flips during the stepping; tying timer to vdd made the
+       same deck converge
+   * - 4: CT 0.3 pF to vdd, discharged by a 0.15u/40u NMOS (kept)
+     - bypass opens at 480 ns at tt, feed_gate within 30 uV of vsg_pgate;
+       the ss model run converges
+     - timer rests at vss, where gmin pulls it; the supply ramp lifts it
+       through CT, so a supply that rises much slower than 0.4 us leaves
+       the filter unbypassed and the feed settles with RC (about 12 us)
+
+The filter alone takes the reference (MV1 to MV6 and RV, 8.8 nV/sqrt(Hz)
+of v_band at 1 MHz, 7.6 % of its power at the 1.2 GHz set) down to
+0.1 nV/sqrt(Hz), and RF adds 0.9 nV/sqrt(Hz). That moves v_band only from
+32.1 to 30.9 nV/sqrt(Hz), because MPCV and the chain's own mirrors carry
+most of the rest.
+
+23. Band chain sized for noise
+------------------------------
+
+With the reference filtered, the chain's own devices set the line noise,
+mostly by channel thermal noise (at 1 MHz, 25.3 of the 32.1 nV/sqrt(Hz) of
+v_band, against 14.3 of flicker and 13.5 of induced gate noise). The mirrors
+sit near weak inversion (gm / I of 16 to 18 for the NMOS and 11 to 12 for
+the PMOS stages), where each device's relative current noise falls only
+with its current. The table ranks the leading devices on v_band at 1 MHz,
+band 19, fine 128 (bias_dac_noise.py, tt, schematic), before on the cells
+of commit a14e688 and after on the kept design (commit b2c2e8a).
+
+.. list-table:: v_band noise at 1 MHz by device
+   :header-rows: 1
+
+   * - before
+     - nV/sqrt(Hz), share
+     - after
+     - nV/sqrt(Hz), share
+   * - MNBR
+     - 11.6, 13.1 %
+     - MNBR
+     - 11.6, 28.6 %
+   * - MPCV
+     - 10.5, 10.7 %
+     - MPA
+     - 6.7, 9.4 %
+   * - MPD1
+     - 9.4, 8.5 %
+     - MPCV
+     - 6.2, 8.2 %
+   * - MPO3
+     - 9.1, 8.0 %
+     - MPD1
+     - 5.9, 7.3 %
+   * - MPD3
+     - 8.9, 7.8 %
+     - MPO3
+     - 5.6, 6.5 %
+   * - MND0
+     - 8.4, 6.9 %
+     - MPD3
+     - 5.6, 6.5 %
+   * - MPO1
+     - 8.0, 6.3 %
+     - MND0
+     - 5.3, 5.8 %
+   * - MNO0
+     - 7.8, 5.9 %
+     - MPO1
+     - 5.0, 5.3 %
+   * - MND4
+     - 7.7, 5.7 %
+     - MNO0
+     - 4.8, 5.0 %
+   * - MPA
+     - 6.7, 4.3 %
+     - MND4
+     - 4.7, 4.6 %
+   * - MV1, MV3, MV6, MV5, RV, MV4
+     - 8.8 together, 7.6 %
+     - reference and RF
+     - 0.9 together, 0.2 %
+
+The chain's feed was raised three times (MPCV 5.4u/1u, about 18 uA at tt)
+and every chain device, cascodes and switches included, was given three
+times its width, so each node keeps its voltage and each bit its ratio. MPD5
+grew with the chain, so the output copies (MPA, MPF, MPR, MPDUMP, MPINJ)
+keep their currents. The table gives the attempts (band 19, fine 128, tt,
+schematic; power is bias_dac's supply current at those codes).
+
+.. list-table:: Chain attempts, filter in place
+   :header-rows: 1
+
+   * - attempt
+     - v_band at 1 MHz
+     - v_fine at 1 MHz
+     - power
+     - start-up
+   * - 0: filter alone
+     - 30.9 nV/sqrt(Hz)
+     - 26.6 nV/sqrt(Hz)
+     - 0.405 mW
+     - not run
+   * - 1: chain twice, L 4u (MPCV and MV6 at L 2u)
+     - 23.8 nV/sqrt(Hz)
+     - 20.3 nV/sqrt(Hz)
+     - 0.467 mW
+     - not run
+   * - 2: chain three times, L 4u
+     - 20.9 nV/sqrt(Hz)
+     - 17.6 nV/sqrt(Hz)
+     - 0.562 mW
+     - 647 ns at tt, 915 ns at ss
+   * - 3: chain four times, L 4u (MPCV and MV6 at L 2u)
+     - 19.4 nV/sqrt(Hz)
+     - 16.2 nV/sqrt(Hz)
+     - 0.613 mW
+     - not run
+   * - 4: chain three times, mirrors at L 2u and 1.5 times their width
+     - 21.7 nV/sqrt(Hz)
+     - 18.2 nV/sqrt(Hz)
+     - 0.562 mW
+     - 431 ns at tt, 662 ns at ss, 290 ns at ff
+   * - 5: as 4, NMOS mirrors 1.875 times their width (kept)
+     - 21.7 nV/sqrt(Hz)
+     - 18.3 nV/sqrt(Hz)
+     - 0.563 mW
+     - 438 ns at tt, 668 ns at ss, 296 ns at ff
+
+Attempt 1 moved MV6 and MPCV to L 2u for flicker, which cut the feed by
+6 % through the ratio of unequal lengths, so MPCV stays at MV6's 1u.
+Attempt 3 passes the 0.6 mW budget at the 1.2 GHz codes for 0.6 dB.
+Attempt 2 delayed the start-up, which runs stage by stage (about 50 ns
+each) while the stage current charges 4u gates, and CF added about 80 ns
+at the reference. At L 2u each stage has half the gate area per unit of
+current, so the start-up and the band settling are faster than before the
+rework, for 0.3 dB of noise, mostly flicker of the shorter mirrors.
+
+Attempt 4 kept the stage ratios at tt and ff within 0.3 %, but at ss the
+chain's output fell 2.4 % at band 0 and 1.7 % at band 31 against the L 4u
+chain (DC operating points, schematic). At ss the input cascodes work in
+triode (entry 3), the diodes sit 50 to 60 mV below their copies in Vds,
+and the gain that this mismatch gave each NMOS stage fell from 2.8 to 2.1
+% at L 2u. The oscillator ran 1.2 % slower at ss, the model bench chose
+other codes, and cold_start at ss rose from 18.5 to 20.6 us (model bench,
+commit ed570fc, schematic block runs), past its 20 us limit. NMOS mirrors
+1.25 times wider (attempt 5) bring the chain's output within +0.3, -0.3 and
++0.3 % of the L 4u chain at tt, ss and ff over bands 0, 16 and 31, and
+cold_start at ss back to 18.2 us.
+
+24. Bias-line noise after the filter and the chain rework
+---------------------------------------------------------
+
+The table compares the cells of commit a14e688 with the kept design
+(entries 22 and 23) at each corner's 1.2 GHz set of the model bench (tt
+band 19, ss band 27, ff band 10, fine 128), on the schematic. The line
+noise is at 1 MHz, from bias_dac_noise.py and from the model's whole-block
+deck, and the phase noise is the model's estimate at 1 MHz offset from a
+0.6 GHz output.
+
+.. list-table:: Bias lines and phase noise at the 1.2 GHz set
+   :header-rows: 1
+
+   * - figure
+     - tt, before
+     - tt, after
+     - ss, after
+     - ff, after
+   * - v_band, bias_dac alone / whole block
+     - 32.1 / 32.1 nV/sqrt(Hz)
+     - 21.7 / 21.8 nV/sqrt(Hz)
+     - 31.8 / 31.8 nV/sqrt(Hz)
+     - 15.7 / 15.7 nV/sqrt(Hz)
+   * - v_fine, bias_dac alone / whole block
+     - 27.7 / 27.7 nV/sqrt(Hz)
+     - 18.3 / 18.3 nV/sqrt(Hz)
+     - 26.9 / 26.9 nV/sqrt(Hz)
+     - 13.2 / 13.2 nV/sqrt(Hz)
+   * - source bias_dac
+     - -79.1 dBc/Hz
+     - -82.3 dBc/Hz
+     - -81.8 dBc/Hz
+     - -83.4 dBc/Hz
+   * - total
+     - -79.0 dBc/Hz
+     - -82.0 dBc/Hz
+     - -81.6 dBc/Hz
+     - -83.0 dBc/Hz
+   * - jitter_injection, worst of three sets
+     - 8.24 ps
+     - 7.98 ps
+     - 9.42 ps
+     - 8.59 ps
+   * - jitter_fallback, worst of three sets
+     - 90.2 ps
+     - 72.9 ps
+     - 61.7 ps
+     - 59.5 ps
+
+At ss the lines before the rework gave -78.1 dBc/Hz from bias_dac and
+-78.0 in total at the same set, and 12.0 ps with injection. The free-running
+phase noise misses the -86 dBc/Hz aimed at by 4 dB at tt, and the bias
+lines still set it. After the filter the line noise is the chain's and the
+tails' own diode's: MNBR alone gives 11.6 of the 21.7 nV/sqrt(Hz) on v_band
+and MNFR 6.8 of the 18.2 on v_fine at tt. Even with the chain and MPA
+silent, v_band would fall only 5.4 dB, and the lines would stay about 6 dB
+above the other sources (-93.9 dBc/Hz together at tt), so the rest has to come
+from MNBR and MNFR sized with the ilo's tails, or from a lower gain from
+line to frequency in the ilo. The fine DAC has no reference of its own
+that band writes leave alone (its branch and its sink reference both copy
+chain5), so it is filtered through the feed, with the band chain.
+
+The two lines share the chain, so their noise is largely correlated, while
+the model adds them as independent sources. The bias_dac source could then
+be up to 2 to 3 dB above the figures here, if both gains have the same
+sign. This was not changed.
+
+The faster chain settles after a band step, to 0.1 % of frequency, within
+BAND_TT ns at tt, 160 ns at ss and BAND_FF ns at ff (band_settle.py,
+slowest of the six steps, against 230, 336 and 166 ns before), so the
+band waits of 200 ns and 107 ns at a 1.2 GHz clock hold at tt and ff, and
+at ss the 200 ns wait holds while single steps take 95 to 101 ns. The
+start-up takes 438, 668 and 296 ns at tt, ss and ff (564, 777 and 418
+before), still above 0.5 us at ss. The full-scale fine step from code 129
+to 0 at ss settles in 22.6 ns (22.0 before). bias_dac draws 0.563 mW at
+the tt 1.2 GHz codes (0.405 before) and 0.978 mW at band 31 (0.673
+before), within the 0.6 mW budget at the 1.2 GHz codes only.
