@@ -800,8 +800,8 @@ default and lists twelve devices.
 The chain's feed transistor MPCV now takes its gate from feed_gate, which
 RF (rppd, about 3 MOhm) and CF (cap_cmim, about 4 pF to vdd) filter at
 13 kHz from vsg_pgate. Band writes do not move this node. A transmission
-gate (MNFB, MPFB) shorts RF until a timer (MPT charging CT, two inverters)
-opens it after the supply rises. Four timer and switch designs were run
+gate (MNFB, MPFB) shorts RF until a timer (CT, which the supply ramp lifts
+and MNT discharges, and two inverters) opens it after the supply rises. Four timer and switch designs were run
 (bias_dac_settle.py, tt, schematic, and the model bench at ss).
 
 .. list-table:: Bypass attempts
@@ -1039,10 +1039,11 @@ be up to 2 to 3 dB above the figures here, if both gains have the same
 sign. This was not changed.
 
 The faster chain settles after a band step, to 0.1 % of frequency, within
-BAND_TT ns at tt, 160 ns at ss and BAND_FF ns at ff (band_settle.py,
+72 ns at tt, 160 ns at ss and 55 ns at ff (band_settle.py,
 slowest of the six steps, against 230, 336 and 166 ns before), so the
-band waits of 200 ns and 107 ns at a 1.2 GHz clock hold at tt and ff, and
-at ss the 200 ns wait holds while single steps take 95 to 101 ns. The
+band waits of 200 ns and 107 ns at a 1.2 GHz clock hold at tt and ff. At
+ss the 200 ns wait holds, and single steps take 95 to 101 ns, but the 15
+to 16 carry and the step of eight take 160 ns, past the 107 ns wait. The
 start-up takes 438, 668 and 296 ns at tt, ss and ff (564, 777 and 418
 before), still above 0.5 us at ss. The full-scale fine step from code 129
 to 0 at ss settles in 22.6 ns (22.0 before). bias_dac draws 0.563 mW at
