@@ -191,29 +191,29 @@ set filetype=ascii
 """
 
 
-def bias_noise_deck(setup, params, instants, receiver=True):
-    """Noise of v_band, v_fine and the receiver output, core held at one instant.
+def bias_noise_deck(setup, params, instants, fine_weight, receiver=True):
+    """Noise of the bias lines and the receiver output, core held at one instant.
 
-    The receiver's bias does not follow the codes, so its run can be left out
-    for all but one set.
+    v_band and v_fine share the reference and the band chain, so their noise
+    is taken together, as v_band plus fine_weight times v_fine, the two
+    lines weighted by their gains into the tails. The receiver's bias does
+    not follow the codes, so its run can be left out for all but one set.
     """
     body = blocks.oscillator_block(params["band"], params["fine"], setup["vdd"],
                                    blocks.quiet_pins(), inj_en=False)
     body += "\n" + held_core(instants) + "\nvnoise_in noise_in 0 dc 0 ac 1\nrnoise_in noise_in 0 1k"
+    body += f"\ne_lines_band lines_band 0 v_band 0 1\ne_lines lines lines_band v_fine 0 {fine_weight:.6g}"
     text = blocks.deck(setup, "bias line and receiver noise", body)
     rx = """noise v(rx_p, rx_n) vnoise_in dec 5 1e5 2e10
-setplot noise5
+setplot noise3
 write noise_receiver.raw
 """ if receiver else ""
     return text + f""".control
 set num_threads=1
 set filetype=ascii
-noise v(v_band) vnoise_in dec 5 1e3 1e9
+noise v(lines) vnoise_in dec 5 1e3 1e9
 setplot noise1
-write noise_v_band.raw
-noise v(v_fine) vnoise_in dec 5 1e3 1e9
-setplot noise3
-write noise_v_fine.raw
+write noise_lines.raw
 {rx}.endc
 .end
 """
@@ -252,7 +252,6 @@ def oscillator_noise(setup, params, tuning, rx_slew, instants, curves, receiver=
             old.unlink()
     tag = f"{params['f_ref'] / 1e9:.2f}g"
     blocks.spice(setup, f"noise_{tag}", noise_deck(setup, bias, instants))
-    blocks.spice(setup, f"bias_noise_{tag}", bias_noise_deck(setup, params, instants, receiver))
 
     senses = []
     for index in range(INSTANTS):
@@ -318,16 +317,20 @@ def oscillator_noise(setup, params, tuning, rx_slew, instants, curves, receiver=
     # Bias lines: the probe resistor's 4kTR gives the gain from line to tail.
     # A rising line draws more tail current, which is charge out of the node.
     probe = 4 * BOLTZMANN * (273.15 + blocks.header_temperature(setup)) * PROBE
-    gains = {}
+    gains, weights = {}, {}
     for line in ("v_band", "v_fine"):
         name = _find(senses[0]["tail_i"], f"rprobe_{line}")
         gain = np.sqrt(np.array([senses[index]["tail_i"][name][0]
                                  for index in range(INSTANTS)]) / probe)
         gains[line] = -common(gain) / (2 * np.pi)
-        data = read_noise(run / f"noise_{line}.raw")
-        frequency, density = data["frequency"], data["onoise_spectrum"] ** 2
-        line_noise = 10 ** np.interp(np.log10(OFFSETS), np.log10(frequency), np.log10(density))
-        rates["bias_dac"] = rates.get("bias_dac", 0.0) + common(gain) ** 2 * line_noise
+        weights[line] = common(gain)
+    blocks.spice(setup, f"bias_noise_{tag}",
+                 bias_noise_deck(setup, params, instants, weights["v_fine"] / weights["v_band"],
+                                 receiver))
+    data = read_noise(run / "noise_lines.raw")
+    frequency, density = data["frequency"], data["onoise_spectrum"] ** 2
+    line_noise = 10 ** np.interp(np.log10(OFFSETS), np.log10(frequency), np.log10(density))
+    rates["bias_dac"] = weights["v_band"] ** 2 * line_noise
 
     for group, rate in rates.items():
         add(group, 10 * np.log10(rate / (2 * np.pi * OFFSETS) ** 2 / 2))
