@@ -13,7 +13,7 @@ The plan was reviewed before design work by reviewers who had no part in it,
 a second reading of the plan found three more cases (S1 to S3), the
 review of the first whole loop found L1 to L7, a reading of the work
 that followed it found W1 to W5, and the review of the corners found V1
-to V12 and P1 to P5, of which V1, V9 and P3 are in the table so far. Each
+to V12 and P1 to P5, of which V1 to V6, V9, P1 to P3 and P5 are in the table so far. Each
 finding below has its failing case, its severity, the fix taken or the reason
 for none, and the test or run that covers it. Where the covering run is not
 built yet, the last column names the part of the work that brings it, and the
@@ -354,6 +354,64 @@ item stands in signoff/pending.
      - Rows lock_range, lock_range_stretch, lock_range_max and
        centring_transistors in the sign-off report of the CI run of commit
        a7421db, at tt, ss and ff.
+   * - V2
+     - The fallback loop runs at 0.35 to 0.83 MHz, so the oscillator's
+       flicker-shaped noise gives 63 to 90 ps in fallback against 25.
+     - serious
+     - Open. Each stage of the ilo now has a proportional tail on the new
+       port prop (P1), and the bias lines' noise fell by about 2 dB (P5);
+       the logic that drives prop and the gains for 1.5 to 2 MHz come with
+       the loop work that follows.
+     - Rows bandwidth_fallback and jitter_fallback (model bench, every
+       corner); signoff/pending, jitter_fallback.
+   * - V3
+     - The core's flicker puts the phase noise near -80 dBc/Hz at 1 MHz
+       (0.6 GHz, tt) and jitter_injection at 12.0 ps at ss.
+     - serious
+     - The estimate by source shows the bias lines, not the core, setting
+       the total: every core source lies 19 dB or more below it at tt.
+       Longer loads and pairs cost the top band at ss (0.41 GHz), and
+       degenerated, triode or longer tails gave nothing that shows in the
+       total (ilo failure notes 16 to 19). The pull-ups went to 0.26 um for
+       the I/Q error (V5), and the bias lines were rebuilt (P5).
+     - The model bench's phase noise at 1 MHz by source (printed for each
+       frequency set) and row jitter_injection at every corner.
+   * - V4
+     - The estimate took 197 nV/sqrt(Hz) on v_band from the whole block's
+       .noise, against 63.5 from bias_dac alone.
+     - moderate
+     - Traced: the two figures came from different cells. On the same
+       cells the two decks agree within 1.5 % (bias_dac failure note 21).
+       The estimate now takes v_band and v_fine in one .noise, weighted by
+       their gains into the tails, because both carry the band chain's
+       noise; the bias_dac source rose by 1.2 dB at tt against the sum of
+       the two taken apart.
+     - benches/bias_dac/bias_dac_noise.py against the model bench's
+       bias-line deck at the same codes.
+   * - V5
+     - 3 of 20 samples above 4 deg at tt, the oscillator's share the
+       larger.
+     - serious
+     - Each device group's share was measured with mismatch in that group
+       alone (quadrature failure note 8): pull-ups, converter input pairs
+       and tails lead. The pull-ups went from 3/0.13 to 6/0.26 um, whose
+       length sigma weighed most, and the converter's devices to twice
+       their width. Stronger pull-ups took the duty past 47 %, and larger
+       pairs or tails cost the band ends (notes 9 to 12).
+     - Row iq_error (quadrature bench, 20 samples at tt); signoff/pending,
+       iq_error.
+   * - V6
+     - At ff the locking range lay 0.90 % below and 3.02 % above the
+       free-running frequency.
+     - serious
+     - Cause: the injector's pair ran in triode at the low bands, its gates
+       at 0.05 V, so the clock modulated a conductance between the tails
+       and pulled the mean frequency down by up to 0.63 % while injection
+       was on. The gates are now biased at a third of vdd (injection
+       failure note 14). The bench sets its source from the corner's
+       termination, so the pins see 200 mV at every corner (note 16).
+     - Rows lock_range, lock_range_max and centring_transistors (injection
+       bench, in CI at tt, ss and ff).
    * - V9
      - The band wait was set from 98 to 129 ns of settling measured before
        the bias rework.
@@ -365,6 +423,29 @@ item stands in signoff/pending.
        before the waits are set (signoff/pending, band_wait).
      - benches/bias_dac/band_settle.py at tt, ss, ff and fast, hot and low
        supply (bias_dac failure note 20); row cold_start.
+   * - P1
+     - Through the synchronisers the bang-bang loop has five detections of
+       latency, which keeps its bandwidth under about 0.9 MHz for 8 ps of
+       dither.
+     - serious
+     - Each ilo stage has a proportional tail, 1/1200 of the fine tail,
+       switched at its source by prop. Its step is 0.019 to 0.029 % over
+       the bands and corners and settles within the first oscillator cycle
+       after a prop edge (tuning bench; ilo failure note 20). The block runs
+       give the model its prop_step. The clk_det path in the logic comes
+       with the loop work that follows.
+     - The tuning bench's prop_step and prop_settle figures at every
+       corner; rows bandwidth_fallback and jitter_fallback once the logic
+       drives prop.
+   * - P2
+     - A filter on v_band would slow every band write to 1 to 7 us.
+     - serious
+     - The filter sits at the gate of the chain's feed device (about
+       3 MOhm and 4 pF, 13 kHz), bypassed by a self-timed switch for the
+       first 480 ns; the chain was rebuilt at three times the current, and
+       the slowest band step now settles in 72, 160 and 55 ns at tt, ss and
+       ff against 230, 336 and 166 (bias_dac failure notes 22 to 24).
+     - benches/bias_dac/band_settle.py at tt, ss and ff; row cold_start.
    * - P3
      - The timing-capacitor fault made the cell faster, which a row with a
        floor cannot catch.
@@ -375,3 +456,13 @@ item stands in signoff/pending.
        tuning (ilo failure note 15).
      - Fault timing_capacitor in signoff/ilo.toml: 0.201, 0.132 and
        0.326 GHz at tt, ss and ff against 0.6 GHz (schematic), caught.
+   * - P5
+     - Twice the length in the core alone would leave the phase noise short
+       of -86 dBc/Hz.
+     - serious
+     - Worked source by source: the bias lines set the total, so the
+       reference was filtered (P2) and the chain rebuilt, which took the
+       total from -79.0 to about -81 dBc/Hz at tt. The core's own attempts
+       are in ilo failure notes 16 to 19.
+     - The model bench's phase noise at 1 MHz by source;
+       signoff/pending, phase_noise.

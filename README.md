@@ -8,7 +8,7 @@ The signal path runs from the forwarded-clock pins to the outputs, and the loop 
 
 ```
 in_p/in_n --> receiver --rx_p/n--> injector --tail_i/tail_q--> ilo (I and Q stages) --osc_*--> quad_converter --> clock_gate --> quad_driver --> out_i_p/n, out_q_p/n
-(2 x 50 ohm)    |                     ^ inj_en                   ^ v_band, v_fine              | tap_i, tap_q (never gated)
+(2 x 50 ohm)    |                     ^ inj_en                   ^ v_band, v_fine, prop        | tap_i, tap_q (never gated)
                 | ref_cmos            |                          |                             +--> div8 --> clk_logic (osc / 8)
                 v                     |                       bias_dac <-- band, fine          |
               div16 --div_ref--> delay_trim --strobe--> detector (I and Q samplers) <----------+
