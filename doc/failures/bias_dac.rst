@@ -1049,3 +1049,199 @@ before), still above 0.5 us at ss. The full-scale fine step from code 129
 to 0 at ss settles in 22.6 ns (22.0 before). bias_dac draws 0.563 mW at
 the tt 1.2 GHz codes (0.405 before) and 0.978 mW at band 31 (0.673
 before), within the 0.6 mW budget at the 1.2 GHz codes only.
+
+25. Chain mirrors toward strong inversion
+-----------------------------------------
+
+The chain's mirrors were moved toward strong inversion at the same current,
+to lower each tail's relative channel noise. Fingers were removed in whole
+thirds so that the finger width and the bit ratios stay as they are. The
+line noise is at 1 MHz at band 19, fine 128 (bias_dac_noise.py, tt), the
+chain output is MPA's current against the design of entry 24 (DC operating
+points at bands 0, 19 and 31, fine 128), and the band step is the time for
+v_band to come within 0.1 mV after band 16 to 17 and 15 to 16 on
+bias_dac alone at ss (98 and 161 ns on the design of entry 24, which
+tracks the oscillator's settling in make settling within 5 ns). The table
+gives the attempts (schematic).
+
+.. list-table:: Attempts on the chain's inversion level (21.7 and 18.3 nV/sqrt(Hz) before)
+   :header-rows: 1
+
+   * - attempt
+     - v_band, v_fine at 1 MHz
+     - result
+     - cause and fix
+   * - 1: every chain mirror at L 6u and a third of its fingers (same
+       gate area), output copies at L 4u and half their fingers
+     - 17.2, 14.1 nV/sqrt(Hz)
+     - NMOS mirrors 43 to 84 mV in triode at tt, chain output 4.4 % low
+       at tt
+     - gm / I fell to 7.6 (NMOS) and 3.9 (PMOS), and the cascode bias
+       leaves no room for the larger Vdsat; dropped
+   * - 2: NMOS stages 0 and 2 at L 6u, stage 4 at L 3u, PMOS stages at
+       L 4u, output copies at L 4u with all fingers, MNBB at L 4u and
+       MPBB at L 3u to lift the cascode bias, MPCV 5.64u (commit 08c8b03)
+     - 18.2, 15.0 nV/sqrt(Hz)
+     - model bench at tt: -84.6 dBc/Hz in total and -84.9 from bias_dac
+       at the 1.2 GHz set, jitter_injection 6.12 ps, jitter_fallback
+       47.5 ps, cold_start 17.4 us; tuning rows met at ss, tt and ff;
+       but band settling at ss 174 ns for the slowest step (160 before)
+       and 150 to 160 ns for one band (95 to 101 before)
+     - each stage kept its gate area at a third of its gm, so its pole
+       fell about 2.5 times and a one-band step outlasts the 107 ns wait;
+       the model run at ss stalled at its -40 C path run and was stopped;
+       dropped
+   * - 3: as 2, with MV6 and MPCV at L 3u (MPCV 6.1u)
+     - 17.6, 14.5 nV/sqrt(Hz)
+     - chain output within 1.5 %
+     - not run further, as 2 was dropped
+   * - 4: as 3, output copies at L 6u
+     - 17.4, 14.3 nV/sqrt(Hz)
+     - chain output 6.9 % low at band 31 at tt and 11.1 % at ss
+     - MPD5's larger Vsg puts MNC4 in triode; dropped
+   * - 5: as 3, PMOS stages at L 6u
+     - 17.2, 14.1 nV/sqrt(Hz)
+     - chain output 4.2 % low at band 31 at ss, PMOS mirrors 37 to 76 mV
+       in triode at ff
+     - no headroom; dropped
+   * - 6: as 3, MNDAC and the sink units at L 2u
+     - 17.6, 14.3 nV/sqrt(Hz)
+     - 0.2 nV/sqrt(Hz) on v_fine
+     - not worth the sink cascodes' headroom; dropped
+   * - 7: every chain mirror at a third of its fingers, L 2u, MV6 and MPCV
+       at L 3u, bias as in 2
+     - 19.7, 16.4 nV/sqrt(Hz)
+     - band steps 70 and 142 ns
+     - a smaller gate area keeps the poles, and flicker of the chain is
+       small at 1 MHz (MNBR gives 9.3 of its own 11.6 nV/sqrt(Hz) as
+       flicker); kept as the basis of 8
+   * - 8: as 7 at L 3u, stage 4 at L 2u (commit 20d186a)
+     - 18.9, 15.7 nV/sqrt(Hz)
+     - band steps 90 and 66 ns; model bench at tt: -83.8 dBc/Hz in total,
+       -84.1 from bias_dac; but the full-scale fine step at ss settles in
+       29.6 ns (22.6 before, fine wait 27 ns) and the start-up at ss takes
+       750 ns (668 before)
+     - the lifted bias_ncas also biases the sink cascodes MNFC and MNDC
+       (25.3 ns with MNBB at L 2u), and MV6 at L 3u adds 80 ns to the
+       start-up (670 ns at L 1u); dropped
+   * - 9: as 8 with the cascode bias of entry 24
+     - 18.9, 15.7 nV/sqrt(Hz)
+     - chain output 4 to 6 % low at ss
+     - the NMOS mirrors lose the gain of entry 23 at ss; dropped
+   * - 10: PMOS stages only, a third of their fingers at L 3u, MPBB at
+       L 3u (kept)
+     - 20.5, 17.1 nV/sqrt(Hz)
+     - chain output within 0.7 % at every corner, band steps 97 and
+       103 ns, fine step and start-up as before
+     - see entry 26
+   * - 11: as 10, NMOS stages at a third of their fingers, L 2u
+     - 19.9, 16.7 nV/sqrt(Hz)
+     - chain output 7 % low at band 0 at ss, fine step 25.5 ns at ss
+     - without a lifted cascode bias the NMOS mirrors run into triode;
+       dropped
+   * - 12: as 10, NMOS stage 0 alone at a third of its fingers
+     - 20.2, 16.9 nV/sqrt(Hz)
+     - chain output 2.8 % low at ss
+     - too little for the shift; dropped
+   * - 13: as 10, MV6 and MPCV at L 2u (MPCV 5.7u)
+     - 20.0, 16.7 nV/sqrt(Hz)
+     - start-up at ss 702 ns
+     - slower start-up; dropped
+   * - 14: as 10, output copies at half their fingers
+     - 20.2, 16.9 nV/sqrt(Hz)
+     - MNC4 93 mV in triode at band 31 at ss, chain output 2.9 % low at
+       band 31 at ff
+     - dropped
+
+The NMOS mirrors need a higher cascode bias to leave their diodes in
+saturation at a gm / I below about 12, and bias_ncas is shared with the
+fine DAC's sink cascodes, whose settling it slows. A cascode bias of the
+chain's own would let the NMOS stages follow attempt 8.
+
+26. Bias-line noise with the PMOS stages in stronger inversion
+--------------------------------------------------------------
+
+Attempt 10 of entry 25 was kept. The PMOS stages' diodes, copies and bit
+fingers (MPD1, MPO1, MPE1, MPD3, MPO3, MPE3) keep a third of their fingers
+at L 3u, so their gm / I falls from 11.8 and 12.6 to 6.1 and 6.6 at
+band 19, fine 128, tt, and MPBB at L 3u lowers bias_pcas to keep the
+diodes in saturation. The NMOS stages, the feed and the output copies are
+as in entry 24. The table compares the kept design with entry 24 at each
+corner's 1.2 GHz set of the model bench (tt band 19, ss band 27, ff
+band 10, fine 128), on the schematic (model bench under signoff sim,
+commit 55faf5a).
+
+.. list-table:: Bias lines and phase noise at the 1.2 GHz set
+   :header-rows: 1
+
+   * - figure
+     - tt, before
+     - tt, after
+     - ss, after
+     - ff, after
+   * - v_band at 1 MHz, bias_dac alone
+     - 21.7 nV/sqrt(Hz)
+     - 20.5 nV/sqrt(Hz)
+     - 29.6 nV/sqrt(Hz)
+     - 15.1 nV/sqrt(Hz)
+   * - v_fine at 1 MHz, bias_dac alone
+     - 18.3 nV/sqrt(Hz)
+     - 17.1 nV/sqrt(Hz)
+     - 25.0 nV/sqrt(Hz)
+     - 12.6 nV/sqrt(Hz)
+   * - source bias_dac
+     - -82.3 dBc/Hz
+     - -83.3 dBc/Hz
+     - -82.3 dBc/Hz
+     - -84.8 dBc/Hz
+   * - total
+     - -82.0 dBc/Hz
+     - -83.1 dBc/Hz
+     - -82.1 dBc/Hz
+     - -84.5 dBc/Hz
+   * - jitter_injection, worst of three sets
+     - 7.98 ps
+     - 8.35 ps
+     - 10.9 ps
+     - 7.22 ps
+   * - jitter_fallback, worst of three sets
+     - 72.9 ps
+     - 56.0 ps
+     - 63.0 ps
+     - 50.8 ps
+   * - cold_start
+     - not recorded
+     - 17.4 us
+     - 18.4 us
+     - 17.7 us
+
+The free-running phase noise still misses the -86 dBc/Hz aimed at, by
+2.9 dB at tt. The remaining line noise is mostly the tails' own diodes
+and the parts this rework left alone: MNBR gives 11.6 of the 20.5
+nV/sqrt(Hz) on v_band (9.3 of it flicker), MPA 6.7, and the NMOS stages
+3.6 to 4.2 each. jitter_injection at tt rose from 7.98 to 8.35 ps while
+the oscillator's share fell, because the bang-bang dither of the model
+run changes with the codes that the logic picks. cold_start at ff fell
+from 19.9 to 17.7 us. At ss the total rose from -81.6 to -82.1 dBc/Hz, but
+jitter_injection rose from 9.42 to 10.9 ps, past its 10 ps limit, at the
+1.0 GHz set: the model's locking range there came out at 1.24 % and its
+injection bandwidth at 6.6 MHz, so the oscillator's share with injection
+is 10.7 ps. The chain output at ss moved by less than 0.7 %, so the codes
+that the logic settled on, not the line noise, set this figure; it was
+not traced further.
+
+The tuning rows are met at every corner (tuning bench under signoff sim,
+commit 55faf5a): range_low 0.2259, 0.1656 and 0.3365 GHz and range_high
+0.974, 0.675 and 1.415 GHz at tt, ss and ff, fine_step_max 0.0520, 0.0512
+and 0.0503 %, and fine_range 11.42, 11.22 and 11.20 %. At ss the design
+of entry 24 gives 0.1662 and 0.6777 GHz on the same bench.
+
+After a band step the oscillator settles to 0.1 % of frequency at ss
+within 106 ns for the slowest of the six steps (band_settle.py, against
+160 ns before), and every step now falls within the 107 ns wait at a
+1.2 GHz clock. In make settling at ss the 15 to 16 carry takes 99.5 ns
+(157.6 before), the 16 to 17 step 93.3 ns (93.6), and the one-code fine
+steps 6.1 and 3.8 ns (6.0 and 3.5). The full-scale fine step from code
+129 to 0 settles in 5.85, 22.8 and 3.60 ns at tt, ss and ff (5.85, 22.6 and
+3.60 before), and the start-up takes 440, 670 and 297 ns (438, 668 and 296
+before). bias_dac draws 0.560 mW at the tt 1.2 GHz codes (0.563 before).
