@@ -1089,7 +1089,7 @@ gives the attempts (schematic).
        and 150 to 160 ns for one band (95 to 101 before)
      - each stage kept its gate area at a third of its gm, so its pole
        fell about 2.5 times and a one-band step outlasts the 107 ns wait;
-       the model run at ss stalled at its -40 C path run and was stopped;
+       the model run at ss was stopped after 9 minutes in its -40 C path run;
        dropped
    * - 3: as 2, with MV6 and MPCV at L 3u (MPCV 6.1u)
      - 17.6, 14.5 nV/sqrt(Hz)
