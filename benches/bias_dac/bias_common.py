@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -30,16 +31,33 @@ def netlist_include(cells=("bias_dac",)):
 # ----------------------------------------------------------------------------
 
 # Tail devices of both ilo stages on the tuning lines, drains held at a
-# typical tail voltage, plus the rest of the estimated gate load.
-TAIL_LOADS = """\
-vtail tail 0 0.15
-xtbi tail v_band 0 0 sg13_lv_nmos w=48u l=0.26u ng=12 m=1
-xtbq tail v_band 0 0 sg13_lv_nmos w=48u l=0.26u ng=12 m=1
-xtfi tail v_fine 0 0 sg13_lv_nmos w=36u l=0.26u ng=12 m=1
-xtfq tail v_fine 0 0 sg13_lv_nmos w=36u l=0.26u ng=12 m=1
-cband v_band 0 190f
-cfine v_fine 0 45f
-"""
+# typical tail voltage, plus the rest of the estimated gate load. The sizes
+# are read from the ilo's netlist, so the load follows the cell.
+TAIL_DEVICES = {"v_band": "XMBAND", "v_fine": "XMFINE"}
+TAIL_WIRES   = {"v_band": "190f", "v_fine": "45f"}
+
+
+def ilo_netlist_text():
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    path = Path(netlist) if netlist else ROOT / "build/xschem/ilo.spice"
+    if not path.exists():
+        raise common.BenchError(f"missing netlist {path} for the ilo's tail sizes")
+    return path.read_text()
+
+
+def tail_loads():
+    text = ilo_netlist_text()
+    lines = ["vtail tail 0 0.15"]
+    for line, device in TAIL_DEVICES.items():
+        for stage in ("I", "Q"):
+            match = re.search(rf"^{device}_{stage} \S+ {line} \S+ \S+ sg13_lv_nmos (.*)$",
+                              text, re.MULTILINE | re.IGNORECASE)
+            if not match:
+                raise common.BenchError(f"no {device}_{stage} on {line} in the ilo's netlist")
+            lines.append(f"xload_{device[1:].lower()}_{stage.lower()} tail {line} 0 0 sg13_lv_nmos "
+                         f"{match.group(1)}")
+        lines.append(f"cwire_{line} {line} 0 {TAIL_WIRES[line]}")
+    return "\n".join(lines) + "\n"
 
 # Diode-connected NMOS at each current pin, as in the receiver and the injector.
 BIAS_LOADS = """\

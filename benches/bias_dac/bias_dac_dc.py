@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from bias_common import (BIAS_LOADS, TAIL_LOADS, corner_header, netlist_include,  # noqa: E402
+from bias_common import (BIAS_LOADS, tail_loads, corner_header, netlist_include,  # noqa: E402
                          run_ngspice, supply_voltage)
 from sunquad import measure                                                        # noqa: E402
 
@@ -51,7 +51,7 @@ vbandcode band_code 0 0
 vfinecode fine_code 0 0
 {chr(10).join(sources)}
 xdut {' '.join(CODE_SOURCES)} v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-{TAIL_LOADS}
+{tail_loads()}
 {BIAS_LOADS}
 .option reltol=1e-5
 .control

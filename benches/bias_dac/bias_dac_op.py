@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bias_common import (BIAS_LOADS, TAIL_LOADS, ROOT, bits, corner_header,  # noqa: E402
+from bias_common import (BIAS_LOADS, tail_loads, ROOT, bits, corner_header,  # noqa: E402
                          netlist_include, run_ngspice, supply_voltage)
 
 CODE_PINS = [f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
@@ -44,7 +44,7 @@ def deck(header, vdd, band, fine, workdir, found):
 vdd vdd 0 {vdd}
 {sources}
 xbias {' '.join(CODE_PINS)} v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-{TAIL_LOADS}
+{tail_loads()}
 {BIAS_LOADS}
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from bias_common import (BIAS_LOADS, STDCELLS, TAIL_LOADS, bits, corner_header,  # noqa: E402
+from bias_common import (BIAS_LOADS, STDCELLS, tail_loads, bits, corner_header,  # noqa: E402
                          netlist_include, run_ngspice, supply_voltage)
 from sunquad import measure                                                       # noqa: E402
 from sunquad.waveform import read_wrdata                                          # noqa: E402
@@ -59,7 +59,7 @@ vdd vdd 0 pwl(0 0 {RAMP_END} {vdd})
 {band_sources}
 {fine_sources}
 xdut {codes} v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-{TAIL_LOADS}
+{tail_loads()}
 {BIAS_LOADS}
 .option method=trap
 .control
