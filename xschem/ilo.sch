@@ -246,12 +246,12 @@ C {lab_pin.sym} 2140 -480 0 0 {name=l121 lab=pbias}
 C {lab_pin.sym} 2180 -450 0 0 {name=l122 lab=pbias}
 C {lab_pin.sym} 2180 -510 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 2180 -480 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -480 0 0 {name=MINJ_TAIL w=7.2u l=0.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -480 0 0 {name=MINJ_TAIL w=9.6u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 -480 0 0 {name=l125 lab=pbias}
 C {lab_pin.sym} 2720 -450 0 0 {name=l126 lab=inj_src}
 C {lab_pin.sym} 2720 -510 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 2720 -480 0 1 {name=l128 lab=vdd}
-T {injector tail at 0.3 of ibias_inj (7.2 um against MPBIAS's 24 um), which follows the band current; keeps the larger side of the locking range under 2.5 % with the mirrored tails} 2760 -500 0 0 0.2 0.2 {}
+T {injector tail at 0.4 of ibias_inj (9.6 um against MPBIAS's 24 um), which follows the band current; 0.3 left the model's locking range at 1.02 % at ss in band 30, where the slower core puts 0.6 GHz, and the larger side stays under 2.5 % at every corner} 2760 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3640 -480 0 0 {name=RCM_TOP w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3640 -510 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 3640 -450 0 0 {name=l130 lab=gate_cm}

@@ -540,7 +540,10 @@ ikick 0 xdut.osc_ip pwl(0 0 20p 200u 120p 200u 140p 0)
 set num_threads=1
 set xtrtol=7
 * Gmin and source stepping fail on this deck at tt, and the pseudo-transient
-* operating point then converges from the held run's values.
+* operating point then converges from the held run's values. It runs 100 us
+* in 1 us steps, because bias_dac's feed filter (about 12 us) kept a 5 mV
+* error of the failed stepping through the default 10 us.
+optran 1 1 1 1u 100u 0
 option method=trap
 save v(in_p) v(in_n) v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
 + v(xdut.osc_ip) v(xdut.osc_in) v(inj_en) v(gate_en) v(clk_logic) i(vdd)

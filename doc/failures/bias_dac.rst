@@ -1036,7 +1036,8 @@ chain5), so it is filtered through the feed, with the band chain.
 The two lines share the chain, so their noise is largely correlated, while
 the model adds them as independent sources. The bias_dac source could then
 be up to 2 to 3 dB above the figures here, if both gains have the same
-sign. This was not changed.
+sign. The model now takes both lines in one .noise, weighted by their
+gains into the tails, which put the bias_dac source 1.2 dB higher at tt.
 
 The faster chain settles after a band step, to 0.1 % of frequency, within
 72 ns at tt, 160 ns at ss and 55 ns at ff (band_settle.py,

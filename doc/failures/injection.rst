@@ -699,3 +699,22 @@ bench prints the pins measured in each clock's pull-in. A first run read
 carried the unscaled pins of the run before, so that cycle is now left out.
 In the runs of entry 14 the pins read 199.9 to 200.0 mV at every corner
 and clock.
+
+17. Injector tail at 0.4 of ibias_inj
+-------------------------------------
+
+What failed: after the pull-ups went to 0.26 um and the converter to twice
+its width (quadrature failure notes 8 to 12), 0.6 GHz at ss falls in band
+30, and the model's locking range there came to 1.02 % against the 1.0 %
+of row model_lock_range (model bench at ss, injector tail 7.2 um). The
+transistor sides were 1.43 and 1.64 % at tt, 1.25 and 1.46 % at ss and 1.38
+and 1.59 % at ff, with the centre within +0.13 %.
+
+Fix: MINJ_TAIL at 9.6 um, 0.4 of ibias_inj. The injection bench (make
+injection on the cells of this commit, schematic) gives a smaller side of
+1.86, 1.60 and 1.80 % and a larger side of 2.06, 1.97 and 1.99 % at tt,
+ss and ff, with the centre within +0.11 % and the pins at 199.9 to
+200.0 mV. The model's locking range is 1.75, 1.37 and 1.60 %.
+jitter_injection at ss rose from 13.0 to 14.2 ps in the same model runs,
+where the model's injection bandwidth at the 1.2 GHz set is 5.6 MHz against
+18.5 to 21.3 at tt and ff; that difference is not traced.

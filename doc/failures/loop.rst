@@ -480,3 +480,29 @@ whole loop, 258.6 and 258.5 ns                 9.7           9.8
 model under cocotb                             under 0.1     under 0.1
 total                                          12.8          13.0
 =============================================  ============  ============
+
+30. Operating point behind the feed filter
+------------------------------------------
+
+What failed: with bias_dac's feed filter (about 3 MOhm and 4 pF, a 12 us
+time constant, bias_dac failure note 22) the loop bench failed at tt. The
+whole loop's oscillator ran 1.69 % slow from the start, the lock slipped
+and the logic went back to acquisition (state 4) 96 ns after injection
+enable; with that state change allowed it rotated through 740 deg and the
+model settled 568 deg away. ss and ff passed (lock 258 and 265 cycles).
+
+Cause: gmin and source stepping fail on this deck at tt, and the
+pseudo-transient operating point then starts from where they stopped. That
+left feed_gate at 0.588 V against 0.583 V on vsg_pgate, and the default
+pseudo-transient of 10 us in 100 ns steps removed only part of the 5 mV
+before the run began, so v_band sat 1.7 mV low for the whole run. The
+``.ic`` lines from the block run's operating point did not hold it.
+
+Fix: the pseudo-transient runs 100 us in 1 us steps (``optran 1 1 1 1u
+100u 0``). At tt the band error at injection enable is then -0.044 % and
+the lock holds 266 cycles, with a model error of 1.7 % (make loop on a copy
+of the cells of this commit, 9.0 CPU-minutes). Two other settings were
+run at tt: skipping the stepping (``optran 1 0 0``) passed at ss and ff but
+failed the pseudo-transient at tt with a time step too small, and 30 us in
+100 ns steps left a band error of -0.40 % and a model error of 8.9 %. ss
+and ff reach their operating point by stepping, as before.
