@@ -369,7 +369,7 @@ item stands in signoff/pending.
        (0.6 GHz, tt) and jitter_injection at 12.0 ps at ss.
      - serious
      - The estimate by source shows the bias lines, not the core, setting
-       the total: every core source lies 19 dB or more below it at tt.
+       the total: every core source lies 17 dB or more below it at tt.
        Longer loads and pairs cost the top band at ss (0.41 GHz), and
        degenerated, triode or longer tails gave nothing that shows in the
        total (ilo failure notes 16 to 19). The pull-ups went to 0.26 um for
@@ -398,8 +398,9 @@ item stands in signoff/pending.
        length sigma weighed most, and the converter's devices to twice
        their width. Stronger pull-ups took the duty past 47 %, and larger
        pairs or tails cost the band ends (notes 9 to 12).
-     - Row iq_error (quadrature bench, 20 samples at tt); signoff/pending,
-       iq_error.
+     - Row iq_error (quadrature bench, 20 samples at tt): 2 of 20 above
+       4 deg, worst 4.59 deg, on the cells of commit 814ea3b (schematic);
+       signoff/pending, iq_error.
    * - V6
      - At ff the locking range lay 0.90 % below and 3.02 % above the
        free-running frequency.
@@ -409,18 +410,21 @@ item stands in signoff/pending.
        and pulled the mean frequency down by up to 0.63 % while injection
        was on. The gates are now biased at a third of vdd (injection
        failure note 14). The bench sets its source from the corner's
-       termination, so the pins see 200 mV at every corner (note 16).
+       termination, so the pins see 200 mV at every corner (note 16). The
+       injector tail is now 0.4 of ibias_inj (note 17).
      - Rows lock_range, lock_range_max and centring_transistors (injection
-       bench, in CI at tt, ss and ff).
+       bench, in CI at tt, ss and ff): sides 1.60 to 2.06 %, centre within
+       +0.11 % on the cells of commit 814ea3b (schematic).
    * - V9
      - The band wait was set from 98 to 129 ns of settling measured before
        the bias rework.
      - serious
-     - Open. The settling was measured again on the reworked chain: 230,
-       336 and 166 ns at tt, ss and ff for the slowest step, so the waits
-       would need 32 strobes at a 1.2 GHz forwarded clock, which take a
-       cold start at 0.8 GHz past 20 us at ff. The chain is to be sped up
-       before the waits are set (signoff/pending, band_wait).
+     - Open. On the reworked chain the slowest step took 230, 336 and
+       166 ns at tt, ss and ff. With the filtered reference and the chain
+       at three times the current it takes 72, 106 and 55 ns (P2), so the
+       waits hold at a 1.2 GHz forwarded clock, at ss by 1 ns only; the
+       waits are set with margin in the loop work that follows
+       (signoff/pending, band_wait).
      - benches/bias_dac/band_settle.py at tt, ss, ff and fast, hot and low
        supply (bias_dac failure note 20); row cold_start.
    * - P1
@@ -462,7 +466,7 @@ item stands in signoff/pending.
      - serious
      - Worked source by source: the bias lines set the total, so the
        reference was filtered (P2) and the chain rebuilt, which took the
-       total from -79.0 to about -81 dBc/Hz at tt. The core's own attempts
+       total from -79.0 to -82.5 dBc/Hz at tt (-81.1 at ss, -83.2 at ff). The core's own attempts
        are in ilo failure notes 16 to 19.
      - The model bench's phase noise at 1 MHz by source;
        signoff/pending, phase_noise.

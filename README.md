@@ -22,44 +22,44 @@ The design calibrates itself in the model and locks on transistors: the sequence
 
 ### 2.1 Rows judged in CI
 
-The table lists the rows judged by the sign-off configurations and their figures in the CI run of section 2.3 (commit a7421db), with the bench that makes each.
+The table lists the rows judged by the sign-off configurations and their figures on the cells of commit 814ea3b, each bench run by hand at one corner (`signoff sim` for tuning, quadrature, fallback and ilo_alone, the make targets `injection`, `model-bench` and `loop` for the others, which run the same scripts outside signoff). The loop at tt comes from `make loop` on a copy of those cells; the loop at ss and ff ran with the pseudo-transient of loop failure note 30 skipped, which those corners do not reach because their stepping converges. The CI run of section 2.3 judged the same rows again.
 
 | row | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| range_low, band 0 fine 0 | 0.237 GHz | 0.167 GHz | 0.366 GHz | at most 0.40 GHz | tuning bench, schematic |
-| range_high, band 31 fine 255 | 1.102 GHz | 0.754 GHz | 1.656 GHz | at least 0.60 GHz | tuning bench, schematic |
-| band_overlap | 62.1 % | 46.3 % | 60.4 % | at least 20 % | tuning bench, schematic |
-| fine_step_min | 0.0410 % | 0.0419 % | 0.0398 % | at least 0.03 % | tuning bench, schematic |
-| fine_step_max | 0.0536 % | 0.0534 % | 0.0525 % | at most 0.06 % | tuning bench, schematic |
-| fine_range | 12.45 % | 12.68 % | 12.10 % | at least 10 % | tuning bench, schematic |
-| lock_range, smaller side | 1.37 % | 1.46 % | 0.81 % (missed) | at least 1.0 % (2.0 % stretch) | injection bench, schematic, injector tail 0.3 of ibias_inj |
-| lock_range_max, larger side | 2.23 % | 1.89 % | 3.00 % (missed) | at most 2.5 % | injection bench, schematic |
-| centring_transistors | +0.42 % | +0.16 % | +1.12 % (missed) | within 0.5 % | injection bench, schematic |
-| pin amplitude of the forwarded clock | 201.5 to 201.9 mV | 209.8 to 210.2 mV | 193.3 to 194.3 mV | 200 mV peak-to-peak differential | injection bench, 2 x 50 ohm source, schematic |
-| model_lock_range | 1.56 % | 1.36 % | 1.31 % | at least 1.0 % | model bench, model on schematic block runs |
-| centring | 0.090 % | 0.194 % | 0.364 % | within 0.5 % | model bench with the logic |
-| drift_centring | 0.747 % (missed) | 1.330 % (missed) | 1.388 % (missed) | within 0.5 % | model bench with the logic, path delays from runs at -40 and 125 C |
-| jitter_injection | 8.24 ps | 12.0 ps (missed) | 10.7 ps (missed) | at most 10 ps | model bench: ISF and .noise estimate plus the model's dither |
-| jitter_fallback | 90.2 ps (missed) | 85.1 ps (missed) | 71.9 ps (missed) | at most 25 ps | model bench: ISF and .noise estimate plus the model's dither |
-| bandwidth_fallback | 0.65 MHz | 0.82 MHz | 0.59 MHz | at most 2 MHz | model bench with the logic |
-| bandwidth_tracking | 0.071 MHz | 0.109 MHz | 0.072 MHz | at most 2 MHz | model bench with the logic |
-| loss_flag | 4.05 | 5.21 | 4.34 | at most 8 divided cycles | model bench with the logic |
-| holdover | 0.117 % | 0.222 % | 0.391 % | at most 1 % | model bench with the logic |
-| cold_start | 17.6 us | 18.5 us | 18.8 us | at most 20 us | model bench with the logic |
-| iq_error, worst of 20 mismatch samples | 5.81 deg (missed, 3 of 20) | | | at most 4 deg | quadrature bench, 0.4 and 0.6 GHz outputs, schematic |
-| duty_low, duty_high, 20 mismatch samples | 47.24 to 50.47 % | | | 47 to 53 % | quadrature bench, schematic |
-| fallback_lock | 8760 | 8694 | 8863 | at least 200 cycles | fallback bench: settling run with blocks fitted at the corner |
+| range_low, band 0 fine 0 | 0.225 GHz | 0.165 GHz | 0.335 GHz | at most 0.40 GHz | tuning bench, schematic |
+| range_high, band 31 fine 255 | 0.968 GHz | 0.671 GHz | 1.407 GHz | at least 0.60 GHz | tuning bench, schematic |
+| band_overlap | 62.4 % | 46.3 % | 60.1 % | at least 20 % | tuning bench, schematic |
+| fine_step_min | 0.0382 % | 0.0380 % | 0.0375 % | at least 0.03 % | tuning bench, schematic |
+| fine_step_max | 0.0524 % | 0.0517 % | 0.0508 % | at most 0.06 % | tuning bench, schematic |
+| fine_range | 11.52 % | 11.31 % | 11.29 % | at least 10 % | tuning bench, schematic |
+| lock_range, smaller side | 1.86 % | 1.60 % | 1.80 % | at least 1.0 % (2.0 % stretch, missed) | injection bench, schematic, injector tail 0.4 of ibias_inj |
+| lock_range_max, larger side | 2.06 % | 1.97 % | 1.99 % | at most 2.5 % | injection bench, schematic |
+| centring_transistors | +0.11 % | +0.08 % | +0.11 % | within 0.5 % | injection bench, schematic |
+| pin amplitude of the forwarded clock | 199.9 to 200.0 mV | 199.9 to 200.0 mV | 199.9 to 200.0 mV | 200 mV peak-to-peak differential | injection bench, source set from the corner's termination, schematic |
+| model_lock_range | 1.75 % | 1.37 % | 1.60 % | at least 1.0 % | model bench, model on schematic block runs |
+| centring | 0.078 % | 0.138 % | 0.050 % | within 0.5 % | model bench with the logic |
+| drift_centring | 0.880 % (missed) | 1.409 % (missed) | 1.002 % (missed) | within 0.5 % | model bench with the logic, path delays from runs at -40 and 125 C |
+| jitter_injection | 7.34 ps | 14.2 ps (missed) | 6.88 ps | at most 10 ps | model bench: ISF and .noise estimate, v_band and v_fine taken together, plus the model's dither |
+| jitter_fallback | 60.0 ps (missed) | 68.7 ps (missed) | 62.2 ps (missed) | at most 25 ps | model bench: ISF and .noise estimate plus the model's dither |
+| bandwidth_fallback | 0.61 MHz | 0.65 MHz | 0.81 MHz | at most 2 MHz | model bench with the logic |
+| bandwidth_tracking | 0.071 MHz | 0.190 MHz | 0.079 MHz | at most 2 MHz | model bench with the logic |
+| loss_flag | 4.63 | 5.20 | 4.01 | at most 8 divided cycles | model bench with the logic |
+| holdover | 0.104 % | 0.136 % | 0.075 % | at most 1 % | model bench with the logic |
+| cold_start | 17.7 us | 18.0 us | 18.7 us | at most 20 us | model bench with the logic |
+| iq_error, worst of 20 mismatch samples | 4.59 deg (missed, 2 of 20) | | | at most 4 deg | quadrature bench, 0.4 and 0.6 GHz outputs, schematic |
+| duty_low, duty_high, 20 mismatch samples | 47.40 to 49.95 % | | | 47 to 53 % | quadrature bench, schematic |
+| fallback_lock | 9486 | 8819 | 9268 | at least 200 cycles | fallback bench: settling run with blocks fitted at the corner |
 | fallback_count, fallback_sign | 0, 0 of 10 | 0, 0 of 10 | 0, 0 of 10 | 0 | fallback bench: ten detections early and ten late on transistors, schematic |
-| lock_typical, lock: forwarded-clock cycles held within 5 deg | 267 | 256 | 266 | at least 200 | loop bench: whole transistor loop with the logic in d_cosim, 1.2 GHz, started through start entry 2 at the loaded codes, schematic |
-| half_period: shortest output half period | 48.5 % | 48.4 % | 48.6 % | at least 40 % | loop bench, schematic |
-| power_analog: analog blocks locked at 1.2 GHz | 4.64 mW | 4.29 mW | 5.25 mW | at most 12 mW at tt | loop bench, schematic |
-| model_agreement: rms model minus transistor phase after the start step | 4.17 % | 3.11 % | 2.15 % | at most 20 % | loop bench, model against the schematic loop |
-| start error against the final phase | 60.3 deg | 61.5 deg | 60.1 deg | 60 +-15 deg asked of the bench | loop bench, schematic |
+| lock_typical, lock: forwarded-clock cycles held within 5 deg | 266 | 258 | 265 | at least 200 | loop bench: whole transistor loop with the logic in d_cosim, 1.2 GHz, started through start entry 2 at the loaded codes, schematic |
+| half_period: shortest output half period | 48.4 % | 48.4 % | 48.3 % | at least 40 % | loop bench, schematic |
+| power_analog: analog blocks locked at 1.2 GHz | 5.65 mW | 5.14 mW | 6.72 mW | at most 12 mW at tt | loop bench, schematic |
+| model_agreement: rms model minus transistor phase after the start step | 1.72 % | 2.13 % | 3.62 % | at most 20 % | loop bench, model against the schematic loop |
+| start error against the final phase | 60.7 deg | 61.5 deg | 59.9 deg | 60 +-15 deg asked of the bench | loop bench, schematic |
 | logic_bench, logic_cases | 0 failures in 18 cases | | | 0 failures, 3 cases or more | logic bench, model around the logic (synthetic typical set), once |
 | reset_unknowns | 0 bits | | | 0 | Icarus reset test, once |
-| ilo_top_frequency (schematic) | 2.08 GHz | 1.48 GHz | 2.94 GHz | at least 0.60 GHz | signoff/ilo.toml, bench ilo_alone, schematic |
+| ilo_top_frequency (schematic) | 1.92 GHz | 1.39 GHz | 2.68 GHz | at least 0.60 GHz | signoff/ilo.toml, bench ilo_alone, schematic |
 
-The faults are the loss threshold doubled in the logic, which the logic bench catches, the injector's drains on one stage, which the model bench catches on row model_lock_range, and, in signoff/ilo.toml, the timing capacitors entered as 55 um squares, which the ilo_alone bench catches on row ilo_top_frequency (0.201, 0.132 and 0.326 GHz at tt, ss and ff). All three were caught in the CI run of commit a7421db.
+The faults are the loss threshold doubled in the logic, which the logic bench catches, the injector's drains on one stage, which the model bench catches on row model_lock_range, and, in signoff/ilo.toml, the timing capacitors entered as 55 um squares, which the ilo_alone bench catches on row ilo_top_frequency.
 
 ### 2.2 Figures from runs outside CI
 
@@ -72,18 +72,21 @@ The benches below run by hand (make targets in section 3), because they are stud
 | tap path against strobe path, -40 to 125 C | +58 ps at tt, +146 at ss, +95 at ff | about 20 ps for drift_centring | benches/outpath/path_drift.py (make path-drift), schematic |
 | delay_trim range and largest step | 1854, 2285 and 1477 ps, 8.6, 11.7 and 6.3 ps at tt, ss and ff | 1.4 ns at ff, 12 ps at ss | delay_trim bench, schematic |
 | quad_converter input offset | 2.6 to 2.8 ps rms | | converter bench, 40 converters at each of two seeds, tt, schematic |
-| band settling to 0.1 % of frequency, slowest step | 230 ns at tt, 336 at ss, 166 at ff, 308 fast and hot at 1.14 V | the band waits, 200 and 107 ns at a 1.2 GHz clock (missed, signoff/pending band_wait) | benches/bias_dac/band_settle.py (make band-settle), schematic |
-| fine settling to half an LSB, code 129 to 0 | 6.1 ns at tt, 22.0 at ss, 3.6 at ff; 3.8 to 24.6 ns at the four crossings | 12 ns planned (missed at ss and fast, hot, low supply); the fine wait is 27 ns | benches/bias_dac/bias_dac_settle.py, schematic |
+| band settling to 0.1 % of frequency, slowest step | 72 ns at tt, 106 at ss, 55 at ff on the filtered bias (ss on the final chain, tt and ff on the chain before its PMOS stages went to 3 um) | the band waits, 200 and 107 ns at a 1.2 GHz clock, held at ss by 1 ns (signoff/pending band_wait) | benches/bias_dac/band_settle.py (make band-settle), schematic, bias_dac failure notes 24 and 26 |
+| fine settling to half an LSB, code 129 to 0 | 5.85 ns at tt, 22.8 at ss, 3.60 at ff; 3.8 to 24.6 ns at the four crossings on the bias before its filter | 12 ns planned (missed at ss and fast, hot, low supply); the fine wait is 27 ns | benches/bias_dac/bias_dac_settle.py, schematic |
 | receiver gain into the injector at 1.2 GHz, four crossings | 3.20 slow and cold, 2.41 fast and hot at 1.14 V, 3.69 and 3.72 passives against transistors | 3 planned (missed fast and hot at low supply) | benches/injection/crossings.py, schematic; ref_cmos toggled on every cycle with injection off |
-| injector tail headroom (Vds - Vdsat) | 0.462 V at tt, 0.372 at ss, 0.551 at ff | above 0 | review bench r4_operating_point (make review, in CI), schematic |
-| injected 2f current reaching the steering pair | 0.53 at 0.8 GHz, 0.63 at 1.2 GHz, tt | at least 0.5 | review bench r5_current_division (make review, in CI), schematic |
+| injector tail headroom (Vds - Vdsat) | 0.219 V at tt, 0.149 at ss, 0.292 at ff (injector tail at 0.3 of ibias_inj) | above 0 | review bench r4_operating_point (make review, in CI), schematic |
+| injected 2f current reaching the steering pair | 0.55 at 0.8 GHz, 0.57 at 1.2 GHz, tt (injector tail at 0.3 of ibias_inj) | at least 0.5 | review bench r5_current_division (make review, in CI), schematic |
+| free-running phase noise at 0.6 GHz, 1 MHz offset | -82.5 dBc/Hz at tt, -81.1 at ss, -83.2 at ff; flicker corner 11, 12.4 and 10 MHz; bias lines -82.7, -81.3 and -83.4, every core source -99 or lower | -86 planned (missed, signoff/pending phase_noise) | model bench (make model-bench) on the cells of commit 814ea3b, 1.2 GHz set, schematic block runs |
+| proportional step of prop at fine 128, bands 0, 15 and 31 | 0.0275, 0.0245, 0.0192 % at tt; 0.0293, 0.0253, 0.0199 % at ss; 0.0287, 0.0253, 0.0185 % at ff; settled to 10 % in the first cycle after the edge | near 0.02 %, half a fine LSB | tuning bench (make tuning) on the cells of commit 95c39da, schematic, ilo failure note 20; prop rests low until the logic drives it |
+| bias_dac start-up and power | 440, 670 and 297 ns at tt, ss and ff; 0.560 mW at the tt 1.2 GHz codes | 0.5 us (missed at ss, signoff/pending bias_startup); 0.6 mW at tt | benches/bias_dac/bias_dac_settle.py and bias_dac_dc.py, schematic, bias_dac failure note 26 |
 | logic synthesis | 5,291 cells (593 flip-flops) | | Yosys generic synthesis of sunquad_ctrl |
 
 The tuning curves (`benches/tuning/plot_tuning.py` on the tuning bench's runs at tt, ss and ff in the CI run of commit 74f9314, schematic) show the frequency against the fine code in bands 0, 15 and 31.
 
 ![Tuning curves](doc/plots/tuning.png)
 
-The phase noise by source (`benches/jitter/plot_phase_noise.py` on the model bench's block runs at tt under `signoff sim`, 1.2 GHz set, on the cells of commit 74f9314, schematic) is an estimate from the impulse sensitivity function and `.noise`, free-running and shaped by each mode's loop. The diode loads' flicker noise leads below about 1 MHz, with the bias DAC's noise on v_band and v_fine and the band tail next.
+The phase noise by source (`benches/jitter/plot_phase_noise.py` on the model bench's block runs at tt from `make model-bench` on the cells of commit 814ea3b, 1.2 GHz set, schematic) is an estimate from the impulse sensitivity function and `.noise`, free-running and shaped by each mode's loop. The bias DAC's noise on v_band and v_fine, taken together, sets the total up to about 100 MHz; every source of the core lies 17 dB or more below it at 1 MHz.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -97,22 +100,22 @@ The lock transient at tt (`benches/loop/plot_lock.py` on the loop bench's tt run
 
 ### 2.3 CPU time
 
-The table gives each bench's CPU time a corner on one ngspice thread, as the bench prints it, from the CI run of commit a7421db on this machine (8 cores) unless it says otherwise.
+The table gives each bench's CPU time a corner on one ngspice thread, as the bench prints it, from the runs by hand of section 2.1 on the cells of commit 814ea3b, on this machine (8 cores) with other runs alongside.
 
 | bench | CPU-minutes a corner | in CI |
 |---|---|---|
-| tuning | 2.0 at tt, 1.8 at ss, 2.0 at ff | yes |
-| injection | 3.9 at tt, 4.0 at ss, 5.8 at ff | yes |
-| quadrature | 7.4 for the 20 samples at tt | yes |
-| model (block runs and the model with the logic) | 2.6 at tt, 2.7 at ss, 3.0 at ff | yes |
-| loop | 8.2 at tt, 6.4 at ss, 7.9 at ff | yes |
-| fallback | 2.3 at tt, 2.6 at ss, 3.2 at ff | yes |
-| logic (reset test and cocotb bench) | 0.4, once (by hand, same commit) | yes |
-| ilo_alone | 0.4 at tt (by hand, same commit) | yes (signoff/ilo.toml) |
-| faults injector_drains, loss_threshold and timing_capacitor | the model bench at three corners (2.5 to 2.8), the logic bench and the ilo_alone bench again | yes |
-| review benches (make -j5 review) | 3.5 in all, five runs side by side | yes |
+| tuning (with the proportional-tail runs) | 3.2 at tt, 3.0 at ss, 3.2 at ff (make tuning on the cells of commit 95c39da) | yes |
+| injection | 5.3 at tt, 4.8 at ss, 5.6 at ff | yes |
+| quadrature | 7.0 for the 20 samples at tt (signoff sim on the resized pull-ups and converter, before the injector change) | yes |
+| model (block runs and the model with the logic) | 3.3 to 3.7 | yes |
+| loop | 9.0 at tt, 6.2 at ss, 8.3 at ff | yes |
+| fallback | 2.9 at tt, 2.7 at ss, 3.3 at ff | yes |
+| logic (reset test and cocotb bench) | 0.4, once | yes |
+| ilo_alone | 0.4 at tt | yes (signoff/ilo.toml) |
+| faults injector_drains, loss_threshold and timing_capacitor | the model bench at three corners, the logic bench and the ilo_alone bench again | yes |
+| review benches (make -j5 review) | about 3 in all, five runs side by side | yes |
 
-The whole `.ci/run` of commit a7421db on a fresh clone with an empty HOME took 17.8 minutes on this machine (8 cores) and 81 CPU-minutes in all: 12.4 minutes of wall time for the spec benches of signoff/sunquad.toml, 2.9 for its two faults, and the rest for the set-up, quick tests and review benches, with signoff/ilo.toml alongside. The same benches took about twice these CPU times in the CI run of commit 74f9314 (tuning 4.4 to 5.1 CPU-minutes a corner), which ran on a machine loaded with other work. On a 2-core machine the 81 CPU-minutes come to 41 minutes of wall time at least, within the 120 at which CI stops.
+The whole `.ci/run` of commit a7421db took 17.8 minutes on this machine and 81 CPU-minutes; the benches above add about 10 CPU-minutes to it. The closing note of this work gives the time of the CI run of its last commit. On a 2-core machine about 95 CPU-minutes come to 48 minutes of wall time at least, within the 120 at which CI stops.
 
 ## 3 Using the project
 
