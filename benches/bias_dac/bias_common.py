@@ -88,3 +88,25 @@ def run_ngspice(deck, workdir, name):
 
 def bits(value, width):
     return [(value >> (width - 1 - k)) & 1 for k in range(width)]
+
+
+# ----------------------------------------------------------------------------
+# bias_dac alone at fixed codes
+# ----------------------------------------------------------------------------
+
+CODE_PINS = [f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
+
+
+def fixed_code_block(title, header, vdd, band, fine, supply_ac=False):
+    """bias_dac at one code pair with the ilo's tails and the bias loads."""
+    sources = "\n".join(f"v{pin} {pin} 0 {level * vdd}"
+                        for pin, level in zip(CODE_PINS, bits(band, 5) + bits(fine, 8)))
+    return f"""* {title}
+{header}
+{netlist_include(("bias_dac",))}
+vdd vdd 0 {vdd}{" ac 1" if supply_ac else ""}
+{sources}
+xbias {' '.join(CODE_PINS)} v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
+{tail_loads()}
+{BIAS_LOADS}
+"""

@@ -9,26 +9,16 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bias_common import (BIAS_LOADS, tail_loads, bits, corner_header,  # noqa: E402
-                         netlist_include, run_ngspice, supply_voltage)
+from bias_common import (corner_header, fixed_code_block, run_ngspice,  # noqa: E402
+                         supply_voltage)
 
-CODE_PINS = [f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
 FREQUENCY = 1e6
 LISTED = 12
 
 
 def deck(header, vdd, band, fine, line, workdir):
-    sources = "\n".join(f"v{pin} {pin} 0 {level * vdd}"
-                        for pin, level in zip(CODE_PINS, bits(band, 5) + bits(fine, 8)))
-    return f"""* bias_dac output noise
-{header}
-{netlist_include(("bias_dac",))}
-vdd vdd 0 {vdd} ac 1
-{sources}
-xbias {' '.join(CODE_PINS)} v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-{tail_loads()}
-{BIAS_LOADS}
-.control
+    return fixed_code_block("bias_dac output noise", header, vdd, band, fine,
+                            supply_ac=True) + f""".control
 set num_threads=1
 noise v({line}) vdd lin 1 {FREQUENCY:g} {FREQUENCY:g} 1
 setplot noise1

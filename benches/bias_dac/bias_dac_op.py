@@ -9,10 +9,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bias_common import (BIAS_LOADS, tail_loads, ROOT, bits, corner_header,  # noqa: E402
-                         netlist_include, run_ngspice, supply_voltage)
-
-CODE_PINS = [f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
+from bias_common import (ROOT, corner_header, fixed_code_block, run_ngspice,  # noqa: E402
+                         supply_voltage)
 
 # switches, timer and start-up devices work off saturation by design
 SKIPPED = re.compile(r"^xm(nw|nsf|nsl|pv|nv|nfb|pfb|nt|pt|ti|tb|nkick|psu|nsu|vsu)")
@@ -31,22 +29,12 @@ def devices():
 
 
 def deck(header, vdd, band, fine, workdir, found):
-    sources = "\n".join(f"v{pin} {pin} 0 {level * vdd}"
-                        for pin, level in zip(CODE_PINS, bits(band, 5) + bits(fine, 8)))
     probes = []
     for name, model in found:
         base = f"@n.xbias.{name}.n{model}"
         probes += [f"{base}[ids]", f"{base}[gm]", f"{base}[vds]", f"{base}[vdss]"]
     lines = "\n".join(f"print {probe} >> {workdir}/op.txt" for probe in probes)
-    return f"""* bias_dac operating point
-{header}
-{netlist_include(("bias_dac",))}
-vdd vdd 0 {vdd}
-{sources}
-xbias {' '.join(CODE_PINS)} v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-{tail_loads()}
-{BIAS_LOADS}
-.control
+    return fixed_code_block("bias_dac operating point", header, vdd, band, fine) + f""".control
 set num_threads=1
 op
 {lines}

@@ -208,14 +208,9 @@ def restrict_mismatch(netlist, keep, loads=()):
     mismatch draw other values than in the full sample of the same seed. The
     split is statistical, not by sample.
     """
-    lines, inside, cells = [], None, set(loads)
-    for line in join_continuations(netlist):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = words[1]
-        elif words and words[0].lower() == ".ends":
-            inside = None
-        elif inside and words and words[0][0] in "xX" and not keep(inside, words[0]):
+    lines, cells = [], set(loads)
+    for inside, line, words in cell_lines(netlist):
+        if inside and words and words[0][0] in "xX" and not keep(inside, words[0]):
             model = next((word for word in reversed(words[1:]) if "=" not in word), "")
             if model in KIT_DEVICES:
                 line += " mm_ok=0"
@@ -242,14 +237,9 @@ def shift_device(netlist, item):
         sigmas = float(sigmas)
     except ValueError:
         raise BenchError(f"quadrature: shift {item} is not CELL.INSTANCE[:KIND]=SIGMAS")
-    lines, inside, done = [], None, False
-    for line in join_continuations(netlist):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = words[1]
-        elif words and words[0].lower() == ".ends":
-            inside = None
-        elif inside == cell and words and words[0].lower() == instance.lower():
+    lines, done = [], False
+    for inside, line, words in cell_lines(netlist):
+        if inside == cell and words and words[0].lower() == instance.lower():
             params = dict(word.split("=", 1) for word in words if "=" in word)
             width, length = (spice_number(params[key]) for key in ("w", "l"))
             area = np.sqrt(width * length * 1e12)
@@ -307,6 +297,18 @@ def fixed_cells(names):
     if missing:
         raise BenchError(f"quadrature: no kit cell {', '.join(sorted(missing))}")
     return "\n".join(copies) + "\n"
+
+
+def cell_lines(netlist):
+    """Each whole line of a netlist with its words and the subcircuit it sits in."""
+    inside = None
+    for line in join_continuations(netlist):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1]
+        elif words and words[0].lower() == ".ends":
+            inside = None
+        yield inside, line, words
 
 
 def join_continuations(text):
