@@ -247,20 +247,22 @@ item stands in signoff/pending.
        current follows the band current.
      - Rows lock_range, lock_range_stretch, lock_range_max and
        centring_transistors (injection bench, in CI at every corner).
-       With the injector tail at 0.3 of ibias_inj the sides are 1.37 and
-       2.23 % at tt, 1.46 and 1.89 % at ss and 0.81 and 3.00 % at ff
-       (CI run of commit a7421db, schematic); at ff and in the stretch row
-       the range lies further above the free-running frequency than below
-       (doc/failures/injection.rst entries 12 and 13).
+       With the injector's gates biased at a third of vdd (V6) and its tail
+       at 0.4 of ibias_inj the sides are 1.86 and 2.06 % at tt, 1.60 and
+       1.97 % at ss and 1.80 and 1.99 % at ff (CI run of commit 075bb41,
+       schematic); the stretch row's 2.0 % is missed (signoff/pending,
+       lock_range_stretch).
    * - L3
      - After a band write the oscillator was still 3.4 % off 37 ns later.
      - serious
      - The band chain was fed at 15 uA and settled to 0.1 % in 98 to 129 ns
        at tt, ss and ff; the sequencer waits 15 strobes after a search step
        and 8 after a step of one or two bands. The tail bias rework cut the
-       feed to 3.8 to 9.3 uA, and the slowest band step now settles in 230,
-       336 and 166 ns at tt, ss and ff, which the waits do not hold at a
-       1.2 GHz forwarded clock (V9, signoff/pending, band_wait).
+       feed to 3.8 to 9.3 uA, and the slowest band step settled in 230,
+       336 and 166 ns at tt, ss and ff. The filtered reference with the
+       chain at three times the current brings that to 72, 106 and 55 ns,
+       which the waits hold at a 1.2 GHz forwarded clock, at ss by 1 ns
+       (V9, P2, signoff/pending, band_wait).
      - benches/bias_dac/band_settle.py and benches/tuning/settling.py
        (make band-settle, make settling; bias_dac failure note 20), and the
        model's settle_band_s from the model bench's block runs.
@@ -301,8 +303,8 @@ item stands in signoff/pending.
        at the loaded codes; the injection bench runs in CI (V1); the
        timing-capacitor fault runs on the ilo's bench of seconds (P3).
      - CPU time a bench and corner in the README. The CI run of commit
-       a7421db, with the three faults, took 81 CPU-minutes and
-       17.8 minutes on 8 cores.
+       075bb41, with the three faults, took about 106 CPU-minutes and
+       23.6 minutes on 8 cores.
    * - W2
      - Circuit faults patching the ilo schematic would not reach an
        extracted ilo.
@@ -352,8 +354,8 @@ item stands in signoff/pending.
        band wait and the timing-capacitor fault's bench make the rest of
        the room.
      - Rows lock_range, lock_range_stretch, lock_range_max and
-       centring_transistors in the sign-off report of the CI run of commit
-       a7421db, at tt, ss and ff.
+       centring_transistors in the sign-off report of every CI run since
+       commit a7421db, at tt, ss and ff, the last that of commit 075bb41.
    * - V2
      - The fallback loop runs at 0.35 to 0.83 MHz, so the oscillator's
        flicker-shaped noise gives 63 to 90 ps in fallback against 25.

@@ -100,22 +100,23 @@ The lock transient at tt (`benches/loop/plot_lock.py` on the loop bench's tt run
 
 ### 2.3 CPU time
 
-The table gives each bench's CPU time a corner on one ngspice thread, as the bench prints it, from the runs by hand of section 2.1 on the cells of commit 814ea3b, on this machine (8 cores) with other runs alongside.
+The table gives each bench's CPU time a corner on one ngspice thread, as the bench prints it, from the CI run of commit 075bb41 on a fresh clone on this machine (8 cores).
 
 | bench | CPU-minutes a corner | in CI |
 |---|---|---|
-| tuning (with the proportional-tail runs) | 3.2 at tt, 3.0 at ss, 3.2 at ff (make tuning on the cells of commit 95c39da) | yes |
-| injection | 5.3 at tt, 4.8 at ss, 5.6 at ff | yes |
-| quadrature | 7.0 for the 20 samples at tt (signoff sim on the resized pull-ups and converter, before the injector change) | yes |
-| model (block runs and the model with the logic) | 3.3 to 3.7 | yes |
-| loop | 9.0 at tt, 6.2 at ss, 8.3 at ff | yes |
-| fallback | 2.9 at tt, 2.7 at ss, 3.3 at ff | yes |
-| logic (reset test and cocotb bench) | 0.4, once | yes |
-| ilo_alone | 0.4 at tt | yes (signoff/ilo.toml) |
-| faults injector_drains, loss_threshold and timing_capacitor | the model bench at three corners, the logic bench and the ilo_alone bench again | yes |
+| tuning (with the proportional-tail runs) | 3.5 at tt, 3.7 at ss, 3.7 at ff | yes |
+| injection (ngspice alone) | 6.6 at tt, 6.0 at ss, 6.8 at ff | yes |
+| quadrature | 7.6 for the 20 samples at tt | yes |
+| model (block runs and the model with the logic) | 4.3 at tt, 4.2 at ss, 4.3 at ff | yes |
+| loop | 9.5 at tt, 7.3 at ss, 10.0 at ff | yes |
+| fallback | 3.5 at tt, 3.4 at ss, 4.1 at ff | yes |
+| logic (reset test and cocotb bench) | 0.4, once (by hand, commit a7421db) | yes |
+| ilo_alone | 0.4 at tt (by hand, commit a7421db) | yes (signoff/ilo.toml) |
+| fault injector_drains (model bench) | 3.7 at tt, 3.7 at ss, 4.2 at ff | yes |
+| faults loss_threshold and timing_capacitor | the logic bench once and the ilo_alone bench at three corners | yes |
 | review benches (make -j5 review) | about 3 in all, five runs side by side | yes |
 
-The whole `.ci/run` of commit a7421db took 17.8 minutes on this machine and 81 CPU-minutes; the benches above add about 10 CPU-minutes to it. The closing note of this work gives the time of the CI run of its last commit. On a 2-core machine about 95 CPU-minutes come to 48 minutes of wall time at least, within the 120 at which CI stops.
+The whole `.ci/run` of commit 075bb41 on a fresh clone with an empty HOME took 23.6 minutes on this machine (8 cores), and the benches' own figures above add up to about 106 CPU-minutes with the set-up, quick tests and review benches. On a 2-core machine that comes to 53 minutes of wall time at least, within the 120 at which CI stops and the 200 CPU-minutes allowed.
 
 ## 3 Using the project
 
