@@ -123,6 +123,9 @@ class Loop:
         elif kind == CLK_DET_RISE:
             dut.clk_det.value = 1
         elif kind == CLK_DET_FALL:
+            # trim changes on the rising edge of clk_det, so the strobe after
+            # it takes the new code even before the next clk_logic edge
+            self.model.trim = int(dut.trim.value)
             dut.bb_i.value, dut.bb_q.value = value
             dut.clk_det.value = 0
 

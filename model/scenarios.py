@@ -179,6 +179,55 @@ async def drift_at(dut, f_ref, params):
 
 
 # ----------------------------------------------------------------------------
+# Holdover after tracking through the temperature ramp
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def holdover_drift(dut):
+    for f_ref, params in parameter_sets().items():
+        try:
+            await holdover_drift_at(dut, f_ref, params)
+        except FigureError as error:
+            failed(f_ref, "holdover_drift", error)
+            record(f_ref, holdover_error_pct=None)
+
+
+async def holdover_drift_at(dut, f_ref, params):
+    """Reference lost after the drift scenario's ramp; the row takes the worse case."""
+    drift = params["drift"]
+    strobe = params["delay_div16_s"] + params["delay_trim_s"][128]
+    loop = await cosim.start_loop(dut, params, seed_of(f_ref, 5000), noise=False)
+    model = loop.model
+    model.strobe_shift = drift["strobe_cold_s"] - strobe
+    model.tap_shift = drift["tap_cold_s"] - params["delay_tap_s"]
+    lock_time, _ = await cosim.run_to_track(loop, COLD_START_LIMIT, settle=1e-6)
+    if math.isinf(lock_time):
+        raise FigureError(f"no tracking at the cold end's delays, {f_ref / 1e9:.2f} GHz")
+
+    begin = model.t
+    cosim.ramp(model, "strobe_shift", model.strobe_shift, drift["strobe_hot_s"] - strobe,
+               begin, begin + 30e-6)
+    cosim.ramp(model, "tap_shift", model.tap_shift, drift["tap_hot_s"] - params["delay_tap_s"],
+               begin, begin + 30e-6)
+    await loop.run(34e-6)
+    if not cosim.tracking(loop):
+        raise FigureError(f"tracking lost during the ramp at {f_ref / 1e9:.2f} GHz")
+
+    await cosim.loss_flag_cycles(loop)
+    lost = model.t
+    await loop.run(10e-6)
+    _, _, frequency = probes_since(model, lost)
+    error = float(np.max(np.abs(100 * (frequency / (f_ref / 2) - 1))))
+
+    # A centred case that gave no figure leaves the row without one
+    path = Path(os.environ["SUNQUAD_MODEL_RESULTS"])
+    results = json.loads(path.read_text()) if path.exists() else {}
+    centred = results.get(f"{f_ref:.6e}", {}).get("holdover_error_pct")
+    record(f_ref, holdover_drift_error_pct=error,
+           holdover_error_pct=max(centred, error) if centred is not None else None)
+
+
+# ----------------------------------------------------------------------------
 # Fallback: dither, jitter transfer and loss
 # ----------------------------------------------------------------------------
 

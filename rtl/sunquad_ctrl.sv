@@ -77,6 +77,11 @@ module sunquad_ctrl (
   logic [1:0]              gain_stage;
   logic                    lock_active;
   logic                    lock_restart;
+  logic                    pulling_in;
+  logic [7:0]              trim_code;
+  logic [7:0]              trim_in_force;
+  logic                    trim_busy;
+  logic                    trim_loaded;
   logic                    slipped;
   logic                    lock_lost;
   logic [3:0]              state;
@@ -110,6 +115,7 @@ module sunquad_ctrl (
     .rst_n         (det_rst_n),
     .bb_i          (bb_i),
     .bb_q          (bb_q),
+    .drop          (trim_loaded),
     .strobe_gray   (strobe_gray),
     .phase_gray    (phase_gray),
     .quadrant_gray (quadrant_gray),
@@ -185,7 +191,7 @@ module sunquad_ctrl (
     .clk            (clk_logic),
     .rst_n          (logic_rst_n),
     .active         (lock_active),
-    .clear          (ref_lost || lock_restart),
+    .clear          (ref_lost || lock_restart || pulling_in),
     .detections     (detections),
     .quadrant_delta (quadrant_delta),
     .locked         (locked),
@@ -227,6 +233,7 @@ module sunquad_ctrl (
     .count_cycles   (ratio),
     .fine           (fine),
     .integral_code  (integrator[15:7]),
+    .trim_busy      (trim_busy),
     .count_start    (count_start),
     .run_mode       (run_mode),
     .load           (load),
@@ -235,8 +242,9 @@ module sunquad_ctrl (
     .gain_stage     (gain_stage),
     .lock_active    (lock_active),
     .lock_restart   (lock_restart),
+    .pulling_in     (pulling_in),
     .band           (band),
-    .trim           (trim),
+    .trim           (trim_code),
     .inj_en         (inj_en),
     .gate_en        (gate_en),
     .cal_fail       (cal_fail),
@@ -244,6 +252,22 @@ module sunquad_ctrl (
     .state          (state),
     .edge_low       (edge_low),
     .edge_high      (edge_high)
+  );
+
+  // --------------------------------------------------------------------------
+  // Trim into clk_det
+  // --------------------------------------------------------------------------
+
+  sunquad_trim_cross u_trim (
+    .clk_logic   (clk_logic),
+    .logic_rst_n (logic_rst_n),
+    .clk_det     (clk_det),
+    .det_rst_n   (det_rst_n),
+    .code        (trim_code),
+    .busy        (trim_busy),
+    .in_force    (trim_in_force),
+    .trim        (trim),
+    .loaded      (trim_loaded)
   );
 
   // --------------------------------------------------------------------------
@@ -334,7 +358,7 @@ module sunquad_ctrl (
     .state       (state),
     .band        (band),
     .fine        (fine),
-    .trim        (trim),
+    .trim        (trim_in_force),
     .count       (count),
     .integrator  (integrator),
     .edge_low    (edge_low),

@@ -11,6 +11,7 @@ module sunquad_det_front #(
   input  logic             rst_n,
   input  logic             bb_i,
   input  logic             bb_q,
+  input  logic             drop,
   output logic [WIDTH-1:0] strobe_gray,
   output logic [WIDTH-1:0] phase_gray,
   output logic [WIDTH-1:0] quadrant_gray,
@@ -44,7 +45,9 @@ module sunquad_det_front #(
   // Counts
   // --------------------------------------------------------------------------
 
-  // Late counts up and early counts down, so the sum moves the fine code.
+  // Late counts up and early counts down, so the sum moves the fine code. A
+  // dropped detection counts as a strobe only, and the quadrant primes again
+  // because the new trim may have moved the strobe across a boundary.
   always_comb begin
     strobe_next   = strobe_count + 1'b1;
     phase_next    = early ? phase_count - 1'b1 : phase_count + 1'b1;
@@ -52,6 +55,11 @@ module sunquad_det_front #(
     if (primed && quadrant_step == 2'd1) quadrant_next = quadrant_count + 1'b1;
     if (primed && quadrant_step == 2'd3) quadrant_next = quadrant_count - 1'b1;
     skip_next     = (primed && quadrant_step == 2'd2) ? skip_count + 1'b1 : skip_count;
+    if (drop) begin
+      phase_next    = phase_count;
+      quadrant_next = quadrant_count;
+      skip_next     = skip_count;
+    end
   end
 
   always_ff @(posedge clk_det or negedge rst_n) begin
@@ -68,7 +76,7 @@ module sunquad_det_front #(
       quadrant_count <= quadrant_next;
       skip_count     <= skip_next;
       quadrant_last  <= quadrant;
-      primed         <= 1'b1;
+      primed         <= !drop;
     end
   end
 

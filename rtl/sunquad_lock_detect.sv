@@ -27,10 +27,12 @@ module sunquad_lock_detect #(
   logic [GOOD_WIDTH:0]     good_sum;
   logic [GOOD_WIDTH-1:0]   good_next;
 
-  // A slip is a net two quadrant steps in one direction. A locked phase that
-  // dithers across one quadrant boundary swings the excursion by one only.
+  // A slip is a net four quadrant steps, a whole output cycle, in one
+  // direction. A runt or a missing edge in div16 moves the strobe by half a
+  // cycle, which a phase dithering across a boundary can read as up to three
+  // steps one way, and the tracking decision is the same at either lock point.
   assign excursion_next = excursion + (WIDTH + 1)'(quadrant_delta);
-  assign slip           = excursion_next >= 2 || excursion_next <= -2;
+  assign slip           = excursion_next >= 4 || excursion_next <= -4;
 
   assign good_sum  = {1'b0, good} + (GOOD_WIDTH + 1)'(detections);
   assign good_next = (good_sum >= (GOOD_WIDTH + 1)'(SPAN)) ? GOOD_WIDTH'(SPAN) : good_sum[GOOD_WIDTH-1:0];

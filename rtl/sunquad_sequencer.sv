@@ -39,6 +39,7 @@ module sunquad_sequencer #(
   input  logic [7:0]              count_cycles,
   input  logic [7:0]              fine,
   input  logic [8:0]              integral_code,
+  input  logic                    trim_busy,
 
   output logic                    count_start,
   output logic [1:0]              run_mode,
@@ -48,6 +49,7 @@ module sunquad_sequencer #(
   output logic [1:0]              gain_stage,
   output logic                    lock_active,
   output logic                    lock_restart,
+  output logic                    pulling_in,
   output logic [4:0]              band,
   output logic [7:0]              trim,
   output logic                    inj_en,
@@ -143,6 +145,8 @@ module sunquad_sequencer #(
   logic [7:0]         base_code;
 
   logic               enable_last;
+  logic               inj_last;
+  logic [7:0]         pull_count;
   logic [1:0]         mode_last;
   logic               locked_last;
   logic               kick;
@@ -292,6 +296,23 @@ module sunquad_sequencer #(
   end
 
   assign lock_active = run_mode != RUN_HOLD;
+
+  // The lock detector stays clear while injection pulls the phase in after
+  // inj_en rises. The pull-in can cross two quadrant boundaries in one
+  // direction, which would read as a slip at the start entry to tracking.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      inj_last   <= 1'b0;
+      pull_count <= '0;
+    end else begin
+      inj_last <= inj_en;
+      if (inj_en && !inj_last)              pull_count <= INJECT_DETECTIONS;
+      else if (pull_count > 8'(detections)) pull_count <= pull_count - 8'(detections);
+      else                                  pull_count <= '0;
+    end
+  end
+
+  assign pulling_in = pull_count != '0;
 
   // In fallback the PLL is the final loop, so its integral is brought within a
   // fraction of an LSB in two stages before the tracking gains take over.
@@ -472,9 +493,10 @@ module sunquad_sequencer #(
 
       // Generic steps
       case (step)
+        // A trim write holds the flush until the code is in force at the detector
         STEP_FLUSH: begin
-          flush_count <= flush_count + 1'b1;
-          if (flush_count == FLUSH_CYCLES - 3'd1) step <= STEP_SETTLE;
+          if (flush_count != FLUSH_CYCLES - 3'd1) flush_count <= flush_count + 1'b1;
+          else if (!trim_busy)                    step        <= STEP_SETTLE;
         end
         STEP_SETTLE: begin
           if (settled) step <= STEP_MEASURE;
@@ -754,7 +776,7 @@ module sunquad_sequencer #(
               trim    <= trim_kept;
               state   <= S_TRACK;
               gate_en <= 1'b1;
-              endless();
+              launch(8'd0, 8'd0, KIND_ENDLESS);
             end else begin
               sar       <= trim_kept;
               bit_index <= bit_index - 3'd1;

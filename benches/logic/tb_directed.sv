@@ -71,7 +71,7 @@ module tb_directed;
   // Bench state
   // --------------------------------------------------------------------------
 
-  typedef enum int {EARLY, LATE, DITHER, ROTATE, RANDOM, MOSTLY_LATE} pattern_t;
+  typedef enum int {EARLY, LATE, DITHER, ROTATE, RANDOM, MOSTLY_LATE, SCRIPT} pattern_t;
 
   realtime    logic_half  = 7.55;
   realtime    det_half    = 8.95;
@@ -93,6 +93,8 @@ module tb_directed;
   logic       det_model   = 1'b0;
   integer     crossed_detections = 0;
   integer     crossed_decisions  = 0;
+  logic [1:0] script [$];
+  logic [1:0] script_last = 2'b00;
 
   assign clk_logic = use_model ? clk_model : clk_pattern;
   assign clk_det   = use_model ? det_model : det_pattern;
@@ -135,6 +137,10 @@ module tb_directed;
         end
         RANDOM:      {bb_i, bb_q} = 2'($random(seed));
         MOSTLY_LATE: {bb_i, bb_q} = (($random(seed) & 3) == 0) ? 2'b10 : 2'b00;
+        SCRIPT: begin
+          if (script.size() != 0) script_last = script.pop_front();
+          {bb_i, bb_q} = script_last;
+        end
         default:     {bb_i, bb_q} = 2'b00;
       endcase
     end
@@ -150,6 +156,50 @@ module tb_directed;
   always @(posedge clk_logic) begin
     crossed_detections += int'(dut.detections);
     crossed_decisions  += int'($signed(dut.decision_sum));
+  end
+
+  // --------------------------------------------------------------------------
+  // Trim changes and the detection after each
+  // --------------------------------------------------------------------------
+
+  // The trim output may change only on a rising edge of clk_det, and the next
+  // detection must leave the phase, quadrant and skip counts alone.
+  bit          watch_trim     = 1'b0;
+  bit          trim_changed   = 1'b0;
+  realtime     det_rise       = 0.0;
+  integer      trim_changes   = 0;
+  integer      trim_off_edge  = 0;
+  integer      dropped        = 0;
+  integer      dropped_late   = 0;
+  integer      dropped_early  = 0;
+  integer      dropped_counts = 0;
+  integer      trim_bins [8];
+
+  always @(posedge clk_det) det_rise = $realtime;
+
+  always @(trim) begin
+    if (watch_trim) begin
+      trim_changes++;
+      if ($realtime != det_rise) trim_off_edge++;
+      trim_changed = 1'b1;
+    end
+  end
+
+  always @(posedge clk_det) begin
+    if (watch_trim && trim_changed) begin
+      logic [3:0] phase_before, quadrant_before, skip_before;
+      trim_changed    = 1'b0;
+      dropped++;
+      if (bb_i ^ bb_q) dropped_early++;
+      else             dropped_late++;
+      phase_before    = dut.u_front.phase_count;
+      quadrant_before = dut.u_front.quadrant_count;
+      skip_before     = dut.u_front.skip_count;
+      #0.1;
+      if (dut.u_front.phase_count != phase_before || dut.u_front.quadrant_count != quadrant_before
+          || dut.u_front.skip_count != skip_before || dut.u_front.primed)
+        dropped_counts++;
+    end
   end
 
   // State trace for +trace runs
@@ -431,6 +481,70 @@ module tb_directed;
     read_reg(RATIO, data);  check(data[15:8] == 8'd200, "trim readback");
     read_reg(STATUS, data); check(data[13:12] == 2'd2 && data[11:8] == S_IDLE, "STATUS manual, idle");
 
+    // ------------------------------------------------------------------------
+    // Trim into clk_det: writes at many phases of the strobe
+    // ------------------------------------------------------------------------
+
+    // A write with clk_det stopped waits for the next strobes
+    stop_det();
+    write_reg(TRIM, 16'd90);
+    repeat (10) @(negedge clk_logic);
+    check(trim == 8'd200, $sformatf("trim %0d moved with clk_det stopped", trim));
+    read_reg(RATIO, data); check(data[15:8] == 8'd200, "trim readback holds the code in force");
+    det_run = 1'b1;
+    strobe_wait(6);
+    repeat (3) @(negedge clk_logic);
+    read_reg(RATIO, data);
+    check(trim == 8'd90 && data[15:8] == 8'd90,
+          $sformatf("trim %0d, readback %0d after the strobes returned", trim, data[15:8]));
+
+    // Writes a varying number of cycles apart sweep their phase across the strobe
+    begin : trim_phases
+      integer      late0, early0, decisions0, bins_hit;
+      logic [7:0]  code;
+      foreach (trim_bins[i]) trim_bins[i] = 0;
+      pattern    = RANDOM;
+      stop_det();
+      late0      = late_count;
+      early0     = early_count;
+      decisions0 = crossed_decisions;
+      watch_trim = 1'b1;
+      det_run    = 1'b1;
+      for (int write = 0; write < 96; write++) begin
+        code = 8'($random(seed));
+        if (code == trim) code = code ^ 8'h01;
+        repeat ((5 * write) % 13) @(negedge clk_logic);
+        write_reg(TRIM, {8'd0, code});
+        trim_bins[int'(8.0 * ($realtime - det_rise) / (2.0 * det_half)) % 8]++;
+        strobe_wait(5);
+        repeat (3) @(negedge clk_logic);
+        read_reg(RATIO, data);
+        check(trim == code && data[15:8] == code,
+              $sformatf("trim write %0d: output %0d, readback %0d, written %0d", write, trim,
+                        data[15:8], code));
+      end
+      strobe_wait(4);
+      stop_det();
+      watch_trim = 1'b0;
+      bins_hit   = 0;
+      foreach (trim_bins[i]) if (trim_bins[i] != 0) bins_hit++;
+      $display("trim_writes = %0d, changes %0d, off a clk_det rise %0d, phase bins hit %0d of 8",
+               96, trim_changes, trim_off_edge, bins_hit);
+      $display("trim_dropped = %0d, counted anyway %0d", dropped, dropped_counts);
+      check(trim_changes == 96 && trim_off_edge == 0 && bins_hit == 8,
+            $sformatf("%0d trim changes for 96 writes, %0d off a clk_det rise, %0d phase bins",
+                      trim_changes, trim_off_edge, bins_hit));
+      check(dropped == 96 && dropped_counts == 0,
+            $sformatf("%0d detections dropped after 96 trim changes, %0d still counted",
+                      dropped, dropped_counts));
+      check(crossed_decisions - decisions0
+            == (late_count - late0 - dropped_late) - (early_count - early0 - dropped_early),
+            "decision sum across trim writes leaves out exactly the dropped detections");
+    end
+    det_run = 1'b1;
+    write_reg(TRIM, 16'd200);
+    strobe_wait(6);
+
     // Each detection and decision used once, at three clock ratios
     exactly_once(15.1, 17.9, 400);
     exactly_once(35.7, 13.3, 400);
@@ -473,7 +587,7 @@ module tb_directed;
     check(locked, "locked with a dithering phase in fallback");
     read_reg(STATUS, data); check(!data[3], "lock_lost clear while locked");
     pattern = ROTATE;
-    strobe_wait(4);
+    strobe_wait(6);
     repeat (4) @(negedge clk_logic);
     check(!locked, "lock lost on quadrant slips");
     check(state_now() == S_ACQUIRE && gate_en, "fallback slip measures the frequency again, gate open");
@@ -557,6 +671,39 @@ module tb_directed;
     det_run = 1'b1;
     wait_state(S_SEARCH, 4000.0, reached);
     check(reached, "return with a count off the held band starts the band search");
+
+    // ------------------------------------------------------------------------
+    // Start entry at tracking: pull-in across two quadrants, then a real slip
+    // ------------------------------------------------------------------------
+
+    // The quadrant reads 01, 11 and 10 in the three detections from injection
+    // enable and then holds 10, as in a whole transistor loop that locked in
+    // 40 ns. Two quadrant steps in one direction, but no slip.
+    script.delete();
+    script_last = 2'b01;
+    pattern     = SCRIPT;
+    write_reg(CTRL, ENABLE | AUTO | RESTART | AT_TRACK);
+    wait (inj_en || $realtime > 1.0e6);
+    script.push_back(2'b01);
+    script.push_back(2'b11);
+    script.push_back(2'b10);
+    strobe_wait(300);
+    read_reg(STATUS, data);
+    $display("pull_in_entry: state %0d, inj_en %0b, locked %0b, lock_lost %0b", data[11:8],
+             inj_en, locked, data[3]);
+    check(data[11:8] == S_TRACK && inj_en && locked && !data[3],
+          $sformatf("pull-in after the entry at tracking read as a slip: state %0d, lock_lost %0b",
+                    data[11:8], data[3]));
+
+    // Rotation on the steady lock is a slip
+    pattern = ROTATE;
+    strobe_wait(6);
+    repeat (4) @(negedge clk_logic);
+    read_reg(STATUS, data);
+    check(state_now() == S_ACQUIRE && data[3] && !inj_en,
+          $sformatf("slip on a steady lock in tracking: state %0d, lock_lost %0b", state_now(),
+                    data[3]));
+    pattern = DITHER;
 
     // ------------------------------------------------------------------------
     // Loss flag against the clk_logic to div_ref ratio, model clocks

@@ -133,6 +133,24 @@ module tb_reset;
     det_run = 1'b1;
     repeat (200) @(negedge clk_logic);
 
+    // Trim writes in manual mode with clk_det running and stopped, then a
+    // reset while clk_det is stopped, which must bring trim to 128 at once
+    write_reg(4'd0, 16'h0005);
+    repeat (20) begin
+      write_reg(4'd3, $random(seed));
+      repeat ($unsigned($random(seed)) % 9) @(negedge clk_logic);
+    end
+    det_run = 1'b0;
+    write_reg(4'd3, $random(seed));
+    repeat (20) @(negedge clk_logic);
+    rst_n = 1'b0;
+    repeat (4) @(negedge clk_logic);
+    rst_n = 1'b1;
+    repeat (50) @(negedge clk_logic);
+    if (trim !== 8'd128) $fatal(1, "trim %b after a reset with clk_det stopped", trim);
+    det_run = 1'b1;
+    repeat (200) @(negedge clk_logic);
+
     $display("reset_checks = %0d", checks);
     $display("reset_unknowns = %0d", unknowns);
     if (unknowns != 0) $fatal(1, "unknown output bits after reset");

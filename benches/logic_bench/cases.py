@@ -3,8 +3,11 @@
 # ============================================================================
 
 import math
+import random
 
 import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import ReadOnly, RisingEdge
 
 from model import cosim
 from model.figures import lock_offset
@@ -220,6 +223,43 @@ async def missing_edge_in_tracking(dut):
 # Holdover after drift
 # ----------------------------------------------------------------------------
 
+@cocotb.test()
+async def holdover_after_path_ramp(dut):
+    # Centred at the cold end's strobe and tap delays, tracked while both ramp
+    # to the hot end over 30 us, then the reference is lost
+    f_ref = 1.0e9
+    params = synthetic(f_ref)
+    drift = params["drift"]
+    strobe = params["delay_div16_s"] + params["delay_trim_s"][128]
+    loop = await start(dut, f_ref, 53, params)
+    model = loop.model
+    model.strobe_shift = drift["strobe_cold_s"] - strobe
+    model.tap_shift = drift["tap_cold_s"] - params["delay_tap_s"]
+    lock_time, _ = await cold_start(loop, settle=1e-6)
+
+    begin = model.t
+    cosim.ramp(model, "strobe_shift", model.strobe_shift, drift["strobe_hot_s"] - strobe,
+               begin, begin + 30e-6)
+    cosim.ramp(model, "tap_shift", model.tap_shift, drift["tap_hot_s"] - params["delay_tap_s"],
+               begin, begin + 30e-6)
+    await loop.run(34e-6)
+    slips = cosim.output_slips(model, begin)
+    followed = loop.state["locked"] == 1 and cosim.tracking(loop)
+    cycles = await cosim.loss_flag_cycles(loop)
+    lost = model.t
+    await loop.run(10e-6)
+    nominal = model.reference.f_ref / 2
+    errors = [100 * (frequency / nominal - 1)
+              for time, frequency in zip(model.probe_time, model.probe_frequency) if time >= lost]
+    worst = max(errors, key=abs)
+    passed = (lock_time <= COLD_START_LIMIT and abs(worst) <= HOLDOVER_LIMIT
+              and cycles <= LOSS_LIMIT and loop.state["gate_en"] == 1 and slips == 0 and followed)
+    report("holdover_after_path_ramp", passed,
+           f"track at {lock_time * 1e6:.2f} us, {slips} output slips and tracking locked "
+           f"{int(followed)} after the ramp, largest error {worst:+.3f} % over 10 us, flag after "
+           f"{cycles:.2f} divided cycles, gate {loop.state['gate_en']}")
+
+
 async def holdover_case(dut, name, seed, fallback):
     loop = await start(dut, 1.0e9, seed)
     model = loop.model
@@ -362,3 +402,83 @@ async def locked_phase_offsets(dut):
                 misses.append(f"{lock_range:.0f} %/{degrees} deg")
     report("locked_phase_offsets", not misses,
            "centre error " + ", ".join(results) + (f"; missed {', '.join(misses)}" if misses else ""))
+
+
+# ----------------------------------------------------------------------------
+# Trim writes on a running strobe
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def trim_writes_at_many_phases(dut):
+    # Manual mode 1 % off the reference with injection off, so clk_logic walks
+    # across the strobe and the writes land at every phase of it
+    f_ref = 1.0e9
+    params = synthetic(f_ref)
+    loop = await start(dut, f_ref, 71, params)
+    model = loop.model
+    period_ps = 16 / f_ref * 1e12
+    loop.write(cosim.BAND, params["band"])
+    loop.write(cosim.FINE, params["fine"] + round(0.01 / params["fine_step"]))
+    loop.write(cosim.CTRL, cosim.ENABLE | cosim.MODE_MANUAL)
+    await loop.run(2e-6)
+
+    front = dut.u_front
+    edges, requests, rises = [], [], [0]
+
+    async def watch_edges():
+        while True:
+            await RisingEdge(dut.clk_det)
+            rises[0] = get_sim_time("ps")
+            await ReadOnly()
+            edges.append((rises[0], int(dut.trim.value), int(front.strobe_count.value),
+                          int(front.phase_count.value), int(front.quadrant_count.value),
+                          int(front.skip_count.value), int(front.primed.value)))
+
+    async def watch_trim():
+        while True:
+            await dut.trim.value_change
+            requests.append(("change", get_sim_time("ps") - rises[0]))
+
+    async def watch_requests():
+        while True:
+            await dut.u_trim.held.value_change
+            requests.append(("request", (get_sim_time("ps") - rises[0]) / period_ps))
+
+    tasks = [cocotb.start_soon(watch()) for watch in (watch_edges, watch_trim, watch_requests)]
+    rng = random.Random(71)
+    writes, readbacks, latency = 120, [], 0.0
+    for index in range(writes):
+        code = rng.randrange(256)
+        if code == loop.state["trim"]:
+            code ^= 1
+        loop.write(cosim.TRIM, code)
+        written = model.t
+        await loop.run(1e-6, until=lambda loop: loop.state["trim"] == code)
+        latency = max(latency, (model.t - written) * f_ref / 16)
+
+        # The readback follows once the acknowledge is back on clk_logic
+        cycles = loop.cycles
+        await loop.run(1e-6, until=lambda loop: loop.cycles - cycles >= 3)
+        readback = (await loop.read(cosim.RATIO)) >> 8
+        readbacks.append(readback == code == loop.state["trim"])
+        await loop.run((index % 5) * 16 / f_ref)
+    await loop.run(0.2e-6)
+    for task in tasks:
+        task.cancel()
+
+    changes = [offset for kind, offset in requests if kind == "change"]
+    off_edge = sum(offset != 0 for offset in changes)
+    bins = {int(8 * (phase % 1.0)) for kind, phase in requests if kind == "request"}
+    used = 0
+    for before, changed, after in zip(edges, edges[1:], edges[2:]):
+        if changed[1] != before[1]:
+            counted = after[3:6] != changed[3:6] or after[6] != 0
+            counted = counted or after[2] != (changed[2] + 1) % 16
+            used += counted
+    passed = (len(changes) == writes and off_edge == 0 and len(bins) == 8 and used == 0
+              and all(readbacks))
+    report("trim_writes_at_many_phases", passed,
+           f"{writes} writes, {len(changes)} trim changes, {off_edge} off a clk_det rise, "
+           f"requests in {len(bins)} of 8 strobe phases, {used} detections after a change "
+           f"counted, readback {sum(readbacks)} of {writes} in force, trim out {latency:.1f} "
+           f"strobes after a write at most")
