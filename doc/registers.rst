@@ -56,7 +56,7 @@ Address  Name    Bits     Access  Reset  Field
 14       EDGES   [7:0]    RO      0      lower edge code of the locking range, from the last edge search
 14       EDGES   [15:8]   RO      0      upper edge code of the locking range, from the last edge search
 15       RATIO   [7:0]    RO      32     clk_logic cycles in the last window of 32 strobes, 255 at most
-15       RATIO   [15:8]   RO      128    trim output
+15       RATIO   [15:8]   RO      128    trim in force at the detector (section 6)
 =======  ======  =======  ======  =====  ==================================================================
 
 The settling waits count strobes, so they are times only for a given forwarded clock. Their reset values hold 200 ns after a band write, 107 ns after a step of one or two bands and 27 ns after a fine write up to a 1.2 GHz forwarded clock (13.3 ns a strobe). The shorter band wait serves the low bits of the band search and the steps of the band check, where a step moves the frequency by 7 % at most. Both band waits must be set from the measured settling of the band chain at each corner. On the present band chain the oscillator comes within 0.1 % of its final frequency 166, 230 and 336 ns after the slowest band step at ff, tt and ss (the 15 to 16 carry or a step of eight), and within half a fine LSB 22 ns after a full-scale fine step at ss, so at a 1.2 GHz forwarded clock the band waits would need 32 strobes and the fine wait holds. The band waits keep their reset values until the chain is sped up, because 32 strobes at a 0.8 GHz forwarded clock would take the cold start past 20 us. The start wait counts clk_logic cycles at the reset codes, so it does not need the reference and lasts longer while the oscillator is still slow. Its reset value of 40 cycles is 0.5 us with clk_logic at 75 MHz.
@@ -68,7 +68,7 @@ In auto mode the sequencer of section 4 calibrates the oscillator and then track
 
 The sequencer restarts at the entry in CTRL[5:4] when restart is written as 1, when enable rises and when the mode changes. Reset release counts as a restart with entry 0, so the IP calibrates on its own after reset. A restart clears cal_fail and lock_lost.
 
-The start entry loads BAND, FINE and TRIM onto the outputs and waits in state ENTRY, with injection off, for WAIT[7:0] strobes, because the loaded band is a band write like any other. Entry 1 then raises inj_en, lets the lock pull in for another WAIT[7:0] strobes and 24 detections, and goes on with the edge search, centring, trim search and tracking. Entry 2 raises inj_en and gate_en together and tracks. In fallback mode both entries run the PLL stages of section 4 from the loaded codes and then track, with no injection to wait for, and the stages count their detections from the end of the same wait. Entry 1 opens the gate once locked rises, and entry 2 opens it as the codes are loaded. The stages are needed because the tracking gains alone pull in a random start phase slowly and overshoot on the way.
+The start entry loads BAND, FINE and TRIM onto the outputs and waits in state ENTRY, with injection off, for WAIT[7:0] strobes, because the loaded band is a band write like any other. Entry 1 then raises inj_en, lets the lock pull in for another WAIT[7:0] strobes and 24 detections, and goes on with the edge search, centring, trim search and tracking. Entry 2 raises inj_en and gate_en together and tracks, and the lock detector starts once the lock has pulled in (section 6). In fallback mode both entries run the PLL stages of section 4 from the loaded codes and then track, with no injection to wait for, and the stages count their detections from the end of the same wait. Entry 1 opens the gate once locked rises, and entry 2 opens it as the codes are loaded. The stages are needed because the tracking gains alone pull in a random start phase slowly and overshoot on the way.
 
 The loop filter is proportional-integral on an integrator with eight fractional bits. In the bang-bang PLL each clk_logic cycle adds Ki times the decision sum of that cycle to the integrator, which saturates at 0 and 0xFFFF. The proportional term is Kp times the decision sum of the latest cycle that received decisions, held until the next such cycle. A first-order sigma-delta maps the sum of the two terms to the fine code, so a proportional step below one LSB still moves the average code. The gains come in three sets. Acquisition uses KP[15:8] and KI[15:8], the middle stage of the fallback PLL uses half of KP[15:8] and a quarter of KI[15:8], and every other loop state uses KP[7:0] and KI[7:0]. In tracking with injection the proportional term and the sigma-delta are not used. Detections are gathered into blocks, and a block closes at the first clk_logic cycle at which it holds at least 2^DECIM detections. The fine code then steps by one LSB in the direction of the majority of the block, and does not move on a tie.
 
@@ -107,7 +107,7 @@ With injection to follow, the bang-bang PLL runs 24 detections with the acquisit
 
 For injection the loop is frozen at the PLL code, inj_en rises and 24 detections pass. The edge search then looks for the lowest and the highest fine code at which the oscillator stays locked. Each side is a 7-bit successive approximation of the distance from the PLL code, clipped at codes 0 and 255. Every trial code waits WAIT[11:8] strobes and dwells for 24 detections. The dwell ends at the first slip, which is a net movement of two quadrant steps in one direction since the dwell began, or four skips in the dwell. A locked phase that crosses one quadrant boundary as the code moves therefore is not a slip. The skips are needed because a phase that advances by about a quarter cycle a detection is read as alternate skips and pauses, which leave the net quadrant count at zero. After a slip the code returns to the last locked code, and WAIT[11:8] strobes and 4 detections pass for relock before the next trial. The two edge codes are kept in EDGES. If an edge lies within 16 codes of 0 or 255, the band steps by one towards that end and the sequence repeats from acquisition.
 
-The fine code is then set to the midpoint of the two edge codes, rounded up, and WAIT[11:8] strobes and 4 detections pass. The trim search is an 8-bit successive approximation of the trim from the most significant bit, at 12 detections a bit, after 1 strobe for the trial code to reach the detector. A majority of late decisions keeps the bit, so the search ends where the decisions turn from late to early as the strobe is delayed, which is the detector's stable zero. Tracking then starts with gate_en high.
+The fine code is then set to the midpoint of the two edge codes, rounded up, and WAIT[11:8] strobes and 4 detections pass. The trim search is an 8-bit successive approximation of the trim from the most significant bit, at 12 detections a bit. Each trial code holds the flush until it is in force at the detector (section 6), and 1 strobe more passes before the dwell. A majority of late decisions keeps the bit, so the search ends where the decisions turn from late to early as the strobe is delayed, which is the detector's stable zero. Tracking then starts with gate_en high.
 
 In fallback mode the sequence runs the band search, the band check, acquisition and the PLL stages, and then stays in PLL tracking. The gate opens once locked rises and stays open. A slip in FALLBACK means that the loop has fallen behind a drift, and a bang-bang detector gives no mean decision while the phase rotates, so the sequencer measures the frequency again from ACQUIRE with the gate open. The tracking gains at reset follow a drift of 0.39 LSB/us at a 0.8 GHz forwarded clock (Ki of 2/256 LSB a detection).
 
@@ -139,17 +139,25 @@ The (bb_i, bb_q) pair also gives a quadrant, which advances in the order 10, 11,
 
 The front end keeps 4-bit counts, so at most 7 decisions may reach clk_logic between two of its rising edges. The clock ranges give 3 at most.
 
+The trim output is a register on clk_det and changes only on a rising edge of clk_det, the instant at which delay_trim can switch its loads without a runt or a late edge. The sequencer's code crosses with a request and acknowledge handshake and is held still from the request to the acknowledge, so all eight bits change on the same edge. The detection after a change is dropped in the front end, because its strobe is the first through the new loads. It counts as a strobe but gives no phase decision, quadrant step or skip, and the quadrant is primed again from the next detection, since the new delay may move the strobe across a quadrant boundary. RATIO[15:8] takes the code when its acknowledge returns, so it reads the value in force. While clk_det is stopped a new code waits and RATIO[15:8] keeps the old one. A measurement that follows a trim write starts only once the code is in force (section 4).
+
+The lock detector counts the net quadrant steps since it was last cleared, and a slip is a net movement of four steps, a whole output cycle, in one direction. A runt or a missing edge at the div16 input moves the strobe by half an output cycle, which a phase dithering across a boundary can read as up to three steps one way, while the phase decision is the same at either lock point, so half a cycle must not count as a slip. The edge search keeps its own rule of two steps (section 4). The lock detector is also held clear for 24 detections after every rise of inj_en, because the injection lock can pull the phase across two quadrant boundaries in one direction on its way in.
+
 The table gives the latencies and the lock rule. The directed testbench checks them.
 
 =======================================================  =========================================
 Quantity                                                 Value
 =======================================================  =========================================
-CTRL write to the codes of a start entry                 3 clk_logic cycles
+CTRL write to band and fine of a start entry             3 clk_logic cycles
+TRIM write in manual mode to the trim output             2 clk_logic cycles and 2 to 3 strobes
+trim output change to RATIO[15:8]                        2 to 3 clk_logic cycles
 CTRL write to inj_en and gate_en of start entry 2        WAIT[7:0] to WAIT[7:0] + 7 strobes
 strobe edge to fine code change, proportional path       3 to 4 clk_logic cycles
 strobe edge to fine code change, integral path           4 to 5 clk_logic cycles
 last change of the strobe count to ref_lost rising       threshold + 0.5 to threshold + 1.5 cycles
 detections without a slip before locked rises            64
+detections after inj_en rises before the slip test       24
+net quadrant steps of a slip in the lock detector        4
 =======================================================  =========================================
 
 The locked flag rises once 64 detections have passed without a slip in the PLL, TRACK and FALLBACK states. It falls on a slip, on ref_lost, at the start of the middle PLL stage and in every other state. A fall of locked in TRACK or FALLBACK sets lock_lost. In TRACK a slip with the reference present means the free-running frequency has left the locking range, and in FALLBACK that the loop has fallen behind, so in both the sequencer returns to acquisition with the gate open.

@@ -132,3 +132,22 @@ With the wait of note 17 the logic bench case locked_phase_offsets missed at 2 %
 2. Four skips in a dwell are a slip (kept): every offset within +0.003 to +0.086 %, and the whole logic bench at 0 failures in 18 cases.
 
 A locked or pulling-in phase gives at most an occasional skip in 24 detections, while a phase moving by a quarter cycle gives about twelve. The count is a 4-bit saturating register in the sequencer. Yosys generic synthesis now gives 5,291 cells with 593 flip-flops (5,250 and 580 before). The OpenROAD flow was not run on this change.
+
+20 Trim written on a running strobe
+===================================
+
+The trim code left the sequencer on clk_logic and reached delay_trim at any phase of the strobe. A load switch that turns on while its node is high shares charge with the node and can put a runt on the strobe and clk_det, and a bit that turns off while its node is high leaves its plate charged and delays the next edge. The trim output is now a register on clk_det, loaded on its rising edge through a request and acknowledge handshake from clk_logic, and the front end drops the detection after each change and primes the quadrant again. Every measurement after a trim write holds its flush until the acknowledge has returned.
+
+The first cut of the logic bench case trim_writes_at_many_phases read RATIO[15:8] as soon as the trim output had changed and found the new code in 0 of 120 reads, because the readback follows the acknowledge 2 to 3 clk_logic cycles later. The case now reads it 3 cycles after the change and finds 120 of 120. The case writes 120 codes with injection off and the oscillator 1 % off the reference, so the requests fall in all 8 eighths of the strobe period. Every change came on a rising edge of clk_det, no detection after a change reached the phase, quadrant or skip counts, and the trim output followed a write within 6.5 strobes. With the drop tied off on a copy of the RTL the case reports 120 such detections counted. The directed testbench makes 96 writes at every phase and checks the same, and that the decision sum leaves out exactly the dropped detections.
+
+The handshake costs about 3 strobes a trim write. The directed testbench's cold start at 0.8 GHz went from 17.28 to 17.70 us on the same random sequence, and Yosys generic synthesis now gives 5,474 cells with 634 flip-flops, with the items below. The OpenROAD flow was not run on this change.
+
+21 Slip flagged on a steady lock after the start entry at tracking
+==================================================================
+
+The whole transistor loop, started at tracking at a forwarded clock other than 1.2 GHz, locked within 40 ns of injection enable and held, and 96 ns after enable the logic flagged a slip, dropped injection and returned to acquisition. Entry 2 goes from ENTRY to TRACK in the cycle it raises inj_en, and the lock detector starts counting after the 3-cycle flush. The detections made while the lock pulled in reach clk_logic two to three cycles after they are made, so they fell into the slip test. The quadrant read 01, 11 and 10 in the three detections from enable, two steps down, which was a slip by the rule of two steps. Holding the lock detector clear for INJECT_DETECTIONS from the first pass of ENTRY, as tried before, left TRACK's own start unprotected. The sequencer now holds the lock detector clear for 24 detections after every rise of inj_en, whichever state raised it. The new section of the directed testbench replays the entry with those decisions and then holds 10 for 300 strobes. The RTL of the previous commit flagged the slip and ended in state 7 with lock_lost set, and the new RTL stays in TRACK, locked and without lock_lost. A rotating quadrant on that steady lock still gives the slip and acquisition.
+
+22 Divider slips read as a slip in tracking
+===========================================
+
+After the change of note 20 the logic bench case runt_in_tracking failed (8 output slips, fine code 65 LSB off), because the sequencer took a slip and recalibrated. The cold start had become 0.34 us longer, so the runt came at another moment of the dither. A run of the same runt and a missing edge after cold starts at twelve other seeds (1.0 GHz, synthetic typical set) gave a false lock loss in 6 of 24 on the RTL of the previous commit and 5 of 24 with note 20, so the fault was there before and the case had passed by chance. A runt moves the strobe by half an output cycle. Tracking dithers across a boundary between a late and an early quadrant, so the first detection after the move can read as one step instead of a skip, and the dither around the new zero then completes two steps in one direction. Counting up every way the half cycle and the dither can combine gives up to three steps one way. A limit of three steps was therefore not tried. With a slip at four net steps (a whole output cycle) the 24 runs gave no lock loss, and the logic bench gives 0 failures in 20 cases. A real loss of lock, a phase that keeps rotating, is now flagged after a whole output cycle instead of half of one. A single hop between the two lock points is no longer flagged, but it could never be told from a divider slip at the detector. The directed testbench gives the rotation 6 strobes instead of 4 before it checks for the slip.
