@@ -101,8 +101,8 @@ module sunquad_regs (
       loss_scale  <= 4'd10;
       window_low  <= 5'd0;
       window_high <= 5'd31;
-      wait_band   <= 8'd15;
-      wait_step   <= 8'd8;
+      wait_band   <= 8'd12;
+      wait_step   <= 8'd12;
       wait_fine   <= 4'd2;
       wait_start  <= 4'd5;
     end else begin

@@ -463,9 +463,9 @@ module tb_directed;
     read_reg(KP, data);     check(data == 16'h8020, $sformatf("KP reset %h", data));
     read_reg(KI, data);     check(data == 16'h0802, $sformatf("KI reset %h", data));
     read_reg(DECIM, data);  check(data == 16'h1296, $sformatf("DECIM reset %h", data));
-    read_reg(LOSS, data);   check(data == 16'h080a, $sformatf("LOSS reset %h", data));
+    read_reg(LOSS, data);   check(data == 16'h0c0a, $sformatf("LOSS reset %h", data));
     read_reg(WINDOW, data); check(data == 16'h1f00, $sformatf("WINDOW reset %h", data));
-    read_reg(WAITS, data);  check(data == 16'h520f, $sformatf("WAIT reset %h", data));
+    read_reg(WAITS, data);  check(data == 16'h520c, $sformatf("WAIT reset %h", data));
     read_reg(STATUS, data); check(data[11:8] == S_START, $sformatf("state %0d after reset", data[11:8]));
 
     // Manual codes
@@ -616,8 +616,8 @@ module tb_directed;
     wait (inj_en || strobes - entry_strobes > 40);
     entry_strobes = strobes - entry_strobes;
     $display("entry_wait_strobes = %0d", entry_strobes);
-    check(inj_en && gate_en && entry_strobes >= 15 && entry_strobes <= 22,
-          $sformatf("tracking entry enabled injection after %0d strobes, WAIT[7:0] is 15",
+    check(inj_en && gate_en && entry_strobes >= 12 && entry_strobes <= 19,
+          $sformatf("tracking entry enabled injection after %0d strobes, WAIT[7:0] is 12",
                     entry_strobes));
     repeat (3) @(negedge clk_logic);
     check(fine == 8'd128, $sformatf("tracking entry loads FINE, fine %0d", fine));
