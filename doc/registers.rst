@@ -34,7 +34,7 @@ Address  Name    Bits     Access  Reset  Field
 6        DECIM   [7:4]    RW      9      rotational gain, 1/4 fine code per quadrant step in 32 detections
 6        DECIM   [15:8]   RW      18     band check limit, quadrant steps in 32 detections
 7        LOSS    [3:0]    RW      10     loss threshold scale, 1/8 of the measured ratio
-7        LOSS    [15:8]   RW      8      settling wait after a band step of one or two, in strobes
+7        LOSS    [15:8]   RW      12     settling wait after a band step of one or two, in strobes
 8        STATUS  [0]      RO      0      locked
 8        STATUS  [1]      RO      0      ref_lost
 8        STATUS  [2]      RO      0      cal_fail
@@ -50,7 +50,7 @@ Address  Name    Bits     Access  Reset  Field
 11       LOOP    [15:0]   RO      32768  loop filter integrator, fine code in 8.8 fixed point
 12       WINDOW  [4:0]    RW      0      lowest band accepted by the band search
 12       WINDOW  [12:8]   RW      31     highest band accepted by the band search
-13       WAIT    [7:0]    RW      15     settling wait after any other band write and at the start entry, in strobes
+13       WAIT    [7:0]    RW      12     settling wait after any other band write and at the start entry, in strobes
 13       WAIT    [11:8]   RW      2      settling wait after a fine write, in strobes
 13       WAIT    [15:12]  RW      5      start wait after reset release, in units of 8 clk_logic cycles
 14       EDGES   [7:0]    RO      0      lower edge code of the locking range, from the last edge search
@@ -59,7 +59,16 @@ Address  Name    Bits     Access  Reset  Field
 15       RATIO   [15:8]   RO      128    trim in force at the detector (section 6)
 =======  ======  =======  ======  =====  ==================================================================
 
-The settling waits count strobes, so they are times only for a given forwarded clock. Their reset values hold 200 ns after a band write, 107 ns after a step of one or two bands and 27 ns after a fine write up to a 1.2 GHz forwarded clock (13.3 ns a strobe). The shorter band wait serves the low bits of the band search and the steps of the band check, where a step moves the frequency by 7 % at most. Both band waits must be set from the measured settling of the band chain at each corner. On the present band chain the oscillator comes within 0.1 % of its final frequency 166, 230 and 336 ns after the slowest band step at ff, tt and ss (the 15 to 16 carry or a step of eight), and within half a fine LSB 22 ns after a full-scale fine step at ss, so at a 1.2 GHz forwarded clock the band waits would need 32 strobes and the fine wait holds. The band waits keep their reset values until the chain is sped up, because 32 strobes at a 0.8 GHz forwarded clock would take the cold start past 20 us. The start wait counts clk_logic cycles at the reset codes, so it does not need the reference and lasts longer while the oscillator is still slow. Its reset value of 40 cycles is 0.5 us with clk_logic at 75 MHz.
+The settling waits count strobes, so they are times only for a given forwarded clock. Their reset values hold 160 ns after a band write and 27 ns after a fine write up to a 1.2 GHz forwarded clock (13.3 ns a strobe). The band waits are set from the settling of the band chain, measured with band_settle.py on the schematic cells of commit 8f22b8a, which steps the band by eight, across the 15 to 16 carry and by one, each way. The table gives the time until every oscillator cycle stays within 0.1 % of the final frequency.
+
+==================================  ======  ======  ======
+Band step                           tt      ss      ff
+==================================  ======  ======  ======
+slowest step, any size              74 ns   104 ns  62 ns
+slowest step of one band            64 ns   98 ns   62 ns
+==================================  ======  ======  ======
+
+Both band waits are 12 strobes, about 1.5 times the slowest step at ss with strobes at 75 MHz. Steps of two bands were not run, so the shorter wait is taken from the slowest step of any size as well, and it stays a register of its own for a chain on which the small steps settle sooner. The oscillator comes within half a fine LSB 22 ns after a full-scale fine step at ss, so the fine wait holds. At a 0.8 GHz forwarded clock the band waits last 240 ns. The start wait counts clk_logic cycles at the reset codes, so it does not need the reference and lasts longer while the oscillator is still slow. Its reset value of 40 cycles is 0.5 us with clk_logic at 75 MHz.
 
 3 Modes
 =======
