@@ -223,7 +223,7 @@ async def holdover_drift_at(dut, f_ref, params):
     path = Path(os.environ["SUNQUAD_MODEL_RESULTS"])
     results = json.loads(path.read_text()) if path.exists() else {}
     centred = results.get(f"{f_ref:.6e}", {}).get("holdover_error_pct")
-    record(f_ref, holdover_drift_error_pct=error,
+    record(f_ref, holdover_drift_error_pct=error, holdover_centred_error_pct=centred,
            holdover_error_pct=max(centred, error) if centred is not None else None)
 
 

@@ -264,6 +264,7 @@ module sunquad_ctrl (
     .clk_det     (clk_det),
     .det_rst_n   (det_rst_n),
     .code        (trim_code),
+    .strobe_seen (detections != '0),
     .busy        (trim_busy),
     .in_force    (trim_in_force),
     .trim        (trim),

@@ -541,7 +541,27 @@ module tb_directed;
             == (late_count - late0 - dropped_late) - (early_count - early0 - dropped_early),
             "decision sum across trim writes leaves out exactly the dropped detections");
     end
-    det_run = 1'b1;
+    // Before the first strobe after reset the code goes out directly, and the
+    // clk_det register takes it over without moving the output
+    rst_n = 1'b0;
+    repeat (2) @(negedge clk_logic);
+    rst_n = 1'b1;
+    repeat (3) @(negedge clk_logic);
+    write_reg(CTRL, ENABLE | MANUAL);
+    write_reg(TRIM, 16'd33);
+    repeat (3) @(negedge clk_logic);
+    check(trim == 8'd33, $sformatf("trim %0d before the first strobe after reset, 33 written", trim));
+    data       = 16'(trim_changes);
+    watch_trim = 1'b1;
+    det_run    = 1'b1;
+    strobe_wait(8);
+    repeat (4) @(negedge clk_logic);
+    watch_trim = 1'b0;
+    check(trim == 8'd33 && 16'(trim_changes) == data && !dut.u_trim.direct,
+          $sformatf("handover to clk_det: trim %0d, %0d changes", trim, 16'(trim_changes) - data));
+    write_reg(CTRL, ENABLE | MANUAL | INJ | GATE);
+    write_reg(BAND, 16'd5);
+    write_reg(FINE, 16'd77);
     write_reg(TRIM, 16'd200);
     strobe_wait(6);
 
