@@ -150,6 +150,8 @@ The front end keeps 4-bit counts, so at most 7 decisions may reach clk_logic bet
 
 The trim output is a register on clk_det and changes only on a rising edge of clk_det, the instant at which delay_trim can switch its loads without a runt or a late edge. The sequencer's code crosses with a request and acknowledge handshake and is held still from the request to the acknowledge, so all eight bits change on the same edge. The detection after a change is dropped in the front end, because its strobe is the first through the new loads. It counts as a strobe but gives no phase decision, quadrant step or skip, and the quadrant is primed again from the next detection, since the new delay may move the strobe across a quadrant boundary. RATIO[15:8] takes the code when its acknowledge returns, so it reads the value in force. While clk_det is stopped a new code waits and RATIO[15:8] keeps the old one. A measurement that follows a trim write starts only once the code is in force (section 4).
 
+Until the first strobe after reset release reaches clk_logic, the trim output follows the sequencer's code directly, so a start entry written before the forwarded clock runs loads its trim at once. The first handshake then hands the same code to clk_det, and the output changes over between two equal codes. With the forwarded clock running through reset, that window lasts about five strobes (two for the reset synchroniser of clk_det and about three for the crossing). The sequencer holds trim at 128 through the start wait, so only a start entry written within those strobes can change trim on a running strobe.
+
 The lock detector counts the net quadrant steps since it was last cleared, and a slip is a net movement of four steps, a whole output cycle, in one direction. A runt or a missing edge at the div16 input moves the strobe by half an output cycle, which a phase dithering across a boundary can read as up to three steps one way, while the phase decision is the same at either lock point, so half a cycle must not count as a slip. The edge search keeps its own rule of two steps (section 4). The lock detector is also held clear for 24 detections after every rise of inj_en, because the injection lock can pull the phase across two quadrant boundaries in one direction on its way in.
 
 The table gives the latencies and the lock rule. The directed testbench checks them.

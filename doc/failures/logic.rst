@@ -145,9 +145,42 @@ The handshake costs about 3 strobes a trim write. The directed testbench's cold 
 21 Slip flagged on a steady lock after the start entry at tracking
 ==================================================================
 
-The whole transistor loop, started at tracking at a forwarded clock other than 1.2 GHz, locked within 40 ns of injection enable and held, and 96 ns after enable the logic flagged a slip, dropped injection and returned to acquisition. Entry 2 goes from ENTRY to TRACK in the cycle it raises inj_en, and the lock detector starts counting after the 3-cycle flush. The detections made while the lock pulled in reach clk_logic two to three cycles after they are made, so they fell into the slip test. The quadrant read 01, 11 and 10 in the three detections from enable, two steps down, which was a slip by the rule of two steps. Holding the lock detector clear for INJECT_DETECTIONS from the first pass of ENTRY, as tried before, left TRACK's own start unprotected. The sequencer now holds the lock detector clear for 24 detections after every rise of inj_en, whichever state raised it. The new section of the directed testbench replays the entry with those decisions and then holds 10 for 300 strobes. The RTL of the previous commit flagged the slip and ended in state 7 with lock_lost set, and the new RTL stays in TRACK, locked and without lock_lost. A rotating quadrant on that steady lock still gives the slip and acquisition.
+The whole transistor loop, started at tracking at a forwarded clock other than 1.2 GHz, locked within 40 ns of injection enable and held, and 96 ns after enable the logic flagged a slip, dropped injection and returned to acquisition. Entry 2 goes from ENTRY to TRACK in the cycle it raises inj_en, and the lock detector starts counting after the 3-cycle flush. The detections made while the lock pulled in reach clk_logic two to three cycles after they are made, so they fell into the slip test. The quadrant read 01, 11 and 10 in the three detections from enable, two steps down, which was a slip by the rule of two steps. An earlier fix, not kept, held the lock detector clear for INJECT_DETECTIONS after the first pass of ENTRY. The sequencer now holds the lock detector clear for 24 detections after every rise of inj_en, whichever state raised it. The new section of the directed testbench replays the entry with those decisions and then holds 10 for 300 strobes. The RTL of the previous commit flagged the slip and ended in state 7 with lock_lost set, and the new RTL stays in TRACK, locked and without lock_lost. A rotating quadrant on that steady lock still gives the slip and acquisition.
 
 22 Divider slips read as a slip in tracking
 ===========================================
 
 After the change of note 20 the logic bench case runt_in_tracking failed (8 output slips, fine code 65 LSB off), because the sequencer took a slip and recalibrated. The cold start had become 0.34 us longer, so the runt came at another moment of the dither. A run of the same runt and a missing edge after cold starts at twelve other seeds (1.0 GHz, synthetic typical set) gave a false lock loss in 6 of 24 on the RTL of the previous commit and 5 of 24 with note 20, so the fault was there before and the case had passed by chance. A runt moves the strobe by half an output cycle. Tracking dithers across a boundary between a late and an early quadrant, so the first detection after the move can read as one step instead of a skip, and the dither around the new zero then completes two steps in one direction. Counting up every way the half cycle and the dither can combine gives up to three steps one way. A limit of three steps was therefore not tried. With a slip at four net steps (a whole output cycle) the 24 runs gave no lock loss, and the logic bench gives 0 failures in 20 cases. A real loss of lock, a phase that keeps rotating, is now flagged after a whole output cycle instead of half of one. A single hop between the two lock points is no longer flagged, but it could never be told from a divider slip at the detector. The directed testbench gives the rotation 6 strobes instead of 4 before it checks for the slip.
+
+23 Start entry before the first strobe in the loop bench
+========================================================
+
+With the trim output taken only from the clk_det register of note 20, the loop bench at tt (signoff sim on commit 10b2ccf, schematic) missed its lock rows with 185 cycles against 200. The bench writes the start entry in its first 0.4 ns, before the forwarded clock has made a strobe, and from 0.5 ns its analog codes follow the logic. The trim stood at 128 instead of the loaded 17 until the third clk_det edge, at 60 ns, and state ENTRY held its flush for the trim until then, so injection came at 127 ns instead of 20 ns and the hold window ran short. Until the first strobe after reset release reaches clk_logic, the trim output now follows the sequencer's code directly, and the first handshake hands the same code to clk_det before the output changes over. The same bench then gave 266 cycles, injection at 20.3 ns, a start error of 60.7 deg and a model agreement of 1.72 %, as before the change (8.7 CPU-minutes). The directed testbench checks that a code written before the first strobe is on the output at once and stays there through the changeover.
+
+24 Band waits on the present chain
+==================================
+
+The band waits of 15 strobes after a band write and 8 after a step of one or two bands had been set before bias_dac's rework. band_settle.py was run again at tt, ss and ff on the cells of commit 8f22b8a (schematic, 16.5 CPU-minutes a corner). The slowest band step (band 8 to 16) came within 0.1 % of frequency in 74, 104 and 62 ns, and the slowest step of one band in 64, 98 and 62 ns, so the 107 ns of the short wait at a 1.2 GHz forwarded clock left almost no margin at ss. Both waits are now 12 strobes (160 ns at 75 MHz strobes, 1.55 times the slowest step at ss). Steps of two bands were not run, so the short wait is taken from the slowest step of any size. The model bench with the logic gives cold_start_us = 18.16 at tt, 18.23 at ss and 19.19 at ff (worst of 0.8, 1.0 and 1.2 GHz, the 0.8 GHz start at both corners), against 17.7, 18.0 and 18.7 before, most of the rise coming from the trim handshake of note 20. The logic bench case cold_start_0g8 gives 18.15 us.
+
+25 Holdover after the drift ramp
+================================
+
+Holdover was judged only on a reference lost right after a fresh centring. The model bench's new scenario holdover_drift centres at the cold end's strobe and tap delays of the drift scenario, tracks while both ramp to the hot end over 30 us, then stops the reference, and the row holdover_error_pct takes the worse of the two cases. The held code carries the offset that the drift left, so the row fails at ss and ff, as drift_centring does. The table gives the worst of 0.8, 1.0 and 1.2 GHz (model bench by make model-bench on commit c853462, schematic block runs).
+
+.. list-table:: Holdover error over 10 us
+   :header-rows: 1
+
+   * - case
+     - tt
+     - ss
+     - ff
+   * - lost after a fresh centring
+     - 0.104 %
+     - 0.136 %
+     - 0.075 %
+   * - lost after the drift ramp
+     - 0.893 %
+     - 1.415 %
+     - 1.036 %
+
+The logic bench case holdover_after_path_ramp runs the same sequence at 1.0 GHz on the synthetic set, whose paths drift by only 10 ps against each other, and gives -0.091 %. Matched strobe and tap paths cure the row, and it was not tuned here.
