@@ -140,7 +140,7 @@ The trim code left the sequencer on clk_logic and reached delay_trim at any phas
 
 The first cut of the logic bench case trim_writes_at_many_phases read RATIO[15:8] as soon as the trim output had changed and found the new code in 0 of 120 reads, because the readback follows the acknowledge 2 to 3 clk_logic cycles later. The case now reads it 3 cycles after the change and finds 120 of 120. The case writes 120 codes with injection off and the oscillator 1 % off the reference, so the requests fall in all 8 eighths of the strobe period. Every change came on a rising edge of clk_det, no detection after a change reached the phase, quadrant or skip counts, and the trim output followed a write within 6.5 strobes. With the drop tied off on a copy of the RTL the case reports 120 such detections counted. The directed testbench makes 96 writes at every phase and checks the same, and that the decision sum leaves out exactly the dropped detections.
 
-The handshake costs about 3 strobes a trim write. The directed testbench's cold start at 0.8 GHz went from 17.28 to 17.70 us on the same random sequence, and Yosys generic synthesis now gives 5,474 cells with 634 flip-flops, with the items below. The OpenROAD flow was not run on this change.
+The handshake costs about 3 strobes a trim write. The directed testbench's cold start at 0.8 GHz went from 17.28 to 17.70 us on the same random sequence, and Yosys generic synthesis now gives 5,486 cells with 635 flip-flops, with the changes of notes 21 to 23. The OpenROAD flow was not run on this change.
 
 21 Slip flagged on a steady lock after the start entry at tracking
 ==================================================================
