@@ -84,7 +84,7 @@ The loop filter is proportional-integral on an integrator with eight fractional 
 4 Sequencer
 ===========
 
-The sequencer counts every step in strobes (detections) or clk_logic cycles. After every code write it lets 3 clk_logic cycles pass before it counts strobes, so that no detection still in the synchronisers is taken for one made at the new code. The table lists its states, as read in STATUS[11:8], in the order of a cold start in auto mode.
+The sequencer counts every step in strobes (detections) or clk_logic cycles. After every code write it lets 3 clk_logic cycles pass before it counts strobes, so that no detection still in the synchronisers is taken for one made at the new code, and after a trim write it waits on until the code is in force at the detector. The table lists its states, as read in STATUS[11:8], in the order of a cold start in auto mode.
 
 =====  ===========  ============================================================================
 State  Name         Action
