@@ -23,12 +23,13 @@ Address  Name    Bits     Access  Reset  Field
 0        CTRL    [5:4]    RW      0      entry: 0 cold start, 1 injection, 2 tracking, 3 acts as 0
 0        CTRL    [6]      RW      0      inj_en in manual mode
 0        CTRL    [7]      RW      0      gate_en in manual mode
+0        CTRL    [8]      RW      0      1 turns the direct proportional path (prop) off and gives Kp back
 1        BAND    [4:0]    RW      16     band code for manual mode and the start entry
 2        FINE    [7:0]    RW      128    fine code for manual mode and the start entry
 3        TRIM    [7:0]    RW      128    trim code for manual mode and the start entry
-4        KP      [7:0]    RW      32     tracking Kp, 1/256 LSB per decision
-4        KP      [15:8]   RW      128    acquisition Kp, 1/256 LSB per decision
-5        KI      [7:0]    RW      2      tracking Ki, 1/256 LSB per decision
+4        KP      [7:0]    RW      32     tracking Kp, 1/256 LSB per decision, with CTRL[8] set
+4        KP      [15:8]   RW      128    acquisition Kp, 1/256 LSB per decision, with CTRL[8] set
+5        KI      [7:0]    RW      4      tracking Ki, 1/256 LSB per decision
 5        KI      [15:8]   RW      8      acquisition Ki, 1/256 LSB per decision
 6        DECIM   [3:0]    RW      6      log2 of detections per tracking step
 6        DECIM   [7:4]    RW      9      rotational gain, 1/4 fine code per quadrant step in 32 detections
@@ -70,7 +71,11 @@ The sequencer restarts at the entry in CTRL[5:4] when restart is written as 1, w
 
 The start entry loads BAND, FINE and TRIM onto the outputs and waits in state ENTRY, with injection off, for WAIT[7:0] strobes, because the loaded band is a band write like any other. Entry 1 then raises inj_en, lets the lock pull in for another WAIT[7:0] strobes and 24 detections, and goes on with the edge search, centring, trim search and tracking. Entry 2 raises inj_en and gate_en together and tracks. In fallback mode both entries run the PLL stages of section 4 from the loaded codes and then track, with no injection to wait for, and the stages count their detections from the end of the same wait. Entry 1 opens the gate once locked rises, and entry 2 opens it as the codes are loaded. The stages are needed because the tracking gains alone pull in a random start phase slowly and overshoot on the way.
 
-The loop filter is proportional-integral on an integrator with eight fractional bits. In the bang-bang PLL each clk_logic cycle adds Ki times the decision sum of that cycle to the integrator, which saturates at 0 and 0xFFFF. The proportional term is Kp times the decision sum of the latest cycle that received decisions, held until the next such cycle. A first-order sigma-delta maps the sum of the two terms to the fine code, so a proportional step below one LSB still moves the average code. The gains come in three sets. Acquisition uses KP[15:8] and KI[15:8], the middle stage of the fallback PLL uses half of KP[15:8] and a quarter of KI[15:8], and every other loop state uses KP[7:0] and KI[7:0]. In tracking with injection the proportional term and the sigma-delta are not used. Detections are gathered into blocks, and a block closes at the first clk_logic cycle at which it holds at least 2^DECIM detections. The fine code then steps by one LSB in the direction of the majority of the block, and does not move on a tie.
+The bang-bang PLL is proportional-integral, with its proportional path in the clk_det domain. The front end registers the phase decision on clk_det and drives it to the prop output, high for a late decision, which switches the ilo's proportional tails and so raises the frequency by one proportional step (near 0.06 % on the schematic) for the next detection. The path runs only while the sequencer is in a PLL stage (states PLL and FALLBACK, outside the flush after a code write). The enable is registered on clk_logic and passed to clk_det through a two-flop synchroniser, so prop starts two to three detections after a stage begins. The enable and inj_en also gate prop at the output, so prop falls at once when a stage ends, when the reference is lost and clk_det stops, and whenever inj_en is high. The proportional path therefore has about 1.5 detections of latency, against five through the synchronisers, and only the integral crosses into clk_logic.
+
+The loop filter is an integrator with eight fractional bits. In the bang-bang PLL each clk_logic cycle adds Ki times the decision sum of that cycle to the integrator, which saturates at 0 and 0xFFFF, and a first-order sigma-delta maps it to the fine code. While prop runs, Kp is zero. With CTRL[8] set, prop stays low and the filter's own proportional term takes its place: Kp times the decision sum of the latest cycle that received decisions, held until the next such cycle and added to the integrator ahead of the sigma-delta, so a proportional step below one LSB still moves the average code. Benches use CTRL[8] to compare the two paths, and a host can use it where the proportional tails are not wanted.
+
+The gains come in three sets. Acquisition uses KP[15:8] and KI[15:8], the middle stage of the fallback PLL uses half of KP[15:8] and a quarter of KI[15:8], and every other loop state uses KP[7:0] and KI[7:0]. The proportional step of prop is the same in every stage. In tracking with injection the proportional term and the sigma-delta are not used. Detections are gathered into blocks, and a block closes at the first clk_logic cycle at which it holds at least 2^DECIM detections. The fine code then steps by one LSB in the direction of the majority of the block, and does not move on a tie.
 
 4 Sequencer
 ===========
@@ -109,7 +114,7 @@ For injection the loop is frozen at the PLL code, inj_en rises and 24 detections
 
 The fine code is then set to the midpoint of the two edge codes, rounded up, and WAIT[11:8] strobes and 4 detections pass. The trim search is an 8-bit successive approximation of the trim from the most significant bit, at 12 detections a bit, after 1 strobe for the trial code to reach the detector. A majority of late decisions keeps the bit, so the search ends where the decisions turn from late to early as the strobe is delayed, which is the detector's stable zero. Tracking then starts with gate_en high.
 
-In fallback mode the sequence runs the band search, the band check, acquisition and the PLL stages, and then stays in PLL tracking. The gate opens once locked rises and stays open. A slip in FALLBACK means that the loop has fallen behind a drift, and a bang-bang detector gives no mean decision while the phase rotates, so the sequencer measures the frequency again from ACQUIRE with the gate open. The tracking gains at reset follow a drift of 0.39 LSB/us at a 0.8 GHz forwarded clock (Ki of 2/256 LSB a detection).
+In fallback mode the sequence runs the band search, the band check, acquisition and the PLL stages, and then stays in PLL tracking. The gate opens once locked rises and stays open. A slip in FALLBACK means that the loop has fallen behind a drift, and a bang-bang detector gives no mean decision while the phase rotates, so the sequencer measures the frequency again from ACQUIRE with the gate open. The tracking gains at reset follow a drift of 0.78 LSB/us at a 0.8 GHz forwarded clock (Ki of 4/256 LSB a detection). The fallback loop's bandwidth is set by the proportional step against the detection rate, and lies at 1.1 to 1.9 MHz over the corners and the 0.8 to 1.2 GHz forwarded clocks, below the 2 MHz allowed. The integral's zero lies well below that.
 
 5 Loss of reference and failure
 ===============================
@@ -146,7 +151,8 @@ Quantity                                                 Value
 =======================================================  =========================================
 CTRL write to the codes of a start entry                 3 clk_logic cycles
 CTRL write to inj_en and gate_en of start entry 2        WAIT[7:0] to WAIT[7:0] + 7 strobes
-strobe edge to fine code change, proportional path       3 to 4 clk_logic cycles
+decision to prop                                         the clk_det edge that samples it
+strobe edge to fine code change, Kp with CTRL[8] set     3 to 4 clk_logic cycles
 strobe edge to fine code change, integral path           4 to 5 clk_logic cycles
 last change of the strobe count to ref_lost rising       threshold + 0.5 to threshold + 1.5 cycles
 detections without a slip before locked rises            64

@@ -18,6 +18,10 @@ CLK_DET_FALL = 2
 DIV_REF = 16
 DIV_LOGIC = 8
 
+# clk_det rising edge to the proportional tails: the front end's flop and the
+# tail switch
+PROP_DELAY = 150e-12
+
 
 # ----------------------------------------------------------------------------
 # Forwarded clock
@@ -99,6 +103,9 @@ class AnalogModel:
         self.trim = 128
         self.inj_en = 0
         self.gate_en = 0
+        self.prop = 0
+        self.prop_target = 0
+        self.prop_step = params.get("prop_step")
         self.band_state = float(self.band)
         self.fine_state = float(self.fine)
         band_step = max(params["band_ratio"] - 1, 2e-3)
@@ -187,6 +194,12 @@ class AnalogModel:
         high = table[i + 1][j] + (table[i + 1][j + 1] - table[i + 1][j]) * v
         return math.exp(low + (high - low) * u) * self.scale
 
+    def running_frequency(self):
+        """Frequency at the lagged codes with the proportional tails."""
+        if self.prop:
+            return self.frequency() * (1 + self.prop_step)
+        return self.frequency()
+
     def push(self, time, kind, value):
         heapq.heappush(self.events, (time, self.sequence, kind, value))
         self.sequence += 1
@@ -218,6 +231,31 @@ class AnalogModel:
         self.inj_en = inj_en
         self.gate_en = gate_en
 
+    def set_prop(self, level, time):
+        """Proportional tails on or off from time on.
+
+        The logic's prop is read after the model has stepped past the clk_det
+        edge, so a time behind the model moves the phase by what the step
+        would have given since then.
+        """
+        if level == self.prop_target:
+            return
+        if level and self.prop_step is None:
+            raise ValueError("prop is high, but the parameter set has no prop_step")
+        self.prop_target = level
+        if time > self.t:
+            self.at(time, lambda model: model._switch_prop(level, model.t))
+        else:
+            self._switch_prop(level, time)
+
+    def _switch_prop(self, level, time):
+        change = level - self.prop
+        self.prop = level
+        if change and time < self.t:
+            self.theta += change * self.prop_step * self.frequency() * (self.t - time)
+            self._logic_crossings(self.t, self.theta)
+            self.history.append((self.t, self.theta))
+
     def next_event(self):
         """Advance to the next event for the logic and return it.
 
@@ -247,7 +285,7 @@ class AnalogModel:
     def step(self, stop=math.inf):
         t0 = self.t
         theta0 = self.theta
-        frequency = self.frequency()
+        frequency = self.running_frequency()
 
         target = min(self.ref_time, stop)
         if self.rises:
@@ -270,7 +308,7 @@ class AnalogModel:
                 self.fine_state += (self.fine - self.fine_state) * (1 - math.exp(-dt / self.tau_fine))
                 if abs(self.fine - self.fine_state) < 1e-4:
                     self.fine_state = float(self.fine)
-            frequency = 0.5 * (frequency + self.frequency())
+            frequency = 0.5 * (frequency + self.running_frequency())
             advance = frequency * dt
             if self.noise:
                 advance += math.sqrt(self.white_cycles2 * dt) * self.gaussian()
@@ -335,7 +373,7 @@ class AnalogModel:
             self.probe_count = 0
             self.probe_time.append(time)
             self.probe_error.append(self.theta - reference.phase(time) / 2)
-            self.probe_frequency.append(self.frequency())
+            self.probe_frequency.append(self.running_frequency())
 
         reference.index += 1
         if reference.active:

@@ -8,7 +8,7 @@ from collections import deque
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, Timer
 
-from model.analog import CLK_DET_FALL, CLK_DET_RISE, CLK_LOGIC, AnalogModel
+from model.analog import CLK_DET_FALL, CLK_DET_RISE, CLK_LOGIC, PROP_DELAY, AnalogModel
 from model.figures import count_slips
 
 # ----------------------------------------------------------------------------
@@ -42,6 +42,7 @@ ENTRY_INJECTION = 1 << 4
 ENTRY_TRACKING = 2 << 4
 MANUAL_INJ = 0x40
 MANUAL_GATE = 0x80
+PROP_OFF = 0x100
 
 STATE_SEARCH = 2
 STATE_TRACK = 10
@@ -66,7 +67,8 @@ class Loop:
     phase and given to the model, which has stopped at that edge.
     """
 
-    OUTPUTS = ("band", "fine", "trim", "inj_en", "gate_en", "locked", "ref_lost", "cal_fail")
+    OUTPUTS = ("band", "fine", "trim", "inj_en", "gate_en", "prop", "locked", "ref_lost",
+               "cal_fail")
 
     def __init__(self, dut, model):
         self.dut = dut
@@ -122,6 +124,9 @@ class Loop:
                 self._outputs(time)
         elif kind == CLK_DET_RISE:
             dut.clk_det.value = 1
+            await ReadOnly()
+            self.read_only = True
+            self.model.set_prop(int(dut.prop.value), time + PROP_DELAY)
         elif kind == CLK_DET_FALL:
             dut.bb_i.value, dut.bb_q.value = value
             dut.clk_det.value = 0
@@ -156,6 +161,7 @@ class Loop:
 
         self.model.set_codes(state["band"], state["fine"], state["trim"], state["inj_en"],
                              state["gate_en"])
+        self.model.set_prop(state["prop"], time)
         for watcher in self.watchers:
             watcher(self, time)
 

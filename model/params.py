@@ -184,7 +184,7 @@ def load(path):
 SYNTHETIC_CENTRE = 0.5e9
 SYNTHETIC_BAND_RATIO = 1.03
 SYNTHETIC_FINE_STEP = 4.5e-4
-SYNTHETIC_PROP_STEP = 2.0e-4
+SYNTHETIC_PROP_STEP = 6.0e-4
 
 
 def synthetic_frequency(band, fine):

@@ -19,12 +19,14 @@ module sunquad_ctrl (
   output logic [7:0]  trim,
   output logic        inj_en,
   output logic        gate_en,
+  output logic        prop,
   output logic        locked,
   output logic        ref_lost,
   output logic        cal_fail
 );
 
-  localparam int WIDTH = 4;
+  localparam int         WIDTH   = 4;
+  localparam logic [1:0] RUN_PLL = 2'd1;
 
   logic                    det_rst_n;
   logic                    logic_rst_n;
@@ -47,6 +49,10 @@ module sunquad_ctrl (
   logic [1:0]              entry;
   logic                    manual_inj;
   logic                    manual_gate;
+  logic                    prop_off;
+  logic                    prop_enable;
+  logic                    prop_run;
+  logic                    prop_late;
   logic [4:0]              manual_band;
   logic [7:0]              manual_fine;
   logic [7:0]              manual_trim;
@@ -110,11 +116,35 @@ module sunquad_ctrl (
     .rst_n         (det_rst_n),
     .bb_i          (bb_i),
     .bb_q          (bb_q),
+    .prop_run      (prop_run),
+    .prop          (prop_late),
     .strobe_gray   (strobe_gray),
     .phase_gray    (phase_gray),
     .quadrant_gray (quadrant_gray),
     .skip_gray     (skip_gray)
   );
+
+  // --------------------------------------------------------------------------
+  // Direct proportional path
+  // --------------------------------------------------------------------------
+
+  // With CTRL[8] clear, prop runs in the bang-bang PLL and the loop filter's
+  // Kp is zero, so only the integral crosses into clk_logic.
+  always_ff @(posedge clk_logic or negedge logic_rst_n) begin
+    if (!logic_rst_n) prop_enable <= 1'b0;
+    else              prop_enable <= run_mode == RUN_PLL && !prop_off;
+  end
+
+  sunquad_sync u_prop_sync (
+    .clk   (clk_det),
+    .rst_n (det_rst_n),
+    .in    (prop_enable),
+    .out   (prop_run)
+  );
+
+  // The enable and inj_en also gate the output, because clk_det stops with
+  // the reference and the synchronised enable would then hold prop.
+  assign prop = prop_late && prop_enable && !inj_en;
 
   // --------------------------------------------------------------------------
   // Crossing into clk_logic
@@ -254,14 +284,15 @@ module sunquad_ctrl (
   // middle stage takes half the acquisition Kp and a quarter of its Ki.
   always_ff @(posedge clk_logic or negedge logic_rst_n) begin
     if (!logic_rst_n) begin
-      kp <= 8'd32;
-      ki <= 8'd2;
+      kp <= 8'd0;
+      ki <= 8'd4;
     end else begin
       case (gain_stage)
         2'd0:    begin kp <= kp_acquire;      ki <= ki_acquire;      end
         2'd1:    begin kp <= kp_acquire >> 1; ki <= ki_acquire >> 2; end
         default: begin kp <= kp_track;        ki <= ki_track;        end
       endcase
+      if (!prop_off) kp <= 8'd0;
     end
   end
 
@@ -308,6 +339,7 @@ module sunquad_ctrl (
     .entry       (entry),
     .manual_inj  (manual_inj),
     .manual_gate (manual_gate),
+    .prop_off    (prop_off),
     .manual_band (manual_band),
     .manual_fine (manual_fine),
     .manual_trim (manual_trim),

@@ -11,6 +11,8 @@ module sunquad_det_front #(
   input  logic             rst_n,
   input  logic             bb_i,
   input  logic             bb_q,
+  input  logic             prop_run,
+  output logic             prop,
   output logic [WIDTH-1:0] strobe_gray,
   output logic [WIDTH-1:0] phase_gray,
   output logic [WIDTH-1:0] quadrant_gray,
@@ -70,6 +72,16 @@ module sunquad_det_front #(
       quadrant_last  <= quadrant;
       primed         <= 1'b1;
     end
+  end
+
+  // --------------------------------------------------------------------------
+  // Proportional path
+  // --------------------------------------------------------------------------
+
+  // Late drives prop high, so the oscillator speeds up
+  always_ff @(posedge clk_det or negedge rst_n) begin
+    if (!rst_n) prop <= 1'b0;
+    else        prop <= prop_run && !early;
   end
 
   // --------------------------------------------------------------------------

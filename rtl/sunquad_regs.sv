@@ -18,6 +18,7 @@ module sunquad_regs (
   output logic [1:0]  entry,
   output logic        manual_inj,
   output logic        manual_gate,
+  output logic        prop_off,
   output logic [4:0]  manual_band,
   output logic [7:0]  manual_fine,
   output logic [7:0]  manual_trim,
@@ -88,12 +89,13 @@ module sunquad_regs (
       entry       <= 2'd0;
       manual_inj  <= 1'b0;
       manual_gate <= 1'b0;
+      prop_off    <= 1'b0;
       manual_band <= 5'd16;
       manual_fine <= 8'd128;
       manual_trim <= 8'd128;
       kp_track    <= 8'd32;
       kp_acquire  <= 8'd128;
-      ki_track    <= 8'd2;
+      ki_track    <= 8'd4;
       ki_acquire  <= 8'd8;
       decim       <= 4'd6;
       rot_gain    <= 4'd9;
@@ -110,7 +112,7 @@ module sunquad_regs (
       if (reg_write) begin
         case (reg_addr)
           ADDR_CTRL: begin
-            {manual_gate, manual_inj, entry, restart, mode, enable} <= reg_wdata[7:0];
+            {prop_off, manual_gate, manual_inj, entry, restart, mode, enable} <= reg_wdata[8:0];
           end
           ADDR_BAND:   manual_band               <= reg_wdata[4:0];
           ADDR_FINE:   manual_fine               <= reg_wdata[7:0];
@@ -135,7 +137,7 @@ module sunquad_regs (
 
   always_comb begin
     case (reg_addr)
-      ADDR_CTRL:   reg_rdata = {8'd0, manual_gate, manual_inj, entry, 1'b0, mode, enable};
+      ADDR_CTRL:   reg_rdata = {7'd0, prop_off, manual_gate, manual_inj, entry, 1'b0, mode, enable};
       ADDR_BAND:   reg_rdata = {11'd0, manual_band};
       ADDR_FINE:   reg_rdata = {8'd0, manual_fine};
       ADDR_TRIM:   reg_rdata = {8'd0, manual_trim};

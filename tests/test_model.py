@@ -121,6 +121,36 @@ def test_strobe_runs_at_a_sixteenth_of_the_reference():
 
 
 # ----------------------------------------------------------------------------
+# Proportional tails
+# ----------------------------------------------------------------------------
+
+def prop_phase(switch_at, told_at, stop=2e-6):
+    """Phase gained by prop high from switch_at, told to the model at told_at."""
+    params = parameters.synthetic(1.0e9)
+    model = AnalogModel(params, seed=3, noise=False)
+    model.run_until(told_at)
+    model.set_prop(1, switch_at)
+    model.run_until(stop)
+    return params, model.theta - model.frequency() * model.t
+
+
+@pytest.mark.parametrize("told_at", [0.3e-6, 0.5e-6, 0.7e-6])
+def test_prop_steps_the_frequency_from_its_switch_time(told_at):
+    params, gained = prop_phase(0.5e-6, told_at)
+    _, start = prop_phase(2e-6, 0.0)
+    expected = params["prop_step"] * params["f_free"] * 1.5e-6
+    assert gained - start == pytest.approx(expected, rel=1e-6)
+
+
+def test_prop_without_a_step_fails():
+    params = parameters.synthetic(1.0e9)
+    del params["prop_step"]
+    model = AnalogModel(params, seed=3, noise=False)
+    with pytest.raises(ValueError):
+        model.set_prop(1, 0.0)
+
+
+# ----------------------------------------------------------------------------
 # Parameter sets
 # ----------------------------------------------------------------------------
 

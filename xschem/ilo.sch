@@ -177,7 +177,7 @@ C {lab_pin.sym} -1100 480 0 0 {name=l300 lab=prop_nref}
 C {lab_pin.sym} -1060 450 0 0 {name=l301 lab=tail_i}
 C {lab_pin.sym} -1060 510 0 0 {name=l302 lab=prop_si}
 C {lab_pin.sym} -1060 480 0 1 {name=l303 lab=vss}
-T {proportional tail, 1/1200 of the fine tail through MPREF and MPNREF, a step near 0.02 % (half a fine LSB); a 0.3/0.26 tail on v_fine alone gave 0.11 %, and a 0.3 um copy of the 3 um fine-tail fingers stepped 0.42 of a fine LSB at tt but 0.61 at ff} -1020 460 0 0 0.2 0.2 {}
+T {proportional tail, 1/432 of the fine tail through MPREF and MPNREF, a step of 0.05 to 0.07 % (1.0 to 1.6 fine LSB at tt); a 0.3/0.26 tail on v_fine alone gave 0.11 %, and a 0.3 um copy of the 3 um fine-tail fingers stepped 0.42 of a fine LSB at tt but 0.61 at ff} -1020 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1080 640 0 0 {name=MPSW_I w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1100 640 0 0 {name=l304 lab=prop}
 C {lab_pin.sym} -1060 610 0 0 {name=l305 lab=prop_si}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 1980 640 0 0 {name=l350 lab=v_fine}
 C {lab_pin.sym} 2020 610 0 0 {name=l351 lab=prop_pref}
 C {lab_pin.sym} 2020 670 0 0 {name=l352 lab=vss}
 C {lab_pin.sym} 2020 640 0 1 {name=l353 lab=vss}
-T {one finger of the fine tail, same width and length, so the copy tracks it over corners; MPNREF divides its current by 100} 2060 620 0 0 0.2 0.2 {}
+T {one finger of the fine tail, same width and length, so the copy tracks it over corners; MPNREF divides its current by 36} 2060 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 480 0 0 {name=MPREF_LOAD w=2u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 480 0 0 {name=l354 lab=prop_pref}
 C {lab_pin.sym} 2020 510 0 0 {name=l355 lab=prop_pref}
@@ -211,12 +211,12 @@ C {lab_pin.sym} 2380 480 0 0 {name=l358 lab=prop_pref}
 C {lab_pin.sym} 2420 510 0 0 {name=l359 lab=prop_nref}
 C {lab_pin.sym} 2420 450 0 0 {name=l360 lab=vdd}
 C {lab_pin.sym} 2420 480 0 1 {name=l361 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 640 0 0 {name=MPNREF w=30u l=0.26u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 640 0 0 {name=MPNREF w=10.8u l=0.26u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 640 0 0 {name=l362 lab=prop_nref}
 C {lab_pin.sym} 2420 610 0 0 {name=l363 lab=prop_nref}
 C {lab_pin.sym} 2420 670 0 0 {name=l364 lab=vss}
 C {lab_pin.sym} 2420 640 0 1 {name=l365 lab=vss}
-T {100 fingers of the proportional tail's 0.3 um, so the narrow devices mirror each other; the division sits in this mirror, whose diode carries the whole unit current and recovers within a cycle from the tails' gate charge (a 1:10 PMOS mirror into a one-finger diode left 30 % of the step unsettled 3 ns after a prop edge)} 2460 620 0 0 0.2 0.2 {}
+T {36 fingers of the proportional tail's 0.3 um, so the narrow devices mirror each other; 36 rather than 100 puts the fallback loop's bandwidth at 1.1 to 1.9 MHz over corners and clocks, under the 2 MHz limit at the fastest (a 1:100 division gave about 0.5 MHz at tt and 0.8 GHz); the division sits in this mirror, whose diode carries the whole unit current and recovers within a cycle from the tails' gate charge (a 1:10 PMOS mirror into a one-finger diode left 30 % of the step unsettled 3 ns after a prop edge)} 2460 620 0 0 0.2 0.2 {}
 C {capa.sym} -430 -40 0 0 {name=CW_QP m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -430 -70 0 0 {name=l107 lab=osc_qp}
 C {lab_pin.sym} -430 -10 0 0 {name=l108 lab=vss}

@@ -39,6 +39,8 @@ FINE_CODE        = 128
 GAIN_STEP        = 32       # fine codes of the gain step in the free-running run
 SNAPSHOT         = 30e-9    # the tail filters are within 0.05 % by then
 WINDOW           = 10e-9
+PROP_WINDOW      = 20e-9    # the prop step is a few parts in 10^4
+PROP_SETTLE      = 2e-9
 FINE_SETTLE      = 6e-9
 MAX_STEP         = loop.MAX_STEP
 PULSE_EDGE       = 50e-12
@@ -111,16 +113,22 @@ def gain_code(fine):
     return fine + GAIN_STEP if fine + GAIN_STEP <= 255 else fine - GAIN_STEP
 
 
+def free_windows():
+    """Times of the prop step, the fine step and the end of the free-running run."""
+    prop_at = SNAPSHOT + PROP_WINDOW
+    step_at = prop_at + PROP_SETTLE + PROP_WINDOW
+    return prop_at, step_at, step_at + FINE_SETTLE + WINDOW
+
+
 def free_deck(header, netlist, vdd, band, fine):
-    step_at = SNAPSHOT + WINDOW
-    stop = step_at + FINE_SETTLE + WINDOW
-    return f"""free-running oscillator at band {band}, fine {fine} then {gain_code(fine)}
+    prop_at, step_at, stop = free_windows()
+    return f"""free-running oscillator at band {band}, fine {fine}, prop high, then fine {gain_code(fine)}
 {loop.includes(header, netlist)}
 vdd vdd 0 {vdd}
 {loop.code_sources("band", 5, band, vdd)}
 {stepped_bits("fine", 8, fine, gain_code(fine), step_at, vdd)}
 vinj inj_en 0 0
-vprop prop 0 0
+vprop prop 0 pwl(0 0 {prop_at:.6e} 0 {prop_at + PULSE_EDGE:.6e} {vdd} {step_at:.6e} {vdd} {step_at + PULSE_EDGE:.6e} 0)
 vin_p in_p 0 {loop.SOURCE_CM}
 vin_n in_n 0 {loop.SOURCE_CM}
 {OSCILLATOR_BLOCK}
@@ -145,14 +153,17 @@ wrdata free.txt v(osc_ip) v(osc_in)
 
 
 def free_running(run, header, netlist, vdd, band, fine):
-    """Frequencies at fine and at the gain code, and the snapshot's voltages."""
+    """Frequencies at fine, with prop high and at the gain code, and the
+    snapshot's voltages."""
     loop.ngspice(run, "free.sp", free_deck(header, netlist, vdd, band, fine),
                  f"free_b{band}.log")
     try:
         wave = read_wrdata(run / "free.txt")
         output = wave["v(osc_ip)"] - wave["v(osc_in)"]
-        step_at = SNAPSHOT + WINDOW
-        at_fine = measure.frequency(wave.time, output, 0.0, start=SNAPSHOT, stop=step_at)
+        prop_at, step_at, _ = free_windows()
+        at_fine = measure.frequency(wave.time, output, 0.0, start=SNAPSHOT, stop=prop_at)
+        at_prop = measure.frequency(wave.time, output, 0.0, start=prop_at + PROP_SETTLE,
+                                    stop=step_at)
         at_gain = measure.frequency(wave.time, output, 0.0, start=step_at + FINE_SETTLE)
         taken, voltages = detection.last_point(run / "snapshot.raw")
     except (WaveformError, MeasurementError) as error:
@@ -161,9 +172,10 @@ def free_running(run, header, netlist, vdd, band, fine):
         raise BenchError(f"the snapshot was taken at {taken * 1e9:.3f} ns, not "
                          f"{SNAPSHOT * 1e9:g} ns")
     shutil.copy(run / "snapshot.raw", run / f"snapshot_b{band}.raw")
-    print(f"fallback: band {band:2d} fine {fine:3d}: {at_fine / 1e9:.5f} GHz, "
-          f"fine {gain_code(fine):3d}: {at_gain / 1e9:.5f} GHz", flush=True)
-    return at_fine, at_gain, voltages
+    print(f"fallback: band {band:2d} fine {fine:3d}: {at_fine / 1e9:.5f} GHz, prop high: "
+          f"{at_prop / 1e9:.5f} GHz, fine {gain_code(fine):3d}: {at_gain / 1e9:.5f} GHz",
+          flush=True)
+    return at_fine, at_gain, at_prop, voltages
 
 
 def search_band(run, header, netlist, vdd):
@@ -180,7 +192,7 @@ def search_band(run, header, netlist, vdd):
         if OUTPUT_LOW <= frequency <= OUTPUT_HIGH:
             return band, seen[band], len(seen)
         if len(seen) >= 2:
-            (band_a, (f_a, _, _)), (band_b, (f_b, _, _)) = list(seen.items())[-2:]
+            (band_a, (f_a, *_)), (band_b, (f_b, *_)) = list(seen.items())[-2:]
             if band_a != band_b and f_a != f_b:
                 ratio = (f_b / f_a) ** (1 / (band_b - band_a))
         step = int(round(np.log(target / frequency) / np.log(ratio))) or (
@@ -199,7 +211,7 @@ def search_band(run, header, netlist, vdd):
 # ----------------------------------------------------------------------------
 
 SAMPLERS = {"early": "v(xdetector_early.clk_sa)", "late": "v(xdetector_late.clk_sa)"}
-DETECTION_SAVED = ("v(in_p) v(in_n) v(tap_i) v(tap_q) v(div_ref) v(clk_logic) "
+DETECTION_SAVED = ("v(in_p) v(in_n) v(tap_i) v(tap_q) v(div_ref) v(clk_logic) v(prop) "
                    "v(clk_det_early) v(clk_det_late) v(bb_i_early) v(bb_q_early) "
                    "v(bb_i_late) v(bb_q_late) " + " ".join(SAMPLERS.values()))
 SOURCE_NODES = {"vdd", "in_p", "in_n", "inj_en"}
@@ -255,7 +267,12 @@ vdd_div vdd_div 0 pwl(0 0 1n {vdd})
 {loop.code_sources("early", 8, TRIM_EARLY, vdd)}
 {loop.code_sources("late", 8, TRIM_LATE, vdd)}
 vinj inj_en 0 0
-vprop prop 0 0
+
+* prop from the late detector through the logic's front end in kit cells: the
+* phase decision retimed on clk_det, late driving prop high, reset by the
+* divider supply's ramp
+xprop_late prop_late bb_i_late bb_q_late vdd 0 sg13g2_xnor2_1
+xprop_flop prop clk_det_late prop_late vdd_div vdd 0 sg13g2_dfrbpq_1
 
 * Forwarded clock, 2 x 50 ohm, 200 mV peak-to-peak differential at the pins
 vsrc_p src_p 0 pulse({clock_pulse(0, period, high)})
@@ -450,6 +467,13 @@ def detection_figures(wave, log, vdd):
     figures["count_error"] = fallback.count_difference(clk_logic, div_ref, start, stop)
     figures["sign_errors"] = sign_errors
 
+    # The counted detections must run with the proportional tails on
+    window = (wave.time >= start) & (wave.time <= stop)
+    figures["prop_high_fraction"] = float(np.mean(wave["v(prop)"][window] > half))
+    if figures["prop_high_fraction"] < 0.99:
+        raise BenchError(f"prop was high for {100 * figures['prop_high_fraction']:.0f} % of the "
+                         "count window, so the detections did not run with the tails on")
+
     pins = measure.crossings(wave.time, wave["v(in_p)"] - wave["v(in_n)"], 0.0, "rising",
                              start=after)
     strobes = rising(wave, SAMPLERS["early"], half, start=after)
@@ -484,15 +508,17 @@ def digital_delay(name, delay):
     return f"d_buffer(rise_delay={delay:.4g} fall_delay={delay:.4g})"
 
 
-def behavioural_deck(f_ref, line, delays, start_phase, stop):
+def behavioural_deck(f_ref, line, prop_codes, delays, start_phase, stop):
     """Deck of the fallback loop with the fitted oscillator and dividers.
 
     The oscillator is a digital oscillator whose frequency follows the fine
-    code along the fitted line. The logic wrapper logs the edges of the
+    code along the fitted line, and the logic's prop adds the proportional
+    tails' step, in fine codes. The logic wrapper logs the edges of the
     clocks that the figures need, so the analog step can be long.
     """
     quarter = 0.25 / line.at(FINE_CODE)
     fine = " + ".join(f"v(fine{bit})*{1 << bit}" for bit in range(8))
+    top = 256 + prop_codes
     return f"""fallback loop, behavioural oscillator and dividers, sunquad_ctrl in d_cosim
 
 * Forwarded clock and div16
@@ -512,10 +538,11 @@ adiv16 ref16 div_ref div16_delay
 atrim div_ref strobe strobe_delay
 .model strobe_delay {digital_delay("strobe", delays["strobe"])}
 
-* Oscillator: frequency against the fine code, fitted on transistors
-bfine fine_code 0 v = {fine}
+* Oscillator: frequency against the fine code, fitted on transistors, and
+* the prop step
+bfine fine_code 0 v = {fine} + v(prop_tail)*{prop_codes:.5g}
 aosc fine_code tap_i oscillator
-.model oscillator d_osc(cntl_array=[0 255] freq_array=[{line.at(0):.9g} {line.at(255):.9g}]
+.model oscillator d_osc(cntl_array=[0 {top:.5g}] freq_array=[{line.at(0):.9g} {line.at(top):.9g}]
 + duty_cycle=0.5 init_phase={start_phase:.4f} rise_delay=1p fall_delay=1p)
 aquad tap_i tap_q quarter_period
 .model quarter_period d_buffer(rise_delay={quarter:.5g} fall_delay={quarter:.5g})
@@ -544,12 +571,13 @@ vrst rst_a 0 pwl(0 0 2n 0 2.05n 1)
 arst [rst_a] [rst_n] reset_slicer
 .model reset_slicer adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 actrl [clk_logic clk_det rst_n bb_i bb_q ref tap_i strobe]
-+     [b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0 t7 t6 t5 t4 t3 t2 t1 t0 inj gate locked ref_lost cal_fail]
++     [b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0 t7 t6 t5 t4 t3 t2 t1 t0 inj gate prop locked ref_lost
++      cal_fail]
 +     ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["fallback_top.vvp"] delay=10p
 
-* Fine code for the oscillator
-abits [f7 f6 f5 f4 f3 f2 f1 f0] [fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0] bits
+* Fine code and prop for the oscillator
+abits [f7 f6 f5 f4 f3 f2 f1 f0 prop] [fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 prop_tail] bits
 .model bits dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)
 
 .control
@@ -586,13 +614,14 @@ def loop_entry(log):
     raise BenchError("the logic never wrote CTRL, so the loop never started")
 
 
-def settling_run(run, f_ref, line, delays, start_phase, stop, name):
+def settling_run(run, f_ref, line, prop_codes, delays, start_phase, stop, name):
     """Run the settling deck; returns the logged edges and the time at which
     the preset fine code reaches the oscillator, where the loop starts."""
     edge_log = run / "edges.txt"
     edge_log.unlink(missing_ok=True)
     log = loop.ngspice(run, f"{name}.sp",
-                       behavioural_deck(f_ref, line, delays, start_phase, stop), f"{name}.log")
+                       behavioural_deck(f_ref, line, prop_codes, delays, start_phase, stop),
+                       f"{name}.log")
     try:
         wave = read_wrdata(run / "behavioural.txt")
         edges = detection.read_edges(edge_log, ("ref", "tap", "strobe"))
@@ -617,7 +646,7 @@ def strobe_error(edges, entry):
     return strobes, (phases + 90.0) % 180.0 - 90.0
 
 
-def settle(run, band, line, delays):
+def settle(run, band, line, prop_codes, delays):
     """Settling run at F_TOP from the fine code nearest the lock on the line."""
     f_ref = F_TOP
     preset = int(round(line.code + (f_ref / 2 - line.frequency) / line.gain))
@@ -627,11 +656,13 @@ def settle(run, band, line, delays):
 
     # a short run finds where the oscillator stands when the loop starts,
     # which the reset codes before the preset write have moved
-    edges, entry = settling_run(run, f_ref, line, delays, 0.0, 2.4e-7, "settle_probe")
+    edges, entry = settling_run(run, f_ref, line, prop_codes, delays, 0.0, 2.4e-7,
+                                "settle_probe")
     _, error = strobe_error(edges, entry)
     start_phase = (START_OFFSET - error[0]) % 360.0
 
-    edges, entry = settling_run(run, f_ref, line, delays, start_phase, SETTLE_LIMIT, "settle")
+    edges, entry = settling_run(run, f_ref, line, prop_codes, delays, start_phase, SETTLE_LIMIT,
+                                "settle")
     times, phase = measure.edge_phase(edges["tap"], edges["ref"])
     keep = times >= entry
     times, phase = times[keep], phase[keep]
@@ -672,12 +703,17 @@ def main():
     args = parser.parse_args()
 
     corner, run, header, netlist, vdd = corner_setup(args.corner)
-    band, (at_fine, at_gain, voltages), runs = search_band(run, header, netlist, vdd)
+    band, (at_fine, at_gain, at_prop, voltages), runs = search_band(run, header, netlist, vdd)
     gain = (at_gain - at_fine) / (gain_code(FINE_CODE) - FINE_CODE)
     if gain <= 0:
         raise BenchError(f"the frequency falls from fine {FINE_CODE} to {gain_code(FINE_CODE)}")
+    prop_codes = (at_prop - at_fine) / gain
+    if prop_codes <= 0:
+        raise BenchError(f"prop high does not raise the frequency: {at_fine / 1e9:.5f} GHz low, "
+                         f"{at_prop / 1e9:.5f} GHz high")
     show({"band": band, "fine": FINE_CODE, "f_free_ghz": at_fine / 1e9,
-          "fine_gain_pct": gain / at_fine * 100, "free_running_runs": runs})
+          "fine_gain_pct": gain / at_fine * 100, "prop_step_pct": (at_prop / at_fine - 1) * 100,
+          "prop_step_codes": prop_codes, "free_running_runs": runs})
 
     f_ref = 2 * at_fine
     log = loop.ngspice(run, "detections.sp",
@@ -697,7 +733,7 @@ def main():
     # and its gain from the free-running run.
     line = fallback.FineLine(FINE_CODE, f_ref / 2, gain)
     try:
-        figures = settle(run, band, line, delays)
+        figures = settle(run, band, line, prop_codes, delays)
     except MeasurementError as error:
         raise BenchError(f"settling run: {error}")
     show(figures)

@@ -11,7 +11,7 @@ module fallback_top #(
   parameter logic [15:0] CTRL_WORD = 16'd0
 ) (
   input  logic [7:0]  in_vec,
-  output logic [25:0] out_vec
+  output logic [26:0] out_vec
 );
 
   localparam logic [3:0] CTRL = 4'd0;
@@ -33,6 +33,7 @@ module fallback_top #(
   logic [7:0]  trim;
   logic        inj_en;
   logic        gate_en;
+  logic        prop;
   logic        locked;
   logic        ref_lost;
   logic        cal_fail;
@@ -43,7 +44,7 @@ module fallback_top #(
   integer      edge_log;
 
   assign {clk_logic, clk_det, rst_n, bb_i, bb_q, ref_clock, tap, strobe} = in_vec;
-  assign out_vec = {band, fine, trim, inj_en, gate_en, locked, ref_lost, cal_fail};
+  assign out_vec = {band, fine, trim, inj_en, gate_en, prop, locked, ref_lost, cal_fail};
 
   sunquad_ctrl dut (.*);
 

@@ -25,6 +25,7 @@ module sunquad_cosim (
   logic [7:0]  trim;
   logic        inj_en;
   logic        gate_en;
+  logic        prop;
   logic        locked;
   logic        ref_lost;
   logic        cal_fail;

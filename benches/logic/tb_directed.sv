@@ -20,6 +20,7 @@ module tb_directed;
   logic [7:0]  trim;
   logic        inj_en;
   logic        gate_en;
+  logic        prop;
   logic        locked;
   logic        ref_lost;
   logic        cal_fail;
@@ -56,11 +57,13 @@ module tb_directed;
   localparam logic [15:0] AT_TRACK   = 16'h0020;
   localparam logic [15:0] INJ        = 16'h0040;
   localparam logic [15:0] GATE       = 16'h0080;
+  localparam logic [15:0] PROP_OFF   = 16'h0100;
 
   localparam int S_IDLE     = 0;
   localparam int S_START    = 1;
   localparam int S_SEARCH   = 2;
   localparam int S_ACQUIRE  = 4;
+  localparam int S_PLL      = 5;
   localparam int S_TRACK    = 10;
   localparam int S_FALLBACK = 11;
   localparam int S_HOLD     = 12;
@@ -93,6 +96,12 @@ module tb_directed;
   logic       det_model   = 1'b0;
   integer     crossed_detections = 0;
   integer     crossed_decisions  = 0;
+  integer     prop_wrong         = 0;
+  integer     prop_checked       = 0;
+  integer     prop_highs         = 0;
+  integer     prop_outside       = 0;
+  bit         watch_prop         = 1'b0;
+  int         state_before       = 0;
 
   assign clk_logic = use_model ? clk_model : clk_pattern;
   assign clk_det   = use_model ? det_model : det_pattern;
@@ -152,6 +161,30 @@ module tb_directed;
     crossed_decisions  += int'($signed(dut.decision_sum));
   end
 
+  // prop is the decision sampled on the clk_det edge, late high
+  always @(posedge clk_det) begin
+    logic late;
+    late = !(bb_i ^ bb_q);
+    #1;
+    if (watch_prop) begin
+      prop_checked++;
+      if (prop !== late) prop_wrong++;
+      if (prop) prop_highs++;
+    end
+  end
+
+  function automatic bit pll_state(input int state);
+    return state == S_PLL || state == S_FALLBACK;
+  endfunction
+
+  // prop only in the PLL states, allowing the cycle that leaves them, and
+  // never with injection
+  always @(negedge clk_logic) begin
+    if (prop === 1'b1 && (inj_en || !(pll_state(state_now()) || pll_state(state_before))))
+      prop_outside++;
+    state_before = state_now();
+  end
+
   // State trace for +trace runs
   int state_last = -1;
   always @(posedge clk_logic) begin
@@ -172,13 +205,14 @@ module tb_directed;
   // Behavioural oscillator, injection and detector
   // --------------------------------------------------------------------------
 
-  // Bands 3.6 % apart from 0.30 GHz, fine step 0.045 %, both in GHz. With
+  // Bands 3.6 % apart from 0.30 GHz, fine step 0.045 %, prop step 0.06 %. With
   // injection the phase error e against the lock point follows Adler's
   // relation for a second-harmonic lock, de/dt = df - L f sin(4 pi e), so the
   // lock points lie half an output cycle apart.
   localparam real PI        = 3.14159265358979;
   localparam real STEP_NS   = 0.25;
   localparam real TRIM_NS   = 0.0055;
+  localparam real PROP_STEP = 0.0006;
 
   real     f_ref       = 1.0;
   real     lock_range  = 0.015;
@@ -202,7 +236,7 @@ module tb_directed;
     end else begin
       real f_free, error;
       #(STEP_NS);
-      f_free   = osc_free(band, fine);
+      f_free   = osc_free(band, fine) * (prop ? 1.0 + PROP_STEP : 1.0);
       rate_osc = f_free;
       if (inj_en && ref_on) begin
         error    = wrap(phase_osc - 0.5 * f_ref * $realtime - lock_offset, 0.5);
@@ -353,7 +387,7 @@ module tb_directed;
     write_reg(FINE, 16'd128);
     write_reg(KP, kp);
     write_reg(KI, ki);
-    write_reg(CTRL, ENABLE | FALLBACK | RESTART | AT_TRACK);
+    write_reg(CTRL, ENABLE | FALLBACK | RESTART | AT_TRACK | PROP_OFF);
     repeat (120) @(negedge clk_logic);
     wait (bb_i == 1'b0 && det_pattern == 1'b1);
     @(negedge det_pattern);
@@ -408,10 +442,10 @@ module tb_directed;
     rst_n = 1'b1;
     repeat (8) @(negedge clk_logic);
     check(band == 5'd16 && fine == 8'd128 && trim == 8'd128, "reset codes");
-    check(!inj_en && !gate_en && !locked && !cal_fail, "reset status");
+    check(!inj_en && !gate_en && !prop && !locked && !cal_fail, "reset status");
     read_reg(CTRL, data);   check(data == 16'h0001, $sformatf("CTRL reset %h", data));
     read_reg(KP, data);     check(data == 16'h8020, $sformatf("KP reset %h", data));
-    read_reg(KI, data);     check(data == 16'h0802, $sformatf("KI reset %h", data));
+    read_reg(KI, data);     check(data == 16'h0804, $sformatf("KI reset %h", data));
     read_reg(DECIM, data);  check(data == 16'h1296, $sformatf("DECIM reset %h", data));
     read_reg(LOSS, data);   check(data == 16'h080a, $sformatf("LOSS reset %h", data));
     read_reg(WINDOW, data); check(data == 16'h1f00, $sformatf("WINDOW reset %h", data));
@@ -441,6 +475,7 @@ module tb_directed;
     // Fallback entry: latency, direction and lock
     // ------------------------------------------------------------------------
 
+    // Kp through the synchronisers, with the direct path off
     step_latency(16'hffff, 16'h0000, LATE, delay);
     $display("proportional_latency_cycles = %.2f", delay);
     check(delay > 2.9 && delay < 4.1,
@@ -466,6 +501,49 @@ module tb_directed;
     strobe_wait(300);
     check(fine > 8'd148, $sformatf("fallback late: fine %0d, expected above 148", fine));
     read_reg(STATUS, data); check(data[13:12] == 2'd1 && data[11:8] == S_FALLBACK, "STATUS fallback");
+
+    // Direct proportional path: prop follows every decision in fallback, and
+    // Kp does not act while it runs
+    pattern = DITHER;
+    strobe_wait(8);
+    write_reg(KP, 16'hffff);
+    write_reg(KI, 16'h0000);
+    data         = fine;
+    prop_checked = 0;
+    prop_wrong   = 0;
+    prop_highs   = 0;
+    watch_prop   = 1'b1;
+    strobe_wait(64);
+    watch_prop   = 1'b0;
+    $display("prop_decisions = %0d, wrong %0d, high %0d", prop_checked, prop_wrong, prop_highs);
+    check(prop_checked >= 60 && prop_wrong == 0 && prop_highs >= 28 && prop_highs <= 36,
+          $sformatf("prop against the decisions: %0d checked, %0d wrong, %0d high",
+                    prop_checked, prop_wrong, prop_highs));
+    check(fine == data, $sformatf("fine moved from %0d to %0d with Ki 0 and prop on", data, fine));
+
+    // CTRL[8] turns prop off and gives Kp back
+    write_reg(CTRL, ENABLE | FALLBACK | PROP_OFF);
+    pattern = EARLY;
+    strobe_wait(4);
+    check(!prop, "prop low with CTRL[8] set");
+    fine_last = fine;
+    repeat (40) begin
+      @(negedge clk_logic);
+      if (fine < fine_last) fine_last = fine;
+    end
+    check(fine_last < data, $sformatf("Kp with CTRL[8] set: fine %0d at least from %0d",
+                                      fine_last, data));
+    write_reg(CTRL, ENABLE | FALLBACK);
+    pattern = DITHER;
+    strobe_wait(4);
+    prop_checked = 0;
+    prop_wrong   = 0;
+    watch_prop   = 1'b1;
+    strobe_wait(16);
+    watch_prop   = 1'b0;
+    check(prop_checked >= 15 && prop_wrong == 0, "prop back with CTRL[8] clear");
+    write_reg(KP, 16'h2020);
+    write_reg(KI, 16'h4040);
 
     // Lock detector and sticky lock_lost
     pattern = DITHER;
@@ -528,6 +606,7 @@ module tb_directed;
           $sformatf("tracking DECIM 6: fine %0d from %0d after 640 strobes", fine, data));
     watch_steps = 1'b0;
     check(fine_jumps == 0, $sformatf("%0d tracking steps larger than one LSB", fine_jumps));
+    check(!prop, "prop low in tracking with injection");
     pattern = DITHER;
     strobe_wait(100);
     check(locked, "locked with a dithering phase in tracking");
@@ -701,6 +780,10 @@ module tb_directed;
             $sformatf("reference %.1f GHz: cal_fail %0d, gate seen %0d cycles", f_ref, cal_fail,
                       gate_seen));
     end
+
+    $display("prop_outside_pll = %0d", prop_outside);
+    check(prop_outside == 0, $sformatf("prop high %0d times outside the PLL states or with inj_en",
+                                       prop_outside));
 
     $display("directed_failures = %0d", failures);
     if (failures != 0) $fatal(1, "directed bench failed");

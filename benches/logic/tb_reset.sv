@@ -20,6 +20,7 @@ module tb_reset;
   logic [7:0]  trim;
   logic        inj_en;
   logic        gate_en;
+  logic        prop;
   logic        locked;
   logic        ref_lost;
   logic        cal_fail;
@@ -31,6 +32,8 @@ module tb_reset;
   bit     det_run  = 1'b1;
   integer unknowns = 0;
   integer checks   = 0;
+  integer prop_bad = 0;
+  integer released = 0;
   bit     in_reset = 1'b1;
 
   sunquad_ctrl dut (.*);
@@ -49,9 +52,9 @@ module tb_reset;
   // reg_rdata is a combinational read of reg_addr, so it is left out while the
   // address itself is unknown.
   function automatic integer count_unknown(input logic [15:0] rdata, input bit with_rdata);
-    logic [30:0] others;
+    logic [31:0] others;
     integer      n = 0;
-    others = {band, fine, trim, inj_en, gate_en, locked, ref_lost, cal_fail};
+    others = {band, fine, trim, inj_en, gate_en, prop, locked, ref_lost, cal_fail};
     foreach (others[i]) if (others[i] !== 1'b0 && others[i] !== 1'b1) n++;
     if (with_rdata) foreach (rdata[i]) if (rdata[i] !== 1'b0 && rdata[i] !== 1'b1) n++;
     return n;
@@ -65,6 +68,15 @@ module tb_reset;
       if (n != 0 && unknowns < 1000)
         $display("FAIL: %0d unknown output bits at %0t ns", n, $time);
       unknowns += n;
+    end
+  end
+
+  // prop low in reset and until the sequencer can reach a PLL stage
+  always @(negedge clk_logic) begin
+    if (rst_n === 1'b1) released++;
+    if ((rst_n === 1'b0 || released < 64) && prop !== 1'b0) begin
+      if (prop_bad < 10) $display("FAIL: prop is %b at %0t ns", prop, $time);
+      prop_bad++;
     end
   end
 
@@ -135,7 +147,9 @@ module tb_reset;
 
     $display("reset_checks = %0d", checks);
     $display("reset_unknowns = %0d", unknowns);
+    $display("reset_prop_high = %0d", prop_bad);
     if (unknowns != 0) $fatal(1, "unknown output bits after reset");
+    if (prop_bad != 0) $fatal(1, "prop not low in and after reset");
     $finish;
   end
 

@@ -233,7 +233,7 @@ async def holdover_case(dut, name, seed, fallback):
 
     # The free-running frequency drifts 1.5 % before the reference is lost,
     # slower than the loop can slew: 1 LSB in 64 detections with injection,
-    # Ki of 2/256 LSB a detection in fallback.
+    # Ki of 4/256 LSB a detection in fallback.
     begin = model.t
     duration = 150e-6 if fallback else 45e-6
     cosim.ramp(model, "scale", 1.0, 1.015, begin, begin + duration)
@@ -262,6 +262,46 @@ async def holdover_after_drift(dut):
 @cocotb.test()
 async def holdover_fallback(dut):
     await holdover_case(dut, "holdover_fallback", 52, fallback=True)
+
+
+# ----------------------------------------------------------------------------
+# Direct proportional path
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def prop_fallback_and_injection(dut):
+    f_ref = 1.0e9
+    params = synthetic(f_ref)
+    loop = await start(dut, f_ref, 61, params)
+    loop.write(cosim.BAND, params["band"])
+    loop.write(cosim.FINE, params["fine"])
+    loop.write(cosim.CTRL, cosim.ENABLE | cosim.MODE_FALLBACK | cosim.RESTART
+               | cosim.ENTRY_TRACKING)
+    locked = await loop.run(15e-6, until=lambda loop: loop.state["state"]
+                            == cosim.STATE_FALLBACK and loop.state["locked"] == 1)
+
+    # prop follows the decisions of the locked fallback loop
+    levels = []
+    loop.watchers.append(lambda loop, time: levels.append(loop.state["prop"]))
+    await loop.run(2e-6)
+    loop.watchers.clear()
+    toggles = sum(first != second for first, second in zip(levels, levels[1:]))
+    high = sum(levels) / max(len(levels), 1)
+
+    # Auto mode at the tracking entry: prop low from inj_en on
+    loop.write(cosim.CTRL, cosim.ENABLE | cosim.MODE_AUTO | cosim.RESTART | cosim.ENTRY_TRACKING)
+    injected = await loop.run(5e-6, until=lambda loop: loop.state["inj_en"] == 1)
+    with_injection = []
+    loop.watchers.append(lambda loop, time: with_injection.append(loop.state["prop"])
+                         if loop.state["inj_en"] else None)
+    await loop.run(3e-6)
+    loop.watchers.clear()
+    held = injected and len(with_injection) > 100 and not any(with_injection)
+    passed = locked and toggles >= 20 and 0.3 <= high <= 0.7 and held and loop.model.prop == 0
+    report("prop_fallback_and_injection", passed,
+           f"fallback locked {int(locked)}, prop toggled {toggles} times in 2 us, high "
+           f"{100 * high:.0f} % of cycles; with injection high in {sum(with_injection)} of "
+           f"{len(with_injection)} cycles")
 
 
 # ----------------------------------------------------------------------------

@@ -506,3 +506,95 @@ run at tt: skipping the stepping (``optran 1 0 0``) passed at ss and ff but
 failed the pseudo-transient at tt with a time step too small, and 30 us in
 100 ns steps left a band error of -0.40 % and a model error of 8.9 %. ss
 and ff reach their operating point by stepping, as before.
+
+31. Direct proportional path at the first tail weight
+-----------------------------------------------------
+
+What failed: with prop driven from the clk_det front end and Kp at zero,
+the proportional tails as first built (MPNREF at 100 fingers, a step of
+0.0221 to 0.0250 % at tt) gave a fallback bandwidth of 0.49 to 0.66 MHz at
+tt and 0.8 GHz for tracking Ki of 2, 4 and 8, with 6.6 to 11.5 ps of
+dither. These runs are the model with the logic (fallback scenario alone)
+on the parameter sets of the block runs of the cells before this change,
+with prop_step scaled.
+
+Cause: the model bench measures the transfer with tones of 10 deg of the
+output, far beyond the linear range of a bang-bang detector whose loop
+holds the phase within a degree or two. The loop then slews at the
+proportional step, half of prop_step times the output frequency either
+side of the mean, so the bandwidth grows with prop_step times the output
+frequency: about 0.5 MHz for each 0.025 % at 0.8 GHz. Scaling the step by
+2, 3 and 4 gave 0.89 to 0.97, 1.47 to 1.53 and 1.85 to 2.07 MHz there.
+
+Fix: MPNREF at 36 fingers of 0.3 um, a division of 36 instead of 100. The
+step rose by 2.5 to 2.6 times rather than 2.8, to 0.0623, 0.0601 and
+0.0582 % at tt (model bench block runs at 0.8, 1.0 and 1.2 GHz) and 0.0674,
+0.0617 and 0.0494 % in bands 0, 15 and 31 (tuning bench at tt, settled to
+0.965 of the step in the first cycle after the edge). Worked out first, a
+step of 0.0623 % moves the output by 1.79 deg in a 50 MHz detection. Against
+the gain 2/(pi A) of a bang-bang detector on a tone error of A = 7 deg (the
+10 deg tone at the 3 dB point) that is 0.16 a detection and 1.3 MHz, and
+against 1/(sqrt(2 pi) sigma) for a Gaussian error of 30 ps (4.3 deg) it is
+1.3 MHz too. The model bench gave 1.26 MHz, and the tone estimate lies
+within 10 % of every one of the nine figures of note 34.
+
+32. Bandwidth spread over corners and clocks
+--------------------------------------------
+
+What failed: at 2.8 times the first step the fallback bandwidth ran from
+1.32 MHz at ss and 0.8 GHz to 1.96 MHz at ff and 1.2 GHz with Ki 2, and
+1.32 to 1.85 MHz with Ki 4 (same runs as note 31), so no single weight holds
+1.5 to 2 MHz everywhere.
+
+Cause: the slew of note 31 goes as prop_step times the output frequency.
+The proportional tail copies a fine-tail finger, so its step falls only by
+about 1.4 from band 0 to band 31 while the frequency rises by 4.3, and the
+product spreads by 1.5 over the three corners and clocks against the 1.33
+that 1.5 to 2 MHz allows.
+
+Fix: none kept. The weight was set so that the fastest case stays under
+the 2 MHz limit with a little margin (1.91 MHz at ff and 1.2 GHz), which
+leaves the slow corner at 0.8 GHz near 1.14 MHz. A proportional tail fed
+from a fixed current instead of the fine branch would step by a fixed
+frequency and flatten the spread, but it changes the ilo's topology and
+was not tried.
+
+33. Weak proportional step against the acquisition Ki
+-----------------------------------------------------
+
+What failed: the logic bench's new case of prop in fallback, on the
+synthetic set with its old proportional step of 0.02 %, slipped within
+0.1 us of reaching FALLBACK: the fine code stood at 130 against 128,
+and the phase ran 0.43 of an output cycle in 1 us before the slip.
+
+Cause: with Kp at zero the proportional step is all that damps the
+integral. At 0.02 % the step is close to what acquisition's Ki of 8/256 LSB
+a detection adds over the five detections of the integral's latency, so
+the loop rings and leaves the middle stage with the integral two codes off.
+
+Fix: the synthetic set's proportional step follows the schematic at
+0.06 %, and the case passes (36 toggles in 2 us, high 51 % of cycles). The
+acquisition gains stay at their reset values, since the schematic's step is
+about three times that of the failing run.
+
+34. Jitter in fallback with the direct path
+-------------------------------------------
+
+What failed: jitter_fallback is 30.9, 35.5 and 27.4 ps at tt, ss and ff
+against 25 (model bench by make model-bench on the cells of this change,
+schematic block runs), with bandwidths of 1.26 to 1.66, 1.14 to 1.54 and
+1.47 to 1.91 MHz. The oscillator's part is 26.5 to 35.0 ps and the dither
+4.5 to 6.8 ps.
+
+Cause: the free-running noise, 120 to 144 ps integrated, falls only about
+as the square root of the bandwidth in this range, because the bias lines
+keep it flicker-shaped to about 10 MHz. On the parameter sets of the cells
+before this change the oscillator's part alone would be 22.0 to 27.3 ps at
+2 MHz, so no bandwidth within the limit brings ss to 25 ps.
+
+Fix: none within this change. Ki of 4/256 LSB a detection is kept for
+tracking (twice the drift it follows at Ki 2). At 2.8 times the first
+weight Ki of 2 and 4 differed by 0.11 MHz in bandwidth and 0.7 ps in dither
+at most (note 32), and at 4 times it Ki of 8 lowered the bandwidth (1.85
+against 2.07 MHz at Ki 2). The row waits for the free-running phase
+noise (planned at -86 dBc/Hz at 1 MHz and 0.6 GHz, now -81.1 to -83.2).
