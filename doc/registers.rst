@@ -108,7 +108,7 @@ The band check measures the net quadrant steps of (bb_i, bb_q) over 32 detection
 
 Acquisition runs two rotational passes. Each pass waits WAIT[11:8] strobes, measures the net quadrant steps q over 32 detections and moves the fine code by -q x DECIM[7:4] / 4. A band check that ends within its limit was made at fine 128, so its count serves as the first pass. In fallback mode the second pass runs 128 detections and moves the code by a quarter of that step, so that it leaves at most about 0.6 LSB for the PLL. If the code then ends within 16 codes of 0 or 255, the band steps by one towards that end and acquisition repeats, three times at most.
 
-With injection to follow, the bang-bang PLL runs 24 detections with the acquisition gains, since its code only has to lie inside the locking range. In fallback mode the PLL is the final loop and runs in stages: 192 detections with the acquisition gains, then 64 with the middle gains, after which FALLBACK tracks with the tracking gains. The stages leave the integrator within about 0.2 LSB of the code that holds the phase, below the tracking Kp, so the tracking gains take over without a phase walk. The slip test of the lock detector restarts with the middle stage, because acquisition may have moved the phase by a quadrant on its way in. If the PLL code ends within 16 codes of 0 or 255, the band steps as above.
+With injection to follow, the bang-bang PLL runs 24 detections with the acquisition gains, since its code only has to lie inside the locking range. In fallback mode the PLL is the final loop and runs in stages: 192 detections with the acquisition gains, then 64 with the middle gains, after which FALLBACK tracks with the tracking gains. The stages leave the integrator within about 0.2 LSB of the code that holds the phase, below the proportional step, so the tracking gains take over without a phase walk. The slip test of the lock detector restarts with the middle stage, because acquisition may have moved the phase by a quadrant on its way in. If the PLL code ends within 16 codes of 0 or 255, the band steps as above.
 
 For injection the loop is frozen at the PLL code, inj_en rises and 24 detections pass. The edge search then looks for the lowest and the highest fine code at which the oscillator stays locked. Each side is a 7-bit successive approximation of the distance from the PLL code, clipped at codes 0 and 255. Every trial code waits WAIT[11:8] strobes and dwells for 24 detections. The dwell ends at the first slip, which is a net movement of two quadrant steps in one direction since the dwell began, or four skips in the dwell. A locked phase that crosses one quadrant boundary as the code moves therefore is not a slip. The skips are needed because a phase that advances by about a quarter cycle a detection is read as alternate skips and pauses, which leave the net quadrant count at zero. After a slip the code returns to the last locked code, and WAIT[11:8] strobes and 4 detections pass for relock before the next trial. The two edge codes are kept in EDGES. If an edge lies within 16 codes of 0 or 255, the band steps by one towards that end and the sequence repeats from acquisition.
 

@@ -57,6 +57,7 @@ START_OFFSET     = 60.0     # output deg of the settling run's start from its lo
 SETTLE_LIMIT     = 10e-6
 LOCK_WINDOW      = 5.0
 BEHAVIOURAL_STEP = 1e-9     # edges are logged by the logic wrapper, not sampled
+TAP_LOG_DELAY    = 100e-12  # keeps logged tap edges off the clk_det edges, see below
 
 
 class BenchError(RuntimeError):
@@ -467,12 +468,16 @@ def detection_figures(wave, log, vdd):
     figures["count_error"] = fallback.count_difference(clk_logic, div_ref, start, stop)
     figures["sign_errors"] = sign_errors
 
-    # The counted detections must run with the proportional tails on
-    window = (wave.time >= start) & (wave.time <= stop)
+    # prop takes the late detector's decision on the next clk_det edge, so the
+    # counted detections must run with the proportional tails on from the
+    # second late strobe on, whatever the placements before them decided
+    since = counted["late"][1] + 0.1 * period
+    window = (wave.time >= since) & (wave.time <= stop)
     figures["prop_high_fraction"] = float(np.mean(wave["v(prop)"][window] > half))
     if figures["prop_high_fraction"] < 0.99:
         raise BenchError(f"prop was high for {100 * figures['prop_high_fraction']:.0f} % of the "
-                         "count window, so the detections did not run with the tails on")
+                         "count window from the second late strobe on, so the detections did "
+                         "not run with the tails on")
 
     pins = measure.crossings(wave.time, wave["v(in_p)"] - wave["v(in_n)"], 0.0, "rising",
                              start=after)
@@ -566,11 +571,15 @@ aretime_q sample_q strobe_b null null bb_q null retime
 aclk_det strobe clk_det clk_det_delay
 .model clk_det_delay {digital_delay("clk_det", delays["clk_det"])}
 
-* Logic, which also logs the edges of ref, tap_i and strobe
+* Logic, which also logs the edges of ref, tap_i and strobe. In lock a tap
+* edge comes within a few ps of clk_det, where prop changes, and d_cosim then
+* dropped about one logged tap edge in 400, so the logged tap is delayed.
 vrst rst_a 0 pwl(0 0 2n 0 2.05n 1)
 arst [rst_a] [rst_n] reset_slicer
 .model reset_slicer adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
-actrl [clk_logic clk_det rst_n bb_i bb_q ref tap_i strobe]
+atap_log tap_i tap_log tap_log_delay
+.model tap_log_delay d_buffer(rise_delay={TAP_LOG_DELAY:.4g} fall_delay={TAP_LOG_DELAY:.4g})
+actrl [clk_logic clk_det rst_n bb_i bb_q ref tap_log strobe]
 +     [b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0 t7 t6 t5 t4 t3 t2 t1 t0 inj gate prop locked ref_lost
 +      cal_fail]
 +     ctrl
@@ -627,6 +636,7 @@ def settling_run(run, f_ref, line, prop_codes, delays, start_phase, stop, name):
         edges = detection.read_edges(edge_log, ("ref", "tap", "strobe"))
     except (WaveformError, MeasurementError) as error:
         raise BenchError(str(error))
+    edges["tap"] = edges["tap"] - TAP_LOG_DELAY
     shutil.copy(edge_log, run / f"{name}_edges.txt")
     entry = loop_entry(log)
     after = wave.time >= entry

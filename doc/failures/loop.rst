@@ -598,3 +598,40 @@ weight Ki of 2 and 4 differed by 0.11 MHz in bandwidth and 0.7 ps in dither
 at most (note 32), and at 4 times it Ki of 8 lowered the bandwidth (1.85
 against 2.07 MHz at Ki 2). The row waits for the free-running phase
 noise (planned at -86 dBc/Hz at 1 MHz and 0.6 GHz, now -81.1 to -83.2).
+
+35. Fallback bench's check that prop ran
+----------------------------------------
+
+What failed: the fallback bench drives prop in its transistor detections
+from the late detector's decision, retimed on that detector's clk_det by a
+kit XNOR and a kit flip-flop, as the front end does. Its first check asked
+for prop high over the whole count window and stopped at ss, with prop high
+for 85 % of it (signoff sim at ss on the cells of this change). The
+detections themselves were right: count 0 and no sign error.
+
+Cause: the late detector decided early on both placements before the count
+at ss (at 18.9 and 33.0 ns), so prop rose only on the clk_det edge after the
+first counted late decision, as the logic's would.
+
+Fix: the check starts just after the second counted late strobe, from
+which prop must stay high. On the same waveform prop was then high over
+the whole span, and the tails switched on inside the count window.
+
+36. Fallback bench's settling run losing tap edges
+--------------------------------------------------
+
+What failed: with prop from the logic, the fallback bench's settling run
+at ss gave fallback_lock of 263 cycles (against 8819 before), with the
+output phase against the forwarded clock jumping by 360 deg about once a
+microsecond, while the logic stayed locked in FALLBACK and the strobe saw
+the tap within 2.6 deg from 1.4 us on (signoff sim at ss on the cells of
+this change, and the same deck rerun by hand).
+
+Cause: the logic wrapper logs the edges, and 31 of about 6000 tap edges
+were missing from its log, each 3 ps after a strobe edge. In lock the tap
+edge lies at the detector's zero, so within a few ps of clk_det, where prop
+now changes, and d_cosim dropped the wrapper's input edge there.
+
+Fix: the logged tap passes a 100 ps digital delay, which is taken off the
+logged times. The rerun deck then held every tap edge and locked in 1.27 us
+at ss (10469 cycles) and 1.70 us at tt.
