@@ -71,7 +71,7 @@ The sequencer restarts at the entry in CTRL[5:4] when restart is written as 1, w
 
 The start entry loads BAND, FINE and TRIM onto the outputs and waits in state ENTRY, with injection off, for WAIT[7:0] strobes, because the loaded band is a band write like any other. Entry 1 then raises inj_en, lets the lock pull in for another WAIT[7:0] strobes and 24 detections, and goes on with the edge search, centring, trim search and tracking. Entry 2 raises inj_en and gate_en together and tracks. In fallback mode both entries run the PLL stages of section 4 from the loaded codes and then track, with no injection to wait for, and the stages count their detections from the end of the same wait. Entry 1 opens the gate once locked rises, and entry 2 opens it as the codes are loaded. The stages are needed because the tracking gains alone pull in a random start phase slowly and overshoot on the way.
 
-The bang-bang PLL is proportional-integral, with its proportional path in the clk_det domain. The front end registers the phase decision on clk_det and drives it to the prop output, high for a late decision, which switches the ilo's proportional tails and so raises the frequency by one proportional step (near 0.06 % on the schematic) for the next detection. The path runs only while the sequencer is in a PLL stage (states PLL and FALLBACK, outside the flush after a code write). The enable is registered on clk_logic and passed to clk_det through a two-flop synchroniser, so prop starts two to three detections after a stage begins. The enable and inj_en also gate prop at the output, so prop falls at once when a stage ends, when the reference is lost and clk_det stops, and whenever inj_en is high. The proportional path therefore has about 1.5 detections of latency, against five through the synchronisers, and only the integral crosses into clk_logic.
+The bang-bang PLL is proportional-integral, with its proportional path in the clk_det domain. The front end registers the phase decision on clk_det and drives it to the prop output, high for a late decision, which switches the ilo's proportional tails and so raises the frequency by one proportional step (near 0.06 % on the schematic) for the next detection. The path runs only while the sequencer is in a PLL stage (states PLL and FALLBACK, outside the flush after a code write). The enable is registered on clk_logic and passed to clk_det through a two-flop synchroniser, so prop follows the decisions from the third or fourth detection after a stage begins. The enable and inj_en also gate prop at the output, so prop falls at once when a stage ends, when the reference is lost and clk_det stops, and whenever inj_en is high. The proportional path therefore has about 1.5 detections of latency, against five through the synchronisers, and only the integral crosses into clk_logic.
 
 The loop filter is an integrator with eight fractional bits. In the bang-bang PLL each clk_logic cycle adds Ki times the decision sum of that cycle to the integrator, which saturates at 0 and 0xFFFF, and a first-order sigma-delta maps it to the fine code. While prop runs, Kp is zero. With CTRL[8] set, prop stays low and the filter's own proportional term takes its place: Kp times the decision sum of the latest cycle that received decisions, held until the next such cycle and added to the integrator ahead of the sigma-delta, so a proportional step below one LSB still moves the average code. Benches use CTRL[8] to compare the two paths, and a host can use it where the proportional tails are not wanted.
 

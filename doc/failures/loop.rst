@@ -583,7 +583,7 @@ about three times that of the failing run.
 What failed: jitter_fallback is 30.9, 35.5 and 27.4 ps at tt, ss and ff
 against 25 (model bench by make model-bench on the cells of this change,
 schematic block runs), with bandwidths of 1.26 to 1.66, 1.14 to 1.54 and
-1.47 to 1.91 MHz. The oscillator's part is 26.5 to 35.0 ps and the dither
+1.47 to 1.91 MHz. The oscillator's part is 23.0 to 35.0 ps and the dither
 4.5 to 6.8 ps.
 
 Cause: the free-running noise, 120 to 144 ps integrated, falls only about
