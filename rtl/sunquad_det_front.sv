@@ -12,6 +12,8 @@ module sunquad_det_front #(
   input  logic             bb_i,
   input  logic             bb_q,
   input  logic             drop,
+  input  logic             prop_run,
+  output logic             prop,
   output logic [WIDTH-1:0] strobe_gray,
   output logic [WIDTH-1:0] phase_gray,
   output logic [WIDTH-1:0] quadrant_gray,
@@ -78,6 +80,17 @@ module sunquad_det_front #(
       quadrant_last  <= quadrant;
       primed         <= !drop;
     end
+  end
+
+  // --------------------------------------------------------------------------
+  // Proportional path
+  // --------------------------------------------------------------------------
+
+  // Late drives prop high, so the oscillator speeds up. The detection
+  // after a trim change is not trusted, so prop keeps its last value.
+  always_ff @(posedge clk_det or negedge rst_n) begin
+    if (!rst_n)     prop <= 1'b0;
+    else if (!drop) prop <= prop_run && !early;
   end
 
   // --------------------------------------------------------------------------
