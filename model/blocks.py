@@ -14,10 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.loop import loop as loop_bench                 # noqa: E402
-from benches.loop.loop import (BenchError, code_sources,    # noqa: E402
-                               includes, ngspice, operating_point)
 from sunquad import measure, noise as kicks                 # noqa: E402
+from sunquad.spice import (EDGE, PIN_SWING,                 # noqa: E402
+                           SOURCE_CM, SPICEINIT, BenchError, code_sources, includes, ngspice,
+                           operating_point, oscillator_instances, pin_network)
 from sunquad.waveform import read_wrdata                    # noqa: E402
 
 HAND_WRITTEN = ["spice/div16.spice", "spice/div8.spice"]
@@ -83,16 +83,16 @@ def forwarded_clock(f_ref, bursts=None):
     gives one reference period (high half, then low half) and the pins rest
     at the common mode in between.
     """
-    high = loop_bench.SOURCE_CM + loop_bench.PIN_SWING / 2
-    low = loop_bench.SOURCE_CM - loop_bench.PIN_SWING / 2
-    rise = loop_bench.EDGE / 0.6
+    high = SOURCE_CM + PIN_SWING / 2
+    low = SOURCE_CM - PIN_SWING / 2
+    rise = EDGE / 0.6
     period = 1.0 / f_ref
     if bursts is None:
         half = 0.5 * period - rise
         sources = [f"vsrc_p src_p 0 pulse({low} {high} 0 {rise:.4g} {rise:.4g} {half:.6g} {period:.6g})",
                    f"vsrc_n src_n 0 pulse({high} {low} 0 {rise:.4g} {rise:.4g} {half:.6g} {period:.6g})"]
     else:
-        rest = loop_bench.SOURCE_CM
+        rest = SOURCE_CM
         points = {"p": [(0.0, rest)], "n": [(0.0, rest)]}
         for start in bursts:
             for pin, (first, second) in (("p", (high, low)), ("n", (low, high))):
@@ -106,10 +106,7 @@ def forwarded_clock(f_ref, bursts=None):
             text = " ".join(f"{time:.6e} {value:.4f}" for time, value in points[pin])
             sources.append(f"vsrc_{pin} src_{pin} 0 pwl({text})")
     return "\n".join(sources + [
-        "rsrc_p src_p in_p 50",
-        "rsrc_n src_n in_n 50",
-        f"cpad_p in_p 0 {loop_bench.PAD_LOAD}",
-        f"cpad_n in_n 0 {loop_bench.PAD_LOAD}",
+        pin_network(),
     ])
 
 
@@ -119,14 +116,11 @@ def quiet_pins():
     Pins held by ideal sources leave the receiver without an operating
     point at ss and -40 C.
     """
-    common = loop_bench.SOURCE_CM
+    common = SOURCE_CM
     return "\n".join([
         f"vsrc_p src_p 0 {common}",
         f"vsrc_n src_n 0 {common}",
-        "rsrc_p src_p in_p 50",
-        "rsrc_n src_n in_n 50",
-        f"cpad_p in_p 0 {loop_bench.PAD_LOAD}",
-        f"cpad_n in_n 0 {loop_bench.PAD_LOAD}",
+        pin_network(),
     ])
 
 
@@ -147,12 +141,7 @@ def stepped_code(prefix, width, steps, vdd):
     return "\n".join(lines)
 
 
-OSCILLATOR_INSTANCES = """xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
-xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj prop osc_ip osc_in osc_qp osc_qn vdd 0 ilo
-xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
-+ quad_converter"""
+OSCILLATOR_INSTANCES = oscillator_instances("prop")
 
 
 def oscillator_block(band, fine, vdd, stimulus, inj_en, prop=False):
@@ -801,7 +790,7 @@ def measure_blocks(run_folder, header_path, netlist_path, vdd, f_ref_list, corne
     """Parameter sets of the model at one corner, {f_ref: set}."""
     run = Path(run_folder)
     run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text(loop_bench.SPICEINIT.read_text())
+    (run / ".spiceinit").write_text(SPICEINIT.read_text())
     setup = {"run": run, "header": Path(header_path), "netlist": Path(netlist_path),
              "vdd": float(vdd), "cpu": {}}
     if corner is None:

@@ -4,9 +4,9 @@
 
 import numpy as np
 
-from benches.loop.loop import BenchError
 from model import blocks
 from sunquad import measure, noise as kicks
+from sunquad.spice import BenchError
 
 OFFSETS        = np.geomspace(1e4, 1e9, 21)
 

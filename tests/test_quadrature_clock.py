@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from benches.quadrature.quadrature import (FINE_REACH, FINE_STEP, PIN_SWING, SOURCE_CM,
-                                           pins, predict_codes)
+from benches.quadrature.quadrature import FINE_REACH, FINE_STEP, pins, predict_codes
+from sunquad.spice import PIN_SWING, SOURCE_CM
 
 REFERENCE = 1.2e9
 HALF      = 0.5 / REFERENCE

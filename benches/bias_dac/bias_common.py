@@ -4,7 +4,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,18 +11,15 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-import benches.bench_common as common                             # noqa: E402
-from benches.bench_common import corner_header, supply_voltage  # noqa: E402,F401
-
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+from sunquad import spice                                                # noqa: E402
+from sunquad.spice import STDCELLS, corner_header, supply_voltage       # noqa: E402,F401
 
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
 
 def netlist_include(cells=("bias_dac",)):
-    return common.netlist_include(cells)
+    return spice.netlist_include(cells)
 
 
 # ----------------------------------------------------------------------------
@@ -41,7 +37,7 @@ def ilo_netlist_text():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     path = Path(netlist) if netlist else ROOT / "build/xschem/ilo.spice"
     if not path.exists():
-        raise common.BenchError(f"missing netlist {path} for the ilo's tail sizes")
+        raise spice.BenchError(f"missing netlist {path} for the ilo's tail sizes")
     return path.read_text()
 
 
@@ -53,7 +49,7 @@ def tail_loads():
             match = re.search(rf"^{device}_{stage} \S+ {line} \S+ \S+ sg13_lv_nmos (.*)$",
                               text, re.MULTILINE | re.IGNORECASE)
             if not match:
-                raise common.BenchError(f"no {device}_{stage} on {line} in the ilo's netlist")
+                raise spice.BenchError(f"no {device}_{stage} on {line} in the ilo's netlist")
             lines.append(f"xload_{device[1:].lower()}_{stage.lower()} tail {line} 0 0 sg13_lv_nmos "
                          f"{match.group(1)}")
         lines.append(f"cwire_{line} {line} 0 {TAIL_WIRES[line]}")
@@ -69,17 +65,10 @@ xdinj inj_diode inj_diode 0 0 sg13_lv_nmos w=8u l=0.4u ng=4 m=1
 
 
 def run_ngspice(deck, workdir, name):
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    target = workdir / ".spiceinit"
-    if not target.exists():
-        target.write_text(spiceinit.read_text())
+    workdir = spice.run_folder(workdir)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env,
-                            capture_output=True, text=True)
+    result = spice.run_ngspice(workdir, path.name)
     (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SystemExit(f"ngspice failed on {path}, see {name}.log")

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from benches.bench_common import SPICEINIT, BenchError, supply_voltage  # noqa: E402
+from sunquad.spice import SPICEINIT, BenchError, supply_voltage         # noqa: E402
 from corner_header import header as corner_lines                        # noqa: E402
 from crossings import CROSSINGS, crossing_header                        # noqa: E402
 

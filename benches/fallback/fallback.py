@@ -4,7 +4,6 @@
 # ============================================================================
 
 import argparse
-import os
 import resource
 import shutil
 import subprocess
@@ -16,13 +15,12 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
 
 import loop                                      # noqa: E402
 from model import blocks                         # noqa: E402
-from bench_common import corner_header, supply_voltage   # noqa: E402
-from sunquad import detection, fallback, measure   # noqa: E402
+from sunquad import detection, fallback, measure, spice   # noqa: E402
+from sunquad.spice import BenchError, corner_setup        # noqa: E402
 from sunquad.measure import MeasurementError     # noqa: E402
 from sunquad.waveform import WaveformError, read_wrdata   # noqa: E402
 
@@ -57,39 +55,6 @@ LOCK_WINDOW      = 5.0
 BEHAVIOURAL_STEP = 1e-9     # edges are logged by the logic wrapper, not sampled
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-# ----------------------------------------------------------------------------
-# Corner and run folder
-# ----------------------------------------------------------------------------
-
-def corner_setup(corner):
-    if os.environ.get("SIGNOFF_HEADER"):
-        run = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        corner = os.environ.get("SIGNOFF_CORNER", corner)
-        run.mkdir(parents=True, exist_ok=True)
-    else:
-        run = ROOT / "build" / f"fallback_{corner}"
-        run.mkdir(parents=True, exist_ok=True)
-        header = run / "header.spice"
-        header.write_text(corner_header(corner))
-        cells = sorted((ROOT / "build/xschem").glob("*.spice"))
-        if not cells:
-            raise BenchError("no leaf netlists in build/xschem: run make netlists")
-        netlist = run / "cells.spice"
-        netlist.write_text("".join(cell.read_text() for cell in cells))
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"missing {path}")
-    vdd = float(os.environ.get("SIGNOFF_VDD") or supply_voltage(header.read_text()))
-    shutil.copy(loop.SPICEINIT, run / ".spiceinit")
-    return corner, run, header, netlist, vdd
-
-
 # ----------------------------------------------------------------------------
 # Free-running run: band, fine gain and the snapshot the detections start from
 # ----------------------------------------------------------------------------
@@ -115,14 +80,14 @@ def free_deck(header, netlist, vdd, band, fine):
     step_at = SNAPSHOT + WINDOW
     stop = step_at + FINE_SETTLE + WINDOW
     return f"""free-running oscillator at band {band}, fine {fine} then {gain_code(fine)}
-{loop.includes(header, netlist)}
+{spice.includes(header, netlist)}
 vdd vdd 0 {vdd}
-{loop.code_sources("band", 5, band, vdd)}
+{spice.code_sources("band", 5, band, vdd)}
 {stepped_bits("fine", 8, fine, gain_code(fine), step_at, vdd)}
 vinj inj_en 0 0
 vprop prop 0 0
-vin_p in_p 0 {loop.SOURCE_CM}
-vin_n in_n 0 {loop.SOURCE_CM}
+vin_p in_p 0 {spice.SOURCE_CM}
+vin_n in_n 0 {spice.SOURCE_CM}
 {OSCILLATOR_BLOCK}
 .ic v(osc_ip)={vdd} v(osc_in)={vdd * 0.5}
 
@@ -146,7 +111,7 @@ wrdata free.txt v(osc_ip) v(osc_in)
 
 def free_running(run, header, netlist, vdd, band, fine):
     """Frequencies at fine and at the gain code, and the snapshot's voltages."""
-    loop.ngspice(run, "free.sp", free_deck(header, netlist, vdd, band, fine),
+    spice.ngspice(run, "free.sp", free_deck(header, netlist, vdd, band, fine),
                  f"free_b{band}.log")
     try:
         wave = read_wrdata(run / "free.txt")
@@ -208,15 +173,15 @@ SOURCE_NODES = {"vdd", "in_p", "in_n", "inj_en"}
 def clock_pulse(delay, period, high, inverted=False):
     """Pulse parameters of one pin; delay, period and high time may be control
     variables."""
-    top = loop.SOURCE_CM + loop.PIN_SWING / 2
-    bottom = loop.SOURCE_CM - loop.PIN_SWING / 2
+    top = spice.SOURCE_CM + spice.PIN_SWING / 2
+    bottom = spice.SOURCE_CM - spice.PIN_SWING / 2
     if inverted:
         bottom, top = top, bottom
     return f"{bottom} {top} {delay} {pulse_rise()} {pulse_rise()} {high} {period}"
 
 
 def pulse_rise():
-    return loop.EDGE / 0.6
+    return spice.EDGE / 0.6
 
 
 def snapshot_lines(voltages):
@@ -242,7 +207,7 @@ def detection_deck(header, netlist, vdd, band, fine, f_ref, voltages):
                         for name in logic_inputs)
     limit = (DETECTIONS + PLACEMENTS + 3) * 16 * period
     return f"""fallback detections on transistors, band {band} fine {fine}, injection off
-{loop.includes(header, netlist, loop.HAND_WRITTEN[:2])}
+{spice.includes(header, netlist, spice.HAND_WRITTEN[:2])}
 
 * Supplies. The dividers' dynamic nodes have no DC path, so their supply
 * ramps up after the operating point.
@@ -250,20 +215,17 @@ vdd     vdd     0 {vdd}
 vdd_div vdd_div 0 pwl(0 0 1n {vdd})
 
 * Codes held at the preset values, injection off
-{loop.code_sources("band", 5, band, vdd)}
-{loop.code_sources("fine", 8, fine, vdd)}
-{loop.code_sources("early", 8, TRIM_EARLY, vdd)}
-{loop.code_sources("late", 8, TRIM_LATE, vdd)}
+{spice.code_sources("band", 5, band, vdd)}
+{spice.code_sources("fine", 8, fine, vdd)}
+{spice.code_sources("early", 8, TRIM_EARLY, vdd)}
+{spice.code_sources("late", 8, TRIM_LATE, vdd)}
 vinj inj_en 0 0
 vprop prop 0 0
 
 * Forwarded clock, 2 x 50 ohm, 200 mV peak-to-peak differential at the pins
 vsrc_p src_p 0 pulse({clock_pulse(0, period, high)})
 vsrc_n src_n 0 pulse({clock_pulse(0, period, high, inverted=True)})
-rsrc_p src_p in_p 50
-rsrc_n src_n in_n 50
-cpad_p in_p 0 {loop.PAD_LOAD}
-cpad_n in_n 0 {loop.PAD_LOAD}
+{spice.pin_network()}
 
 * Oscillator block, started from the free-running run's snapshot
 {OSCILLATOR_BLOCK}
@@ -591,7 +553,7 @@ def settling_run(run, f_ref, line, delays, start_phase, stop, name):
     the preset fine code reaches the oscillator, where the loop starts."""
     edge_log = run / "edges.txt"
     edge_log.unlink(missing_ok=True)
-    log = loop.ngspice(run, f"{name}.sp",
+    log = spice.ngspice(run, f"{name}.sp",
                        behavioural_deck(f_ref, line, delays, start_phase, stop), f"{name}.log")
     try:
         wave = read_wrdata(run / "behavioural.txt")
@@ -671,7 +633,8 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
 
-    corner, run, header, netlist, vdd = corner_setup(args.corner)
+    corner, run, header, netlist, vdd = corner_setup(args.corner,
+                                                     ROOT / "build" / f"fallback_{args.corner}")
     band, (at_fine, at_gain, voltages), runs = search_band(run, header, netlist, vdd)
     gain = (at_gain - at_fine) / (gain_code(FINE_CODE) - FINE_CODE)
     if gain <= 0:
@@ -680,7 +643,7 @@ def main():
           "fine_gain_pct": gain / at_fine * 100, "free_running_runs": runs})
 
     f_ref = 2 * at_fine
-    log = loop.ngspice(run, "detections.sp",
+    log = spice.ngspice(run, "detections.sp",
                        detection_deck(header, netlist, vdd, band, FINE_CODE, f_ref, voltages),
                        "detections.log")
     try:
@@ -707,6 +670,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, loop.BenchError, ValueError) as error:
+    except (BenchError, ValueError) as error:
         print(f"fallback: {error}", file=sys.stderr)
         sys.exit(1)

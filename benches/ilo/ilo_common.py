@@ -2,8 +2,6 @@
 # ilo_common.py   Deck pieces and runner for the ilo benches
 # ============================================================================
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,9 +9,9 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.bench_common import (BenchError, corner_header,  # noqa: E402,F401
-                                  netlist_include, supply_voltage)
-from sunquad import measure                                   # noqa: E402
+from sunquad import measure, spice                            # noqa: E402
+from sunquad.spice import (BenchError, corner_header,         # noqa: E402,F401
+                           netlist_include, supply_voltage)
 from sunquad.waveform import read_wrdata                      # noqa: E402
 
 OUTPUTS = ("osc_ip", "osc_in", "osc_qp", "osc_qn")
@@ -95,19 +93,12 @@ wrdata {wrdata} {" ".join(vectors)}
 
 
 def run(text, workdir, name):
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    target = workdir / ".spiceinit"
-    if not target.exists():
-        target.write_text(spiceinit.read_text())
+    workdir = spice.run_folder(workdir)
     (workdir / f"{name}.sp").write_text(text)
     data = workdir / f"{name}.txt"
     if data.exists():
         data.unlink()
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, env=env,
-                            capture_output=True, text=True)
+    result = spice.run_ngspice(workdir, f"{name}.sp")
     (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not data.exists():
         raise BenchError(f"ngspice failed on {workdir / name}.sp, see {name}.log")

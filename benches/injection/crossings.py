@@ -19,7 +19,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import injection                                                    # noqa: E402
 from benches.crossings.crossings import CROSSINGS, crossing_header  # noqa: E402
-from benches.loop import loop                                       # noqa: E402
 from sunquad import measure                                         # noqa: E402
 from sunquad.waveform import WaveformError                          # noqa: E402
 
@@ -39,7 +38,7 @@ def main():
     header_file.write_text(f"* crossing {args.crossing}\n{crossing_header(base, changes)}")
     setup = argparse.Namespace(corner=base, header=str(header_file),
                                name=f"crossing_{args.crossing}", cells=None)
-    _, run, header, netlist, vdd = injection.corner_setup(setup)
+    _, run, header, netlist, vdd = injection.bench_setup(setup)
 
     failures = []
     for f_ref in FORWARDED:
@@ -82,7 +81,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (injection.BenchError, loop.BenchError, measure.MeasurementError,
+    except (injection.BenchError, measure.MeasurementError,
             WaveformError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         sys.exit(2)

@@ -20,10 +20,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches.bench_common import corner_header, supply_voltage   # noqa: E402
 from benches.injection import injection                           # noqa: E402
-from benches.loop import loop                                     # noqa: E402
-from sunquad import measure                                       # noqa: E402
+from sunquad import measure, spice                                # noqa: E402
+from sunquad.spice import corner_header, supply_voltage           # noqa: E402
 from sunquad.waveform import read_wrdata                          # noqa: E402
 
 CELLS         = ("receiver", "bias_dac", "quad_converter")
@@ -89,15 +88,15 @@ def ideal_injector(text, shape, amplitude, f_ref):
 
 def deck(header, netlist, vdd, band, fine, mode, f_ref, stop, pin_scale, ilo_extra="",
          rx_apart=False):
-    codes = loop.code_sources("band", 5, band, vdd) + "\n" + loop.code_sources("fine", 8, fine, vdd)
+    codes = spice.code_sources("band", 5, band, vdd) + "\n" + spice.code_sources("fine", 8, fine, vdd)
     enable = vdd if mode in ("on_dc", "on_clock") else 0.0
     if mode in ("off_dc", "on_dc"):
-        pins = (f"vsrc_p src_p 0 {loop.SOURCE_CM}\n"
-                f"vsrc_n src_n 0 {loop.SOURCE_CM}")
+        pins = (f"vsrc_p src_p 0 {spice.SOURCE_CM}\n"
+                f"vsrc_n src_n 0 {spice.SOURCE_CM}")
     elif mode == "off_dummy":
         # the clock's edges on a resistor alone, for the time steps they force
-        pins = (f"vsrc_p src_p 0 {loop.SOURCE_CM}\n"
-                f"vsrc_n src_n 0 {loop.SOURCE_CM}\n"
+        pins = (f"vsrc_p src_p 0 {spice.SOURCE_CM}\n"
+                f"vsrc_n src_n 0 {spice.SOURCE_CM}\n"
                 + injection.clock_source("vdummy", "dummy", f_ref, 0.0, stop, False, pin_scale)
                 + "\nrdummy dummy 0 1k")
     else:
@@ -119,10 +118,7 @@ vdd vdd 0 {vdd}
 vinj inj_en 0 {enable}
 {ilo_extra}
 {pins}
-rsrc_p src_p in_p 50
-rsrc_n src_n in_n 50
-cpad_p in_p 0 {loop.PAD_LOAD}
-cpad_n in_n 0 {loop.PAD_LOAD}
+{spice.pin_network()}
 
 {rx_feed(rx_apart)}
 xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
@@ -221,11 +217,11 @@ def main():
     netlist = run / "cells.spice"
     netlist.write_text("".join((ROOT / f"build/xschem/{cell}.spice").read_text() for cell in CELLS)
                        + ilo_text)
-    loop.shutil.copy(loop.SPICEINIT, run / ".spiceinit")
+    spice.run_folder(run)
     stop = args.stop_ns * 1e-9
     text = deck(header, netlist, vdd, args.band, args.fine, args.mode, f_ref, stop,
                 args.pin_scale, args.extra, args.rx_apart)
-    loop.ngspice(run, "run.sp", text, "run.log")
+    spice.ngspice(run, "run.sp", text, "run.log")
     waves = read_wrdata(run / "run.txt")
     time = waves.time
     output = waves["v(osc_ip)"] - waves["v(osc_in)"]

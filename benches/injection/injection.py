@@ -10,10 +10,8 @@ SIGNOFF_DIR; by hand, `injection.py --corner tt` builds both from the project.
 
 import argparse
 import math
-import os
 import re
 import resource
-import shutil
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -23,9 +21,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches.bench_common import corner_header, supply_voltage   # noqa: E402
-from benches.loop import loop                                     # noqa: E402
-from sunquad import edge_search, lock, measure                    # noqa: E402
+from sunquad import edge_search, lock, measure, spice             # noqa: E402
+from sunquad.spice import BenchError, corner_setup                # noqa: E402
 from sunquad.waveform import WaveformError, read_wrdata           # noqa: E402
 
 CELLS = ("receiver", "bias_dac", "ilo", "quad_converter")
@@ -68,42 +65,15 @@ BAND16_GUESS  = {"tt": 0.52e9,    "ss": 0.36e9,    "ff": 0.80e9}
 RANGE_GUESS   = {"tt": (-37, 43), "ss": (-33, 36), "ff": (-37, 42)}
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Corner and run folder
 # ----------------------------------------------------------------------------
 
-def corner_setup(args):
-    if os.environ.get("SIGNOFF_HEADER") and not args.header:
-        run = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        run.mkdir(parents=True, exist_ok=True)
-    else:
-        corner = args.name or args.corner
-        run = ROOT / "build" / "injection" / corner
-        run.mkdir(parents=True, exist_ok=True)
-        header = run / "header.spice"
-        header.write_text(corner_header(args.corner, args.header))
-        netlist = run / "cells.spice"
-        folder = Path(args.cells) if args.cells else ROOT / "build/xschem"
-        paths = [folder / f"{cell}.spice" if (folder / f"{cell}.spice").exists()
-                 else ROOT / f"build/xschem/{cell}.spice" for cell in CELLS]
-        missing = [cell for cell, path in zip(CELLS, paths) if not path.exists()]
-        if missing:
-            raise BenchError(f"no netlist of {', '.join(missing)} in build/xschem: "
-                             f"run make netlists")
-        netlist.write_text("".join(path.read_text() for path in paths))
-        vdd = supply_voltage(header.read_text())
-    if not netlist.exists() or not header.exists():
-        raise BenchError(f"missing {netlist if not netlist.exists() else header}")
-    shutil.copy(loop.SPICEINIT, run / ".spiceinit")
-    return corner, run, header, netlist, vdd
+def bench_setup(args):
+    corner, run, header, netlist, vdd = corner_setup(
+        args.corner, ROOT / "build" / "injection" / (args.name or args.corner), CELLS,
+        args.header, args.cells)
+    return args.name or corner, run, header, netlist, vdd
 
 
 # ----------------------------------------------------------------------------
@@ -129,24 +99,24 @@ def clock_source(name, node, f_ref, start_phase, stop, inverted, scale=1.0):
     level that the run before ended on; one that starts at another phase
     steps there at once, which shifts the clock against the oscillator.
     """
-    swing = loop.PIN_SWING / 2 * scale * (-1 if inverted else 1)
-    rise = loop.EDGE / 0.6
-    high = loop.SOURCE_CM + swing
+    swing = spice.PIN_SWING / 2 * scale * (-1 if inverted else 1)
+    rise = spice.EDGE / 0.6
+    high = spice.SOURCE_CM + swing
     first = math.floor(2 * start_phase) + 1
     if start_phase == 0:
-        points = [(0.0, loop.SOURCE_CM)]
+        points = [(0.0, spice.SOURCE_CM)]
         first = 0
     else:
         points = [(0.0, high)]
         if start_phase % 1 >= 0.5:
-            points.append((rise, loop.SOURCE_CM - swing))
+            points.append((rise, spice.SOURCE_CM - swing))
     half = first
     while True:
         edge = (half / 2 - start_phase) / f_ref
         if edge - rise / 2 >= stop:
             break
-        after = loop.SOURCE_CM + (swing if half % 2 == 0 else -swing)
-        before = loop.SOURCE_CM + (-swing if half % 2 == 0 else swing)
+        after = spice.SOURCE_CM + (swing if half % 2 == 0 else -swing)
+        before = spice.SOURCE_CM + (-swing if half % 2 == 0 else swing)
         if edge - rise / 2 > points[-1][0]:
             points.append((edge - rise / 2, before))
         points.append((max(edge + rise / 2, points[-1][0] + rise), after))
@@ -181,28 +151,20 @@ def deck(header, netlist, vdd, band, f_ref, setting, previous, state, start_phas
                           if node not in HELD)
     saved = f"v(osc_ip) v(osc_in) v(in_p) v(in_n) {extra}".strip()
     return f"""{title}
-{loop.includes(header, netlist)}
+{spice.includes(header, netlist)}
 
 * Supply, band code, fine code and injection enable
 vdd vdd 0 {vdd}
-{loop.code_sources("band", 5, band, vdd)}
+{spice.code_sources("band", 5, band, vdd)}
 {chr(10).join(bits)}
 {enable}
 
 * Forwarded clock, 2 x 50 ohm, 200 mV peak-to-peak differential at the pins
 {clock_source("vsrc_p", "src_p", f_ref, start_phase, stop, False, scale)}
 {clock_source("vsrc_n", "src_n", f_ref, start_phase, stop, True, scale)}
-rsrc_p src_p in_p 50
-rsrc_n src_n in_n 50
-cpad_p in_p 0 {loop.PAD_LOAD}
-cpad_n in_n 0 {loop.PAD_LOAD}
+{spice.pin_network()}
 
-xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
-xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
-xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
-+ quad_converter
+{spice.oscillator_instances()}
 
 * State at the end of the run before
 {start}
@@ -273,7 +235,7 @@ class Chain:
                  f"injection {'on' if setting.injection else 'off'}")
         text = deck(header, netlist, vdd, self.band, self.f_ref, setting, previous,
                     self.state, start_phase, stop, title, self.extra, self.scale)
-        loop.ngspice(run, f"{name}.sp", text, f"{name}.log")
+        spice.ngspice(run, f"{name}.sp", text, f"{name}.log")
         try:
             waves = read_wrdata(run / "run.txt")
             end, self.state = edge_search.final_state(run / "state.raw")
@@ -555,7 +517,7 @@ def set_swing(chain):
     stop = waves.time[-1]
     pins = measure.differential_swing(waves.time, waves["v(in_p)"], waves["v(in_n)"],
                                       start=stop - SWING_CYCLES / chain.f_ref)
-    chain.scale *= loop.PIN_SWING / pins
+    chain.scale *= spice.PIN_SWING / pins
     print(f"# {chain.tag}: {pins * 1e3:.1f} mV at the pins, source swing now "
           f"{chain.scale:.4f} of nominal", flush=True)
 
@@ -877,7 +839,7 @@ def main():
                         help="forwarded clocks, by hand; the figures need all three")
     args = parser.parse_args()
 
-    corner, run, header, netlist, vdd = corner_setup(args)
+    corner, run, header, netlist, vdd = bench_setup(args)
     bench = (run, header, netlist, vdd)
     forwarded = [f * 1e9 for f in args.forwarded_ghz] if args.forwarded_ghz else FORWARDED
     guess = BandGuess(process_of(header.read_text()))
@@ -929,6 +891,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, loop.BenchError, measure.MeasurementError, WaveformError) as error:
+    except (BenchError, measure.MeasurementError, WaveformError) as error:
         print(f"injection: {error}", file=sys.stderr)
         sys.exit(1)

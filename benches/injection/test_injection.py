@@ -33,7 +33,7 @@ def test_chained_clock_continues_the_phase():
     wave = points(injection.clock_source("v", "n", F_REF, 0.25, 4 / F_REF, False))
     assert wave[0, 1] == pytest.approx(0.7)
     rising = [t for (t, v), (_, before) in zip(wave[1:], wave[:-1]) if v > before]
-    assert rising[0] == pytest.approx(0.75 / F_REF + 0.5 * injection.loop.EDGE / 0.6)
+    assert rising[0] == pytest.approx(0.75 / F_REF + 0.5 * injection.spice.EDGE / 0.6)
     assert np.interp(4 / F_REF, wave[:, 0], wave[:, 1]) == pytest.approx(0.7)
 
 
@@ -42,7 +42,7 @@ def test_clock_shifted_into_the_low_half_steps_down_first():
     assert wave[0, 1] == pytest.approx(0.7)
     assert wave[1, 1] == pytest.approx(0.5)
     rising = [t for (t, v), (_, before) in zip(wave[1:], wave[:-1]) if v > before]
-    assert rising[0] == pytest.approx(0.25 / F_REF + 0.5 * injection.loop.EDGE / 0.6)
+    assert rising[0] == pytest.approx(0.25 / F_REF + 0.5 * injection.spice.EDGE / 0.6)
     assert np.all(np.diff(wave[:, 0]) > 0)
 
 

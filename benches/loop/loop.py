@@ -10,9 +10,7 @@ SIGNOFF_DIR; by hand, `loop.py --corner tt` builds both from the project.
 
 import argparse
 import json
-import os
 import resource
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -22,24 +20,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from sunquad import loop_start, measure          # noqa: E402
-from sunquad.waveform import read_wrdata          # noqa: E402
-
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-HAND_WRITTEN = ["spice/div16.spice", "spice/div8.spice", "spice/sunquad_analog.spice"]
+from model import blocks                                              # noqa: E402
+from sunquad import loop_start, measure                               # noqa: E402
+from sunquad.spice import (EDGE, HAND_WRITTEN, OUT_WIRE, PIN_SWING,   # noqa: E402
+                           SOURCE_CM, BenchError, code_sources, corner_setup, includes,
+                           ngspice, operating_point, oscillator_instances, pin_network)
+from sunquad.waveform import read_wrdata                              # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Bench settings
 # ----------------------------------------------------------------------------
 
 F_REF        = 1.2e9      # forwarded clock
-PIN_SWING    = 0.200      # differential peak-to-peak at the pins
-SOURCE_CM    = 0.6
-EDGE         = 60e-12     # 20-80 % of a link driver's edge, about
-PAD_LOAD     = 100e-15    # pad, ESD and package estimate on each pin
-OUT_WIRE     = 50e-15
 FIRST_GUESS  = 0.52e9     # band 16, fine 128 at tt, for the first free-running run
 FREERUN_STOP = 55e-9
 FREERUN_FROM = 35e-9      # the bias and tail filters settle over about 30 ns
@@ -63,65 +55,9 @@ LOCK_WINDOW  = 5.0        # deg
 LOCK_SPACING = 180.0      # output deg between the lock points of a second-harmonic lock
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # ----------------------------------------------------------------------------
-# Corner and run folder
+# Forwarded clock
 # ----------------------------------------------------------------------------
-
-def corner_setup(args):
-    if os.environ.get("SIGNOFF_HEADER"):
-        run = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
-    else:
-        corner = args.corner
-        run = ROOT / "build" / "loop" / corner
-        run.mkdir(parents=True, exist_ok=True)
-        header = run / "header.spice"
-        header.write_text(subprocess.run(
-            [sys.executable, str(ROOT / "scripts/corner_header.py"), corner],
-            check=True, capture_output=True, text=True).stdout)
-        netlist = run / "cells.spice"
-        cells = sorted((ROOT / "build/xschem").glob("*.spice"))
-        if not cells:
-            raise BenchError("no leaf netlists in build/xschem: run make netlists")
-        netlist.write_text("".join(cell.read_text() for cell in cells))
-        vdd = float(next(line.split("=")[1] for line in header.read_text().splitlines()
-                         if line.startswith(".param vdd=")))
-    run.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, run / ".spiceinit")
-    return corner, run, header, netlist, vdd
-
-
-def ngspice(run, deck_name, text, log_name):
-    (run / deck_name).write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    result = subprocess.run(["ngspice", "-b", deck_name], cwd=run, env=env,
-                            capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (run / log_name).write_text(text)
-    if result.returncode != 0 or "simulation(s) aborted" in text:
-        raise BenchError(f"ngspice failed on {deck_name}; see {run / log_name}")
-    return result.stdout
-
-
-def includes(header, netlist, extra=()):
-    lines = [f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / path}" for path in extra]
-    lines.append(f".include {STDCELLS}")
-    return "\n".join(lines)
-
-
-def code_sources(prefix, width, value, vdd):
-    return "\n".join(
-        f"v{prefix}{bit} {prefix}{bit} 0 {vdd if (value >> bit) & 1 else 0}"
-        for bit in range(width))
-
 
 def clock_pulse(delay, inverted=False):
     """Parameters of one pin's pulse source; delay may be a control variable."""
@@ -139,10 +75,7 @@ def forwarded_clock(delay=0.0):
     return "\n".join([
         f"vsrc_p src_p 0 pulse({clock_pulse(delay)})",
         f"vsrc_n src_n 0 pulse({clock_pulse(delay, inverted=True)})",
-        "rsrc_p src_p in_p 50",
-        "rsrc_n src_n in_n 50",
-        f"cpad_p in_p 0 {PAD_LOAD}",
-        f"cpad_n in_n 0 {PAD_LOAD}",
+        pin_network(),
     ])
 
 
@@ -166,12 +99,7 @@ vdd vdd 0 {vdd}
 {code_sources("band", 5, band, vdd)}
 {code_sources("fine", 8, fine, vdd)}
 {source}
-xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
-xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
-xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
-+ quad_converter
+{oscillator_instances()}
 .ic v(osc_ip)={vdd}
 .control
 set num_threads=1
@@ -186,21 +114,6 @@ wrdata block.txt {saved}
 .endc
 .end
 """
-
-
-def operating_point(path):
-    """Node voltages of an ascii raw file written after an op."""
-    lines = Path(path).read_text().splitlines()
-    try:
-        first = lines.index("Variables:") + 1
-        values = lines.index("Values:") + 1
-    except ValueError:
-        raise BenchError(f"{path} is not an ascii raw file of an operating point")
-    names = [line.split()[1] for line in lines[first:values - 1]]
-    numbers = [line.split()[-1] for line in lines[values:values + len(names)]]
-    if len(numbers) != len(names):
-        raise BenchError(f"{path} holds {len(numbers)} values for {len(names)} vectors")
-    return {name: float(number) for name, number in zip(names, numbers)}
 
 
 def bias_start(point):
@@ -243,12 +156,7 @@ vinj inj_en 0 {vdd}
 {code_sources("fine", 8, fine, vdd)}
 {code_sources("trim", 8, 128, vdd)}
 {forwarded_clock()}
-xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
-xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
-xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
-+ quad_converter
+{oscillator_instances()}
 
 * The dividers' dynamic nodes have no DC path, so their supply ramps up after
 * the operating point
@@ -308,8 +216,6 @@ def lock_point(setup, band, fine):
     which is all the detector sees. The trim curve comes from delay_trim
     alone at four codes, moved onto the locked run's delay at code 128.
     """
-    from model.blocks import trim_delays
-
     run = setup["run"]
     ngspice(run, "lock.sp", lock_deck(setup["header"], setup["netlist"], setup["vdd"], band,
                                       fine), "lock.log")
@@ -342,7 +248,7 @@ def lock_point(setup, band, fine):
     # Bit 7 loads other stages than the lower bits, and at ss code 127 comes
     # out later than 128, so the table takes bit 7's own step and the mean
     # step of the lower seven bits from the upper half.
-    trims = trim_delays(setup)
+    trims = blocks.trim_delays(setup)
     low, top, full = (trims[code] + centre - trims[128] for code in (0, 128, 255))
     step = (full - top) / 127
     code = np.arange(256)
@@ -795,10 +701,7 @@ def main():
     parser.add_argument("--stop", type=float, help="end of the loop run in s, for debugging")
     args = parser.parse_args()
 
-    # model.blocks imports this bench, so it is loaded once the bench is
-    from model import blocks
-
-    corner, run, header, netlist, vdd = corner_setup(args)
+    corner, run, header, netlist, vdd = corner_setup(args.corner, ROOT / "build/loop" / args.corner)
     target = F_REF / 2
     setup = {"run": run, "header": header, "netlist": netlist, "vdd": vdd}
 
@@ -893,6 +796,5 @@ if __name__ == "__main__":
     try:
         main()
     except (RuntimeError, ValueError) as error:
-        # the block runs raise the BenchError of this module imported under its package name
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

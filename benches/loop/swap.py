@@ -7,8 +7,6 @@
 import argparse
 import os
 import resource
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,6 +19,7 @@ sys.path.insert(0, str(HERE))
 
 import loop                                      # noqa: E402
 from sunquad import measure                      # noqa: E402
+from sunquad.spice import corner_setup           # noqa: E402
 from sunquad.waveform import read_wrdata          # noqa: E402
 
 RUN = ROOT / "build" / "loop" / "swaps"
@@ -340,20 +339,8 @@ def main():
     parser.add_argument("--stop", type=float, help="end of the run in s")
     args = parser.parse_args()
 
-    RUN.mkdir(parents=True, exist_ok=True)
     os.environ["PDK"] = "ihp-sg13g2"
-    header = RUN / "header.spice"
-    header.write_text(subprocess.run(
-        [sys.executable, str(ROOT / "scripts/corner_header.py"), "tt"],
-        check=True, capture_output=True, text=True).stdout)
-    vdd = float(next(line.split("=")[1] for line in header.read_text().splitlines()
-                     if line.startswith(".param vdd=")))
-    cells = sorted((ROOT / "build/xschem").glob("*.spice"))
-    if not cells:
-        raise SystemExit("swap: no leaf netlists in build/xschem, run make netlists")
-    netlist = RUN / "cells.spice"
-    netlist.write_text("".join(cell.read_text() for cell in cells))
-    shutil.copy(loop.SPICEINIT, RUN / ".spiceinit")
+    _, _, header, netlist, vdd = corner_setup("tt", RUN)
 
     loop.compile_logic(RUN, 16, 128)
     stop = args.stop or (2e-9 + loop.ENTRY_LIMIT + loop.SETTLE

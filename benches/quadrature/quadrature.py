@@ -6,8 +6,6 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -18,16 +16,14 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.bench_common import BenchError, corner_header, supply_voltage    # noqa: E402
-from benches.loop.loop import EDGE, OUT_WIRE, PAD_LOAD, PIN_SWING, SOURCE_CM  # noqa: E402
-from sunquad import measure                                                   # noqa: E402
+from sunquad import measure, spice                                            # noqa: E402
 from sunquad.quadrature import OUTPUTS, pair_means, quadrature, worst_of      # noqa: E402
+from sunquad.spice import (EDGE, OUT_WIRE, PIN_SWING, SOURCE_CM, STDCELLS,    # noqa: E402
+                           BenchError, code_sources, corner_header, oscillator_instances,
+                           pin_network, supply_voltage)
 from sunquad.start_state import NodeRecord, start_lines                       # noqa: E402
 from sunquad.waveform import WaveformError, read_wrdata                       # noqa: E402
 
-PDK_ROOT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-STDCELLS  = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 CELLS     = ["receiver", "bias_dac", "ilo", "quad_converter", "clock_gate", "quad_driver"]
 
 # ----------------------------------------------------------------------------
@@ -151,13 +147,7 @@ def setup(args):
         header = run / "header.spice"
         header.write_text(mismatch_header(corner_header(args.corner), args.seed))
         netlist = run / "cells.spice"
-        parts = []
-        for cell in CELLS:
-            path = ROOT / "build/xschem" / f"{cell}.spice"
-            if not path.exists():
-                raise BenchError(f"quadrature: missing {path}; run make netlists")
-            parts.append(path.read_text())
-        text = "\n".join(parts)
+        text = spice.leaf_netlists(CELLS, separator="\n")
         if args.mismatch_in:
             blocks = {cell for group in args.mismatch_in if group != "none"
                       for cell in GROUPS[group]}
@@ -173,9 +163,7 @@ def setup(args):
             for item in args.shift:
                 text = shift_device(text, item)
         netlist.write_text(text)
-    run.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, run / ".spiceinit")
-    return run, header, netlist, supply_voltage(header.read_text())
+    return spice.run_folder(run), header, netlist, supply_voltage(header.read_text())
 
 
 def mismatch_header(text, seed):
@@ -327,10 +315,8 @@ def ngspice(run, name, text):
     output = run / f"{name}.txt"
     if output.exists():
         output.unlink()
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
     before = os.times()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, env=env,
-                            capture_output=True, text=True)
+    result = spice.run_ngspice(run, f"{name}.sp")
     after = os.times()
     print(f"# {name}: {after.children_user - before.children_user:.1f} s", flush=True)
     (run / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -343,11 +329,6 @@ def ngspice(run, name, text):
 # ----------------------------------------------------------------------------
 # Deck pieces
 # ----------------------------------------------------------------------------
-
-def code_sources(prefix, width, value, vdd):
-    return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {vdd if (value >> bit) & 1 else 0}"
-                     for bit in range(width))
-
 
 def pins(reference_hz=None, first=0.0, stop=0.0):
     """Forwarded clock from 2 x 50 ohm with real edges, or the pins at rest.
@@ -380,10 +361,7 @@ def pins(reference_hz=None, first=0.0, stop=0.0):
         sources = (f"vsrc_p src_p 0 pwl({points[0]})\n"
                    f"vsrc_n src_n 0 pwl({points[1]})")
     return f"""{sources}
-rsrc_p src_p in_p 50
-rsrc_n src_n in_n 50
-cpad_p in_p 0 {PAD_LOAD:g}
-cpad_n in_n 0 {PAD_LOAD:g}"""
+{pin_network()}"""
 
 
 def oscillator(band, fine, inj_en, vdd, start):
@@ -391,12 +369,7 @@ def oscillator(band, fine, inj_en, vdd, start):
 {code_sources("fine", 8, fine, vdd)}
 vinj inj_en 0 {vdd if inj_en else 0}
 
-xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
-xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
-xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
-+ quad_converter
+{oscillator_instances()}
 
 * Divider inputs: a kit inverter stands for the first TSPC stage of div16 and div8
 xref_load ref_load ref_cmos vdd_bench 0 sg13g2_inv_2{FIXED}

@@ -8,10 +8,7 @@ usage: run_receiver.py CORNER [--header FILE] [--swing MV] [--mismatch SEED]
 """
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,13 +16,12 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.bench_common import (BenchError, corner_header, netlist_include,  # noqa: E402
-                                  supply_voltage)
 from sunquad import measure                                                    # noqa: E402
+from sunquad.spice import (BenchError, corner_header, included_deck,           # noqa: E402
+                           run_ngspice, supply_voltage)
 from sunquad.waveform import read_wrdata                                       # noqa: E402
 
 DECK = Path(__file__).with_name("receiver_tran.sp")
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 # ----------------------------------------------------------------------------
 # Stimulus and targets
@@ -65,22 +61,15 @@ def mismatch_header(corner, header_file=None, seed=None):
 
 
 def simulate(workdir, header, vdd, freq, half_swing):
-    workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
-    shutil.copy(DECK, workdir / DECK.name)
-    (workdir / "corner.inc").write_text(header)
-    (workdir / "cells.inc").write_text(netlist_include(CELLS))
-    (workdir / "stimulus.inc").write_text(
-        f".param freq={freq:.6e} half_swing={half_swing} cycles={CYCLES} settle={SETTLE}\n"
-        f".param v_band={V_BAND} v_fine={V_FINE} inj_level={vdd}\n"
-        ".csparam freq={freq}\n")
+    included_deck(workdir, DECK, header, CELLS,
+                  f".param freq={freq:.6e} half_swing={half_swing} cycles={CYCLES} settle={SETTLE}\n"
+                  f".param v_band={V_BAND} v_fine={V_FINE} inj_level={vdd}\n"
+                  ".csparam freq={freq}\n")
     waves = workdir / "receiver_tran.txt"
     if waves.exists():
         waves.unlink()
 
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=workdir, env=env,
-                            capture_output=True, text=True)
+    result = run_ngspice(workdir, DECK.name)
     log = result.stdout + result.stderr
     (workdir / "receiver_tran.log").write_text(log)
     if result.returncode != 0 or not waves.exists():

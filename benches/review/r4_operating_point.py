@@ -8,10 +8,7 @@ usage: r4_operating_point.py CORNER [--header FILE]
 """
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,10 +16,9 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.bench_common import corner_header, netlist_include  # noqa: E402
+from sunquad.spice import corner_header, included_deck, run_ngspice  # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 FREQ    = 1.2e9
 # The nominal run is the full swing of the specified input, 200 mV ppd at the
@@ -40,18 +36,11 @@ CELLS   = ("receiver", "ilo", "tspc_div2")
 
 
 def simulate(workdir, header, half_swing):
-    workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
-    shutil.copy(DECK, workdir / DECK.name)
-    (workdir / "corner.inc").write_text(header)
-    (workdir / "cells.inc").write_text(netlist_include(CELLS))
-    (workdir / "stimulus.inc").write_text(
-        f".param freq={FREQ:.6e} half_swing={half_swing} cycles={CYCLES} settle={SETTLE}\n"
-        f".param v_band={V_BAND} v_fine={V_FINE}\n"
-        ".csparam freq={freq}\n")
-    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=workdir,
-                            env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT)),
-                            capture_output=True, text=True)
+    included_deck(workdir, DECK, header, CELLS,
+                  f".param freq={FREQ:.6e} half_swing={half_swing} cycles={CYCLES} settle={SETTLE}\n"
+                  f".param v_band={V_BAND} v_fine={V_FINE}\n"
+                  ".csparam freq={freq}\n")
+    result = run_ngspice(workdir, DECK.name)
     log = result.stdout + result.stderr
     (workdir / "r4_operating_point.log").write_text(log)
     figures = {name: float(value) for name, value

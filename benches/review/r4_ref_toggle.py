@@ -8,9 +8,6 @@ usage: r4_ref_toggle.py CORNER [--header FILE]
 """
 
 import argparse
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,12 +15,12 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.bench_common import corner_header, netlist_include, supply_voltage  # noqa: E402
-from sunquad import measure                                                       # noqa: E402
-from sunquad.waveform import read_wrdata                                          # noqa: E402
+from sunquad import measure                                                # noqa: E402
+from sunquad.spice import (corner_header, included_deck, run_ngspice,     # noqa: E402
+                           supply_voltage)
+from sunquad.waveform import read_wrdata                                   # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 FREQ       = 0.8e9
 HALF_SWING = 0.1        # V a side, open circuit: 200 mV ppd at the 100 ohm pins
@@ -43,22 +40,15 @@ def main():
     header = corner_header(args.corner, args.header)
     vdd = supply_voltage(header)
     workdir = ROOT / "build/review/r4_ref_toggle" / args.corner
-    workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
-    shutil.copy(DECK, workdir / DECK.name)
-    (workdir / "corner.inc").write_text(header)
-    (workdir / "cells.inc").write_text(netlist_include(CELLS))
-    (workdir / "stimulus.inc").write_text(
-        f".param freq={FREQ:.6e} half_swing={HALF_SWING} cycles={CYCLES} settle={SETTLE}\n"
-        f".param v_band={V_BAND} v_fine={V_FINE}\n"
-        ".csparam freq={freq}\n")
+    included_deck(workdir, DECK, header, CELLS,
+                  f".param freq={FREQ:.6e} half_swing={HALF_SWING} cycles={CYCLES} settle={SETTLE}\n"
+                  f".param v_band={V_BAND} v_fine={V_FINE}\n"
+                  ".csparam freq={freq}\n")
     waves_file = workdir / "r4_ref_toggle.txt"
     if waves_file.exists():
         waves_file.unlink()
 
-    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=workdir,
-                            env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT)),
-                            capture_output=True, text=True)
+    result = run_ngspice(workdir, DECK.name)
     (workdir / "r4_ref_toggle.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not waves_file.exists():
         raise SystemExit(f"r4_ref_toggle: ngspice failed, see {workdir}/r4_ref_toggle.log")

@@ -4,17 +4,15 @@
 # ============================================================================
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches.bench_common import corner_header, netlist_include  # noqa: E402
-from sunquad import measure                                      # noqa: E402
+from sunquad import measure                                                  # noqa: E402
+from sunquad.spice import corner_header, netlist_include, run_folder, run_ngspice  # noqa: E402
 from sunquad.waveform import read_wrdata                         # noqa: E402
 
 DECK  = Path(__file__).with_suffix(".sp")
@@ -46,8 +44,7 @@ def simulate(workdir, fref, v_band, v_fine):
     data = workdir / "r5_current_division.txt"
     if data.exists():
         data.unlink()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
-                            env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True)
+    result = run_ngspice(workdir, f"{name}.sp")
     (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not data.exists():
         raise SystemExit(f"ngspice failed on {workdir / name}.sp")
@@ -90,10 +87,7 @@ def main():
     parser.add_argument("--workdir", default="build/benches/review/r5")
     args = parser.parse_args()
 
-    workdir = Path(args.workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    (workdir / ".spiceinit").write_text(spiceinit.read_text())
+    workdir = run_folder(args.workdir)
     (workdir / "r5_header.inc").write_text(corner_header(args.corner, args.header))
     (workdir / "r5_netlist.inc").write_text(netlist_include(("ilo",)))
 

@@ -2,9 +2,6 @@
 # tuning_deck.py   bias_dac, ilo and quad_converter decks for tuning
 # ============================================================================
 
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,12 +9,10 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.bench_common import BenchError, supply_voltage  # noqa: E402
+from sunquad import spice                                   # noqa: E402
+from sunquad.spice import STDCELLS, BenchError              # noqa: E402,F401
 from sunquad.waveform import WaveformError, read_wrdata      # noqa: E402
 
-PDK_ROOT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-STDCELLS  = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 CELLS     = ("receiver", "bias_dac", "ilo", "quad_converter")
 
 BAND_PINS = [f"band{bit}" for bit in range(4, -1, -1)]
@@ -39,32 +34,7 @@ CODE_EDGE  = 50e-12    # s, edge into the code inverters
 
 def corner_setup(corner, folder):
     """Run folder, header, netlist and supply, from signoff or from the project."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        run = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        corner = os.environ.get("SIGNOFF_CORNER", corner)
-        for path in (header, netlist):
-            if not path.exists():
-                raise BenchError(f"missing {path} named by signoff")
-    else:
-        run = ROOT / "build" / folder / corner
-        run.mkdir(parents=True, exist_ok=True)
-        header = run / "header.spice"
-        header.write_text(subprocess.run(
-            [sys.executable, str(ROOT / "scripts/corner_header.py"), corner],
-            check=True, capture_output=True, text=True).stdout)
-        netlist = run / "cells.spice"
-        parts = []
-        for cell in CELLS:
-            path = ROOT / "build/xschem" / f"{cell}.spice"
-            if not path.exists():
-                raise BenchError(f"missing netlist {path}: run make netlists")
-            parts.append(path.read_text())
-        netlist.write_text("".join(parts))
-    run.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, run / ".spiceinit")
-    return corner, run, header, netlist, supply_voltage(header.read_text())
+    return spice.corner_setup(corner, ROOT / "build" / folder / corner, CELLS)
 
 
 # ----------------------------------------------------------------------------
@@ -196,9 +166,7 @@ def run_ngspice(run, name, text, outputs):
     for output in outputs:
         (run / output).unlink(missing_ok=True)
     (run / f"{name}.sp").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, env=env,
-                            capture_output=True, text=True)
+    result = spice.run_ngspice(run, f"{name}.sp")
     log = run / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "aborted" in result.stdout:
