@@ -11,6 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CORNER   ?= tt
+FREF     ?=
 
 .PHONY: all netlists test signoff path-drift loop loop-behavioural review tuning tuning-plot settling \
         band-settle injection fallback crossings model-bench blocks phase-noise-plot jitter-plot clean
@@ -45,8 +46,9 @@ signoff: netlists
 # Loop runs at one corner
 # ----------------------------------------------------------------------------
 
+# FREF (Hz) runs the loop at another forwarded clock, in a run folder of its own
 loop: netlists
-	$(PYTHON) benches/loop/loop.py --corner $(CORNER)
+	$(PYTHON) benches/loop/loop.py --corner $(CORNER) $(if $(FREF),--f-ref $(FREF))
 
 loop-behavioural:
 	@mkdir -p build/loop/behavioural

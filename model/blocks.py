@@ -68,6 +68,10 @@ CORE_NODES     = ["osc_ip", "osc_in", "osc_qp", "osc_qn", "xilo.si_p", "xilo.si_
                   "xilo.sq_p", "xilo.sq_n", "xilo.tail_i", "xilo.tail_q"]
 CYCLE_POINTS   = 8          # core voltages saved along one cycle for .noise
 
+PIN_SETTLE     = 4          # reference cycles before the pins' swing is read
+PIN_CYCLES     = 6
+PIN_STEPS      = 100        # time steps a reference cycle
+
 BIT_EDGE       = 50e-12
 DIVIDER_RAMP   = 1e-9
 
@@ -76,21 +80,24 @@ DIVIDER_RAMP   = 1e-9
 # Deck pieces
 # ----------------------------------------------------------------------------
 
-def forwarded_clock(f_ref, bursts=None):
+def forwarded_clock(f_ref, bursts=None, scale=1.0):
     """Forwarded clock at the pins from 2 x 50 ohm with real edges.
 
     Without bursts the clock runs from t = 0. With bursts, each start time
     gives one reference period (high half, then low half) and the pins rest
-    at the common mode in between.
+    at the common mode in between. At a scale of 1 the source swing is the
+    one that a 100 ohm termination takes to PIN_SWING.
     """
-    high = SOURCE_CM + PIN_SWING / 2
-    low = SOURCE_CM - PIN_SWING / 2
+    high = SOURCE_CM + PIN_SWING / 2 * scale
+    low = SOURCE_CM - PIN_SWING / 2 * scale
     rise = EDGE / 0.6
     period = 1.0 / f_ref
     if bursts is None:
         half = 0.5 * period - rise
-        sources = [f"vsrc_p src_p 0 pulse({low} {high} 0 {rise:.4g} {rise:.4g} {half:.6g} {period:.6g})",
-                   f"vsrc_n src_n 0 pulse({high} {low} 0 {rise:.4g} {rise:.4g} {half:.6g} {period:.6g})"]
+        sources = [f"vsrc_p src_p 0 pulse({low:.6g} {high:.6g} 0 {rise:.4g} {rise:.4g} {half:.6g} "
+                   f"{period:.6g})",
+                   f"vsrc_n src_n 0 pulse({high:.6g} {low:.6g} 0 {rise:.4g} {rise:.4g} {half:.6g} "
+                   f"{period:.6g})"]
     else:
         rest = SOURCE_CM
         points = {"p": [(0.0, rest)], "n": [(0.0, rest)]}
@@ -503,6 +510,39 @@ class Tuning:
 
 
 # ----------------------------------------------------------------------------
+# Source swing for PIN_SWING at the pins
+# ----------------------------------------------------------------------------
+
+def pin_scale(setup, f_ref, temp=None):
+    """Source swing against the one for a 100 ohm termination, for PIN_SWING.
+
+    The termination's rppd runs about 3 % low at ff and 5 % high at ss, so
+    the pins of a source set for 100 ohm miss PIN_SWING there. The pins are
+    linear in the source, so one short run of the oscillator block at the
+    reset codes, injection off, sets the scale for every run at this clock
+    and temperature.
+    """
+    scales = setup.setdefault("pin_scale", {})
+    if (f_ref, temp) in scales:
+        return scales[f_ref, temp]
+    stop = (PIN_SETTLE + PIN_CYCLES) / f_ref
+    body = oscillator_block(16, 128, setup["vdd"], forwarded_clock(f_ref), inj_en=False)
+    body += "\n" + start_kick(setup["vdd"])
+    label = f"{f_ref / 1e9:.2f}g" + ("" if temp is None else f"_{temp:g}c")
+    text = deck(setup, f"pin swing of a source set for 100 ohm at {f_ref / 1e9:.2f} GHz", body,
+                temp=temp)
+    text += control(stop, time_step(f_ref, PIN_STEPS), ["v(in_p)", "v(in_n)"])
+    wave = simulate(setup, f"pins_{label}", text)
+    pins = _measured("pin run", measure.differential_swing, wave.time, wave["v(in_p)"],
+                     wave["v(in_n)"], start=PIN_SETTLE / f_ref)
+    scales[f_ref, temp] = PIN_SWING / pins
+    where = "" if temp is None else f" at {temp:g} C"
+    print(f"blocks: {pins * 1e3:.1f} mV at the pins at {f_ref / 1e9:.2f} GHz{where} from a source "
+          f"set for 100 ohm, source swing now {scales[f_ref, temp]:.4f} of that", flush=True)
+    return scales[f_ref, temp]
+
+
+# ----------------------------------------------------------------------------
 # Phase response to one injected reference period
 # ----------------------------------------------------------------------------
 
@@ -519,8 +559,8 @@ def phase_response(setup, f_ref, band, fine, f_free):
     spacing = (PRC_SPACING + 0.5 * PRC_STRIDE) * period
     bursts = [PRC_START + index * spacing for index in range(PRC_OFFSETS + 1)]
     stop = bursts[-1] + (PRC_SPACING + 0.5) * period
-    body = oscillator_block(band, fine, setup["vdd"], forwarded_clock(f_ref, bursts),
-                            inj_en=True)
+    body = oscillator_block(band, fine, setup["vdd"],
+                            forwarded_clock(f_ref, bursts, pin_scale(setup, f_ref)), inj_en=True)
     body += "\n" + start_kick(setup["vdd"])
     name = f"prc_{f_ref / 1e9:.2f}g"
     text = deck(setup, f"phase response to single reference periods at {f_ref / 1e9:.2f} GHz",
@@ -646,7 +686,8 @@ def paths(setup, f_ref, band, fine, f_free, temp=None):
     what = f"path run at {label} C"
     # The clock starts from the common mode, so the receiver's coupling starts
     # at its average and ref_cmos toggles within a few cycles
-    clock = forwarded_clock(f_ref, [index / f_ref for index in range(round(PATH_STOP * f_ref))])
+    clock = forwarded_clock(f_ref, [index / f_ref for index in range(round(PATH_STOP * f_ref))],
+                            pin_scale(setup, f_ref, temp))
     body = oscillator_block(band, fine, vdd, clock, inj_en=False)
     body += f"""
 {code_sources("trim", 8, 128, vdd)}

@@ -20,12 +20,19 @@ def trim_for_zero(locked_phase_deg, output_period, tap_delay, fixed_delay, trim_
     of the code, and tap_i crosses tap_delay after the oscillator does. I
     crosses every half output period, so the code is chosen modulo half a
     period, and of the codes that fit, the one nearest mid-range is taken.
-    Returns the code and the miss of its strobe against the crossing, in s.
+    A code fits within half the typical step. Where no code does, because
+    the only crossing in range falls beside a wide step such as the major
+    carry, the nearest code on either side of that step is taken, so a trim
+    that spans half a period always gives a code. The major carry may fall
+    back by less than a typical step. Returns the code and the miss of its
+    strobe against the crossing, in s.
     """
     delays = np.asarray(trim_delays, dtype=float)
     if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
         raise MeasurementError("trim_delays must be a list of at least two finite delays")
-    if np.any(np.diff(delays) <= 0):
+    steps = np.diff(delays)
+    typical = np.median(steps)
+    if typical <= 0 or delays[-1] <= delays[0] or np.any(steps <= -typical):
         raise MeasurementError("trim_delays must rise with the code")
     for name, value in (("locked_phase_deg", locked_phase_deg), ("output_period", output_period),
                         ("tap_delay", tap_delay), ("fixed_delay", fixed_delay)):
@@ -38,12 +45,14 @@ def trim_for_zero(locked_phase_deg, output_period, tap_delay, fixed_delay, trim_
     crossing = tap_delay - locked_phase_deg / 360.0 * output_period
     wanted = delays - (crossing - fixed_delay)
     miss = wanted - half * np.round(wanted / half)
-    # half the typical step, so a code beside a wide step (a major carry) does not count
-    fits = np.abs(miss) <= 0.5 * np.median(np.diff(delays)) + 1e-15
+    fits = np.abs(miss) <= 0.5 * typical + 1e-15
+    if not np.any(fits):
+        sides = np.abs(np.concatenate(([steps[0]], steps, [steps[-1]])))
+        fits = np.abs(miss) <= 0.5 * np.maximum(sides[:-1], sides[1:]) + 1e-15
     if not np.any(fits):
         raise MeasurementError(f"no trim code puts the strobe on a zero crossing of I; the "
-                               f"trim spans {(delays[-1] - delays[0]) * 1e12:.0f} ps against "
-                               f"{half * 1e12:.0f} ps needed")
+                               f"trim spans {(delays.max() - delays.min()) * 1e12:.0f} ps "
+                               f"against {half * 1e12:.0f} ps needed")
     codes = np.flatnonzero(fits)
     # a run of fitting codes is one crossing; take its best code, then the crossing nearest mid-range
     runs = np.split(codes, np.flatnonzero(np.diff(codes) > 1) + 1)

@@ -49,6 +49,34 @@ def test_trim_fails_when_the_range_is_short():
         trim_for_zero(0.0, PERIOD, TRIM[20], 0.0, TRIM[100:110])
 
 
+def test_trim_takes_a_code_beside_a_wide_carry():
+    # 0.8 GHz: the only crossing in range falls inside a 218 ps major carry
+    period = 1 / 0.4e9
+    code = np.arange(256)
+    delays = 0.88e-9 + 6e-12 * code + 218e-12 * (code >= 128)
+    crossing = delays[127] + 100e-12
+    found, miss = trim_for_zero(0.0, period, crossing, 0.0, delays)
+    assert found in (127, 128)
+    assert abs(miss) <= 109e-12
+
+
+def test_trim_always_finds_a_code_over_half_a_period():
+    period = 1 / 0.5e9
+    code = np.arange(256)
+    delays = 0.88e-9 + 6e-12 * code + 218e-12 * (code >= 128)
+    for tap in np.linspace(0.0, period / 2, 97):
+        found, miss = trim_for_zero(0.0, period, tap, 0.0, delays)
+        assert abs(miss) <= 109e-12 + 1e-15
+
+
+def test_trim_accepts_a_carry_that_falls_back_less_than_a_step():
+    # ss: code 127 comes out 8 ps later than code 128, against 9 ps steps
+    code = np.arange(256)
+    delays = 2.05e-9 + 9e-12 * code - 17e-12 * (code >= 128)
+    found, miss = trim_for_zero(100.0, PERIOD, 0.9e-9, 0.5e-9, delays)
+    assert abs(miss) <= 4.5e-12
+
+
 @pytest.mark.parametrize("delays", [None, [1e-9], [2e-9, 1e-9, 3e-9], [1e-9, np.nan]])
 def test_trim_rejects_garbled_delays(delays):
     with pytest.raises(MeasurementError):

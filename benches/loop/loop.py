@@ -10,6 +10,7 @@ SIGNOFF_DIR; by hand, `loop.py --corner tt` builds both from the project.
 
 import argparse
 import json
+import os
 import resource
 import subprocess
 import sys
@@ -31,7 +32,8 @@ from sunquad.waveform import read_wrdata                              # noqa: E4
 # Bench settings
 # ----------------------------------------------------------------------------
 
-F_REF        = 1.2e9      # forwarded clock
+F_REF        = 1.2e9      # forwarded clock, replaced by --f-ref for runs by hand
+SOURCE_SCALE = 1.0        # source swing against the one for 100 ohm, set from the corner's pins
 FIRST_GUESS  = 0.52e9     # band 16, fine 128 at tt, for the first free-running run
 FREERUN_STOP = 55e-9
 FREERUN_FROM = 35e-9      # the bias and tail filters settle over about 30 ns
@@ -62,13 +64,13 @@ LOCK_SPACING = 180.0      # output deg between the lock points of a second-harmo
 def clock_pulse(delay, inverted=False):
     """Parameters of one pin's pulse source; delay may be a control variable."""
     # The 100 ohm termination halves the open-circuit swing at the pins.
-    high = SOURCE_CM + PIN_SWING / 2
-    low = SOURCE_CM - PIN_SWING / 2
+    high = SOURCE_CM + PIN_SWING / 2 * SOURCE_SCALE
+    low = SOURCE_CM - PIN_SWING / 2 * SOURCE_SCALE
     if inverted:
         low, high = high, low
     rise = EDGE / 0.6
     half = 0.5 / F_REF - rise
-    return f"{low} {high} {delay} {rise} {rise} {half} {1 / F_REF}"
+    return f"{low:.6g} {high:.6g} {delay} {rise} {rise} {half} {1 / F_REF}"
 
 
 def forwarded_clock(delay=0.0):
@@ -245,20 +247,18 @@ def lock_point(setup, band, fine):
         raise BenchError(f"the oscillator did not lock in the {what}: its phase moved "
                          f"{np.ptp(phase):.1f} deg")
 
-    # Bit 7 loads other stages than the lower bits, and at ss code 127 comes
-    # out later than 128, so the table takes bit 7's own step and the mean
-    # step of the lower seven bits from the upper half.
-    trims = blocks.trim_delays(setup)
-    low, top, full = (trims[code] + centre - trims[128] for code in (0, 128, 255))
-    step = (full - top) / 127
-    code = np.arange(256)
-    table = low + (top - low) * (code >= 128) + step * (code % 128)
-    if step <= 0 or top - low <= 127 * step:
-        raise BenchError(f"{what}: delay_trim does not rise with the code: 0 "
-                         f"{low * 1e12:.0f}, 128 {top * 1e12:.0f}, 255 {full * 1e12:.0f} ps")
+    # Each half of the code range takes its own step, because bit 7 loads other
+    # stages than the lower bits: at tt the lower seven bits step 7.6 ps below
+    # code 128 and 6.0 ps above it. At ss code 127 comes out 8 ps later than
+    # 128, which the trim preset allows.
+    trims = np.asarray(blocks.trim_delays(setup))
+    table = trims + centre - trims[128]
+    if np.any(np.diff(table[:128]) <= 0) or np.any(np.diff(table[128:]) <= 0):
+        raise BenchError(f"{what}: delay_trim does not rise with the code: " + ", ".join(
+            f"{table[code] * 1e12:.0f} ps at {code}" for code in (0, 127, 128, 255)))
     receiver_div16 = (rise - edges[edges < rise][-1]) % (1 / F_REF)
-    print(f"loop: delay_trim {table[0] * 1e12:.0f}, {table[128] * 1e12:.0f} and "
-          f"{table[255] * 1e12:.0f} ps at codes 0, 128 and 255", flush=True)
+    print("loop: delay_trim " + ", ".join(f"{table[code] * 1e12:.0f}" for code in (0, 127, 128))
+          + f" and {table[255] * 1e12:.0f} ps at codes 0, 127, 128 and 255", flush=True)
     return {
         "locked_phase_deg": float(np.mean(phase)) % LOCK_SPACING,
         "tap_rise_s": float(np.median(tap_rise)),
@@ -519,13 +519,28 @@ def phase_step(log):
 
 def states(log, after_ns):
     """Sequencer states the wrapper logged after a time."""
+    return [int(value) for _, value in logged(log, "state", after_ns)]
+
+
+def logged(log, kind, after_ns):
+    """(time in ns, value) of the wrapper's log lines of one kind after a time."""
     found = []
     for line in log.splitlines():
         words = line.split()
-        if len(words) == 5 and words[0] == "loop_top:" and words[3] == "state":
+        if len(words) >= 4 and words[0] == "loop_top:" and words[3] == kind:
             if float(words[1]) > after_ns:
-                found.append(int(words[4]))
+                found.append((float(words[1]), words[4] if len(words) > 4 else ""))
     return found
+
+
+def logic_record(log, after_ns):
+    """States, slips and detected quadrants after a time, as comment lines."""
+    states_at = logged(log, "state", after_ns)
+    slips = logged(log, "slipped", after_ns)
+    quadrants = logged(log, "quadrant", after_ns)
+    return ["# states: " + " ".join(f"{value} at {time:.1f} ns" for time, value in states_at),
+            "# slips: " + (" ".join(f"{time:.1f} ns" for time, _ in slips) or "none"),
+            "# quadrants: " + " ".join(value for _, value in quadrants)]
 
 
 def fine_codes(log, after_ns):
@@ -689,6 +704,12 @@ def model_run(run, params, trim, start_phase, duration):
 # Main
 # ----------------------------------------------------------------------------
 
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}",
+              flush=True)
+
+
 def cpu_seconds():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -696,14 +717,25 @@ def cpu_seconds():
 
 
 def main():
+    # The forwarded clock and the source swing hold for every deck of the run
+    global F_REF, SOURCE_SCALE
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--stop", type=float, help="end of the loop run in s, for debugging")
+    parser.add_argument("--f-ref", type=float,
+                        help=f"forwarded clock in Hz, by hand only (default {F_REF:g})")
     args = parser.parse_args()
 
-    corner, run, header, netlist, vdd = corner_setup(args.corner, ROOT / "build/loop" / args.corner)
+    folder = ROOT / "build/loop" / args.corner
+    if args.f_ref:
+        if os.environ.get("SIGNOFF_HEADER"):
+            raise BenchError("the forwarded clock is set by hand only; signoff runs 1.2 GHz")
+        F_REF = args.f_ref
+        folder = folder.with_name(f"{args.corner}_{F_REF / 1e9:g}ghz".replace(".", "p"))
+    corner, run, header, netlist, vdd = corner_setup(args.corner, folder)
     target = F_REF / 2
     setup = {"run": run, "header": header, "netlist": netlist, "vdd": vdd}
+    print(f"f_ref_ghz = {F_REF / 1e9:g}")
 
     # Codes, from the model's code search
     tuning = code_search(blocks)(setup)
@@ -714,6 +746,10 @@ def main():
     print(f"f_free_ghz = {f_free / 1e9:.5f}")
     print(f"free_error_pct = {(f_free / target - 1) * 100:.4f}")
     print(f"code_search_runs = {len(tuning.points)}", flush=True)
+
+    # Source swing for PIN_SWING at the pins on the corner's termination
+    SOURCE_SCALE = blocks.pin_scale(setup, F_REF)
+    print(f"source_scale = {SOURCE_SCALE:.4f}", flush=True)
 
     # Lock point, tap and strobe paths, trim curve; trim for the start entry
     path = lock_point(setup, band, fine)
@@ -749,11 +785,13 @@ def main():
                             path["locked_phase_deg"]),
                   "loop.log")
     cpu["loop"] = cpu_seconds()
+    print("\n".join(logic_record(log, HANDOVER * 1e9)), flush=True)
     shift, start_phase = phase_step(log)
     figures, (step_time, step_phase, duration) = analyse(run, vdd, start_phase, f_free)
     figures["phase_step_deg"] = shift
     left = [state for state in states(log, figures["injection_enable_ns"] - 1) if state != 10]
     if left:
+        show(figures)
         raise BenchError(f"the logic left tracking after injection enable, for state {left[0]}")
     moves = fine_codes(log, figures["injection_enable_ns"])
     figures["fine_changes"] = len(moves)
@@ -774,9 +812,7 @@ def main():
     figures["model_fine_changes"] = sum(1 for first, second in zip(result["fine"], result["fine"][1:])
                                         if first[1] != second[1])
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float)
-              else f"{name} = {value}")
+    show(figures)
     cpu["model"] = cpu_seconds()
     last = 0.0
     for stage, total in cpu.items():

@@ -140,4 +140,12 @@ module loop_top (
     if (reg_addr == STATUS)
       $display("loop_top: %0.3f ns state %0d", $realtime, reg_rdata[11:8]);
 
+  // Detections and slips, for the record of a run that leaves tracking
+  always @(posedge clk_det)
+    if (!setup)
+      $display("loop_top: %0.3f ns quadrant %0d", $realtime, dut.u_front.quadrant);
+
+  always @(posedge dut.slipped)
+    $display("loop_top: %0.3f ns slipped", $realtime);
+
 endmodule

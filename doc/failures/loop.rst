@@ -506,3 +506,50 @@ run at tt: skipping the stepping (``optran 1 0 0``) passed at ss and ff but
 failed the pseudo-transient at tt with a time step too small, and 30 us in
 100 ns steps left a band error of -0.40 % and a model error of 8.9 %. ss
 and ff reach their operating point by stepping, as before.
+
+31. Trim preset away from 1.2 GHz
+---------------------------------
+
+What failed: two starts of the loop bench at forwarded clocks of 0.8 and
+1.0 GHz stopped in the trim preset with "no trim code puts the strobe on a
+zero crossing of I", although the trim spanned 1741 and 1406 ps against the
+1250 and 1000 ps of half an output period.
+
+Cause: the trim table of note 25 put the lower seven bits on the mean step of
+the upper half everywhere. delay_trim alone gives 881, 1851, 1861 and 2622 ps
+at codes 0, 127, 128 and 255 at tt, so the lower half steps 7.6 ps and the
+upper half 6.0 ps. The table placed code 127 208 ps early and opened a false
+step of 218 ps between codes 127 and 128. The preset refuses a code beside a
+step wider than the typical one, so a crossing that fell in that step gave no
+code. At 1.2 GHz the crossings lie 833 ps apart and a second one always fell
+inside the 1741 ps span, but at 0.8 and 1.0 GHz the crossing near mid-range
+is often the only one: with the old table, 33 of 200 crossing positions at
+0.8 GHz gave no code. Codes in the lower half were also preset off, by up to
+208 ps at tt; the ff run of note 29 preset trim 74 there.
+
+Fix: the table now takes each half of the code range on its own step, from
+the four codes of the trim run, so the step at the major carry is the
+measured one (10 ps at tt, 8 ps back at ss). The preset still prefers a code
+within half the typical step. Where none is, because the only crossing falls
+beside a wide step, it takes the nearer code on either side of that step, so
+a trim that spans half a period always gives a code, and it accepts a carry
+that falls back by less than a typical step. On the tt trim run the worst
+miss is then 3.8 ps at every crossing position at 0.8, 1.0 and 1.2 GHz. The
+runs at 0.8 and 1.0 GHz at tt preset trim 98 (miss -3.3 ps) and 193 (2.7 ps);
+the old table would have put trim 125 in place of 98, 207 ps late.
+
+32. Pin amplitude on the corner's termination
+---------------------------------------------
+
+What failed: the loop bench's source was set for a 100 ohm termination, so
+the pins saw 202.3 mV at tt, 218.8 mV at ss and 193.3 mV at ff against
+200 mV, and the model's block runs, which share the source, did the same.
+
+Cause: the receiver's rppd termination runs about 5 % high at ss and 3 % low
+at ff.
+
+Fix: a short run of the oscillator block at the reset codes with injection
+off reads the pins' swing at the run's forwarded clock (and at the path
+runs' temperatures), and every later deck scales its source to 200 mV, as
+the injection bench does. The loop bench prints the scale and the pins'
+swing in the loop run (pin_amplitude_mv).
