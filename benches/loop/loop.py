@@ -605,8 +605,10 @@ def analyse(run, vdd, start_phase, f_free):
     locked_from = phase_time[-lock - 1]
     window = time >= locked_from
     power = -float(np.mean(wave["i(vdd)"][window])) * vdd * 1e3
+    # over the locked tail, because the phase step restarts the pulse sources
+    # and leaves one edge about 2 mV high
     pins = measure.differential_swing(time, wave["v(in_p)"], wave["v(in_n)"],
-                                      start=t_gate)
+                                      start=locked_from)
     figures = {
         "lock_cycles": lock,
         "min_half_period_pct": shortest,

@@ -552,4 +552,7 @@ Fix: a short run of the oscillator block at the reset codes with injection
 off reads the pins' swing at the run's forwarded clock (and at the path
 runs' temperatures), and every later deck scales its source to 200 mV, as
 the injection bench does. The loop bench prints the scale and the pins'
-swing in the loop run (pin_amplitude_mv).
+swing over the locked tail of the loop run (pin_amplitude_mv). Read from
+gate release instead, the figure took in the phase step, whose restart of
+the pulse sources left one edge 2.1 mV high at 1.0 GHz (202.1 mV against
+199.95 mV over the rest of the run).
