@@ -6,6 +6,8 @@
 
 Under signoff the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR; by hand, `loop.py --corner tt` builds both from the project.
+By hand, `--f-ref 0.8e9` runs another forwarded clock in a folder of its own
+(build/loop/tt_0p8ghz); signoff runs 1.2 GHz only.
 """
 
 import argparse
