@@ -556,3 +556,41 @@ swing over the locked tail of the loop run (pin_amplitude_mv). Read from
 gate release instead, the figure took in the phase step, whose restart of
 the pulse sources left one edge 2.1 mV high at 1.0 GHz (202.1 mV against
 199.95 mV over the rest of the run).
+
+33. Loop at 0.8 and 1.0 GHz
+---------------------------
+
+The loop bench ran at forwarded clocks of 0.8 and 1.0 GHz (``make loop
+FREF=...``) and, to confirm notes 31 and 32 at the clock of the sign-off,
+at 1.2 GHz, on the schematic with the logic as it stood before the mend of
+the false slip after an entry at tracking. Every run entered tracking
+(state 10) at its first clk_logic edge after the handover and stayed there,
+no slip was flagged, and the model agreed. The table gives each run's
+codes, trim preset, lock, model error and CPU time on one ngspice thread.
+
+======  =====  =========  ===========  ======  =============  ======  ====
+corner  GHz    band/fine  trim (miss)  source  lock (cycles)  model   CPU
+                                       scale                  error   min
+======  =====  =========  ===========  ======  =============  ======  ====
+tt      0.8    13/71      98 (-3.3)    0.9921  238            2.37 %  9.9
+tt      1.0    17/184     193 (2.7)    0.9922  252            2.66 %  9.9
+tt      1.2    22/107     122 (-3.8)   0.9924  266            1.95 %  9.1
+ss      0.8    20/151     183 (3.1)    0.9533  235            1.94 %  7.4
+ss      1.0    26/92      100 (0.0)    0.9534  248            1.69 %  7.0
+ss      1.2    30/105     151 (-1.2)   0.9535  258            1.95 %  7.5
+ff      0.8    3/118      180 (-1.2)   1.0343  236            3.70 %  10.1
+ff      1.0    8/152      105 (1.5)    1.0343  250            3.57 %  10.1
+ff      1.2    13/76      60 (1.3)     1.0346  265            3.55 %  9.6
+======  =====  =========  ===========  ======  =============  ======  ====
+
+A source set for 100 ohm gave 201.5 to 201.6 mV at the pins at tt,
+209.8 mV at ss and 193.3 to 193.4 mV at ff at every clock, and the scaled
+source 199.9 to 200.0 mV over each run's locked tail. The start error was
+59.9 to 61.4 deg and the shortest output half period 48.0 % or more. The
+detector's quadrant held one value from the second detection after the
+handover on in every run (17 to 19 detections). The first detection read the
+same quadrant at tt at 0.8 and 1.0 GHz, at ss at 0.8 GHz and at ff at
+1.2 GHz, one quadrant off at ss at 1.0 and 1.2 GHz (3, then 0), and two off
+at tt at 1.2 GHz (2, then 0) and at ff at 0.8 and 1.0 GHz (0, then 2). The
+front end counts a step of two as a skip, which the lock detector does not
+count towards a slip.
