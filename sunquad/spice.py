@@ -32,7 +32,7 @@ class BenchError(SystemExit, RuntimeError):
     """A bench that cannot produce its figures.
 
     Uncaught, it stops the bench with the message alone and exit code 1, as
-    SystemExit does; benches that report their own errors catch it as a
+    SystemExit does. Benches that report their own errors catch it as a
     RuntimeError.
     """
 
@@ -106,7 +106,8 @@ def leaf_netlists(cells=None, folder=None, separator=""):
         if not paths:
             raise BenchError("no leaf netlists in build/xschem: run make netlists")
     else:
-        paths = [Path(folder) / f"{cell}.spice" if folder and (Path(folder) / f"{cell}.spice").exists()
+        own = Path(folder) if folder else built
+        paths = [own / f"{cell}.spice" if (own / f"{cell}.spice").exists()
                  else built / f"{cell}.spice" for cell in cells]
         missing = [path for path in paths if not path.exists()]
         if missing:

@@ -17,12 +17,12 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
 
-import loop                                      # noqa: E402
-from model import blocks                         # noqa: E402
-from sunquad import detection, fallback, measure, spice   # noqa: E402
-from sunquad.spice import BenchError, corner_setup        # noqa: E402
-from sunquad.measure import MeasurementError     # noqa: E402
-from sunquad.waveform import WaveformError, read_wrdata   # noqa: E402
+import loop                                                # noqa: E402
+from model import blocks                                   # noqa: E402
+from sunquad import detection, fallback, measure, spice    # noqa: E402
+from sunquad.measure import MeasurementError               # noqa: E402
+from sunquad.spice import BenchError, corner_setup         # noqa: E402
+from sunquad.waveform import WaveformError, read_wrdata    # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Bench settings

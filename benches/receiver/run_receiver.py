@@ -62,7 +62,8 @@ def mismatch_header(corner, header_file=None, seed=None):
 
 def simulate(workdir, header, vdd, freq, half_swing):
     included_deck(workdir, DECK, header, CELLS,
-                  f".param freq={freq:.6e} half_swing={half_swing} cycles={CYCLES} settle={SETTLE}\n"
+                  f".param freq={freq:.6e} half_swing={half_swing} "
+                  f"cycles={CYCLES} settle={SETTLE}\n"
                   f".param v_band={V_BAND} v_fine={V_FINE} inj_level={vdd}\n"
                   ".csparam freq={freq}\n")
     waves = workdir / "receiver_tran.txt"

@@ -37,7 +37,8 @@ CELLS   = ("receiver", "ilo", "tspc_div2")
 
 def simulate(workdir, header, half_swing):
     included_deck(workdir, DECK, header, CELLS,
-                  f".param freq={FREQ:.6e} half_swing={half_swing} cycles={CYCLES} settle={SETTLE}\n"
+                  f".param freq={FREQ:.6e} half_swing={half_swing} "
+                  f"cycles={CYCLES} settle={SETTLE}\n"
                   f".param v_band={V_BAND} v_fine={V_FINE}\n"
                   ".csparam freq={freq}\n")
     result = run_ngspice(workdir, DECK.name)

@@ -41,7 +41,8 @@ def main():
     vdd = supply_voltage(header)
     workdir = ROOT / "build/review/r4_ref_toggle" / args.corner
     included_deck(workdir, DECK, header, CELLS,
-                  f".param freq={FREQ:.6e} half_swing={HALF_SWING} cycles={CYCLES} settle={SETTLE}\n"
+                  f".param freq={FREQ:.6e} half_swing={HALF_SWING} "
+                  f"cycles={CYCLES} settle={SETTLE}\n"
                   f".param v_band={V_BAND} v_fine={V_FINE}\n"
                   ".csparam freq={freq}\n")
     waves_file = workdir / "r4_ref_toggle.txt"

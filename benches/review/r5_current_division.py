@@ -11,9 +11,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from sunquad import measure                                                  # noqa: E402
-from sunquad.spice import corner_header, netlist_include, run_folder, run_ngspice  # noqa: E402
-from sunquad.waveform import read_wrdata                         # noqa: E402
+from sunquad import measure                                        # noqa: E402
+from sunquad.spice import (corner_header, netlist_include,         # noqa: E402
+                           run_folder, run_ngspice)
+from sunquad.waveform import read_wrdata                           # noqa: E402
 
 DECK  = Path(__file__).with_suffix(".sp")
 START = 30e-9     # s, Fourier window from here to the end of the run
