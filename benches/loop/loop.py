@@ -6,13 +6,14 @@
 
 Under signoff the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR; by hand, `loop.py --corner tt` builds both from the project.
+By hand, `--f-ref 0.8e9` runs another forwarded clock in a folder of its own
+(build/loop/tt_0p8ghz); signoff runs 1.2 GHz only.
 """
 
 import argparse
 import json
 import os
 import resource
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -22,24 +23,19 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from sunquad import loop_start, measure          # noqa: E402
-from sunquad.waveform import read_wrdata          # noqa: E402
-
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-HAND_WRITTEN = ["spice/div16.spice", "spice/div8.spice", "spice/sunquad_analog.spice"]
+from model import blocks                                              # noqa: E402
+from sunquad import loop_start, measure                               # noqa: E402
+from sunquad.spice import (EDGE, HAND_WRITTEN, OUT_WIRE, PIN_SWING,   # noqa: E402
+                           SOURCE_CM, BenchError, code_sources, corner_setup, includes,
+                           ngspice, operating_point, oscillator_instances, pin_network)
+from sunquad.waveform import read_wrdata                              # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Bench settings
 # ----------------------------------------------------------------------------
 
-F_REF        = 1.2e9      # forwarded clock
-PIN_SWING    = 0.200      # differential peak-to-peak at the pins
-SOURCE_CM    = 0.6
-EDGE         = 60e-12     # 20-80 % of a link driver's edge, about
-PAD_LOAD     = 100e-15    # pad, ESD and package estimate on each pin
-OUT_WIRE     = 50e-15
+F_REF        = 1.2e9      # forwarded clock, replaced by --f-ref for runs by hand
+SOURCE_SCALE = 1.0        # source swing against the one for 100 ohm, set from the corner's pins
 FIRST_GUESS  = 0.52e9     # band 16, fine 128 at tt, for the first free-running run
 FREERUN_STOP = 55e-9
 FREERUN_FROM = 35e-9      # the bias and tail filters settle over about 30 ns
@@ -63,86 +59,27 @@ LOCK_WINDOW  = 5.0        # deg
 LOCK_SPACING = 180.0      # output deg between the lock points of a second-harmonic lock
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # ----------------------------------------------------------------------------
-# Corner and run folder
+# Forwarded clock
 # ----------------------------------------------------------------------------
-
-def corner_setup(args):
-    if os.environ.get("SIGNOFF_HEADER"):
-        run = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
-    else:
-        corner = args.corner
-        run = ROOT / "build" / "loop" / corner
-        run.mkdir(parents=True, exist_ok=True)
-        header = run / "header.spice"
-        header.write_text(subprocess.run(
-            [sys.executable, str(ROOT / "scripts/corner_header.py"), corner],
-            check=True, capture_output=True, text=True).stdout)
-        netlist = run / "cells.spice"
-        cells = sorted((ROOT / "build/xschem").glob("*.spice"))
-        if not cells:
-            raise BenchError("no leaf netlists in build/xschem: run make netlists")
-        netlist.write_text("".join(cell.read_text() for cell in cells))
-        vdd = float(next(line.split("=")[1] for line in header.read_text().splitlines()
-                         if line.startswith(".param vdd=")))
-    run.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, run / ".spiceinit")
-    return corner, run, header, netlist, vdd
-
-
-def ngspice(run, deck_name, text, log_name):
-    (run / deck_name).write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    result = subprocess.run(["ngspice", "-b", deck_name], cwd=run, env=env,
-                            capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (run / log_name).write_text(text)
-    if result.returncode != 0 or "simulation(s) aborted" in text:
-        raise BenchError(f"ngspice failed on {deck_name}; see {run / log_name}")
-    return result.stdout
-
-
-def includes(header, netlist, extra=()):
-    lines = [f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / path}" for path in extra]
-    lines.append(f".include {STDCELLS}")
-    return "\n".join(lines)
-
-
-def code_sources(prefix, width, value, vdd):
-    return "\n".join(
-        f"v{prefix}{bit} {prefix}{bit} 0 {vdd if (value >> bit) & 1 else 0}"
-        for bit in range(width))
-
 
 def clock_pulse(delay, inverted=False):
     """Parameters of one pin's pulse source; delay may be a control variable."""
     # The 100 ohm termination halves the open-circuit swing at the pins.
-    high = SOURCE_CM + PIN_SWING / 2
-    low = SOURCE_CM - PIN_SWING / 2
+    high = SOURCE_CM + PIN_SWING / 2 * SOURCE_SCALE
+    low = SOURCE_CM - PIN_SWING / 2 * SOURCE_SCALE
     if inverted:
         low, high = high, low
     rise = EDGE / 0.6
     half = 0.5 / F_REF - rise
-    return f"{low} {high} {delay} {rise} {rise} {half} {1 / F_REF}"
+    return f"{low:.6g} {high:.6g} {delay} {rise} {rise} {half} {1 / F_REF}"
 
 
 def forwarded_clock(delay=0.0):
     return "\n".join([
         f"vsrc_p src_p 0 pulse({clock_pulse(delay)})",
         f"vsrc_n src_n 0 pulse({clock_pulse(delay, inverted=True)})",
-        "rsrc_p src_p in_p 50",
-        "rsrc_n src_n in_n 50",
-        f"cpad_p in_p 0 {PAD_LOAD}",
-        f"cpad_n in_n 0 {PAD_LOAD}",
+        pin_network(),
     ])
 
 
@@ -166,12 +103,7 @@ vdd vdd 0 {vdd}
 {code_sources("band", 5, band, vdd)}
 {code_sources("fine", 8, fine, vdd)}
 {source}
-xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
-xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
-xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
-+ quad_converter
+{oscillator_instances()}
 .ic v(osc_ip)={vdd}
 .control
 set num_threads=1
@@ -186,21 +118,6 @@ wrdata block.txt {saved}
 .endc
 .end
 """
-
-
-def operating_point(path):
-    """Node voltages of an ascii raw file written after an op."""
-    lines = Path(path).read_text().splitlines()
-    try:
-        first = lines.index("Variables:") + 1
-        values = lines.index("Values:") + 1
-    except ValueError:
-        raise BenchError(f"{path} is not an ascii raw file of an operating point")
-    names = [line.split()[1] for line in lines[first:values - 1]]
-    numbers = [line.split()[-1] for line in lines[values:values + len(names)]]
-    if len(numbers) != len(names):
-        raise BenchError(f"{path} holds {len(numbers)} values for {len(names)} vectors")
-    return {name: float(number) for name, number in zip(names, numbers)}
 
 
 def bias_start(point):
@@ -243,12 +160,7 @@ vinj inj_en 0 {vdd}
 {code_sources("fine", 8, fine, vdd)}
 {code_sources("trim", 8, 128, vdd)}
 {forwarded_clock()}
-xreceiver in_p in_n rx_p rx_n ref_cmos ibias_rx vdd 0 receiver
-xbias band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ v_band v_fine ibias_rx ibias_inj vdd 0 bias_dac
-xilo rx_p rx_n inj_en v_band v_fine ibias_inj 0 osc_ip osc_in osc_qp osc_qn vdd 0 ilo
-xconverter osc_ip osc_in osc_qp osc_qn cmos_ip cmos_in cmos_qp cmos_qn tap_i tap_q vdd 0
-+ quad_converter
+{oscillator_instances()}
 
 * The dividers' dynamic nodes have no DC path, so their supply ramps up after
 * the operating point
@@ -308,8 +220,6 @@ def lock_point(setup, band, fine):
     which is all the detector sees. The trim curve comes from delay_trim
     alone at four codes, moved onto the locked run's delay at code 128.
     """
-    from model.blocks import trim_delays
-
     run = setup["run"]
     ngspice(run, "lock.sp", lock_deck(setup["header"], setup["netlist"], setup["vdd"], band,
                                       fine), "lock.log")
@@ -339,20 +249,18 @@ def lock_point(setup, band, fine):
         raise BenchError(f"the oscillator did not lock in the {what}: its phase moved "
                          f"{np.ptp(phase):.1f} deg")
 
-    # Bit 7 loads other stages than the lower bits, and at ss code 127 comes
-    # out later than 128, so the table takes bit 7's own step and the mean
-    # step of the lower seven bits from the upper half.
-    trims = trim_delays(setup)
-    low, top, full = (trims[code] + centre - trims[128] for code in (0, 128, 255))
-    step = (full - top) / 127
-    code = np.arange(256)
-    table = low + (top - low) * (code >= 128) + step * (code % 128)
-    if step <= 0 or top - low <= 127 * step:
-        raise BenchError(f"{what}: delay_trim does not rise with the code: 0 "
-                         f"{low * 1e12:.0f}, 128 {top * 1e12:.0f}, 255 {full * 1e12:.0f} ps")
+    # Each half of the code range takes its own step, because bit 7 loads other
+    # stages than the lower bits: at tt the lower seven bits step 7.6 ps below
+    # code 128 and 6.0 ps above it. At ss code 127 comes out 8 ps later than
+    # 128, which the trim preset allows.
+    trims = np.asarray(blocks.trim_delays(setup))
+    table = trims + centre - trims[128]
+    if np.any(np.diff(table[:128]) <= 0) or np.any(np.diff(table[128:]) <= 0):
+        raise BenchError(f"{what}: delay_trim does not rise with the code: " + ", ".join(
+            f"{table[code] * 1e12:.0f} ps at {code}" for code in (0, 127, 128, 255)))
     receiver_div16 = (rise - edges[edges < rise][-1]) % (1 / F_REF)
-    print(f"loop: delay_trim {table[0] * 1e12:.0f}, {table[128] * 1e12:.0f} and "
-          f"{table[255] * 1e12:.0f} ps at codes 0, 128 and 255", flush=True)
+    print("loop: delay_trim " + ", ".join(f"{table[code] * 1e12:.0f}" for code in (0, 127, 128))
+          + f" and {table[255] * 1e12:.0f} ps at codes 0, 127, 128 and 255", flush=True)
     return {
         "locked_phase_deg": float(np.mean(phase)) % LOCK_SPACING,
         "tap_rise_s": float(np.median(tap_rise)),
@@ -422,7 +330,7 @@ def compile_logic(run, band, fine, trim=128):
 LOGIC_OUT = (["band4", "band3", "band2", "band1", "band0"]
              + [f"fine{bit}" for bit in reversed(range(8))]
              + [f"trim{bit}" for bit in reversed(range(8))]
-             + ["inj_en", "gate_en"])
+             + ["inj_en", "gate_en", "prop"])
 
 
 def code_bit(name, codes):
@@ -479,8 +387,7 @@ vdd_bench vdd_bench 0 {vdd}
 * Forwarded clock, 2 x 50 ohm, 200 mV peak-to-peak differential at the pins
 {forwarded_clock(delay=delay)}
 
-* prop rests low: the proportional tails are off while injection holds the lock
-xdut in_p in_n {pins} inj_en gate_en 0 out_i_p out_i_n out_q_p out_q_n
+xdut in_p in_n {pins} inj_en gate_en prop out_i_p out_i_n out_q_p out_q_n
 + clk_logic clk_det bb_i bb_q vdd 0 sunquad_analog
 
 * Output loads: a kit clock buffer and 50 fF of wire on each output
@@ -613,13 +520,28 @@ def phase_step(log):
 
 def states(log, after_ns):
     """Sequencer states the wrapper logged after a time."""
+    return [int(value) for _, value in logged(log, "state", after_ns)]
+
+
+def logged(log, kind, after_ns):
+    """(time in ns, value) of the wrapper's log lines of one kind after a time."""
     found = []
     for line in log.splitlines():
         words = line.split()
-        if len(words) == 5 and words[0] == "loop_top:" and words[3] == "state":
+        if len(words) >= 4 and words[0] == "loop_top:" and words[3] == kind:
             if float(words[1]) > after_ns:
-                found.append(int(words[4]))
+                found.append((float(words[1]), words[4] if len(words) > 4 else ""))
     return found
+
+
+def logic_record(log, after_ns):
+    """States, slips and detected quadrants after a time, as comment lines."""
+    states_at = logged(log, "state", after_ns)
+    slips = logged(log, "slipped", after_ns)
+    quadrants = logged(log, "quadrant", after_ns)
+    return ["# states: " + " ".join(f"{value} at {time:.1f} ns" for time, value in states_at),
+            "# slips: " + (" ".join(f"{time:.1f} ns" for time, _ in slips) or "none"),
+            "# quadrants: " + " ".join(value for _, value in quadrants)]
 
 
 def fine_codes(log, after_ns):
@@ -684,8 +606,10 @@ def analyse(run, vdd, start_phase, f_free):
     locked_from = phase_time[-lock - 1]
     window = time >= locked_from
     power = -float(np.mean(wave["i(vdd)"][window])) * vdd * 1e3
+    # over the locked tail, because the phase step restarts the pulse sources
+    # and leaves one edge about 2 mV high
     pins = measure.differential_swing(time, wave["v(in_p)"], wave["v(in_n)"],
-                                      start=t_gate)
+                                      start=locked_from)
     figures = {
         "lock_cycles": lock,
         "min_half_period_pct": shortest,
@@ -783,6 +707,12 @@ def model_run(run, params, trim, start_phase, duration):
 # Main
 # ----------------------------------------------------------------------------
 
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}",
+              flush=True)
+
+
 def cpu_seconds():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -790,17 +720,25 @@ def cpu_seconds():
 
 
 def main():
+    # The forwarded clock and the source swing hold for every deck of the run
+    global F_REF, SOURCE_SCALE
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--stop", type=float, help="end of the loop run in s, for debugging")
+    parser.add_argument("--f-ref", type=float,
+                        help=f"forwarded clock in Hz, by hand only (default {F_REF:g})")
     args = parser.parse_args()
 
-    # model.blocks imports this bench, so it is loaded once the bench is
-    from model import blocks
-
-    corner, run, header, netlist, vdd = corner_setup(args)
+    folder = ROOT / "build/loop" / args.corner
+    if args.f_ref:
+        if os.environ.get("SIGNOFF_HEADER"):
+            raise BenchError("the forwarded clock is set by hand only; signoff runs 1.2 GHz")
+        F_REF = args.f_ref
+        folder = folder.with_name(f"{args.corner}_{F_REF / 1e9:g}ghz".replace(".", "p"))
+    corner, run, header, netlist, vdd = corner_setup(args.corner, folder)
     target = F_REF / 2
     setup = {"run": run, "header": header, "netlist": netlist, "vdd": vdd}
+    print(f"f_ref_ghz = {F_REF / 1e9:g}")
 
     # Codes, from the model's code search
     tuning = code_search(blocks)(setup)
@@ -811,6 +749,10 @@ def main():
     print(f"f_free_ghz = {f_free / 1e9:.5f}")
     print(f"free_error_pct = {(f_free / target - 1) * 100:.4f}")
     print(f"code_search_runs = {len(tuning.points)}", flush=True)
+
+    # Source swing for PIN_SWING at the pins on the corner's termination
+    SOURCE_SCALE = blocks.pin_scale(setup, F_REF)
+    print(f"source_scale = {SOURCE_SCALE:.4f}", flush=True)
 
     # Lock point, tap and strobe paths, trim curve; trim for the start entry
     path = lock_point(setup, band, fine)
@@ -846,11 +788,13 @@ def main():
                             path["locked_phase_deg"]),
                   "loop.log")
     cpu["loop"] = cpu_seconds()
+    print("\n".join(logic_record(log, HANDOVER * 1e9)), flush=True)
     shift, start_phase = phase_step(log)
     figures, (step_time, step_phase, duration) = analyse(run, vdd, start_phase, f_free)
     figures["phase_step_deg"] = shift
     left = [state for state in states(log, figures["injection_enable_ns"] - 1) if state != 10]
     if left:
+        show(figures)
         raise BenchError(f"the logic left tracking after injection enable, for state {left[0]}")
     moves = fine_codes(log, figures["injection_enable_ns"])
     figures["fine_changes"] = len(moves)
@@ -871,9 +815,7 @@ def main():
     figures["model_fine_changes"] = sum(1 for first, second in zip(result["fine"], result["fine"][1:])
                                         if first[1] != second[1])
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float)
-              else f"{name} = {value}")
+    show(figures)
     cpu["model"] = cpu_seconds()
     last = 0.0
     for stage, total in cpu.items():
@@ -893,6 +835,5 @@ if __name__ == "__main__":
     try:
         main()
     except (RuntimeError, ValueError) as error:
-        # the block runs raise the BenchError of this module imported under its package name
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

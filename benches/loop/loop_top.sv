@@ -26,7 +26,7 @@
 
 module loop_top (
   input  logic [3:0]  in_vec,
-  output logic [25:0] out_vec
+  output logic [26:0] out_vec
 );
 
   localparam logic [3:0] CTRL   = 4'd0;
@@ -63,6 +63,7 @@ module loop_top (
   logic [7:0]  trim;
   logic        inj_en;
   logic        gate_en;
+  logic        prop;
   logic        locked;
   logic        ref_lost;
   logic        cal_fail;
@@ -74,7 +75,7 @@ module loop_top (
   // strobes is all the entry needs. The logic takes clk_logic from HANDOVER
   // and raises inj_en and gate_en on its first rising edge.
   assign {clk_oscillator, clk_det, bb_i, bb_q} = in_vec;
-  assign out_vec   = {band, fine, trim, inj_en, gate_en, locked, ref_lost, cal_fail};
+  assign out_vec   = {band, fine, trim, inj_en, gate_en, prop, locked, ref_lost, cal_fail};
   assign clk_logic = setup ? clk_setup : clk_oscillator;
 
   sunquad_ctrl dut (.*);
@@ -139,5 +140,13 @@ module loop_top (
   always @(reg_rdata[11:8])
     if (reg_addr == STATUS)
       $display("loop_top: %0.3f ns state %0d", $realtime, reg_rdata[11:8]);
+
+  // Detections and slips, for the record of a run that leaves tracking
+  always @(posedge clk_det)
+    if (!setup)
+      $display("loop_top: %0.3f ns quadrant %0d", $realtime, dut.u_front.quadrant);
+
+  always @(posedge dut.slipped)
+    $display("loop_top: %0.3f ns slipped", $realtime);
 
 endmodule

@@ -635,3 +635,91 @@ now changes, and d_cosim dropped the wrapper's input edge there.
 Fix: the logged tap passes a 100 ps digital delay, which is taken off the
 logged times. The rerun deck then held every tap edge and locked in 1.27 us
 at ss (10469 cycles) and 1.70 us at tt.
+
+37. Trim preset away from 1.2 GHz
+---------------------------------
+
+What failed: two starts of the loop bench at forwarded clocks of 0.8 and
+1.0 GHz stopped in the trim preset with "no trim code puts the strobe on a
+zero crossing of I", although the trim spanned 1741 and 1406 ps against the
+1250 and 1000 ps of half an output period.
+
+Cause: the trim table of note 25 put the lower seven bits on the mean step of
+the upper half everywhere. delay_trim alone gives 881, 1851, 1861 and 2622 ps
+at codes 0, 127, 128 and 255 at tt, so the lower half steps 7.6 ps and the
+upper half 6.0 ps. The table placed code 127 208 ps early and opened a false
+step of 218 ps between codes 127 and 128. The preset refuses a code beside a
+step wider than the typical one, so a crossing that fell in that step gave no
+code. At 1.2 GHz the crossings lie 833 ps apart and a second one always fell
+inside the 1741 ps span, but at 0.8 and 1.0 GHz the crossing near mid-range
+is often the only one: with the old table, 33 of 200 crossing positions at
+0.8 GHz gave no code. Codes in the lower half were also preset off, by up to
+208 ps at tt; the ff run of note 29 preset trim 74 there.
+
+Fix: the table now takes each half of the code range on its own step, from
+the four codes of the trim run, so the step at the major carry is the
+measured one (10 ps at tt, 8 ps back at ss). The preset still prefers a code
+within half the typical step. Where none is, because the only crossing falls
+beside a wide step, it takes the nearer code on either side of that step, so
+a trim that spans half a period always gives a code, and it accepts a carry
+that falls back by less than a typical step. On the tt trim run the worst
+miss is then 3.8 ps at every crossing position at 0.8, 1.0 and 1.2 GHz. The
+runs at 0.8 and 1.0 GHz at tt preset trim 98 (miss -3.3 ps) and 193 (2.7 ps);
+the old table would have put trim 125 in place of 98, 207 ps late.
+
+38. Pin amplitude on the corner's termination
+---------------------------------------------
+
+What failed: the loop bench's source was set for a 100 ohm termination, so
+the pins saw 202.3 mV at tt, 218.8 mV at ss and 193.3 mV at ff against
+200 mV, and the model's block runs, which share the source, did the same.
+
+Cause: the receiver's rppd termination runs about 5 % high at ss and 3 % low
+at ff.
+
+Fix: a short run of the oscillator block at the reset codes with injection
+off reads the pins' swing at the run's forwarded clock (and at the path
+runs' temperatures), and every later deck scales its source to 200 mV, as
+the injection bench does. The loop bench prints the scale and the pins'
+swing over the locked tail of the loop run (pin_amplitude_mv). Read from
+gate release instead, the figure took in the phase step, whose restart of
+the pulse sources left one edge 2.1 mV high at 1.0 GHz (202.1 mV against
+199.95 mV over the rest of the run).
+
+39. Loop at 0.8 and 1.0 GHz
+---------------------------
+
+The loop bench ran at forwarded clocks of 0.8 and 1.0 GHz (``make loop
+FREF=...``) and, to confirm notes 37 and 38 at the clock of the sign-off,
+at 1.2 GHz, on the schematic with the logic as it stood before the mend of
+the false slip after an entry at tracking. Every run entered tracking
+(state 10) at its first clk_logic edge after the handover and stayed there,
+no slip was flagged, and the model agreed. The table gives each run's
+codes, trim preset, lock, model error and CPU time on one ngspice thread.
+
+======  =====  =========  ===========  ======  =============  ======  ====
+corner  GHz    band/fine  trim (miss)  source  lock (cycles)  model   CPU
+                                       scale                  error   min
+======  =====  =========  ===========  ======  =============  ======  ====
+tt      0.8    13/71      98 (-3.3)    0.9921  238            2.37 %  9.9
+tt      1.0    17/184     193 (2.7)    0.9922  252            2.66 %  9.9
+tt      1.2    22/107     122 (-3.8)   0.9924  266            1.95 %  9.1
+ss      0.8    20/151     183 (3.1)    0.9533  235            1.94 %  7.4
+ss      1.0    26/92      100 (0.0)    0.9534  248            1.69 %  7.0
+ss      1.2    30/105     151 (-1.2)   0.9535  258            1.95 %  7.5
+ff      0.8    3/118      180 (-1.2)   1.0343  236            3.70 %  10.1
+ff      1.0    8/152      105 (1.5)    1.0343  250            3.57 %  10.1
+ff      1.2    13/76      60 (1.3)     1.0346  265            3.55 %  9.6
+======  =====  =========  ===========  ======  =============  ======  ====
+
+A source set for 100 ohm gave 201.5 to 201.6 mV at the pins at tt,
+209.8 mV at ss and 193.3 to 193.4 mV at ff at every clock, and the scaled
+source 199.9 to 200.0 mV over each run's locked tail. The start error was
+59.9 to 61.4 deg and the shortest output half period 48.0 % or more. The
+detector's quadrant held one value from the second detection after the
+handover on in every run (17 to 19 detections). The first detection read the
+same quadrant at tt at 0.8 and 1.0 GHz, at ss at 0.8 GHz and at ff at
+1.2 GHz, one quadrant off at ss at 1.0 and 1.2 GHz (3, then 0), and two off
+at tt at 1.2 GHz (2, then 0) and at ff at 0.8 and 1.0 GHz (0, then 2). The
+front end counts a step of two as a skip, which the lock detector does not
+count towards a slip.
