@@ -13,7 +13,7 @@ The plan was reviewed before design work by reviewers who had no part in it,
 a second reading of the plan found three more cases (S1 to S3), the
 review of the first whole loop found L1 to L7, a reading of the work
 that followed it found W1 to W5, and the review of the corners found V1
-to V12 and P1 to P5, of which V1 to V6, V9, P1 to P3 and P5 are in the table so far. Each
+to V12 and P1 to P5. Each
 finding below has its failing case, its severity, the fix taken or the reason
 for none, and the test or run that covers it. Where the covering run is not
 built yet, the last column names the part of the work that brings it, and the
@@ -360,12 +360,20 @@ item stands in signoff/pending.
      - The fallback loop runs at 0.35 to 0.83 MHz, so the oscillator's
        flicker-shaped noise gives 63 to 90 ps in fallback against 25.
      - serious
-     - Open. Each stage of the ilo now has a proportional tail on the new
-       port prop (P1), and the bias lines' noise fell by about 2 dB (P5);
-       the logic that drives prop and the gains for 1.5 to 2 MHz come with
-       the loop work that follows.
-     - Rows bandwidth_fallback and jitter_fallback (model bench, every
-       corner); signoff/pending, jitter_fallback.
+     - The clk_det front end drives prop, the late decision retimed on
+       clk_det, straight to the ilo's proportional tails in the PLL stages,
+       and the proportional path through the synchronisers is off while it
+       runs (P1). The tail went to 1/432 of the fine tail (prop step 0.049
+       to 0.070 %), tracking Ki to 4. The bandwidth goes as the prop step
+       times the detection rate, so it spreads by about 1.7 over corners and
+       clocks against the 1.33 that a 1.5 to 2 MHz window allows; the
+       jitter is set by the free-running noise, which no bandwidth within
+       2 MHz brings under 25 ps at ss (loop failure notes 31 to 34).
+     - Rows bandwidth_fallback (met, 1.14 to 1.91 MHz, of which four of
+       the nine sets lie below the plan's 1.5 MHz) and jitter_fallback
+       (23.5 to 35.5 ps), model bench at tt, ss and ff on the cells of the
+       prop merge; signoff/pending, jitter_fallback and
+       fallback_bandwidth_floor.
    * - V3
      - The core's flicker puts the phase noise near -80 dBc/Hz at 1 MHz
        (0.6 GHz, tt) and jitter_injection at 12.0 ps at ss.
@@ -417,32 +425,104 @@ item stands in signoff/pending.
      - Rows lock_range, lock_range_max and centring_transistors (injection
        bench, in CI at tt, ss and ff): sides 1.60 to 2.06 %, centre within
        +0.11 % on the cells of commit 814ea3b (schematic).
+   * - V7
+     - A trim load switched on while its node is high shares charge with
+       it, a runt on strobe and clk_det; one switched off while high leaves
+       its plate charged and the next edge late. A run of delay_trim alone
+       gave 30 edges out for 23 in.
+     - serious
+     - The trim code crosses into clk_det with a request and acknowledge,
+       changes only on a rising edge of clk_det, and the front end drops
+       the detection after each change (logic failure notes 20 and 23).
+       delay_trim itself holds its bits in latches that open only while its
+       input and the loaded nodes are low, so no write lands on a high node
+       whenever it comes (delay_trim failure notes, PATHS_NOTES).
+     - The trim-write bench (benches/delay_trim/trim_write.py), which
+       writes each bit both ways in both halves of the strobe and counts
+       the strobe and clk_det edges (TRIM_WRITE_FIGURES); the logic bench
+       case trim_writes_at_many_phases (120 writes at eight strobe phases)
+       and the directed bench's trim section.
+   * - V8
+     - Holdover is judged only right after a fresh centring; after tracking
+       through the temperature ramp the held code carries the paths' drift.
+     - serious
+     - The model bench's holdover scenarios gain the case of a reference
+       lost after the drift ramp, and the row is the worst of both; the
+       logic bench has the same case with the path delays ramped
+       (holdover_after_path_ramp). Matched paths (P4) are the cure.
+     - Row holdover (model bench, worst of both cases) at tt, ss and ff:
+       HOLDOVER_FIGURES.
    * - V9
      - The band wait was set from 98 to 129 ns of settling measured before
        the bias rework.
      - serious
-     - Open. On the reworked chain the slowest step took 230, 336 and
-       166 ns at tt, ss and ff. With the filtered reference and the chain
-       at three times the current it takes 72, 106 and 55 ns (P2), so the
-       waits hold at a 1.2 GHz forwarded clock, at ss by 1 ns only; the
-       waits are set with margin in the loop work that follows
-       (signoff/pending, band_wait).
-     - benches/bias_dac/band_settle.py at tt, ss, ff and fast, hot and low
-       supply (bias_dac failure note 20); row cold_start.
+     - The band-settling bench ran again on the cells as they stand: the
+       slowest band step settles to 0.1 % of frequency in 74, 104 and 62 ns
+       at tt, ss and ff (make band-settle, schematic, commit 8f22b8a,
+       16.5 CPU-minutes a corner). Both reset waits are now 12 strobes,
+       160 ns at a 1.2 GHz forwarded clock, 1.55 times the slowest.
+     - benches/bias_dac/band_settle.py at tt, ss and ff; row cold_start
+       (model bench): 18.2, 18.2 and 19.2 us at tt, ss and ff with the new
+       waits; logic bench case cold_start_0g8, 18.15 us.
+   * - V10
+     - The model imported its ngspice helpers from the loop bench, which
+       imported the model.
+     - moderate
+     - The helpers, the corner and run-folder set-up and the shared deck
+       pieces are in the measurement package (sunquad/spice.py); nothing in
+       model/ imports from benches/.
+     - The tuning bench at tt before and after the move: all 77 printed
+       figures and its six decks identical (make tuning); tests/test_spice.py
+       in make test.
+   * - V11
+     - After an entry at tracking, the pull-in of the injection lock
+       (quadrants 01, 11, 10) was counted as two quadrant steps in one
+       direction, a slip, 96 ns after injection enable.
+     - serious
+     - Entry at tracking raised inj_en and entered tracking in one cycle,
+       and the decisions made during the pull-in reached clk_logic after
+       the lock detector's flush. The sequencer now holds the lock detector
+       clear for 24 detections after every rise of inj_en. The lock
+       detector's slip is four net quadrant steps (a whole output cycle),
+       because a strobe that jumps by half a cycle (a divider slip or a
+       runt) with the dither read up to three steps one way and gave false
+       losses in 6 of 24 seeded runs; a hop between the two lock points of
+       the second-harmonic lock is therefore not flagged, as it cannot be
+       told from a divider slip (logic failure notes 21 and 22). The edge
+       search keeps its two-step rule.
+     - The directed bench replays 01, 11, 10 and then 10 held for 300
+       strobes after an entry at tracking and stays locked in tracking; a
+       rotating quadrant on a steady lock still flags a slip. The loop
+       bench at 0.8 and 1.0 GHz at tt, ss and ff (LOOP_RUNS).
+   * - V12
+     - Two whole-loop starts away from 1.2 GHz stopped in the bench's trim
+       preset.
+     - moderate
+     - The trim table took the codes below 128 to step as those above, which
+       put code 127 208 ps early at tt and opened a false gap at the 127/128
+       step; the table now uses each half's own step and the preset takes
+       the nearer code beside a wide step (loop failure note 37). The loop
+       bench's source is set from the corner's termination (note 38).
+     - make loop with FREF at 0.8 and 1.0 GHz at tt, ss and ff, recorded in
+       the README (LOOP_RUNS).
    * - P1
      - Through the synchronisers the bang-bang loop has five detections of
        latency, which keeps its bandwidth under about 0.9 MHz for 8 ps of
        dither.
      - serious
-     - Each ilo stage has a proportional tail, 1/1200 of the fine tail,
-       switched at its source by prop. Its step is 0.019 to 0.029 % over
-       the bands and corners and settles within the first oscillator cycle
-       after a prop edge (tuning bench; ilo failure note 20). The block runs
-       give the model its prop_step. The clk_det path in the logic comes
-       with the loop work that follows.
-     - The tuning bench's prop_step and prop_settle figures at every
-       corner; rows bandwidth_fallback and jitter_fallback once the logic
-       drives prop.
+     - Each ilo stage has a proportional tail switched at its source by
+       prop (ilo failure note 20), now 1/432 of the fine tail. sunquad_ctrl
+       drives prop from its clk_det front end: the late decision (bb_i XNOR
+       bb_q) retimed on clk_det, enabled in the PLL stages through a
+       synchronised enable, held low with injection on and while the
+       detection after a trim change is dropped; CTRL[8] turns it off. Only
+       the integral crosses into clk_logic. The model switches the tails
+       150 ps after each clk_det rise by the measured prop_step.
+     - The tuning bench's prop_step (0.049 to 0.067 % at tt) and prop_settle;
+       the directed bench checks prop against each decision and outside the
+       PLL states, the reset test holds it low, the logic bench case
+       prop_fallback_and_injection; the dither part of jitter_fallback, 4.5
+       to 6.8 ps (model bench, tt, ss and ff, 0.8 to 1.2 GHz).
    * - P2
      - A filter on v_band would slow every band write to 1 to 7 us.
      - serious
@@ -462,6 +542,15 @@ item stands in signoff/pending.
        tuning (ilo failure note 15).
      - Fault timing_capacitor in signoff/ilo.toml: 0.201, 0.132 and
        0.326 GHz at tt, ss and ff against 0.6 GHz (schematic), caught.
+   * - P4
+     - Centring can leave up to 1.25 ns of trimmed delay in the strobe path
+       alone, and a switched MIM load on an inverter drifts far more than
+       the 34 ps that drift_centring allows at ff.
+     - serious
+     - PATHS_FIX
+     - benches/outpath/path_drift.py (make path-drift) at trim 0 and the
+       half-period code at tt, ss and ff, with the drift of every stage;
+       row drift_centring (model bench): DRIFT_FIGURES.
    * - P5
      - Twice the length in the core alone would leave the phase noise short
        of -86 dBc/Hz.

@@ -143,10 +143,11 @@ async def drift(dut):
             failed(f_ref, "drift", error)
 
 
-async def drift_at(dut, f_ref, params):
+async def track_through_ramp(dut, f_ref, params, seed):
+    """Track from the cold end's path delays through a 30 us ramp to the hot end's."""
     drift = params["drift"]
     strobe = params["delay_div16_s"] + params["delay_trim_s"][128]
-    loop = await cosim.start_loop(dut, params, seed_of(f_ref, 2000), noise=False)
+    loop = await cosim.start_loop(dut, params, seed, noise=False)
     model = loop.model
     model.strobe_shift = drift["strobe_cold_s"] - strobe
     model.tap_shift = drift["tap_cold_s"] - params["delay_tap_s"]
@@ -160,6 +161,12 @@ async def drift_at(dut, f_ref, params):
     cosim.ramp(model, "tap_shift", model.tap_shift, drift["tap_hot_s"] - params["delay_tap_s"],
                begin, begin + 30e-6)
     await loop.run(34e-6)
+    return loop
+
+
+async def drift_at(dut, f_ref, params):
+    loop = await track_through_ramp(dut, f_ref, params, seed_of(f_ref, 2000))
+    model = loop.model
     codes = cosim.code_recorder(loop)
     await loop.run(1e-6)
     record(f_ref, drift_error_pct=cosim.centre_error_pct(loop, codes),
@@ -194,22 +201,8 @@ async def holdover_drift(dut):
 
 async def holdover_drift_at(dut, f_ref, params):
     """Reference lost after the drift scenario's ramp; the row takes the worse case."""
-    drift = params["drift"]
-    strobe = params["delay_div16_s"] + params["delay_trim_s"][128]
-    loop = await cosim.start_loop(dut, params, seed_of(f_ref, 5000), noise=False)
+    loop = await track_through_ramp(dut, f_ref, params, seed_of(f_ref, 5000))
     model = loop.model
-    model.strobe_shift = drift["strobe_cold_s"] - strobe
-    model.tap_shift = drift["tap_cold_s"] - params["delay_tap_s"]
-    lock_time, _ = await cosim.run_to_track(loop, COLD_START_LIMIT, settle=1e-6)
-    if math.isinf(lock_time):
-        raise FigureError(f"no tracking at the cold end's delays, {f_ref / 1e9:.2f} GHz")
-
-    begin = model.t
-    cosim.ramp(model, "strobe_shift", model.strobe_shift, drift["strobe_hot_s"] - strobe,
-               begin, begin + 30e-6)
-    cosim.ramp(model, "tap_shift", model.tap_shift, drift["tap_hot_s"] - params["delay_tap_s"],
-               begin, begin + 30e-6)
-    await loop.run(34e-6)
     if not cosim.tracking(loop):
         raise FigureError(f"tracking lost during the ramp at {f_ref / 1e9:.2f} GHz")
 
