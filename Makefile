@@ -13,7 +13,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER   ?= tt
 
 .PHONY: all netlists test signoff path-drift loop loop-behavioural review tuning tuning-plot settling \
-        band-settle injection fallback crossings model-bench blocks phase-noise-plot jitter-plot clean
+        band-settle injection fallback crossings model-bench blocks phase-noise-plot jitter-plot \
+        delay-trim trim-write clean
 
 all: netlists
 
@@ -105,6 +106,12 @@ crossings: netlists
 
 path-drift: netlists
 	$(PYTHON) benches/outpath/path_drift.py --corner $(CORNER)
+
+delay-trim: netlists
+	$(PYTHON) benches/delay_trim/delay_trim_bench.py $(CORNER)
+
+trim-write: netlists
+	$(PYTHON) benches/delay_trim/trim_write.py $(CORNER)
 
 model-bench: netlists
 	$(PYTHON) model/bench.py --corner $(CORNER)

@@ -166,3 +166,80 @@ The smaller buffers shifted the drift by +15, +23 and +9 ps, nearly alike at
 every corner. They would take about 23 ps off the ss difference and push the
 ff difference to about -18 ps, so they were not kept. The trim is unchanged
 and the row drift_centring stays unmet at ss.
+
+10. Loads on nodes of both polarities
+-------------------------------------
+
+What failed: every bit was split between xc, which rises with in, and xd,
+which falls with it, so in either half of the strobe one of the two nodes
+was high. A switch that turns on while its node is high shares the charge
+of up to 275 fF, its plate floating near 1.13 V, with about 142 fF on the
+node, which gives a runt on strobe and clk_det, and a bit that turns off
+while its node is high leaves its plate charged, so the next edge comes
+late (Sunquad design review, finding V7). No timing of the writes could
+keep both nodes safe.
+
+Fix: both switched nodes rise with in. An inverter after stage c's
+comparator buffer (MPB, MNB) drives stage d's driver, and an inverter before
+the output driver (MPO1, MNO1) restores the polarity of out. The logic
+changes trim only on the rising edge of clk_det, which comes just after
+strobe has fallen, so from then until the next rise of in both nodes and
+every plate rest at vss and a write moves no charge. The trim-write bench
+(benches/delay_trim/trim_write.py, make trim-write) writes each bit both ways
+with the request in both halves of the strobe, through kit flip-flops on
+clk_det, and counts the edges.
+
+11. Trimmed delay over temperature
+----------------------------------
+
+What failed: centring can leave any part of the trim range in the strobe
+path, so the trimmed delay must hold from -40 to 125 C at every code
+(about 10 ps). The cell of entry 7 drifted by +50, -29 and +61 ps in its
+trimmed part at code 255 (tt, ss, ff), and by +10, -37 and +27 ps in all at
+code 0.
+
+Cause: the crossing time of each RC node drifts by +4 % at every corner,
+nearly all of it from the rppd resistor (tc1 170 ppm/K with its second-order
+term). The comparator after each node adds a lag, the time its output takes
+to swing once the node has passed its threshold, which grows as the square
+root of the node's time constant. That lag shortens when hot, by 40 % at ss
+against 13 % at ff, because at 1.14 V on slow devices both comparator devices
+sit near threshold at the trip point. A DC sweep put the trip point itself
+within 5 mV over temperature at every corner, so the lag, not the threshold,
+moves. In the subthreshold region gm times a source resistor is fixed by the
+supply headroom (Vdd minus both thresholds over 2 n Ut, about 2.5 at ss and
+-40 C), so degeneration flattens the lag only in part.
+
+The table lists the variants on the two-node cell of entry 10 (design deck
+of three instances at codes 0, 128 and 255, each driven through two kit
+inverters from 50 ohm and loaded with a kit inverter and 30 fF, at -40 and
+125 C, schematic, 11 to 17 CPU-seconds a corner). Figures are the drift of
+the trimmed part (delay at 255 minus delay at 0) and of the whole delay at
+code 0.
+
+=========================================  =================  =================
+variant                                    trimmed 255 (ps)   code 0 (ps)
+                                           tt / ss / ff       tt / ss / ff
+=========================================  =================  =================
+comparators 8u/4u, buffers 3u/1.5u         +7 / -63 / +30     +5 / -39 / +25
+comparators 8u/4u, buffers 1u/0.5u         +15 / -31 / +31    +13 / -30 / +29
+comparators 8u/4u on 0.5u by 4u rppd       +28 / -9 / +25     -4 / -61 / +20
+sources, buffers 1u/0.5u
+as above, sources on 0.5u by 10u rppd      +39 / -18 / +28    -29 / -95 / +10
+as above (4u sources), 2u by 0.4u rhigh    -67 / -112 / -47   -39 / -112 / -6
+in series with each node resistor
+comparators 16u/8u on 0.5u by 4u rppd      +25 / -10 / +18    -14 / -82 / +17
+(kept)
+kept, stage drivers 16u/4u                 +9 / -35 / +8      -20 / -88 / +15
+as above, fixed loads 6u square            +13 / -42 / +10    -23 / -78 / +12
+=========================================  =================  =================
+
+Degeneration narrowed the spread of the trimmed drift between corners from
+92 to 35 ps, and the wider degenerated comparator kept it there with less lag
+at code 0. The rhigh segment shifts every corner by about -4.7 % of the
+trimmed delay, far more than the +1.4 % wanted at tt, and the stronger
+drivers moved tt and ff but not ss. The cell keeps the 16u/8u comparators
+on 0.5u by 4u rppd and 1u/0.5u buffers. Its trimmed drift at 255 is +25,
+-10 and +18 ps, inside about 25 ps but not the 10 ps asked, and the whole
+delay at code 0 drifts by -14, -82 and +17 ps, so the fixed part still
+carries the near-threshold lag at ss. The target stays missed.

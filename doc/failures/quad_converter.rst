@@ -340,3 +340,66 @@ At tt (5.1 CPU-minutes) the three rows are met with 1.33 %, 1.86 % and
 +0.29 %, against 1.37 %, 2.23 % and +0.42 % before, and at ss (4.1
 CPU-minutes) with 1.30 %, 1.55 % and +0.12 %, against 1.46 %, 1.89 % and
 +0.16 %.
+
+5. Tap path against the two-node trim
+-------------------------------------
+
+What failed: with delay_trim reworked so that both switched nodes rise with
+its input (delay_trim failures, entries 10 and 11), the tap path still
+drifts far more than the strobe path up to the samplers' clock (clk_sa in
+the detector). The bench benches/outpath/path_drift.py now times every stage
+of both paths, at trim 0 and at the code that adds about 1.25 ns, with band
+and fine codes near 0.6 GHz at each end of the range (schematic, build/xschem
+of this work, 75 to 107 CPU-seconds a corner and code pair). The table gives
+the drift from -40 to 125 C at trim 0.
+
+===========================  ========  ========  ========
+part                         tt (ps)   ss (ps)   ff (ps)
+===========================  ========  ========  ========
+receiver                     -9.5      -44.7     +10.9
+div16                        0.0       +0.4      +2.6
+delay_trim                   -19.6     -87.9     +13.7
+detector strobe buffers      +8.4      +6.7      +8.2
+converter pair and first     +62.6     +35.6     +114.1
+inverter
+rest of the tap path         +14.1     +10.1     +42.6
+tap - sample                 +97.4     +171.3    +121.3
+===========================  ========  ========  ========
+
+Cause: the pair stage slows when hot at every corner, because the
+oscillator's swing and slope fall, and at ff and 125 C its amp node swings
+only from 0.37 to 0.64 V, so the first inverter barely switches (mid_ip
+stays above 0.12 V). The strobe path instead speeds up when hot at ss, where
+the receiver's slicer and the trim comparators switch near threshold.
+
+Two attempts were made on copies of the converter netlist, run through the
+same bench with --cells (runs build/outpath/path_drift/conv_b_CORNER and
+conv_c_CORNER, trim 0, 75 to 95 CPU-seconds a corner).
+
+====================================  ====================  ====================
+attempt                               tap drift (ps)        tap - sample (ps)
+                                      tt / ss / ff          tt / ss / ff
+====================================  ====================  ====================
+none                                  +76.7 / +45.7 /       +97.4 / +171.3 /
+                                      +156.7                +121.3
+mirror loads 9u by 0.26u, first       +40.2 / -5.4 /        +60.0 / +121.2 /
+inverter NMOS 2u, and one copy of a   +106.5                +71.9
+trim stage (rppd 1u by 8u, 4u square
+MIM, 16u/8u comparator on 0.5u by 4u
+rppd, 1u/0.5u buffer) before each
+tap driver
+as above with two copies in series    +53.3 / -12.4 /       +73.8 / +112.7 /
+                                      +145.8                +112.4
+====================================  ====================  ====================
+
+The wider loads keep the pair saturated at ff and 125 C (amp from 0.40 to
+1.03 V), yet the pair stage still slows from 107 to 230 ps there. The copied
+trim stage adds -33 ps at ss, -10 at tt and +11 at ff, the share of the
+trim's own comparators, but a second copy driven by the first one's small
+buffer no longer settles within half a 0.6 GHz period (685 ps for the stage
+at ss) and adds +39 ps at ff. Neither closes the gap, the 9u loads carry
+the locking-range shift at ff of entry 3, and the copies add supply current
+at the oscillator's rate, so the converter is unchanged and row
+drift_centring stays open. Closing it needs a pair stage whose delay does
+not follow the oscillator's slope, or a strobe path with no near-threshold
+stage at ss.
