@@ -93,3 +93,12 @@ def test_write_sequence_sets_and_clears_every_bit_in_both_halves():
         for half in bench.HALVES:
             assert (1 << bit, half) in sequence
     assert sum(1 for code, _ in sequence if code == 0) == 2 * bench.BITS
+
+
+def test_late_edge_inside_the_hold_counts():
+    delays = [1.0e-9] * 4 + [1.5e-9, 1.5e-9 + 7e-12, 1.5e-9, 1.5e-9]
+    time, div_ref, strobe, clk_det, trims = waves(delays, writes={4})
+    _, written, late, early = bench.check(time, div_ref, strobe, clk_det, trims, VDD, 0)
+    assert written == 1
+    assert late == pytest.approx(7e-12, abs=0.2e-12)
+    assert early == pytest.approx(0.0, abs=0.2e-12)

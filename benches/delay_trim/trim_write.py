@@ -117,8 +117,8 @@ def check(time, div_ref, strobe, clk_det, trims, vdd, first):
     trims holds one trace a trim bit. The periods from the div_ref edge
     numbered first on are checked; every one needs exactly one rising
     strobe edge and one rising clk_det edge. Returns the counts, the
-    number of writes and the worst lateness and earliness of the first strobe
-    edge after a write against the last edge held at the same code.
+    number of writes and the worst lateness and earliness of the strobe
+    edges after a write against the last edge held at the same code.
     """
     half = vdd / 2
     references = measure.crossings(time, div_ref, half, "rising")
@@ -158,8 +158,8 @@ def check(time, div_ref, strobe, clk_det, trims, vdd, first):
         if len(held) < 2:
             raise SystemExit(f"trim_write: the code written at {change * 1e9:.3f} ns "
                              "is held for fewer than two strobe periods")
-        shift = delays[held[0]] - delays[held[-1]]
-        late, early = max(late, shift), min(early, shift)
+        shifts = delays[held[:-1]] - delays[held[-1]]
+        late, early = max(late, shifts.max()), min(early, shifts.min())
     return counts, len(changes), late, early
 
 # ----------------------------------------------------------------------------

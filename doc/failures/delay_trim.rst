@@ -167,8 +167,8 @@ every corner. They would take about 23 ps off the ss difference and push the
 ff difference to about -18 ps, so they were not kept. The trim is unchanged
 and the row drift_centring stays unmet at ss.
 
-10. Loads on nodes of both polarities
--------------------------------------
+10. Trim writes on a running strobe
+----------------------------------
 
 What failed: every bit was split between xc, which rises with in, and xd,
 which falls with it, so in either half of the strobe one of the two nodes
@@ -176,18 +176,48 @@ was high. A switch that turns on while its node is high shares the charge
 of up to 275 fF, its plate floating near 1.13 V, with about 142 fF on the
 node, which gives a runt on strobe and clk_det, and a bit that turns off
 while its node is high leaves its plate charged, so the next edge comes
-late (Sunquad design review, finding V7). No timing of the writes could
-keep both nodes safe.
+late (Sunquad design review, finding V7).
 
-Fix: both switched nodes rise with in. An inverter after stage c's
-comparator buffer (MPB, MNB) drives stage d's driver, and an inverter before
-the output driver (MPO1, MNO1) restores the polarity of out. The logic
-changes trim only on the rising edge of clk_det, which comes just after
-strobe has fallen, so from then until the next rise of in both nodes and
-every plate rest at vss and a write moves no charge. The trim-write bench
-(benches/delay_trim/trim_write.py, make trim-write) writes each bit both ways
-with the request in both halves of the strobe, through kit flip-flops on
-clk_det, and counts the edges.
+The logic changes trim on the rising edge of clk_det. The detector's
+clk_det is in phase with strobe (two kit inverters), so a write lands a few
+hundred picoseconds after strobe rises, when every node that rises with in
+is high and every node that falls with it is still decaying from its
+threshold. The trim-write bench (benches/delay_trim/trim_write.py, make
+trim-write) drives delay_trim and the detector from a kit buffer at 75 MHz,
+retimes the requested code through kit flip-flops on clk_det as the logic
+does, writes each bit from 0 to 1 and back with the request in both halves
+of the strobe (32 writes), and counts the rising edges of div_ref, strobe
+and clk_det in every period. Three cells were run through it at tt
+(schematic, about 360 CPU-seconds each, 567 with the latches).
+
+=====================================  ==============  ============  ===========
+cell                                   edges div_ref   latest edge   earliest
+                                       / strobe /      after a       edge (ps)
+                                       clk_det         write (ps)
+=====================================  ==============  ============  ===========
+both nodes rise with in, switches on   97 / 97 / 97    +2.2          -5.3
+trim directly
+both nodes fall when in rises          97 / 97 / 97    +2.2          -2.1
+both nodes rise with in, bits held     97 / 97 / 97    +3.3          -1.7
+by latches (kept)
+=====================================  ==============  ============  ===========
+
+The first cell passed, most likely because the kit flip-flop turns the large
+switches on slowly while the driver refills the node through its rppd, but
+it writes while both nodes are high, so a faster driver of the trim lines
+could bring the runt back. The second is safe by timing, but its drivers discharge
+the nodes through NMOS devices whose on-resistance drifts more, which cost
+15 to 20 ps of trimmed drift at tt and ff (entry 11).
+
+Fix: both switched nodes rise with in, and each trim bit reaches its two
+switches through a kit latch (sg13g2_dlhq_1) that is open only while in and
+yd are both low (sg13g2_nor2_2 on in and yd). Then both nodes have passed
+their comparators and decay toward vss, so a switch can change only on a low
+node that moves away from its threshold, whenever the logic writes. An
+inverter after stage c's buffer (MPB, MNB) drives stage d's driver, and an
+inverter before the output driver (MPO1, MNO1) restores the polarity of out.
+The write reaches the switches half a strobe period after clk_det, before
+the next rise of in.
 
 11. Trimmed delay over temperature
 ----------------------------------
@@ -210,7 +240,7 @@ moves. In the subthreshold region gm times a source resistor is fixed by the
 supply headroom (Vdd minus both thresholds over 2 n Ut, about 2.5 at ss and
 -40 C), so degeneration flattens the lag only in part.
 
-The table lists the variants on the two-node cell of entry 10 (design deck
+The table lists the variants of the two-node cell of entry 10 (design deck
 of three instances at codes 0, 128 and 255, each driven through two kit
 inverters from 50 ohm and loaded with a kit inverter and 30 fF, at -40 and
 125 C, schematic, 11 to 17 CPU-seconds a corner). Figures are the drift of
@@ -229,17 +259,47 @@ as above, sources on 0.5u by 10u rppd      +39 / -18 / +28    -29 / -95 / +10
 as above (4u sources), 2u by 0.4u rhigh    -67 / -112 / -47   -39 / -112 / -6
 in series with each node resistor
 comparators 16u/8u on 0.5u by 4u rppd      +25 / -10 / +18    -14 / -82 / +17
-(kept)
-kept, stage drivers 16u/4u                 +9 / -35 / +8      -20 / -88 / +15
+as above, stage drivers 16u/4u             +9 / -35 / +8      -20 / -88 / +15
 as above, fixed loads 6u square            +13 / -42 / +10    -23 / -78 / +12
+16u/8u comparators, nodes falling when     +41 / -12 / +38    -22 / -106 / +17
+in rises (drivers 8u/4u)
+as above, drivers 8u/6u                    +28 / -30 / +26    -28 / -112 / +11
+as above, drivers 4u/8u                    +11 / -62 / +16    -34 / -118 / +6
+16u/8u comparators, rising nodes, trim     +26 / -6 / +18     -15 / -84 / +17
+latches of entry 10 (kept)
 =========================================  =================  =================
 
 Degeneration narrowed the spread of the trimmed drift between corners from
 92 to 35 ps, and the wider degenerated comparator kept it there with less lag
 at code 0. The rhigh segment shifts every corner by about -4.7 % of the
 trimmed delay, far more than the +1.4 % wanted at tt, and the stronger
-drivers moved tt and ff but not ss. The cell keeps the 16u/8u comparators
-on 0.5u by 4u rppd and 1u/0.5u buffers. Its trimmed drift at 255 is +25,
--10 and +18 ps, inside about 25 ps but not the 10 ps asked, and the whole
-delay at code 0 drifts by -14, -82 and +17 ps, so the fixed part still
-carries the near-threshold lag at ss. The target stays missed.
+drivers moved tt and ff but not ss. On falling nodes the NMOS drivers set
+the timed edge, and every drive strength traded tt and ff against ss. The
+cell keeps rising nodes, the 16u/8u comparators on 0.5u by 4u rppd and
+1u/0.5u buffers. With the trim latches its trimmed drift at 255 is +26, -6
+and +18 ps, inside about 26 ps but not the 10 ps asked, and the whole delay
+at code 0 drifts by -15, -84 and +17 ps, so the fixed part still carries the
+near-threshold lag at ss. The target stays missed.
+
+In the top, driven by the receiver and div16 and loaded by the detector,
+the path_drift bench gives the drift of delay_trim from -40 to 125 C below
+(benches/outpath/path_drift.py, schematic, runs build/outpath/path_drift
+old_CORNER on the cell of entry 7 and new_CORNER on this one). The second
+code adds about 1.25 ns at each corner on its own cell.
+
+==========================  =============  =============  =============
+delay_trim drift (ps)       tt             ss             ff
+==========================  =============  =============  =============
+entry 7, trim 0 / 172,      +5.6 / +40.7   -42.9 / -63.3  +24.7 / +74.7
+140, 216
+this cell, trim 0 / 165,    -19.6 / +4.2   -87.9 / -95.0  +13.7 / +28.8
+137, 205
+==========================  =============  =============  =============
+
+The trimmed part (second code minus trim 0) went from +35.1, -20.4 and
++50.0 ps to +23.8, -7.1 and +15.1 ps, and the whole cell now gets faster
+when hot at ss by 88 ps, against 43 ps before. The delay_trim bench gives a
+range of 1927, 2334 and 1552 ps (tt, ss, ff), the largest step 11.79 ps at
+ss (code 64), and 97, 92 and 104 uW at 75 MHz, against 1854, 2285 and
+1477 ps, 11.67 ps and 95, 89 and 105 uW for the cell of entry 7 (about
+75 CPU-seconds a corner).
