@@ -284,22 +284,27 @@ near-threshold lag at ss. The target stays missed.
 In the top, driven by the receiver and div16 and loaded by the detector,
 the path_drift bench gives the drift of delay_trim from -40 to 125 C below
 (benches/outpath/path_drift.py, schematic, runs build/outpath/path_drift
-old_CORNER on the cell of entry 7 and new_CORNER on this one). The second
-code adds about 1.25 ns at each corner on its own cell.
+old_CORNER on the cell of entry 7, 98 to 107 CPU-seconds a corner, and
+C_CORNER on the kept cell, 139 to 181). The second code adds about 1.25 ns
+at each corner on its own cell.
 
 ==========================  =============  =============  =============
 delay_trim drift (ps)       tt             ss             ff
 ==========================  =============  =============  =============
 entry 7, trim 0 / 172,      +5.6 / +40.7   -42.9 / -63.3  +24.7 / +74.7
 140, 216
-this cell, trim 0 / 165,    -19.6 / +4.2   -87.9 / -95.0  +13.7 / +28.8
+kept cell, trim 0 / 165,    -19.1 / +3.7   -90.1 / -94.1  +12.8 / +28.4
 137, 205
 ==========================  =============  =============  =============
 
 The trimmed part (second code minus trim 0) went from +35.1, -20.4 and
-+50.0 ps to +23.8, -7.1 and +15.1 ps, and the whole cell now gets faster
-when hot at ss by 88 ps, against 43 ps before. The delay_trim bench gives a
-range of 1927, 2334 and 1552 ps (tt, ss, ff), the largest step 11.79 ps at
-ss (code 64), and 97, 92 and 104 uW at 75 MHz, against 1854, 2285 and
-1477 ps, 11.67 ps and 95, 89 and 105 uW for the cell of entry 7 (about
-75 CPU-seconds a corner).
++50.0 ps to +22.8, -4.0 and +15.6 ps, and the whole cell now gets faster
+when hot at ss by 90 ps, against 43 ps before, nearly all of it in the two
+comparators (-47 ps each) and their buffers (-16 ps each). The latch enable
+loads div16's output, whose drift went from 0.0, +0.4 and +2.6 ps to +2.9,
++1.8 and +4.5 ps. The delay_trim bench gives a range of 1935, 2344 and
+1557 ps (tt, ss, ff), the largest step 11.74 ps at ss (code 64), and 113,
+106 and 122 uW at 75 MHz, against 1854, 2285 and 1477 ps, 11.67 ps and 95,
+89 and 105 uW for the cell of entry 7. The latches cost about 16 uW and make
+the bench four times slower (268 to 312 CPU-seconds a corner, against about
+75).

@@ -349,21 +349,21 @@ its input (delay_trim failures, entries 10 and 11), the tap path still
 drifts far more than the strobe path up to the samplers' clock (clk_sa in
 the detector). The bench benches/outpath/path_drift.py now times every stage
 of both paths, at trim 0 and at the code that adds about 1.25 ns, with band
-and fine codes near 0.6 GHz at each end of the range (schematic, build/xschem
-of this work, 75 to 107 CPU-seconds a corner and code pair). The table gives
-the drift from -40 to 125 C at trim 0.
+and fine codes near 0.6 GHz at each end of the range (schematic, runs
+build/outpath/path_drift/C_CORNER, 139 to 181 CPU-seconds a corner for both
+codes). The table gives the drift from -40 to 125 C at trim 0.
 
 ===========================  ========  ========  ========
 part                         tt (ps)   ss (ps)   ff (ps)
 ===========================  ========  ========  ========
-receiver                     -9.5      -44.7     +10.9
-div16                        0.0       +0.4      +2.6
-delay_trim                   -19.6     -87.9     +13.7
-detector strobe buffers      +8.4      +6.7      +8.2
-converter pair and first     +62.6     +35.6     +114.1
+receiver                     -9.5      -44.7     +10.8
+div16                        +2.9      +1.8      +4.5
+delay_trim                   -19.1     -90.1     +12.8
+detector strobe buffers      +8.3      +7.7      +9.4
+converter pair and first     +62.6     +35.6     +113.9
 inverter
-rest of the tap path         +14.1     +10.1     +42.6
-tap - sample                 +97.4     +171.3    +121.3
+rest of the tap path         +14.4     +9.6      +42.8
+tap - sample                 +94.5     +170.6    +119.2
 ===========================  ========  ========  ========
 
 Cause: the pair stage slows when hot at every corner, because the
@@ -372,15 +372,17 @@ only from 0.37 to 0.64 V, so the first inverter barely switches (mid_ip
 stays above 0.12 V). The strobe path instead speeds up when hot at ss, where
 the receiver's slicer and the trim comparators switch near threshold.
 
+At the code of about 1.25 ns the difference is +72.0, +175.9 and +104.0 ps.
 Two attempts were made on copies of the converter netlist, run through the
-same bench with --cells (runs build/outpath/path_drift/conv_b_CORNER and
-conv_c_CORNER, trim 0, 75 to 95 CPU-seconds a corner).
+same bench with --cells on the two-node trim before its latches (runs
+build/outpath/path_drift/conv_b_CORNER and conv_c_CORNER, trim 0, 51 to 62
+CPU-seconds a corner).
 
 ====================================  ====================  ====================
 attempt                               tap drift (ps)        tap - sample (ps)
                                       tt / ss / ff          tt / ss / ff
 ====================================  ====================  ====================
-none                                  +76.7 / +45.7 /       +97.4 / +171.3 /
+none (trim without latches)           +76.7 / +45.7 /       +97.4 / +171.3 /
                                       +156.7                +121.3
 mirror loads 9u by 0.26u, first       +40.2 / -5.4 /        +60.0 / +121.2 /
 inverter NMOS 2u, and one copy of a   +106.5                +71.9
