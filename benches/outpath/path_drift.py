@@ -35,9 +35,9 @@ CODES = {
 # Trim codes whose added delay is about 1.25 ns, half a 0.4 GHz output
 # period, from the delay_trim bench at each corner
 HALF_CODES = {
-    "tt": 165,
-    "ss": 137,
-    "ff": 205,
+    "tt": 157,
+    "ss": 125,
+    "ff": 197,
 }
 
 # ----------------------------------------------------------------------------

@@ -199,7 +199,9 @@ both nodes rise with in, switches on   97 / 97 / 97    +2.2          -5.3
 trim directly
 both nodes fall when in rises          97 / 97 / 97    +2.2          -2.1
 both nodes rise with in, bits held     97 / 97 / 97    +3.3          -1.7
-by latches (kept)
+by latches
+as above, nodes emptied while the      97 / 97 / 97    +1.6          -1.5
+latches are open (kept)
 =====================================  ==============  ============  ===========
 
 The first cell passed, most likely because the kit flip-flop turns the large
@@ -218,6 +220,28 @@ inverter after stage c's buffer (MPB, MNB) drives stage d's driver, and an
 inverter before the output driver (MPO1, MNO1) restores the polarity of out.
 The write reaches the switches half a strobe period after clk_det, before
 the next rise of in.
+
+The latched cell then failed at ss: the first strobe edge after bit 7 was
+set came 11.0 ps after the settled edge of its code (97 edges of each kind,
+run build/benches/delay_trim/trim_write_ss, 575 CPU-seconds). At 75 MHz a
+heavily loaded node does not empty in the low half (about 4.9 ns at 1.05 ns
+time constant on node d at ss), so the settled edge starts from a few
+millivolts above vss while the first edge after a heavier write starts from
+the lighter code's lower level. An NMOS across each node (MBY_C, MBY_D, 4u),
+gated by the latch enable, now empties both nodes while the latches are
+open, so every rise starts from vss whatever the code before. Bit 7 alone at
+ss then gave 0.6 ps late and 0.5 ps early (75 CPU-seconds), and the whole
+bench gives the figures below (runs build/benches/delay_trim/twD_CORNER, on
+the kept cell before the bit-6 capacitors were trimmed by 0.3 %).
+
+======  ================  ============  ============  ===========
+corner  edges div_ref /   latest edge   earliest      CPU (s)
+        strobe / clk_det  (ps)          edge (ps)
+======  ================  ============  ============  ===========
+tt      97 / 97 / 97      +1.6          -1.5          521
+ss      97 / 97 / 97      +0.8          -0.8          573
+ff      97 / 97 / 97      +1.7          -1.8          476
+======  ================  ============  ============  ===========
 
 11. Trimmed delay over temperature
 ----------------------------------
@@ -266,7 +290,11 @@ in rises (drivers 8u/4u)
 as above, drivers 8u/6u                    +28 / -30 / +26    -28 / -112 / +11
 as above, drivers 4u/8u                    +11 / -62 / +16    -34 / -118 / +6
 16u/8u comparators, rising nodes, trim     +26 / -6 / +18     -15 / -84 / +17
-latches of entry 10 (kept)
+latches of entry 10
+as above, nodes emptied while the          +38 / +19 / +22    -13 / -83 / +19
+latches are open
+as above, 6u by 0.2u rhigh in series       +16 / -7 / +6      -21 / -94 / +13
+with each rppd (kept)
 =========================================  =================  =================
 
 Degeneration narrowed the spread of the trimmed drift between corners from
@@ -274,18 +302,37 @@ Degeneration narrowed the spread of the trimmed drift between corners from
 at code 0. The rhigh segment shifts every corner by about -4.7 % of the
 trimmed delay, far more than the +1.4 % wanted at tt, and the stronger
 drivers moved tt and ff but not ss. On falling nodes the NMOS drivers set
-the timed edge, and every drive strength traded tt and ff against ss. The
-cell keeps rising nodes, the 16u/8u comparators on 0.5u by 4u rppd and
-1u/0.5u buffers. With the trim latches its trimmed drift at 255 is +26, -6
-and +18 ps, inside about 26 ps but not the 10 ps asked, and the whole delay
-at code 0 drifts by -15, -84 and +17 ps, so the fixed part still carries the
-near-threshold lag at ss. The target stays missed.
+the timed edge, and every drive strength traded tt and ff against ss.
+Emptying the nodes (entry 10) removed a residual that had shortened the hot
+edges at large codes, and the trimmed drift rose by 12 to 25 ps. A short
+rhigh segment (about 70 ohm, 3 % of each node resistance) in series with
+each rppd then takes about 1 % off the node's drift at every corner. The
+cell keeps rising nodes, 16u/8u comparators on 0.5u by 4u rppd, 1u/0.5u
+buffers, the latches and the emptying devices, and the rhigh segments. Its
+trimmed drift is +10, -15 and +2 ps at 128 and +16, -7 and +6 ps at 255,
+inside about 16 ps but not the 10 ps asked at tt and ss, and the whole delay
+at code 0 drifts by -21, -94 and +13 ps, so the fixed part still carries the
+near-threshold lag of the comparators at ss. The target stays missed.
+
+The rhigh segments raised the node resistance by about 3 %, and the 63 to
+64 step at ss reached 12.08 ps (delay_trim bench, run
+build/benches/delay_trim/D_ss). The bit-6 capacitors are 0.3 % under 64
+units (9.47 um square), which gives the table below (runs E_CORNER, 259 to
+283 CPU-seconds a corner).
+
+======  ==========  =============  =============  ===========
+corner  range (ps)  step min (ps)  step max (ps)  power (uW)
+======  ==========  =============  =============  ===========
+tt      2037        6.97           8.97           116
+ss      2534        9.20           11.62          109
+ff      1620        5.01           7.06           126
+======  ==========  =============  =============  ===========
 
 In the top, driven by the receiver and div16 and loaded by the detector,
 the path_drift bench gives the drift of delay_trim from -40 to 125 C below
 (benches/outpath/path_drift.py, schematic, runs build/outpath/path_drift
 old_CORNER on the cell of entry 7, 98 to 107 CPU-seconds a corner, and
-C_CORNER on the kept cell, 139 to 181). The second code adds about 1.25 ns
+D_CORNER on the kept cell, 132 to 148). The second code adds about 1.25 ns
 at each corner on its own cell.
 
 ==========================  =============  =============  =============
@@ -293,18 +340,15 @@ delay_trim drift (ps)       tt             ss             ff
 ==========================  =============  =============  =============
 entry 7, trim 0 / 172,      +5.6 / +40.7   -42.9 / -63.3  +24.7 / +74.7
 140, 216
-kept cell, trim 0 / 165,    -19.1 / +3.7   -90.1 / -94.1  +12.8 / +28.4
-137, 205
+kept cell, trim 0 / 157,    -28.0 / -16.0  -100.6 /       +7.9 / +13.1
+125, 197                                   -115.8
 ==========================  =============  =============  =============
 
 The trimmed part (second code minus trim 0) went from +35.1, -20.4 and
-+50.0 ps to +22.8, -4.0 and +15.6 ps, and the whole cell now gets faster
-when hot at ss by 90 ps, against 43 ps before, nearly all of it in the two
-comparators (-47 ps each) and their buffers (-16 ps each). The latch enable
-loads div16's output, whose drift went from 0.0, +0.4 and +2.6 ps to +2.9,
-+1.8 and +4.5 ps. The delay_trim bench gives a range of 1935, 2344 and
-1557 ps (tt, ss, ff), the largest step 11.74 ps at ss (code 64), and 113,
-106 and 122 uW at 75 MHz, against 1854, 2285 and 1477 ps, 11.67 ps and 95,
-89 and 105 uW for the cell of entry 7. The latches cost about 16 uW and make
-the bench four times slower (268 to 312 CPU-seconds a corner, against about
-75).
++50.0 ps to +12.0, -15.2 and +5.2 ps, and the whole cell now gets faster
+when hot at ss by 101 ps, against 43 ps before, nearly all of it in the two
+comparators and their buffers. The latch enable loads div16's output, whose
+drift went from 0.0, +0.4 and +2.6 ps to +2.8, +1.7 and +4.4 ps. The
+latches and the emptying devices cost about 20 uW and make the delay_trim
+bench about four times slower (260 to 295 CPU-seconds a corner, against
+about 75).

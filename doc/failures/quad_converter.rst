@@ -350,20 +350,20 @@ drifts far more than the strobe path up to the samplers' clock (clk_sa in
 the detector). The bench benches/outpath/path_drift.py now times every stage
 of both paths, at trim 0 and at the code that adds about 1.25 ns, with band
 and fine codes near 0.6 GHz at each end of the range (schematic, runs
-build/outpath/path_drift/C_CORNER, 139 to 181 CPU-seconds a corner for both
+build/outpath/path_drift/D_CORNER, 132 to 148 CPU-seconds a corner for both
 codes). The table gives the drift from -40 to 125 C at trim 0.
 
 ===========================  ========  ========  ========
 part                         tt (ps)   ss (ps)   ff (ps)
 ===========================  ========  ========  ========
-receiver                     -9.5      -44.7     +10.8
-div16                        +2.9      +1.8      +4.5
-delay_trim                   -19.1     -90.1     +12.8
-detector strobe buffers      +8.3      +7.7      +9.4
+receiver                     -9.5      -44.7     +10.9
+div16                        +2.8      +1.7      +4.4
+delay_trim                   -28.0     -100.6    +7.9
+detector strobe buffers      +9.7      +9.1      +11.6
 converter pair and first     +62.6     +35.6     +113.9
 inverter
-rest of the tap path         +14.4     +9.6      +42.8
-tap - sample                 +94.5     +170.6    +119.2
+rest of the tap path         +15.0     +10.4     +42.9
+tap - sample                 +102.7    +180.6    +121.9
 ===========================  ========  ========  ========
 
 Cause: the pair stage slows when hot at every corner, because the
@@ -372,7 +372,9 @@ only from 0.37 to 0.64 V, so the first inverter barely switches (mid_ip
 stays above 0.12 V). The strobe path instead speeds up when hot at ss, where
 the receiver's slicer and the trim comparators switch near threshold.
 
-At the code of about 1.25 ns the difference is +72.0, +175.9 and +104.0 ps.
+At the code of about 1.25 ns the difference is +90.5, +197.1 and +119.5 ps,
+against +38.1, +143.7 and +59.5 ps with the trim of delay_trim failures,
+entry 7, whose own drift then made up part of the tap path's.
 Two attempts were made on copies of the converter netlist, run through the
 same bench with --cells on the two-node trim before its latches (runs
 build/outpath/path_drift/conv_b_CORNER and conv_c_CORNER, trim 0, 51 to 62
