@@ -407,3 +407,11 @@ at the oscillator's rate, so the converter is unchanged and row
 drift_centring stays open. Closing it needs a pair stage whose delay does
 not follow the oscillator's slope, or a strobe path with no near-threshold
 stage at ss.
+
+The model bench at ff on the cells of this entry (`make model-bench
+CORNER=ff`, schematic block runs, 5.3 CPU-minutes against 3.9 before the
+trim latches) gives drift_error_pct 1.35 %, with the strobe moving +26 ps and
+the tap +144 ps from -40 to 125 C at trim 128, against 1.00 % on the cells
+of commit 814ea3b, because the flatter trim no longer offsets part of the
+tap path's drift. Runs on the latched trim before its emptying devices gave
+1.25 % at tt and 1.52 % at ss.
