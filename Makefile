@@ -14,7 +14,8 @@ CORNER   ?= tt
 FREF     ?=
 
 .PHONY: all netlists test signoff path-drift loop loop-behavioural review tuning tuning-plot settling \
-        band-settle injection fallback crossings model-bench blocks phase-noise-plot jitter-plot clean
+        band-settle injection fallback crossings model-bench blocks phase-noise-plot jitter-plot \
+        delay-trim trim-write clean
 
 all: netlists
 
@@ -107,6 +108,12 @@ crossings: netlists
 
 path-drift: netlists
 	$(PYTHON) benches/outpath/path_drift.py --corner $(CORNER)
+
+delay-trim: netlists
+	$(PYTHON) benches/delay_trim/delay_trim_bench.py $(CORNER)
+
+trim-write: netlists
+	$(PYTHON) benches/delay_trim/trim_write.py $(CORNER)
 
 model-bench: netlists
 	$(PYTHON) model/bench.py --corner $(CORNER)

@@ -166,3 +166,189 @@ The smaller buffers shifted the drift by +15, +23 and +9 ps, nearly alike at
 every corner. They would take about 23 ps off the ss difference and push the
 ff difference to about -18 ps, so they were not kept. The trim is unchanged
 and the row drift_centring stays unmet at ss.
+
+10. Trim writes on a running strobe
+----------------------------------
+
+What failed: every bit was split between xc, which rises with in, and xd,
+which falls with it, so in either half of the strobe one of the two nodes
+was high. A switch that turns on while its node is high shares the charge
+of up to 275 fF, its plate floating near 1.13 V, with about 142 fF on the
+node, which gives a runt on strobe and clk_det, and a bit that turns off
+while its node is high leaves its plate charged, so the next edge comes
+late (Sunquad design review, finding V7).
+
+The logic changes trim on the rising edge of clk_det. The detector's
+clk_det is in phase with strobe (two kit inverters), so a write lands a few
+hundred picoseconds after strobe rises, when every node that rises with in
+is high and every node that falls with it is still decaying from its
+threshold. The trim-write bench (benches/delay_trim/trim_write.py, make
+trim-write) drives delay_trim and the detector from a kit buffer at 75 MHz,
+retimes the requested code through kit flip-flops on clk_det as the logic
+does, writes each bit from 0 to 1 and back with the request in both halves
+of the strobe (32 writes), and counts the rising edges of div_ref, strobe
+and clk_det in every period. Three cells were run through it at tt
+(schematic, about 360 CPU-seconds each, 567 with the latches).
+
+=====================================  ==============  ============  ===========
+cell                                   edges div_ref   latest edge   earliest
+                                       / strobe /      after a       edge (ps)
+                                       clk_det         write (ps)
+=====================================  ==============  ============  ===========
+both nodes rise with in, switches on   97 / 97 / 97    +2.2          -5.3
+trim directly
+both nodes fall when in rises          97 / 97 / 97    +2.2          -2.1
+both nodes rise with in, bits held     97 / 97 / 97    +3.3          -1.7
+by latches
+as above, nodes emptied while the      97 / 97 / 97    +1.6          -1.5
+latches are open (kept)
+=====================================  ==============  ============  ===========
+
+The first cell passed, most likely because the kit flip-flop turns the large
+switches on slowly while the driver refills the node through its rppd, but
+it writes while both nodes are high, so a faster driver of the trim lines
+could bring the runt back. The second is safe by timing, but its drivers discharge
+the nodes through NMOS devices whose on-resistance drifts more, which cost
+15 to 20 ps of trimmed drift at tt and ff (entry 11).
+
+Fix: both switched nodes rise with in, and each trim bit reaches its two
+switches through a kit latch (sg13g2_dlhq_1) that is open only while in and
+yd are both low (sg13g2_nor2_2 on in and yd). Then both nodes have passed
+their comparators and decay toward vss, so a switch can change only on a low
+node that moves away from its threshold, whenever the logic writes. An
+inverter after stage c's buffer (MPB, MNB) drives stage d's driver, and an
+inverter before the output driver (MPO1, MNO1) restores the polarity of out.
+The write reaches the switches half a strobe period after clk_det, before
+the next rise of in.
+
+The latched cell then failed at ss: the first strobe edge after bit 7 was
+set came 11.0 ps after the settled edge of its code (97 edges of each kind,
+run build/benches/delay_trim/trim_write_ss, 575 CPU-seconds). At 75 MHz a
+heavily loaded node does not empty in the low half (about 4.9 ns at 1.05 ns
+time constant on node d at ss), so the settled edge starts from a few
+millivolts above vss while the first edge after a heavier write starts from
+the lighter code's lower level. An NMOS across each node (MBY_C, MBY_D, 4u),
+gated by the latch enable, now empties both nodes while the latches are
+open, so every rise starts from vss whatever the code before. Bit 7 alone at
+ss then gave 0.6 ps late and 0.5 ps early (75 CPU-seconds), and the whole
+bench gives the figures below (runs build/benches/delay_trim/twD_CORNER, on
+the kept cell before the bit-6 capacitors were trimmed by 0.3 %).
+
+======  ================  ============  ============  ===========
+corner  edges div_ref /   latest edge   earliest      CPU (s)
+        strobe / clk_det  (ps)          edge (ps)
+======  ================  ============  ============  ===========
+tt      97 / 97 / 97      +1.6          -1.5          521
+ss      97 / 97 / 97      +0.8          -0.8          573
+ff      97 / 97 / 97      +1.7          -1.8          476
+======  ================  ============  ============  ===========
+
+11. Trimmed delay over temperature
+----------------------------------
+
+What failed: centring can leave any part of the trim range in the strobe
+path, so the trimmed delay must hold from -40 to 125 C at every code
+(about 10 ps). The cell of entry 7 drifted by +50, -29 and +61 ps in its
+trimmed part at code 255 (tt, ss, ff), and by +10, -37 and +27 ps in all at
+code 0.
+
+Cause: the crossing time of each RC node drifts by +4 % at every corner,
+nearly all of it from the rppd resistor (tc1 170 ppm/K with its second-order
+term). The comparator after each node adds a lag, the time its output takes
+to swing once the node has passed its threshold, which grows as the square
+root of the node's time constant. That lag shortens when hot, by 40 % at ss
+against 13 % at ff, because at 1.14 V on slow devices both comparator devices
+sit near threshold at the trip point. A DC sweep put the trip point itself
+within 5 mV over temperature at every corner, so the lag, not the threshold,
+moves. In the subthreshold region gm times a source resistor is fixed by the
+supply headroom (Vdd minus both thresholds over 2 n Ut, about 2.5 at ss and
+-40 C), so degeneration flattens the lag only in part.
+
+The table lists the variants of the two-node cell of entry 10 (design deck
+of three instances at codes 0, 128 and 255, each driven through two kit
+inverters from 50 ohm and loaded with a kit inverter and 30 fF, at -40 and
+125 C, schematic, 11 to 17 CPU-seconds a corner). Figures are the drift of
+the trimmed part (delay at 255 minus delay at 0) and of the whole delay at
+code 0.
+
+=========================================  =================  =================
+variant                                    trimmed 255 (ps)   code 0 (ps)
+                                           tt / ss / ff       tt / ss / ff
+=========================================  =================  =================
+comparators 8u/4u, buffers 3u/1.5u         +7 / -63 / +30     +5 / -39 / +25
+comparators 8u/4u, buffers 1u/0.5u         +15 / -31 / +31    +13 / -30 / +29
+comparators 8u/4u on 0.5u by 4u rppd       +28 / -9 / +25     -4 / -61 / +20
+sources, buffers 1u/0.5u
+as above, sources on 0.5u by 10u rppd      +39 / -18 / +28    -29 / -95 / +10
+as above (4u sources), 2u by 0.4u rhigh    -67 / -112 / -47   -39 / -112 / -6
+in series with each node resistor
+comparators 16u/8u on 0.5u by 4u rppd      +25 / -10 / +18    -14 / -82 / +17
+as above, stage drivers 16u/4u             +9 / -35 / +8      -20 / -88 / +15
+as above, fixed loads 6u square            +13 / -42 / +10    -23 / -78 / +12
+16u/8u comparators, nodes falling when     +41 / -12 / +38    -22 / -106 / +17
+in rises (drivers 8u/4u)
+as above, drivers 8u/6u                    +28 / -30 / +26    -28 / -112 / +11
+as above, drivers 4u/8u                    +11 / -62 / +16    -34 / -118 / +6
+16u/8u comparators, rising nodes, trim     +26 / -6 / +18     -15 / -84 / +17
+latches of entry 10
+as above, nodes emptied while the          +38 / +19 / +22    -13 / -83 / +19
+latches are open
+as above, 6u by 0.2u rhigh in series       +16 / -7 / +6      -21 / -94 / +13
+with each rppd (kept)
+=========================================  =================  =================
+
+Degeneration narrowed the spread of the trimmed drift between corners from
+92 to 35 ps, and the wider degenerated comparator kept it there with less lag
+at code 0. The rhigh segment shifts every corner by about -4.7 % of the
+trimmed delay, far more than the +1.4 % wanted at tt, and the stronger
+drivers moved tt and ff but not ss. On falling nodes the NMOS drivers set
+the timed edge, and every drive strength traded tt and ff against ss.
+Emptying the nodes (entry 10) removed a residual that had shortened the hot
+edges at large codes, and the trimmed drift rose by 12 to 25 ps. A short
+rhigh segment (about 70 ohm, 3 % of each node resistance) in series with
+each rppd then takes about 1 % off the node's drift at every corner. The
+cell keeps rising nodes, 16u/8u comparators on 0.5u by 4u rppd, 1u/0.5u
+buffers, the latches and the emptying devices, and the rhigh segments. Its
+trimmed drift is +10, -15 and +2 ps at 128 and +16, -7 and +6 ps at 255,
+inside about 16 ps but not the 10 ps asked at tt and ss, and the whole delay
+at code 0 drifts by -21, -94 and +13 ps, so the fixed part still carries the
+near-threshold lag of the comparators at ss. The target stays missed.
+
+The rhigh segments raised the node resistance by about 3 %, and the 63 to
+64 step at ss reached 12.08 ps (delay_trim bench, run
+build/benches/delay_trim/D_ss). The bit-6 capacitors are 0.3 % under 64
+units (9.47 um square), which gives the table below (runs E_CORNER, 259 to
+283 CPU-seconds a corner).
+
+======  ==========  =============  =============  ===========
+corner  range (ps)  step min (ps)  step max (ps)  power (uW)
+======  ==========  =============  =============  ===========
+tt      2037        6.97           8.97           116
+ss      2534        9.20           11.62          109
+ff      1620        5.01           7.06           126
+======  ==========  =============  =============  ===========
+
+In the top, driven by the receiver and div16 and loaded by the detector,
+the path_drift bench gives the drift of delay_trim from -40 to 125 C below
+(benches/outpath/path_drift.py, schematic, runs build/outpath/path_drift
+old_CORNER on the cell of entry 7, 98 to 107 CPU-seconds a corner, and
+D_CORNER on the kept cell, 132 to 148). The second code adds about 1.25 ns
+at each corner on its own cell.
+
+==========================  =============  =============  =============
+delay_trim drift (ps)       tt             ss             ff
+==========================  =============  =============  =============
+entry 7, trim 0 / 172,      +5.6 / +40.7   -42.9 / -63.3  +24.7 / +74.7
+140, 216
+kept cell, trim 0 / 157,    -28.0 / -16.0  -100.6 /       +7.9 / +13.1
+125, 197                                   -115.8
+==========================  =============  =============  =============
+
+The trimmed part (second code minus trim 0) went from +35.1, -20.4 and
++50.0 ps to +12.0, -15.2 and +5.2 ps, and the whole cell now gets faster
+when hot at ss by 101 ps, against 43 ps before, nearly all of it in the two
+comparators and their buffers. The latch enable loads div16's output, whose
+drift went from 0.0, +0.4 and +2.6 ps to +2.8, +1.7 and +4.4 ps. The
+latches and the emptying devices cost about 20 uW and make the delay_trim
+bench about four times slower (260 to 295 CPU-seconds a corner, against
+about 75).

@@ -340,3 +340,78 @@ At tt (5.1 CPU-minutes) the three rows are met with 1.33 %, 1.86 % and
 +0.29 %, against 1.37 %, 2.23 % and +0.42 % before, and at ss (4.1
 CPU-minutes) with 1.30 %, 1.55 % and +0.12 %, against 1.46 %, 1.89 % and
 +0.16 %.
+
+5. Tap path against the two-node trim
+-------------------------------------
+
+What failed: with delay_trim reworked so that both switched nodes rise with
+its input (delay_trim failures, entries 10 and 11), the tap path still
+drifts far more than the strobe path up to the samplers' clock (clk_sa in
+the detector). The bench benches/outpath/path_drift.py now times every stage
+of both paths, at trim 0 and at the code that adds about 1.25 ns, with band
+and fine codes near 0.6 GHz at each end of the range (schematic, runs
+build/outpath/path_drift/D_CORNER, 132 to 148 CPU-seconds a corner for both
+codes). The table gives the drift from -40 to 125 C at trim 0.
+
+===========================  ========  ========  ========
+part                         tt (ps)   ss (ps)   ff (ps)
+===========================  ========  ========  ========
+receiver                     -9.5      -44.7     +10.9
+div16                        +2.8      +1.7      +4.4
+delay_trim                   -28.0     -100.6    +7.9
+detector strobe buffers      +9.7      +9.1      +11.6
+converter pair and first     +62.6     +35.6     +113.9
+inverter
+rest of the tap path         +15.0     +10.4     +42.9
+tap - sample                 +102.7    +180.6    +121.9
+===========================  ========  ========  ========
+
+Cause: the pair stage slows when hot at every corner, because the
+oscillator's swing and slope fall, and at ff and 125 C its amp node swings
+only from 0.37 to 0.64 V, so the first inverter barely switches (mid_ip
+stays above 0.12 V). The strobe path instead speeds up when hot at ss, where
+the receiver's slicer and the trim comparators switch near threshold.
+
+At the code of about 1.25 ns the difference is +90.5, +197.1 and +119.5 ps,
+against +38.1, +143.7 and +59.5 ps with the trim of delay_trim failures,
+entry 7, whose own drift then made up part of the tap path's.
+Two attempts were made on copies of the converter netlist, run through the
+same bench with --cells on the two-node trim before its latches (runs
+build/outpath/path_drift/conv_b_CORNER and conv_c_CORNER, trim 0, 51 to 62
+CPU-seconds a corner).
+
+====================================  ====================  ====================
+attempt                               tap drift (ps)        tap - sample (ps)
+                                      tt / ss / ff          tt / ss / ff
+====================================  ====================  ====================
+none (trim without latches)           +76.7 / +45.7 /       +97.4 / +171.3 /
+                                      +156.7                +121.3
+mirror loads 9u by 0.26u, first       +40.2 / -5.4 /        +60.0 / +121.2 /
+inverter NMOS 2u, and one copy of a   +106.5                +71.9
+trim stage (rppd 1u by 8u, 4u square
+MIM, 16u/8u comparator on 0.5u by 4u
+rppd, 1u/0.5u buffer) before each
+tap driver
+as above with two copies in series    +53.3 / -12.4 /       +73.8 / +112.7 /
+                                      +145.8                +112.4
+====================================  ====================  ====================
+
+The wider loads keep the pair saturated at ff and 125 C (amp from 0.40 to
+1.03 V), yet the pair stage still slows from 107 to 230 ps there. The copied
+trim stage adds -33 ps at ss, -10 at tt and +11 at ff, the share of the
+trim's own comparators, but a second copy driven by the first one's small
+buffer no longer settles within half a 0.6 GHz period (685 ps for the stage
+at ss) and adds +39 ps at ff. Neither closes the gap, the 9u loads carry
+the locking-range shift at ff of entry 3, and the copies add supply current
+at the oscillator's rate, so the converter is unchanged and row
+drift_centring stays open. Closing it needs a pair stage whose delay does
+not follow the oscillator's slope, or a strobe path with no near-threshold
+stage at ss.
+
+The model bench at ff on the cells of this entry (`make model-bench
+CORNER=ff`, schematic block runs, 5.3 CPU-minutes against 3.9 before the
+trim latches) gives drift_error_pct 1.35 %, with the strobe moving +26 ps and
+the tap +144 ps from -40 to 125 C at trim 128, against 1.00 % on the cells
+of commit 814ea3b, because the flatter trim no longer offsets part of the
+tap path's drift. Runs on the latched trim before its emptying devices gave
+1.25 % at tt and 1.52 % at ss.
