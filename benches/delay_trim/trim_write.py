@@ -13,9 +13,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from benches.bench_common import corner_header as corner_lines  # noqa: E402
-from benches.bench_common import run_deck                       # noqa: E402
-from benches.bench_common import supply_voltage as supply_of    # noqa: E402
+from sunquad.spice import corner_header as corner_lines  # noqa: E402
+from sunquad.spice import run_deck                       # noqa: E402
+from sunquad.spice import supply_voltage as supply_of    # noqa: E402
 from sunquad import measure                                     # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.bench_common import corner_header, netlist_include, supply_voltage  # noqa: E402
+from sunquad.spice import corner_header, netlist_include, supply_voltage  # noqa: E402
 from sunquad import measure                                                       # noqa: E402
 from sunquad.waveform import read_wrdata                                          # noqa: E402
 

@@ -4,7 +4,6 @@
 # ============================================================================
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import blocks  # noqa: E402
-from sunquad import measure  # noqa: E402
+from sunquad import measure, spice  # noqa: E402
 
 F_REF    = 1.2e9
 F_TARGET = F_REF / 2
@@ -89,10 +88,8 @@ TAP_CHAIN = [
 # Set-up
 # ----------------------------------------------------------------------------
 
-def leaf_netlists(replacements):
-    cells = {cell.stem: cell for cell in sorted((ROOT / "build/xschem").glob("*.spice"))}
-    if not cells:
-        raise SystemExit("path_drift: no leaf netlists in build/xschem, run make netlists")
+def setup(corner, run, replacements):
+    cells = sorted(cell.stem for cell in (ROOT / "build/xschem").glob("*.spice"))
     if replacements is not None:
         found = sorted(Path(replacements).glob("*.spice"))
         if not found:
@@ -100,24 +97,10 @@ def leaf_netlists(replacements):
         for cell in found:
             if cell.stem not in cells:
                 raise SystemExit(f"path_drift: {cell} replaces no leaf cell of build/xschem")
-            cells[cell.stem] = cell
-    return [cells[name] for name in sorted(cells)]
-
-
-def setup(corner, run, replacements):
-    run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text(blocks.loop_bench.SPICEINIT.read_text())
-    header = run / "header.spice"
-    header.write_text(subprocess.run([sys.executable, str(ROOT / "scripts/corner_header.py"), corner],
-                                     check=True, capture_output=True, text=True).stdout)
-    netlist = run / "cells.spice"
-    netlist.write_text("".join(cell.read_text() for cell in leaf_netlists(replacements)))
-    line = next((line for line in header.read_text().splitlines()
-                 if line.startswith(".param vdd=")), None)
-    if line is None:
-        raise SystemExit(f"path_drift: {header} sets no vdd")
-    vdd = float(line.split("=")[1])
+    _, run, header, netlist, vdd = spice.corner_setup(corner, run, cells or None,
+                                                      cell_folder=replacements)
     return {"run": run, "header": header, "netlist": netlist, "vdd": vdd, "cpu": {}}
+
 
 # ----------------------------------------------------------------------------
 # Path run
