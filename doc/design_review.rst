@@ -197,6 +197,10 @@ item stands in signoff/pending.
        against 0.5 %, and stays in signoff/pending. A converter with wider
        mirror loads cut the drift to +8, +104 and -9 ps but moved the ff
        locking range, so it was not kept (quad_converter failure note 3).
+       The matched-path work of P4 made the trimmed delay flatter but left
+       the tap path drifting +103, +181 and +122 ps against the strobe path
+       at trim 0; drift_centring is DRIFT_FIGURES and stays in
+       signoff/pending.
    * - S2
      - With a 0.03 % fine step and a 3.6 % band step, the fine range (7.65 %)
        cannot hold the band step, both edges of a 2.5 % locking range and
@@ -436,10 +440,14 @@ item stands in signoff/pending.
        the detection after each change (logic failure notes 20 and 23).
        delay_trim itself holds its bits in latches that open only while its
        input and the loaded nodes are low, so no write lands on a high node
-       whenever it comes (delay_trim failure notes, PATHS_NOTES).
+       whenever it comes, and an NMOS empties each node while the latches are
+       open (delay_trim failure note 10).
      - The trim-write bench (benches/delay_trim/trim_write.py), which
        writes each bit both ways in both halves of the strobe and counts
-       the strobe and clk_det edges (TRIM_WRITE_FIGURES); the logic bench
+       the strobe and clk_det edges: 97 of each at tt, ss and ff over 32
+       writes, edges within +1.7 and -1.8 ps of their settled times (make
+       trim-write, schematic, 8 to 10 CPU-minutes a corner, outside CI);
+       its checks run in make test; the logic bench
        case trim_writes_at_many_phases (120 writes at eight strobe phases)
        and the directed bench's trim section.
    * - V8
@@ -547,7 +555,22 @@ item stands in signoff/pending.
        alone, and a switched MIM load on an inverter drifts far more than
        the 34 ps that drift_centring allows at ff.
      - serious
-     - PATHS_FIX
+     - delay_trim was rebuilt: both switched nodes rise with its input,
+       the comparators are 16u/8u on 0.5u by 4u rppd sources, a 6u by 0.2u
+       rhigh segment sits in series with each node resistor, and the bits
+       are latched (V7). The trimmed part at the half-period code now
+       drifts +12.0, -15.2 and +5.2 ps at tt, ss and ff, against +35.1,
+       -20.4 and +50.0, and +16, -7 and +6 ps at full scale on the design
+       deck, short of the 10 ps asked at ss. The fixed part still speeds up
+       when hot at ss (-101 ps at trim 0), where its comparators and the
+       receiver's slicer switch near threshold, and the converter's pair
+       stage slows when hot at every corner as the oscillator's slope falls
+       (+63, +36 and +114 ps), so the tap path drifts +103, +181 and +122 ps
+       against the strobe path at trim 0, more than before because the old
+       trim's own drift offset part of it. Wider converter loads and copies
+       of a trim stage before the tap drivers came to +60, +113 and +72 ps
+       at best and were not kept (delay_trim failure notes 9 to 11,
+       quad_converter failure notes 3 and 5).
      - benches/outpath/path_drift.py (make path-drift) at trim 0 and the
        half-period code at tt, ss and ff, with the drift of every stage;
        row drift_centring (model bench): DRIFT_FIGURES.

@@ -98,7 +98,22 @@ The lock transient at tt (`benches/loop/plot_lock.py` on the loop bench's tt run
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-### 2.3 CPU time
+### 2.3 The whole loop away from 1.2 GHz
+
+The loop bench runs at 1.2 GHz in CI. By hand (`make loop CORNER=.. FREF=0.8e9` and `1.0e9`) it ran at the other two ends of the forwarded-clock range at every corner, started through start entry 2 as in CI, with prop driven from the logic, on the cells and logic of commit 3cbf1e6 (schematic, one ngspice thread each). Every run entered tracking at its first clk_logic edge after the handover and stayed there, and no slip was flagged; the detector's quadrant held one value after the first detection or two.
+
+| corner | forwarded clock | trim preset | lock, cycles within 5 deg | shortest half period | power | pins | model agreement | CPU-minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.8 GHz | 168 | 238 | 48.3 % | 4.96 mW | 200.0 mV | 2.32 % | 13.9 |
+| tt | 1.0 GHz | 87 | 252 | 48.3 % | 5.21 mW | 200.0 mV | 2.67 % | 12.1 |
+| ss | 0.8 GHz | 87 | 235 | 48.0 % | 4.33 mW | 200.0 mV | 2.10 % | 10.6 |
+| ss | 1.0 GHz | 121 | 248 | 48.2 % | 4.74 mW | 200.0 mV | 1.70 % | 10.7 |
+| ff | 0.8 GHz | 74 | 236 | 48.1 % | 6.07 mW | 200.0 mV | 3.78 % | 13.9 |
+| ff | 1.0 GHz | 169 | 250 | 48.4 % | 6.36 mW | 200.0 mV | 3.55 % | 14.0 |
+
+The same six runs on the delay_trim before its latched rework (commit 2b028f2) gave the same states and 235 to 252 cycles. Two earlier faults away from 1.2 GHz are mended: a trim preset that refused codes below 128 (loop failure note 37) and a slip flagged on the pull-in after an entry at tracking (logic failure note 21).
+
+### 2.4 CPU time
 
 The table gives each bench's CPU time a corner on one ngspice thread, as the bench prints it, from the CI run of commit 075bb41 on a fresh clone on this machine (8 cores).
 
@@ -131,7 +146,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test` and `make -j5 r
 
 | target | run |
 |---|---|
-| `make loop` | whole transistor loop with the logic in d_cosim |
+| `make loop` | whole transistor loop with the logic in d_cosim, at 1.2 GHz or at `FREF` |
 | `make loop-behavioural` | the same loop on behavioural blocks around the real logic |
 | `make review` | the review benches of the operating point, ref_cmos with injection off and the injected current's division |
 | `make tuning`, `make tuning-plot` | tuning bench, and the tuning curves at tt, ss and ff |
@@ -139,7 +154,8 @@ CI runs `.ci/run`, which installs what it uses, runs `make test` and `make -j5 r
 | `make injection` | injection bench: locking range and centring at 0.8, 1.0 and 1.2 GHz |
 | `make fallback` | fallback bench: ten detections on transistors and the behavioural settling run |
 | `make crossings` | the ilo's and bias_dac's shortest benches at the crossings of the specification's ranges |
-| `make path-drift` | the strobe and tap paths at -40 and 125 C, for the drift between them |
+| `make path-drift` | the strobe and tap paths at -40 and 125 C, stage by stage at trim 0 and the half-period code |
+| `make delay-trim`, `make trim-write` | delay_trim's range and steps, and trim writes on a running strobe with the edges counted |
 | `make model-bench`, `make blocks` | model bench, and the model's block runs alone |
 | `make phase-noise-plot`, `make jitter-plot` | the phase-noise and jitter-transfer plots |
 
@@ -154,7 +170,7 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog 13 (`ivlng`), xsche
 | rtl/ | sunquad_ctrl in SystemVerilog |
 | model/ | the edge-by-edge model, its block runs and the model bench |
 | benches/ | ngspice decks and the scripts around them |
-| sunquad/ | measurement code |
+| sunquad/ | measurement code and the ngspice helpers that the benches and the model share |
 | tests/ | pytest cases; tests/cases/ holds inputs that the project writes |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
 | doc/ | design review table, registers, design failure notes |
