@@ -18,7 +18,7 @@ C {iopin.sym} -600 -160 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -600 -120 0 0 {name=p12 lab=vss}
 T {delay_trim.sch   Switched-load trim of the strobe delay} -600 -1000 0 0 0.4 0.4 {}
 T {Both switched nodes rise with in. Each trim bit reaches its switches through a latch that is open only while in and yd are low, when both nodes have passed their comparators and decay toward vss, so a switch never moves a node toward a threshold, whenever the logic writes trim.} -600 -940 0 0 0.25 0.25 {}
-T {Each node charges through rppd into MIM. The comparators are not degenerated and the nodes have no rhigh segment, because either makes the fixed part speed up when hot at ss, against the tap path.} -600 -900 0 0 0.25 0.25 {}
+T {Each node charges through rppd into MIM. A short rsil segment in series with each rppd slows the nodes when hot, and the comparators are not degenerated, so the strobe path drifts with the tap path.} -600 -900 0 0 0.25 0.25 {}
 T {input buffer} -300 -840 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -260 -560 0 0 {name=MPI w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -560 0 0 {name=l1 sig_type=std_logic lab=in}
@@ -47,8 +47,12 @@ C {lab_pin.sym} 420 -440 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {discharges the node, untimed edge} 460 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -500 0 0 {name=RC w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -530 0 0 {name=l17 sig_type=std_logic lab=xc_drv}
-C {lab_pin.sym} 600 -470 0 0 {name=l18 sig_type=std_logic lab=xc}
+C {lab_pin.sym} 600 -470 0 0 {name=l18 sig_type=std_logic lab=xc_mid}
 T {sets the step} 640 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 -340 0 0 {name=RSC w=1e-6 l=10e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -370 0 0 {name=l19 sig_type=std_logic lab=xc_mid}
+C {lab_pin.sym} 600 -310 0 0 {name=l20 sig_type=std_logic lab=xc}
+T {rsil share makes the node slower when hot, toward the tap path} 640 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -560 0 0 {name=MPC_C w=16u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -560 0 0 {name=l21 sig_type=std_logic lab=xc}
 C {lab_pin.sym} 820 -530 0 1 {name=l22 sig_type=std_logic lab=xc_cmp}
@@ -195,8 +199,12 @@ C {lab_pin.sym} 1920 -440 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {discharges the node, untimed edge} 1960 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 -500 0 0 {name=RD w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -530 0 0 {name=l113 sig_type=std_logic lab=xd_drv}
-C {lab_pin.sym} 2100 -470 0 0 {name=l114 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 2100 -470 0 0 {name=l114 sig_type=std_logic lab=xd_mid}
 T {sets the step} 2140 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2100 -340 0 0 {name=RSD w=1e-6 l=10e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -370 0 0 {name=l115 sig_type=std_logic lab=xd_mid}
+C {lab_pin.sym} 2100 -310 0 0 {name=l116 sig_type=std_logic lab=xd}
+T {rsil share makes the node slower when hot, toward the tap path} 2140 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -560 0 0 {name=MPC_D w=16u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 -560 0 0 {name=l117 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 2320 -530 0 1 {name=l118 sig_type=std_logic lab=xd_cmp}
