@@ -352,3 +352,90 @@ drift went from 0.0, +0.4 and +2.6 ps to +2.8, +1.7 and +4.4 ps. The
 latches and the emptying devices cost about 20 uW and make the delay_trim
 bench about four times slower (260 to 295 CPU-seconds a corner, against
 about 75).
+
+12. Strobe path faster when hot than the tap path
+-------------------------------------------------
+
+What failed: the cell of entry 11 made the whole strobe path faster when hot
+at ss, so tap minus sample from -40 to 125 C grew from +69.7, +126.0 and
++109.5 ps at trim 0 (tt, ss, ff, cell of entry 7) to +102.7, +180.6 and
++121.9 ps, and in the model the tracking loop left the locking range during
+the drift ramp at ss. Cause: the degenerated comparators carry a lag that
+shortens by about 68 ps per stage at ss when hot, and the rhigh segment
+takes about 1 % off each node's drift at every corner (entry 11).
+
+The write-safe topology of entry 10 was kept in every variant (rising
+nodes, latches, emptying devices). Each variant was run through the
+path_drift bench on its own netlist (benches/outpath/path_drift.py with
+`--cells`, schematic, runs build/outpath/path_drift/RUN, 73 to 180
+CPU-seconds a corner), at trim 0 and at the bench's half-period codes (157,
+125 and 197). The table lists tap minus sample, with the drift of delay_trim
+in parentheses where only trim 0 ran.
+
+==========================================  ==============  ==============  ==============
+variant                                     tt (ps)         ss (ps)         ff (ps)
+                                            0 / half        0 / half        0 / half
+==========================================  ==============  ==============  ==============
+cell of entry 7                             +69.7 / +38.1   +126.0 /        +109.5 / +59.5
+                                                            +143.7
+cell of entry 11                            +102.7 / +90.5  +180.6 /        +121.9 /
+                                                            +197.1          +119.5
+comparators 8u/4u, no degeneration, no                      +119.2 (-37.6)
+rhigh, buffers 1u/0.5u (run vA_ss)
+comparators 16u/8u, no degeneration, no     +64.3 / +54.2   +113.9 /        +104.4 / +84.3
+rhigh (vB_ss, K_CORNER)                                     +122.1
+as above with the rhigh segment (vF_ss)                     +127.4 (-44.1)
+comparators 32u/16u (vH_ss)                                 no figure
+16u/8u, fixed loads 11.3u square (vI_ss)                    +123.2 (-41.9)
+16u/8u skewed, c 18u/7.6u, d 14u/9u (L_tt)  +67.5 / +62.2
+16u/8u skewed, 20u/6u on both (N_CORNER)    +62.1 / +27.8   +137.0 /
+                                                            +164.1
+16u/8u skewed, 24u/4u on both (O_tt)        +69.6 (+4.1)
+16u/8u, 1u by 10u rsil in series with       +55.6 / +30.0   +106.1 / +95.6  +96.1 / +57.2
+each rppd (P_CORNER, kept)
+==========================================  ==============  ==============  ==============
+
+Without degeneration each comparator stage at trim 0 drifts by about -41 ps
+at ss, against -50 ps with it, and its lag is a third as long. The 16u/8u
+comparator gave 5 ps less than 8u/4u at ss. The rhigh segment and a larger fixed load each cost about 10 ps
+at ss. At 32u/16u the hot edge of node c at ss was lost and the run has no
+figure. Skewing the comparators toward the PMOS moved tt by up to 26 ps at
+the half-period code but cost 23 to 42 ps at ss, where the trip point sits
+close to vdd on slow devices, so no skew was kept. A short rsil segment
+(about 80 ohm, tc1 +3100 ppm/K) in series with each rppd adds about 1.5 %
+to each node's drift at every corner, so the fixed part and the trimmed
+part both slow when hot, as the tap path does. The kept cell has 16u/8u
+comparators on the rails, 1u/0.5u buffers, the rsil segments, the latches
+and the emptying devices. Tap minus sample is now below the cell of entry 7
+at both codes and every corner, but still +30 to +106 ps against the 20 ps
+that drift_centring needs, so the target stays missed.
+
+The half-period codes of the bench were kept, which on this cell add about
+1.17 ns at ss and 1.13 ns at ff instead of 1.25 ns. The delay_trim bench
+and the trim-write bench on the kept cell give the figures below (runs
+build/benches/delay_trim/P_CORNER and twP_ss, schematic).
+
+=====================================  ===========  ===========
+figure                                 ss           ff
+=====================================  ===========  ===========
+range (ps)                             2355         1458
+largest step (ps)                      10.57        6.17
+power (uW)                             120          153
+edges div_ref / strobe / clk_det       97 / 97 / 97
+after 32 writes
+latest and earliest edge (ps)          +0.86 /
+                                       -0.87
+CPU (s)                                289 and 565  306
+=====================================  ===========  ===========
+
+Without degeneration the comparators draw more crossing current, and the
+power at ff rose from 126 to 153 uW. The range at ff fell from 1620 to
+1458 ps, still above 1.4 ns.
+
+In the model at ss (make model-bench CORNER=ss on the kept cell, schematic
+block runs, 4.4 CPU-minutes) the strobe path moves by -64 ps and the tap
+path by +43 ps from -40 to 125 C. Row drift_centring is 1.12 % (0.95, 1.04
+and 1.12 % at 0.8, 1.0 and 1.2 GHz), against 1.51 % on the cell of entry 11
+and 1.41 % on the cell of entry 7, and every row has a figure again. The
+holdover after the ramp is 1.11 %, above its 1 % limit, because it starts
+from the end of the same drift ramp.
