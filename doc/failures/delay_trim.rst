@@ -397,11 +397,11 @@ each rppd (P_CORNER, kept)
 
 Without degeneration each comparator stage at trim 0 drifts by about -41 ps
 at ss, against -50 ps with it, and its lag is a third as long. The 16u/8u
-comparator gave 5 ps less than 8u/4u at ss. The rhigh segment and a larger fixed load each cost about 10 ps
-at ss. At 32u/16u the hot edge of node c at ss was lost and the run has no
-figure. Skewing the comparators toward the PMOS moved tt by up to 26 ps at
-the half-period code but cost 23 to 42 ps at ss, where the trip point sits
-close to vdd on slow devices, so no skew was kept. A short rsil segment
+comparator gave 5 ps less than 8u/4u at ss. The rhigh segment and a larger
+fixed load each cost about 10 ps at ss. At 32u/16u the hot edge after
+comparator c at ss came about 6.9 ns late, an edge missed, so the run has
+no figure. Skewing the comparators toward the PMOS moved tt by up to 26 ps
+at the half-period code but cost 23 to 42 ps at ss, so no skew was kept. A short rsil segment
 (about 80 ohm, tc1 +3100 ppm/K) in series with each rppd adds about 1.5 %
 to each node's drift at every corner, so the fixed part and the trimmed
 part both slow when hot, as the tap path does. The kept cell has 16u/8u
@@ -415,18 +415,17 @@ The half-period codes of the bench were kept, which on this cell add about
 and the trim-write bench on the kept cell give the figures below (runs
 build/benches/delay_trim/P_CORNER and twP_ss, schematic).
 
-=====================================  ===========  ===========
-figure                                 ss           ff
-=====================================  ===========  ===========
-range (ps)                             2355         1458
-largest step (ps)                      10.57        6.17
-power (uW)                             120          153
+=====================================  ==============  ===========
+figure                                 ss              ff
+=====================================  ==============  ===========
+range (ps)                             2355            1458
+largest step (ps)                      10.57           6.17
+power (uW)                             120             153
 edges div_ref / strobe / clk_det       97 / 97 / 97
 after 32 writes
-latest and earliest edge (ps)          +0.86 /
-                                       -0.87
-CPU (s)                                289 and 565  306
-=====================================  ===========  ===========
+latest and earliest edge (ps)          +0.86 / -0.87
+CPU (s)                                289 and 565     306
+=====================================  ==============  ===========
 
 Without degeneration the comparators draw more crossing current, and the
 power at ff rose from 126 to 153 uW. The range at ff fell from 1620 to
@@ -437,5 +436,6 @@ block runs, 4.4 CPU-minutes) the strobe path moves by -64 ps and the tap
 path by +43 ps from -40 to 125 C. Row drift_centring is 1.12 % (0.95, 1.04
 and 1.12 % at 0.8, 1.0 and 1.2 GHz), against 1.51 % on the cell of entry 11
 and 1.41 % on the cell of entry 7, and every row has a figure again. The
-holdover after the ramp is 1.11 %, above its 1 % limit, because it starts
-from the end of the same drift ramp.
+holdover after the ramp is 1.11 %, above its 1 % limit. It starts from the
+end of the same drift ramp and moves with drift_centring, which is not
+traced further here.
