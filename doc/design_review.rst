@@ -197,10 +197,9 @@ item stands in signoff/pending.
        against 0.5 %, and stays in signoff/pending. A converter with wider
        mirror loads cut the drift to +8, +104 and -9 ps but moved the ff
        locking range, so it was not kept (quad_converter failure note 3).
-       The matched-path work of P4 made the trimmed delay flatter but left
-       the tap path drifting +103, +181 and +122 ps against the strobe path
-       at trim 0; drift_centring is DRIFT_FIGURES and stays in
-       signoff/pending.
+       After the matched-path work of P4 the tap path drifts +55.6, +106.1
+       and +96.1 ps against the strobe path at trim 0; drift_centring is
+       0.72, 1.12 and 0.93 % at tt, ss and ff and stays in signoff/pending.
    * - S2
      - With a 0.03 % fine step and a 3.6 % band step, the fine range (7.65 %)
        cannot hold the band step, both edges of a 2.5 % locking range and
@@ -459,7 +458,9 @@ item stands in signoff/pending.
        logic bench has the same case with the path delays ramped
        (holdover_after_path_ramp). Matched paths (P4) are the cure.
      - Row holdover (model bench, worst of both cases) at tt, ss and ff:
-       HOLDOVER_FIGURES.
+       0.71, 1.11 and 0.99 % at tt, ss and ff, the ramp case the worse
+       everywhere (make model-bench, schematic block runs); signoff/pending,
+       holdover, at ss.
    * - V9
      - The band wait was set from 98 to 129 ns of settling measured before
        the bias rework.
@@ -501,7 +502,9 @@ item stands in signoff/pending.
      - The directed bench replays 01, 11, 10 and then 10 held for 300
        strobes after an entry at tracking and stays locked in tracking; a
        rotating quadrant on a steady lock still flags a slip. The loop
-       bench at 0.8 and 1.0 GHz at tt, ss and ff (LOOP_RUNS).
+       bench at 0.8 and 1.0 GHz at tt, ss and ff, six runs on commit
+       3cbf1e6 and six on 2b028f2, each locked in tracking with no slip
+       (README, section 2.3).
    * - V12
      - Two whole-loop starts away from 1.2 GHz stopped in the bench's trim
        preset.
@@ -512,7 +515,7 @@ item stands in signoff/pending.
        the nearer code beside a wide step (loop failure note 37). The loop
        bench's source is set from the corner's termination (note 38).
      - make loop with FREF at 0.8 and 1.0 GHz at tt, ss and ff, recorded in
-       the README (LOOP_RUNS).
+       the README, section 2.3: trim misses of 3.3 ps or less.
    * - P1
      - Through the synchronisers the bang-bang loop has five detections of
        latency, which keeps its bandwidth under about 0.9 MHz for 8 ps of
@@ -556,24 +559,25 @@ item stands in signoff/pending.
        the 34 ps that drift_centring allows at ff.
      - serious
      - delay_trim was rebuilt: both switched nodes rise with its input,
-       the comparators are 16u/8u on 0.5u by 4u rppd sources, a 6u by 0.2u
-       rhigh segment sits in series with each node resistor, and the bits
-       are latched (V7). The trimmed part at the half-period code now
-       drifts +12.0, -15.2 and +5.2 ps at tt, ss and ff, against +35.1,
-       -20.4 and +50.0, and +16, -7 and +6 ps at full scale on the design
-       deck, short of the 10 ps asked at ss. The fixed part still speeds up
-       when hot at ss (-101 ps at trim 0), where its comparators and the
-       receiver's slicer switch near threshold, and the converter's pair
-       stage slows when hot at every corner as the oscillator's slope falls
-       (+63, +36 and +114 ps), so the tap path drifts +103, +181 and +122 ps
-       against the strobe path at trim 0, more than before because the old
-       trim's own drift offset part of it. Wider converter loads and copies
-       of a trim stage before the tap drivers came to +60, +113 and +72 ps
-       at best and were not kept (delay_trim failure notes 9 to 11,
-       quad_converter failure notes 3 and 5).
+       the bits are latched (V7), the comparators are 16u/8u on the rails
+       and a short rsil segment (tc1 +3100 ppm/K) sits in series with each
+       node resistor, so the fixed and the trimmed parts both slow when hot,
+       as the tap path does. Degenerated comparators had flattened the
+       trimmed part alone (+12.0, -15.2 and +5.2 ps at the half-period code)
+       but made the fixed part fast when hot at ss (-101 ps at trim 0) and
+       the whole match worse (delay_trim failure notes 11 and 12). The tap
+       path drifts +55.6, +106.1 and +96.1 ps against the strobe path at
+       trim 0 and +30.0, +95.6 and +57.2 ps at the half-period code at tt,
+       ss and ff, against +69.7, +126.0, +109.5 and +38.1, +143.7, +59.5 for
+       the cell before. The converter's pair stage slows when hot at every
+       corner as the oscillator's slope falls; wider converter loads and
+       copies of a trim stage before the tap drivers were tried and not
+       kept (quad_converter failure notes 3 and 5).
      - benches/outpath/path_drift.py (make path-drift) at trim 0 and the
        half-period code at tt, ss and ff, with the drift of every stage;
-       row drift_centring (model bench): DRIFT_FIGURES.
+       row drift_centring (model bench): 0.72, 1.12 and 0.93 % at tt, ss
+       and ff against 0.5 % (make model-bench on the cells of the paths
+       merge, schematic block runs), in signoff/pending.
    * - P5
      - Twice the length in the core alone would leave the phase noise short
        of -86 dBc/Hz.

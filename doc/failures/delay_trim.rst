@@ -168,7 +168,7 @@ ff difference to about -18 ps, so they were not kept. The trim is unchanged
 and the row drift_centring stays unmet at ss.
 
 10. Trim writes on a running strobe
-----------------------------------
+------------------------------------
 
 What failed: every bit was split between xc, which rises with in, and xd,
 which falls with it, so in either half of the strobe one of the two nodes
