@@ -306,8 +306,8 @@ item stands in signoff/pending.
        at the loaded codes; the injection bench runs in CI (V1); the
        timing-capacitor fault runs on the ilo's bench of seconds (P3).
      - CPU time a bench and corner in the README. The CI run of commit
-       075bb41, with the three faults, took about 106 CPU-minutes and
-       23.6 minutes on 8 cores.
+       e8213ff, with the three faults, took about 120 CPU-minutes and
+       25.8 minutes on 8 cores.
    * - W2
      - Circuit faults patching the ilo schematic would not reach an
        extracted ilo.
@@ -358,7 +358,7 @@ item stands in signoff/pending.
        the room.
      - Rows lock_range, lock_range_stretch, lock_range_max and
        centring_transistors in the sign-off report of every CI run since
-       commit a7421db, at tt, ss and ff, the last that of commit 075bb41.
+       commit a7421db, at tt, ss and ff, the last that of commit e8213ff.
    * - V2
      - The fallback loop runs at 0.35 to 0.83 MHz, so the oscillator's
        flicker-shaped noise gives 63 to 90 ps in fallback against 25.
@@ -366,7 +366,7 @@ item stands in signoff/pending.
      - The clk_det front end drives prop, the late decision retimed on
        clk_det, straight to the ilo's proportional tails in the PLL stages,
        and the proportional path through the synchronisers is off while it
-       runs (P1). The tail went to 1/432 of the fine tail (prop step 0.049
+       runs (P1). The tail went to 1/432 of the fine tail (prop step 0.046
        to 0.070 %), tracking Ki to 4. The bandwidth goes as the prop step
        times the detection rate, so it spreads by about 1.7 over corners and
        clocks against the 1.33 that a 1.5 to 2 MHz window allows; the
@@ -374,8 +374,8 @@ item stands in signoff/pending.
        2 MHz brings under 25 ps at ss (loop failure notes 31 to 34).
      - Rows bandwidth_fallback (met, 1.14 to 1.91 MHz, of which four of
        the nine sets lie below the plan's 1.5 MHz) and jitter_fallback
-       (23.5 to 35.5 ps), model bench at tt, ss and ff on the cells of the
-       prop merge; signoff/pending, jitter_fallback and
+       (28.5 to 35.5 ps), model bench at tt, ss and ff in the CI run of
+       commit e8213ff; signoff/pending, jitter_fallback and
        fallback_bandwidth_floor.
    * - V3
      - The core's flicker puts the phase noise near -80 dBc/Hz at 1 MHz
@@ -388,7 +388,11 @@ item stands in signoff/pending.
        total (ilo failure notes 16 to 19). The pull-ups went to 0.26 um for
        the I/Q error (V5), and the bias lines were rebuilt (P5).
      - The model bench's phase noise at 1 MHz by source (printed for each
-       frequency set) and row jitter_injection at every corner.
+       frequency set) and row jitter_injection at every corner: 7.87, 8.28
+       and 6.71 ps at tt, ss and ff in the CI run of commit e8213ff. The
+       14.2 ps at ss before came from the drift scenario, whose offset left
+       the oscillator near the edge of its locking range at 1.2 GHz (5.2 MHz
+       of lock bandwidth, 13.6 MHz with the matched paths of P4).
    * - V4
      - The estimate took 197 nV/sqrt(Hz) on v_band from the whole block's
        .noise, against 63.5 from bias_dac alone.

@@ -280,7 +280,7 @@ nearest the lock (132 at tt). The same delays then gave a held tail of 8775
 cycles from 2.7 us (model with tt4's fit, settling run alone).
 
 14 clk_det delay of the settling run
------------------------------------
+------------------------------------
 
 clk_det leaves the detector 31 ps before clk_sa rises (tt4), so the delay
 from the latest clk_sa edge to clk_det came out as a whole detection period

@@ -194,7 +194,7 @@ The slowest rate of the runaway also gives the edge itself. Beyond the edge
 the phase moves 180 (d - g) output degrees a cycle, where d is the run's
 relative detuning 2 f_free / f_ref - 1 and g the pull, which depends on the
 phase. At its slowest the phase passes the largest pull, which is the edge,
-so the side of the locking range is |d| less the slowest rate over 180. The
+so the side of the locking range is the magnitude of d less the slowest rate over 180. The
 free-running frequency is measured right after each runaway, with injection
 off at the same code, over 6 output cycles. The last locking code follows
 from a line through the two free-running points. The fine step grows with

@@ -144,14 +144,14 @@ The sets of the model bench's last sign-off run at tt are summarised below
 (schematic, injector's tail at a third, leaf netlists of 09:37,
 build/model_f/final3_tt).
 
-======================  ============  ============  ============
-key                     0.8 GHz       1.0 GHz       1.2 GHz
-======================  ============  ============  ============
-band, fine              9, 128        18, 128       24, 128
-f_free                  0.3943 GHz    0.4999 GHz    0.6024 GHz
-band_ratio              1.0271        1.0298        1.0343
-lock range              +1.55 / -1.43 +1.33 / -1.19 +1.16 / -0.96
-======================  ============  ============  ============
+======================  ==============  ==============  ==============
+key                     0.8 GHz         1.0 GHz         1.2 GHz
+======================  ==============  ==============  ==============
+band, fine              9, 128          18, 128         24, 128
+f_free                  0.3943 GHz      0.4999 GHz      0.6024 GHz
+band_ratio              1.0271          1.0298          1.0343
+lock range              +1.55 / -1.43   +1.33 / -1.19   +1.16 / -0.96
+======================  ==============  ==============  ==============
 
 The settings shared by the three sets are a fine step of 4.50e-4, settle_fine_s
 2.7 ns, settle_band_s 110 ns, pins to div_ref 533 ps, div8 231 ps, tap 295 ps

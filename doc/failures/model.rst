@@ -357,7 +357,7 @@ third as large, since the injector's tail was cut to a third, and the
 model was not run over this span.
 
 12. Oscillator stopped in the path run at ff and 125 C
------------------------------------------------------
+------------------------------------------------------
 
 The model bench at ff stopped in its path run at 125 C (ff process,
 1.26 V). It ran the oscillator at band 20, fine 128, the codes its survey

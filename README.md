@@ -22,7 +22,7 @@ The design calibrates itself in the model and locks on transistors: the sequence
 
 ### 2.1 Rows judged in CI
 
-The table lists the rows judged by the sign-off configurations and their figures on the cells of commit 814ea3b, each bench run by hand at one corner (`signoff sim` for tuning, quadrature, fallback and ilo_alone, the make targets `injection`, `model-bench` and `loop` for the others, which run the same scripts outside signoff). The loop at tt comes from `make loop` on a copy of those cells; the loop at ss and ff ran with the pseudo-transient of loop failure note 30 skipped, which those corners do not reach because their stepping converges. The CI run of section 2.3 judged the same rows again.
+The table lists the rows judged by the sign-off configurations and their figures in the CI run of commit e8213ff on a fresh clone (`.ci/run`, section 2.4), where every bench ran under `signoff run` at tt, ss and ff. Model rows are the worst of 0.8, 1.0 and 1.2 GHz.
 
 | row | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -32,34 +32,37 @@ The table lists the rows judged by the sign-off configurations and their figures
 | fine_step_min | 0.0382 % | 0.0380 % | 0.0375 % | at least 0.03 % | tuning bench, schematic |
 | fine_step_max | 0.0524 % | 0.0517 % | 0.0508 % | at most 0.06 % | tuning bench, schematic |
 | fine_range | 11.52 % | 11.31 % | 11.29 % | at least 10 % | tuning bench, schematic |
+| proportional step of prop, bands 0, 15 and 31 | 0.067, 0.062, 0.049 % | 0.068, 0.062, 0.051 % | 0.070, 0.064, 0.046 % | (no row) | tuning bench, schematic |
 | lock_range, smaller side | 1.86 % | 1.60 % | 1.80 % | at least 1.0 % (2.0 % stretch, missed) | injection bench, schematic, injector tail 0.4 of ibias_inj |
 | lock_range_max, larger side | 2.06 % | 1.97 % | 1.99 % | at most 2.5 % | injection bench, schematic |
 | centring_transistors | +0.11 % | +0.08 % | +0.11 % | within 0.5 % | injection bench, schematic |
-| pin amplitude of the forwarded clock | 199.9 to 200.0 mV | 199.9 to 200.0 mV | 199.9 to 200.0 mV | 200 mV peak-to-peak differential | injection bench, source set from the corner's termination, schematic |
-| model_lock_range | 1.75 % | 1.37 % | 1.60 % | at least 1.0 % | model bench, model on schematic block runs |
-| centring | 0.078 % | 0.138 % | 0.050 % | within 0.5 % | model bench with the logic |
-| drift_centring | 0.880 % (missed) | 1.409 % (missed) | 1.002 % (missed) | within 0.5 % | model bench with the logic, path delays from runs at -40 and 125 C |
-| jitter_injection | 7.34 ps | 14.2 ps (missed) | 6.88 ps | at most 10 ps | model bench: ISF and .noise estimate, v_band and v_fine taken together, plus the model's dither |
-| jitter_fallback | 60.0 ps (missed) | 68.7 ps (missed) | 62.2 ps (missed) | at most 25 ps | model bench: ISF and .noise estimate plus the model's dither |
-| bandwidth_fallback | 0.61 MHz | 0.65 MHz | 0.81 MHz | at most 2 MHz | model bench with the logic |
-| bandwidth_tracking | 0.071 MHz | 0.190 MHz | 0.079 MHz | at most 2 MHz | model bench with the logic |
-| loss_flag | 4.63 | 5.20 | 4.01 | at most 8 divided cycles | model bench with the logic |
-| holdover | 0.104 % | 0.136 % | 0.075 % | at most 1 % | model bench with the logic |
-| cold_start | 17.7 us | 18.0 us | 18.7 us | at most 20 us | model bench with the logic |
+| model_lock_range | 1.76 % | 1.36 % | 1.59 % | at least 1.0 % | model bench, model on schematic block runs |
+| centring | 0.167 % | 0.140 % | 0.100 % | within 0.5 % | model bench with the logic |
+| drift_centring | 0.718 % (missed) | 1.119 % (missed) | 0.934 % (missed) | within 0.5 % | model bench with the logic, path delays from runs at -40 and 125 C |
+| jitter_injection | 7.87 ps | 8.28 ps | 6.71 ps | at most 10 ps | model bench: ISF and .noise estimate, v_band and v_fine taken together, plus the model's dither |
+| jitter_fallback | 32.4 ps (missed) | 35.5 ps (missed) | 28.5 ps (missed) | at most 25 ps | model bench: ISF and .noise estimate plus the model's dither, prop driven from the logic |
+| bandwidth_fallback | 1.68 MHz | 1.55 MHz | 1.91 MHz | at most 2 MHz (1.5 MHz floor of the plan missed at 0.8 GHz and at ss 1.0 GHz) | model bench with the logic |
+| bandwidth_tracking | 0.058 MHz | 0.101 MHz | 0.077 MHz | at most 2 MHz | model bench with the logic |
+| loss_flag | 4.62 | 5.20 | 4.29 | at most 8 divided cycles | model bench with the logic |
+| holdover, worst of a loss after centring and after the drift ramp | 0.71 % | 1.11 % (missed) | 0.99 % | at most 1 % | model bench with the logic |
+| cold_start | 18.6 us | 18.6 us | 19.2 us | at most 20 us | model bench with the logic, band waits of 12 strobes |
 | iq_error, worst of 20 mismatch samples | 4.59 deg (missed, 2 of 20) | | | at most 4 deg | quadrature bench, 0.4 and 0.6 GHz outputs, schematic |
 | duty_low, duty_high, 20 mismatch samples | 47.40 to 49.95 % | | | 47 to 53 % | quadrature bench, schematic |
-| fallback_lock | 9486 | 8819 | 9268 | at least 200 cycles | fallback bench: settling run with blocks fitted at the corner |
-| fallback_count, fallback_sign | 0, 0 of 10 | 0, 0 of 10 | 0, 0 of 10 | 0 | fallback bench: ten detections early and ten late on transistors, schematic |
+| fallback_lock | 10003 | 9688 | 10298 | at least 200 cycles | fallback bench: settling run with blocks fitted at the corner, prop from the logic |
+| fallback_count, fallback_sign | 0, 0 of 10 | 0, 0 of 10 | 0, 0 of 10 | 0 | fallback bench: ten detections early and ten late on transistors, prop retimed by kit cells, schematic |
 | lock_typical, lock: forwarded-clock cycles held within 5 deg | 266 | 258 | 265 | at least 200 | loop bench: whole transistor loop with the logic in d_cosim, 1.2 GHz, started through start entry 2 at the loaded codes, schematic |
 | half_period: shortest output half period | 48.4 % | 48.4 % | 48.3 % | at least 40 % | loop bench, schematic |
-| power_analog: analog blocks locked at 1.2 GHz | 5.65 mW | 5.14 mW | 6.72 mW | at most 12 mW at tt | loop bench, schematic |
-| model_agreement: rms model minus transistor phase after the start step | 1.72 % | 2.13 % | 3.62 % | at most 20 % | loop bench, model against the schematic loop |
-| start error against the final phase | 60.7 deg | 61.5 deg | 59.9 deg | 60 +-15 deg asked of the bench | loop bench, schematic |
-| logic_bench, logic_cases | 0 failures in 18 cases | | | 0 failures, 3 cases or more | logic bench, model around the logic (synthetic typical set), once |
+| power_analog: analog blocks locked at 1.2 GHz | 5.72 mW | 5.16 mW | 6.83 mW | at most 12 mW at tt | loop bench, schematic |
+| model_agreement: rms model minus transistor phase after the start step | 1.97 % | 2.00 % | 3.50 % | at most 20 % | loop bench, model against the schematic loop |
+| start error against the final phase | 60.7 deg | 61.4 deg | 59.9 deg | 60 +-15 deg asked of the bench | loop bench, schematic |
+| pin amplitude of the forwarded clock | 199.9 mV | 199.9 mV | 199.9 mV | 200 mV peak-to-peak differential | loop and injection benches, source set from the corner's termination |
+| logic_bench, logic_cases | 0 failures in 21 cases | | | 0 failures, 3 cases or more | logic bench, model around the logic (synthetic typical set), once |
 | reset_unknowns | 0 bits | | | 0 | Icarus reset test, once |
 | ilo_top_frequency (schematic) | 1.92 GHz | 1.39 GHz | 2.68 GHz | at least 0.60 GHz | signoff/ilo.toml, bench ilo_alone, schematic |
 
 The faults are the loss threshold doubled in the logic, which the logic bench catches, the injector's drains on one stage, which the model bench catches on row model_lock_range, and, in signoff/ilo.toml, the timing capacitors entered as 55 um squares, which the ilo_alone bench catches on row ilo_top_frequency.
+
+The jitter with injection is worked out at the end of the drift scenario's temperature ramp, where the tracked code carries whatever the paths' drift leaves. Before the strobe path was matched more closely, that offset put the oscillator near the edge of its locking range at ss and 1.2 GHz, so the lock's bandwidth fell to 5.2 MHz and the jitter rose to 14.8 ps (make model-bench at ss on commit 60c3dbe); with the present paths the bandwidth there is 13.6 MHz (the CI run above).
 
 ### 2.2 Figures from runs outside CI
 
@@ -69,18 +72,19 @@ The benches below run by hand (make targets in section 3), because they are stud
 |---|---|---|---|
 | frequency at band 16, fine 128 at -40, 27 and 125 C | 0.566, 0.515, 0.548 GHz at tt; 0.397, 0.362, 0.364 at ss; 0.781, 0.728, 0.770 at ff | within the 12 % fine range | benches/bias_dac/bias_dac_ilo.py --temp, schematic |
 | tuning at the four crossings, band 0 fine 0 to band 31 fine 255 | 0.180 to 0.800 GHz slow and cold, 0.314 to 1.212 fast and hot at 1.14 V, 0.259 to 1.133 mos ff with wcs passives, 0.226 to 1.033 mos ss with bcs passives | 0.4 to 0.6 GHz covered | benches/crossings/crossings.py (make crossings), schematic |
-| tap path against strobe path, -40 to 125 C | +58 ps at tt, +146 at ss, +95 at ff | about 20 ps for drift_centring | benches/outpath/path_drift.py (make path-drift), schematic |
-| delay_trim range and largest step | 1854, 2285 and 1477 ps, 8.6, 11.7 and 6.3 ps at tt, ss and ff | 1.4 ns at ff, 12 ps at ss | delay_trim bench, schematic |
+| tap path against strobe path, -40 to 125 C | +55.6 ps at tt, +106.1 at ss, +96.1 at ff at trim 0; +30.0, +95.6 and +57.2 ps at the half-period code | about 20 ps for drift_centring (missed, signoff/pending) | benches/outpath/path_drift.py (make path-drift) on the delay_trim of commit e378ec1, schematic, delay_trim failure note 12 |
+| delay_trim range and largest step | 1458 ps at ff, 10.57 ps at ss (2355 ps range at ss) | 1.4 ns at ff, 12 ps at ss | delay_trim bench (make delay-trim) on commit e378ec1, schematic; tt not run on this cell |
+| trim writes on a running strobe, each bit both ways in both halves | 97 div_ref, 97 strobe and 97 clk_det edges over 32 writes, edges within +0.86 and -0.87 ps of their settled times at ss; 97 of each within +1.7 and -1.8 ps at tt, ss and ff on the latched cell before its comparator change | no extra or missing edge, no late edge | benches/delay_trim/trim_write.py (make trim-write), schematic, delay_trim failure notes 10 and 12 |
 | quad_converter input offset | 2.6 to 2.8 ps rms | | converter bench, 40 converters at each of two seeds, tt, schematic |
-| band settling to 0.1 % of frequency, slowest step | 72 ns at tt, 106 at ss, 55 at ff on the filtered bias (ss on the final chain, tt and ff on the chain before its PMOS stages went to 3 um) | the band waits, 200 and 107 ns at a 1.2 GHz clock, held at ss by 1 ns (signoff/pending band_wait) | benches/bias_dac/band_settle.py (make band-settle), schematic, bias_dac failure notes 24 and 26 |
+| band settling to 0.1 % of frequency, slowest step | 74 ns at tt, 104 at ss, 62 at ff | the band waits, now 12 strobes (160 ns at a 1.2 GHz clock) after any band write | benches/bias_dac/band_settle.py (make band-settle) on the cells of commit 8f22b8a, schematic, 16.5 CPU-minutes a corner; logic failure note 24 |
 | fine settling to half an LSB, code 129 to 0 | 5.85 ns at tt, 22.8 at ss, 3.60 at ff; 3.8 to 24.6 ns at the four crossings on the bias before its filter | 12 ns planned (missed at ss and fast, hot, low supply); the fine wait is 27 ns | benches/bias_dac/bias_dac_settle.py, schematic |
 | receiver gain into the injector at 1.2 GHz, four crossings | 3.20 slow and cold, 2.41 fast and hot at 1.14 V, 3.69 and 3.72 passives against transistors | 3 planned (missed fast and hot at low supply) | benches/injection/crossings.py, schematic; ref_cmos toggled on every cycle with injection off |
 | injector tail headroom (Vds - Vdsat) | 0.219 V at tt, 0.149 at ss, 0.292 at ff (injector tail at 0.3 of ibias_inj) | above 0 | review bench r4_operating_point (make review, in CI), schematic |
 | injected 2f current reaching the steering pair | 0.55 at 0.8 GHz, 0.57 at 1.2 GHz, tt (injector tail at 0.3 of ibias_inj) | at least 0.5 | review bench r5_current_division (make review, in CI), schematic |
 | free-running phase noise at 0.6 GHz, 1 MHz offset | -82.5 dBc/Hz at tt, -81.1 at ss, -83.2 at ff; flicker corner 11, 12.4 and 10 MHz; bias lines -82.7, -81.3 and -83.4, every core source -99 or lower | -86 planned (missed, signoff/pending phase_noise) | model bench (make model-bench) on the cells of commit 814ea3b, 1.2 GHz set, schematic block runs |
-| proportional step of prop at fine 128, bands 0, 15 and 31 | 0.0275, 0.0245, 0.0192 % at tt; 0.0293, 0.0253, 0.0199 % at ss; 0.0287, 0.0253, 0.0185 % at ff; settled to 10 % in the first cycle after the edge | near 0.02 %, half a fine LSB | tuning bench (make tuning) on the cells of commit 95c39da, schematic, ilo failure note 20; prop rests low until the logic drives it |
+| proportional step of prop at fine 128, bands 0, 15 and 31 | 0.0674, 0.0617, 0.0494 % at tt; settled to 0.965 of the step in the first cycle after the edge | sets the fallback bandwidth (loop failure notes 31 and 32) | tuning bench (make tuning) on commit 7bcc301, schematic, proportional tail at 1/432 of the fine tail |
 | bias_dac start-up and power | 440, 670 and 297 ns at tt, ss and ff; 0.560 mW at the tt 1.2 GHz codes | 0.5 us (missed at ss, signoff/pending bias_startup); 0.6 mW at tt | benches/bias_dac/bias_dac_settle.py and bias_dac_dc.py, schematic, bias_dac failure note 26 |
-| logic synthesis | 5,291 cells (593 flip-flops) | | Yosys generic synthesis of sunquad_ctrl |
+| logic synthesis | 5,500 cells (640 flip-flops) | | Yosys generic synthesis of sunquad_ctrl (make -C benches/logic synth) on commit e8213ff |
 
 The tuning curves (`benches/tuning/plot_tuning.py` on the tuning bench's runs at tt, ss and ff in the CI run of commit 74f9314, schematic) show the frequency against the fine code in bands 0, 15 and 31.
 
@@ -115,23 +119,25 @@ The same six runs on the delay_trim before its latched rework (commit 2b028f2) g
 
 ### 2.4 CPU time
 
-The table gives each bench's CPU time a corner on one ngspice thread, as the bench prints it, from the CI run of commit 075bb41 on a fresh clone on this machine (8 cores).
+The table gives each bench's CPU time a corner on one ngspice thread, as the bench prints it, from the CI run of commit e8213ff on a fresh clone on this machine (8 cores).
 
 | bench | CPU-minutes a corner | in CI |
 |---|---|---|
-| tuning (with the proportional-tail runs) | 3.5 at tt, 3.7 at ss, 3.7 at ff | yes |
-| injection (ngspice alone) | 6.6 at tt, 6.0 at ss, 6.8 at ff | yes |
-| quadrature | 7.6 for the 20 samples at tt | yes |
-| model (block runs and the model with the logic) | 4.3 at tt, 4.2 at ss, 4.3 at ff | yes |
-| loop | 9.5 at tt, 7.3 at ss, 10.0 at ff | yes |
-| fallback | 3.5 at tt, 3.4 at ss, 4.1 at ff | yes |
-| logic (reset test and cocotb bench) | 0.4, once (by hand, commit a7421db) | yes |
+| tuning (with the proportional-tail runs) | 3.5 at tt, 3.5 at ss, 3.7 at ff | yes |
+| injection (ngspice alone) | 6.3 at tt, 5.7 at ss, 6.7 at ff | yes |
+| quadrature | 7.1 for the 20 samples at tt | yes |
+| model (block runs and the model with the logic) | 5.0 at tt, 4.9 at ss, 4.9 at ff | yes |
+| loop | 11.6 at tt, 9.0 at ss, 11.9 at ff | yes |
+| fallback | 5.2 at tt, 5.1 at ss, 6.4 at ff | yes |
+| logic (reset test and cocotb bench) | 0.6, once (by hand, commit 7bcc301) | yes |
 | ilo_alone | 0.4 at tt (by hand, commit a7421db) | yes (signoff/ilo.toml) |
-| fault injector_drains (model bench) | 3.7 at tt, 3.7 at ss, 4.2 at ff | yes |
+| fault injector_drains (model bench) | 4.1 at tt, 4.3 at ss, 4.0 at ff | yes |
 | faults loss_threshold and timing_capacitor | the logic bench once and the ilo_alone bench at three corners | yes |
 | review benches (make -j5 review) | about 3 in all, five runs side by side | yes |
+| band_settle, by hand | 16.5 a corner | no |
+| trim_write, by hand | 8 to 10 a corner | no |
 
-The whole `.ci/run` of commit 075bb41 on a fresh clone with an empty HOME took 23.6 minutes on this machine (8 cores), and the benches' own figures above add up to about 106 CPU-minutes with the set-up, quick tests and review benches. On a 2-core machine that comes to 53 minutes of wall time at least, within the 120 at which CI stops and the 200 CPU-minutes allowed.
+The latched delay_trim and the switching of prop added about 2 CPU-minutes a corner to the loop and fallback benches. The whole `.ci/run` of commit e8213ff on a fresh clone with an empty HOME took 25.8 minutes on this machine (8 cores), and the benches' own figures above add up to about 120 CPU-minutes with the set-up, quick tests and review benches. On a 2-core machine that comes to about 60 minutes of wall time, within the 120 at which CI stops and the 200 CPU-minutes allowed.
 
 ## 3 Using the project
 
