@@ -263,9 +263,9 @@ item stands in signoff/pending.
        and 8 after a step of one or two bands. The tail bias rework cut the
        feed to 3.8 to 9.3 uA, and the slowest band step settled in 230,
        336 and 166 ns at tt, ss and ff. The filtered reference with the
-       chain at three times the current brings that to 72, 106 and 55 ns,
-       which the waits hold at a 1.2 GHz forwarded clock, at ss by 1 ns
-       (V9, P2, signoff/pending, band_wait).
+       chain at three times the current brings that to 74, 104 and 62 ns
+       on the cells as they stand, and both waits are now 12 strobes
+       (160 ns at a 1.2 GHz forwarded clock, V9, P2).
      - benches/bias_dac/band_settle.py and benches/tuning/settling.py
        (make band-settle, make settling; bias_dac failure note 20), and the
        model's settle_band_s from the model bench's block runs.
@@ -544,9 +544,11 @@ item stands in signoff/pending.
      - The filter sits at the gate of the chain's feed device (about
        3 MOhm and 4 pF, 13 kHz), bypassed by a self-timed switch for the
        first 480 ns; the chain was rebuilt at three times the current, and
-       the slowest band step now settles in 72, 160 and 55 ns at tt, ss and
-       ff against 230, 336 and 166 (bias_dac failure notes 22 to 24).
-     - benches/bias_dac/band_settle.py at tt, ss and ff; row cold_start.
+       the slowest band step now settles in 74, 104 and 62 ns at tt, ss and
+       ff against 230, 336 and 166 (bias_dac failure notes 22 to 24; make
+       band-settle on the cells of commit 8f22b8a, schematic).
+     - benches/bias_dac/band_settle.py at tt, ss and ff; row cold_start,
+       18.6, 18.6 and 19.2 us in the CI run of commit e8213ff.
    * - P3
      - The timing-capacitor fault made the cell faster, which a row with a
        floor cannot catch.

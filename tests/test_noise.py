@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -230,11 +229,58 @@ def test_mode_jitter_rejects_garbled_input():
 # ngspice noise output
 # ----------------------------------------------------------------------------
 
-CASES = Path(__file__).resolve().parent / "cases"
+# ngspice's ASCII noise output for two devices, three frequencies
+NOISE_RAW = """\
+Title: two devices held at one operating point
+Date: written for the noise tests
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 7
+No. Points: 3
+Variables:
+	0	frequency	frequency grid=3
+	1	inoise_spectrum	voltage-density
+	2	onoise_n.xilo.xmband_i.nsg13_lv_nmos	voltage-density
+	3	onoise_n.xilo.xmband_i.nsg13_lv_nmos_flicker	voltage-density
+	4	onoise_n.xilo.xmband_i.nsg13_lv_nmos_flicker	voltage-density
+	5	onoise_rprobe_v_band	voltage-density
+	6	onoise_spectrum	voltage-density
+Values:
+ 0	1.000000000000000e+05
+	1.0e+00
+	3.0e-11
+	2.9e-11
+	2.9e-11
+	4.0e-12
+	3.1e-11
+
+ 1	1.000000000000000e+07
+	1.0e+00
+	5.0e-12
+	3.0e-12
+	3.0e-12
+	4.0e-12
+	6.4e-12
+
+ 2	1.000000000000000e+09
+	1.0e+00
+	4.0e-12
+	3.0e-13
+	3.0e-13
+	4.0e-12
+	5.7e-12
+"""
 
 
-def test_device_densities_keep_totals_only():
-    data = noise.read_raw(CASES / "noise_contributions.raw")
+@pytest.fixture
+def noise_raw(tmp_path):
+    path = tmp_path / "noise_contributions.raw"
+    path.write_text(NOISE_RAW)
+    return path
+
+
+def test_device_densities_keep_totals_only(noise_raw):
+    data = noise.read_raw(noise_raw)
     devices = noise.device_densities(data, (1e5, 1e9))
     assert sorted(devices) == ["rprobe_v_band", "xilo.xmband_i.nsg13_lv_nmos"]
     assert devices["xilo.xmband_i.nsg13_lv_nmos"] == pytest.approx([9e-22, 1.6e-23])
@@ -251,14 +297,14 @@ def test_white_and_flicker_of_two_densities():
         noise.white_and_flicker(1e-23, 1e-23, 1e9, 1e5)
 
 
-def test_device_densities_need_the_asked_offsets():
-    data = noise.read_raw(CASES / "noise_contributions.raw")
+def test_device_densities_need_the_asked_offsets(noise_raw):
+    data = noise.read_raw(noise_raw)
     with pytest.raises(MeasurementError):
         noise.device_densities(data, (1e6,))
 
 
 def test_read_raw_rejects_garbled_files(tmp_path):
-    text = (CASES / "noise_contributions.raw").read_text()
+    text = NOISE_RAW
     with pytest.raises(MeasurementError):
         noise.read_raw(tmp_path / "missing.raw")
     cut = tmp_path / "cut.raw"

@@ -72,7 +72,7 @@ The benches below run by hand (make targets in section 3), because they are stud
 |---|---|---|---|
 | frequency at band 16, fine 128 at -40, 27 and 125 C | 0.566, 0.515, 0.548 GHz at tt; 0.397, 0.362, 0.364 at ss; 0.781, 0.728, 0.770 at ff | within the 12 % fine range | benches/bias_dac/bias_dac_ilo.py --temp, schematic |
 | tuning at the four crossings, band 0 fine 0 to band 31 fine 255 | 0.180 to 0.800 GHz slow and cold, 0.314 to 1.212 fast and hot at 1.14 V, 0.259 to 1.133 mos ff with wcs passives, 0.226 to 1.033 mos ss with bcs passives | 0.4 to 0.6 GHz covered | benches/crossings/crossings.py (make crossings), schematic |
-| tap path against strobe path, -40 to 125 C | +55.6 ps at tt, +106.1 at ss, +96.1 at ff at trim 0; +30.0, +95.6 and +57.2 ps at the half-period code | about 20 ps for drift_centring (missed, signoff/pending) | benches/outpath/path_drift.py (make path-drift) on the delay_trim of commit e378ec1, schematic, delay_trim failure note 12 |
+| tap path against strobe path, -40 to 125 C | +55.6 ps at tt, +106.1 at ss, +96.1 at ff at trim 0; +30.0, +95.6 and +57.2 ps at the half-period code; delay_trim's trimmed part alone +27.7, +6.7 and +37.6 ps (about 10 ps planned, signoff/pending trim_drift) | about 20 ps for drift_centring (missed, signoff/pending) | benches/outpath/path_drift.py (make path-drift) on the delay_trim of commit e378ec1, schematic, delay_trim failure note 12 |
 | delay_trim range and largest step | 1458 ps at ff, 10.57 ps at ss (2355 ps range at ss) | 1.4 ns at ff, 12 ps at ss | delay_trim bench (make delay-trim) on commit e378ec1, schematic; tt not run on this cell |
 | trim writes on a running strobe, each bit both ways in both halves | 97 div_ref, 97 strobe and 97 clk_det edges over 32 writes, edges within +0.86 and -0.87 ps of their settled times at ss; 97 of each within +1.7 and -1.8 ps at tt, ss and ff on the latched cell before its comparator change | no extra or missing edge, no late edge | benches/delay_trim/trim_write.py (make trim-write), schematic, delay_trim failure notes 10 and 12 |
 | quad_converter input offset | 2.6 to 2.8 ps rms | | converter bench, 40 converters at each of two seeds, tt, schematic |
