@@ -286,6 +286,34 @@ def ramp(model, name, start, stop, begin, end, steps=200):
                  lambda model, value=value: setattr(model, name, value))
 
 
+def path_shifts(params, end):
+    """Strobe and tap shifts of the drift scenario's cold or hot end."""
+    drift = params["drift"]
+    strobe = params["delay_div16_s"] + params["delay_trim_s"][128]
+    return drift[f"strobe_{end}_s"] - strobe, drift[f"tap_{end}_s"] - params["delay_tap_s"]
+
+
+def ramp_paths(model, params, duration):
+    """Ramp both path shifts from where they stand to the hot end's."""
+    strobe, tap = path_shifts(params, "hot")
+    begin = model.t
+    ramp(model, "strobe_shift", model.strobe_shift, strobe, begin, begin + duration)
+    ramp(model, "tap_shift", model.tap_shift, tap, begin, begin + duration)
+    return begin
+
+
+async def holdover_error_pct(loop, duration=10e-6):
+    """Loss flag, then the largest frequency error over the holdover, signed."""
+    cycles = await loss_flag_cycles(loop)
+    model = loop.model
+    lost = model.t
+    await loop.run(duration)
+    nominal = model.reference.f_ref / 2
+    errors = [100 * (frequency / nominal - 1)
+              for time, frequency in zip(model.probe_time, model.probe_frequency) if time >= lost]
+    return cycles, max(errors, key=abs)
+
+
 def output_slips(model, since):
     errors = [error for time, error in zip(model.probe_time, model.probe_error) if time >= since]
     return count_slips(errors) if len(errors) > 1 else 0

@@ -122,12 +122,8 @@ async def nominal_at(dut, f_ref, params):
     await loop.run(DITHER_TIME)
     record(f_ref, dither_injection_ps=dither_ps(model, begin))
 
-    f_out = f_ref / 2
-    record(f_ref, loss_flag_tracking=await cosim.loss_flag_cycles(loop))
-    lost = model.t
-    await loop.run(10e-6)
-    _, _, frequency = probes_since(model, lost)
-    record(f_ref, holdover_error_pct=float(np.max(np.abs(100 * (frequency / f_out - 1)))))
+    cycles, error = await cosim.holdover_error_pct(loop)
+    record(f_ref, loss_flag_tracking=cycles, holdover_error_pct=abs(error))
 
 
 # ----------------------------------------------------------------------------
@@ -145,21 +141,14 @@ async def drift(dut):
 
 async def track_through_ramp(dut, f_ref, params, seed):
     """Track from the cold end's path delays through a 30 us ramp to the hot end's."""
-    drift = params["drift"]
-    strobe = params["delay_div16_s"] + params["delay_trim_s"][128]
     loop = await cosim.start_loop(dut, params, seed, noise=False)
     model = loop.model
-    model.strobe_shift = drift["strobe_cold_s"] - strobe
-    model.tap_shift = drift["tap_cold_s"] - params["delay_tap_s"]
+    model.strobe_shift, model.tap_shift = cosim.path_shifts(params, "cold")
     lock_time, _ = await cosim.run_to_track(loop, COLD_START_LIMIT, settle=1e-6)
     if math.isinf(lock_time):
         raise FigureError(f"no tracking at the cold end's delays, {f_ref / 1e9:.2f} GHz")
 
-    begin = model.t
-    cosim.ramp(model, "strobe_shift", model.strobe_shift, drift["strobe_hot_s"] - strobe,
-               begin, begin + 30e-6)
-    cosim.ramp(model, "tap_shift", model.tap_shift, drift["tap_hot_s"] - params["delay_tap_s"],
-               begin, begin + 30e-6)
+    cosim.ramp_paths(model, params, 30e-6)
     await loop.run(34e-6)
     return loop
 
@@ -202,15 +191,11 @@ async def holdover_drift(dut):
 async def holdover_drift_at(dut, f_ref, params):
     """Reference lost after the drift scenario's ramp; the row takes the worse case."""
     loop = await track_through_ramp(dut, f_ref, params, seed_of(f_ref, 5000))
-    model = loop.model
     if not cosim.tracking(loop):
         raise FigureError(f"tracking lost during the ramp at {f_ref / 1e9:.2f} GHz")
 
-    await cosim.loss_flag_cycles(loop)
-    lost = model.t
-    await loop.run(10e-6)
-    _, _, frequency = probes_since(model, lost)
-    error = float(np.max(np.abs(100 * (frequency / (f_ref / 2) - 1))))
+    _, error = await cosim.holdover_error_pct(loop)
+    error = abs(error)
 
     # A centred case that gave no figure leaves the row without one
     path = Path(os.environ["SUNQUAD_MODEL_RESULTS"])

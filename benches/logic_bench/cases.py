@@ -229,29 +229,16 @@ async def holdover_after_path_ramp(dut):
     # to the hot end over 30 us, then the reference is lost
     f_ref = 1.0e9
     params = synthetic(f_ref)
-    drift = params["drift"]
-    strobe = params["delay_div16_s"] + params["delay_trim_s"][128]
     loop = await start(dut, f_ref, 53, params)
     model = loop.model
-    model.strobe_shift = drift["strobe_cold_s"] - strobe
-    model.tap_shift = drift["tap_cold_s"] - params["delay_tap_s"]
+    model.strobe_shift, model.tap_shift = cosim.path_shifts(params, "cold")
     lock_time, _ = await cold_start(loop, settle=1e-6)
 
-    begin = model.t
-    cosim.ramp(model, "strobe_shift", model.strobe_shift, drift["strobe_hot_s"] - strobe,
-               begin, begin + 30e-6)
-    cosim.ramp(model, "tap_shift", model.tap_shift, drift["tap_hot_s"] - params["delay_tap_s"],
-               begin, begin + 30e-6)
+    begin = cosim.ramp_paths(model, params, 30e-6)
     await loop.run(34e-6)
     slips = cosim.output_slips(model, begin)
     followed = loop.state["locked"] == 1 and cosim.tracking(loop)
-    cycles = await cosim.loss_flag_cycles(loop)
-    lost = model.t
-    await loop.run(10e-6)
-    nominal = model.reference.f_ref / 2
-    errors = [100 * (frequency / nominal - 1)
-              for time, frequency in zip(model.probe_time, model.probe_frequency) if time >= lost]
-    worst = max(errors, key=abs)
+    cycles, worst = await cosim.holdover_error_pct(loop)
     passed = (lock_time <= COLD_START_LIMIT and abs(worst) <= HOLDOVER_LIMIT
               and cycles <= LOSS_LIMIT and loop.state["gate_en"] == 1 and slips == 0 and followed)
     report("holdover_after_path_ramp", passed,
@@ -280,13 +267,7 @@ async def holdover_case(dut, name, seed, fallback):
     await loop.run(duration + 5e-6)
     slips = cosim.output_slips(model, begin)
     followed = loop.state["locked"] == 1
-    cycles = await cosim.loss_flag_cycles(loop)
-    lost = model.t
-    await loop.run(10e-6)
-    nominal = model.reference.f_ref / 2
-    errors = [100 * (frequency / nominal - 1)
-              for time, frequency in zip(model.probe_time, model.probe_frequency) if time >= lost]
-    worst = max(errors, key=abs)
+    cycles, worst = await cosim.holdover_error_pct(loop)
     passed = (abs(worst) <= HOLDOVER_LIMIT and cycles <= LOSS_LIMIT and loop.state["gate_en"] == 1
               and slips == 0 and followed)
     report(name, passed, f"{slips} output slips and locked {int(followed)} after the drift, "
