@@ -22,7 +22,7 @@ The design calibrates itself in the model and locks on transistors: the sequence
 
 ### 2.1 Rows judged in CI
 
-The table lists the rows judged by the sign-off configurations and their figures in the CI run of commit e8213ff on a fresh clone (`.ci/run`, section 2.4), where every bench ran under `signoff run` at tt, ss and ff. Model rows are the worst of 0.8, 1.0 and 1.2 GHz.
+The table lists the rows judged by the sign-off configurations and their figures in the CI run of commit ce33938 on a fresh clone (`.ci/run`, section 2.4; the run of commit e8213ff gave the same values), where every bench ran under `signoff run` at tt, ss and ff. Model rows are the worst of 0.8, 1.0 and 1.2 GHz.
 
 | row | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -119,7 +119,7 @@ The same six runs on the delay_trim before its latched rework (commit 2b028f2) g
 
 ### 2.4 CPU time
 
-The table gives each bench's CPU time a corner on one ngspice thread, as the bench prints it, from the CI run of commit e8213ff on a fresh clone on this machine (8 cores).
+The table gives each bench's CPU time a corner on one ngspice thread, as the bench prints it, from the CI run of commit e8213ff on a fresh clone on this machine (8 cores); the run of commit ce33938 repeated every figure.
 
 | bench | CPU-minutes a corner | in CI |
 |---|---|---|
@@ -137,7 +137,7 @@ The table gives each bench's CPU time a corner on one ngspice thread, as the ben
 | band_settle, by hand | 16.5 a corner | no |
 | trim_write, by hand | 8 to 10 a corner | no |
 
-The latched delay_trim and the switching of prop added about 2 CPU-minutes a corner to the loop and fallback benches. The whole `.ci/run` of commit e8213ff on a fresh clone with an empty HOME took 25.8 minutes on this machine (8 cores), and the benches' own figures above add up to about 120 CPU-minutes with the set-up, quick tests and review benches. On a 2-core machine that comes to about 60 minutes of wall time, within the 120 at which CI stops and the 200 CPU-minutes allowed.
+The latched delay_trim and the switching of prop added about 2 CPU-minutes a corner to the loop and fallback benches. The whole `.ci/run` of commit ce33938 on a fresh clone with an empty HOME took 25.2 minutes (25.8 for commit e8213ff) on this machine (8 cores), and the benches' own figures above add up to about 120 CPU-minutes with the set-up, quick tests and review benches. On a 2-core machine that comes to about 60 minutes of wall time, within the 120 at which CI stops and the 200 CPU-minutes allowed.
 
 ## 3 Using the project
 
