@@ -14,8 +14,8 @@ CORNER   ?= tt
 FREF     ?=
 
 .PHONY: all netlists test signoff path-drift loop loop-behavioural review tuning tuning-plot settling \
-        band-settle injection fallback crossings model-bench blocks phase-noise-plot jitter-plot \
-        delay-trim trim-write clean
+        band-settle injection fallback crossings model-bench cold-start-sweep blocks phase-noise-plot \
+        jitter-plot delay-trim trim-write clean
 
 all: netlists
 
@@ -117,6 +117,9 @@ trim-write: netlists
 
 model-bench: netlists
 	$(PYTHON) model/bench.py --corner $(CORNER)
+
+cold-start-sweep: netlists
+	$(PYTHON) model/cold_start_sweep.py --corner $(CORNER)
 
 blocks: netlists
 	$(PYTHON) benches/jitter/block_runs.py --corner $(CORNER)

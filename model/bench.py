@@ -25,6 +25,10 @@ from sunquad import noise as kicks                               # noqa: E402
 from sunquad.measure import MeasurementError                     # noqa: E402
 
 F_REFS = (0.8e9, 1.0e9, 1.2e9)
+
+# Clocks whose output lies between two bands' fine-128 frequencies, run for
+# the cold start alone
+COLD_CLOCKS = {"tt": (0.84e9,)}
 BAND_LOW = 1e5
 BAND_HIGH = 1e8
 JITTER_MODES = {
@@ -41,12 +45,12 @@ class BenchFailure(SystemExit):
 # Corner and parameter sets
 # ----------------------------------------------------------------------------
 
-def corner_setup(corner):
+def corner_setup(corner, folder="model"):
     if os.environ.get("SIGNOFF_HEADER"):
         run = Path(os.environ["SIGNOFF_DIR"])
         return (os.environ.get("SIGNOFF_CORNER", corner), run, Path(os.environ["SIGNOFF_HEADER"]),
                 Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
-    run = ROOT / "build" / "model" / corner
+    run = ROOT / "build" / folder / corner
     run.mkdir(parents=True, exist_ok=True)
     header = run / "header.spice"
     header.write_text(subprocess.run([sys.executable, str(ROOT / "scripts/corner_header.py"),
@@ -61,16 +65,20 @@ def corner_setup(corner):
     return corner, run, header, netlist, vdd
 
 
-def parameter_sets(corner, run, header, netlist, vdd, synthetic):
+def parameter_sets(corner, run, header, netlist, vdd, synthetic, f_refs=F_REFS, cold_clocks=()):
     if synthetic:
         print("# parameters: synthetic typical set, no block runs")
-        return {f_ref: parameters.synthetic(f_ref, corner=corner) for f_ref in F_REFS}
+        sets = {f_ref: parameters.synthetic(f_ref, corner=corner) for f_ref in f_refs}
+        for f_ref in cold_clocks:
+            sets[f_ref] = dict(parameters.synthetic(f_ref, corner=corner), cold_start_only=True)
+        return sets
     try:
         from model.blocks import BenchError, measure_blocks
     except ImportError as error:
         raise BenchFailure(f"model: the block runs cannot be loaded: {error}") from None
     try:
-        sets = measure_blocks(run / "blocks", header, netlist, vdd, list(F_REFS), corner=corner)
+        sets = measure_blocks(run / "blocks", header, netlist, vdd, list(f_refs), corner=corner,
+                              cold_clocks=list(cold_clocks))
         checked = parameters.check_sets(sets)
     except (BenchError, MeasurementError, parameters.ParameterError) as error:
         raise BenchFailure(f"model: block runs at {corner}: {error}") from None
@@ -139,6 +147,27 @@ def print_phase_noise(f_ref, noise, offset=1e6):
 
 
 # ----------------------------------------------------------------------------
+# Sequencer trace
+# ----------------------------------------------------------------------------
+
+STATE_NAMES = ("IDLE", "START", "SEARCH", "CHECK", "ACQUIRE", "PLL", "INJECT", "EDGE",
+               "CENTRE", "TRIM", "TRACK", "FALLBACK", "HOLD", "FAIL", "ENTRY")
+
+
+def trace_text(trace):
+    """States with their entry times in us, and the bands the check stood at."""
+    words, last_state = [], None
+    for time, state, band in trace:
+        name = STATE_NAMES[state] if 0 <= state < len(STATE_NAMES) else str(state)
+        if state != last_state:
+            words.append(f"{name} {time:.2f}" + (f" band {band}" if name == "CHECK" else ""))
+        elif name == "CHECK":
+            words.append(f"band {band}")
+        last_state = state
+    return ", ".join(words)
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -150,7 +179,10 @@ def main():
     args = parser.parse_args()
 
     corner, run, header, netlist, vdd = corner_setup(args.corner)
-    sets = parameter_sets(corner, run, header, netlist, vdd, args.synthetic)
+    cold_clocks = COLD_CLOCKS.get(corner, ())
+    sets = parameter_sets(corner, run, header, netlist, vdd, args.synthetic,
+                          cold_clocks=cold_clocks)
+    cold_sets = {f_ref: sets.pop(f_ref) for f_ref in cold_clocks}
 
     # Locking range, stepping the detuning in the model without the logic
     lock = {}
@@ -166,7 +198,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     params_path = folder / "params.json"
     results_path = folder / "results.json"
-    params_path.write_text(json.dumps({f"{f:.6e}": p for f, p in sets.items()}))
+    params_path.write_text(json.dumps({f"{f:.6e}": p for f, p in {**sets, **cold_sets}.items()}))
     if results_path.exists():
         results_path.unlink()
     try:
@@ -234,13 +266,35 @@ def main():
         for stop in stops[f_ref]:
             print(f"# {f_ref / 1e9:.1f} GHz scenario stopped, {stop}")
 
-    # Worst of 0.8, 1.0 and 1.2 GHz, where every frequency gave the figure
+    # Cold starts alone, between two bands
+    for f_ref in cold_sets:
+        result = results.get(f_ref, {})
+        value = result.get("cold_start_us")
+        rows[f_ref] = {"cold_start_us": value if isinstance(value, (int, float)) else None}
+        stops[f_ref] = [f"cold_start: {result['cold_start_error']}"] \
+            if "cold_start_error" in result else []
+        centre = result.get("cold_centre_error_pct")
+        print(f"# {f_ref / 1e9:.3f} GHz, cold start alone: "
+              + (f"cold_start_us {value:.4g}, centre error {centre:+.4f} %"
+                 if rows[f_ref]["cold_start_us"] is not None else "no figure")
+              + "; states " + trace_text(result.get("trace", [])))
+        for stop in stops[f_ref]:
+            print(f"# {f_ref / 1e9:.3f} GHz scenario stopped, {stop}")
+
+    # Worst over the main clocks, and for the cold start over the cold-start
+    # clocks too, where every clock gave the figure
     worst = {"lock_range_pct": worst_low, "centre_error_pct": worst_magnitude,
              "drift_error_pct": worst_magnitude, "jitter_injection_ps": worst_high,
              "jitter_fallback_ps": worst_high, "bandwidth_fallback_mhz": worst_high,
              "bandwidth_tracking_mhz": worst_high, "loss_flag_cycles": worst_high,
              "holdover_error_pct": worst_high, "cold_start_us": worst_high}
-    figures, missing = worst_of_rows(rows, worst)
+    main_rows = {f_ref: row for f_ref, row in rows.items() if f_ref not in cold_sets}
+    figures, missing = worst_of_rows(main_rows, worst)
+    cold, cold_missing = worst_of_rows(rows, {"cold_start_us": worst_high})
+    figures.pop("cold_start_us", None)
+    figures.update(cold)
+    missing.pop("cold_start_us", None)
+    missing.update(cold_missing)
 
     # The drift row needs both path runs at the tracked frequency
     drift = next(iter(sets.values()))["drift"]

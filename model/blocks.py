@@ -827,8 +827,52 @@ def cpu_summary(cpu):
                      sorted(kinds.items(), key=lambda item: -item[1][1]))
 
 
-def measure_blocks(run_folder, header_path, netlist_path, vdd, f_ref_list, corner=None):
-    """Parameter sets of the model at one corner, {f_ref: set}."""
+def cold_start_set(setup, tuning, corner, f_ref, main_sets):
+    """Parameter set for a cold start alone at f_ref.
+
+    Fine code 128 is run in both bands that bracket f_ref / 2, and the band
+    ratio comes from those two runs, so the model is exact at the two codes
+    between which the band check decides. The noise is the nearest main
+    set's, because the cold start runs the model without noise.
+    """
+    target = f_ref / 2
+    band = tuning.find_band(target, SURVEY_SLACK)
+    other = band + 1 if tuning.frequency(band, 128) < target else band - 1
+    other = min(max(other, 0), 31)
+    f_free = tuning.frequency(band, 128)
+    ratio = ((tuning.frequency(other, 128) / f_free) ** (1.0 / (other - band))
+             if other != band else tuning.band_ratio(band))
+    params = {
+        "corner": corner,
+        "f_ref": float(f_ref),
+        "band": int(band),
+        "fine": 128,
+        "f_free": float(f_free),
+        "fine_step": float(tuning.fine_step(band)),
+        "band_ratio": float(ratio),
+        "f_table": [(int(b), int(f), float(hz)) for b, f, hz in tuning.table(band)],
+        "prop_step": prop_step(setup, band, 128, f_free),
+        "cold_start_only": True,
+    }
+    _, response = phase_response(setup, f_ref, band, 128, f_free)
+    params.update(response)
+    nearest = min(main_sets, key=lambda main: abs(math.log(main / f_ref)))
+    params["noise"] = dict(main_sets[nearest]["noise"])
+    print(f"blocks: {f_ref / 1e9:.3f} GHz, cold start alone: band {band} at "
+          f"{100 * (f_free / target - 1):+.2f} % and band {other} at "
+          f"{100 * (tuning.points[other, 128] / target - 1):+.2f} %, lock range "
+          f"+{params['lock_range_hi_pct']:.2f} / -{params['lock_range_lo_pct']:.2f} %",
+          flush=True)
+    return params
+
+
+def measure_blocks(run_folder, header_path, netlist_path, vdd, f_ref_list, corner=None,
+                   cold_clocks=()):
+    """Parameter sets of the model at one corner, {f_ref: set}.
+
+    Each clock of cold_clocks adds a set for the cold start alone, made after
+    the main sets, so it leaves them as they are.
+    """
     run = Path(run_folder)
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT.read_text())
@@ -949,6 +993,12 @@ def measure_blocks(run_folder, header_path, netlist_path, vdd, f_ref_list, corne
         "drift": drift,
         "drift_note": note,
     })
+
+    main = dict(sets)
+    for f_ref in cold_clocks:
+        if f_ref in sets:
+            raise BenchError(f"cold-start clock {f_ref / 1e9:.3f} GHz is a main clock as well")
+        sets[f_ref] = cold_start_set(setup, tuning, corner, f_ref, main)
 
     for params in sets.values():
         params.update({key: (dict(value) if isinstance(value, dict) else

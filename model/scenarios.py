@@ -23,8 +23,11 @@ INJECTION_TONES = (1e6, 3e6, 10e6, 30e6, 100e6)
 TRACKING_STEP_DEGREES = 6.0
 
 
-def parameter_sets():
-    return check_sets(json.loads(Path(os.environ["SUNQUAD_MODEL_PARAMS"]).read_text()))
+def parameter_sets(cold_start_only=False):
+    """The main sets, or the sets made for a cold start alone."""
+    sets = check_sets(json.loads(Path(os.environ["SUNQUAD_MODEL_PARAMS"]).read_text()))
+    return {f_ref: params for f_ref, params in sets.items()
+            if bool(params.get("cold_start_only")) == cold_start_only}
 
 
 def record(f_ref, **figures):
@@ -124,6 +127,39 @@ async def nominal_at(dut, f_ref, params):
 
     cycles, error = await cosim.holdover_error_pct(loop)
     record(f_ref, loss_flag_tracking=cycles, holdover_error_pct=abs(error))
+
+
+# ----------------------------------------------------------------------------
+# Cold start alone, at clocks between two bands
+# ----------------------------------------------------------------------------
+
+def state_trace(loop):
+    """(time, state, band) at every change of sequencer state or band."""
+    trace = []
+
+    def watch(loop, time):
+        now = (loop.state["state"], loop.state["band"])
+        if not trace or trace[-1][1:] != now:
+            trace.append((time, *now))
+
+    loop.watchers.append(watch)
+    return trace
+
+
+@cocotb.test()
+async def cold_start(dut):
+    for f_ref, params in parameter_sets(cold_start_only=True).items():
+        loop = await cosim.start_loop(dut, params, 6000 + round(f_ref / 1e7), noise=False)
+        trace = state_trace(loop)
+        begin = loop.model.t
+        lock_time, centre = await cosim.run_to_track(loop, COLD_START_LIMIT)
+        if math.isinf(lock_time):
+            failed(f_ref, "cold_start", f"no tracking at {f_ref / 1e9:.3f} GHz within 40 us")
+            lock_time = centre = None
+        record(f_ref, cold_start_us=None if lock_time is None else lock_time * 1e6,
+               cold_centre_error_pct=centre,
+               trace=[(round((time - begin) * 1e6, 3), state, band)
+                      for time, state, band in trace])
 
 
 # ----------------------------------------------------------------------------
