@@ -155,13 +155,14 @@ STATE_NAMES = ("IDLE", "START", "SEARCH", "CHECK", "ACQUIRE", "PLL", "INJECT", "
 
 
 def trace_text(trace):
-    """States with their entry times in us, and the bands the check stood at."""
+    """States with their entry times in us, and the bands of the check and acquisition."""
     words, last_state = [], None
     for time, state, band in trace:
         name = STATE_NAMES[state] if 0 <= state < len(STATE_NAMES) else str(state)
+        shown = name in ("CHECK", "ACQUIRE")
         if state != last_state:
-            words.append(f"{name} {time:.2f}" + (f" band {band}" if name == "CHECK" else ""))
-        elif name == "CHECK":
+            words.append(f"{name} {time:.2f}" + (f" band {band}" if shown else ""))
+        elif shown:
             words.append(f"band {band}")
         last_state = state
     return ", ".join(words)

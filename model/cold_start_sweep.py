@@ -17,16 +17,13 @@ from model.scenarios import COLD_START_LIMIT                               # noq
 from model.simulate import run_cases                                       # noqa: E402
 
 CLOCKS = tuple(0.80e9 + 10e6 * step for step in range(11))
+CHECK = 3
 
 
 def check_steps(trace):
-    """Band changes made by the band check."""
-    steps, last = 0, None
-    for _, state, band in trace:
-        if state == 3 and last is not None and band != last:
-            steps += 1
-        last = band if state == 3 else None
-    return steps
+    """Band changes made by the band check, a return as it ends included."""
+    return sum(1 for (_, state, band), (_, _, after) in zip(trace, trace[1:])
+               if state == CHECK and after != band)
 
 
 def main():

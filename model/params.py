@@ -187,8 +187,8 @@ SYNTHETIC_FINE_STEP = 4.5e-4
 SYNTHETIC_PROP_STEP = 6.0e-4
 
 
-def synthetic_frequency(band, fine):
-    return (SYNTHETIC_CENTRE * SYNTHETIC_BAND_RATIO ** (band - 16)
+def synthetic_frequency(band, fine, band_ratio=SYNTHETIC_BAND_RATIO):
+    return (SYNTHETIC_CENTRE * band_ratio ** (band - 16)
             * (1 + SYNTHETIC_FINE_STEP * (fine - 128)))
 
 
@@ -213,10 +213,14 @@ def phase_response(lock_hi_pct, lock_lo_pct, points=36):
     return offsets.tolist(), shifts.tolist()
 
 
-def synthetic(f_ref, corner="tt", lock_hi_pct=2.2, lock_lo_pct=2.2):
-    band, fine = nearest_codes(f_ref / 2)
+def synthetic(f_ref, corner="tt", lock_hi_pct=2.2, lock_lo_pct=2.2,
+              band_ratio=SYNTHETIC_BAND_RATIO):
+    def frequency(band, fine):
+        return synthetic_frequency(band, fine, band_ratio)
+
+    band, fine = nearest_codes(f_ref / 2, frequency=frequency)
     offsets, shifts = phase_response(lock_hi_pct, lock_lo_pct)
-    table = [(b, f, synthetic_frequency(b, f))
+    table = [(b, f, frequency(b, f))
              for b in (band - 1, band, band + 1) if 0 <= b < BANDS
              for f in (0, 64, 128, 192, 255)]
     offsets_hz = [1e4, 1e5, 1e6, 1e7, 1e8]
@@ -228,10 +232,10 @@ def synthetic(f_ref, corner="tt", lock_hi_pct=2.2, lock_lo_pct=2.2):
         "f_ref": float(f_ref),
         "band": band,
         "fine": fine,
-        "f_free": synthetic_frequency(band, fine),
+        "f_free": frequency(band, fine),
         "fine_step": SYNTHETIC_FINE_STEP,
         "prop_step": SYNTHETIC_PROP_STEP,
-        "band_ratio": SYNTHETIC_BAND_RATIO,
+        "band_ratio": band_ratio,
         "f_table": table,
         "prc_offset_deg": offsets,
         "prc_shift_deg": shifts,

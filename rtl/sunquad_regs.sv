@@ -99,7 +99,7 @@ module sunquad_regs (
       ki_acquire  <= 8'd8;
       decim       <= 4'd6;
       rot_gain    <= 4'd9;
-      check_limit <= 8'd18;
+      check_limit <= 8'd26;
       loss_scale  <= 4'd10;
       window_low  <= 5'd0;
       window_high <= 5'd31;

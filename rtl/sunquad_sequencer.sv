@@ -188,6 +188,13 @@ module sunquad_sequencer #(
   logic               window_skipped;
   logic [7:0]         window_cycles;
   logic               count_far;
+  logic               window_alias;
+  logic [7:0]         window_size;
+  logic [7:0]         left_size;
+  logic               left_alias;
+  logic               left_down;
+  logic               between;
+  logic               stay;
 
   logic [7:0]         fine_wait;
   logic [6:0]         start_wait;
@@ -256,8 +263,16 @@ module sunquad_sequencer #(
 
   // Beyond about 8 % the quadrant steps alias into the wrong direction without
   // a skip, so a count two or more from the target overrules them.
-  assign count_far  = window_cycles <= TARGET_COUNT - 8'd2 || window_cycles >= TARGET_COUNT + 8'd2;
-  assign check_fast = (window_skipped || count_far) ? window_cycles > TARGET_COUNT : window_quad > 0;
+  assign count_far    = window_cycles <= TARGET_COUNT - 8'd2 || window_cycles >= TARGET_COUNT + 8'd2;
+  assign window_alias = window_skipped || count_far;
+  assign check_fast   = window_alias ? window_cycles > TARGET_COUNT : window_quad > 0;
+  assign window_size  = (window_quad < 0) ? 8'(-window_quad) : 8'(window_quad);
+
+  // A count that points back across the band just left puts the reference
+  // between the two bands, and the band with the smaller error is kept. An
+  // aliased window is the larger error, because its steps cannot be counted.
+  assign between = pass != 2'd0 && check_fast != left_down;
+  assign stay    = !window_alias && (left_alias || window_size <= left_size);
 
   // Edge codes, clipped at the code ends
   assign edge_kept  = (relocking || slip) ? sar : trial;
@@ -485,6 +500,9 @@ module sunquad_sequencer #(
       kept_quad     <= '0;
       kept_skipped  <= 1'b0;
       kept_cycles   <= '0;
+      left_size     <= '0;
+      left_alias    <= 1'b0;
+      left_down     <= 1'b0;
     end else begin
       locked_last  <= locked;
       load         <= 1'b0;
@@ -630,8 +648,20 @@ module sunquad_sequencer #(
 
           // Band check by rotation over the 32 strobes of a count
           S_CHECK: begin
-            if (quad_beyond && pass != 2'd2) begin
-              pass <= pass + 1'b1;
+            if (quad_beyond && between) begin
+              if (stay) begin
+                state <= S_ACQUIRE;
+                step  <= STEP_APPLY;
+                pass  <= '0;
+              end else begin
+                band <= left_down ? band + 5'd1 : band - 5'd1;
+                begin_acquire(wait_step);
+              end
+            end else if (quad_beyond && pass != 2'd2) begin
+              pass       <= pass + 1'b1;
+              left_size  <= window_size;
+              left_alias <= window_alias;
+              left_down  <= check_fast;
               if (check_fast && (band == 5'd0 || band - 5'd1 < window_low))
                 fail();
               else if (!check_fast && (band == 5'd31 || band + 5'd1 > window_high))

@@ -283,6 +283,31 @@ def test_search_lands_within_the_fine_tolerance(tuning, target):
 
 
 # ----------------------------------------------------------------------------
+# Parameter set for a cold start between two bands
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("target", [0.41e9, 0.4237e9, 0.55e9])
+def test_cold_start_set_is_exact_at_both_bracketing_bands(tuning, monkeypatch, target):
+    from model import blocks
+    from model.analog import tuning_table
+
+    offsets, shifts = parameters.phase_response(2.0, 2.0)
+    response = {"prc_offset_deg": offsets, "prc_shift_deg": shifts, "lock_range_pct": 2.0,
+                "lock_range_hi_pct": 2.0, "lock_range_lo_pct": 2.0}
+    monkeypatch.setattr(blocks, "prop_step", lambda *args: 6e-4)
+    monkeypatch.setattr(blocks, "phase_response", lambda *args: (None, response))
+    tuning.survey([0.4e9, 0.5e9, 0.6e9])
+    main = {1.2e9: {"noise": {"total": [-100.0, -120.0]}}}
+
+    params = blocks.cold_start_set({}, tuning, "tt", 2 * target, main)
+    below = max(band for band in range(32) if uneven_tuning(band, 128) <= target)
+    table = tuning_table(params)
+    for band in (below, below + 1):
+        assert math.exp(table[band][128]) == pytest.approx(uneven_tuning(band, 128), rel=1e-9)
+    assert params["cold_start_only"] and params["noise"] == main[1.2e9]["noise"]
+
+
+# ----------------------------------------------------------------------------
 # Code search away from the corner's temperature
 # ----------------------------------------------------------------------------
 

@@ -135,3 +135,19 @@ def test_worst_of_rows_fails_on_a_garbled_value(value):
     with pytest.raises(FigureError):
         figures.worst_of_rows(rows, PICKS)
 
+
+
+# ----------------------------------------------------------------------------
+# Band check steps in a sequencer trace
+# ----------------------------------------------------------------------------
+
+def test_check_steps_count_a_step_and_the_return_as_the_check_ends():
+    from model.bench import trace_text
+    from model.cold_start_sweep import check_steps
+
+    passed = [(0.0, 1, 16), (0.6, 2, 16), (5.0, 3, 13), (5.1, 4, 13)]
+    returned = [(0.0, 1, 16), (0.6, 2, 16), (5.0, 3, 13), (5.9, 3, 14), (6.8, 4, 13)]
+    assert check_steps(passed) == 0
+    assert check_steps(returned) == 2
+    assert trace_text(returned) == ("START 0.00, SEARCH 0.60, CHECK 5.00 band 13, band 14, "
+                                    "ACQUIRE 6.80 band 13")

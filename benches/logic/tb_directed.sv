@@ -62,6 +62,7 @@ module tb_directed;
   localparam int S_IDLE     = 0;
   localparam int S_START    = 1;
   localparam int S_SEARCH   = 2;
+  localparam int S_CHECK    = 3;
   localparam int S_ACQUIRE  = 4;
   localparam int S_PLL      = 5;
   localparam int S_TRACK    = 10;
@@ -244,6 +245,16 @@ module tb_directed;
     state_last <= state_now();
   end
 
+  // Band changes made by the band check, including the step back as it ends
+  integer     check_steps = 0;
+  int         check_state = 0;
+  logic [4:0] check_band  = 5'd0;
+  always @(negedge clk_logic) begin
+    if (check_state == S_CHECK && band != check_band) check_steps++;
+    check_state = state_now();
+    check_band  = band;
+  end
+
   // Tracking must move the fine code by single LSBs
   always @(posedge clk_logic) begin
     if (watch_steps && fine != fine_last && fine != fine_last + 8'd1 && fine != fine_last - 8'd1)
@@ -265,15 +276,17 @@ module tb_directed;
   localparam real PROP_STEP = 0.0006;
 
   real     f_ref       = 1.0;
+  real     band_ratio  = 1.036;
   real     lock_range  = 0.015;
   real     lock_offset = 0.1;
   real     phase_osc   = 0.0;
+  realtime phase_time  = 0.0;
   real     rate_osc    = 0.5;
   bit      ref_on      = 1'b1;
   realtime last_strobe = 0.0;
 
   function automatic real osc_free(input logic [4:0] code_band, input logic [7:0] code_fine);
-    return 0.30 * (1.036 ** code_band) * (1.0 + 0.00045 * (real'(code_fine) - 128.0));
+    return 0.30 * (band_ratio ** code_band) * (1.0 + 0.00045 * (real'(code_fine) - 128.0));
   endfunction
 
   function automatic real wrap(input real value, input real period);
@@ -294,7 +307,8 @@ module tb_directed;
       end
       if ($floor((phase_osc + rate_osc * STEP_NS) / 4.0) != $floor(phase_osc / 4.0))
         clk_model = ~clk_model;
-      phase_osc = phase_osc + rate_osc * STEP_NS;
+      phase_osc  = phase_osc + rate_osc * STEP_NS;
+      phase_time = $realtime;
     end
   end
 
@@ -310,7 +324,9 @@ module tb_directed;
       if (use_model && ref_on) begin
         det_model   = 1'b0;
         last_strobe = $realtime;
-        sampled     = phase_osc + rate_osc * TRIM_NS * real'(trim);
+        // The phase is taken between the model's steps, which are a quarter
+        // of a quadrant long at 0.5 GHz and would add skips of their own.
+        sampled     = phase_osc + rate_osc * (($realtime - phase_time) + TRIM_NS * real'(trim));
         cycle       = sampled - $floor(sampled);
         bb_i        = cycle < 0.5;
         bb_q        = cycle >= 0.25 && cycle < 0.75;
@@ -496,7 +512,7 @@ module tb_directed;
     read_reg(CTRL, data);   check(data == 16'h0001, $sformatf("CTRL reset %h", data));
     read_reg(KP, data);     check(data == 16'h8020, $sformatf("KP reset %h", data));
     read_reg(KI, data);     check(data == 16'h0804, $sformatf("KI reset %h", data));
-    read_reg(DECIM, data);  check(data == 16'h1296, $sformatf("DECIM reset %h", data));
+    read_reg(DECIM, data);  check(data == 16'h1a96, $sformatf("DECIM reset %h", data));
     read_reg(LOSS, data);   check(data == 16'h0c0a, $sformatf("LOSS reset %h", data));
     read_reg(WINDOW, data); check(data == 16'h1f00, $sformatf("WINDOW reset %h", data));
     read_reg(WAITS, data);  check(data == 16'h520c, $sformatf("WAIT reset %h", data));
@@ -875,6 +891,36 @@ module tb_directed;
       strobe_wait(200);
       check(locked && state_now() == S_TRACK, $sformatf("locked in tracking at %.1f GHz", f_ref));
     end
+
+    // Band check between two bands 4.8 % apart. At the reset limit the
+    // midpoint passes the check at once. At a limit of 8 steps every clock
+    // between the bands makes the check step, and it must stop on the nearer
+    // band with at most one step back.
+    band_ratio = 1.048;
+    for (int run = 0; run < 6; run++) begin
+      real position, nearer;
+      position = (run < 2) ? 0.5 : 0.2 * real'(run - 1);
+      f_ref    = 2.0 * osc_free(5'd10, 8'd128) * (band_ratio ** position);
+      restart_bench(1'b1);
+      if (run != 0) write_reg(DECIM, 16'h0896);
+      check_steps = 0;
+      wait_state(S_ACQUIRE, 30000.0, reached);
+      nearer = (position < 0.5) ? 10.0 : 11.0;
+      $display("band_check_%0d: position %.1f, limit %0d, band %0d, %0d check steps", run,
+               position, (run == 0) ? 26 : 8, band, check_steps);
+      if (run == 0)
+        check(reached && check_steps == 0 && (band == 5'd10 || band == 5'd11),
+              $sformatf("midpoint of a 4.8 %% gap: band %0d after %0d check steps", band,
+                        check_steps));
+      else if (position == 0.5)
+        check(reached && check_steps <= 2 && (band == 5'd10 || band == 5'd11),
+              $sformatf("midpoint at limit 8: band %0d after %0d check steps", band, check_steps));
+      else
+        check(reached && check_steps <= 2 && real'(band) == nearer,
+              $sformatf("position %.1f at limit 8: band %0d after %0d check steps, %0d nearer",
+                        position, band, check_steps, int'(nearer)));
+    end
+    band_ratio = 1.036;
 
     // Locked phase at 0, 5, 30 and 60 deg of the output from the detector's
     // zero at trim 128 and 1.0 GHz (0.352 cycles of trim delay), both ranges

@@ -346,6 +346,27 @@ async def band_gap_sweep(dut):
            + (f", missed at {', '.join(misses)}" if misses else ""))
 
 
+# Bands 4.8 % apart, the widest step of the schematic's tuning at tt in the
+# low end of the range, so half a step lies beyond the old check limit of
+# 1.76 %. The starts cover the whole gap between bands 12 and 13.
+@cocotb.test()
+async def wide_band_gap_sweep(dut):
+    ratio = 1.048
+    low = synthetic_frequency(12, 128, ratio)
+    worst_time, worst_error, misses = 0.0, 0.0, []
+    for step in range(11):
+        f_ref = 2 * low * ratio ** (step / 10)
+        loop = await start(dut, f_ref, 120 + step, synthetic(f_ref, band_ratio=ratio))
+        lock_time, error = await cold_start(loop, settle=1e-6)
+        worst_time = max(worst_time, lock_time)
+        worst_error = max(worst_error, abs(error))
+        if lock_time > COLD_START_LIMIT or abs(error) > CENTRE_LIMIT:
+            misses.append(f"{f_ref / 1e9:.4f} GHz ({lock_time * 1e6:.2f} us)")
+    report("wide_band_gap_sweep", not misses,
+           f"11 starts across a 4.8 % band gap, worst {worst_time * 1e6:.2f} us and "
+           f"{worst_error:.3f} %" + (f", missed at {', '.join(misses)}" if misses else ""))
+
+
 # ----------------------------------------------------------------------------
 # Start entry at injection from a band away from the reset band
 # ----------------------------------------------------------------------------
