@@ -12,8 +12,8 @@ Sunquad design review
 The plan was reviewed before design work by reviewers who had no part in it,
 a second reading of the plan found three more cases (S1 to S3), the
 review of the first whole loop found L1 to L7, a reading of the work
-that followed it found W1 to W5, and the review of the corners found V1
-to V12 and P1 to P5. Each
+that followed it found W1 to W5, the review of the corners found V1
+to V12 and P1 to P5, and a later reading of the cold start found V13. Each
 finding below has its failing case, its severity, the fix taken or the reason
 for none, and the test or run that covers it. Where the covering run is not
 built yet, the last column names the part of the work that brings it, and the
@@ -520,6 +520,13 @@ item stands in signoff/pending.
        bench's source is set from the corner's termination (note 38).
      - make loop with FREF at 0.8 and 1.0 GHz at tt, ss and ff, recorded in
        the README, section 2.3: trim misses of 3.3 ps or less.
+   * - V13
+     - A clock between two bands made the band check step and return
+       (20.24 us, 0.84 GHz, tt).
+     - moderate
+     - Limit 26 steps; a count pointing back keeps the nearer band (logic
+       note 26).
+     - Model bench at 0.84 GHz; make cold-start-sweep; wide_band_gap_sweep.
    * - P1
      - Through the synchronisers the bang-bang loop has five detections of
        latency, which keeps its bandwidth under about 0.9 MHz for 8 ps of

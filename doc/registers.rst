@@ -33,7 +33,7 @@ Address  Name    Bits     Access  Reset  Field
 5        KI      [15:8]   RW      8      acquisition Ki, 1/256 LSB per decision
 6        DECIM   [3:0]    RW      6      log2 of detections per tracking step
 6        DECIM   [7:4]    RW      9      rotational gain, 1/4 fine code per quadrant step in 32 detections
-6        DECIM   [15:8]   RW      18     band check limit, quadrant steps in 32 detections
+6        DECIM   [15:8]   RW      26     band check limit, quadrant steps in 32 detections
 7        LOSS    [3:0]    RW      10     loss threshold scale, 1/8 of the measured ratio
 7        LOSS    [15:8]   RW      12     settling wait after a band step of one or two, in strobes
 8        STATUS  [0]      RO      0      locked
@@ -115,7 +115,9 @@ The band search is a successive approximation over the five band bits from the m
 
 The band check measures the net quadrant steps of (bb_i, bb_q) over 32 detections. The search ends on the band of its last kept trial, so the check decides on that trial's count window, which was made at the same band and fine code after a full settling wait. Only when no trial was kept and the search ends at band 0 does the check count again, after LOSS[15:8] strobes. One output period of frequency error in 32 detections (256 output periods) gives 4 quadrant steps, so a 1 % error gives about 10 steps. The band steps by one and is measured again, twice at most and after LOSS[15:8] strobes, when the net count lies beyond DECIM[15:8] in magnitude, when two quadrants are stepped between successive detections, or when the clk_logic count lies 2 or more from 32. A positive quadrant count means the oscillator is fast and lowers the band. After a two-quadrant step, or with the clk_logic count 2 or more from 32, the band moves in the direction given by that count instead. Beyond an error of about 8 % the phase advances by more than 5/8 of a cycle between detections, so the quadrant steps alias into single steps of the wrong sign without a skip, and only the count can be trusted there.
 
-Acquisition runs two rotational passes. Each pass waits WAIT[11:8] strobes, measures the net quadrant steps q over 32 detections and moves the fine code by -q x DECIM[7:4] / 4. A band check that ends within its limit was made at fine 128, so its count serves as the first pass. In fallback mode the second pass runs 128 detections and moves the code by a quarter of that step, so that it leaves at most about 0.6 LSB for the PLL. If the code then ends within 16 codes of 0 or 255, the band steps by one towards that end and acquisition repeats, three times at most.
+A count after a band step that points back towards the band just left means that the reference lies between the two bands. The check then keeps the band with the smaller error and steps no further. The new band is kept when its window has no two-quadrant step, its clk_logic count lies within 1 of 32 and its net count is no larger in magnitude than that of the band just left, or when the window of the band just left failed those tests. Otherwise the band returns to the one just left. The reset limit of 26 steps (about 2.5 %) lies above half of every band step that the cold-start sweep met from 0.40 to 0.45 GHz of output at tt, ss and ff, the widest being 4.9 % between bands 23 and 24 at ss, so a reference between two such bands passes the check at one of them without a return. A wider step, as at a carry of the band code, ends with one step and at most one return. The limit must stay below 32 steps, the net count of a 3.1 % error, above which the phase advances by more than a quadrant between detections and the steps turn into skips.
+
+Acquisition runs two rotational passes. Each pass waits WAIT[11:8] strobes, measures the net quadrant steps q over 32 detections and moves the fine code by -q x DECIM[7:4] / 4. A band check that ends within its limit, or that keeps the new band between two, was made at fine 128, so its count serves as the first pass. After a return to the band just left, the first pass waits LOSS[15:8] strobes instead. In fallback mode the second pass runs 128 detections and moves the code by a quarter of that step, so that it leaves at most about 0.6 LSB for the PLL. If the code then ends within 16 codes of 0 or 255, the band steps by one towards that end and acquisition repeats, three times at most.
 
 With injection to follow, the bang-bang PLL runs 24 detections with the acquisition gains, since its code only has to lie inside the locking range. In fallback mode the PLL is the final loop and runs in stages: 192 detections with the acquisition gains, then 64 with the middle gains, after which FALLBACK tracks with the tracking gains. The stages leave the integrator within about 0.2 LSB of the code that holds the phase, below the proportional step, so the tracking gains take over without a phase walk. The slip test of the lock detector restarts with the middle stage, because acquisition may have moved the phase by a quadrant on its way in. If the PLL code ends within 16 codes of 0 or 255, the band steps as above.
 

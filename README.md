@@ -22,7 +22,7 @@ The design calibrates itself in the model and locks on transistors: the sequence
 
 ### 2.1 Rows judged in CI
 
-The table lists the rows judged by the sign-off configurations and their figures in the CI run of commit ce33938 on a fresh clone (`.ci/run`, section 2.4; the run of commit e8213ff gave the same values), where every bench ran under `signoff run` at tt, ss and ff. Model rows are the worst of 0.8, 1.0 and 1.2 GHz.
+The table lists the rows judged by the sign-off configurations and their figures in the CI run of commit ce33938 on a fresh clone (`.ci/run`, section 2.5; the run of commit e8213ff gave the same values), where every bench ran under `signoff run` at tt, ss and ff. Model rows are the worst of 0.8, 1.0 and 1.2 GHz, and cold_start at tt also takes 0.84 GHz, whose output lies between the fine-128 frequencies of bands 13 and 14.
 
 | row | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The table lists the rows judged by the sign-off configurations and their figures
 | bandwidth_tracking | 0.058 MHz | 0.101 MHz | 0.077 MHz | at most 2 MHz | model bench with the logic |
 | loss_flag | 4.62 | 5.20 | 4.29 | at most 8 divided cycles | model bench with the logic |
 | holdover, worst of a loss after centring and after the drift ramp | 0.71 % | 1.11 % (missed) | 0.99 % | at most 1 % | model bench with the logic |
-| cold_start | 18.6 us | 18.6 us | 19.2 us | at most 20 us | model bench with the logic, band waits of 12 strobes |
+| cold_start | 18.6 us | 18.6 us | 19.2 us | at most 20 us | model bench with the logic, worst of 0.8, 1.0 and 1.2 GHz and at tt of 0.84 GHz (17.6 us); 0.80 to 0.90 GHz in section 2.4 |
 | iq_error, worst of 20 mismatch samples | 4.59 deg (missed, 2 of 20) | | | at most 4 deg | quadrature bench, 0.4 and 0.6 GHz outputs, schematic |
 | duty_low, duty_high, 20 mismatch samples | 47.40 to 49.95 % | | | 47 to 53 % | quadrature bench, schematic |
 | fallback_lock | 10003 | 9688 | 10298 | at least 200 cycles | fallback bench: settling run with blocks fitted at the corner, prop from the logic |
@@ -84,7 +84,8 @@ The benches below run by hand (make targets in section 3), because they are stud
 | free-running phase noise at 0.6 GHz, 1 MHz offset | -82.5 dBc/Hz at tt, -81.1 at ss, -83.2 at ff; flicker corner 11, 12.4 and 10 MHz; bias lines -82.7, -81.3 and -83.4, every core source -99 or lower | -86 planned (missed, signoff/pending phase_noise) | model bench (make model-bench) on the cells of commit 814ea3b, 1.2 GHz set, schematic block runs |
 | proportional step of prop at fine 128, bands 0, 15 and 31 | 0.0674, 0.0617, 0.0494 % at tt; settled to 0.965 of the step in the first cycle after the edge | sets the fallback bandwidth (loop failure notes 31 and 32) | tuning bench (make tuning) on commit 7bcc301, schematic, proportional tail at 1/432 of the fine tail |
 | bias_dac start-up and power | 440, 670 and 297 ns at tt, ss and ff; 0.560 mW at the tt 1.2 GHz codes | 0.5 us (missed at ss, signoff/pending bias_startup); 0.6 mW at tt | benches/bias_dac/bias_dac_settle.py and bias_dac_dc.py, schematic, bias_dac failure note 26 |
-| logic synthesis | 5,500 cells (640 flip-flops) | | Yosys generic synthesis of sunquad_ctrl (make -C benches/logic synth) on commit e8213ff |
+| cold starts from 0.80 to 0.90 GHz in 10 MHz steps, slowest | 18.50 us at tt, 19.40 at ss, 18.06 at ff | at most 20 us | model/cold_start_sweep.py (make cold-start-sweep), model with the logic on schematic block runs, section 2.4 |
+| logic synthesis | 5,571 cells (650 flip-flops) | | Yosys generic synthesis of sunquad_ctrl (make -C benches/logic synth) on commit 7842917 |
 
 The tuning curves (`benches/tuning/plot_tuning.py` on the tuning bench's runs at tt, ss and ff in the CI run of commit 74f9314, schematic) show the frequency against the fine code in bands 0, 15 and 31.
 
@@ -117,7 +118,49 @@ The loop bench runs at 1.2 GHz in CI. By hand (`make loop CORNER=.. FREF=0.8e9` 
 
 The same six runs on the delay_trim before its latched rework (commit 2b028f2) gave the same states and 235 to 252 cycles. Two earlier faults away from 1.2 GHz are mended: a trim preset that refused codes below 128 (loop failure note 37) and a slip flagged on the pull-in after an entry at tracking (logic failure note 21).
 
-### 2.4 CPU time
+### 2.4 Cold starts at the low end of the clock range
+
+The strobes run slowest at the low end of the clock range, so a cold start there has the least margin, and an output between two bands' fine-128 frequencies tests the band check. `make cold-start-sweep` runs the model's block runs with fine 128 in both bands that bracket each clock, and then a cold start with the logic from reset release to tracking at each clock from 0.80 to 0.90 GHz in 10 MHz steps. The table gives each corner's run on commit 7842917 (model with the logic on schematic block runs). The band columns give the frequency error of fine 128 in the two bands that bracket the output, and the check steps are the band changes made by the band check.
+
+| corner | clock | bands below and above, fine 128 | to tracking | centre error | check steps |
+|---|---|---|---|---|---|
+| tt | 0.800 GHz | band 12 -1.75 %, band 13 +2.61 % | 18.08 us | +0.072 % | 0 |
+| tt | 0.810 GHz | band 12 -2.96 %, band 13 +1.35 % | 18.50 us | +0.048 % | 1 |
+| tt | 0.820 GHz | band 12 -4.15 %, band 13 +0.11 % | 18.10 us | +0.043 % | 0 |
+| tt | 0.830 GHz | band 13 -1.10 %, band 14 +3.21 % | 17.27 us | +0.039 % | 0 |
+| tt | 0.840 GHz | band 13 -2.27 %, band 14 +1.98 % | 17.39 us | +0.079 % | 0 |
+| tt | 0.850 GHz | band 13 -3.42 %, band 14 +0.78 % | 17.60 us | +0.057 % | 0 |
+| tt | 0.860 GHz | band 14 -0.39 %, band 15 +4.11 % | 17.09 us | +0.056 % | 0 |
+| tt | 0.870 GHz | band 14 -1.53 %, band 15 +2.91 % | 16.90 us | +0.053 % | 0 |
+| tt | 0.880 GHz | band 14 -2.65 %, band 15 +1.74 % | 16.58 us | +0.152 % | 0 |
+| tt | 0.890 GHz | band 14 -3.75 %, band 15 +0.60 % | 16.68 us | +0.056 % | 0 |
+| tt | 0.900 GHz | band 15 -0.52 %, band 16 +3.89 % | 16.16 us | +0.114 % | 0 |
+| ss | 0.800 GHz | band 20 -1.10 %, band 21 +2.90 % | 19.40 us | +0.092 % | 1 |
+| ss | 0.810 GHz | band 20 -2.32 %, band 21 +1.63 % | 17.48 us | -0.079 % | 0 |
+| ss | 0.820 GHz | band 20 -3.51 %, band 21 +0.39 % | 17.99 us | +0.029 % | 0 |
+| ss | 0.830 GHz | band 21 -0.82 %, band 22 +3.26 % | 17.88 us | -0.037 % | 0 |
+| ss | 0.840 GHz | band 21 -2.00 %, band 22 +2.04 % | 17.35 us | +0.167 % | 0 |
+| ss | 0.850 GHz | band 21 -3.15 %, band 22 +0.84 % | 17.93 us | +0.092 % | 1 |
+| ss | 0.860 GHz | band 22 -0.34 %, band 23 +3.79 % | 17.06 us | +0.063 % | 0 |
+| ss | 0.870 GHz | band 22 -1.48 %, band 23 +2.59 % | 17.05 us | +0.089 % | 0 |
+| ss | 0.880 GHz | band 22 -2.60 %, band 23 +1.43 % | 16.79 us | +0.050 % | 0 |
+| ss | 0.890 GHz | band 22 -3.70 %, band 23 +0.29 % | 16.69 us | +0.080 % | 0 |
+| ss | 0.900 GHz | band 23 -0.83 %, band 24 +4.05 % | 16.45 us | +0.098 % | 0 |
+| ff | 0.800 GHz | band 2 -3.74 %, band 3 +0.51 % | 18.04 us | +0.085 % | 0 |
+| ff | 0.810 GHz | band 3 -0.73 %, band 4 +2.84 % | 17.68 us | +0.056 % | 0 |
+| ff | 0.820 GHz | band 3 -1.94 %, band 4 +1.58 % | 17.50 us | -0.096 % | 0 |
+| ff | 0.830 GHz | band 3 -3.12 %, band 4 +0.36 % | 17.41 us | -0.156 % | 0 |
+| ff | 0.840 GHz | band 4 -0.84 %, band 5 +3.55 % | 16.78 us | -0.098 % | 0 |
+| ff | 0.850 GHz | band 4 -2.00 %, band 5 +2.34 % | 16.87 us | -0.122 % | 0 |
+| ff | 0.860 GHz | band 4 -3.14 %, band 5 +1.15 % | 18.06 us | +0.073 % | 1 |
+| ff | 0.870 GHz | band 5 -0.02 %, band 6 +4.16 % | 16.22 us | +0.048 % | 0 |
+| ff | 0.880 GHz | band 5 -1.15 %, band 6 +2.98 % | 16.73 us | +0.078 % | 0 |
+| ff | 0.890 GHz | band 5 -2.26 %, band 6 +1.82 % | 16.15 us | +0.053 % | 0 |
+| ff | 0.900 GHz | band 5 -3.35 %, band 6 +0.69 % | 16.18 us | +0.129 % | 0 |
+
+Every start passed. Each start with a check step began from a search that ended on a band more than 2.5 % off, beyond the check limit, with the next band closer. The sweep's main set is the 1.2 GHz one alone, so its fine step comes from another band than in the model bench, and a clock that both run can differ by a few tenths of a microsecond (0.84 GHz at tt takes 17.56 us in the model bench on the same commit).
+
+### 2.5 CPU time
 
 The table gives each bench's CPU time a corner on one ngspice thread, as the bench prints it, from the CI run of commit e8213ff on a fresh clone on this machine (8 cores); the run of commit ce33938 repeated every figure.
 
@@ -135,6 +178,7 @@ The table gives each bench's CPU time a corner on one ngspice thread, as the ben
 | faults loss_threshold and timing_capacitor | the logic bench once and the ilo_alone bench at three corners | yes |
 | review benches (make -j5 review) | about 3 in all, five runs side by side | yes |
 | band_settle, by hand | 16.5 a corner | no |
+| cold-start sweep, by hand | 15.5 at tt, 14.9 at ss, 16.6 at ff (11 clocks) | no |
 | trim_write, by hand | 8 to 10 a corner | no |
 
 The latched delay_trim and the switching of prop added about 2 CPU-minutes a corner to the loop and fallback benches. The whole `.ci/run` of commit ce33938 on a fresh clone with an empty HOME took 25.2 minutes (25.8 for commit e8213ff) on this machine (8 cores), and the benches' own figures above add up to about 120 CPU-minutes with the set-up, quick tests and review benches. On a 2-core machine that comes to about 60 minutes of wall time, within the 120 at which CI stops and the 200 CPU-minutes allowed.
@@ -163,6 +207,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test` and `make -j5 r
 | `make path-drift` | the strobe and tap paths at -40 and 125 C, stage by stage at trim 0 and the half-period code |
 | `make delay-trim`, `make trim-write` | delay_trim's range and steps, and trim writes on a running strobe with the edges counted |
 | `make model-bench`, `make blocks` | model bench, and the model's block runs alone |
+| `make cold-start-sweep` | cold starts from 0.80 to 0.90 GHz in 10 MHz steps, model with the logic |
 | `make phase-noise-plot`, `make jitter-plot` | the phase-noise and jitter-transfer plots |
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog 13 (`ivlng`), xschem, Yosys, Verilator, Python 3.11 with numpy, matplotlib, pytest and cocotb (requirements.txt), the ihp-sg13g2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The last line that `signoff run` prints is its verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on the pending list, signoff/pending, which names each open row with its figure and reason.
