@@ -13,7 +13,7 @@ The plan was reviewed before design work by reviewers who had no part in it,
 a second reading of the plan found three more cases (S1 to S3), the
 review of the first whole loop found L1 to L7, a reading of the work
 that followed it found W1 to W5, the review of the corners found V1
-to V12 and P1 to P5, and a later reading of the cold start found V13. Each
+to V12 and P1 to P5, and later readings found V13 and V14. Each
 finding below has its failing case, its severity, the fix taken or the reason
 for none, and the test or run that covers it. Where the covering run is not
 built yet, the last column names the part of the work that brings it, and the
@@ -527,6 +527,13 @@ item stands in signoff/pending.
      - Limit 26 steps; a count pointing back keeps the nearer band (logic
        note 26).
      - Model bench at 0.84 GHz; make cold-start-sweep; wide_band_gap_sweep.
+   * - V14
+     - Documents put band frequencies up to 12 % high and called bands 30
+       and 31 never needed.
+     - moderate
+     - Row and formula withdrawn; every band can be needed; the supply ramp
+       behind the start wait stated.
+     - Registers sections 4 and 5; logic note 27.
    * - P1
      - Through the synchronisers the bang-bang loop has five detections of
        latency, which keeps its bandwidth under about 0.9 MHz for 8 ps of

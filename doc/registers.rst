@@ -111,6 +111,8 @@ State  Name         Action
 14     ENTRY        start entry codes loaded, WAIT[7:0] strobes with injection off
 =====  ===========  ============================================================================
 
+The start wait covers the bias only when the supply rises in about 0.4 us or less. After a slower ramp the bias feed filter settles with its own 12 us time constant, so reset must be held, or a restart written, several time constants after the supply is up. The cold-start time counts from there.
+
 The band search is a successive approximation over the five band bits from the most significant, at fine code 128 with injection off. Each trial band is written, a settling wait passes, and the clk_logic cycles in the next 32 strobes are counted. The wait is LOSS[15:8] strobes for the trials of the two lowest bits, which step the band by one or two, and WAIT[7:0] strobes otherwise. The first trial needs no wait after START, since band 16 and fine 128 have stood through the start wait. At the target frequency clk_logic (oscillator / 8) and the strobe (forwarded clock / 16) run at the same rate, so the count is 32. A count above 32 means the oscillator is fast and clears the bit. The search therefore ends at the highest band whose count is 32 or less.
 
 The band check measures the net quadrant steps of (bb_i, bb_q) over 32 detections. The search ends on the band of its last kept trial, so the check decides on that trial's count window, which was made at the same band and fine code after a full settling wait. Only when no trial was kept and the search ends at band 0 does the check count again, after LOSS[15:8] strobes. One output period of frequency error in 32 detections (256 output periods) gives 4 quadrant steps, so a 1 % error gives about 10 steps. The band steps by one and is measured again, twice at most and after LOSS[15:8] strobes, when the net count lies beyond DECIM[15:8] in magnitude, when two quadrants are stepped between successive detections, or when the clk_logic count lies 2 or more from 32. A positive quadrant count means the oscillator is fast and lowers the band. After a two-quadrant step, or with the clk_logic count 2 or more from 32, the band moves in the direction given by that count instead. Beyond an error of about 8 % the phase advances by more than 5/8 of a cycle between detections, so the quadrant steps alias into single steps of the wrong sign without a skip, and only the count can be trusted there.
@@ -144,7 +146,7 @@ In TRACK and FALLBACK the flag drops inj_en, restores the integrator sampled at 
 
 Calibration fails, cal_fail rises and the sequencer rests in FAIL with gate_en and inj_en low, when the band search ends outside WINDOW, when the band would step below band 0 or above band 31, or outside WINDOW, when the clk_logic count still lies 2 or more from 32 after the two band steps of the check, and when acquisition repeats more than three times. A reference beyond every band therefore fails at band 0 or band 31, because the count there stays 2 or more from 32 and the fine code cannot reach 6 % beyond its centre. FAIL holds until a restart, or until the reference is lost and returns, which starts a new band search.
 
-WINDOW resets to every band, because the schematic's tuning needs nearly all of them. The tuning bench's band ends (CI run of commit 74f9314, schematic) put fine code 128 of band b near 0.251 x 1.047^b GHz at tt, 0.178 x 1.046^b at ss and 0.388 x 1.046^b at ff. A 0.4 GHz output then ends the band search at band 0 at ff, and a 0.6 GHz output at band 27 at ss, or at band 28 with the -7.6 % by which bias_dac's mismatch moves the frequency at fixed codes (20 samples at tt, quadrature bench), after which the band check may step once more. Only bands 30 and 31 are never needed on the schematic, and they serve outputs above about 0.95 GHz at tt. The extracted cell runs slower and its bands are set again from its own tuning, so the reset values are chosen then. A host that knows its part's tuning, for instance from a stored calibration, narrows WINDOW to reject references outside its own range.
+WINDOW resets to every band. At ss a 0.6 GHz output needs band 30, or band 31 with bias_dac's mismatch, so every band can be needed and WINDOW stays at its reset value unless the host knows its own part's tuning. The extracted cell runs slower and its bands are set again from its own tuning, so the reset values are chosen then. A host that knows its part's tuning, for instance from a stored calibration, narrows WINDOW to reject references outside its own range.
 
 6 Decisions and timing
 ======================

@@ -1246,3 +1246,17 @@ steps 6.1 and 3.8 ns (6.0 and 3.5). The full-scale fine step from code
 129 to 0 settles in 5.85, 22.8 and 3.60 ns at tt, ss and ff (5.85, 22.6 and
 3.60 before), and the start-up takes 440, 670 and 297 ns (438, 668 and 296
 before). bias_dac draws 0.560 mW at the tt 1.2 GHz codes (0.563 before).
+
+27. Fixed-code frequencies without the top's loads
+--------------------------------------------------
+
+bias_dac_ilo.py loads each oscillator output with 15 fF, not with
+quad_converter as in the top. Its band 16, fine 128 ran at 0.515 GHz at tt,
+0.362 at ss and 0.728 at ff (ilo entry 14), where the model's block runs
+with the converter in place give 0.4675 GHz at tt (make model-bench on
+commit 7842917) and 0.3366 and 0.6953 GHz at ss and ff (make
+cold-start-sweep on the same commit), 4.5 to 9.2 % lower. The README's row of
+band 16 against temperature, made on that bench, is withdrawn, since the
+tuning bench's table already gives the band ends with the top's loads. The
+crossing runs use the same deck, so their range ends read high by about as
+much; each still reaches beyond 0.4 and 0.6 GHz by more than that.

@@ -45,7 +45,7 @@ The table lists the rows judged by the sign-off configurations and their figures
 | bandwidth_tracking | 0.058 MHz | 0.101 MHz | 0.077 MHz | at most 2 MHz | model bench with the logic |
 | loss_flag | 4.62 | 5.20 | 4.29 | at most 8 divided cycles | model bench with the logic |
 | holdover, worst of a loss after centring and after the drift ramp | 0.71 % | 1.11 % (missed) | 0.99 % | at most 1 % | model bench with the logic |
-| cold_start | 18.6 us | 18.6 us | 19.2 us | at most 20 us | model bench with the logic, worst of 0.8, 1.0 and 1.2 GHz and at tt of 0.84 GHz (17.6 us); 0.80 to 0.90 GHz in section 2.4 |
+| cold_start | 18.6 us | 18.6 us | 19.2 us | at most 20 us | model bench with the logic, worst of 0.8, 1.0 and 1.2 GHz and at tt of 0.84 GHz (17.6 us); 0.80 to 0.90 GHz in section 2.4; supply ramp below the table |
 | iq_error, worst of 20 mismatch samples | 4.59 deg (missed, 2 of 20) | | | at most 4 deg | quadrature bench, 0.4 and 0.6 GHz outputs, schematic |
 | duty_low, duty_high, 20 mismatch samples | 47.40 to 49.95 % | | | 47 to 53 % | quadrature bench, schematic |
 | fallback_lock | 10003 | 9688 | 10298 | at least 200 cycles | fallback bench: settling run with blocks fitted at the corner, prop from the logic |
@@ -60,6 +60,8 @@ The table lists the rows judged by the sign-off configurations and their figures
 | reset_unknowns | 0 bits | | | 0 | Icarus reset test, once |
 | ilo_top_frequency (schematic) | 1.92 GHz | 1.39 GHz | 2.68 GHz | at least 0.60 GHz | signoff/ilo.toml, bench ilo_alone, schematic |
 
+The cold_start row counts from reset release with the bias settled. The start wait covers the bias only when the supply rises in about 0.4 us or less. After a slower ramp the bias feed filter settles with its own 12 us time constant, so reset must be held, or a restart written, several time constants after the supply is up. The cold-start time counts from there.
+
 The faults are the loss threshold doubled in the logic, which the logic bench catches, the injector's drains on one stage, which the model bench catches on row model_lock_range, and, in signoff/ilo.toml, the timing capacitors entered as 55 um squares, which the ilo_alone bench catches on row ilo_top_frequency.
 
 The jitter with injection is worked out at the end of the drift scenario's temperature ramp, where the tracked code carries whatever the paths' drift leaves. Before the strobe path was matched more closely, that offset put the oscillator near the edge of its locking range at ss and 1.2 GHz, so the lock's bandwidth fell to 5.2 MHz and the jitter rose to 14.8 ps (make model-bench at ss on commit 60c3dbe); with the present paths the bandwidth there is 13.6 MHz (the CI run above).
@@ -70,7 +72,6 @@ The benches below run by hand (make targets in section 3), because they are stud
 
 | figure | value | limit | run |
 |---|---|---|---|
-| frequency at band 16, fine 128 at -40, 27 and 125 C | 0.566, 0.515, 0.548 GHz at tt; 0.397, 0.362, 0.364 at ss; 0.781, 0.728, 0.770 at ff | within the 12 % fine range | benches/bias_dac/bias_dac_ilo.py --temp, schematic |
 | tuning at the four crossings, band 0 fine 0 to band 31 fine 255 | 0.180 to 0.800 GHz slow and cold, 0.314 to 1.212 fast and hot at 1.14 V, 0.259 to 1.133 mos ff with wcs passives, 0.226 to 1.033 mos ss with bcs passives | 0.4 to 0.6 GHz covered | benches/crossings/crossings.py (make crossings), schematic |
 | tap path against strobe path, -40 to 125 C | +55.6 ps at tt, +106.1 at ss, +96.1 at ff at trim 0; +30.0, +95.6 and +57.2 ps at the half-period code; delay_trim's trimmed part alone +27.7, +6.7 and +37.6 ps (about 10 ps planned, signoff/pending trim_drift) | about 20 ps for drift_centring (missed, signoff/pending) | benches/outpath/path_drift.py (make path-drift) on the delay_trim of commit e378ec1, schematic, delay_trim failure note 12 |
 | delay_trim range and largest step | 1458 ps at ff, 10.57 ps at ss (2355 ps range at ss) | 1.4 ns at ff, 12 ps at ss | delay_trim bench (make delay-trim) on commit e378ec1, schematic; tt not run on this cell |
