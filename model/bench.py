@@ -146,6 +146,13 @@ def print_phase_noise(f_ref, noise, offset=1e6):
           + ", ".join(f"{source} {level_at(noise, source, offset):.1f}" for source in sources))
 
 
+def print_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
+    print(f"# CPU time {cpu / 60:.2f} minutes")
+
+
 # ----------------------------------------------------------------------------
 # Sequencer trace
 # ----------------------------------------------------------------------------
@@ -317,11 +324,7 @@ def main():
           "noiseless model run with the logic")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    cpu = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
-    print(f"# CPU time {cpu / 60:.2f} minutes")
+    print_cpu()
 
 
 if __name__ == "__main__":

@@ -5,14 +5,14 @@
 
 import argparse
 import json
-import resource
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.bench import BenchFailure, corner_setup, parameter_sets, trace_text  # noqa: E402
+from model.bench import (BenchFailure, corner_setup, parameter_sets, print_cpu,  # noqa: E402
+                         trace_text)
 from model.scenarios import COLD_START_LIMIT                               # noqa: E402
 from model.simulate import run_cases                                       # noqa: E402
 
@@ -83,11 +83,7 @@ def main():
         if "cold_start_error" in results.get(f_ref, {}):
             print(f"# {f_ref / 1e9:.3f} GHz stopped: {results[f_ref]['cold_start_error']}")
     print(f"misses = {misses} of {len(clocks)}")
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    cpu = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
-    print(f"# CPU time {cpu / 60:.2f} minutes")
+    print_cpu()
 
 
 if __name__ == "__main__":

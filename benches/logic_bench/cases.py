@@ -329,21 +329,27 @@ async def prop_fallback_and_injection(dut):
 # Cold starts swept across a band gap
 # ----------------------------------------------------------------------------
 
-@cocotb.test()
-async def band_gap_sweep(dut):
-    middle = math.sqrt(synthetic_frequency(20, 128) * synthetic_frequency(21, 128))
+async def sweep_starts(dut, clocks, seed, band_ratio=None):
+    """Cold starts at each clock: worst time, worst centre error and the misses."""
     worst_time, worst_error, misses = 0.0, 0.0, []
-    for step in range(-5, 6):
-        f_ref = 2 * middle * (1 + 0.001 * step)
-        loop = await start(dut, f_ref, 100 + step)
+    for index, f_ref in enumerate(clocks):
+        params = synthetic(f_ref, band_ratio=band_ratio) if band_ratio else None
+        loop = await start(dut, f_ref, seed + index, params)
         lock_time, error = await cold_start(loop, settle=1e-6)
         worst_time = max(worst_time, lock_time)
         worst_error = max(worst_error, abs(error))
         if lock_time > COLD_START_LIMIT or abs(error) > CENTRE_LIMIT:
-            misses.append(f"{f_ref / 1e9:.4f} GHz")
-    report("band_gap_sweep", not misses,
-           f"11 starts 0.1 % apart, worst {worst_time * 1e6:.2f} us and {worst_error:.3f} %"
-           + (f", missed at {', '.join(misses)}" if misses else ""))
+            misses.append(f"{f_ref / 1e9:.4f} GHz ({lock_time * 1e6:.2f} us)")
+    text = f"worst {worst_time * 1e6:.2f} us and {worst_error:.3f} %"
+    return not misses, text + (f", missed at {', '.join(misses)}" if misses else "")
+
+
+@cocotb.test()
+async def band_gap_sweep(dut):
+    middle = math.sqrt(synthetic_frequency(20, 128) * synthetic_frequency(21, 128))
+    clocks = [2 * middle * (1 + 0.001 * step) for step in range(-5, 6)]
+    passed, text = await sweep_starts(dut, clocks, 95)
+    report("band_gap_sweep", passed, f"11 starts 0.1 % apart, {text}")
 
 
 # Bands 4.8 % apart, the widest step of the schematic's tuning at tt in the
@@ -353,18 +359,9 @@ async def band_gap_sweep(dut):
 async def wide_band_gap_sweep(dut):
     ratio = 1.048
     low = synthetic_frequency(12, 128, ratio)
-    worst_time, worst_error, misses = 0.0, 0.0, []
-    for step in range(11):
-        f_ref = 2 * low * ratio ** (step / 10)
-        loop = await start(dut, f_ref, 120 + step, synthetic(f_ref, band_ratio=ratio))
-        lock_time, error = await cold_start(loop, settle=1e-6)
-        worst_time = max(worst_time, lock_time)
-        worst_error = max(worst_error, abs(error))
-        if lock_time > COLD_START_LIMIT or abs(error) > CENTRE_LIMIT:
-            misses.append(f"{f_ref / 1e9:.4f} GHz ({lock_time * 1e6:.2f} us)")
-    report("wide_band_gap_sweep", not misses,
-           f"11 starts across a 4.8 % band gap, worst {worst_time * 1e6:.2f} us and "
-           f"{worst_error:.3f} %" + (f", missed at {', '.join(misses)}" if misses else ""))
+    clocks = [2 * low * ratio ** (step / 10) for step in range(11)]
+    passed, text = await sweep_starts(dut, clocks, 120, band_ratio=ratio)
+    report("wide_band_gap_sweep", passed, f"11 starts across a 4.8 % band gap, {text}")
 
 
 # ----------------------------------------------------------------------------
