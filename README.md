@@ -22,7 +22,7 @@ The design calibrates itself in the model and locks on transistors: the sequence
 
 ### 2.1 Rows judged in CI
 
-The table lists the rows judged by the sign-off configurations and their figures in the CI run of commit ce33938 on a fresh clone (`.ci/run`, section 2.5; the run of commit e8213ff gave the same values), where every bench ran under `signoff run` at tt, ss and ff. Model rows are the worst of 0.8, 1.0 and 1.2 GHz, and cold_start at tt also takes 0.84 GHz, whose output lies between the fine-128 frequencies of bands 13 and 14.
+The table lists the rows judged by the sign-off configurations and their figures in the CI run of commit 9cbdb04 on a fresh clone (`.ci/run`, section 2.5; the run of commit ce33938 gave the same values but for cold_start, which did not take 0.84 GHz, and jitter_injection at ss), where every bench ran under `signoff run` at tt, ss and ff. Model rows are the worst of 0.8, 1.0 and 1.2 GHz, and cold_start at tt also takes 0.84 GHz, whose output lies between the fine-128 frequencies of bands 13 and 14.
 
 | row | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The table lists the rows judged by the sign-off configurations and their figures
 | model_lock_range | 1.76 % | 1.36 % | 1.59 % | at least 1.0 % | model bench, model on schematic block runs |
 | centring | 0.167 % | 0.140 % | 0.100 % | within 0.5 % | model bench with the logic |
 | drift_centring | 0.718 % (missed) | 1.119 % (missed) | 0.934 % (missed) | within 0.5 % | model bench with the logic, path delays from runs at -40 and 125 C |
-| jitter_injection | 7.87 ps | 8.28 ps | 6.71 ps | at most 10 ps | model bench: ISF and .noise estimate, v_band and v_fine taken together, plus the model's dither |
+| jitter_injection | 7.87 ps | 8.23 ps | 6.71 ps | at most 10 ps | model bench: ISF and .noise estimate, v_band and v_fine taken together, plus the model's dither |
 | jitter_fallback | 32.4 ps (missed) | 35.5 ps (missed) | 28.5 ps (missed) | at most 25 ps | model bench: ISF and .noise estimate plus the model's dither, prop driven from the logic |
 | bandwidth_fallback | 1.68 MHz | 1.55 MHz | 1.91 MHz | at most 2 MHz (1.5 MHz floor of the plan missed at 0.8 GHz and at ss 1.0 GHz) | model bench with the logic |
 | bandwidth_tracking | 0.058 MHz | 0.101 MHz | 0.077 MHz | at most 2 MHz | model bench with the logic |
@@ -163,26 +163,26 @@ Every start passed. Each start with a check step began from a search that ended 
 
 ### 2.5 CPU time
 
-The table gives each bench's CPU time a corner on one ngspice thread, as the bench prints it, from the CI run of commit e8213ff on a fresh clone on this machine (8 cores); the run of commit ce33938 repeated every figure.
+The table gives each bench's CPU time a corner on one ngspice thread, as the bench prints it, from the CI run of commit 9cbdb04 on a fresh clone on this machine (8 cores), with the run of commit e8213ff beside it.
 
-| bench | CPU-minutes a corner | in CI |
-|---|---|---|
-| tuning (with the proportional-tail runs) | 3.5 at tt, 3.5 at ss, 3.7 at ff | yes |
-| injection (ngspice alone) | 6.3 at tt, 5.7 at ss, 6.7 at ff | yes |
-| quadrature | 7.1 for the 20 samples at tt | yes |
-| model (block runs and the model with the logic) | 5.0 at tt, 4.9 at ss, 4.9 at ff | yes |
-| loop | 11.6 at tt, 9.0 at ss, 11.9 at ff | yes |
-| fallback | 5.2 at tt, 5.1 at ss, 6.4 at ff | yes |
-| logic (reset test and cocotb bench) | 0.6, once (by hand, commit 7bcc301) | yes |
-| ilo_alone | 0.4 at tt (by hand, commit a7421db) | yes (signoff/ilo.toml) |
-| fault injector_drains (model bench) | 4.1 at tt, 4.3 at ss, 4.0 at ff | yes |
-| faults loss_threshold and timing_capacitor | the logic bench once and the ilo_alone bench at three corners | yes |
-| review benches (make -j5 review) | about 3 in all, five runs side by side | yes |
-| band_settle, by hand | 16.5 a corner | no |
-| cold-start sweep, by hand | 15.5 at tt, 14.9 at ss, 16.6 at ff (11 clocks) | no |
-| trim_write, by hand | 8 to 10 a corner | no |
+| bench | CPU-minutes a corner, commit 9cbdb04 | commit e8213ff | in CI |
+|---|---|---|---|
+| tuning (with the proportional-tail runs) | 6.7 at tt, 6.6 at ss, 7.1 at ff | 3.5, 3.5, 3.7 | yes |
+| injection (ngspice alone) | 12.6 at tt, 11.5 at ss, 13.0 at ff | 6.3, 5.7, 6.7 | yes |
+| quadrature | 15.3 for the 20 samples at tt | 7.1 | yes |
+| model (block runs and the model with the logic, with the 0.84 GHz start at tt) | 10.9 at tt, 9.6 at ss, 9.4 at ff | 5.0, 4.9, 4.9 | yes |
+| loop | 17.9 at tt, 14.4 at ss, 18.2 at ff | 11.6, 9.0, 11.9 | yes |
+| fallback | 8.3 at tt, 8.6 at ss, 10.1 at ff | 5.2, 5.1, 6.4 | yes |
+| logic (reset test and cocotb bench) | 1.1, once (by hand, commit 9cbdb04, machine otherwise idle) | 0.6 (commit 7bcc301) | yes |
+| ilo_alone | not printed by the bench | 0.4 at tt (by hand, commit a7421db) | yes (signoff/ilo.toml) |
+| fault injector_drains (model bench) | 7.4 at tt, 6.5 at ss, 6.8 at ff | 4.1, 4.3, 4.0 | yes |
+| faults loss_threshold and timing_capacitor | the logic bench once and the ilo_alone bench at three corners | the same | yes |
+| review benches (make -j5 review) | not timed | about 3 in all, five runs side by side | yes |
+| band_settle, by hand | not run | 16.5 (commit 8f22b8a) | no |
+| cold-start sweep, by hand (11 clocks), four runs side by side | 15.5 at tt, 14.9 at ss, 16.6 at ff (commit 7842917) | not built | no |
+| trim_write, by hand | not run | 8 to 10 | no |
 
-The latched delay_trim and the switching of prop added about 2 CPU-minutes a corner to the loop and fallback benches. The whole `.ci/run` of commit ce33938 on a fresh clone with an empty HOME took 25.2 minutes (25.8 for commit e8213ff) on this machine (8 cores), and the benches' own figures above add up to about 120 CPU-minutes with the set-up, quick tests and review benches. On a 2-core machine that comes to about 60 minutes of wall time, within the 120 at which CI stops and the 200 CPU-minutes allowed.
+The whole `.ci/run` of commit 9cbdb04 on a fresh clone with an empty HOME took 43.9 minutes on this machine (8 cores) and 214 CPU-minutes of user time, so this run exceeded both the 30 minutes and the 200 CPU-minutes allowed. Every bench took 1.5 to 2.2 times its CPU time in the run of commit e8213ff (25.8 minutes), the tuning, injection and quadrature benches too, which the changes since do not touch, and the model bench at ss, which runs the same clocks as before, took 9.6 CPU-minutes against 4.9. The machine therefore ran slower in this run. The same model bench at ss run alone on commit 408043d, whose clocks at ss are the same, took 5.8 CPU-minutes, so much of the rise comes from the benches sharing the machine. The 0.84 GHz cold start adds about 1.6 CPU-minutes to the model bench at tt in this run (one phase-response run, four free-running runs and a pin run) and as much to its fault run, and the logic bench's new case about 0.5. On a 2-core machine as slow as this one, the 214 CPU-minutes would take about 110 minutes of wall time, close to the 120 at which CI stops, so the CI load must come down before such a machine is used.
 
 ## 3 Using the project
 
