@@ -295,13 +295,11 @@ def main():
              "drift_error_pct": worst_magnitude, "jitter_injection_ps": worst_high,
              "jitter_fallback_ps": worst_high, "bandwidth_fallback_mhz": worst_high,
              "bandwidth_tracking_mhz": worst_high, "loss_flag_cycles": worst_high,
-             "holdover_error_pct": worst_high, "cold_start_us": worst_high}
+             "holdover_error_pct": worst_high}
     main_rows = {f_ref: row for f_ref, row in rows.items() if f_ref not in cold_sets}
     figures, missing = worst_of_rows(main_rows, worst)
     cold, cold_missing = worst_of_rows(rows, {"cold_start_us": worst_high})
-    figures.pop("cold_start_us", None)
     figures.update(cold)
-    missing.pop("cold_start_us", None)
     missing.update(cold_missing)
 
     # The drift row needs both path runs at the tracked frequency

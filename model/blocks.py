@@ -853,14 +853,17 @@ def cold_start_set(setup, tuning, corner, f_ref, main_sets):
         "f_table": [(int(b), int(f), float(hz)) for b, f, hz in tuning.table(band)],
         "prop_step": prop_step(setup, band, 128, f_free),
         "cold_start_only": True,
+        "bracket": sorted([(int(band), float(f_free)),
+                           (int(other), float(tuning.frequency(other, 128)))]),
     }
     _, response = phase_response(setup, f_ref, band, 128, f_free)
     params.update(response)
     nearest = min(main_sets, key=lambda main: abs(math.log(main / f_ref)))
     params["noise"] = dict(main_sets[nearest]["noise"])
-    print(f"blocks: {f_ref / 1e9:.3f} GHz, cold start alone: band {band} at "
-          f"{100 * (f_free / target - 1):+.2f} % and band {other} at "
-          f"{100 * (tuning.points[other, 128] / target - 1):+.2f} %, lock range "
+    print(f"blocks: {f_ref / 1e9:.3f} GHz, cold start alone: "
+          + " and ".join(f"band {code} at {100 * (frequency / target - 1):+.2f} %"
+                         for code, frequency in params["bracket"])
+          + f", lock range "
           f"+{params['lock_range_hi_pct']:.2f} / -{params['lock_range_lo_pct']:.2f} %",
           flush=True)
     return params

@@ -11,13 +11,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.bench import (BenchFailure, corner_setup, parameter_sets, print_cpu,  # noqa: E402
-                         trace_text)
+from model.bench import (STATE_NAMES, BenchFailure, corner_setup,  # noqa: E402
+                         parameter_sets, print_cpu, trace_text)
 from model.scenarios import COLD_START_LIMIT                               # noqa: E402
 from model.simulate import run_cases                                       # noqa: E402
 
 CLOCKS = tuple(0.80e9 + 10e6 * step for step in range(11))
-CHECK = 3
+CHECK = STATE_NAMES.index("CHECK")
 
 
 def check_steps(trace):
@@ -63,12 +63,9 @@ def main():
           f"{'centre':>8}  {'check steps':>11}  verdict")
     misses = 0
     for f_ref in clocks:
-        params, result = cold[f_ref], results.get(f_ref, {})
-        target = f_ref / 2
-        band, other = params["band"], params["band"] + (1 if params["f_free"] < target else -1)
-        bands = sorted([(band, params["f_free"]),
-                        (other, params["f_free"] * params["band_ratio"] ** (other - band))])
-        text = [f"{b:2d} {100 * (f / target - 1):+6.2f} %" for b, f in bands]
+        result = results.get(f_ref, {})
+        text = [f"{band:2d} {100 * (frequency / (f_ref / 2) - 1):+6.2f} %"
+                for band, frequency in cold[f_ref]["bracket"]]
         time = result.get("cold_start_us")
         centre = result.get("cold_centre_error_pct")
         trace = result.get("trace", [])

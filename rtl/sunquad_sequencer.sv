@@ -294,9 +294,7 @@ module sunquad_sequencer #(
                                                 : $signed({6'd0, fine}) - 14'(rot_step >>> 2);
   assign rot_code = (rot_fine < 0) ? 8'd0 : (rot_fine > 14'sd255) ? 8'd255 : rot_fine[7:0];
 
-  assign quad_beyond = window_skipped || count_far
-                                      || (9'(window_quad) > $signed({1'b0, check_limit}))
-                                      || (9'(window_quad) < -$signed({1'b0, check_limit}));
+  assign quad_beyond = window_alias || window_size > check_limit;
 
   // --------------------------------------------------------------------------
   // Filter and lock detector controls
