@@ -37,24 +37,31 @@ item stands in signoff/pending.
        with 24 detections a step that ends at the first slip, relock time
        included (18.1 us).
      - Row cold_start (model bench with the logic, 0.8, 1.0 and 1.2 GHz,
-       every corner) and the logic bench's cold starts at 0.8, 1.0 and
-       1.2 GHz (17.82, 14.15 and 11.95 us, model around the logic,
-       synthetic typical set). The first sequencer took 24.18 us at 0.8 GHz
+       every corner, and 0.84 GHz at tt, between bands 13 and 14): 18.56,
+       18.63 and 19.22 us at tt, ss and ff in the CI run of commit 9cbdb04;
+       make cold-start-sweep from 0.80 to 0.90 GHz at every corner, 19.40 us
+       at worst (commit 7842917, README section 2.4); and the logic bench's
+       cold starts at 0.8, 1.0 and 1.2 GHz (18.15, 14.42 and 12.34 us, model
+       around the logic, synthetic typical set, commit b5f09ef). The first sequencer took 24.18 us at 0.8 GHz
        (doc/failures/model.rst note 5, doc/failures/logic.rst note 14).
    * - R2
      - A 16-cycle count window is about two bands, so a 1.04 GHz reference at
        tt can end the band search 7.3 % low, beyond the fine code's reach.
      - serious
      - Band check with the rotational detector after the search, stepping
-       the band up to twice; a band step when acquisition or an edge comes
+       the band up to twice and keeping the band of the smaller error when
+       a count points back (V13); a band step when acquisition or an edge comes
        within 16 codes of an end; band step 3.6 % or less. After the tail
        bias rework the band step is 4.6 % on average and 6.8 % at the 15
        to 16 carry at ss, above this bound (signoff/pending,
        band_step_plan; S2).
-     - Logic bench cases cold_start_between_bands and band_gap_sweep (11
-       starts 0.1 % apart across a band midpoint, random clock phases;
-       worst 13.49 us and 0.085 % off centre, model around the logic, CI
-       run of commit a414fa6).
+     - Logic bench cases cold_start_between_bands, band_gap_sweep (11
+       starts 0.1 % apart across a band midpoint of 3 % bands, random clock
+       phases; worst 13.31 us and 0.079 % off centre) and
+       wide_band_gap_sweep (11 starts across a 4.8 % gap; worst 18.58 us and
+       0.077 %), model around the logic, commit b5f09ef; the directed
+       testbench's band-check section at 4.8 % bands; the model bench's
+       0.84 GHz start at tt and make cold-start-sweep (V13).
    * - R3
      - An independent fine DAC adds a fixed conductance a code, so the
        relative fine step falls about as 1/f and spans 2.5:1 over the bands.
@@ -102,13 +109,14 @@ item stands in signoff/pending.
      - Bands reach about 0.3 to 0.95 GHz at tt, so a 1.4 GHz forwarded clock
        calibrates and opens the gate at 0.70 GHz with cal_fail low.
      - serious
-     - Band window registers reset so 0.4 to 0.6 GHz outputs fit at every
-       corner; a band outside the window reports cal_fail and keeps the gate
-       closed.
-     - Logic bench cases above_window_1g4, below_window_0g7,
+     - Band window registers; a band outside the window reports cal_fail
+       and keeps the gate closed. They reset to every band, because a
+       0.6 GHz output needs band 30 or 31 at ss (registers, section 5; V14).
+     - Logic bench cases outside_window_1g4, outside_window_0g7,
        beyond_every_band_2g0 and below_every_band_0g5: cal_fail high and
-       gate_en low throughout. The reset window is 0 to 31 until the
-       corner tuning sets it (signoff/pending, band_window_reset).
+       gate_en low throughout (commit b5f09ef). The reset window stays 0 to
+       31 until the extracted tuning sets it (signoff/pending,
+       band_window_reset).
    * - R7
      - One dropped count in div16 moves the strobe half an output period; an
        I-only decision then inverts and tracking walks off without a flag.

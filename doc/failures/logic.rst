@@ -192,7 +192,7 @@ A forwarded clock whose output lies between two bands' fine-128 frequencies took
 
 Two changes were made together. The check limit's reset value is now 26 steps, about 2.5 %, which lies above half of every band step that the sweep met at the three corners (the widest is 4.9 %, bands 23 and 24 at ss), so a reference between two such bands passes at one of them. A limit alone would leave the detour wherever a band step is wider than twice the limit, as at a carry of the band code, so the check also stops when the count after a step points back towards the band just left. It then keeps the band with the smaller error, returning to the band just left only when that one had the smaller net count or the new window aliased. The check still steps when an error lies beyond the limit, and the tests of a two-quadrant step and of a clk_logic count 2 or more from 32 are unchanged, so the aliasing of section 4 of the registers document and the references beyond every band are still caught (logic bench cases beyond_every_band_2g0, below_every_band_0g5 and the outside-window cases, directed testbench's calibration failures).
 
-On commit 7842917 the model bench at tt (make model-bench) gives 17.56 us at 0.84 GHz with no check step, and the main clocks' figures are unchanged, except that the 1.0 GHz start also lost a check step (16.76 to 14.64 us) and its injection dither moved from 5.896 to 5.899 ps. At ss the 1.0 GHz start also lost its check step (16.13 to 14.80 us, make model-bench on commits 408043d and 9cbdb04's CI run), which moved that clock's own figures, jitter_injection 8.277 to 8.232 ps (the row's worst at ss), drift error 1.038 to 1.105 % and holdover 1.034 to 1.109 %. The worst over the clocks of drift_centring (1.119 %) and holdover (1.109 %) at ss, both listed misses, and the rows' figures at ff are unchanged (CI run of commit 9cbdb04). The sweep (make cold-start-sweep on the same commit) gives at most 18.50, 19.40 and 18.06 us at tt, ss and ff, with one check step at 0.81 GHz at tt, at 0.80 and 0.85 GHz at ss and at 0.86 GHz at ff, each where the search ended on a band more than 2.5 % off and the next band lay closer. The directed testbench now samples the behavioural oscillator's phase between its 0.25 ns steps, since those steps are a quarter of a quadrant at 0.5 GHz and gave skips at a 2.4 % error that a real detector does not see. Its new section runs bands 4.8 % apart. With the reset limit the midpoint passes the check with no step, and with the limit at 8 steps every position between the bands ends on the nearer band after one step and at most one return. The RTL of commit 408043d fails four of its checks, the midpoint among them. The new logic bench case wide_band_gap_sweep makes 11 cold starts across a 4.8 % gap near 0.85 GHz, and reports a worst of 18.58 us, against 29.71 us at 0.8527 GHz on the RTL of commit 408043d. Yosys generic synthesis now gives 5,571 cells with 650 flip-flops (5,500 and 640 before). The OpenROAD flow was not run on this change.
+On commit 7842917 the model bench at tt (make model-bench) gives 17.56 us at 0.84 GHz with no check step, and the main clocks' figures are unchanged, except that the 1.0 GHz start also lost a check step (16.76 to 14.64 us) and its injection dither moved from 5.896 to 5.899 ps. At ss the 1.0 GHz start also lost its check step (16.13 to 14.80 us, make model-bench on commits 408043d and 9cbdb04's CI run), which moved that clock's own figures, jitter_injection 8.277 to 8.232 ps (the row's worst at ss), drift error 1.038 to 1.105 % and holdover 1.034 to 1.109 %. The worst over the clocks of drift_centring (1.119 %) and holdover (1.109 %) at ss, both listed misses, and the rows' figures at ff are unchanged (CI run of commit 9cbdb04). The sweep (make cold-start-sweep on the same commit) gives at most 18.50, 19.40 and 18.06 us at tt, ss and ff, with one check step at 0.81 GHz at tt, at 0.80 and 0.85 GHz at ss and at 0.86 GHz at ff, each where the search ended on a band more than 2.5 % off and the next band lay closer. The directed testbench now samples the behavioural oscillator's phase between its 0.25 ns steps, since those steps are a quarter of a quadrant at 0.5 GHz and gave skips at a 2.4 % error that a real detector does not see. Its new section runs bands 4.8 % apart. With the reset limit the midpoint passes the check with no step, and with the limit at 8 steps every position between the bands ends on the nearer band after one step and at most one return. The RTL of commit 408043d fails four of its checks, the midpoint among them. The new logic bench case wide_band_gap_sweep makes 11 cold starts across a 4.8 % gap near 0.85 GHz, and reports a worst of 18.58 us, against 29.71 us at 0.8527 GHz on the RTL of commit 408043d. Yosys generic synthesis gave 5,571 cells with 650 flip-flops (5,500 and 640 before), and 5,601 cells on commit b5f09ef, where the limit test takes the window's magnitude. The OpenROAD flow was not run on this change.
 
 27 Band window and start wait in the registers document
 =======================================================

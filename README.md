@@ -60,7 +60,7 @@ The table lists the rows judged by the sign-off configurations and their figures
 | reset_unknowns | 0 bits | | | 0 | Icarus reset test, once |
 | ilo_top_frequency (schematic) | 1.92 GHz | 1.39 GHz | 2.68 GHz | at least 0.60 GHz | signoff/ilo.toml, bench ilo_alone, schematic |
 
-The cold_start row counts from reset release with the bias settled. The start wait covers the bias only when the supply rises in about 0.4 us or less. After a slower ramp the bias feed filter settles with its own 12 us time constant, so reset must be held, or a restart written, several time constants after the supply is up. The cold-start time counts from there.
+The cold_start row counts from reset release with the bias settled. The start wait covers the bias only when the supply rises in about 0.4 us or less. After a slower ramp the bias feed filter settles with its own 12 us time constant (bias_dac failure note 22, schematic), so reset must be held, or a restart written, several time constants after the supply is up. The cold-start time counts from there.
 
 The faults are the loss threshold doubled in the logic, which the logic bench catches, the injector's drains on one stage, which the model bench catches on row model_lock_range, and, in signoff/ilo.toml, the timing capacitors entered as 55 um squares, which the ilo_alone bench catches on row ilo_top_frequency.
 
@@ -85,8 +85,8 @@ The benches below run by hand (make targets in section 3), because they are stud
 | free-running phase noise at 0.6 GHz, 1 MHz offset | -82.5 dBc/Hz at tt, -81.1 at ss, -83.2 at ff; flicker corner 11, 12.4 and 10 MHz; bias lines -82.7, -81.3 and -83.4, every core source -99 or lower | -86 planned (missed, signoff/pending phase_noise) | model bench (make model-bench) on the cells of commit 814ea3b, 1.2 GHz set, schematic block runs |
 | proportional step of prop at fine 128, bands 0, 15 and 31 | 0.0674, 0.0617, 0.0494 % at tt; settled to 0.965 of the step in the first cycle after the edge | sets the fallback bandwidth (loop failure notes 31 and 32) | tuning bench (make tuning) on commit 7bcc301, schematic, proportional tail at 1/432 of the fine tail |
 | bias_dac start-up and power | 440, 670 and 297 ns at tt, ss and ff; 0.560 mW at the tt 1.2 GHz codes | 0.5 us (missed at ss, signoff/pending bias_startup); 0.6 mW at tt | benches/bias_dac/bias_dac_settle.py and bias_dac_dc.py, schematic, bias_dac failure note 26 |
-| cold starts from 0.80 to 0.90 GHz in 10 MHz steps, slowest | 18.50 us at tt, 19.40 at ss, 18.06 at ff | at most 20 us | model/cold_start_sweep.py (make cold-start-sweep), model with the logic on schematic block runs, section 2.4 |
-| logic synthesis | 5,571 cells (650 flip-flops) | | Yosys generic synthesis of sunquad_ctrl (make -C benches/logic synth) on commit 7842917 |
+| cold starts from 0.80 to 0.90 GHz in 10 MHz steps, slowest | 18.50 us at tt, 19.40 at ss, 18.06 at ff | at most 20 us | model/cold_start_sweep.py (make cold-start-sweep) on commit 7842917, model with the logic on schematic block runs, section 2.4 |
+| logic synthesis | 5,601 cells (650 flip-flops) | | Yosys generic synthesis of sunquad_ctrl (make -C benches/logic synth) on commit b5f09ef |
 
 The tuning curves (`benches/tuning/plot_tuning.py` on the tuning bench's runs at tt, ss and ff in the CI run of commit 74f9314, schematic) show the frequency against the fine code in bands 0, 15 and 31.
 
