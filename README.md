@@ -22,7 +22,7 @@ The design calibrates itself in the model and locks on transistors: the sequence
 
 ### 2.1 Rows judged in CI
 
-The table lists the rows judged by the sign-off configurations and their figures in the CI run of commit 9cbdb04 on a fresh clone (`.ci/run`, section 2.5; the run of commit ce33938 gave the same values but for cold_start, which did not take 0.84 GHz, and jitter_injection at ss), where every bench ran under `signoff run` at tt, ss and ff. Model rows are the worst of 0.8, 1.0 and 1.2 GHz, and cold_start at tt also takes 0.84 GHz, whose output lies between the fine-128 frequencies of bands 13 and 14.
+The table lists the rows judged by the sign-off configurations and their figures in the CI run of commit 5db76c9 on a fresh clone (`.ci/run`, section 2.5; the run of commit 9cbdb04 gave the same values, and that of commit ce33938 the same but for cold_start, which did not take 0.84 GHz, and jitter_injection at ss), where every bench ran under `signoff run` at tt, ss and ff. Model rows are the worst of 0.8, 1.0 and 1.2 GHz, and cold_start at tt also takes 0.84 GHz, whose output lies between the fine-128 frequencies of bands 13 and 14.
 
 | row | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -163,26 +163,26 @@ Every start passed. Each start with a check step began from a search that ended 
 
 ### 2.5 CPU time
 
-The table gives each bench's CPU time a corner on one ngspice thread, as the bench prints it, from the CI run of commit 9cbdb04 on a fresh clone on this machine (8 cores), with the run of commit e8213ff beside it.
+The table gives each bench's CPU time a corner on one ngspice thread, as the bench prints it, from the CI run of commit 5db76c9 on a fresh clone on this machine (8 cores), with the run of commit e8213ff beside it.
 
-| bench | CPU-minutes a corner, commit 9cbdb04 | commit e8213ff | in CI |
+| bench | CPU-minutes a corner, commit 5db76c9 | commit e8213ff | in CI |
 |---|---|---|---|
-| tuning (with the proportional-tail runs) | 6.7 at tt, 6.6 at ss, 7.1 at ff | 3.5, 3.5, 3.7 | yes |
-| injection (ngspice alone) | 12.6 at tt, 11.5 at ss, 13.0 at ff | 6.3, 5.7, 6.7 | yes |
-| quadrature | 15.3 for the 20 samples at tt | 7.1 | yes |
-| model (block runs and the model with the logic, with the 0.84 GHz start at tt) | 10.9 at tt, 9.6 at ss, 9.4 at ff | 5.0, 4.9, 4.9 | yes |
-| loop | 17.9 at tt, 14.4 at ss, 18.2 at ff | 11.6, 9.0, 11.9 | yes |
-| fallback | 8.3 at tt, 8.6 at ss, 10.1 at ff | 5.2, 5.1, 6.4 | yes |
+| tuning (with the proportional-tail runs) | 5.3 at tt, 5.6 at ss, 5.7 at ff | 3.5, 3.5, 3.7 | yes |
+| injection (ngspice alone) | 10.4 at tt, 9.5 at ss, 11.4 at ff | 6.3, 5.7, 6.7 | yes |
+| quadrature | 12.7 for the 20 samples at tt | 7.1 | yes |
+| model (block runs and the model with the logic, with the 0.84 GHz start at tt) | 9.6 at tt, 7.8 at ss, 8.2 at ff | 5.0, 4.9, 4.9 | yes |
+| loop | 15.7 at tt, 12.9 at ss, 16.3 at ff | 11.6, 9.0, 11.9 | yes |
+| fallback | 7.3 at tt, 7.3 at ss, 9.0 at ff | 5.2, 5.1, 6.4 | yes |
 | logic (reset test and cocotb bench) | 1.1, once (by hand, commit 9cbdb04, machine otherwise idle) | 0.6 (commit 7bcc301) | yes |
 | ilo_alone | not printed by the bench | 0.4 at tt (by hand, commit a7421db) | yes (signoff/ilo.toml) |
-| fault injector_drains (model bench) | 7.4 at tt, 6.5 at ss, 6.8 at ff | 4.1, 4.3, 4.0 | yes |
+| fault injector_drains (model bench) | 7.7 at tt, 6.5 at ss, 7.0 at ff | 4.1, 4.3, 4.0 | yes |
 | faults loss_threshold and timing_capacitor | the logic bench once and the ilo_alone bench at three corners | the same | yes |
 | review benches (make -j5 review) | not timed | about 3 in all, five runs side by side | yes |
 | band_settle, by hand | not run | 16.5 (commit 8f22b8a) | no |
 | cold-start sweep, by hand (11 clocks), four runs side by side | 15.5 at tt, 14.9 at ss, 16.6 at ff (commit 7842917) | not built | no |
 | trim_write, by hand | not run | 8 to 10 | no |
 
-The whole `.ci/run` of commit 9cbdb04 on a fresh clone with an empty HOME took 43.9 minutes on this machine (8 cores) and 214 CPU-minutes of user time, so this run exceeded both the 30 minutes and the 200 CPU-minutes allowed. Every bench took 1.5 to 2.2 times its CPU time in the run of commit e8213ff (25.8 minutes), the tuning, injection and quadrature benches too, which the changes since do not touch, and the model bench at ss, which runs the same clocks as before, took 9.6 CPU-minutes against 4.9. The machine therefore ran slower in this run. The same model bench at ss run alone on commit 408043d, whose clocks at ss are the same, took 5.8 CPU-minutes, so much of the rise comes from the benches sharing the machine. The 0.84 GHz cold start adds about 1.6 CPU-minutes to the model bench at tt in this run (one phase-response run, four free-running runs and a pin run) and as much to its fault run, and the logic bench's new case about 0.5. On a 2-core machine as slow as this one, the 214 CPU-minutes would take about 110 minutes of wall time, close to the 120 at which CI stops, so the CI load must come down before such a machine is used.
+The whole `.ci/run` of commit 5db76c9 on a fresh clone with an empty HOME took 39.8 minutes on this machine (8 cores) and 188 CPU-minutes of user time, within the 200 CPU-minutes allowed but over the 30 minutes (the run of commit 9cbdb04, with the same benches and figures, took 43.9 minutes and 214 CPU-minutes). Every bench took 1.3 to 1.8 times its CPU time in the run of commit e8213ff (25.8 minutes), the tuning, injection and quadrature benches too, which the changes since do not touch, so the machine ran slower than in that run. The same model bench at ss run alone on commit 408043d, whose clocks at ss are the same, took 5.8 CPU-minutes against 7.8 in CI, so part of the rise comes from the benches sharing the machine. The 0.84 GHz cold start adds about 1.6 CPU-minutes to the model bench at tt (one phase-response run, four free-running runs and a pin run) and as much to its fault run, and the logic bench's new case about 0.5. On a 2-core machine as slow as this one, the 188 CPU-minutes would take about 95 minutes of wall time, within the 120 at which CI stops but with little to spare.
 
 ## 3 Using the project
 
